@@ -1,0 +1,47 @@
+# flaquad build
+
+PDK_ROOT ?= /opt/pdk
+PDK ?= ihp-sg13g2
+export PDK_ROOT
+export PDK := ihp-sg13g2
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+NETDIR := build/netlist
+
+LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(addprefix $(NETDIR)/,$(addsuffix .spice,$(LEAVES)))
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all netlists test pytest signoff loop plots clean
+
+# netlists, the loop at the typical corner and the plots
+all: netlists loop plots
+
+# netlist each leaf as a subcircuit
+netlists: $(NETLISTS)
+
+$(NETDIR)/%.spice: xschem/%.sch xschem/%.sym
+	@mkdir -p $(NETDIR) $(HOME)/.xschem
+	@echo "netlist $*"
+	@cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory; set top_is_subckt 1' -o $(CURDIR)/$(NETDIR) $*.sch > $(CURDIR)/$(NETDIR)/$*.log 2>&1
+	@test -s $@ || { echo "xschem wrote no netlist for $*"; cat $(NETDIR)/$*.log; exit 1; }
+	@! grep -q '^\*\*\.subckt' $@ || { echo "$* netlisted without its subcircuit line"; exit 1; }
+
+# unit tests, then signoff on every configuration
+test: netlists pytest signoff
+
+pytest:
+	python3 -m pytest -q tests
+
+signoff: netlists
+	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+
+loop: netlists
+	signoff sim signoff/flaquad.toml loop --corner tt
+
+plots:
+	python3 model/plots.py
+
+clean:
+	rm -rf build

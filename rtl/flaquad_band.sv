@@ -1,0 +1,22 @@
+// Count to coarse band
+
+module flaquad_band #(
+  // seven 6-bit thresholds, band 1 in the lowest six bits
+  parameter logic [41:0] Thresholds = {6'd50, 6'd44, 6'd39, 6'd33, 6'd28, 6'd22, 6'd17}
+) (
+  input  logic [5:0] count_i,
+  output logic [2:0] band_o
+);
+
+  // take the highest band whose threshold the count reaches, because a longer count is a longer
+  // period and wants a slower band
+  always_comb begin
+    band_o = 3'd0;
+    for (int unsigned b = 1; b < 8; b++) begin
+      if (count_i >= Thresholds[6*(b-1) +: 6]) begin
+        band_o = 3'(b);
+      end
+    end
+  end
+
+endmodule

@@ -1,0 +1,70 @@
+* dline: starved delay line with combiners
+
+.subckt dline VDD VSS ref run vctrl b0 b1 b2 en_pfd refd fb tap3 tap5 tap8 ph0 ph90 ph180 ph270
+
+* start and line bias
+xstart VDD VSS ref run run_line en_pfd start
+xctrl VDD VSS vctrl vn vp dl_ctrl
+
+* eight stages, ref to tap 8
+xs1 VDD VSS ref run_line tap1 vn vp b0 b1 b2 dl_stage
+xs2 VDD VSS tap1 VDD tap2 vn vp b0 b1 b2 dl_stage
+xs3 VDD VSS tap2 VDD tap3 vn vp b0 b1 b2 dl_stage
+xs4 VDD VSS tap3 VDD tap4 vn vp b0 b1 b2 dl_stage
+xs5 VDD VSS tap4 VDD tap5 vn vp b0 b1 b2 dl_stage
+xs6 VDD VSS tap5 VDD tap6 vn vp b0 b1 b2 dl_stage
+xs7 VDD VSS tap6 VDD tap7 vn vp b0 b1 b2 dl_stage
+xs8 VDD VSS tap7 VDD tap8 vn vp b0 b1 b2 dl_stage
+* Dummy stage 9 gives tap 8 the load of a next stage, as every other tap has.
+xs9 VDD VSS tap8 VDD tap9 vn vp b0 b1 b2 dl_stage
+xw9 tap9 VSS cparasitic C=2f
+
+* combiners: set on tap k, reset on tap k+4
+xc0 VDD VSS tap8 tap1 tap4 tap5 ph0 edge_comb
+xc90 VDD VSS tap2 tap3 tap6 tap7 ph90 edge_comb
+xc180 VDD VSS tap4 tap5 tap8 tap1 ph180 edge_comb
+xc270 VDD VSS tap6 tap7 tap2 tap3 ph270 edge_comb
+
+* pfd drivers: refd is the replica of the fb path
+* ref must arrive with an edge like a tap's, or stage 1 and xrefd no longer time like the rest.
+xrefd VDD VSS ref refd ref_pfd
+xfb VDD VSS tap8 fb ref_pfd
+
+* fb driver dummies on taps 1-7
+xd1 VDD VSS tap1 d1 ref_pfd
+xd2 VDD VSS tap2 d2 ref_pfd
+xd3 VDD VSS tap3 d3 ref_pfd
+xd4 VDD VSS tap4 d4 ref_pfd
+xd5 VDD VSS tap5 d5 ref_pfd
+xd6 VDD VSS tap6 d6 ref_pfd
+xd7 VDD VSS tap7 d7 ref_pfd
+
+* lockdet input dummies on the taps it does not see, like its 0.6u/0.3u input inverter
+xlp1 l1 tap1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+xln1 l1 tap1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+xlp2 l2 tap2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+xln2 l2 tap2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+xlp4 l4 tap4 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+xln4 l4 tap4 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+xlp6 l6 tap6 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+xln6 l6 tap6 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+xlp7 l7 tap7 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+xln7 l7 tap7 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+xwl1 l1 VSS cparasitic C=2f
+xwl2 l2 VSS cparasitic C=2f
+xwl4 l4 VSS cparasitic C=2f
+xwl6 l6 VSS cparasitic C=2f
+xwl7 l7 VSS cparasitic C=2f
+
+* tap wires, about 10 um each to the combiners
+xw1 tap1 VSS cparasitic C=2f
+xw2 tap2 VSS cparasitic C=2f
+xw3 tap3 VSS cparasitic C=2f
+xw4 tap4 VSS cparasitic C=2f
+xw5 tap5 VSS cparasitic C=2f
+xw6 tap6 VSS cparasitic C=2f
+xw7 tap7 VSS cparasitic C=2f
+xw8 tap8 VSS cparasitic C=2f
+xwr run_line VSS cparasitic C=2f
+
+.ends dline

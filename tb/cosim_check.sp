@@ -1,0 +1,81 @@
+flaquad_ctrl co-simulation check
+
+* clk8 of a 600 MHz reference, rising at 5 ns + k * 13.333 ns, and the enable between k = 1 and 2
+vclk clk8 0 pulse(0 1.2 5n 50p 50p 6.617n 13.333n)
+vrst rst_n 0 pwl(0 0 20n 0 20.05n 1.2)
+
+* detector pattern: q20 to q40 high across both td ports, so the count is 41 (band 5)
+vhigh vh 0 1.2
+vlow vl 0 0
+
+* lo for one clk8 sample (k = 17) after run, the other detector pins low
+vlo lo 0 pwl(0 0 228n 0 228.05n 1.2 240n 1.2 240.05n 0)
+vhi hi 0 0
+vearly early 0 0
+vlate late 0 0
+vharm harm 0 0
+vqsign qsign 0 0
+
+* the wrapper ports fill each list in their declared order, each from its top bit down
+aadc [
++ vl vl vl vl vl vl vl vl vl vl vl vl vl vl vl vl vl vl vl vl vl vl vl vh vh vh vh vh vh vh vh
++ vh vh vh vh vh vh vh vh vh vh vh vh vh vl vl vl vl vl vl vl vl vl vl vl vl vl vl vl vl vl vl
++ vl vl qsign harm late early lo hi rst_n clk8 ]
++ [
++ d_td63 d_td62 d_td61 d_td60 d_td59 d_td58 d_td57 d_td56 d_td55 d_td54 d_td53 d_td52 d_td51
++ d_td50 d_td49 d_td48 d_td47 d_td46 d_td45 d_td44 d_td43 d_td42 d_td41 d_td40 d_td39 d_td38
++ d_td37 d_td36 d_td35 d_td34 d_td33 d_td32 d_td31 d_td30 d_td29 d_td28 d_td27 d_td26 d_td25
++ d_td24 d_td23 d_td22 d_td21 d_td20 d_td19 d_td18 d_td17 d_td16 d_td15 d_td14 d_td13 d_td12
++ d_td11 d_td10 d_td9 d_td8 d_td7 d_td6 d_td5 d_td4 d_td3 d_td2 d_td1 d_td0 d_qsign d_harm
++ d_late d_early d_lo d_hi d_rst_n d_clk8 ] adcb
+.model adcb adc_bridge(in_low=0.6 in_high=0.6 rise_delay=1p fall_delay=1p)
+
+actrl [
++ d_td63 d_td62 d_td61 d_td60 d_td59 d_td58 d_td57 d_td56 d_td55 d_td54 d_td53 d_td52 d_td51
++ d_td50 d_td49 d_td48 d_td47 d_td46 d_td45 d_td44 d_td43 d_td42 d_td41 d_td40 d_td39 d_td38
++ d_td37 d_td36 d_td35 d_td34 d_td33 d_td32 d_td31 d_td30 d_td29 d_td28 d_td27 d_td26 d_td25
++ d_td24 d_td23 d_td22 d_td21 d_td20 d_td19 d_td18 d_td17 d_td16 d_td15 d_td14 d_td13 d_td12
++ d_td11 d_td10 d_td9 d_td8 d_td7 d_td6 d_td5 d_td4 d_td3 d_td2 d_td1 d_td0 d_qsign d_harm
++ d_late d_early d_lo d_hi d_rst_n d_clk8 ]
++ [
++ d_trim3_5 d_trim3_4 d_trim3_3 d_trim3_2 d_trim3_1 d_trim3_0 d_trim2_5 d_trim2_4 d_trim2_3
++ d_trim2_2 d_trim2_1 d_trim2_0 d_trim1_5 d_trim1_4 d_trim1_3 d_trim1_2 d_trim1_1 d_trim1_0
++ d_trim0_5 d_trim0_4 d_trim0_3 d_trim0_2 d_trim0_1 d_trim0_0 d_lost d_rail d_no_transition
++ d_chop d_sel1 d_sel0 d_lock d_bias_en d_td_en d_preset d_run d_band2 d_band1 d_band0 ] ctrlm
+.model ctrlm d_cosim simulation="ivlng" sim_args=["flaquad_ctrl_cosim.vvp"] delay=100p
+
+adac [
++ d_trim3_5 d_trim3_4 d_trim3_3 d_trim3_2 d_trim3_1 d_trim3_0 d_trim2_5 d_trim2_4 d_trim2_3
++ d_trim2_2 d_trim2_1 d_trim2_0 d_trim1_5 d_trim1_4 d_trim1_3 d_trim1_2 d_trim1_1 d_trim1_0
++ d_trim0_5 d_trim0_4 d_trim0_3 d_trim0_2 d_trim0_1 d_trim0_0 d_lost d_rail d_no_transition
++ d_chop d_sel1 d_sel0 d_lock d_bias_en d_td_en d_preset d_run d_band2 d_band1 d_band0 ]
++ [
++ trim3_5 trim3_4 trim3_3 trim3_2 trim3_1 trim3_0 trim2_5 trim2_4 trim2_3 trim2_2 trim2_1
++ trim2_0 trim1_5 trim1_4 trim1_3 trim1_2 trim1_1 trim1_0 trim0_5 trim0_4 trim0_3 trim0_2
++ trim0_1 trim0_0 lost rail no_transition chop sel1 sel0 lock bias_en td_en preset run band2
++ band1 band0 ] dacb
+.model dacb dac_bridge(out_low=0 out_high=1.2 t_rise=50p t_fall=50p)
+
+.tran 100p 600n
+
+.meas tran b0_early find v(band0) at=200n
+.meas tran b1_early find v(band1) at=200n
+.meas tran b2_early find v(band2) at=200n
+.meas tran t_band when v(band0)=0.6 rise=1
+.meas tran b0_run find v(band0) at=225n
+.meas tran b1_run find v(band1) at=225n
+.meas tran b2_run find v(band2) at=225n
+.meas tran t_td_on when v(td_en)=0.6 rise=1
+.meas tran t_td_off when v(td_en)=0.6 fall=1
+.meas tran t_run when v(run)=0.6 rise=1
+.meas tran t_step when v(run)=0.6 fall=1
+.meas tran t_back when v(run)=0.6 rise=2
+.meas tran b0_step find v(band0) at=300n
+.meas tran b1_step find v(band1) at=300n
+.meas tran b2_step find v(band2) at=300n
+.meas tran preset_step find v(preset) at=250n
+.meas tran t_lock when v(lock)=0.6 rise=1
+.meas tran trim0_5 find v(trim0_5) at=590n
+.meas tran trim0_4 find v(trim0_4) at=590n
+
+.end

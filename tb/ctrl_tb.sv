@@ -1,0 +1,643 @@
+// Controller testbench around a behavioural line and detector
+`timescale 1ns / 1ps
+
+module ctrl_tb;
+
+  // Thresholds are given here rather than taken from the defaults, so that a refit of the
+  // defaults leaves the expected bands of this bench valid.
+  localparam logic [41:0] Thresholds = {6'd50, 6'd44, 6'd39, 6'd33, 6'd28, 6'd22, 6'd17};
+  localparam int BiasCycles = 4;
+  // clk8 edges from the enable to run, with a clean count
+  localparam int RunCycles  = 15;
+  localparam int TraceDepth = 400;
+
+  // reference and corner knobs
+  real period     = 2.0;
+  real duty       = 0.5;
+  real tau_td     = 0.1;
+  real line_scale = 1.0;
+  real loop_gain  = 0.05;
+  real window_ns  = 0.04;
+
+  // fault injection
+  logic [31:0] glitch_mask      = '0;
+  logic [31:0] no_edge_mask     = '0;
+  real         glitch_factor    = 0.75;
+  bit          first_pairing_two = 1'b0;
+  bit          harm_force       = 1'b0;
+  bit          direct           = 1'b0;
+  logic        d_hi, d_lo, d_early, d_late, d_harm;
+
+  // ref, and clk8 rising on every eighth falling edge of ref
+  logic ref_clk = 1'b0;
+  logic clk8    = 1'b0;
+  int   divider = 0;
+
+  initial begin
+    forever begin
+      ref_clk = 1'b1;
+      #(period * duty);
+      ref_clk = 1'b0;
+      #(period * (1.0 - duty));
+    end
+  end
+
+  always @(negedge ref_clk) begin
+    divider = (divider + 1) % 4;
+    if (divider == 0) clk8 <= ~clk8;
+  end
+
+  // device under test
+  logic        rst_n = 1'b0;
+  logic [63:0] td_q  = '0;
+  logic        m_hi = 1'b0, m_lo = 1'b0, m_early = 1'b0, m_late = 1'b1, m_harm = 1'b0;
+  logic        hi, lo, early, late, harm;
+  logic [2:0]  band;
+  logic        run, preset, td_en, bias_en, lock, no_transition, rail, lost, chop;
+  logic [5:0]  trim0, trim1, trim2, trim3;
+  logic [1:0]  sel;
+
+  assign hi    = direct ? d_hi    : m_hi;
+  assign lo    = direct ? d_lo    : m_lo;
+  assign early = direct ? d_early : m_early;
+  assign late  = direct ? d_late  : m_late;
+  assign harm  = direct ? d_harm  : (m_harm | harm_force);
+
+  flaquad_ctrl #(
+    .BiasCycles     (BiasCycles),
+    .BandThresholds (Thresholds)
+  ) dut (
+    .clk_i           (clk8),
+    .rst_ni          (rst_n),
+    .td_q_i          (td_q),
+    .hi_i            (hi),
+    .lo_i            (lo),
+    .early_i         (early),
+    .late_i          (late),
+    .harm_i          (harm),
+    .qsign_i         (1'b0),
+    .band_o          (band),
+    .run_o           (run),
+    .preset_o        (preset),
+    .td_en_o         (td_en),
+    .bias_en_o       (bias_en),
+    .trim0_o         (trim0),
+    .trim1_o         (trim1),
+    .trim2_o         (trim2),
+    .trim3_o         (trim3),
+    .sel_o           (sel),
+    .chop_o          (chop),
+    .lock_o          (lock),
+    .no_transition_o (no_transition),
+    .rail_o          (rail),
+    .lost_o          (lost)
+  );
+
+  // behavioural line and detectors
+
+  // vctrl as a share of its window (0 at V_lo, 1 at V_hi, 0.5 at the preset)
+  real u        = 0.5;
+  real delay_ns = 0.0;
+  int  pairing  = 1;
+  bit  running  = 1'b0;
+  int  captures = 0;
+
+  function automatic real band_fast(int b);
+    return 0.85 * (1.1 + 0.55 * b);
+  endfunction
+
+  function automatic real band_slow(int b);
+    return 1.15 * (1.65 + 0.55 * b);
+  endfunction
+
+  // tap 8 delay, scaled with the detector cells as corners move both
+  function automatic real line_delay(int b, real x);
+    real scale;
+    scale = line_scale * tau_td / 0.1;
+    return scale * (band_slow(b) - (band_slow(b) - band_fast(b)) * x);
+  endfunction
+
+  // level of ref a time x before one of its rising edges
+  function automatic bit ref_before(real x);
+    real r;
+    r = x - period * $floor(x / period);
+    return r >= (1.0 - duty) * period;
+  endfunction
+
+  // count the detector samples that the controller has taken since td_en rose
+  always @(posedge clk8) begin
+    if (td_en) captures = captures + 1;
+    else captures = 0;
+  end
+
+  // pump, line, lock detector and detector line on each rising edge of ref
+  always @(posedge ref_clk) begin
+    real error;
+    real tau;
+    bit  no_edge;
+
+    if (preset) u = 0.5;
+
+    if (!run) begin
+      running = 1'b0;
+    end else if (!running) begin
+      running  = 1'b1;
+      delay_ns = line_delay(band, u);
+      pairing  = (delay_ns >= 2.0 * period) ? int'($floor(delay_ns / period)) : 1;
+      if (first_pairing_two) pairing = 2;
+      first_pairing_two = 1'b0;
+    end
+
+    // UP (tap 8 late) raises vctrl and shortens the line
+    if (running) begin
+      delay_ns = line_delay(band, u);
+      u = u + loop_gain * (delay_ns - pairing * period) / (line_delay(band, 0.0) - line_delay(band, 1.0));
+      if (u > 1.3) u = 1.3;
+      if (u < -0.3) u = -0.3;
+      delay_ns = line_delay(band, u);
+      error    = delay_ns - period * $floor(delay_ns / period + 0.5);
+      m_late   = error > window_ns;
+      m_early  = error < -window_ns;
+      m_harm   = ref_before(3.0 * delay_ns / 8.0) && !ref_before(5.0 * delay_ns / 8.0);
+    end else begin
+      m_late  = 1'b1;
+      m_early = 1'b0;
+      m_harm  = 1'b0;
+    end
+
+    // detector line, glitched for the samples named in the mask
+    tau     = tau_td;
+    no_edge = 1'b0;
+    if (captures < 31 && glitch_mask[captures + 1]) tau = tau_td * glitch_factor;
+    if (captures < 31 && no_edge_mask[captures + 1]) no_edge = 1'b1;
+    for (int i = 0; i < 64; i++) begin
+      td_q[i] = td_en && !no_edge && ref_before(i * tau);
+    end
+  end
+
+  // rail comparators decide on clk8 falling
+  always @(negedge clk8) begin
+    m_hi = u > 1.0;
+    m_lo = u < 0.0;
+  end
+
+  // trace, one entry per clk8 edge after the enable
+
+  int   cycle = 0;
+  logic [TraceDepth-1:0] tr_run;
+  logic [TraceDepth-1:0] tr_preset;
+  logic [TraceDepth-1:0] tr_td_en;
+  logic [TraceDepth-1:0] tr_bias;
+  logic [TraceDepth-1:0] tr_lock;
+  logic [TraceDepth-1:0] tr_hi;
+  logic [2:0] tr_band [TraceDepth];
+
+  // step one clk8 edge and record what the controller shows after it
+  task automatic tick();
+    @(posedge clk8);
+    #0.01;
+    cycle = cycle + 1;
+    if (cycle < TraceDepth) begin
+      tr_run[cycle]    = run;
+      tr_preset[cycle] = preset;
+      tr_td_en[cycle]  = td_en;
+      tr_bias[cycle]   = bias_en;
+      tr_lock[cycle]   = lock;
+      tr_band[cycle]   = band;
+      tr_hi[cycle]     = hi;
+    end
+  endtask
+
+  task automatic ticks(int n);
+    repeat (n) tick();
+  endtask
+
+  // checks
+
+  int passed = 0;
+  int failed = 0;
+
+  task automatic check(bit ok, string name, string detail);
+    if (ok) begin
+      passed = passed + 1;
+      $display("PASS %s: %s", name, detail);
+    end else begin
+      failed = failed + 1;
+      $display("FAIL %s: %s", name, detail);
+    end
+  endtask
+
+  // reset with new knobs, then release the enable between two clk8 edges
+  task automatic start(real per, real dty, real tau, real scale);
+    rst_n             = 1'b0;
+    period            = per;
+    duty              = dty;
+    tau_td            = tau;
+    line_scale        = scale;
+    glitch_mask       = '0;
+    no_edge_mask      = '0;
+    first_pairing_two = 1'b0;
+    harm_force        = 1'b0;
+    direct            = 1'b0;
+    {d_hi, d_lo, d_early, d_late, d_harm} = 5'b00010;
+    u                 = 0.5;
+    running           = 1'b0;
+    for (int c = 0; c < TraceDepth; c++) begin
+      {tr_run[c], tr_preset[c], tr_td_en[c], tr_bias[c], tr_lock[c], tr_hi[c]} = '0;
+      tr_band[c] = '0;
+    end
+    repeat (3) @(posedge clk8);
+    @(negedge clk8);
+    rst_n = 1'b1;
+    cycle = 0;
+  endtask
+
+  function automatic int first_high(input logic [TraceDepth-1:0] trace, input int from, input int upto);
+    for (int c = from; c <= upto && c < TraceDepth; c++) begin
+      if (trace[c]) return c;
+    end
+    return -1;
+  endfunction
+
+  // run-low stretches after the first start, and bands changed while the line ran
+  task automatic count_steps(input int from, input int upto, output int steps, output int longest,
+                             output int bad_preset, output int band_moves_running);
+    int low;
+    steps = 0;
+    longest = 0;
+    low = 0;
+    bad_preset = 0;
+    band_moves_running = 0;
+    for (int c = from + 1; c <= upto && c < TraceDepth; c++) begin
+      if (!tr_run[c]) begin
+        if (tr_run[c-1]) steps = steps + 1;
+        low = low + 1;
+        if (low > longest) longest = low;
+        if (!tr_preset[c]) bad_preset = bad_preset + 1;
+      end else begin
+        low = 0;
+      end
+      if (tr_band[c] != tr_band[c-1] && tr_run[c]) band_moves_running = band_moves_running + 1;
+    end
+  endtask
+
+  // wait for run, check the band and the timing, then wait for lock
+  task automatic clean_case(string name, real per, real dty, real tau, int want_band);
+    int run_at, lock_at, td_on, td_off, bias_on, steps, longest, bad_preset, moves;
+    start(per, dty, tau, 1.0);
+    ticks(RunCycles + 70);
+    run_at  = first_high(tr_run, 1, cycle);
+    lock_at = first_high(tr_lock, 1, cycle);
+    bias_on = first_high(tr_bias, 1, cycle);
+    td_on   = first_high(tr_td_en, 1, cycle);
+    td_off  = -1;
+    for (int c = td_on; c > 0 && c < TraceDepth; c++) begin
+      if (!tr_td_en[c]) begin
+        td_off = c;
+        break;
+      end
+    end
+    check(run_at == RunCycles, {name, " run timing"},
+          $sformatf("run rose %0d clk8 cycles after enable (expected %0d)", run_at, RunCycles));
+    check(bias_on > 0 && td_on > bias_on && td_off > td_on && td_off < run_at,
+          {name, " order"},
+          $sformatf("bias on at %0d, td on at %0d, td off at %0d, run at %0d", bias_on, td_on, td_off, run_at));
+    check(run_at > 0 && tr_preset[run_at - 1] && !tr_preset[run_at], {name, " preset release"},
+          "preset falls on the edge where run rises");
+    check(run_at > 0 && tr_band[run_at] == want_band, {name, " band"},
+          $sformatf("band %0d chosen (expected %0d)", run_at > 0 ? tr_band[run_at] : -1, want_band));
+    count_steps(run_at, cycle, steps, longest, bad_preset, moves);
+    check(lock_at > run_at && steps == 0 && band == want_band && lock, {name, " lock"},
+          $sformatf("lock %0d cycles after enable, %0d band steps, tap 8 error %0.1f ps",
+                    lock_at, steps, (delay_ns - period) * 1000.0));
+  endtask
+
+  // band table at its edges
+  logic [5:0] probe_count;
+  logic [2:0] probe_band;
+
+  flaquad_band #(
+    .Thresholds (Thresholds)
+  ) u_table (
+    .count_i (probe_count),
+    .band_o  (probe_band)
+  );
+
+  task automatic table_case(int count, int want);
+    probe_count = 6'(count);
+    #0.01;
+    check(probe_band == want, $sformatf("count %0d", count), $sformatf("band %0d (expected %0d)", probe_band, want));
+  endtask
+
+  // present one directed sample on the detector pins and let clk8 take it
+
+  task automatic present(logic h, logic l, logic e, logic t, logic m);
+    @(negedge clk8);
+    {d_hi, d_lo, d_early, d_late, d_harm} = {h, l, e, t, m};
+    tick();
+  endtask
+
+  task automatic present_good(int n);
+    repeat (n) present(0, 0, 0, 0, 0);
+  endtask
+
+  // wait until the line runs again after a step
+  task automatic wait_run(int limit);
+    for (int i = 0; i < limit && !run; i++) tick();
+  endtask
+
+  initial begin
+    int run_at, steps, longest, bad_preset, moves, first_hi, step_at;
+    logic [2:0] band_before;
+
+    $display("ctrl_tb: controller bench, %0d clk8 cycles from enable to run expected", RunCycles);
+
+    $display("-- band table");
+    table_case(0, 0);
+    table_case(16, 0);
+    table_case(17, 1);
+    table_case(21, 1);
+    table_case(22, 2);
+    table_case(38, 4);
+    table_case(39, 5);
+    table_case(49, 6);
+    table_case(50, 7);
+    table_case(63, 7);
+
+    // clean starts across the range and the reference duty
+    $display("-- clean start");
+    clean_case("600 MHz duty 50", 1.6667, 0.5, 0.12, 0);
+    clean_case("600 MHz duty 40", 1.6667, 0.4, 0.12, 0);
+    clean_case("600 MHz duty 60", 1.6667, 0.6, 0.12, 0);
+    clean_case("450 MHz duty 50", 2.2222, 0.5, 0.09, 2);
+    clean_case("300 MHz duty 50", 3.3333, 0.5, 0.094, 4);
+    clean_case("300 MHz fast cells", 3.3333, 0.5, 0.062, 7);
+
+    // supply glitches on the detector samples
+    $display("-- vote");
+    start(2.2222, 0.5, 0.09, 1.0);
+    glitch_mask = 32'b1 << 3;
+    ticks(RunCycles + 2);
+    run_at = first_high(tr_run, 1, cycle);
+    check(run_at == RunCycles && tr_band[run_at] == 2, "glitch on sample 3",
+          $sformatf("band %0d at cycle %0d, as without the glitch", band, run_at));
+
+    start(2.2222, 0.5, 0.09, 1.0);
+    glitch_mask = (32'b1 << 2) | (32'b1 << 4);
+    ticks(RunCycles + 2);
+    run_at = first_high(tr_run, 1, cycle);
+    check(run_at == RunCycles && tr_band[run_at] == 2, "glitch on samples 2 and 4",
+          $sformatf("band %0d at cycle %0d", band, run_at));
+
+    start(2.2222, 0.5, 0.09, 1.0);
+    no_edge_mask = 32'b1 << 1;
+    ticks(RunCycles + 2);
+    run_at = first_high(tr_run, 1, cycle);
+    check(run_at == RunCycles && tr_band[run_at] == 2 && !no_transition, "lost edge on sample 1",
+          $sformatf("band %0d at cycle %0d", band, run_at));
+
+    start(2.2222, 0.5, 0.09, 1.0);
+    glitch_mask = (32'b1 << 1) | (32'b1 << 2);
+    ticks(RunCycles + 2);
+    run_at = first_high(tr_run, 1, cycle);
+    check(run_at == RunCycles && tr_band[run_at] == 2, "glitch on samples 1 and 2",
+          $sformatf("band %0d at cycle %0d", band, run_at));
+
+    // two glitched, one empty and two clean samples give no majority, so the vote waits
+    start(2.2222, 0.5, 0.09, 1.0);
+    glitch_mask  = (32'b1 << 1) | (32'b1 << 2);
+    no_edge_mask = 32'b1 << 3;
+    ticks(RunCycles + 3);
+    run_at = first_high(tr_run, 1, cycle);
+    check(run_at == RunCycles + 1 && tr_band[run_at] == 2, "split window waits one sample",
+          $sformatf("band %0d at cycle %0d", band, run_at));
+
+    // the same glitch on three samples must win, which shows that the injection bites
+    start(2.2222, 0.5, 0.09, 1.0);
+    glitch_mask = (32'b1 << 1) | (32'b1 << 2) | (32'b1 << 3);
+    ticks(RunCycles + 2);
+    run_at = first_high(tr_run, 1, cycle);
+    check(run_at > 0 && tr_band[run_at] != 2, "glitch on samples 1 to 3 (control)",
+          $sformatf("band %0d taken from the glitched code", band));
+
+    // no transition in the detector line must hold measure with the flag up
+    $display("-- no transition");
+    start(3.3333, 0.5, 0.03, 1.0);
+    ticks(40);
+    check(first_high(tr_run, 1, cycle) < 0 && td_en && preset && no_transition && band == 0,
+          "no transition holds measure",
+          $sformatf("run never rose, td_en %0b, preset %0b, flag %0b, band %0d", td_en, preset,
+                    no_transition, band));
+    tau_td = 0.094;
+    ticks(12);
+    check(run && band == 4 && !no_transition, "no transition recovers",
+          $sformatf("band %0d, run %0b, flag %0b once the edge returns", band, run, no_transition));
+
+    // closed-loop band steps
+    $display("-- band steps with the loop closed");
+    start(3.03, 0.5, 0.1, 1.5);
+    ticks(RunCycles + 80);
+    run_at   = first_high(tr_run, 1, cycle);
+    first_hi = first_high(tr_hi, run_at, cycle);
+    count_steps(run_at, cycle, steps, longest, bad_preset, moves);
+    check(tr_band[run_at] == 3 && band == 2 && steps == 1 && first_hi > 0 && lock,
+          "hi steps band down", $sformatf("band 3 to %0d after hi at cycle %0d, %0d steps, lock %0b",
+                                          band, first_hi, steps, lock));
+    check(longest == 1 && bad_preset == 0 && moves == 0, "step holds run low one cycle",
+          $sformatf("longest run-low %0d cycles, %0d low cycles without preset, %0d band moves while running",
+                    longest, bad_preset, moves));
+
+    start(3.03, 0.5, 0.1, 0.65);
+    ticks(RunCycles + 100);
+    run_at = first_high(tr_run, 1, cycle);
+    count_steps(run_at, cycle, steps, longest, bad_preset, moves);
+    check(tr_band[run_at] == 3 && band == 5 && steps == 2 && lock, "lo steps band up",
+          $sformatf("band 3 to %0d in %0d steps, lock %0b, tap 8 error %0.1f ps", band, steps, lock,
+                    (delay_ns - period) * 1000.0));
+    check(longest == 1 && bad_preset == 0 && moves == 0, "lo steps hold run low one cycle",
+          $sformatf("longest run-low %0d cycles, %0d low cycles without preset, %0d band moves while running",
+                    longest, bad_preset, moves));
+
+    // a start that pairs tap 8 with the second reference edge locks at two periods
+    start(1.93, 0.5, 0.1, 1.6);
+    first_pairing_two = 1'b1;
+    ticks(RunCycles + 80);
+    run_at   = first_high(tr_run, 1, cycle);
+    count_steps(run_at, cycle, steps, longest, bad_preset, moves);
+    step_at  = -1;
+    for (int c = run_at; c < cycle; c++) begin
+      if (!tr_run[c]) begin
+        step_at = c;
+        break;
+      end
+    end
+    first_hi = first_high(tr_hi, run_at, cycle);
+    check(tr_band[run_at] == 1 && band == 0 && steps == 1 && (first_hi < 0 || first_hi > step_at),
+          "harmonic start steps band down",
+          $sformatf("band 1 to %0d at cycle %0d with hi first seen at %0d", band, step_at, first_hi));
+    check(lock && (delay_ns - period) < window_ns && (delay_ns - period) > -window_ns,
+          "harmonic start locks at one period",
+          $sformatf("tap 8 at %0.3f ns for a %0.3f ns period", delay_ns, period));
+
+    // one harm sample is ignored
+    start(2.2222, 0.5, 0.09, 1.0);
+    ticks(RunCycles + 3);
+    @(negedge clk8);
+    harm_force = 1'b1;
+    tick();
+    harm_force = 1'b0;
+    ticks(40);
+    count_steps(RunCycles, cycle, steps, longest, bad_preset, moves);
+    check(steps == 0 && band == 2 && lock, "single harm sample ignored",
+          $sformatf("%0d steps, band %0d, lock %0b", steps, band, lock));
+
+    // rails, with no band left in the wanted direction
+    $display("-- rails");
+    start(3.3333, 0.5, 0.062, 0.5);
+    ticks(RunCycles + 80);
+    run_at = first_high(tr_run, 1, cycle);
+    count_steps(run_at, cycle, steps, longest, bad_preset, moves);
+    check(band == 7 && rail && steps == 0 && run && first_high(tr_lock, 1, cycle) < 0,
+          "band 7 wanting slower stays",
+          $sformatf("band %0d, rail %0b, %0d steps, never locked", band, rail, steps));
+
+    start(1.6667, 0.5, 0.12, 2.0);
+    ticks(RunCycles + 80);
+    run_at = first_high(tr_run, 1, cycle);
+    count_steps(run_at, cycle, steps, longest, bad_preset, moves);
+    check(band == 0 && rail && steps == 0 && run && first_high(tr_lock, 1, cycle) < 0,
+          "band 0 wanting faster stays",
+          $sformatf("band %0d, rail %0b, %0d steps, never locked", band, rail, steps));
+
+    // directed samples on the lock detector and rail pins
+    $display("-- directed samples");
+    start(2.2222, 0.5, 0.09, 1.0);
+    direct = 1'b1;
+    {d_hi, d_lo, d_early, d_late, d_harm} = 5'b10000;
+    for (int i = 0; i < 40 && !run; i++) tick();
+    check(run && band == 2, "directed start", $sformatf("run with band %0d", band));
+
+    // the sample taken as run rose saw the stopped line, so its hi must not step
+    present(0, 0, 1, 0, 0);
+    tick();
+    check(run && band == 2, "sample from before run skipped", $sformatf("band %0d, run %0b", band, run));
+
+    present(0, 0, 0, 0, 1);
+    present_good(2);
+    check(run && band == 2, "harm once does not step", $sformatf("band %0d, run %0b", band, run));
+
+    present(0, 1, 0, 0, 1);
+    present_good(2);
+    check(run && band == 2, "harm wins over lo", $sformatf("band %0d, run %0b", band, run));
+
+    present(0, 0, 0, 0, 1);
+    present(0, 0, 0, 0, 1);
+    tick();
+    check(!run && preset && band == 1, "harm twice steps down",
+          $sformatf("band %0d, run %0b, preset %0b", band, run, preset));
+    d_harm = 1'b0;
+    tick();
+    check(run && !preset && band == 1, "run back after one cycle", $sformatf("run %0b after the step", run));
+
+    present(1, 0, 0, 0, 0);
+    d_hi = 1'b0;
+    tick();
+    check(!run && band == 0, "hi steps down", $sformatf("band %0d", band));
+    wait_run(4);
+
+    present(0, 1, 0, 0, 0);
+    d_lo = 1'b0;
+    tick();
+    check(!run && band == 1, "lo steps up", $sformatf("band %0d", band));
+    wait_run(4);
+
+    present(0, 1, 0, 0, 0);
+    d_lo = 1'b0;
+    tick();
+    check(!run && band == 2, "lo steps up again", $sformatf("band %0d", band));
+    wait_run(4);
+    check(!rail, "no rail flag yet", $sformatf("rail %0b", rail));
+
+    // lock needs sixteen in-window samples in a row
+    present_good(15);
+    present(0, 0, 0, 1, 0);
+    tick();
+    check(!lock, "fifteen good samples do not lock", $sformatf("lock %0b", lock));
+    present_good(15);
+    tick();
+    check(!lock, "late sample restarts the count", $sformatf("lock %0b after 15 more", lock));
+    tick();
+    check(lock && run && band == 2, "lock after sixteen", $sformatf("lock %0b, band %0d", lock, band));
+
+    // loss of lock needs four bad samples in a row
+    present(0, 0, 0, 1, 0);
+    present(1, 0, 0, 0, 0);
+    present(0, 0, 0, 0, 1);
+    present_good(1);
+    tick();
+    check(lock && band == 2, "three bad samples keep lock", $sformatf("lock %0b", lock));
+    present(0, 0, 0, 0, 1);
+    present_good(2);
+    check(lock && run, "harm once in lock ignored", $sformatf("lock %0b", lock));
+    present(0, 1, 0, 0, 0);
+    present(0, 0, 0, 0, 1);
+    present(0, 0, 1, 0, 0);
+    present(0, 0, 0, 1, 0);
+    tick();
+    check(!lock && lost && !run && preset && td_en && band == 2, "four bad samples restart measure",
+          $sformatf("lock %0b, lost %0b, run %0b, preset %0b, td_en %0b", lock, lost, run, preset, td_en));
+    present_good(1);
+    for (int i = 0; i < 20 && !run; i++) tick();
+    check(run && band == 2, "measure again after loss", $sformatf("band %0d, run %0b", band, run));
+    present_good(18);
+    check(lock, "lock again", $sformatf("lock %0b", lock));
+    present(1, 0, 0, 0, 0);
+    ticks(4);
+    check(!lock && !run && band == 2, "hi for four samples in lock restarts measure",
+          $sformatf("lock %0b, run %0b, band %0d", lock, run, band));
+
+    // band 7 with lo flags the rail and stays
+    start(3.3333, 0.5, 0.062, 1.0);
+    direct = 1'b1;
+    for (int i = 0; i < 40 && !run; i++) tick();
+    present(0, 1, 0, 0, 0);
+    present(0, 1, 0, 0, 0);
+    tick();
+    check(run && band == 7 && rail, "lo at band 7 flags rail", $sformatf("band %0d, rail %0b", band, rail));
+
+    // a reference step while locked: relock in the new band
+    $display("-- reference step and reset");
+    start(1.6667, 0.5, 0.12, 1.0);
+    ticks(RunCycles + 40);
+    band_before = band;
+    check(lock && band == 0, "locked before the step", $sformatf("band %0d, lock %0b", band, lock));
+    period = 2.857;
+    ticks(70);
+    check(lock && lost && band == 2, "relock after 600 to 350 MHz",
+          $sformatf("band %0d to %0d, lost %0b, lock %0b", band_before, band, lost, lock));
+
+    // an asynchronous reset acts without a clock edge
+    #3;
+    rst_n = 1'b0;
+    #0.5;
+    check(!run && preset && !td_en && !bias_en && !lock && band == 0 && !lost,
+          "reset without clock", $sformatf("run %0b preset %0b bias %0b band %0d", run, preset, bias_en, band));
+    @(negedge clk8);
+    rst_n = 1'b1;
+    cycle = 0;
+    ticks(RunCycles);
+    check(run && band == 2, "restart after reset", $sformatf("run at cycle %0d with band %0d", cycle, band));
+
+    $display("%0d passed, %0d failed", passed, failed);
+    if (failed != 0) $fatal(1, "ctrl_tb: %0d checks failed", failed);
+    $finish;
+  end
+
+  // stop a hung run
+  initial begin
+    #200000;
+    $display("%0d passed, %0d failed", passed, failed + 1);
+    $fatal(1, "ctrl_tb: timed out");
+  end
+
+endmodule

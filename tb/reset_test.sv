@@ -1,0 +1,160 @@
+// Controller reset test
+`timescale 1ns / 1ps
+
+module reset_test;
+
+  localparam int Seed = 20261220;
+
+  logic        clk8 = 1'b0;
+  bit          clock_on = 1'b0;
+  logic        rst_n;
+  logic [63:0] td_q;
+  logic        hi, lo, early, late, harm, qsign;
+
+  logic [2:0]  band;
+  logic        run, preset, td_en, bias_en, lock, no_transition, rail, lost, chop;
+  logic [5:0]  trim0, trim1, trim2, trim3;
+  logic [1:0]  sel;
+  logic [37:0] cosim_out;
+
+  always #6.667 if (clock_on) clk8 = ~clk8;
+
+  flaquad_ctrl dut (
+    .clk_i           (clk8),
+    .rst_ni          (rst_n),
+    .td_q_i          (td_q),
+    .hi_i            (hi),
+    .lo_i            (lo),
+    .early_i         (early),
+    .late_i          (late),
+    .harm_i          (harm),
+    .qsign_i         (qsign),
+    .band_o          (band),
+    .run_o           (run),
+    .preset_o        (preset),
+    .td_en_o         (td_en),
+    .bias_en_o       (bias_en),
+    .trim0_o         (trim0),
+    .trim1_o         (trim1),
+    .trim2_o         (trim2),
+    .trim3_o         (trim3),
+    .sel_o           (sel),
+    .chop_o          (chop),
+    .lock_o          (lock),
+    .no_transition_o (no_transition),
+    .rail_o          (rail),
+    .lost_o          (lost)
+  );
+
+  // the co-simulation wrapper sees the same pins
+  flaquad_ctrl_cosim wrapper (
+    .td_hi_v (td_q[63:32]),
+    .td_lo_v (td_q[31:0]),
+    .in_v    ({qsign, harm, late, early, lo, hi, rst_n, clk8}),
+    .trim_v  (cosim_out[37:14]),
+    .out_v   (cosim_out[13:0])
+  );
+
+  logic [76:0] outputs;
+  assign outputs = {band, run, preset, td_en, bias_en, lock, no_transition, rail, lost, chop,
+                    trim0, trim1, trim2, trim3, sel, cosim_out};
+
+  int passed = 0;
+  int failed = 0;
+  int unknown_cycles = 0;
+  int map_errors = 0;
+  logic [37:0] direct_map;
+
+  assign direct_map = {trim3, trim2, trim1, trim0, lost, rail, no_transition, chop, sel, lock,
+                       bias_en, td_en, preset, run, band};
+  int seed = Seed;
+
+  task automatic check(bit ok, string name, string detail);
+    if (ok) begin
+      passed = passed + 1;
+      $display("PASS %s: %s", name, detail);
+    end else begin
+      failed = failed + 1;
+      $display("FAIL %s: %s", name, detail);
+    end
+  endtask
+
+  task automatic check_reset_values(string name);
+    check(!$isunknown(outputs), {name, " known"}, $sformatf("outputs %b", outputs));
+    check(band == 3'd0 && !run && preset && !td_en && !bias_en && !lock && !no_transition && !rail
+          && !lost && !chop && sel == 2'd0
+          && trim0 == 6'd32 && trim1 == 6'd32 && trim2 == 6'd32 && trim3 == 6'd32,
+          {name, " values"}, $sformatf("band %0d run %0b preset %0b td_en %0b bias %0b lock %0b trim0 %0d",
+                                       band, run, preset, td_en, bias_en, lock, trim0));
+    check(cosim_out === direct_map,
+          {name, " wrapper bit map"}, $sformatf("out_v %b", cosim_out));
+  endtask
+
+  // random known detector pins
+  task automatic random_pins();
+    td_q  = {$random(seed), $random(seed)};
+    {hi, lo, early, late, harm, qsign} = 6'($random(seed));
+  endtask
+
+  initial begin
+    $display("reset_test: reset with unknown pins, then random pins, seed %0d", Seed);
+
+    // reset asserted with every input unknown and no clock
+    rst_n = 1'b0;
+    td_q  = 'x;
+    {hi, lo, early, late, harm, qsign} = 'x;
+    #1;
+    check_reset_values("reset, no clock, unknown pins");
+
+    // clock running, pins still unknown
+    clock_on = 1'b1;
+    repeat (5) @(posedge clk8);
+    #1;
+    check_reset_values("reset, clocked, unknown pins");
+
+    // release between edges and run on random pins
+    @(negedge clk8);
+    random_pins();
+    rst_n = 1'b1;
+    repeat (400) begin
+      @(negedge clk8);
+      if ($isunknown(outputs)) unknown_cycles = unknown_cycles + 1;
+      random_pins();
+      @(posedge clk8);
+      #0.1;
+      if ($isunknown(outputs)) unknown_cycles = unknown_cycles + 1;
+      if (cosim_out !== direct_map) map_errors = map_errors + 1;
+    end
+    check(unknown_cycles == 0, "random pins after release",
+          $sformatf("%0d half cycles of 800 with an unknown output", unknown_cycles));
+    check(map_errors == 0, "wrapper follows the controller",
+          $sformatf("%0d of 400 cycles with out_v differing from the ports", map_errors));
+
+    // detector pins held so the sequence reaches run; early and late kept high so it never locks
+    td_q = 64'h0000_0000_03ff_f000;
+    {hi, lo, early, late, harm} = 5'b00110;
+    repeat (40) @(posedge clk8);
+    #0.1;
+    check(run && !$isunknown(outputs), "sequence reaches run", $sformatf("run %0b band %0d", run, band));
+
+    // asynchronous reset between edges
+    @(negedge clk8);
+    #2;
+    rst_n = 1'b0;
+    #0.1;
+    check_reset_values("reset mid-run");
+
+    // release and hold the detector pins unknown outside measure: no unknown may leak out
+    @(negedge clk8);
+    rst_n = 1'b1;
+    td_q  = 'x;
+    repeat (5) @(posedge clk8);
+    #0.1;
+    check(!$isunknown(outputs), "unknown td_q before measure", $sformatf("outputs %b", outputs));
+
+    $display("%0d passed, %0d failed", passed, failed);
+    if (failed != 0) $fatal(1, "reset_test: %0d checks failed", failed);
+    $finish;
+  end
+
+endmodule

@@ -1,0 +1,147 @@
+"""Line bench measurements."""
+
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+import line
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def clock(t, period, delay, duty=0.5, edge=30e-12, vdd=1.2):
+    """Trapezoid clock whose first rising edge starts at DELAY; low before it."""
+    phase = np.mod(t - delay, period)
+    v = np.clip(np.minimum(phase / edge, (duty * period - phase) / edge + 1), 0, 1) * vdd
+    v[t < delay] = 0.0
+    return v
+
+
+def test_edge_delays_known_answer():
+    t = np.linspace(0, 12e-9, 24001)
+    period = 2e-9
+    ref = clock(t, period, 0.5e-9)
+    tap1 = clock(t, period, 0.5e-9 + 0.2e-9)
+    tap8 = clock(t, period, 0.5e-9 + 1.6e-9)
+    got = line.edge_delays(t, ref, tap1, tap8, 0.6)
+    assert got.size >= 4
+    assert got == pytest.approx(1.6e-9, abs=2e-12)
+
+
+def test_edge_delays_when_the_line_is_longer_than_the_period():
+    t = np.linspace(0, 12e-9, 24001)
+    period = 2e-9
+    ref = clock(t, period, 0.5e-9)
+    tap1 = clock(t, period, 0.5e-9 + 0.3e-9)
+    tap8 = clock(t, period, 0.5e-9 + 2.6e-9)
+    got = line.edge_delays(t, ref, tap1, tap8, 0.6)
+    assert got == pytest.approx(2.6e-9, abs=2e-12)
+
+
+def test_edge_delays_reject_swapped_or_missing_taps():
+    t = np.linspace(0, 12e-9, 24001)
+    period = 2e-9
+    ref = clock(t, period, 0.5e-9)
+    tap1 = clock(t, period, 0.7e-9)
+    tap8 = clock(t, period, 1.6e-9)
+    with pytest.raises(line.LineError):
+        line.edge_delays(t, ref, tap8, tap1, 0.6)
+    with pytest.raises(line.LineError):
+        line.edge_delays(t, ref, tap1, np.zeros_like(t), 0.6)
+    with pytest.raises(line.LineError):
+        line.edge_delays(t, np.zeros_like(t), tap1, tap8, 0.6)
+
+
+def test_window_scales_with_supply():
+    low, *_, high = line.window_points(1.14)
+    assert low == pytest.approx(0.513)
+    assert high == pytest.approx(0.7068)
+    assert line.window_points(1.26)[0] == pytest.approx(0.567)
+    with pytest.raises(line.LineError):
+        line.window_points(1.2, points=1)
+
+
+def test_band_ranges_and_span_from_a_table():
+    rows = line.read_band_table(CASES / "line_bands_overlap.csv")
+    ranges = line.band_ranges(rows)
+    assert ranges[0] == pytest.approx((500e6, 1000e6))
+    assert ranges[2] == pytest.approx((1 / 3e-9, 625e6))
+    assert line.span(ranges) == pytest.approx((1 / 3e-9, 1000e6))
+
+
+def test_overlap_known_answer():
+    ranges = line.band_ranges(line.read_band_table(CASES / "line_bands_overlap.csv"))
+    # band 1 reaches 800 MHz, band 0 starts at 500 MHz: 60 %; band 2 reaches 625, band 1 starts at 400: 56.25 %
+    assert line.overlap_pct(ranges) == pytest.approx(56.25)
+
+
+def test_overlap_takes_the_worst_pair_in_either_order():
+    wide_first = {0: (500e6, 1000e6), 1: (300e6, 600e6), 2: (250e6, 320e6)}
+    wide_last = {0: (500e6, 1000e6), 1: (300e6, 520e6), 2: (250e6, 450e6)}
+    assert line.overlap_pct(wide_first) == pytest.approx(100 * (320 - 300) / 300)
+    assert line.overlap_pct(wide_last) == pytest.approx(100 * (520 - 500) / 500)
+
+
+def test_overlap_is_negative_for_a_gap():
+    ranges = line.band_ranges(line.read_band_table(CASES / "line_bands_gap.csv"))
+    # band 1 tops out at 400 MHz, band 0 starts at 500 MHz
+    assert line.overlap_pct(ranges) == pytest.approx(-20.0)
+
+
+def test_overlap_rejects_too_few_or_missing_bands():
+    with pytest.raises(line.LineError):
+        line.overlap_pct({0: (500e6, 1000e6)})
+    with pytest.raises(line.LineError):
+        line.overlap_pct({0: (500e6, 1000e6), 2: (300e6, 600e6)})
+
+
+def test_band_ranges_reject_bad_rows():
+    with pytest.raises(line.LineError):
+        line.band_ranges([(0, 0.54, 1e-9)])
+    with pytest.raises(line.LineError):
+        line.band_ranges([(0, 0.54, 1e-9), (0, 0.74, -1e-9)])
+    with pytest.raises(line.LineError):
+        line.band_ranges([])
+
+
+def test_band_table_reader_rejects_missing_and_garbled_files(tmp_path):
+    with pytest.raises(line.LineError):
+        line.read_band_table(tmp_path / "absent.csv")
+    garbled = tmp_path / "garbled.csv"
+    garbled.write_text("band,vctrl,delay_ps\n0,0.54,abc\n")
+    with pytest.raises(line.LineError):
+        line.read_band_table(garbled)
+    headless = tmp_path / "headless.csv"
+    headless.write_text("0,0.54,2000\n0,0.74,1000\n")
+    with pytest.raises(line.LineError):
+        line.read_band_table(headless)
+
+
+def test_spacings_known_answer_and_sign():
+    import dline_taps
+
+    period = 1.6667e-9
+    quarter = period / 4
+    base = np.arange(6) * period + 1e-9
+    early_ph90 = [base, base + quarter - 10e-12, base + 2 * quarter, base + 3 * quarter]
+    got = dline_taps.spacings(early_ph90, period)
+    assert got == pytest.approx([-10e-12, 10e-12, 0.0, 0.0], abs=1e-15)
+    late_ph180 = [base, base + quarter, base + 2 * quarter + 4e-12, base + 3 * quarter]
+    got = dline_taps.spacings(late_ph180, period)
+    assert got == pytest.approx([0.0, 4e-12, -4e-12, 0.0], abs=1e-15)
+
+
+def test_spacings_reject_swapped_or_missing_phases():
+    import dline_taps
+
+    period = 1.6667e-9
+    quarter = period / 4
+    base = np.arange(6) * period + 1e-9
+    swapped = [base, base + 2 * quarter, base + quarter, base + 3 * quarter]
+    with pytest.raises(dline_taps.TapsError):
+        dline_taps.spacings(swapped, period)
+    with pytest.raises(dline_taps.TapsError):
+        dline_taps.spacings([base, base + quarter, np.array([]), base + 3 * quarter], period)
+    with pytest.raises(dline_taps.TapsError):
+        dline_taps.spacings([base, base + quarter, base + 2 * quarter, base + 3 * quarter], -period)

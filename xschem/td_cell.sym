@@ -1,0 +1,27 @@
+v {xschem version=3.4.6 file_version=1.2}
+G {}
+K {type=primitive
+format="@name @@VDD @@VSS @@in @@out td_cell"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -60 -20 60 -20 {}
+L 4 60 -20 60 60 {}
+L 4 60 60 -60 60 {}
+L 4 -60 60 -60 -20 {}
+T {@symname} -40 64 0 0 0.2 0.2 {}
+T {@name} -40 -36 0 0 0.2 0.2 {}
+B 5 -82.5 -2.5 -77.5 2.5 {name=VDD dir=inout}
+L 7 -80 0 -60 0 {}
+T {VDD} -55 -6 0 0 0.15 0.15 {}
+B 5 -82.5 17.5 -77.5 22.5 {name=VSS dir=inout}
+L 7 -80 20 -60 20 {}
+T {VSS} -55 14 0 0 0.15 0.15 {}
+B 5 -82.5 37.5 -77.5 42.5 {name=in dir=in}
+L 7 -80 40 -60 40 {}
+T {in} -55 34 0 0 0.15 0.15 {}
+B 5 77.5 -2.5 82.5 2.5 {name=out dir=out}
+L 7 60 0 80 0 {}
+T {out} 55 -6 0 1 0.15 0.15 {}

@@ -1,0 +1,55 @@
+# flaquad
+
+flaquad is a quadrature sampling-clock DLL for a four-way time-interleaved ADC on IHP SG13G2
+(1.2 V ± 5 %, −40 to 125 °C). It takes a 300 to 600 MHz reference from the converter's PLL and
+delivers four 50 % phases at 0, 90, 180 and 270°, each into a 150 fF sampling switch, for an
+aggregate 1.2 to 2.4 GS/s. An eight-stage current-starved line locks to one reference period, so
+taps 2, 4, 6 and 8 are 90° apart. A duty-independent 1-to-0 transition detector counts the period in
+fixed cell delays at start-up and picks the line's coarse band from that count, so the loop cannot
+lock on a harmonic.
+
+```
+ref ──► start ──► 8 × dl_stage (starved NAND + starved inverter + band caps) ── tap1..tap8
+ │                    ▲ vn, vp ◄── dl_ctrl ◄── vctrl ◄── cp + Cf ◄── pfd ◄── refd (ref_pfd), fb (tap 8)
+ │                    │                        │
+ │                    b2 b1 b0                 └──► railc (hi, lo)
+ │   taps ──► 4 × edge_comb ──► 4 × trim ──► 4 × obuf ──► out0 out90 out180 out270 (150 fF each)
+ │                                                          └──► qed ──► qsign
+ ├──► td: 64 × td_cell, 64 × tspc on ref ↑ ──► q[63:0]
+ ├──► lockdet (taps 3, 5, 8) ──► early, late, harm
+ └──► div8 ──► clk8 ──► flaquad_ctrl (SystemVerilog): count, vote, band, run, preset, lock
+bias (beta multiplier) ──► cp
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Use
+
+You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with Icarus co-simulation (`d_cosim`),
+xschem, Icarus Verilog, Yosys, Python 3 with numpy, matplotlib and pytest, and the `signoff`
+command, which is the project's sign-off. Only a run that ends `SIGNOFF PASS` is signed off.
+
+| command | what it does |
+|---|---|
+| `make` | netlists the xschem leaves, runs the loop bench at the typical corner and draws the plots |
+| `make test` | netlists, runs the unit tests (`pytest`) and then `signoff run` on every configuration in `signoff/` (this is what `.ci/run` calls) |
+
+A single bench at one corner runs with `signoff sim signoff/flaquad.toml BENCH --corner tt`.
+While designing, `eval $(tclsh bench/hand_env.tcl tt build/dev/NAME)` sets up the same environment
+for a hand run of any `bench/*.py` script.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| `xschem/` | leaf cells (schematic and symbol) |
+| `spice/` | hand-written parents: `dline`, `td`, `railc`, `qed` and the analog top `flaquad_core` |
+| `rtl/` | the controller, one module a file |
+| `tb/` | the controller's Icarus benches and their runner |
+| `bench/` | ngspice benches, one Python script each |
+| `model/` | ngspice runner, waveform measurements, the loop bench and plots |
+| `signoff/` | the locked limits, the configuration and the pending list |
+| `tests/` | unit tests of the measurement code, with their inputs in `tests/cases/` |
+| `doc/` | design review, design failures, plots |
