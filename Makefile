@@ -12,10 +12,10 @@ NETLISTS := $(addprefix $(NETDIR)/,$(addsuffix .spice,$(LEAVES)))
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists test pytest signoff loop plots clean
+.PHONY: all netlists test pytest signoff line loop plots clean
 
-# netlists, the loop at the typical corner and the plots
-all: netlists loop plots
+# netlists, the line and the loop at the typical corner, and the plots
+all: netlists line loop plots
 
 # netlist each leaf as a subcircuit
 netlists: $(NETLISTS)
@@ -37,11 +37,16 @@ pytest:
 signoff: netlists
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
+line: netlists
+	signoff sim signoff/flaquad.toml line --corner tt
+
 loop: netlists
 	signoff sim signoff/flaquad.toml loop --corner tt
 
+# plots from the runs of `make line loop`
 plots:
-	python3 model/plots.py
+	python3 model/plots.py tuning $(firstword $(shell find build/signoff/flaquad.sim.line -path '*tt*' -name line_bands.csv)) doc/tuning_tt.png
+	python3 model/plots.py lock $(firstword $(shell find build/signoff/flaquad.sim.loop -path '*tt*600*' -name loop.txt)) 600 doc/lock_tt_600.png --title "loop bench, schematic, tt, 600 MHz"
 
 clean:
 	rm -rf build

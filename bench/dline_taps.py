@@ -26,7 +26,8 @@ class TapsError(RuntimeError):
     pass
 
 
-def deck(band, vctrl, period, duty, vdd, cycles=CYCLES):
+def deck(band, vctrl, period, duty, vdd, cycles=CYCLES, outputs=False):
+    """With OUTPUTS, each phase drives its trim at the middle code, an obuf and a 150 fF switch load."""
     bits = [(band >> i) & 1 for i in range(3)]
     high = duty * period - 40e-12
     lines = [
@@ -59,12 +60,20 @@ def deck(band, vctrl, period, duty, vdd, cycles=CYCLES):
                   f"xpn_{node} p_{node} {node} VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 m=1",
                   f"xwp_{node} p_{node} VSS cparasitic C=2f"]
     for node in PHASES:
-        lines += [f"xtp_{node} t_{node} {node} VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1 m=1",
-                  f"xtn_{node} t_{node} {node} VSS VSS sg13_lv_nmos w=1.35u l=0.13u ng=1 m=1",
-                  f"xwt_{node} t_{node} VSS cparasitic C=2f"]
+        if outputs:
+            code = " ".join(["VSS"] * 5 + ["VDD"])
+            lines += [f"xtrim_{node} VDD VSS {node} tr_{node} {code} trim",
+                      f"xbuf_{node} VDD VSS tr_{node} out_{node} obuf",
+                      f"xload_{node} out_{node} VSS cap_cmim w=10u l=10u"]
+        else:
+            lines += [f"xtp_{node} t_{node} {node} VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1 m=1",
+                      f"xtn_{node} t_{node} {node} VSS VSS sg13_lv_nmos w=1.35u l=0.13u ng=1 m=1",
+                      f"xwt_{node} t_{node} VSS cparasitic C=2f"]
     stop = 0.2e-9 + cycles * period
     taps = " ".join(f"v({tap})" if tap in ("tap3", "tap5", "tap8") else f"v(xdut.{tap})" for tap in TAPS)
     phases = " ".join(f"v({p})" for p in PHASES)
+    if outputs:
+        phases += " " + " ".join(f"v(out_{p})" for p in PHASES)
     lines += [
         ".control",
         "set wr_singlescale",
@@ -79,13 +88,14 @@ def deck(band, vctrl, period, duty, vdd, cycles=CYCLES):
     return "\n".join(lines)
 
 
-def simulate(band, vctrl, period, duty, vdd, cycles=CYCLES):
-    log = spice.run(deck(band, vctrl, period, duty, vdd, cycles), "dline_taps")
+def simulate(band, vctrl, period, duty, vdd, cycles=CYCLES, outputs=False):
+    log = spice.run(deck(band, vctrl, period, duty, vdd, cycles, outputs), "dline_taps")
     wave = spice.read_wrdata(spice.corner()["dir"] / "dline_taps.dat")
     names = list(wave)
     t = wave[names[0]]
-    signals = dict(zip(("ref",) + TAPS + PHASES + ("refd", "fb"), (wave[n] for n in names[1:])))
-    if len(signals) != 1 + len(TAPS) + len(PHASES) + 2:
+    keys = ("ref",) + TAPS + PHASES + (tuple(f"out_{p}" for p in PHASES) if outputs else ()) + ("refd", "fb")
+    signals = dict(zip(keys, (wave[n] for n in names[1:])))
+    if len(names) != 1 + len(keys) or len(signals) != len(keys):
         raise TapsError("wrdata file lacks some columns")
     return t, signals, -spice.meas(log, "idd")
 

@@ -27,8 +27,8 @@ First review
      - high
      - Every stage starts with the same NAND. Stage 1 takes ``run_line`` and stages 2 to 8 tie it
        high. ``ref_pfd`` replicates the tap 8 to pfd path.
-     - ``loop`` bench at tt, 600 MHz: prints the four rising-edge spacings and each duty after lock.
-       The run at slow is on the pending list.
+     - ``loop`` bench, every corner at 300 and 600 MHz: prints the four rising-edge spacings and
+       each duty of the buffered outputs over the last 16 cycles. ``duty`` bench at every corner.
    * - R2
      - At slow, 600 MHz and 60 % duty, retiming ``run`` on opposite edges lets the pfd pair fb n
        with ref n+2 and pump toward D = 2T.
@@ -44,7 +44,7 @@ First review
      - Transistor pfd with a 100 to 150 ps reset at slow, replica-matched pump, window top at most
        0.80 V.
      - ``pfd`` bench (``reset_ps``, ``dead_zone_ps``) and ``cp`` bench (``mismatch_pct`` across the
-       window), both at tt; ``loop`` bench ``spe_ps``. Other corners: pending.
+       window), both at every corner; ``loop`` bench ``spe_ps``.
    * - R4
      - A band union of 220 to 820 MHz at tt reaches only about 585 MHz at slow.
      - high
@@ -61,7 +61,8 @@ First review
      - XORs of the phases mix falling edges into the skew measure and can't see a stage-pair error.
      - high
      - A toggle on each phase's rising edge, then XORs of adjacent toggles.
-     - ``qed`` bench (sign of planted spacing errors). The skew bench with 30 seeds is not built yet.
+     - ``qed`` bench (sign of planted spacing errors of ±5 ps). It gives wrong signs and is on the
+       pending list. The skew bench with 30 seeds is not built yet.
    * - R7
      - Requiring both chop states to agree leaves a dead band as wide as the comparator offset.
      - high
@@ -78,8 +79,9 @@ First review
        true lock reads as harmonic.
      - high
      - harm = tap3 and not tap5, on two samples in a row.
-     - ``lockdet`` bench at 600 MHz, duty 40, 50 and 60 % (``harm_false``, ``harm_missed``) and the
-       ``loop60`` run at 600 MHz with 60 % duty.
+     - ``lockdet`` bench at 300 and 600 MHz, duty 40, 50 and 60 %, every corner (``harm_false``,
+       ``harm_missed``; 30 cycles a case, because the sources repeat exactly after warm-up), and the
+       ``loop60`` run at tt, 600 MHz and 60 % duty.
    * - R10
      - One sample of hi, lo or harm steps the band while locked, so a supply dip stops the clocks.
      - medium
@@ -89,7 +91,8 @@ First review
      - A trim code changing on clk8 can land while an edge passes and move it by up to 25 ps.
      - medium
      - Each trim cell latches its code while its own phase is low.
-     - ``trimlatch`` bench at tt (``glitch_ps``).
+     - ``trimlatch`` bench at every corner (``glitch_ps``). It fails: one latch a bit can't stop
+       skewed bits from straddling its closing edge. On the pending list.
    * - R12
      - The full trim walk over 30 samples needs 25 to 100 CPU-hours.
      - high
@@ -116,11 +119,12 @@ Second review
      - The 0 to 90 pair uses an XNOR (the complement of one toggle), so every average measures one
        rising-edge spacing.
      - ``qed`` bench, with run released before the first edge and the phases starting 90, 180, 270,
-       0.
+       0. Its averages sit together near 0.75 VDD, so no gate measures 3T/4, but the bench still
+       gives wrong signs for other reasons (pending).
    * - S2
      - The trim can step every 27 ns while the qed averages need about 350 ns to settle, so the code
        swings instead of settling.
      - medium
-     - The qed time constant is stated, and the trim loop must wait at least five time constants
-       after each step before it uses a decision.
+     - The qed time constant is stated (402 ns at tt, in ``spice/qed.sp``), and the trim loop
+       must wait at least five time constants after each step before it uses a decision.
      - Not built yet (trim loop in the logic, calibration in the model).

@@ -3,8 +3,10 @@
 
 import argparse
 import os
+import resource
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -140,67 +142,90 @@ def harmonic_share(t, ref, tap3, period, level):
 
 
 def loop_figures(wave, fref_hz, vdd, t_enable=T_ENABLE_S):
-    """lock_cycles, spe_ps and power_mw from a loop run, plus the outputs' spacing and duty."""
+    """Figures of a loop run. lock_cycles and spe_ps are None, with the reason in no_lock, when the
+    run does not hold the fundamental within the window for its last 32 cycles or more."""
     t = wave["time"]
     period = 1.0 / fref_hz
     level = vdd / 2
     ref_edges = measure.crossings(t, wave["v(ref)"], level, "rise")
     ref_edges = ref_edges[ref_edges > t_enable]
+    if ref_edges.size < 50:
+        raise measure.MeasureError(f"only {ref_edges.size} reference edges after enable")
     fb_edges = measure.crossings(t, wave["v(tap8)"], level, "rise")
     errors = measure.pair_edges(ref_edges, fb_edges, period)
-    locked = measure.lock_cycle(errors, LOCK_WINDOW_S)
-    if locked is None:
-        raise measure.MeasureError(f"no lock: last errors {np.round(errors[-5:] * 1e12, 1)} ps")
-    if errors.size - locked < 32:
-        raise measure.MeasureError(f"lock at cycle {locked} leaves fewer than 32 locked cycles to judge")
 
-    # the lag of tap 3 tells the fundamental from a line that holds two periods
-    lag = harmonic_share(t, wave["v(ref)"], wave["v(tap3)"], period, level)[-16:]
-    if np.any(lag > 0.56):
-        raise measure.MeasureError(f"harmonic lock: tap 3 lags the reference by {np.max(lag):.2f} of a period")
-
-    spe = measure.static_phase_error(errors, locked)
-    t_from = ref_edges[locked]
-    power = measure.average_power(t, -wave["i(VDD)"], vdd, t_from, ref_edges[-1])
+    # power and the offset of tap 8 over the last 32 cycles, where the detector is off
+    tail = errors[-32:]
+    power = measure.average_power(t, -wave["i(VDD)"], vdd, ref_edges[-33], ref_edges[-1])
+    offset = float(np.mean(tail)) if not np.any(np.isnan(tail)) else None
 
     # rising-edge spacings and duty of the four outputs over the last 16 cycles
     rises = [measure.crossings(t, wave[f"v(out{p})"], level, "rise") for p in (0, 90, 180, 270)]
-    tail = ref_edges[-17]
-    rises = [r[r > tail] for r in rises]
+    start = ref_edges[-17]
+    rises = [r[r > start] for r in rises]
     spacing = []
     for r0 in rises[0][:-1]:
         seq = [r0] + [r[r > r0][0] for r in rises[1:]] + [rises[0][rises[0] > r0][0]]
         spacing.append(np.diff(seq) - period / 4)
-    duty = [measure.duty(t[t > tail], wave[f"v(out{p})"][t > tail], level) for p in (0, 90, 180, 270)]
-    return {
-        "lock_cycles": locked,
-        "spe_ps": spe * 1e12,
+    duty = [measure.duty(t[t > start], wave[f"v(out{p})"][t > start], level) for p in (0, 90, 180, 270)]
+    fig = {
+        "lock_cycles": None,
+        "spe_ps": None,
+        "no_lock": None,
+        "offset_ps": None if offset is None else offset * 1e12,
         "power_mw": power * 1e3,
         "spacing_ps": np.max(np.abs(spacing), axis=0) * 1e12,
         "duty_pct": [100 * float(np.mean(d)) for d in duty],
     }
+
+    # the lag of tap 3 tells the fundamental from a line that holds two periods
+    lag = harmonic_share(t, wave["v(ref)"], wave["v(tap3)"], period, level)[-16:]
+    locked = measure.lock_cycle(errors, LOCK_WINDOW_S)
+    if np.any(lag > 0.56):
+        fig["no_lock"] = f"harmonic lock: tap 3 lags the reference by {np.max(lag):.2f} of a period"
+    elif locked is None:
+        fig["no_lock"] = f"no lock: errors of the last cycles {np.round(errors[-5:] * 1e12, 1)} ps"
+    elif errors.size - locked < 32:
+        fig["no_lock"] = f"lock at cycle {locked} leaves fewer than 32 locked cycles to judge"
+    else:
+        fig["lock_cycles"] = locked
+        fig["spe_ps"] = measure.static_phase_error(errors, locked) * 1e12
+    return fig
 
 
 def run_loop(fref_hz, duty, cycles):
     c = spice.corner()
     build_ctrl(c["dir"])
     print(f"loop: {c['name']}, {fref_hz / 1e6:.0f} MHz, duty {duty:.2f}, {cycles} reference cycles", flush=True)
+    started = time.process_time()
     spice.run(loop_deck(fref_hz, duty, cycles, c["vdd"], ctrl_delay_s=1e-9), "loop")
+    cpu_min = (time.process_time() - started + children_cpu_s()) / 60
     wave = spice.read_wrdata(c["dir"] / "loop.txt")
     fig = loop_figures(wave, fref_hz, c["vdd"])
     print("spacing error of 0-90, 90-180, 180-270, 270-0 (ps): "
           + ", ".join(f"{s:.1f}" for s in fig["spacing_ps"]))
     print("duty of out0, out90, out180, out270 (%): " + ", ".join(f"{d:.2f}" for d in fig["duty_pct"]))
+    if fig["offset_ps"] is not None:
+        print(f"tap 8 minus reference over the last 32 cycles: {fig['offset_ps']:+.1f} ps")
+    print(f"cpu_min = {cpu_min:.1f}")
+    print(f"power_mw = {fig['power_mw']:.3f}")
+    if fig["no_lock"]:
+        print(f"loop: {fig['no_lock']}; lock_cycles and spe_ps are not given")
+        return
     print(f"lock_cycles = {fig['lock_cycles']}")
     print(f"spe_ps = {fig['spe_ps']:.2f}")
-    print(f"power_mw = {fig['power_mw']:.3f}")
+
+
+def children_cpu_s():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench", choices=["loop"])
     parser.add_argument("--duty", type=float, default=0.5)
-    parser.add_argument("--cycles", type=int, default=450)
+    parser.add_argument("--cycles", type=int, default=240)
     args = parser.parse_args()
     fref = os.environ.get("SIGNOFF_FREF_MHZ")
     if not fref:

@@ -51,7 +51,7 @@ def lock(wave_file, fref_mhz, vdd, out, title):
     top.set_ylabel("vctrl (V)")
     bottom.plot(np.arange(err.size), err * 1e12, ".", ms=2)
     bottom.axhspan(-40, 40, color="0.9", zorder=0)
-    bottom.set_ylim(-period * 0.6e12, period * 0.6e12)
+    bottom.set_ylim(-300, 300)
     bottom.set_ylabel("tap 8 - ref (ps)")
     bottom.set_xlabel("reference cycles from enable")
     top.set_title(title, fontsize=9)

@@ -5,9 +5,9 @@ module flaquad_ctrl #(
   parameter int unsigned     PresetCycles   = 1,
   parameter int unsigned     LockSamples    = 16,
   parameter int unsigned     LossSamples    = 4,
-  // Placeholders: eight bands spread evenly over counts 11 to 55 (band b from 11 + 5.5 b up),
-  // seven 6-bit fields with band 1 lowest. Refit from the line and detector benches.
-  parameter logic [41:0]     BandThresholds = {6'd50, 6'd44, 6'd39, 6'd33, 6'd28, 6'd22, 6'd17}
+  // Least count for bands 7 down to 1, fitted from the line and detector benches at tt, slow and
+  // fast so that the chosen band holds the period near the middle of its control window.
+  parameter logic [41:0]     BandThresholds = {6'd39, 6'd35, 6'd31, 6'd27, 6'd23, 6'd20, 6'd16}
 ) (
   input  logic        clk_i,
   input  logic        rst_ni,

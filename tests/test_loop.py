@@ -40,6 +40,8 @@ def synthetic(errors_ps, tap3_share=0.375, spacing_ps=(0, 0, 0, 0), current=5e-3
 def test_lock_spe_and_power_from_a_known_settling():
     errors = [200, 150, 100, 60, 30, 20, 10, 5] + [10] * 60
     fig = loop.loop_figures(synthetic(errors), FREF, VDD, t_enable=PERIOD)
+    assert fig["no_lock"] is None
+    assert fig["offset_ps"] == pytest.approx(10, abs=0.5)
     assert fig["lock_cycles"] == 4
     assert fig["spe_ps"] == pytest.approx(10.25, abs=0.5)
     assert fig["power_mw"] == pytest.approx(6.0, rel=1e-3)
@@ -59,17 +61,24 @@ def test_spacing_error_lands_on_the_right_pair():
     assert fig["duty_pct"] == pytest.approx([50] * 4, abs=0.1)
 
 
-def test_harmonic_lock_is_refused():
-    wave = synthetic([5] * 60, tap3_share=0.75)
-    with pytest.raises(measure.MeasureError, match="harmonic"):
-        loop.loop_figures(wave, FREF, VDD, t_enable=PERIOD)
+def test_harmonic_lock_gives_no_lock_figure():
+    fig = loop.loop_figures(synthetic([5] * 60, tap3_share=0.75), FREF, VDD, t_enable=PERIOD)
+    assert fig["lock_cycles"] is None and fig["spe_ps"] is None
+    assert "harmonic" in fig["no_lock"]
 
 
-def test_no_lock_and_short_lock_fail():
-    with pytest.raises(measure.MeasureError, match="no lock"):
-        loop.loop_figures(synthetic([100] * 60), FREF, VDD, t_enable=PERIOD)
-    with pytest.raises(measure.MeasureError, match="fewer than 32"):
-        loop.loop_figures(synthetic([100] * 40 + [0] * 20), FREF, VDD, t_enable=PERIOD)
+def test_no_lock_and_short_lock_give_no_lock_figure():
+    fig = loop.loop_figures(synthetic([-60] * 60), FREF, VDD, t_enable=PERIOD)
+    assert fig["lock_cycles"] is None and "no lock" in fig["no_lock"]
+    assert fig["offset_ps"] == pytest.approx(-60, abs=0.5)
+    fig = loop.loop_figures(synthetic([100] * 40 + [0] * 20), FREF, VDD, t_enable=PERIOD)
+    assert fig["lock_cycles"] is None and "fewer than 32" in fig["no_lock"]
+    assert fig["power_mw"] == pytest.approx(6.0, rel=1e-3)
+
+
+def test_too_short_a_run_fails():
+    with pytest.raises(measure.MeasureError, match="reference edges"):
+        loop.loop_figures(synthetic([5] * 30), FREF, VDD, t_enable=PERIOD)
 
 
 def test_missing_waveform_fails():
