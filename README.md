@@ -23,7 +23,26 @@ bias (beta multiplier) ──► cp
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from one `signoff run signoff/flaquad.toml` of this tree (schematic netlists
+with estimated wire loads, no layout yet), at the three corners of the specification: tt (27 °C,
+1.20 V), slow (ss, 125 °C, 1.14 V, passives worst) and fast (ff, −40 °C, 1.26 V, passives best).
+The model rows, the skew rows and the logic's flow are not built yet and stand on the pending list
+(`signoff/pending`), which CI prints. The closing line of that run is `SIGNOFF OPEN`: nothing is signed
+off.
+
+| row (limit) | bench | tt | slow | fast | status |
+|---|---|---|---|---|---|
+| lowest frequency (≤ 300 MHz) | line | 137.8 | 84.3 | 276.1 | met |
+| highest frequency (≥ 600 MHz) | line | 926.2 | 630.7 | 1317.6 | met |
+| band overlap (≥ 15 %) | line | 60.7 | 56.8 | 39.3 | met |
+| output duty, ref duty 40 and 60 % (48 to 52 %) | duty | 49.69 to 49.84 | 48.50 to 50.84 | 49.16 to 49.92 | met |
+| trim reach (≥ 25 ps) | trim | 35.1 | 47.3 | 27.5 | met |
+| detector settling (≤ 5 cycles) | tdc | 2 | 2 | 2 | met |
+| shortest detector cell (≥ 60 ps) | tdc | 95.0 | 141.6 | 64.3 | met |
+| detector span (≥ 3.8 ns) | tdc | 6.28 | 9.20 | 4.30 | met |
+LOOP_ROWS
+| logic bench failures (0) | logic | 0 | | | met |
+| spacing before and after trim, bandwidth, model lock, jitter, model agreement, flow slack | | | | | not built yet |
 
 ## Use
 
