@@ -12,10 +12,14 @@ NETLISTS := $(addprefix $(NETDIR)/,$(addsuffix .spice,$(LEAVES)))
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists test pytest signoff line loop plots clean
+.PHONY: all deps netlists test pytest signoff line loop plots clean
 
 # netlists, the line and the loop at the typical corner, and the plots
-all: netlists line loop plots
+all: deps netlists line loop plots
+
+# Python packages that the benches, tests and plots import
+deps:
+	@python3 -c 'import numpy, pytest, matplotlib' 2>/dev/null || python3 -m pip install -q numpy pytest matplotlib
 
 # netlist each leaf as a subcircuit
 netlists: $(NETLISTS)
@@ -29,7 +33,7 @@ $(NETDIR)/%.spice: xschem/%.sch xschem/%.sym
 	@! grep -q '^\*\*\.subckt' $@ || { echo "$* netlisted without its subcircuit line"; exit 1; }
 
 # unit tests, then signoff on every configuration
-test: netlists pytest signoff
+test: deps netlists pytest signoff
 
 pytest:
 	python3 -m pytest -q tests
