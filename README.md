@@ -23,12 +23,16 @@ bias (beta multiplier) ──► cp
 
 ## Results
 
-Every figure below is from one `signoff run signoff/flaquad.toml` of this tree (schematic netlists
-with estimated wire loads, no layout yet), at the three corners of the specification: tt (27 °C,
+Every figure below is schematic (estimated wire loads, no layout yet) and comes from the first
+whole `.ci/run` of this tree (`signoff run signoff/flaquad.toml`), except the cp, pfd, startpfd and
+trimlatch rows, which come from `signoff sim` runs of those benches after their signoff entries were
+corrected. The runs cover the three corners of the specification: tt (27 °C,
 1.20 V), slow (ss, 125 °C, 1.14 V, passives worst) and fast (ff, −40 °C, 1.26 V, passives best).
 The model rows, the skew rows and the logic's flow are not built yet and stand on the pending list
-(`signoff/pending`), which CI prints. The closing line of that run is `SIGNOFF OPEN`: nothing is signed
-off. A dash means that the run did not lock, so it gives no static phase error.
+(`signoff/pending`), which CI prints. That first run ended `SIGNOFF FAIL`, for three causes that were
+corrected after it (`doc/failures.md`, last section), and the whole of CI has not been run again
+since. With every miss on the pending list a run ends `SIGNOFF OPEN`, which is not a sign-off. A dash
+means that the run did not lock, so it gives no static phase error.
 
 The loop runs are the whole transistor deck with the controller co-simulated in Icarus, from
 enable through measurement, band choice and settling, for 240 reference cycles. Each took 28 to
@@ -36,6 +40,9 @@ enable through measurement, band choice and settling, for 240 reference cycles. 
 runs; the two-run form that would replace them is not built yet. Where the loop misses, tap 8 settles at a fixed offset from the reference:
 the pfd's receiving inverters delay the slow, starved tap 8 edge more than the sharper reference
 edge. That offset, not the loop's settling, is the open design problem.
+
+The two plots come from hand runs of the line and loop benches at tt (same schematic and scripts):
+the tuning curves of every band, and the lock transient at 600 MHz.
 
 ![tuning curves](doc/tuning_tt.png) ![lock transient](doc/lock_tt_600.png)
 

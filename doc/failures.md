@@ -107,3 +107,14 @@ gmin and source stepping. The loop run now starts from zero with `uic` and ramps
 **Run time (tt).** The loop deck took about 9 s a reference cycle, because ngspice cuts the
 truncation tolerance to 1 for XSPICE devices. Setting `xtrtol` back to 7 and saving only the measured
 vectors brought it to about 6 s a cycle.
+
+## Verification set-up
+
+**Bench entries naming too few cells (first whole CI run).** signoff hands a command bench only the
+netlists of the cells that its entry names. The cp, pfd, startpfd and trimlatch entries named only
+their own block, so their decks could not find bias, cp, the line cells or obuf. Each entry now
+names every leaf that its deck uses.
+
+**Logic runner exit code (first whole CI run).** `tb/run.tcl` exited 1 when a check failed, so the
+planted logic bug gave no figure instead of a failure count. It now prints `failures` and exits 0
+once the benches have run, and exits 2 only when one could not run.
