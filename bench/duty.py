@@ -16,7 +16,7 @@ FREQ = 600e6
 DUTIES = (0.4, 0.6)
 
 # Band that the controller's threshold table picks at 600 MHz from the detector count at each corner
-BAND = {"tt": 1, "slow": 0, "fast": 4}
+BAND = {"tt": 1, "slow": 0, "fast": 3}
 
 
 def output_duties(t, signals, level):

@@ -26,7 +26,8 @@ bias (beta multiplier) ──► cp
 Every figure below is schematic (estimated wire loads, no layout yet) and comes from the first
 whole `.ci/run` of this tree (`signoff run signoff/flaquad.toml`), except the cp, pfd, startpfd and
 trimlatch rows, which come from `signoff sim` runs of those benches after their signoff entries were
-corrected. The runs cover the three corners of the specification: tt (27 °C,
+corrected, and the duty row at fast, rerun with `signoff sim` after its band was set to band 3, the
+band that the loop's detector count picked at 600 MHz there. The runs cover the three corners of the specification: tt (27 °C,
 1.20 V), slow (ss, 125 °C, 1.14 V, passives worst) and fast (ff, −40 °C, 1.26 V, passives best).
 The model rows, the skew rows and the logic's flow are not built yet and stand on the pending list
 (`signoff/pending`), which CI prints. That first run ended `SIGNOFF FAIL`, for three causes that were
@@ -51,7 +52,7 @@ the tuning curves of every band, and the lock transient at 600 MHz.
 | lowest frequency (≤ 300 MHz) | line | 137.8 | 84.3 | 276.1 | met |
 | highest frequency (≥ 600 MHz) | line | 926.2 | 630.7 | 1317.6 | met |
 | band overlap (≥ 15 %) | line | 60.7 | 56.8 | 39.3 | met |
-| output duty, ref duty 40 and 60 % (48 to 52 %) | duty | 49.69 to 49.84 | 48.50 to 50.84 | 49.16 to 49.92 | met |
+| output duty, ref duty 40 and 60 % (48 to 52 %) | duty | 49.69 to 49.84 | 48.50 to 50.84 | 48.70 to 50.09 | met |
 | trim reach (≥ 25 ps) | trim | 35.1 | 47.3 | 27.5 | met |
 | detector settling (≤ 5 cycles) | tdc | 2 | 2 | 2 | met |
 | shortest detector cell (≥ 60 ps) | tdc | 95.0 | 141.6 | 64.3 | met |
