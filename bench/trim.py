@@ -11,8 +11,10 @@ import measure
 import spice
 
 PERIOD = 1 / 600e6
-CYCLES = 8
+CYCLES = 9
 CODES = (0, 32, 63)
+# the code register loads on the second falling edge, so the first three cycles are left out
+SKIP = 3
 
 
 def driver(name, src, out, vdd, period, delay=0.0, edge=40e-12):
@@ -94,12 +96,13 @@ def deck(c):
     for code in CODES:
         supply_trim, supply_buf = ("vdd_trim", "vdd_buf") if code == 32 else ("VDD", "VDD")
         lines += [
-            f"Xtrim{code} {supply_trim} VSS in t{code} {code_pins(code)} trim",
+            f"Xtrim{code} {supply_trim} VSS in t{code} {code_pins(code)} VDD trim",
             f"Xbuf{code} {supply_buf} VSS t{code} q{code} obuf",
             sampling_load(f"Cs{code}", f"q{code}"),
         ]
     lines += [f"Vtrim vdd_trim 0 {vdd}", f"Vbuf vdd_buf 0 {vdd}"]
     stop = CYCLES * PERIOD + 0.2e-9
+    start = SKIP * PERIOD + 0.2e-9
     lines += [
         ".option method=trap",
         ".control",
@@ -107,15 +110,15 @@ def deck(c):
         "set wr_singlescale",
         "set wr_vecnames",
         "wrdata trim.dat v(in) " + " ".join(f"v(q{code})" for code in CODES),
-        f"meas tran i_trim avg i(Vtrim) from=3.5n to={stop:.6g}",
-        f"meas tran i_buf avg i(Vbuf) from=3.5n to={stop:.6g}",
+        f"meas tran i_trim avg i(Vtrim) from={start:.6g} to={stop:.6g}",
+        f"meas tran i_buf avg i(Vbuf) from={start:.6g} to={stop:.6g}",
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n"
 
 
-def code_delay(wave, code, vdd, skip=2):
+def code_delay(wave, code, vdd, skip=SKIP):
     """Mean in -> q delay of the rising edge for one code, after SKIP start-up cycles."""
     d = edge_delays(wave["time"], wave["v(in)"], wave[f"v(q{code})"], vdd / 2, "rise")
     if d.size <= skip:
@@ -132,9 +135,9 @@ def main():
     for code in CODES:
         print(f"code {code}: delay {delays[code] * 1e12:.2f} ps", flush=True)
     q = wave["v(q32)"]
-    rise = transition_times(wave["time"], q, 0.1 * c["vdd"], 0.9 * c["vdd"], "rise")[2:].mean()
-    fall = transition_times(wave["time"], q, 0.1 * c["vdd"], 0.9 * c["vdd"], "fall")[2:].mean()
-    high = np.mean(measure.duty(wave["time"], q, c["vdd"] / 2)[2:]) * PERIOD - PERIOD / 2
+    rise = transition_times(wave["time"], q, 0.1 * c["vdd"], 0.9 * c["vdd"], "rise")[SKIP:].mean()
+    fall = transition_times(wave["time"], q, 0.1 * c["vdd"], 0.9 * c["vdd"], "fall")[SKIP:].mean()
+    high = np.mean(measure.duty(wave["time"], q, c["vdd"] / 2)[SKIP:]) * PERIOD - PERIOD / 2
     print(f"obuf into 150 fF, code 32: rise {rise * 1e12:.1f} ps, fall {fall * 1e12:.1f} ps (10-90 %), "
           f"high time {high * 1e12:+.1f} ps from T/2", flush=True)
     lsb = abs(delays[63] - delays[0]) / 63

@@ -7,7 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -60 -20 60 200 {}
+B 4 -60 -20 60 220 {}
 L 4 -80 0 -60 0 {}
 B 5 -82.5 -2.5 -77.5 2.5 {name=VDD dir=inout}
 T {VDD} -55 -4 0 0 0.2 0.2 {}
@@ -38,5 +38,8 @@ T {t4} -55 156 0 0 0.2 0.2 {}
 L 4 -80 180 -60 180 {}
 B 5 -82.5 177.5 -77.5 182.5 {name=t5 dir=in}
 T {t5} -55 176 0 0 0.2 0.2 {}
+L 4 -80 200 -60 200 {}
+B 5 -82.5 197.5 -77.5 202.5 {name=load dir=in}
+T {load} -55 196 0 0 0.2 0.2 {}
 T {@symname} -40 -40 0 0 0.3 0.3 {}
-T {@name} -40 205 0 0 0.2 0.2 {}
+T {@name} -40 225 0 0 0.2 0.2 {}
