@@ -38,13 +38,13 @@ C {lab_pin.sym} 1180 0 0 0 {name=l14 sig_type=std_logic lab=gup}
 C {lab_pin.sym} 1220 -30 0 1 {name=l15 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1220 0 0 1 {name=l16 sig_type=std_logic lab=VDD}
 T {Icp: m sets it, 2 pmos units = 20 uA} 1250 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=MSu1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=MSu1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 30 0 1 {name=l17 sig_type=std_logic lab=vctrl}
 C {lab_pin.sym} 1580 0 0 0 {name=l18 sig_type=std_logic lab=upb}
 C {lab_pin.sym} 1620 -30 0 1 {name=l19 sig_type=std_logic lab=su}
 C {lab_pin.sym} 1620 0 0 1 {name=l20 sig_type=std_logic lab=VDD}
-T {steering, Lmin: about 40 mV drop} 1650 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 0 0 0 {name=MSu2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {steering, Lmin, narrow: at 2 um the zero-error charge tilted about 4 ps over the window (tt)} 1650 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 0 0 0 {name=MSu2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 30 0 1 {name=l21 sig_type=std_logic lab=vx}
 C {lab_pin.sym} 1980 0 0 0 {name=l22 sig_type=std_logic lab=up}
 C {lab_pin.sym} 2020 -30 0 1 {name=l23 sig_type=std_logic lab=su}
@@ -56,13 +56,13 @@ C {lab_pin.sym} 2380 0 0 0 {name=l26 sig_type=std_logic lab=gdn}
 C {lab_pin.sym} 2420 30 0 1 {name=l27 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2420 0 0 1 {name=l28 sig_type=std_logic lab=VSS}
 T {Icp: m must equal MPup, MPrp and MNrp} 2450 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 0 0 0 {name=MSd1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 0 0 0 {name=MSd1 l=0.13u w=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2820 -30 0 1 {name=l29 sig_type=std_logic lab=vctrl}
 C {lab_pin.sym} 2780 0 0 0 {name=l30 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 2820 30 0 1 {name=l31 sig_type=std_logic lab=sd}
 C {lab_pin.sym} 2820 0 0 1 {name=l32 sig_type=std_logic lab=VSS}
-T {steering, Lmin} 2850 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=MSd2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {steering, Lmin, half of MSu1} 2850 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=MSd2 l=0.13u w=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 270 0 1 {name=l33 sig_type=std_logic lab=vx}
 C {lab_pin.sym} -20 300 0 0 {name=l34 sig_type=std_logic lab=dnb}
 C {lab_pin.sym} 20 330 0 1 {name=l35 sig_type=std_logic lab=sd}
@@ -74,13 +74,13 @@ C {lab_pin.sym} 380 300 0 0 {name=l38 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 420 270 0 1 {name=l39 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 420 300 0 1 {name=l40 sig_type=std_logic lab=VDD}
 T {replica of MPup} 450 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 300 0 0 {name=MSr1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 300 0 0 {name=MSr1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 330 0 1 {name=l41 sig_type=std_logic lab=vr}
 C {lab_pin.sym} 780 300 0 0 {name=l42 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 820 270 0 1 {name=l43 sig_type=std_logic lab=sur}
 C {lab_pin.sym} 820 300 0 1 {name=l44 sig_type=std_logic lab=VDD}
 T {always on, copies MSu1} 850 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 300 0 0 {name=MSr2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 300 0 0 {name=MSr2 l=0.13u w=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 270 0 1 {name=l45 sig_type=std_logic lab=vr}
 C {lab_pin.sym} 1180 300 0 0 {name=l46 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1220 330 0 1 {name=l47 sig_type=std_logic lab=sdr}
@@ -140,16 +140,16 @@ C {lab_pin.sym} 1620 600 0 1 {name=l82 sig_type=std_logic lab=VSS}
 T {matches the sink unit, so vbn tracks it} 1650 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 600 0 0 {name=MB1 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 570 0 1 {name=l83 sig_type=std_logic lab=b1}
-C {lab_pin.sym} 1980 600 0 0 {name=l84 sig_type=std_logic lab=vctrl}
+C {lab_pin.sym} 1980 600 0 0 {name=l84 sig_type=std_logic lab=vx}
 C {lab_pin.sym} 2020 630 0 1 {name=l85 sig_type=std_logic lab=tb}
 C {lab_pin.sym} 2020 600 0 1 {name=l86 sig_type=std_logic lab=VSS}
-T {buffer ota, tail 40 uA to carry Icp} 2050 540 0 0 0.2 0.2 {}
+T {buffer first stage, fed back from vx; tail 40 uA} 2050 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 600 0 0 {name=MB2 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2420 570 0 1 {name=l87 sig_type=std_logic lab=vx}
-C {lab_pin.sym} 2380 600 0 0 {name=l88 sig_type=std_logic lab=vx}
+C {lab_pin.sym} 2420 570 0 1 {name=l87 sig_type=std_logic lab=o1}
+C {lab_pin.sym} 2380 600 0 0 {name=l88 sig_type=std_logic lab=vctrl}
 C {lab_pin.sym} 2420 630 0 1 {name=l89 sig_type=std_logic lab=tb}
 C {lab_pin.sym} 2420 600 0 1 {name=l90 sig_type=std_logic lab=VSS}
-T {pair, as MB1} 2450 540 0 0 0.2 0.2 {}
+T {pair, vctrl input} 2450 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2800 600 0 0 {name=MBt l=1u w=2u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2820 570 0 1 {name=l91 sig_type=std_logic lab=tb}
 C {lab_pin.sym} 2780 600 0 0 {name=l92 sig_type=std_logic lab=nb}
@@ -163,96 +163,127 @@ C {lab_pin.sym} 20 870 0 1 {name=l97 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 900 0 1 {name=l98 sig_type=std_logic lab=VDD}
 T {mirror load} 50 840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 900 0 0 {name=MB4 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 930 0 1 {name=l99 sig_type=std_logic lab=vx}
+C {lab_pin.sym} 420 930 0 1 {name=l99 sig_type=std_logic lab=o1}
 C {lab_pin.sym} 380 900 0 0 {name=l100 sig_type=std_logic lab=b1}
 C {lab_pin.sym} 420 870 0 1 {name=l101 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 420 900 0 1 {name=l102 sig_type=std_logic lab=VDD}
-T {mirror load} 450 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 800 900 0 0 {name=CX model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 800 870 0 1 {name=l103 sig_type=std_logic lab=vx}
-C {lab_pin.sym} 800 930 0 1 {name=l104 sig_type=std_logic lab=VSS}
-T {0.1 pF: buffer load pole} 850 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 900 0 0 {name=MI1n l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 870 0 1 {name=l105 sig_type=std_logic lab=presetb}
-C {lab_pin.sym} 1180 900 0 0 {name=l106 sig_type=std_logic lab=preset}
-C {lab_pin.sym} 1220 930 0 1 {name=l107 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1220 900 0 1 {name=l108 sig_type=std_logic lab=VSS}
-T {unit inverter} 1250 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 900 0 0 {name=MI1p l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 930 0 1 {name=l109 sig_type=std_logic lab=presetb}
-C {lab_pin.sym} 1580 900 0 0 {name=l110 sig_type=std_logic lab=preset}
-C {lab_pin.sym} 1620 870 0 1 {name=l111 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1620 900 0 1 {name=l112 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 900 0 0 {name=MT1n l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 870 0 1 {name=l113 sig_type=std_logic lab=vctrl}
-C {lab_pin.sym} 1980 900 0 0 {name=l114 sig_type=std_logic lab=preset}
-C {lab_pin.sym} 2020 930 0 1 {name=l115 sig_type=std_logic lab=vpre}
-C {lab_pin.sym} 2020 900 0 1 {name=l116 sig_type=std_logic lab=VSS}
-T {preset switch: charges Cf in a few ns} 2050 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 900 0 0 {name=MT1p l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2420 930 0 1 {name=l117 sig_type=std_logic lab=vctrl}
-C {lab_pin.sym} 2380 900 0 0 {name=l118 sig_type=std_logic lab=presetb}
-C {lab_pin.sym} 2420 870 0 1 {name=l119 sig_type=std_logic lab=vpre}
-C {lab_pin.sym} 2420 900 0 1 {name=l120 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 900 0 0 {name=MT2n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2820 870 0 1 {name=l121 sig_type=std_logic lab=gup}
-C {lab_pin.sym} 2780 900 0 0 {name=l122 sig_type=std_logic lab=presetb}
-C {lab_pin.sym} 2820 930 0 1 {name=l123 sig_type=std_logic lab=ib}
-C {lab_pin.sym} 2820 900 0 1 {name=l124 sig_type=std_logic lab=VSS}
-T {gate pass: no dc current, small} 2850 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1200 0 0 {name=MT2p l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1230 0 1 {name=l125 sig_type=std_logic lab=gup}
-C {lab_pin.sym} -20 1200 0 0 {name=l126 sig_type=std_logic lab=preset}
-C {lab_pin.sym} 20 1170 0 1 {name=l127 sig_type=std_logic lab=ib}
-C {lab_pin.sym} 20 1200 0 1 {name=l128 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 1200 0 0 {name=MT3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 1230 0 1 {name=l129 sig_type=std_logic lab=gup}
-C {lab_pin.sym} 380 1200 0 0 {name=l130 sig_type=std_logic lab=presetb}
-C {lab_pin.sym} 420 1170 0 1 {name=l131 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 420 1200 0 1 {name=l132 sig_type=std_logic lab=VDD}
-T {preset: up source off} 450 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 1200 0 0 {name=MT4n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 1170 0 1 {name=l133 sig_type=std_logic lab=gdn}
-C {lab_pin.sym} 780 1200 0 0 {name=l134 sig_type=std_logic lab=presetb}
-C {lab_pin.sym} 820 1230 0 1 {name=l135 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 820 1200 0 1 {name=l136 sig_type=std_logic lab=VSS}
-T {gate pass: no dc current, small} 850 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1200 0 0 {name=MT4p l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 1230 0 1 {name=l137 sig_type=std_logic lab=gdn}
-C {lab_pin.sym} 1180 1200 0 0 {name=l138 sig_type=std_logic lab=preset}
-C {lab_pin.sym} 1220 1170 0 1 {name=l139 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 1220 1200 0 1 {name=l140 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1200 0 0 {name=MT5 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 1170 0 1 {name=l141 sig_type=std_logic lab=gdn}
-C {lab_pin.sym} 1580 1200 0 0 {name=l142 sig_type=std_logic lab=preset}
-C {lab_pin.sym} 1620 1230 0 1 {name=l143 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1620 1200 0 1 {name=l144 sig_type=std_logic lab=VSS}
-T {preset: down sink off} 1650 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2000 1200 0 0 {name=CF model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2000 1170 0 1 {name=l145 sig_type=std_logic lab=vctrl}
-C {lab_pin.sym} 2000 1230 0 1 {name=l146 sig_type=std_logic lab=VSS}
-T {Cf: 26 x 26 um, about 1 pF, sets the loop gain with Icp} 2050 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2400 1200 0 0 {name=Csu model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 2400 1170 0 1 {name=l147 sig_type=std_logic lab=su}
-C {lab_pin.sym} 2400 1230 0 1 {name=l148 sig_type=std_logic lab=VSS}
-T {wire} 2450 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2800 1200 0 0 {name=Csd model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 2800 1170 0 1 {name=l149 sig_type=std_logic lab=sd}
-C {lab_pin.sym} 2800 1230 0 1 {name=l150 sig_type=std_logic lab=VSS}
-T {wire} 2850 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 1500 0 0 {name=Csur model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 0 1470 0 1 {name=l151 sig_type=std_logic lab=sur}
-C {lab_pin.sym} 0 1530 0 1 {name=l152 sig_type=std_logic lab=VSS}
-T {wire} 50 1440 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 400 1500 0 0 {name=Csdr model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 400 1470 0 1 {name=l153 sig_type=std_logic lab=sdr}
-C {lab_pin.sym} 400 1530 0 1 {name=l154 sig_type=std_logic lab=VSS}
-T {wire} 450 1440 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 800 1500 0 0 {name=Cgup model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 800 1470 0 1 {name=l155 sig_type=std_logic lab=gup}
-C {lab_pin.sym} 800 1530 0 1 {name=l156 sig_type=std_logic lab=VSS}
-T {wire} 850 1440 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1200 1500 0 0 {name=Cgdn model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1200 1470 0 1 {name=l157 sig_type=std_logic lab=gdn}
-C {lab_pin.sym} 1200 1530 0 1 {name=l158 sig_type=std_logic lab=VSS}
-T {wire} 1250 1440 0 0 0.2 0.2 {}
+T {mirror load, drives o1} 450 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 900 0 0 {name=MB5 l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 930 0 1 {name=l103 sig_type=std_logic lab=vx}
+C {lab_pin.sym} 780 900 0 0 {name=l104 sig_type=std_logic lab=o1}
+C {lab_pin.sym} 820 870 0 1 {name=l105 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 820 900 0 1 {name=l106 sig_type=std_logic lab=VDD}
+T {second stage: twice MB3 in width and current, so o1 sits at b1 and the offset stays flat} 850 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 900 0 0 {name=MB6a l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 870 0 1 {name=l107 sig_type=std_logic lab=vx}
+C {lab_pin.sym} 1180 900 0 0 {name=l108 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 1220 930 0 1 {name=l109 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1220 900 0 1 {name=l110 sig_type=std_logic lab=VSS}
+T {4 nmos units, 40 uA: sinks a whole idle current} 1250 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 900 0 0 {name=MB6b l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 870 0 1 {name=l111 sig_type=std_logic lab=vx}
+C {lab_pin.sym} 1580 900 0 0 {name=l112 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 1620 930 0 1 {name=l113 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1620 900 0 1 {name=l114 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 900 0 0 {name=MB6c l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 870 0 1 {name=l115 sig_type=std_logic lab=vx}
+C {lab_pin.sym} 1980 900 0 0 {name=l116 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 2020 930 0 1 {name=l117 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2020 900 0 1 {name=l118 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 900 0 0 {name=MB6d l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 870 0 1 {name=l119 sig_type=std_logic lab=vx}
+C {lab_pin.sym} 2380 900 0 0 {name=l120 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 2420 930 0 1 {name=l121 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2420 900 0 1 {name=l122 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 2800 900 0 0 {name=CC model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2800 870 0 1 {name=l123 sig_type=std_logic lab=o1}
+C {lab_pin.sym} 2800 930 0 1 {name=l124 sig_type=std_logic lab=vx}
+T {about 0.15 pF Miller capacitor} 2850 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 1200 0 0 {name=CX model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 0 1170 0 1 {name=l125 sig_type=std_logic lab=vx}
+C {lab_pin.sym} 0 1230 0 1 {name=l126 sig_type=std_logic lab=VSS}
+T {0.1 pF: buffer load pole} 50 1140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1200 0 0 {name=MI1n l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 1170 0 1 {name=l127 sig_type=std_logic lab=presetb}
+C {lab_pin.sym} 380 1200 0 0 {name=l128 sig_type=std_logic lab=preset}
+C {lab_pin.sym} 420 1230 0 1 {name=l129 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 420 1200 0 1 {name=l130 sig_type=std_logic lab=VSS}
+T {unit inverter} 450 1140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 1200 0 0 {name=MI1p l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 1230 0 1 {name=l131 sig_type=std_logic lab=presetb}
+C {lab_pin.sym} 780 1200 0 0 {name=l132 sig_type=std_logic lab=preset}
+C {lab_pin.sym} 820 1170 0 1 {name=l133 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 820 1200 0 1 {name=l134 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1200 0 0 {name=MT1n l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 1170 0 1 {name=l135 sig_type=std_logic lab=vctrl}
+C {lab_pin.sym} 1180 1200 0 0 {name=l136 sig_type=std_logic lab=preset}
+C {lab_pin.sym} 1220 1230 0 1 {name=l137 sig_type=std_logic lab=vpre}
+C {lab_pin.sym} 1220 1200 0 1 {name=l138 sig_type=std_logic lab=VSS}
+T {preset switch: charges Cf in a few ns} 1250 1140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1200 0 0 {name=MT1p l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 1230 0 1 {name=l139 sig_type=std_logic lab=vctrl}
+C {lab_pin.sym} 1580 1200 0 0 {name=l140 sig_type=std_logic lab=presetb}
+C {lab_pin.sym} 1620 1170 0 1 {name=l141 sig_type=std_logic lab=vpre}
+C {lab_pin.sym} 1620 1200 0 1 {name=l142 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1200 0 0 {name=MT2n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 1170 0 1 {name=l143 sig_type=std_logic lab=gup}
+C {lab_pin.sym} 1980 1200 0 0 {name=l144 sig_type=std_logic lab=presetb}
+C {lab_pin.sym} 2020 1230 0 1 {name=l145 sig_type=std_logic lab=ib}
+C {lab_pin.sym} 2020 1200 0 1 {name=l146 sig_type=std_logic lab=VSS}
+T {gate pass: no dc current, small} 2050 1140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 1200 0 0 {name=MT2p l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 1230 0 1 {name=l147 sig_type=std_logic lab=gup}
+C {lab_pin.sym} 2380 1200 0 0 {name=l148 sig_type=std_logic lab=preset}
+C {lab_pin.sym} 2420 1170 0 1 {name=l149 sig_type=std_logic lab=ib}
+C {lab_pin.sym} 2420 1200 0 1 {name=l150 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 1200 0 0 {name=MT3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2820 1230 0 1 {name=l151 sig_type=std_logic lab=gup}
+C {lab_pin.sym} 2780 1200 0 0 {name=l152 sig_type=std_logic lab=presetb}
+C {lab_pin.sym} 2820 1170 0 1 {name=l153 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2820 1200 0 1 {name=l154 sig_type=std_logic lab=VDD}
+T {preset: up source off} 2850 1140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1500 0 0 {name=MT4n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1470 0 1 {name=l155 sig_type=std_logic lab=gdn}
+C {lab_pin.sym} -20 1500 0 0 {name=l156 sig_type=std_logic lab=presetb}
+C {lab_pin.sym} 20 1530 0 1 {name=l157 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 20 1500 0 1 {name=l158 sig_type=std_logic lab=VSS}
+T {gate pass: no dc current, small} 50 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 1500 0 0 {name=MT4p l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 1530 0 1 {name=l159 sig_type=std_logic lab=gdn}
+C {lab_pin.sym} 380 1500 0 0 {name=l160 sig_type=std_logic lab=preset}
+C {lab_pin.sym} 420 1470 0 1 {name=l161 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 420 1500 0 1 {name=l162 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1500 0 0 {name=MT5 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 1470 0 1 {name=l163 sig_type=std_logic lab=gdn}
+C {lab_pin.sym} 780 1500 0 0 {name=l164 sig_type=std_logic lab=preset}
+C {lab_pin.sym} 820 1530 0 1 {name=l165 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 820 1500 0 1 {name=l166 sig_type=std_logic lab=VSS}
+T {preset: down sink off} 850 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 1500 0 0 {name=CF model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1200 1470 0 1 {name=l167 sig_type=std_logic lab=vctrl}
+C {lab_pin.sym} 1200 1530 0 1 {name=l168 sig_type=std_logic lab=VSS}
+T {Cf: 26 x 26 um, about 1 pF, sets the loop gain with Icp} 1250 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1600 1500 0 0 {name=Csu model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1600 1470 0 1 {name=l169 sig_type=std_logic lab=su}
+C {lab_pin.sym} 1600 1530 0 1 {name=l170 sig_type=std_logic lab=VSS}
+T {wire} 1650 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2000 1500 0 0 {name=Csd model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 2000 1470 0 1 {name=l171 sig_type=std_logic lab=sd}
+C {lab_pin.sym} 2000 1530 0 1 {name=l172 sig_type=std_logic lab=VSS}
+T {wire} 2050 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2400 1500 0 0 {name=Csur model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 2400 1470 0 1 {name=l173 sig_type=std_logic lab=sur}
+C {lab_pin.sym} 2400 1530 0 1 {name=l174 sig_type=std_logic lab=VSS}
+T {wire} 2450 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2800 1500 0 0 {name=Csdr model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 2800 1470 0 1 {name=l175 sig_type=std_logic lab=sdr}
+C {lab_pin.sym} 2800 1530 0 1 {name=l176 sig_type=std_logic lab=VSS}
+T {wire} 2850 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 0 1800 0 0 {name=Cgup model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 0 1770 0 1 {name=l177 sig_type=std_logic lab=gup}
+C {lab_pin.sym} 0 1830 0 1 {name=l178 sig_type=std_logic lab=VSS}
+T {wire} 50 1740 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 400 1800 0 0 {name=Cgdn model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 400 1770 0 1 {name=l179 sig_type=std_logic lab=gdn}
+C {lab_pin.sym} 400 1830 0 1 {name=l180 sig_type=std_logic lab=VSS}
+T {wire} 450 1740 0 0 0.2 0.2 {}

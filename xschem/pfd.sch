@@ -165,85 +165,162 @@ C {lab_pin.sym} 380 900 0 0 {name=l102 sig_type=std_logic lab=en}
 C {lab_pin.sym} 420 930 0 1 {name=l103 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 420 900 0 1 {name=l104 sig_type=std_logic lab=VSS}
 T {series en, wide} 450 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 900 0 0 {name=MUtgn l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 900 0 0 {name=MUtgn l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 870 0 1 {name=l105 sig_type=std_logic lab=Upg}
 C {lab_pin.sym} 780 900 0 0 {name=l106 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 820 930 0 1 {name=l107 sig_type=std_logic lab=Uqb}
 C {lab_pin.sym} 820 900 0 1 {name=l108 sig_type=std_logic lab=VSS}
-T {always on, small: matches the q inverter delay} 850 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 900 0 0 {name=MUtgp l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {always on, 0.6 um: Upg drives the delay chain} 850 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 900 0 0 {name=MUtgp l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 930 0 1 {name=l109 sig_type=std_logic lab=Upg}
 C {lab_pin.sym} 1180 900 0 0 {name=l110 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1220 870 0 1 {name=l111 sig_type=std_logic lab=Uqb}
 C {lab_pin.sym} 1220 900 0 1 {name=l112 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 900 0 0 {name=MUo1n l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 870 0 1 {name=l113 sig_type=std_logic lab=up}
-C {lab_pin.sym} 1580 900 0 0 {name=l114 sig_type=std_logic lab=Upg}
-C {lab_pin.sym} 1620 930 0 1 {name=l115 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 900 0 0 {name=MDtgn l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 870 0 1 {name=l113 sig_type=std_logic lab=Dpg}
+C {lab_pin.sym} 1580 900 0 0 {name=l114 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1620 930 0 1 {name=l115 sig_type=std_logic lab=Dqb}
 C {lab_pin.sym} 1620 900 0 1 {name=l116 sig_type=std_logic lab=VSS}
-T {drives 2 um steering gates} 1650 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 900 0 0 {name=MUo1p l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2020 930 0 1 {name=l117 sig_type=std_logic lab=up}
-C {lab_pin.sym} 1980 900 0 0 {name=l118 sig_type=std_logic lab=Upg}
-C {lab_pin.sym} 2020 870 0 1 {name=l119 sig_type=std_logic lab=VDD}
+T {always on, 0.6 um: Dpg drives the chain and the dn nand} 1650 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 900 0 0 {name=MDtgp l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 930 0 1 {name=l117 sig_type=std_logic lab=Dpg}
+C {lab_pin.sym} 1980 900 0 0 {name=l118 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2020 870 0 1 {name=l119 sig_type=std_logic lab=Dqb}
 C {lab_pin.sym} 2020 900 0 1 {name=l120 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 900 0 0 {name=MUo2n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2420 870 0 1 {name=l121 sig_type=std_logic lab=upb}
-C {lab_pin.sym} 2380 900 0 0 {name=l122 sig_type=std_logic lab=qu}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 900 0 0 {name=MU1n l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 870 0 1 {name=l121 sig_type=std_logic lab=U1}
+C {lab_pin.sym} 2380 900 0 0 {name=l122 sig_type=std_logic lab=Upg}
 C {lab_pin.sym} 2420 930 0 1 {name=l123 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2420 900 0 1 {name=l124 sig_type=std_logic lab=VSS}
-T {drives 2 um steering gates} 2450 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 900 0 0 {name=MUo2p l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2820 930 0 1 {name=l125 sig_type=std_logic lab=upb}
-C {lab_pin.sym} 2780 900 0 0 {name=l126 sig_type=std_logic lab=qu}
+T {chain: upb spans U1 to U3, up follows U2} 2450 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 900 0 0 {name=MU1p l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2820 930 0 1 {name=l125 sig_type=std_logic lab=U1}
+C {lab_pin.sym} 2780 900 0 0 {name=l126 sig_type=std_logic lab=Upg}
 C {lab_pin.sym} 2820 870 0 1 {name=l127 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2820 900 0 1 {name=l128 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=MDtgn l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1170 0 1 {name=l129 sig_type=std_logic lab=Dpg}
-C {lab_pin.sym} -20 1200 0 0 {name=l130 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 20 1230 0 1 {name=l131 sig_type=std_logic lab=Dqb}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=MU2n l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1170 0 1 {name=l129 sig_type=std_logic lab=U2}
+C {lab_pin.sym} -20 1200 0 0 {name=l130 sig_type=std_logic lab=U1}
+C {lab_pin.sym} 20 1230 0 1 {name=l131 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 1200 0 1 {name=l132 sig_type=std_logic lab=VSS}
-T {always on, small: matches the q inverter delay} 50 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 1200 0 0 {name=MDtgp l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 1230 0 1 {name=l133 sig_type=std_logic lab=Dpg}
-C {lab_pin.sym} 380 1200 0 0 {name=l134 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 420 1170 0 1 {name=l135 sig_type=std_logic lab=Dqb}
+T {chain, one gate delay} 50 1140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 1200 0 0 {name=MU2p l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 1230 0 1 {name=l133 sig_type=std_logic lab=U2}
+C {lab_pin.sym} 380 1200 0 0 {name=l134 sig_type=std_logic lab=U1}
+C {lab_pin.sym} 420 1170 0 1 {name=l135 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 420 1200 0 1 {name=l136 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 1200 0 0 {name=MDo1n l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 1170 0 1 {name=l137 sig_type=std_logic lab=dn}
-C {lab_pin.sym} 780 1200 0 0 {name=l138 sig_type=std_logic lab=Dpg}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1200 0 0 {name=MU3n l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 1170 0 1 {name=l137 sig_type=std_logic lab=U3}
+C {lab_pin.sym} 780 1200 0 0 {name=l138 sig_type=std_logic lab=U2}
 C {lab_pin.sym} 820 1230 0 1 {name=l139 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 820 1200 0 1 {name=l140 sig_type=std_logic lab=VSS}
-T {drives 2 um steering gates} 850 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1200 0 0 {name=MDo1p l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 1230 0 1 {name=l141 sig_type=std_logic lab=dn}
-C {lab_pin.sym} 1180 1200 0 0 {name=l142 sig_type=std_logic lab=Dpg}
+T {chain, one gate delay} 850 1140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1200 0 0 {name=MU3p l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 1230 0 1 {name=l141 sig_type=std_logic lab=U3}
+C {lab_pin.sym} 1180 1200 0 0 {name=l142 sig_type=std_logic lab=U2}
 C {lab_pin.sym} 1220 1170 0 1 {name=l143 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1220 1200 0 1 {name=l144 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1200 0 0 {name=MDo2n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 1170 0 1 {name=l145 sig_type=std_logic lab=dnb}
-C {lab_pin.sym} 1580 1200 0 0 {name=l146 sig_type=std_logic lab=qd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1200 0 0 {name=MUa1n l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 1170 0 1 {name=l145 sig_type=std_logic lab=upb}
+C {lab_pin.sym} 1580 1200 0 0 {name=l146 sig_type=std_logic lab=U1}
 C {lab_pin.sym} 1620 1230 0 1 {name=l147 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1620 1200 0 1 {name=l148 sig_type=std_logic lab=VSS}
-T {drives 2 um steering gates} 1650 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1200 0 0 {name=MDo2p l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2020 1230 0 1 {name=l149 sig_type=std_logic lab=dnb}
-C {lab_pin.sym} 1980 1200 0 0 {name=l150 sig_type=std_logic lab=qd}
-C {lab_pin.sym} 2020 1170 0 1 {name=l151 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2020 1200 0 1 {name=l152 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/cap_cpara.sym} 2400 1200 0 0 {name=Cup model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 2400 1170 0 1 {name=l153 sig_type=std_logic lab=up}
-C {lab_pin.sym} 2400 1230 0 1 {name=l154 sig_type=std_logic lab=VSS}
-T {wire to cp} 2450 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2800 1200 0 0 {name=Cupb model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 2800 1170 0 1 {name=l155 sig_type=std_logic lab=upb}
-C {lab_pin.sym} 2800 1230 0 1 {name=l156 sig_type=std_logic lab=VSS}
-T {wire to cp} 2850 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 1500 0 0 {name=Cdn model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 0 1470 0 1 {name=l157 sig_type=std_logic lab=dn}
-C {lab_pin.sym} 0 1530 0 1 {name=l158 sig_type=std_logic lab=VSS}
-T {wire to cp} 50 1440 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 400 1500 0 0 {name=Cdnb model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 400 1470 0 1 {name=l159 sig_type=std_logic lab=dnb}
-C {lab_pin.sym} 400 1530 0 1 {name=l160 sig_type=std_logic lab=VSS}
-T {wire to cp} 450 1440 0 0 0.2 0.2 {}
+T {upb: nor of U1 and U3, so the main switch makes first and breaks last} 1650 1140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1200 0 0 {name=MUa2n l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 1170 0 1 {name=l149 sig_type=std_logic lab=upb}
+C {lab_pin.sym} 1980 1200 0 0 {name=l150 sig_type=std_logic lab=U3}
+C {lab_pin.sym} 2020 1230 0 1 {name=l151 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2020 1200 0 1 {name=l152 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 1200 0 0 {name=MUa1p l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 1230 0 1 {name=l153 sig_type=std_logic lab=Una}
+C {lab_pin.sym} 2380 1200 0 0 {name=l154 sig_type=std_logic lab=U1}
+C {lab_pin.sym} 2420 1170 0 1 {name=l155 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2420 1200 0 1 {name=l156 sig_type=std_logic lab=VDD}
+T {series 2 um, paired with the dn nand fall} 2450 1140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 1200 0 0 {name=MUa2p l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2820 1230 0 1 {name=l157 sig_type=std_logic lab=upb}
+C {lab_pin.sym} 2780 1200 0 0 {name=l158 sig_type=std_logic lab=U3}
+C {lab_pin.sym} 2820 1170 0 1 {name=l159 sig_type=std_logic lab=Una}
+C {lab_pin.sym} 2820 1200 0 1 {name=l160 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1500 0 0 {name=MUin l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1470 0 1 {name=l161 sig_type=std_logic lab=up}
+C {lab_pin.sym} -20 1500 0 0 {name=l162 sig_type=std_logic lab=U2}
+C {lab_pin.sym} 20 1530 0 1 {name=l163 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 1500 0 1 {name=l164 sig_type=std_logic lab=VSS}
+T {idle up gate from U2, inside the upb window at both ends} 50 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 1500 0 0 {name=MUip l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 1530 0 1 {name=l165 sig_type=std_logic lab=up}
+C {lab_pin.sym} 380 1500 0 0 {name=l166 sig_type=std_logic lab=U2}
+C {lab_pin.sym} 420 1470 0 1 {name=l167 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 420 1500 0 1 {name=l168 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1500 0 0 {name=MD1n l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 1470 0 1 {name=l169 sig_type=std_logic lab=D1}
+C {lab_pin.sym} 780 1500 0 0 {name=l170 sig_type=std_logic lab=Dpg}
+C {lab_pin.sym} 820 1530 0 1 {name=l171 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 820 1500 0 1 {name=l172 sig_type=std_logic lab=VSS}
+T {chain: dn spans Dpg to D2, dnb follows D1} 850 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1500 0 0 {name=MD1p l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 1530 0 1 {name=l173 sig_type=std_logic lab=D1}
+C {lab_pin.sym} 1180 1500 0 0 {name=l174 sig_type=std_logic lab=Dpg}
+C {lab_pin.sym} 1220 1470 0 1 {name=l175 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1220 1500 0 1 {name=l176 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1500 0 0 {name=MD2n l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 1470 0 1 {name=l177 sig_type=std_logic lab=D2}
+C {lab_pin.sym} 1580 1500 0 0 {name=l178 sig_type=std_logic lab=D1}
+C {lab_pin.sym} 1620 1530 0 1 {name=l179 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1620 1500 0 1 {name=l180 sig_type=std_logic lab=VSS}
+T {chain, one gate delay} 1650 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1500 0 0 {name=MD2p l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 1530 0 1 {name=l181 sig_type=std_logic lab=D2}
+C {lab_pin.sym} 1980 1500 0 0 {name=l182 sig_type=std_logic lab=D1}
+C {lab_pin.sym} 2020 1470 0 1 {name=l183 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2020 1500 0 1 {name=l184 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 1500 0 0 {name=MDa1p l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 1530 0 1 {name=l185 sig_type=std_logic lab=dn}
+C {lab_pin.sym} 2380 1500 0 0 {name=l186 sig_type=std_logic lab=Dpg}
+C {lab_pin.sym} 2420 1470 0 1 {name=l187 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2420 1500 0 1 {name=l188 sig_type=std_logic lab=VDD}
+T {dn: nand of Dpg and D2, so the main switch makes first and breaks last} 2450 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 1500 0 0 {name=MDa2p l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2820 1530 0 1 {name=l189 sig_type=std_logic lab=dn}
+C {lab_pin.sym} 2780 1500 0 0 {name=l190 sig_type=std_logic lab=D2}
+C {lab_pin.sym} 2820 1470 0 1 {name=l191 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2820 1500 0 1 {name=l192 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1800 0 0 {name=MDa1n l=0.13u w=0.44u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1770 0 1 {name=l193 sig_type=std_logic lab=Dna}
+C {lab_pin.sym} -20 1800 0 0 {name=l194 sig_type=std_logic lab=Dpg}
+C {lab_pin.sym} 20 1830 0 1 {name=l195 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 1800 0 1 {name=l196 sig_type=std_logic lab=VSS}
+T {series 0.44 um sets the charge balance: 0.48 um gave about 2 ps more up charge at tt} 50 1740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1800 0 0 {name=MDa2n l=0.13u w=0.44u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 1770 0 1 {name=l197 sig_type=std_logic lab=dn}
+C {lab_pin.sym} 380 1800 0 0 {name=l198 sig_type=std_logic lab=D2}
+C {lab_pin.sym} 420 1830 0 1 {name=l199 sig_type=std_logic lab=Dna}
+C {lab_pin.sym} 420 1800 0 1 {name=l200 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1800 0 0 {name=MDin l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 1770 0 1 {name=l201 sig_type=std_logic lab=dnb}
+C {lab_pin.sym} 780 1800 0 0 {name=l202 sig_type=std_logic lab=D1}
+C {lab_pin.sym} 820 1830 0 1 {name=l203 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 820 1800 0 1 {name=l204 sig_type=std_logic lab=VSS}
+T {idle dn gate from D1, inside the dn window at both ends} 850 1740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1800 0 0 {name=MDip l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 1830 0 1 {name=l205 sig_type=std_logic lab=dnb}
+C {lab_pin.sym} 1180 1800 0 0 {name=l206 sig_type=std_logic lab=D1}
+C {lab_pin.sym} 1220 1770 0 1 {name=l207 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1220 1800 0 1 {name=l208 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/cap_cpara.sym} 1600 1800 0 0 {name=Cup model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1600 1770 0 1 {name=l209 sig_type=std_logic lab=up}
+C {lab_pin.sym} 1600 1830 0 1 {name=l210 sig_type=std_logic lab=VSS}
+T {wire to cp} 1650 1740 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2000 1800 0 0 {name=Cupb model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 2000 1770 0 1 {name=l211 sig_type=std_logic lab=upb}
+C {lab_pin.sym} 2000 1830 0 1 {name=l212 sig_type=std_logic lab=VSS}
+T {wire to cp} 2050 1740 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2400 1800 0 0 {name=Cdn model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 2400 1770 0 1 {name=l213 sig_type=std_logic lab=dn}
+C {lab_pin.sym} 2400 1830 0 1 {name=l214 sig_type=std_logic lab=VSS}
+T {wire to cp} 2450 1740 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2800 1800 0 0 {name=Cdnb model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 2800 1770 0 1 {name=l215 sig_type=std_logic lab=dnb}
+C {lab_pin.sym} 2800 1830 0 1 {name=l216 sig_type=std_logic lab=VSS}
+T {wire to cp} 2850 1740 0 0 0.2 0.2 {}
