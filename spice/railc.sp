@@ -15,8 +15,9 @@ XClo vlo VSS cap_cmim w=18e-6 l=18e-6 m=1 $ 0.5 pF, as vhi
 XCpre vpre VSS cparasitic C=5f $ wire to the preset switch
 XCw vctrl VSS cparasitic C=5f $ wire from the filter
 
-* window comparators
-Xhi VDD VSS clk vctrl vhi hi hi_b sacmp
-Xlo VDD VSS clk vlo vctrl lo lo_b sacmp
+* window comparators, offset trim tied to the middle code
+* Code 32 matches the comparator's fixed replica bank, so the trim adds no offset here.
+Xhi VDD VSS clk vctrl vhi hi hi_b VSS VSS VSS VSS VSS VDD sacmp
+Xlo VDD VSS clk vlo vctrl lo lo_b VSS VSS VSS VSS VSS VDD sacmp
 
 .ends railc

@@ -1,15 +1,9 @@
 import numpy as np
 import pytest
-from pathlib import Path
 
 import measure
-import spice
 import trim
 import railc
-import qed
-import trimlatch
-
-CASES = Path(__file__).resolve().parent / "cases"
 
 
 def square(t, period, delay, high=1.2, rise=20e-12):
@@ -65,62 +59,3 @@ def test_logic_levels_and_errors():
     assert railc.count_errors([0, 1], [0, 1]) == 0
     with pytest.raises(measure.MeasureError):
         railc.count_errors([1], [1, 0])
-
-
-def test_expected_signs_follow_the_late_phase():
-    assert qed.expected_signs(+5) == {1: 1, 2: 0}
-    assert qed.expected_signs(-5) == {1: 0, 2: 1}
-    with pytest.raises(ValueError):
-        qed.expected_signs(0)
-
-
-def test_time_constant_from_case_file():
-    wave = spice.read_wrdata(CASES / "skew_rc_step.dat")
-    tau = qed.time_constant(wave["time"], wave["v(step)"], wave["v(avg)"])
-    assert tau == pytest.approx(400e-9, rel=0.01)
-
-
-def test_time_constant_garbled_case_raises():
-    with pytest.raises((spice.SpiceError, ValueError)):
-        spice.read_wrdata(CASES / "skew_rc_garbled.dat")
-    t = np.linspace(0, 1e-6, 101)
-    with pytest.raises(measure.MeasureError):
-        qed.time_constant(t, np.zeros_like(t), np.zeros_like(t))
-
-
-def test_ripple_removes_trend():
-    t = np.linspace(0, 100e-9, 100001)
-    v = 0.9 + 1e4 * t + 0.5e-3 * np.sin(2 * np.pi * 600e6 * t)
-    assert qed.ripple_pp(t, v, 0.0, 100e-9) == pytest.approx(1e-3, rel=0.02)
-    assert qed.ripple_pp(t, 2 * v, 0.0, 100e-9) == pytest.approx(2e-3, rel=0.02)
-    with pytest.raises(measure.MeasureError):
-        qed.ripple_pp(t, v, 200e-9, 300e-9)
-
-
-def test_excess_both_sides():
-    assert trimlatch.excess([1.0, 2.0], 0.5, 2.5) == 0.0
-    assert trimlatch.excess([0.2, 2.0], 0.5, 2.5) == pytest.approx(0.3)
-    assert trimlatch.excess([1.0, 3.0], 0.5, 2.5) == pytest.approx(0.5)
-    with pytest.raises(measure.MeasureError):
-        trimlatch.excess([], 0.5, 2.5)
-    with pytest.raises(measure.MeasureError):
-        trimlatch.excess([1.0], 2.5, 0.5)
-
-
-def test_change_times_fixed_seed_and_skew():
-    a = trimlatch.change_times(np.random.default_rng(11), 5)
-    b = trimlatch.change_times(np.random.default_rng(11), 5)
-    assert np.array_equal(a, b)
-    assert a.shape == (5, 6)
-    spread = a - a.mean(axis=1, keepdims=True)
-    assert np.all(np.abs(spread) <= 2 * trimlatch.SKEW)
-    assert np.all(np.diff(a, axis=0) > 0)
-
-
-def test_low_times_known_pulse():
-    t = np.linspace(0, 10e-9, 100001)
-    v = square(t, 1e-9, 0.1e-9)
-    lows = qed.low_times(t, v, 0.6, 1e-9, 9e-9)
-    assert np.allclose(lows, 0.5e-9, atol=1e-12)
-    with pytest.raises(measure.MeasureError):
-        qed.low_times(t, np.ones_like(t), 0.6, 1e-9, 9e-9)

@@ -1,0 +1,158 @@
+sacmp through the qed mux path: hysteresis and offset calibration
+
+.param tclk={8/600e6} vcm={0.75*vdd} span=1m nstep=80
+.param t1={2*tclk} t2={t1+nstep*tclk} t3={t2+nstep*tclk}
+.csparam vdd_c={vdd}
+.csparam tclk_c={tclk}
+.csparam t1_c={t1}
+.csparam t2_c={t2}
+.csparam t3_c={t3}
+.csparam vcm_c={vcm}
+
+* supplies
+VDD VDD 0 {vdd}
+VSS VSS 0 0
+
+* averages: both ends of the rppd and cmim ride on the source, so the mux path sees the
+* average's impedance while the ramp reaches the comparator with no filter lag
+Vramp srcp 0 pwl(0 {vcm-span} {t1} {vcm-span} {t2} {vcm+span} {t3} {vcm-span})
+Vref srcn 0 {vcm}
+Vside srcq 0 {vcm}
+XRp srcp avp VSS rppd w=0.5e-6 l=389e-6 b=0 m=1
+XCp avp srcp cap_cmim w=36.5e-6 l=36.5e-6 m=1
+XRn srcn avn VSS rppd w=0.5e-6 l=389e-6 b=0 m=1
+XCn avn srcn cap_cmim w=36.5e-6 l=36.5e-6 m=1
+XRq srcq avq VSS rppd w=0.5e-6 l=389e-6 b=0 m=1
+XCq avq srcq cap_cmim w=36.5e-6 l=36.5e-6 m=1
+
+* qed's mux path at sel = 1: before = avg0 (avn), after = avg1 (avp)
+Xb0 VDD VSS sel0 avq avn before_lo qed_mux2
+Xb1 VDD VSS sel0 avq avq before_hi qed_mux2
+Xb2 VDD VSS sel1 before_lo before_hi before qed_mux2
+Xf0 VDD VSS sel0 avn avp after_lo qed_mux2
+Xf1 VDD VSS sel0 avq avq after_hi qed_mux2
+Xf2 VDD VSS sel1 after_lo after_hi after qed_mux2
+Xc0 VDD VSS chop after before chp qed_mux2
+Xc1 VDD VSS chop before after chn qed_mux2
+Xk0 VDD VSS cal chp before inp_m qed_mux2
+Xk1 VDD VSS cal chn before inn qed_mux2
+
+* offset added in series with the comparator input
+Vos inp_m inp dc 0
+
+* controls through 1 kOhm
+Vsel0 sel0_s 0 {vdd}
+Rsel0 sel0_s sel0 1k
+Vsel1 sel1_s 0 0
+Rsel1 sel1_s sel1 1k
+Vchop chop_s 0 0
+Rchop chop_s chop 1k
+Vcal cal_s 0 0
+Rcal cal_s cal 1k
+Vt0 ot0_s 0 0
+Rt0 ot0_s ot0 1k
+Vt1 ot1_s 0 0
+Rt1 ot1_s ot1 1k
+Vt2 ot2_s 0 0
+Rt2 ot2_s ot2 1k
+Vt3 ot3_s 0 0
+Rt3 ot3_s ot3 1k
+Vt4 ot4_s 0 0
+Rt4 ot4_s ot4 1k
+Vt5 ot5_s 0 {vdd}
+Rt5 ot5_s ot5 1k
+
+* clk8 at 75 MHz, 50 ps edges through two inverters
+Vclk clk_s 0 pulse(0 {vdd} 5n 50p 50p {tclk/2-50p} {tclk})
+Rclk clk_s clk_in 50
+XK1p clk_b clk_in VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+XK1n clk_b clk_in VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+XK2p clk clk_b VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+XK2n clk clk_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+XCk clk VSS cparasitic C=5f
+
+* comparator and the output XOR's load
+Xcmp VDD VSS clk inp inn q qb ot0 ot1 ot2 ot3 ot4 ot5 sacmp
+XLq q VSS cparasitic C=3f
+XLqb qb VSS cparasitic C=3f
+
+.option method=trap reltol=1e-5
+
+.control
+let half = vdd_c / 2
+let hyst = 0
+let worst = 0
+
+* ramp at the middle code with no added offset
+tran 100p $&t3_c
+meas tran tup when v(q)=$&half rise=1 td=$&t1_c
+meas tran tdn when v(q)=$&half fall=1 td=$&t2_c
+meas tran vup find v(srcp) at=$&tup
+meas tran vdn find v(srcp) at=$&tdn
+let h = (vup - vdn) * 1000
+let mid = ((vup + vdn) / 2 - vcm_c) * 1000
+echo "middle code: trips $&mid mV apart by $&h mV"
+let hyst = h
+destroy all
+
+foreach offset 8m -8m
+  alter vos dc = $offset
+
+  * binary search with one average on both inputs, 16 decisions a bit
+  alter vcal dc = $&vdd_c
+  let code = 0
+  let bit = 32
+  while bit >= 1
+    let trial = code + bit
+    let rest = trial
+    let k = 0
+    while k < 6
+      let level = (rest - 2 * floor(rest / 2)) * vdd_c
+      alter vt$&k dc = $&level
+      let rest = floor(rest / 2)
+      let k = k + 1
+    end
+    let stop = 19 * tclk_c
+    let t_from = 7n + 2 * tclk_c
+    let t_to = 7n + 18 * tclk_c
+    tran 100p $&stop
+    meas tran qavg avg v(q) from=$&t_from to=$&t_to
+    if qavg > half
+      let code = trial
+    end
+    destroy all
+    let bit = floor(bit / 2)
+  end
+
+  * ramp at the code found
+  let rest = code
+  let k = 0
+  while k < 6
+    let level = (rest - 2 * floor(rest / 2)) * vdd_c
+    alter vt$&k dc = $&level
+    let rest = floor(rest / 2)
+    let k = k + 1
+  end
+  alter vcal dc = 0
+  tran 100p $&t3_c
+  meas tran tup when v(q)=$&half rise=1 td=$&t1_c
+  meas tran tdn when v(q)=$&half fall=1 td=$&t2_c
+  meas tran vup find v(srcp) at=$&tup
+  meas tran vdn find v(srcp) at=$&tdn
+  let h = (vup - vdn) * 1000
+  let mid = ((vup + vdn) / 2 - vcm_c) * 1000
+  echo "offset $offset V: code $&code, residual $&mid mV, trips apart by $&h mV"
+  if h > hyst
+    let hyst = h
+  end
+  if abs(mid) > worst
+    let worst = abs(mid)
+  end
+  destroy all
+end
+
+echo "hysteresis_mv = $&hyst"
+echo "cal_offset_mv = $&worst"
+.endc
+
+.end
