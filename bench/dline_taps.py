@@ -17,10 +17,6 @@ TAPS = tuple(f"tap{k}" for k in range(1, 9))
 CYCLES = 8
 SEARCH_STEPS = 6
 
-# Last reference inverter (PMOS um, NMOS um, wire fF). It is weak on purpose, so that ref reaches
-# dline with an edge like a tap's at 600 MHz: stage 1 and the refd driver then time like the rest.
-REF_DRIVE = tuple(float(x) for x in os.environ.get("TAPS_REF_DRIVE", "0.8 0.4 20").split())
-
 
 class TapsError(RuntimeError):
     pass
@@ -44,11 +40,8 @@ def deck(band, vctrl, period, duty, vdd, cycles=CYCLES, outputs=False):
     lines += [
         f"vsrc src 0 pulse({vdd} 0 0.2n 40p 40p {period - high - 80e-12:.5g} {period:.5g})",
         "rsrc src srcr 50",
-        "xbp1 refb srcr VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 m=1",
-        "xbn1 refb srcr VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1",
-        f"xbp2 ref refb VDD VDD sg13_lv_pmos w={REF_DRIVE[0]}u l=0.13u ng=1 m=1",
-        f"xbn2 ref refb VSS VSS sg13_lv_nmos w={REF_DRIVE[1]}u l=0.13u ng=1 m=1",
-        f"xwref ref VSS cparasitic C={REF_DRIVE[2]}f",
+        line.REF_DRIVER,
+        line.REF_LOADS,
         "xdut VDDL VSS ref run vctrl b0 b1 b2 en_pfd refd fb tap3 tap5 tap8 ph0 ph90 ph180 ph270 dline",
     ]
     for tap in ("tap3", "tap5", "tap8"):
@@ -62,7 +55,7 @@ def deck(band, vctrl, period, duty, vdd, cycles=CYCLES, outputs=False):
     for node in PHASES:
         if outputs:
             code = " ".join(["VSS"] * 5 + ["VDD"])
-            lines += [f"xtrim_{node} VDD VSS {node} tr_{node} {code} trim",
+            lines += [f"xtrim_{node} VDD VSS {node} tr_{node} {code} VDD trim",
                       f"xbuf_{node} VDD VSS tr_{node} out_{node} obuf",
                       f"xload_{node} out_{node} VSS cap_cmim w=10u l=10u"]
         else:

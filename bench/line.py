@@ -18,11 +18,26 @@ BANDS = range(8)
 # Typical-corner guess of D at the window bottom, band 0 to 7 (ns), and of D across the window
 # relative to it. Only the reference period comes from them; each band after the first starts
 # from what the band before it measured.
-D_GUESS_NS = (2.09, 2.76, 3.50, 4.23, 5.04, 5.77, 6.53, 7.26)
-SHAPE_GUESS = (1.0, 0.74, 0.61, 0.55, 0.52)
+D_GUESS_NS = (1.71, 2.36, 3.07, 3.74, 4.50, 5.10, 5.80, 6.40)
+SHAPE_GUESS = (1.0, 0.82, 0.71, 0.64, 0.60)
 
 # Drive the line a little slower than its lock frequency so that every period holds one edge pair.
 PERIOD_MARGIN = 1.25
+
+# The pin's driver as the condition of use states it: a copy of the stage's restoring inverter
+# (6/3 um) on flaquad's supply, here fed from a kit-size inverter.
+REF_DRIVER = """xbp1 refb srcr VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+xbn1 refb srcr VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+xbp2 ref refb VDD VDD sg13_lv_pmos w=6u l=0.13u ng=1 m=1
+xbn2 ref refb VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 m=1"""
+
+# What the analog top hangs on the pin besides dline: lockdet's and ref_in's input inverters
+REF_LOADS = """xlrp lr ref VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+xlrn lr ref VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+xrip ri ref VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1
+xrin ri ref VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
+xwlr lr VSS cparasitic C=2f
+xwri ri VSS cparasitic C=2f"""
 
 
 class LineError(RuntimeError):
@@ -135,20 +150,17 @@ def deck(band, points, vdd):
     lines += [f"vb{i} b{i} 0 {vdd * bits[i]}" for i in range(3)]
     lines += [
         "",
-        "* reference: 40 ps pulse through 50 ohm and a kit inverter pair, high first so that",
-        "* start takes run on the first falling edge and the next rising edge enters the line.",
-        "* The last inverter is weak on purpose: ref must reach dline with an edge like a tap's.",
+        "* reference: 40 ps pulse through 50 ohm and a kit inverter, high first so that start",
+        "* takes run on the first falling edge and the next rising edge enters the line. The pin",
+        "* is driven by a copy of the stage's restoring inverter, as its condition of use says.",
         f"vsrc src 0 pulse({vdd} 0 0.2n 40p 40p {first_period / 2 - 40e-12:.5g} {first_period:.5g})",
         "rsrc src srcr 50",
-        "xbp1 refb srcr VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 m=1",
-        "xbn1 refb srcr VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1",
-        "xbp2 ref refb VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1",
-        "xbn2 ref refb VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1",
-        "xwref ref VSS cparasitic C=20f",
+        REF_DRIVER,
         "",
         "xdut VDDL VSS ref run vctrl b0 b1 b2 en_pfd refd fb tap3 tap5 tap8 ph0 ph90 ph180 ph270 dline",
         "",
         "* lockdet inputs on taps 3, 5, 8; pfd inputs on refd, fb; trim inputs on the phases",
+        REF_LOADS,
     ]
     for tap in ("tap3", "tap5", "tap8"):
         lines += [f"xlp_{tap} l_{tap} {tap} VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1",

@@ -60,6 +60,7 @@ def loop_deck(fref_hz, duty, cycles, vdd, ctrl_delay_s):
     core_ports = " ".join(
         ["VDD", "0", "ref", "rst_n", "bias_en_a", "b0_a", "b1_a", "b2_a", "run_a", "preset_a", "td_en_a"]
         + [f"t{p}_{b}_a" for p in range(4) for b in range(6)]
+        + ["VDD"] * 4
         + ["sel0_a", "sel1_a", "chop_a"]
         + [f"q{i}" for i in range(64)]
         + ["clk8", "hi", "lo", "early", "late", "harm", "qsign", "out0", "out90", "out180", "out270",
@@ -84,14 +85,14 @@ def loop_deck(fref_hz, duty, cycles, vdd, ctrl_delay_s):
 * supply ramp from zero, so the run starts as the chip powers up
 VDD VDD 0 pwl(0 0 {T_RAMP_S} {{vdd}})
 
-* reference with real edges and source impedance, through the converter's clock driver
+* reference with real edges and source impedance; the pin is driven by a copy of the line's
+* restoring inverter on flaquad's supply, as its condition of use says
 Vref refsrc 0 pulse(0 {{vdd}} 2n {edge} {edge} {high} {period})
 Rref refsrc refin 50
-Xdrv1p refb refin VDD VDD sg13_lv_pmos w=1.6u l=0.13u ng=1 m=1
-Xdrv1n refb refin 0 0 sg13_lv_nmos w=0.8u l=0.13u ng=1 m=1
-Xdrv2p ref refb VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1
-Xdrv2n ref refb 0 0 sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
-Xdrvw ref 0 cparasitic C=20f
+Xdrv1p refb refin VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+Xdrv1n refb refin 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+Xdrv2p ref refb VDD VDD sg13_lv_pmos w=6u l=0.13u ng=1 m=1
+Xdrv2n ref refb 0 0 sg13_lv_nmos w=3u l=0.13u ng=1 m=1
 
 * converter enable
 Ven rst_src 0 pwl(0 0 {T_ENABLE_S} 0 {T_ENABLE_S + 100e-12} {{vdd}})

@@ -2,7 +2,7 @@
 
 module flaquad_band #(
   // seven 6-bit thresholds, band 1 in the lowest six bits
-  parameter logic [41:0] Thresholds = {6'd50, 6'd44, 6'd39, 6'd33, 6'd28, 6'd22, 6'd17}
+  parameter logic [41:0] Thresholds = {6'd42, 6'd36, 6'd30, 6'd26, 6'd23, 6'd20, 6'd16}
 ) (
   input  logic [5:0] count_i,
   output logic [2:0] band_o

@@ -6,8 +6,9 @@ module flaquad_ctrl #(
   parameter int unsigned     LockSamples    = 16,
   parameter int unsigned     LossSamples    = 4,
   // Least count for bands 7 down to 1, fitted from the line and detector benches at tt, slow and
-  // fast so that the chosen band holds the period near the middle of its control window.
-  parameter logic [41:0]     BandThresholds = {6'd39, 6'd35, 6'd31, 6'd27, 6'd23, 6'd20, 6'd16}
+  // fast: every period from 300 to 600 MHz lands in a band whose control window holds it with
+  // 8.7 % or more to spare (slow, 600 MHz, band 0 is the closest).
+  parameter logic [41:0]     BandThresholds = {6'd42, 6'd36, 6'd30, 6'd26, 6'd23, 6'd20, 6'd16}
 ) (
   input  logic        clk_i,
   input  logic        rst_ni,

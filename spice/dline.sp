@@ -6,7 +6,7 @@
 xstart VDD VSS ref run run_line en_pfd start
 xctrl VDD VSS vctrl vn vp dl_ctrl
 
-* eight stages, ref to tap 8
+* eight stages from the ref pin to tap 8, with no gate between the pin and stage 1
 xs1 VDD VSS ref run_line tap1 vn vp b0 b1 b2 dl_stage
 xs2 VDD VSS tap1 VDD tap2 vn vp b0 b1 b2 dl_stage
 xs3 VDD VSS tap2 VDD tap3 vn vp b0 b1 b2 dl_stage
@@ -25,12 +25,11 @@ xc90 VDD VSS tap2 tap3 tap6 tap7 ph90 edge_comb
 xc180 VDD VSS tap4 tap5 tap8 tap1 ph180 edge_comb
 xc270 VDD VSS tap6 tap7 tap2 tap3 ph270 edge_comb
 
-* pfd drivers: refd is the replica of the fb path
-* ref must arrive with an edge like a tap's, or stage 1 and xrefd no longer time like the rest.
+* pfd receivers: the ref pin and tap 8, each with the same load
 xrefd VDD VSS ref refd ref_pfd
 xfb VDD VSS tap8 fb ref_pfd
 
-* fb driver dummies on taps 1-7
+* receiver dummies on taps 1-7
 xd1 VDD VSS tap1 d1 ref_pfd
 xd2 VDD VSS tap2 d2 ref_pfd
 xd3 VDD VSS tap3 d3 ref_pfd
@@ -56,15 +55,23 @@ xwl4 l4 VSS cparasitic C=2f
 xwl6 l6 VSS cparasitic C=2f
 xwl7 l7 VSS cparasitic C=2f
 
-* tap wires, about 10 um each to the combiners
-xw1 tap1 VSS cparasitic C=2f
-xw2 tap2 VSS cparasitic C=2f
-xw3 tap3 VSS cparasitic C=2f
-xw4 tap4 VSS cparasitic C=2f
-xw5 tap5 VSS cparasitic C=2f
-xw6 tap6 VSS cparasitic C=2f
-xw7 tap7 VSS cparasitic C=2f
-xw8 tap8 VSS cparasitic C=2f
-xwr run_line VSS cparasitic C=2f
+* The pin also carries start, lockdet and ref_in (1.0/0.5, 0.6/0.3 and 1.2/0.6 um inputs), where
+* tap 8 carries two combiner inputs (2 x 1.2/1.2 um). This dummy makes up the difference, so
+* both pfd receivers see the same edge.
+xrp ra ref VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+xrn ra ref VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+xwra ra VSS cparasitic C=2f
+
+* tap wires from the placement: each tap reaches a combiner up to half the line away
+xwr ref VSS cparasitic C=15f
+xw1 tap1 VSS cparasitic C=15f
+xw2 tap2 VSS cparasitic C=15f
+xw3 tap3 VSS cparasitic C=15f
+xw4 tap4 VSS cparasitic C=15f
+xw5 tap5 VSS cparasitic C=15f
+xw6 tap6 VSS cparasitic C=15f
+xw7 tap7 VSS cparasitic C=15f
+xw8 tap8 VSS cparasitic C=15f
+xwrl run_line VSS cparasitic C=2f
 
 .ends dline

@@ -13,18 +13,18 @@ C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=R1 w=2e-6 l=0.5e-6 model=rppd body=VSS spic
 C {lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=vctrl}
 C {lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=vn}
 T {about 100 ohm: vn is vctrl at DC, starve-gate kicks stay off the filter} 40 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 250 0 0 0 {name=MNM l=0.26u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 250 0 0 0 {name=MNM l=0.26u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 270 -30 0 0 {name=l3 sig_type=std_logic lab=vp}
 C {lab_pin.sym} 270 30 0 0 {name=l4 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 230 0 0 0 {name=l5 sig_type=std_logic lab=vn}
 C {lab_pin.sym} 270 0 0 0 {name=l6 sig_type=std_logic lab=VSS}
-T {1/4 of a starving NMOS: vp settles within a few cycles} 290 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 0 0 0 {name=MPM l=0.26u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {half of a starving NMOS, in the same 2.5 um fingers} 290 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 0 0 0 {name=MPM l=0.26u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 -30 0 0 {name=l7 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 520 30 0 0 {name=l8 sig_type=std_logic lab=vp}
 C {lab_pin.sym} 480 0 0 0 {name=l9 sig_type=std_logic lab=vp}
 C {lab_pin.sym} 520 0 0 0 {name=l10 sig_type=std_logic lab=VDD}
-T {1/4 of a starving PMOS, so both starve currents match} 540 -60 0 0 0.2 0.2 {}
+T {about half of a starving PMOS: pull-up and pull-down currents of x within 10 % over the window} 540 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 750 0 0 0 {name=CWN model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 750 -30 0 0 {name=l11 sig_type=std_logic lab=vn}
 C {lab_pin.sym} 750 30 0 0 {name=l12 sig_type=std_logic lab=VSS}
