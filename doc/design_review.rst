@@ -91,8 +91,8 @@ First review
      - A trim code changing on clk8 can land while an edge passes and move it by up to 25 ps.
      - medium
      - Each trim cell latches its code while its own phase is low.
-     - ``trimlatch`` bench at every corner (``glitch_ps``). It fails: one latch a bit can't stop
-       skewed bits from straddling its closing edge. On the pending list.
+     - ``trimlatch`` bench at every corner (``glitch_ps``), met since the cell registers the code
+       under a synchronised load (R18).
    * - R12
      - The full trim walk over 30 samples needs 25 to 100 CPU-hours.
      - high
@@ -128,3 +128,129 @@ Second review
      - The qed time constant is stated (402 ns at tt, in ``spice/qed.sp``), and the trim loop
        must wait at least five time constants after each step before it uses a decision.
      - Not built yet (trim loop in the logic, calibration in the model).
+
+Review of the first loop
+------------------------
+
+The first transistor loop was reviewed after it landed, by reading its netlists, RTL and benches and
+by short runs of single blocks. Rows R26 to R32 come from later readings of the revised plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 25 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R13
+     - The pfd's receivers and stage 1 saw a sharp reference against slow starved tap edges, so
+       tap 8 settled 36 to 88 ps off the reference.
+     - high
+     - Each stage is one starved NAND with its band capacitors and one restoring inverter. The
+       ``ref`` pin drives stage 1 and one pfd receiver, tap 8 the other with the same load, and
+       ``ref_in`` buffers only the detector and the divider.
+     - ``stages`` bench (``stage1_err_ps``) and the ``loop`` bench at every corner and both
+       frequencies, judged at the pin.
+   * - R14
+     - The pfd and pump give net up charge at zero phase error, about 16 ps of static error at
+       slow.
+     - high
+     - Both switch pairs of the pump make before they break, with equal main-switch windows.
+     - ``pfd`` bench (``zero_charge_ps``), every corner.
+   * - R15
+     - The range at slow rested on 2 fF of tap wire.
+     - high
+     - Wire loads from the planned placement (15 fF a tap), band 0 at least 720 MHz at slow.
+     - ``line`` bench with 15 fF a tap. The 720 MHz target is not met yet (pending).
+   * - R16
+     - The preset after a band step lasts one clk8 against a 36 to 50 ns time constant.
+     - high
+     - Preset for at least three time constants, or a buffered vpre.
+     - Not built yet (pending).
+   * - R17
+     - The StrongARM's latch loads one side by its state, about 8 mV of hysteresis.
+     - high
+     - The latch is driven through two equal inverters. qed gets a 6-bit offset trim and a ``cal``
+       path.
+     - ``sacmp`` bench (hysteresis, offset after calibration), every corner. ``qed`` bench at tt
+       in CI, the cases at slow and fast by hand (pending). The spacing gates still read the
+       0 to 90 spacing short (pending).
+   * - R18
+     - Trim bits skewed by 100 ps straddle the latch's closing edge.
+     - medium
+     - Code and ``load``: the cell registers the code on its phase's falling edge while the
+       synchronised load is high.
+     - ``trimlatch`` bench, every corner.
+   * - R19
+     - Band stepping has no exit but lock.
+     - high
+     - One reversal, then STATUS.band_gap (STATUS.rail at the ends), lock low.
+     - Not built yet (pending).
+   * - R20
+     - One wrong detector flop sets the count in every sample.
+     - high
+     - Majority of each bit and its two neighbours before the scan.
+     - Not built yet (pending).
+   * - R21
+     - The logic bench replaces the shipped band table with its own.
+     - medium
+     - One table, each threshold tested at t−1 and t.
+     - Not built yet (pending).
+   * - R22
+     - A stopped reference leaves ``lock`` high.
+     - medium
+     - ``ref_ok`` from a retriggered one-shot on clk8 drops lock at once.
+     - Not built yet (pending).
+   * - R23
+     - The loop check takes 44 to 62 CPU-minutes a corner, and CI 76 minutes.
+     - high
+     - Two-run form in CI, every CI bench within 20 CPU-minutes, the run from enable as
+       ``make startup``.
+     - Not built yet (pending). The README records the CPU time of each bench.
+   * - R24
+     - The stock flow's reader rejects a function ``return``.
+     - medium
+     - Plain assignment, or the slang front end.
+     - Not built yet (flow, pending).
+   * - R25
+     - The lock-time budget left out reset and bias before measurement.
+     - medium
+     - Budget from enable, one band step within 150 cycles.
+     - Not built yet (model lock sweep, pending).
+   * - R26
+     - Judging lock against a stage 0 output instead of the pin would hide 0.24 ns.
+     - high
+     - No stage 0 and no buffer between the pin and the line; the rows stay at the pin.
+     - ``loop`` bench measures tap 8 against ``ref`` itself.
+   * - R27
+     - spe_ps from a run with a behavioural line can't see edge, receiver or loading errors.
+     - high
+     - spe_ps from the transistor run.
+     - The ``loop`` bench is all transistors today; the two-run form is not built yet.
+   * - R28
+     - A settling run with only the line and div8 behavioural does not fit CI.
+     - high
+     - The settling run starts at the band choice with td off.
+     - Not built yet (pending).
+   * - R29
+     - step_err_pct as a share of the step can't fail.
+     - high
+     - Share of the transistor run's largest error after the first cycle.
+     - Not built yet (model, pending).
+   * - R30
+     - The ten-cycle run starts from the fitted line's vctrl and with td off.
+     - medium
+     - Offsets from the transistor line bench, signs against the first cycle's error.
+     - Not built yet (pending).
+   * - R31
+     - An edge range at the pin does not make its edge match a restored tap's.
+     - high
+     - The pin is driven by a copy of the restoring inverter and loaded like a tap.
+     - ``stages`` bench and every loop run use that driver; ``dline`` loads the pin like tap 8.
+   * - R32
+     - Two starved gates and a restoring pair a stage can't reach the range.
+     - high
+     - One starved NAND and one restoring inverter a stage, with matched starving currents.
+     - ``line`` bench (range, overlap) and ``stages`` bench (``pulse_min_pct``), every corner.

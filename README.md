@@ -9,68 +9,92 @@ fixed cell delays at start-up and picks the line's coarse band from that count, 
 lock on a harmonic.
 
 ```
-ref ──► start ──► 8 × dl_stage (starved NAND + starved inverter + band caps) ── tap1..tap8
- │                    ▲ vn, vp ◄── dl_ctrl ◄── vctrl ◄── cp + Cf ◄── pfd ◄── refd (ref_pfd), fb (tap 8)
- │                    │                        │
- │                    b2 b1 b0                 └──► railc (hi, lo)
- │   taps ──► 4 × edge_comb ──► 4 × trim ──► 4 × obuf ──► out0 out90 out180 out270 (150 fF each)
- │                                                          └──► qed ──► qsign
- ├──► td: 64 × td_cell, 64 × tspc on ref ↑ ──► q[63:0]
- ├──► lockdet (taps 3, 5, 8) ──► early, late, harm
- └──► div8 ──► clk8 ──► flaquad_ctrl (SystemVerilog): count, vote, band, run, preset, lock
-bias (beta multiplier) ──► cp
+ref ─┬──► 8 × dl_stage (starved NAND + band caps + restoring inverter) ── tap1..tap8
+     │        ▲ run_line (stage 1) ◄── start        ▲ vn, vp ◄── dl_ctrl ◄── vctrl ◄── cp + Cf ◄── pfd
+     ├──► ref_pfd ─► refd ─────────────────────────────────────────────────────────────────┘    ▲
+     │                                      tap8 ─► ref_pfd ─► fb ─────────────────────────────┘
+     │   taps ──► 4 × edge_comb ──► 4 × trim (code + load) ──► 4 × obuf ──► out0 out90 out180 out270 (150 fF each)
+     │                                                                          └──► qed ──► qsign
+     ├──► lockdet (taps 3, 5, 8) ──► early, late, harm             vctrl ──► railc (hi, lo)
+     └──► ref_in ─► ref_i ─┬──► td: 64 × td_cell, 64 × tspc on ref_i ↑ ──► q[63:0]
+                           └──► div8 ──► clk8 ──► flaquad_ctrl (SystemVerilog): count, vote, band, run, preset, lock
+bias (beta multiplier) ──► cp, railc
 ```
 
 ## Results
 
-Every figure below is schematic (estimated wire loads, no layout yet) and comes from the first
-whole `.ci/run` of this tree (`signoff run signoff/flaquad.toml`), except the cp, pfd, startpfd and
-trimlatch rows, which come from `signoff sim` runs of those benches after their signoff entries were
-corrected, and the duty row at fast, rerun with `signoff sim` after its band was set to band 3, the
-band that the loop's detector count picked at 600 MHz there. The runs cover the three corners of the specification: tt (27 °C,
-1.20 V), slow (ss, 125 °C, 1.14 V, passives worst) and fast (ff, −40 °C, 1.26 V, passives best).
-The model rows, the skew rows and the logic's flow are not built yet and stand on the pending list
-(`signoff/pending`), which CI prints. That first run ended `SIGNOFF FAIL`, for three causes that were
-corrected after it (`doc/failures.md`, last section), and the whole of CI has not been run again
-since. With every miss on the pending list a run ends `SIGNOFF OPEN`, which is not a sign-off. A dash
-means that the run did not lock, so it gives no static phase error.
+Every figure below is schematic (estimated wire loads, no layout yet) and comes from a
+`signoff sim` run of the named bench at that corner, made on this tree before the whole CI run.
+The corners are the specification's: tt (27 °C, 1.20 V), slow (ss, 125 °C, 1.14 V, passives
+worst) and fast (ff, −40 °C, 1.26 V, passives best). Rows marked "first CI" were not rerun, because
+nothing they simulate changed; their figures come from the first whole CI run of the project. The
+model rows, the skew rows and the logic's flow are not built yet and stand on the pending list
+(`signoff/pending`), which CI prints. With every miss on that list a run ends `SIGNOFF OPEN`,
+which is not a sign-off.
 
 The loop runs are the whole transistor deck with the controller co-simulated in Icarus, from
-enable through measurement, band choice and settling, for 240 reference cycles. Each took 28 to
-57 CPU-minutes with eight runs sharing eight cores, which is above the plan's 30 minutes in most
-runs; the two-run form that would replace them is not built yet. Where the loop misses, tap 8 settles at a fixed offset from the reference:
-the pfd's receiving inverters delay the slow, starved tap 8 edge more than the sharper reference
-edge. That offset, not the loop's settling, is the open design problem.
+enable through measurement, band choice and settling, for 240 reference cycles. They ran at tt
+only before the CI run (43.5 to 44.4 CPU-minutes a run at 600 MHz); slow and fast were first run whole in CI. The two-run form
+that would bring each loop run under 20 CPU-minutes is not built yet.
 
-The two plots come from hand runs of the line and loop benches at tt (same schematic and scripts):
-the tuning curves of every band, and the lock transient at 600 MHz.
+The plots come from the line bench at tt (tuning curves of every band) and the loop run at tt,
+600 MHz (lock transient).
 
 ![tuning curves](doc/tuning_tt.png) ![lock transient](doc/lock_tt_600.png)
 
 | row (limit) | bench | tt | slow | fast | status |
 |---|---|---|---|---|---|
-| lowest frequency (≤ 300 MHz) | line | 137.8 | 84.3 | 276.1 | met |
-| highest frequency (≥ 600 MHz) | line | 926.2 | 630.7 | 1317.6 | met |
-| band overlap (≥ 15 %) | line | 60.7 | 56.8 | 39.3 | met |
-| output duty, ref duty 40 and 60 % (48 to 52 %) | duty | 49.69 to 49.84 | 48.50 to 50.84 | 48.70 to 50.09 | met |
-| trim reach (≥ 25 ps) | trim | 35.1 | 47.3 | 27.5 | met |
-| detector settling (≤ 5 cycles) | tdc | 2 | 2 | 2 | met |
-| shortest detector cell (≥ 60 ps) | tdc | 95.0 | 141.6 | 64.3 | met |
-| detector span (≥ 3.8 ns) | tdc | 6.28 | 9.20 | 4.30 | met |
-| lock from enable, 600 MHz (≤ 500 cycles) | loop | 125 | no lock (tap 8 +88 ps) | 143 | tt and fast met |
-| lock from enable, 300 MHz (≤ 500 cycles) | loop | no lock (tap 8 −36 to −48 ps) | 132 | no lock (tap 8 −60 to −70 ps) | open |
-| static phase error, 600 / 300 MHz (≤ 25 ps) | loop | 28.8 / – | – / 7.8 | 7.2 / – | open |
-| lock at 600 MHz, ref duty 60 % (≤ 500 cycles) | loop60 | 118 | | | met |
-| power at 600 MHz, detector off (≤ 10 mW) | loop | 4.01 | | | met |
-| pump mismatch over the window (≤ 4 %) | cp | 0.12 | 0.29 | 0.17 | met |
-| pfd reset (≤ 150 ps) and dead zone (≤ 2 ps) | pfd | 124 / 0 | 173 / 0 | 88 / 0 | reset open at slow |
+| lowest frequency (≤ 300 MHz) | line | 152.1 | 95.9 | 267.9 | met |
+| highest frequency (≥ 600 MHz) | line | 963.9 | 652.1 | 1372.4 | met |
+| band overlap (≥ 15 %) | line | 32.6 | 27.9 | 24.5 | met |
+| stage 1 against stages 2 to 8 (≤ 3 ps) | stages | 14.5 | 21.2 | 10.0 | open |
+| tap 8 high or low time, duty 40 and 60 % (≥ 30 % of T) | stages | 36.2 | 34.0 | 37.4 | met |
+| output duty, ref duty 40 and 60 % (48 to 52 %) | duty | 50.27 to 50.62 | 50.03 to 50.22 | 49.86 to 50.31 | met |
+| trim reach (≥ 25 ps) | trim | 35.4 | 47.7 | 27.7 | met |
+| trim edge moved by a code change (≤ 1.6 ps) | trimlatch | 0.14 | 0.20 | 0.06 | met |
+| detector settling (≤ 5 cycles) | tdc, first CI | 2 | 2 | 2 | met |
+| shortest detector cell (≥ 60 ps) | tdc, first CI | 95.0 | 141.6 | 64.3 | met |
+| detector span (≥ 3.8 ns) | tdc, first CI | 6.28 | 9.20 | 4.30 | met |
+| lock from enable, 600 MHz (≤ 500 cycles) | loop | 124 | see CI | see CI | met at tt |
+| lock from enable, 300 MHz (≤ 500 cycles) | loop | locks in band 5 | see CI | see CI | met at tt |
+| static phase error, 600 / 300 MHz (≤ 25 ps) | loop | 10.0 / about 25 | see CI | see CI | open |
+| lock at 600 MHz, ref duty 60 % (≤ 500 cycles) | loop60 | 124 | | | met |
+| power at 600 MHz, detector off (≤ 10 mW) | loop | 4.62 | | | met |
+| net pump charge at zero error (≤ 3 ps) | pfd | 2.00 | 1.09 | 0.48 | met |
+| pfd reset (≤ 150 ps) and dead zone (≤ 2 ps) | pfd | 117.0 / 0 | 162.0 / 0 | 83.7 / 0 | reset open at slow |
+| pump mismatch over the window (≤ 4 %) | cp | 0.13 | 0.50 | 0.22 | met |
 | first compared pair wrong (0) | startpfd | 0 | | | met |
-| false or missed harmonic flags (0) | lockdet | 0 / 0 | 0 / 0 | 0 / 0 | met |
+| false or missed harmonic flags (0) | lockdet, first CI | 0 / 0 | 0 / 0 | 0 / 0 | met |
+| comparator hysteresis (≤ 0.2 mV) | sacmp | 0.10 | 0.10 | 0.10 | met |
+| comparator offset after calibration (≤ 0.5 mV) | sacmp | 0.16 | 0.36 | 0.14 | met |
 | rail comparator errors (0) | railc | 0 | 0 | 0 | met |
-| trim edge moved by a code change (≤ 1.6 ps) | trimlatch | 41 | 70 | 30 | open |
-| qed wrong signs (0) | qed | 7 | 8 | 8 | open |
+| qed wrong signs at ± 1.5 and ± 5 ps (0) | qed | see CI | by hand | by hand | open |
 | logic bench failures (0) | logic | 0 | | | met |
 | spacing before and after trim, bandwidth, model lock, jitter, model agreement, flow slack | | | | | not built yet |
+
+### CPU time of each bench
+
+User CPU time of one `signoff sim` run at one corner, on this machine with other runs sharing its
+cores, so each figure is an upper bound. tdc and lockdet were not rerun.
+
+| bench | CPU-minutes a corner |
+|---|---|
+| line | 5.3 to 5.7 |
+| stages | 7.4 to 8.0 |
+| duty | 3.3 to 3.8 |
+| trim | 3.2 to 3.6 |
+| trimlatch | 4.4 to 4.7 |
+| pfd | 2.1 to 2.3 |
+| cp | 0.2 to 0.3 |
+| startpfd (tt) | 6.8 |
+| sacmp | 16 to 19.5 |
+| railc | 2.8 to 3.1 |
+| qed (tt, four cases) | about 72 |
+| loop, 600 MHz | 44.4 (tt) |
+| loop60 (tt) | 43.5 |
+| logic | 0.1 |
+
+The loop and qed benches are above the 20 CPU-minutes that a CI bench may take (pending list).
 
 ## Use
 
@@ -82,7 +106,7 @@ missing, and `.ci/run` also installs the Debian packages it uses.
 
 | command | what it does |
 |---|---|
-| `make` | netlists the xschem leaves, runs the line and loop benches at the typical corner (about 80 CPU-minutes) and draws the plots into `doc/` |
+| `make` | netlists the xschem leaves, runs the line bench and the loop at 300 and 600 MHz at the typical corner (about 110 CPU-minutes) and draws the plots into `doc/` |
 | `make test` | netlists, runs the unit tests (`pytest`) and then `signoff run` on every configuration in `signoff/` (this is what `.ci/run` calls) |
 
 A single bench at one corner runs with `signoff sim signoff/flaquad.toml BENCH --corner tt`.
@@ -112,9 +136,11 @@ for a hand run of any `bench/*.py` script.
 | `out0`, `out90`, `out180`, `out270` | out | quadrature phases, each into a 150 fF sampling switch |
 | `clk8` | out | reference divided by eight, the controller's clock |
 
-The loop benches drive `ref` through a 0.8/0.4 µm inverter with 20 fF, whose edge is close to the
-taps' edge at 600 MHz. A sharper reference edge moves tap 8 against the reference (see above), so
-this is a condition of use until the reference path is slew-matched.
+The `ref` pin drives stage 1 and one pfd receiver directly, and tap 8 drives the other receiver
+with the same load, so tap 8 is judged against the pin itself. The condition of use is a driver:
+you drive `ref` with a copy of the stage's restoring inverter (PMOS 6 µm, NMOS 3 µm, L 0.13 µm) on
+flaquad's supply, close to the pin. Every bench and loop run drives the pin that way, from a
+50 Ω source and a 2/1 µm inverter.
 
 ## Design notes
 

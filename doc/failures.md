@@ -30,6 +30,38 @@ drove a larger gate. NANDs of 1.2 µm and a 0.7 µm reset NMOS took the asymmetr
 **300 MHz missed at fast.** With 5 fF band units, band 7 reached only down to 372 MHz at fast, which is
 about 1.7x faster than tt at the window bottom rather than 1.4x. The units are now 8 fF.
 
+### Restored stage (starved NAND and one restoring inverter)
+
+These runs were hand decks of nine stages with 15 or 21 fF on each tap and the pin driven through
+an inverter copy, schematic, one corner each, before the stage that `dline` now uses was found.
+
+**Wide single-finger PMOS (every corner).** The kit's PMOS model loses current per micron above
+about 12 µm in one finger: at L = 0.26 µm and Vsg = 0.6 V, 7.3 µA/µm up to 12 µm, 4.6 at 20 µm and
+1.3 at 30 µm. The first cut's 40 µm single-finger starving PMOS therefore carried far less than its
+mirror promised, and every PMOS-side figure of the early studies below was wrong. Every device
+wider than 5 µm is now split into fingers of 2.5 to 5 µm.
+
+**Starving NMOS that never starves (tt).** With the first cut's 20 µm starving NMOS behind the NAND,
+its drain sat at 0.07 V and the pull-down current (530 to 590 µA across the window) was set by the
+switches. Rise and fall of a tap then differed 2 to 6x at band 7, and tap 8 stuck high. The
+starving devices must be narrower than twice the switches.
+
+**Inverting stage too slow (slow).** One starved NAND and two restoring inverters, which alternate
+the starving device from stage to stage, kept tap 8's high time within 1 % of the reference duty,
+but band 0 at the window top reached only 520 to 590 MHz at slow.
+
+**Binary band capacitors against a small tuning ratio (fast).** With single-finger devices the
+stage tuned only 1.3 to 1.6x across the window at fast, and no choice of three binary capacitors
+gave both a 15 % overlap and 300 MHz at fast. With fingered starving devices (10 µm NMOS, 18.5 µm
+PMOS, switches 5 and 10 µm) the stage tunes 1.6 to 2.2x, and binary capacitors of 25, 55 and
+115 fF give 24 % or more overlap at every corner (line bench).
+
+**Stage 1 faster than the rest (tt, open).** The pin is driven by a copy of the restoring
+inverter from a sharp edge, while each tap's restoring inverter sees the slow ramp of its starved
+node, so the tap edges are slower than the pin's and slow down further in the higher bands. Stage 1
+is 0.7 ps faster than the others at band 0, window top, and 14.5 ps faster at band 7, window
+bottom (stages bench, tt). This is on the pending list.
+
 ## Loop core
 
 **pfd reset too long (tt).** A NAND reset path with delay inverters gave a 350 ps reset. A NOR of the
@@ -43,6 +75,37 @@ now hold it back by about 0.65 ns.
 3.2 µm gate, and with tap 8 low for only about 160 ps the down flop never armed. The enable was
 folded into the reset gate and the stack cut to two 1.6 µm PMOS. This costs reset width at slow
 (172.6 ps against a 150 ps goal), which is on the pending list.
+
+**Net up charge at zero phase error (every corner).** With both pfd inputs fed the same
+restored-tap edge, the first cut pumped 13.7 ps of phase at tt, 19.3 ps at slow and 11.8 ps at fast
+(pfd bench, worst over the vctrl window). The idle up switch broke about 25 ps before the main one
+made (tt), so `su` rose toward VDD and then emptied into vctrl. The outputs now come from a short
+inverter chain behind each transmission gate, so that each main switch makes first and breaks last
+and both main windows are two gate delays longer than the state pulse.
+
+**Skewed output inverters (slow).** Making both pairs make before they break with a weak rise on
+`up` and a weak fall on `dnb` gave 7.7 ps at tt but 33.8 ps at slow, where the 0.3 µm pull-up no
+longer turned the idle switch fully off. A 0.2 µm change in one driver moved the result by up to
+15 ps, so the skew was dropped.
+
+**Cross-coupled output gates (tt).** NOR and NAND pairs that fix the order of the edges added two
+gate delays to a state pulse of about 150 ps, and the idle up gate never rose (−150 ps at tt).
+
+**Idle buffer offset across the window (tt).** The one-stage follower held vx from 4 mV above to
+9 mV below vctrl across the window, and with the new outputs the zero-error charge spread over
+12 ps of the window. With vx forced to vctrl the spread was 2.8 ps. Longer or wider devices in the
+follower left the slope at 50 to 75 mV/V. A second stage, whose PMOS has twice the width and
+current of the mirror diode, holds the offset flat (−1.5 to −1.7 mV at tt, −2.3 to −3.1 mV at slow).
+
+**Wide steering switches (tt, slow).** With the buffer fixed, 2 µm and 1 µm steering switches still
+tilted the zero-error charge by 4.6 ps over the window at tt. Switches of a quarter of that width
+cut the tilt to 0.35 ps, which leaves the difference between corners (about 4 ps between tt and
+slow) as the largest term.
+
+**Faster reset against the zero-error charge (slow).** Reset NOR PMOS of 4.2 µm gave a 145 ps reset
+at slow with no dead zone, but moved the zero-error charge from 1.1 to 4.7 ps. With 4.8 µm and
+4.2 µm reset pull-ups the reset fell to 116 ps, with a 50 ps dead zone and 38 ps of zero-error
+charge. The reset sizes are unchanged.
 
 **Floating rppd body (tt).** The rppd body became a floating node inside the bias cell, and the
 operating point of a larger deck failed. The body is tied to VSS.
@@ -80,11 +143,38 @@ the latch, so code 32 acted like about 2 ps. Separate drivers now sit outside th
 averages and shifted railc's ladder taps. The comparator now samples its inputs on a track-and-hold
 before the latch fires, and the switches are 2 µm wide so the hold settles at slow.
 
-**Trim code skew (all corners, open).** One latch per bit can't stop bits skewed by ±100 ps from
-straddling its closing edge, so an edge moved by up to 70 ps at slow. This is on the pending list.
+**Trim code skew (all corners).** One latch per bit can't stop bits skewed by ±100 ps from
+straddling its closing edge, so an edge moved by up to 70 ps at slow (41 ps at tt, 30 ps at fast).
+The cell now has a `load` input, synchronised to the phase's falling edge, and its code latches open
+only while the synchronised load is high, when the logic holds the code still.
 
-**qed decisions (tt, open).** The qed gave wrong signs in 7 of 16 decisions with 12.6 mV between the
-averages. The cause was not found. This is on the pending list.
+**Slow code register (tt).** The first register with `load` used master-slave flops behind a clock
+gate that the second synchroniser flop opened. The bank switched 660 to 790 ps after the phase fell,
+against an 833 ps low half, so the first rising edge after each load moved 2.75 ps beyond the two
+codes' delays. The second synchroniser stage is now a latch, so the gate opens on the falling edge
+itself, the code sits in latches, and each NMOS bank driver takes the latch node directly. The bank
+now switches 205 to 360 ps after the phase falls at tt.
+
+**qed decisions (all corners).** The qed gave wrong signs in 7 of 16 decisions at tt (8 at slow and
+fast) with 12.6 mV between the averages. The StrongARM's SR latch loaded one side by its state, which
+gave about ±8 mV of hysteresis against a 7 mV signal, so q stuck and qsign followed chop. The bench
+also read qsign after the next control change. The latch is now driven through two equal inverters,
+the comparator has an offset trim and a `cal` path, and the bench reads each decision at the clock
+edge that changes the controls.
+
+**Offset trim step (tt, fast).** One minimum MOS capacitor on an integrating node moved the offset by
+1.1 mV. The 32-unit bit, driven by a minimum inverter, came out about 2 units short, so code 31
+tripped above code 32. Each bit driver now scales with its capacitors, and 96 fixed units on each
+integrating node bring the step to 0.47 mV at fast, the largest of the corners. Six bits of at most
+0.5 mV cannot span ±16 mV, so the range is about ±15 mV at fast and less at slow.
+
+**Spacing gate mismatch (tt, open).** With phase 1 set 5 ps late, the gates' mean levels gave the
+0-90 spacing only 0.5 ps longer than the 180-270 and 270-0 spacings, and the 90-180 spacing 5.0 ps
+shorter. The toggles' outputs rise in 289 ps and fall in 464 ps (tt), so each gate's low time
+alternates between two values (347 and 595 ps for the 0-90 gate), and the one gate wired as XOR
+(0-90) rises 3.75 ps earlier on average than the three wired as XNOR. Calibration and chopping do
+not remove it, so phase 1 at +1.5 ps is expected to read as early. Toggles with equal rise and fall
+delays are the likely fix. This is on the pending list.
 
 ## Controller and co-simulation
 
@@ -109,6 +199,15 @@ truncation tolerance to 1 for XSPICE devices. Setting `xtrtol` back to 7 and sav
 vectors brought it to about 6 s a cycle.
 
 ## Verification set-up
+
+**Comparator ramps at the default tolerance (sacmp deck, tt).** The first ramp through the qed mux
+path gave trips 0.5 to 0.7 mV the wrong way round (a negative hysteresis) at ngspice's default
+`reltol` of 1e-3, which lets nodes near 0.9 V settle only to about 1 mV. The same ramp gave 0.05 mV
+at `reltol=1e-5`, which the sacmp and qed decks now set.
+
+**Negative values in `compose` (pfd deck).** ngspice read `2 -2` in a `compose ... values` list as
+the difference 0, so the list of phase steps came out 13 long instead of 21. Every negative value
+is now in parentheses.
 
 **Bench entries naming too few cells (first whole CI run).** signoff hands a command bench only the
 netlists of the cells that its entry names. The cp, pfd, startpfd and trimlatch entries named only
