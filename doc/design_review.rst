@@ -174,8 +174,8 @@ by short runs of single blocks. Rows R26 to R32 come from later readings of the 
      - high
      - The latch is driven through two equal inverters. qed gets a 6-bit offset trim and a ``cal``
        path.
-     - ``sacmp`` bench (hysteresis, offset after calibration), every corner. ``qed`` bench at tt
-       in CI, the cases at slow and fast by hand (pending). The spacing gates still read the
+     - ``sacmp`` bench (hysteresis, offset after calibration), every corner. ``qed`` deck by hand
+       (not in CI: about 72 CPU-minutes a corner, pending). The spacing gates still read the
        0 to 90 spacing short (pending).
    * - R18
      - Trim bits skewed by 100 ps straddle the latch's closing edge.

@@ -34,7 +34,7 @@ which is not a sign-off.
 
 The loop runs are the whole transistor deck with the controller co-simulated in Icarus, from
 enable through measurement, band choice and settling, for 240 reference cycles. They ran at tt
-only before the CI run (43.5 to 44.4 CPU-minutes a run at 600 MHz); slow and fast were first run whole in CI. The two-run form
+only before the CI run (43.5 to 44.4 CPU-minutes a run at 600 MHz, 63.6 at 300 MHz); slow and fast were first run whole in CI. The two-run form
 that would bring each loop run under 20 CPU-minutes is not built yet.
 
 The plots come from the line bench at tt (tuning curves of every band) and the loop run at tt,
@@ -56,10 +56,10 @@ The plots come from the line bench at tt (tuning curves of every band) and the l
 | shortest detector cell (≥ 60 ps) | tdc, first CI | 95.0 | 141.6 | 64.3 | met |
 | detector span (≥ 3.8 ns) | tdc, first CI | 6.28 | 9.20 | 4.30 | met |
 | lock from enable, 600 MHz (≤ 500 cycles) | loop | 124 | see CI | see CI | met at tt |
-| lock from enable, 300 MHz (≤ 500 cycles) | loop | locks in band 5 | see CI | see CI | met at tt |
-| static phase error, 600 / 300 MHz (≤ 25 ps) | loop | 10.0 / about 25 | see CI | see CI | open |
+| lock from enable, 300 MHz (≤ 500 cycles) | loop | 126 | see CI | see CI | met at tt |
+| static phase error, 600 / 300 MHz (≤ 25 ps) | loop | 10.0 / 24.85 | see CI | see CI | open |
 | lock at 600 MHz, ref duty 60 % (≤ 500 cycles) | loop60 | 124 | | | met |
-| power at 600 MHz, detector off (≤ 10 mW) | loop | 4.62 | | | met |
+| power at 600 MHz, detector off (≤ 10 mW) | loop | 4.62 (3.04 at 300 MHz) | | | met |
 | net pump charge at zero error (≤ 3 ps) | pfd | 2.00 | 1.09 | 0.48 | met |
 | pfd reset (≤ 150 ps) and dead zone (≤ 2 ps) | pfd | 117.0 / 0 | 162.0 / 0 | 83.7 / 0 | reset open at slow |
 | pump mismatch over the window (≤ 4 %) | cp | 0.13 | 0.50 | 0.22 | met |
@@ -68,7 +68,7 @@ The plots come from the line bench at tt (tuning curves of every band) and the l
 | comparator hysteresis (≤ 0.2 mV) | sacmp | 0.10 | 0.10 | 0.10 | met |
 | comparator offset after calibration (≤ 0.5 mV) | sacmp | 0.16 | 0.36 | 0.14 | met |
 | rail comparator errors (0) | railc | 0 | 0 | 0 | met |
-| qed wrong signs at ± 1.5 and ± 5 ps (0) | qed | see CI | by hand | by hand | open |
+| qed wrong signs at ± 1.5 and ± 5 ps (0) | qed | 0 of 64 at +5 ps, other cases not run | | | open |
 | logic bench failures (0) | logic | 0 | | | met |
 | spacing before and after trim, bandwidth, model lock, jitter, model agreement, flow slack | | | | | not built yet |
 
@@ -89,8 +89,9 @@ cores, so each figure is an upper bound. tdc and lockdet were not rerun.
 | startpfd (tt) | 6.8 |
 | sacmp | 16 to 19.5 |
 | railc | 2.8 to 3.1 |
-| qed (tt, four cases) | about 72 |
+| qed (tt, four cases, not in CI) | about 72 |
 | loop, 600 MHz | 44.4 (tt) |
+| loop, 300 MHz | 63.6 (tt) |
 | loop60 (tt) | 43.5 |
 | logic | 0.1 |
 
