@@ -33,9 +33,9 @@ model rows, the skew rows and the logic's flow are not built yet and stand on th
 which is not a sign-off.
 
 The loop runs are the whole transistor deck with the controller co-simulated in Icarus, from
-enable through measurement, band choice and settling, for 200 reference cycles in CI. The tt runs
-quoted here ran 240 cycles before the loop was cut to 200 for CI's time (43.5 to 44.4 CPU-minutes
-a run at 600 MHz, 63.6 at 300 MHz); both lock by cycle 126. Slow and fast were first run in CI. The two-run form
+enable through measurement, band choice and settling, for 240 reference cycles. They ran at tt
+before the CI run (43.5 to 44.4 CPU-minutes a run at 600 MHz, 63.6 at 300 MHz); slow and fast
+were first run in CI. The two-run form
 that would bring each loop run under 20 CPU-minutes is not built yet.
 
 The plots come from the line bench at tt (tuning curves of every band) and the loop run at tt,
