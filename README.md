@@ -35,7 +35,8 @@ which is not a sign-off.
 The loop runs are the whole transistor deck with the controller co-simulated in Icarus, from
 enable through measurement, band choice and settling, for 240 reference cycles. They ran at tt
 before the CI run (43.5 to 44.4 CPU-minutes a run at 600 MHz, 63.6 at 300 MHz); slow and fast
-were first run in CI. The two-run form
+were first run in the whole CI run of this tree, which gives their figures (fast, 300 MHz from its
+first 175 cycles, where it had held lock for 47). The two-run form
 that would bring each loop run under 20 CPU-minutes is not built yet.
 
 The plots come from the line bench at tt (tuning curves of every band) and the loop run at tt,
@@ -56,9 +57,9 @@ The plots come from the line bench at tt (tuning curves of every band) and the l
 | detector settling (≤ 5 cycles) | tdc, first CI | 2 | 2 | 2 | met |
 | shortest detector cell (≥ 60 ps) | tdc, first CI | 95.0 | 141.6 | 64.3 | met |
 | detector span (≥ 3.8 ns) | tdc, first CI | 6.28 | 9.20 | 4.30 | met |
-| lock from enable, 600 MHz (≤ 500 cycles) | loop | 124 | see CI | see CI | met at tt |
-| lock from enable, 300 MHz (≤ 500 cycles) | loop | 126 | see CI | see CI | met at tt |
-| static phase error, 600 / 300 MHz (≤ 25 ps) | loop | 10.0 / 24.85 | see CI | see CI | open |
+| lock from enable, 600 MHz (≤ 500 cycles) | loop | 124 | 145 | 123 | met |
+| lock from enable, 300 MHz (≤ 500 cycles) | loop | 126 | 130 | 128 | met |
+| static phase error, 600 / 300 MHz (≤ 25 ps) | loop | 9.98 / 24.85 | 7.52 / 24.61 | 8.29 / about 21 | met, thin at 300 MHz |
 | lock at 600 MHz, ref duty 60 % (≤ 500 cycles) | loop60 | 124 | | | met |
 | power at 600 MHz, detector off (≤ 10 mW) | loop | 4.62 (3.04 at 300 MHz) | | | met |
 | net pump charge at zero error (≤ 3 ps) | pfd | 2.00 | 1.09 | 0.48 | met |
@@ -72,6 +73,11 @@ The plots come from the line bench at tt (tuning curves of every band) and the l
 | qed wrong signs at ± 1.5 and ± 5 ps (0) | qed | 0 of 64 at +5 ps, other cases not run | | | open |
 | logic bench failures (0) | logic | 0 | | | met |
 | spacing before and after trim, bandwidth, model lock, jitter, model agreement, flow slack | | | | | not built yet |
+
+At 300 MHz the static phase error sits within 0.4 ps of its limit at tt and slow. Its cause is
+the one behind the stage 1 row: the pfd receiver on the pin sees the sharp edge of the pin's driver,
+while the one on tap 8 sees the slower edge of a restoring inverter fed by the slow starved ramp of
+the higher bands, so tap 8 settles early.
 
 ### CPU time of each bench
 
