@@ -226,7 +226,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench", choices=["loop"])
     parser.add_argument("--duty", type=float, default=0.5)
-    parser.add_argument("--cycles", type=int, default=240)
+    parser.add_argument("--cycles", type=int, default=190)
     args = parser.parse_args()
     fref = os.environ.get("SIGNOFF_FREF_MHZ")
     if not fref:

@@ -33,10 +33,10 @@ model rows, the skew rows and the logic's flow are not built yet and stand on th
 which is not a sign-off.
 
 The loop runs are the whole transistor deck with the controller co-simulated in Icarus, from
-enable through measurement, band choice and settling, for 240 reference cycles. They ran at tt
-before the CI run (43.5 to 44.4 CPU-minutes a run at 600 MHz, 63.6 at 300 MHz); slow and fast
-were first run in the whole CI run of this tree, which gives their figures (fast, 300 MHz from its
-first 175 cycles, where it had held lock for 47). The two-run form
+enable through measurement, band choice and settling, for 190 reference cycles. The figures come
+from the whole CI run of this tree, which ran 240 cycles (43.5 to 80.8 CPU-minutes a run, with
+eight runs sharing eight cores; fast at 300 MHz was stopped by its 90-minute time-out), read over
+their first 190 cycles, which is what a 190-cycle run simulates. Every run locks by cycle 145. The two-run form
 that would bring each loop run under 20 CPU-minutes is not built yet.
 
 The plots come from the line bench at tt (tuning curves of every band) and the loop run at tt,
@@ -59,7 +59,7 @@ The plots come from the line bench at tt (tuning curves of every band) and the l
 | detector span (≥ 3.8 ns) | tdc, first CI | 6.28 | 9.20 | 4.30 | met |
 | lock from enable, 600 MHz (≤ 500 cycles) | loop | 124 | 145 | 123 | met |
 | lock from enable, 300 MHz (≤ 500 cycles) | loop | 126 | 130 | 128 | met |
-| static phase error, 600 / 300 MHz (≤ 25 ps) | loop | 9.98 / 24.85 | 7.52 / 24.61 | 8.29 / about 21 | met, thin at 300 MHz |
+| static phase error, 600 / 300 MHz (≤ 25 ps) | loop | 10.96 / 24.85 | 9.96 / 23.86 | 8.64 / 21.33 | met, thin at 300 MHz |
 | lock at 600 MHz, ref duty 60 % (≤ 500 cycles) | loop60 | 124 | | | met |
 | power at 600 MHz, detector off (≤ 10 mW) | loop | 4.62 (3.04 at 300 MHz) | | | met |
 | net pump charge at zero error (≤ 3 ps) | pfd | 2.00 | 1.09 | 0.48 | met |
@@ -74,7 +74,7 @@ The plots come from the line bench at tt (tuning curves of every band) and the l
 | logic bench failures (0) | logic | 0 | | | met |
 | spacing before and after trim, bandwidth, model lock, jitter, model agreement, flow slack | | | | | not built yet |
 
-At 300 MHz the static phase error sits within 0.4 ps of its limit at tt and slow. Its cause is
+At 300 MHz the static phase error sits within 0.2 ps of its limit at tt. Its cause is
 the one behind the stage 1 row: the pfd receiver on the pin sees the sharp edge of the pin's driver,
 while the one on tap 8 sees the slower edge of a restoring inverter fed by the slow starved ramp of
 the higher bands, so tap 8 settles early.
@@ -97,9 +97,9 @@ cores, so each figure is an upper bound. tdc and lockdet were not rerun.
 | sacmp | 16 to 19.5 |
 | railc | 2.8 to 3.1 |
 | qed (tt, four cases, not in CI) | about 72 |
-| loop, 600 MHz | 44.4 (tt) |
-| loop, 300 MHz | 63.6 (tt) |
-| loop60 (tt) | 43.5 |
+| loop, 600 MHz, 240 cycles | 44.4 (tt, alone) to 65.4 (fast, in CI) |
+| loop, 300 MHz, 240 cycles | 63.6 (tt, alone) to 80.8 (tt, in CI) |
+| loop60 (tt), 240 cycles | 43.5 |
 | logic | 0.1 |
 
 The loop and qed benches are above the 20 CPU-minutes that a CI bench may take (pending list).
