@@ -61,11 +61,11 @@ C {lab_pin.sym} 270 170 0 0 {name=l29 sig_type=std_logic lab=out}
 C {lab_pin.sym} 270 230 0 0 {name=l30 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 230 200 0 0 {name=l31 sig_type=std_logic lab=x}
 C {lab_pin.sym} 270 200 0 0 {name=l32 sig_type=std_logic lab=VSS}
-T {half of MPR: rise and fall of x match at the inverter's threshold} 290 140 0 0 0.2 0.2 {}
+T {half of MPR: tap 8 keeps 34 % or more of T at 40 % duty, every band} 290 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 400 0 0 {name=CX0 model=cap_cmim w=3.99e-6 l=3.99e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 370 0 0 {name=l33 sig_type=std_logic lab=x}
 C {lab_pin.sym} 0 430 0 0 {name=l34 sig_type=std_logic lab=cx0}
-T {band cap 25 fF (b0): a binary-weighted step with 25 % or more overlap between bands} 40 340 0 0 0.2 0.2 {}
+T {band cap 25 fF (b0): a binary-weighted step, 24 % or more overlap between bands} 40 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 250 400 0 0 {name=MX0 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 270 370 0 0 {name=l35 sig_type=std_logic lab=cx0}
 C {lab_pin.sym} 270 430 0 0 {name=l36 sig_type=std_logic lab=VSS}
@@ -81,7 +81,7 @@ T {minimum: shorts the idle cap so its plate never floats and pumps} 540 340 0 0
 C {sg13g2_pr/cap_cmim.sym} 0 600 0 0 {name=CX1 model=cap_cmim w=5.93e-6 l=5.93e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 570 0 0 {name=l43 sig_type=std_logic lab=x}
 C {lab_pin.sym} 0 630 0 0 {name=l44 sig_type=std_logic lab=cx1}
-T {band cap 55 fF (b1): a binary-weighted step with 25 % or more overlap between bands} 40 540 0 0 0.2 0.2 {}
+T {band cap 55 fF (b1): a binary-weighted step, 24 % or more overlap between bands} 40 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 250 600 0 0 {name=MX1 l=0.13u w=1.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 270 570 0 0 {name=l45 sig_type=std_logic lab=cx1}
 C {lab_pin.sym} 270 630 0 0 {name=l46 sig_type=std_logic lab=VSS}
@@ -97,7 +97,7 @@ T {minimum: shorts the idle cap so its plate never floats and pumps} 540 540 0 0
 C {sg13g2_pr/cap_cmim.sym} 0 800 0 0 {name=CX2 model=cap_cmim w=8.57e-6 l=8.57e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 770 0 0 {name=l53 sig_type=std_logic lab=x}
 C {lab_pin.sym} 0 830 0 0 {name=l54 sig_type=std_logic lab=cx2}
-T {band cap 115 fF (b2): a binary-weighted step with 25 % or more overlap between bands} 40 740 0 0 0.2 0.2 {}
+T {band cap 115 fF (b2): a binary-weighted step, 24 % or more overlap between bands} 40 740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 250 800 0 0 {name=MX2 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 270 770 0 0 {name=l55 sig_type=std_logic lab=cx2}
 C {lab_pin.sym} 270 830 0 0 {name=l56 sig_type=std_logic lab=VSS}
