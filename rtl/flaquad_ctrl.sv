@@ -76,6 +76,15 @@ module flaquad_ctrl #(
     end
   end
 
+  // A wrong flop repeats in every sample, so the vote over samples can't remove it. Each bit is
+  // replaced by the majority of itself and its two neighbours first. The end bits keep their value.
+  logic [63:0] td_clean;
+
+  assign td_clean = {td_q_q[63],
+                     (td_q_q[61:0] & td_q_q[62:1]) | (td_q_q[62:1] & td_q_q[63:2])
+                     | (td_q_q[61:0] & td_q_q[63:2]),
+                     td_q_q[0]};
+
   // encode, vote, pick the band
   logic [5:0] count;
   logic       found;
@@ -84,7 +93,7 @@ module flaquad_ctrl #(
   logic [2:0] band_pick;
 
   flaquad_encoder u_encoder (
-    .td_q_i  (td_q_q),
+    .td_q_i  (td_clean),
     .count_o (count),
     .found_o (found)
   );

@@ -22,6 +22,8 @@ module ctrl_tb;
   // fault injection
   logic [31:0] glitch_mask      = '0;
   logic [31:0] no_edge_mask     = '0;
+  logic [63:0] stuck_low        = '0;
+  logic [63:0] stuck_high       = '0;
   real         glitch_factor    = 0.75;
   bit          first_pairing_two = 1'b0;
   bit          harm_force       = 1'b0;
@@ -173,6 +175,7 @@ module ctrl_tb;
     for (int i = 0; i < 64; i++) begin
       td_q[i] = td_en && !no_edge && ref_before(i * tau);
     end
+    td_q = td_en ? (td_q & ~stuck_low) | stuck_high : td_q;
   end
 
   // rail comparators decide on clk8 falling
@@ -236,6 +239,8 @@ module ctrl_tb;
     line_scale        = scale;
     glitch_mask       = '0;
     no_edge_mask      = '0;
+    stuck_low         = '0;
+    stuck_high        = '0;
     first_pairing_two = 1'b0;
     harm_force        = 1'b0;
     direct            = 1'b0;
@@ -419,6 +424,37 @@ module ctrl_tb;
     run_at = first_high(tr_run, 1, cycle);
     check(run_at > 0 && tr_band[run_at] != 2, "glitch on samples 1 to 3 (control)",
           $sformatf("band %0d taken from the glitched code", band));
+
+    // One detector flop that is always wrong, with the edge rising at q14 and falling at q28
+    // (count 28, band 3). Without the neighbour vote q15 low gives count 15 and q10 high gives 11.
+    $display("-- one wrong detector flop");
+    start(2.75, 0.5, 0.1, 1.0);
+    ticks(RunCycles + 2);
+    run_at = first_high(tr_run, 1, cycle);
+    check(run_at == RunCycles && tr_band[run_at] == 3, "clean word rise 14 fall 28",
+          $sformatf("band %0d at cycle %0d (expected 3 at %0d)", tr_band[run_at], run_at, RunCycles));
+
+    start(2.75, 0.5, 0.1, 1.0);
+    stuck_low = 64'b1 << 15;
+    ticks(RunCycles + 2);
+    run_at = first_high(tr_run, 1, cycle);
+    check(run_at == RunCycles && tr_band[run_at] == 3, "q15 stuck low",
+          $sformatf("band %0d at cycle %0d (expected 3 at %0d)", tr_band[run_at], run_at, RunCycles));
+
+    start(2.75, 0.5, 0.1, 1.0);
+    stuck_high = 64'b1 << 10;
+    ticks(RunCycles + 2);
+    run_at = first_high(tr_run, 1, cycle);
+    check(run_at == RunCycles && tr_band[run_at] == 3, "q10 stuck high",
+          $sformatf("band %0d at cycle %0d (expected 3 at %0d)", tr_band[run_at], run_at, RunCycles));
+
+    // two neighbours wrong together are beyond the vote, which shows that the injection bites
+    start(2.75, 0.5, 0.1, 1.0);
+    stuck_low = 64'b11 << 20;
+    ticks(RunCycles + 2);
+    run_at = first_high(tr_run, 1, cycle);
+    check(run_at == RunCycles && tr_band[run_at] == 1, "q20 and q21 stuck low (control)",
+          $sformatf("band %0d from count 20 (expected 1)", tr_band[run_at]));
 
     // no transition in the detector line must hold measure with the flag up
     $display("-- no transition");
