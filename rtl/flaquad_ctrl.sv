@@ -112,11 +112,10 @@ module flaquad_ctrl #(
     .code_o  (vote_count)
   );
 
-  flaquad_band #(
-    .Thresholds (BandThresholds)
-  ) u_band (
-    .count_i (vote_count),
-    .band_o  (band_pick)
+  flaquad_band u_band (
+    .thresholds_i (BandThresholds),
+    .count_i      (vote_count),
+    .band_o       (band_pick)
   );
 
   // sequence

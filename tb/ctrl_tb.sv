@@ -3,9 +3,6 @@
 
 module ctrl_tb;
 
-  // Thresholds are given here rather than taken from the defaults, so that a refit of the
-  // defaults leaves the expected bands of this bench valid.
-  localparam logic [41:0] Thresholds = {6'd50, 6'd44, 6'd39, 6'd33, 6'd28, 6'd22, 6'd17};
   localparam int BiasCycles = 4;
   // clk8 edges from the enable to run, with a clean count
   localparam int RunCycles  = 15;
@@ -24,6 +21,7 @@ module ctrl_tb;
   logic [31:0] no_edge_mask     = '0;
   logic [63:0] stuck_low        = '0;
   logic [63:0] stuck_high       = '0;
+  int          word_count       = 0;
   real         glitch_factor    = 0.75;
   bit          first_pairing_two = 1'b0;
   bit          harm_force       = 1'b0;
@@ -66,8 +64,7 @@ module ctrl_tb;
   assign harm  = direct ? d_harm  : (m_harm | harm_force);
 
   flaquad_ctrl #(
-    .BiasCycles     (BiasCycles),
-    .BandThresholds (Thresholds)
+    .BiasCycles (BiasCycles)
   ) dut (
     .clk_i           (clk8),
     .rst_ni          (rst_n),
@@ -104,12 +101,14 @@ module ctrl_tb;
   bit  running  = 1'b0;
   int  captures = 0;
 
+  // Each band spans a factor of two in delay and the next band is 16 % slower, so that with
+  // tau_td = 0.1 ns every count of the shipped table lands inside its band's window.
   function automatic real band_fast(int b);
-    return 0.85 * (1.1 + 0.55 * b);
+    return 0.95 * (1.16 ** b);
   endfunction
 
   function automatic real band_slow(int b);
-    return 1.15 * (1.65 + 0.55 * b);
+    return 1.9 * (1.16 ** b);
   endfunction
 
   // tap 8 delay, scaled with the detector cells as corners move both
@@ -175,6 +174,7 @@ module ctrl_tb;
     for (int i = 0; i < 64; i++) begin
       td_q[i] = td_en && !no_edge && ref_before(i * tau);
     end
+    if (td_en && word_count > 0) td_q = ((64'd1 << word_count) - 64'd1) & ~64'hf;
     td_q = td_en ? (td_q & ~stuck_low) | stuck_high : td_q;
   end
 
@@ -241,6 +241,7 @@ module ctrl_tb;
     no_edge_mask      = '0;
     stuck_low         = '0;
     stuck_high        = '0;
+    word_count        = 0;
     first_pairing_two = 1'b0;
     harm_force        = 1'b0;
     direct            = 1'b0;
@@ -317,21 +318,16 @@ module ctrl_tb;
                     lock_at, steps, (delay_ns - period) * 1000.0));
   endtask
 
-  // band table at its edges
-  logic [5:0] probe_count;
-  logic [2:0] probe_band;
-
-  flaquad_band #(
-    .Thresholds (Thresholds)
-  ) u_table (
-    .count_i (probe_count),
-    .band_o  (probe_band)
-  );
-
-  task automatic table_case(int count, int want);
-    probe_count = 6'(count);
-    #0.01;
-    check(probe_band == want, $sformatf("count %0d", count), $sformatf("band %0d (expected %0d)", probe_band, want));
+  // start on a detector word that rises at q4 and falls at q<count>, and check the band at run
+  task automatic threshold_case(int count, int want);
+    int run_at;
+    start(2.2222, 0.5, 0.09, 1.0);
+    word_count = count;
+    ticks(RunCycles + 1);
+    run_at = first_high(tr_run, 1, cycle);
+    check(run_at == RunCycles && tr_band[run_at] == want, $sformatf("count %0d", count),
+          $sformatf("band %0d at cycle %0d (expected %0d)", run_at > 0 ? tr_band[run_at] : -1,
+                    run_at, want));
   endtask
 
   // present one directed sample on the detector pins and let clk8 take it
@@ -357,26 +353,33 @@ module ctrl_tb;
 
     $display("ctrl_tb: controller bench, %0d clk8 cycles from enable to run expected", RunCycles);
 
+    // the shipped thresholds 16, 20, 23, 26, 30, 36 and 42, each at t - 1 and t
     $display("-- band table");
-    table_case(0, 0);
-    table_case(16, 0);
-    table_case(17, 1);
-    table_case(21, 1);
-    table_case(22, 2);
-    table_case(38, 4);
-    table_case(39, 5);
-    table_case(49, 6);
-    table_case(50, 7);
-    table_case(63, 7);
+    threshold_case(15, 0);
+    threshold_case(16, 1);
+    threshold_case(19, 1);
+    threshold_case(20, 2);
+    threshold_case(22, 2);
+    threshold_case(23, 3);
+    threshold_case(25, 3);
+    threshold_case(26, 4);
+    threshold_case(29, 4);
+    threshold_case(30, 5);
+    threshold_case(35, 5);
+    threshold_case(36, 6);
+    threshold_case(41, 6);
+    threshold_case(42, 7);
+    threshold_case(9, 0);
+    threshold_case(63, 7);
 
     // clean starts across the range and the reference duty
     $display("-- clean start");
     clean_case("600 MHz duty 50", 1.6667, 0.5, 0.12, 0);
     clean_case("600 MHz duty 40", 1.6667, 0.4, 0.12, 0);
     clean_case("600 MHz duty 60", 1.6667, 0.6, 0.12, 0);
-    clean_case("450 MHz duty 50", 2.2222, 0.5, 0.09, 2);
-    clean_case("300 MHz duty 50", 3.3333, 0.5, 0.094, 4);
-    clean_case("300 MHz fast cells", 3.3333, 0.5, 0.062, 7);
+    clean_case("450 MHz duty 50", 2.2222, 0.5, 0.09, 3);
+    clean_case("300 MHz duty 50", 3.3333, 0.5, 0.094, 6);
+    clean_case("300 MHz fast cells", 3.3333, 0.5, 0.07, 7);
 
     // supply glitches on the detector samples
     $display("-- vote");
@@ -384,28 +387,28 @@ module ctrl_tb;
     glitch_mask = 32'b1 << 3;
     ticks(RunCycles + 2);
     run_at = first_high(tr_run, 1, cycle);
-    check(run_at == RunCycles && tr_band[run_at] == 2, "glitch on sample 3",
+    check(run_at == RunCycles && tr_band[run_at] == 3, "glitch on sample 3",
           $sformatf("band %0d at cycle %0d, as without the glitch", band, run_at));
 
     start(2.2222, 0.5, 0.09, 1.0);
     glitch_mask = (32'b1 << 2) | (32'b1 << 4);
     ticks(RunCycles + 2);
     run_at = first_high(tr_run, 1, cycle);
-    check(run_at == RunCycles && tr_band[run_at] == 2, "glitch on samples 2 and 4",
+    check(run_at == RunCycles && tr_band[run_at] == 3, "glitch on samples 2 and 4",
           $sformatf("band %0d at cycle %0d", band, run_at));
 
     start(2.2222, 0.5, 0.09, 1.0);
     no_edge_mask = 32'b1 << 1;
     ticks(RunCycles + 2);
     run_at = first_high(tr_run, 1, cycle);
-    check(run_at == RunCycles && tr_band[run_at] == 2 && !no_transition, "lost edge on sample 1",
+    check(run_at == RunCycles && tr_band[run_at] == 3 && !no_transition, "lost edge on sample 1",
           $sformatf("band %0d at cycle %0d", band, run_at));
 
     start(2.2222, 0.5, 0.09, 1.0);
     glitch_mask = (32'b1 << 1) | (32'b1 << 2);
     ticks(RunCycles + 2);
     run_at = first_high(tr_run, 1, cycle);
-    check(run_at == RunCycles && tr_band[run_at] == 2, "glitch on samples 1 and 2",
+    check(run_at == RunCycles && tr_band[run_at] == 3, "glitch on samples 1 and 2",
           $sformatf("band %0d at cycle %0d", band, run_at));
 
     // two glitched, one empty and two clean samples give no majority, so the vote waits
@@ -414,7 +417,7 @@ module ctrl_tb;
     no_edge_mask = 32'b1 << 3;
     ticks(RunCycles + 3);
     run_at = first_high(tr_run, 1, cycle);
-    check(run_at == RunCycles + 1 && tr_band[run_at] == 2, "split window waits one sample",
+    check(run_at == RunCycles + 1 && tr_band[run_at] == 3, "split window waits one sample",
           $sformatf("band %0d at cycle %0d", band, run_at));
 
     // the same glitch on three samples must win, which shows that the injection bites
@@ -422,39 +425,39 @@ module ctrl_tb;
     glitch_mask = (32'b1 << 1) | (32'b1 << 2) | (32'b1 << 3);
     ticks(RunCycles + 2);
     run_at = first_high(tr_run, 1, cycle);
-    check(run_at > 0 && tr_band[run_at] != 2, "glitch on samples 1 to 3 (control)",
+    check(run_at > 0 && tr_band[run_at] != 3, "glitch on samples 1 to 3 (control)",
           $sformatf("band %0d taken from the glitched code", band));
 
     // One detector flop that is always wrong, with the edge rising at q14 and falling at q28
-    // (count 28, band 3). Without the neighbour vote q15 low gives count 15 and q10 high gives 11.
+    // (count 28, band 4). Without the neighbour vote q15 low gives count 15 and q10 high gives 11.
     $display("-- one wrong detector flop");
     start(2.75, 0.5, 0.1, 1.0);
     ticks(RunCycles + 2);
     run_at = first_high(tr_run, 1, cycle);
-    check(run_at == RunCycles && tr_band[run_at] == 3, "clean word rise 14 fall 28",
-          $sformatf("band %0d at cycle %0d (expected 3 at %0d)", tr_band[run_at], run_at, RunCycles));
+    check(run_at == RunCycles && tr_band[run_at] == 4, "clean word rise 14 fall 28",
+          $sformatf("band %0d at cycle %0d (expected 4 at %0d)", tr_band[run_at], run_at, RunCycles));
 
     start(2.75, 0.5, 0.1, 1.0);
     stuck_low = 64'b1 << 15;
     ticks(RunCycles + 2);
     run_at = first_high(tr_run, 1, cycle);
-    check(run_at == RunCycles && tr_band[run_at] == 3, "q15 stuck low",
-          $sformatf("band %0d at cycle %0d (expected 3 at %0d)", tr_band[run_at], run_at, RunCycles));
+    check(run_at == RunCycles && tr_band[run_at] == 4, "q15 stuck low",
+          $sformatf("band %0d at cycle %0d (expected 4 at %0d)", tr_band[run_at], run_at, RunCycles));
 
     start(2.75, 0.5, 0.1, 1.0);
     stuck_high = 64'b1 << 10;
     ticks(RunCycles + 2);
     run_at = first_high(tr_run, 1, cycle);
-    check(run_at == RunCycles && tr_band[run_at] == 3, "q10 stuck high",
-          $sformatf("band %0d at cycle %0d (expected 3 at %0d)", tr_band[run_at], run_at, RunCycles));
+    check(run_at == RunCycles && tr_band[run_at] == 4, "q10 stuck high",
+          $sformatf("band %0d at cycle %0d (expected 4 at %0d)", tr_band[run_at], run_at, RunCycles));
 
     // two neighbours wrong together are beyond the vote, which shows that the injection bites
     start(2.75, 0.5, 0.1, 1.0);
     stuck_low = 64'b11 << 20;
     ticks(RunCycles + 2);
     run_at = first_high(tr_run, 1, cycle);
-    check(run_at == RunCycles && tr_band[run_at] == 1, "q20 and q21 stuck low (control)",
-          $sformatf("band %0d from count 20 (expected 1)", tr_band[run_at]));
+    check(run_at == RunCycles && tr_band[run_at] == 2, "q20 and q21 stuck low (control)",
+          $sformatf("band %0d from count 20 (expected 2)", tr_band[run_at]));
 
     // no transition in the detector line must hold measure with the flag up
     $display("-- no transition");
@@ -466,18 +469,18 @@ module ctrl_tb;
                     no_transition, band));
     tau_td = 0.094;
     ticks(12);
-    check(run && band == 4 && !no_transition, "no transition recovers",
+    check(run && band == 6 && !no_transition, "no transition recovers",
           $sformatf("band %0d, run %0b, flag %0b once the edge returns", band, run, no_transition));
 
     // closed-loop band steps
     $display("-- band steps with the loop closed");
-    start(3.03, 0.5, 0.1, 1.5);
+    start(3.03, 0.5, 0.1, 1.6);
     ticks(RunCycles + 80);
     run_at   = first_high(tr_run, 1, cycle);
     first_hi = first_high(tr_hi, run_at, cycle);
     count_steps(run_at, cycle, steps, longest, bad_preset, moves);
-    check(tr_band[run_at] == 3 && band == 2 && steps == 1 && first_hi > 0 && lock,
-          "hi steps band down", $sformatf("band 3 to %0d after hi at cycle %0d, %0d steps, lock %0b",
+    check(tr_band[run_at] == 5 && band == 4 && steps == 1 && first_hi > 0 && lock,
+          "hi steps band down", $sformatf("band 5 to %0d after hi at cycle %0d, %0d steps, lock %0b",
                                           band, first_hi, steps, lock));
     check(longest == 1 && bad_preset == 0 && moves == 0, "step holds run low one cycle",
           $sformatf("longest run-low %0d cycles, %0d low cycles without preset, %0d band moves while running",
@@ -487,8 +490,8 @@ module ctrl_tb;
     ticks(RunCycles + 100);
     run_at = first_high(tr_run, 1, cycle);
     count_steps(run_at, cycle, steps, longest, bad_preset, moves);
-    check(tr_band[run_at] == 3 && band == 5 && steps == 2 && lock, "lo steps band up",
-          $sformatf("band 3 to %0d in %0d steps, lock %0b, tap 8 error %0.1f ps", band, steps, lock,
+    check(tr_band[run_at] == 5 && band == 7 && steps == 2 && lock, "lo steps band up",
+          $sformatf("band 5 to %0d in %0d steps, lock %0b, tap 8 error %0.1f ps", band, steps, lock,
                     (delay_ns - period) * 1000.0));
     check(longest == 1 && bad_preset == 0 && moves == 0, "lo steps hold run low one cycle",
           $sformatf("longest run-low %0d cycles, %0d low cycles without preset, %0d band moves while running",
@@ -508,9 +511,9 @@ module ctrl_tb;
       end
     end
     first_hi = first_high(tr_hi, run_at, cycle);
-    check(tr_band[run_at] == 1 && band == 0 && steps == 1 && (first_hi < 0 || first_hi > step_at),
+    check(tr_band[run_at] == 2 && band == 1 && steps == 1 && (first_hi < 0 || first_hi > step_at),
           "harmonic start steps band down",
-          $sformatf("band 1 to %0d at cycle %0d with hi first seen at %0d", band, step_at, first_hi));
+          $sformatf("band 2 to %0d at cycle %0d with hi first seen at %0d", band, step_at, first_hi));
     check(lock && (delay_ns - period) < window_ns && (delay_ns - period) > -window_ns,
           "harmonic start locks at one period",
           $sformatf("tap 8 at %0.3f ns for a %0.3f ns period", delay_ns, period));
@@ -524,7 +527,7 @@ module ctrl_tb;
     harm_force = 1'b0;
     ticks(40);
     count_steps(RunCycles, cycle, steps, longest, bad_preset, moves);
-    check(steps == 0 && band == 2 && lock, "single harm sample ignored",
+    check(steps == 0 && band == 3 && lock, "single harm sample ignored",
           $sformatf("%0d steps, band %0d, lock %0b", steps, band, lock));
 
     // rails, with no band left in the wanted direction
@@ -551,46 +554,46 @@ module ctrl_tb;
     direct = 1'b1;
     {d_hi, d_lo, d_early, d_late, d_harm} = 5'b10000;
     for (int i = 0; i < 40 && !run; i++) tick();
-    check(run && band == 2, "directed start", $sformatf("run with band %0d", band));
+    check(run && band == 3, "directed start", $sformatf("run with band %0d", band));
 
     // the sample taken as run rose saw the stopped line, so its hi must not step
     present(0, 0, 1, 0, 0);
     tick();
-    check(run && band == 2, "sample from before run skipped", $sformatf("band %0d, run %0b", band, run));
+    check(run && band == 3, "sample from before run skipped", $sformatf("band %0d, run %0b", band, run));
 
     present(0, 0, 0, 0, 1);
     present_good(2);
-    check(run && band == 2, "harm once does not step", $sformatf("band %0d, run %0b", band, run));
+    check(run && band == 3, "harm once does not step", $sformatf("band %0d, run %0b", band, run));
 
     present(0, 1, 0, 0, 1);
     present_good(2);
-    check(run && band == 2, "harm wins over lo", $sformatf("band %0d, run %0b", band, run));
+    check(run && band == 3, "harm wins over lo", $sformatf("band %0d, run %0b", band, run));
 
     present(0, 0, 0, 0, 1);
     present(0, 0, 0, 0, 1);
     tick();
-    check(!run && preset && band == 1, "harm twice steps down",
+    check(!run && preset && band == 2, "harm twice steps down",
           $sformatf("band %0d, run %0b, preset %0b", band, run, preset));
     d_harm = 1'b0;
     tick();
-    check(run && !preset && band == 1, "run back after one cycle", $sformatf("run %0b after the step", run));
+    check(run && !preset && band == 2, "run back after one cycle", $sformatf("run %0b after the step", run));
 
     present(1, 0, 0, 0, 0);
     d_hi = 1'b0;
     tick();
-    check(!run && band == 0, "hi steps down", $sformatf("band %0d", band));
+    check(!run && band == 1, "hi steps down", $sformatf("band %0d", band));
     wait_run(4);
 
     present(0, 1, 0, 0, 0);
     d_lo = 1'b0;
     tick();
-    check(!run && band == 1, "lo steps up", $sformatf("band %0d", band));
+    check(!run && band == 2, "lo steps up", $sformatf("band %0d", band));
     wait_run(4);
 
     present(0, 1, 0, 0, 0);
     d_lo = 1'b0;
     tick();
-    check(!run && band == 2, "lo steps up again", $sformatf("band %0d", band));
+    check(!run && band == 3, "lo steps up again", $sformatf("band %0d", band));
     wait_run(4);
     check(!rail, "no rail flag yet", $sformatf("rail %0b", rail));
 
@@ -603,7 +606,7 @@ module ctrl_tb;
     tick();
     check(!lock, "late sample restarts the count", $sformatf("lock %0b after 15 more", lock));
     tick();
-    check(lock && run && band == 2, "lock after sixteen", $sformatf("lock %0b, band %0d", lock, band));
+    check(lock && run && band == 3, "lock after sixteen", $sformatf("lock %0b, band %0d", lock, band));
 
     // loss of lock needs four bad samples in a row
     present(0, 0, 0, 1, 0);
@@ -611,7 +614,7 @@ module ctrl_tb;
     present(0, 0, 0, 0, 1);
     present_good(1);
     tick();
-    check(lock && band == 2, "three bad samples keep lock", $sformatf("lock %0b", lock));
+    check(lock && band == 3, "three bad samples keep lock", $sformatf("lock %0b", lock));
     present(0, 0, 0, 0, 1);
     present_good(2);
     check(lock && run, "harm once in lock ignored", $sformatf("lock %0b", lock));
@@ -620,16 +623,16 @@ module ctrl_tb;
     present(0, 0, 1, 0, 0);
     present(0, 0, 0, 1, 0);
     tick();
-    check(!lock && lost && !run && preset && td_en && band == 2, "four bad samples restart measure",
+    check(!lock && lost && !run && preset && td_en && band == 3, "four bad samples restart measure",
           $sformatf("lock %0b, lost %0b, run %0b, preset %0b, td_en %0b", lock, lost, run, preset, td_en));
     present_good(1);
     for (int i = 0; i < 20 && !run; i++) tick();
-    check(run && band == 2, "measure again after loss", $sformatf("band %0d, run %0b", band, run));
+    check(run && band == 3, "measure again after loss", $sformatf("band %0d, run %0b", band, run));
     present_good(18);
     check(lock, "lock again", $sformatf("lock %0b", lock));
     present(1, 0, 0, 0, 0);
     ticks(4);
-    check(!lock && !run && band == 2, "hi for four samples in lock restarts measure",
+    check(!lock && !run && band == 3, "hi for four samples in lock restarts measure",
           $sformatf("lock %0b, run %0b, band %0d", lock, run, band));
 
     // band 7 with lo flags the rail and stays
@@ -649,7 +652,7 @@ module ctrl_tb;
     check(lock && band == 0, "locked before the step", $sformatf("band %0d, lock %0b", band, lock));
     period = 2.857;
     ticks(70);
-    check(lock && lost && band == 2, "relock after 600 to 350 MHz",
+    check(lock && lost && band == 3, "relock after 600 to 350 MHz",
           $sformatf("band %0d to %0d, lost %0b, lock %0b", band_before, band, lost, lock));
 
     // an asynchronous reset acts without a clock edge
@@ -662,7 +665,7 @@ module ctrl_tb;
     rst_n = 1'b1;
     cycle = 0;
     ticks(RunCycles);
-    check(run && band == 2, "restart after reset", $sformatf("run at cycle %0d with band %0d", cycle, band));
+    check(run && band == 3, "restart after reset", $sformatf("run at cycle %0d with band %0d", cycle, band));
 
     $display("%0d passed, %0d failed", passed, failed);
     if (failed != 0) $fatal(1, "ctrl_tb: %0d checks failed", failed);
