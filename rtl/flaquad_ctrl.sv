@@ -2,7 +2,8 @@
 
 module flaquad_ctrl #(
   parameter int unsigned     BiasCycles     = 4,
-  parameter int unsigned     PresetCycles   = 1,
+  // three time constants of vpre into vctrl (about 50 ns) at 600 MHz
+  parameter int unsigned     PresetCycles   = 12,
   parameter int unsigned     LockSamples    = 16,
   parameter int unsigned     LossSamples    = 4,
   // Least count for bands 7 down to 1, fitted from the line and detector benches at tt, slow and
@@ -36,6 +37,7 @@ module flaquad_ctrl #(
 
   output logic        no_transition_o,
   output logic        rail_o,
+  output logic        band_gap_o,
   output logic        lost_o
 );
 
@@ -146,6 +148,7 @@ module flaquad_ctrl #(
     .lock_o,
     .no_transition_o,
     .rail_o,
+    .band_gap_o,
     .lost_o
   );
 

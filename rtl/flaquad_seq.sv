@@ -2,7 +2,7 @@
 
 module flaquad_seq #(
   parameter int unsigned BiasCycles   = 4,
-  parameter int unsigned PresetCycles = 1,
+  parameter int unsigned PresetCycles = 12,
   parameter int unsigned LockSamples  = 16,
   parameter int unsigned LossSamples  = 4
 ) (
@@ -32,6 +32,7 @@ module flaquad_seq #(
   output logic       lock_o,
   output logic       no_transition_o,
   output logic       rail_o,
+  output logic       band_gap_o,
   output logic       lost_o
 );
 
@@ -42,7 +43,8 @@ module flaquad_seq #(
     StBand,
     StAcquire,
     StStep,
-    StTrack
+    StTrack,
+    StStop
   } state_e;
 
   state_e     state_q, state_d;
@@ -51,9 +53,14 @@ module flaquad_seq #(
   logic [4:0] good_q, good_d;
   logic [2:0] bad_q, bad_d;
   logic       harm_last_q, harm_last_d;
+  logic [3:0] preset_age_q;
+  logic       stepped_q, stepped_d;
+  logic       step_up_q, step_up_d;
+  logic       reversed_q, reversed_d;
   logic       blank_q;
   logic       no_transition_q, no_transition_d;
   logic       rail_q, rail_d;
+  logic       band_gap_q, band_gap_d;
   logic       lost_q, lost_d;
 
   // classify one sample
@@ -64,6 +71,21 @@ module flaquad_seq #(
   assign faster    = hi_i | (harm_i & harm_last_q);
   assign slower    = lo_i & ~harm_i;
   assign in_window = ~(hi_i | lo_i | early_i | late_i | harm_i);
+
+  // A step is refused at either end of the band range, and a second reversal of direction
+  // means that the period falls between two bands. Both stop the stepping.
+  logic want_step, want_up, at_rail, second_reversal;
+
+  assign want_step       = !blank_q && (faster || slower);
+  assign want_up         = !faster;
+  assign at_rail         = want_up ? band_q == 3'd7 : band_q == 3'd0;
+  assign second_reversal = stepped_q && want_up != step_up_q && reversed_q;
+
+  // The preset must settle vctrl for PresetCycles before the line runs, both after a band step
+  // and before the first run, so its age is counted while bias is on.
+  logic preset_done;
+
+  assign preset_done = preset_age_q >= 4'(PresetCycles - 1);
 
   // collect codes only in measure, once the detector has run a whole cycle
   assign vote_clear_o = state_q != StMeasure;
@@ -76,8 +98,12 @@ module flaquad_seq #(
     good_d          = good_q;
     bad_d           = bad_q;
     harm_last_d     = harm_last_q;
+    stepped_d       = stepped_q;
+    step_up_d       = step_up_q;
+    reversed_d      = reversed_q;
     no_transition_d = no_transition_q;
     rail_d          = rail_q;
+    band_gap_d      = band_gap_q;
     lost_d          = lost_q;
 
     unique case (state_q)
@@ -104,28 +130,31 @@ module flaquad_seq #(
       end
 
       StBand: begin
-        state_d = StAcquire;
+        stepped_d  = 1'b0;
+        reversed_d = 1'b0;
+        if (preset_done) begin
+          state_d = StAcquire;
+        end
       end
 
       // skip the first sample after run rises, which was taken while the line was stopped
       StAcquire: begin
         if (!blank_q) begin
           harm_last_d = harm_i;
-          if (faster) begin
+          if (want_step) begin
             good_d = '0;
-            if (band_q == 3'd0) begin
-              rail_d = 1'b1;
+            if (at_rail) begin
+              rail_d  = 1'b1;
+              state_d = StStop;
+            end else if (second_reversal) begin
+              band_gap_d = 1'b1;
+              state_d    = StStop;
             end else begin
-              band_d  = band_q - 3'd1;
-              state_d = StStep;
-            end
-          end else if (slower) begin
-            good_d = '0;
-            if (band_q == 3'd7) begin
-              rail_d = 1'b1;
-            end else begin
-              band_d  = band_q + 3'd1;
-              state_d = StStep;
+              band_d     = want_up ? band_q + 3'd1 : band_q - 3'd1;
+              reversed_d = reversed_q || (stepped_q && want_up != step_up_q);
+              stepped_d  = 1'b1;
+              step_up_d  = want_up;
+              state_d    = StStep;
             end
           end else if (in_window) begin
             good_d = good_q + 5'd1;
@@ -140,8 +169,7 @@ module flaquad_seq #(
 
       // line held in reset and vctrl preset while the new band settles
       StStep: begin
-        wait_d = wait_q + 4'd1;
-        if (wait_q == 4'(PresetCycles - 1)) begin
+        if (preset_done) begin
           state_d = StAcquire;
         end
       end
@@ -156,6 +184,10 @@ module flaquad_seq #(
             state_d = StMeasure;
           end
         end
+      end
+
+      // The line keeps running in the last band, without lock, until the sequence restarts.
+      StStop: begin
       end
 
       default: begin
@@ -180,9 +212,13 @@ module flaquad_seq #(
       good_q          <= '0;
       bad_q           <= '0;
       harm_last_q     <= 1'b0;
+      stepped_q       <= 1'b0;
+      step_up_q       <= 1'b0;
+      reversed_q      <= 1'b0;
       blank_q         <= 1'b0;
       no_transition_q <= 1'b0;
       rail_q          <= 1'b0;
+      band_gap_q      <= 1'b0;
       lost_q          <= 1'b0;
     end else begin
       state_q         <= state_d;
@@ -191,10 +227,25 @@ module flaquad_seq #(
       good_q          <= good_d;
       bad_q           <= bad_d;
       harm_last_q     <= harm_last_d;
+      stepped_q       <= stepped_d;
+      step_up_q       <= step_up_d;
+      reversed_q      <= reversed_d;
       blank_q         <= state_d == StAcquire && state_q != StAcquire;
       no_transition_q <= no_transition_d;
       rail_q          <= rail_d;
+      band_gap_q      <= band_gap_d;
       lost_q          <= lost_d;
+    end
+  end
+
+  // count the cycles that preset has been high with bias on, up to PresetCycles - 1
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      preset_age_q <= '0;
+    end else if (!preset_o || !bias_en_o) begin
+      preset_age_q <= '0;
+    end else if (!preset_done) begin
+      preset_age_q <= preset_age_q + 4'd1;
     end
   end
 
@@ -208,8 +259,8 @@ module flaquad_seq #(
       bias_en_o <= 1'b0;
       lock_o    <= 1'b0;
     end else begin
-      run_o     <= state_d == StAcquire || state_d == StTrack;
-      preset_o  <= !(state_d == StAcquire || state_d == StTrack);
+      run_o     <= state_d == StAcquire || state_d == StTrack || state_d == StStop;
+      preset_o  <= !(state_d == StAcquire || state_d == StTrack || state_d == StStop);
       td_en_o   <= state_d == StMeasure;
       bias_en_o <= state_d != StOff;
       lock_o    <= state_d == StTrack;
@@ -219,6 +270,7 @@ module flaquad_seq #(
   assign band_o          = band_q;
   assign no_transition_o = no_transition_q;
   assign rail_o          = rail_q;
+  assign band_gap_o      = band_gap_q;
   assign lost_o          = lost_q;
 
 endmodule

@@ -56,7 +56,7 @@ adac [
 + band1 band0 ] dacb
 .model dacb dac_bridge(out_low=0 out_high=1.2 t_rise=50p t_fall=50p)
 
-.tran 100p 600n
+.tran 100p 800n
 
 .meas tran b0_early find v(band0) at=200n
 .meas tran b1_early find v(band1) at=200n
@@ -75,7 +75,7 @@ adac [
 .meas tran b2_step find v(band2) at=300n
 .meas tran preset_step find v(preset) at=250n
 .meas tran t_lock when v(lock)=0.6 rise=1
-.meas tran trim0_5 find v(trim0_5) at=590n
-.meas tran trim0_4 find v(trim0_4) at=590n
+.meas tran trim0_5 find v(trim0_5) at=790n
+.meas tran trim0_4 find v(trim0_4) at=790n
 
 .end

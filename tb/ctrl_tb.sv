@@ -3,7 +3,8 @@
 
 module ctrl_tb;
 
-  localparam int BiasCycles = 4;
+  localparam int BiasCycles   = 4;
+  localparam int PresetCycles = 12;
   // clk8 edges from the enable to run, with a clean count
   localparam int RunCycles  = 15;
   localparam int TraceDepth = 400;
@@ -15,6 +16,8 @@ module ctrl_tb;
   real line_scale = 1.0;
   real loop_gain  = 0.05;
   real window_ns  = 0.04;
+  real fast_scale = 1.0;
+  real slow_scale = 1.0;
 
   // fault injection
   logic [31:0] glitch_mask      = '0;
@@ -53,7 +56,7 @@ module ctrl_tb;
   logic        m_hi = 1'b0, m_lo = 1'b0, m_early = 1'b0, m_late = 1'b1, m_harm = 1'b0;
   logic        hi, lo, early, late, harm;
   logic [2:0]  band;
-  logic        run, preset, td_en, bias_en, lock, no_transition, rail, lost, chop;
+  logic        run, preset, td_en, bias_en, lock, no_transition, rail, band_gap, lost, chop;
   logic [5:0]  trim0, trim1, trim2, trim3;
   logic [1:0]  sel;
 
@@ -89,6 +92,7 @@ module ctrl_tb;
     .lock_o          (lock),
     .no_transition_o (no_transition),
     .rail_o          (rail),
+    .band_gap_o      (band_gap),
     .lost_o          (lost)
   );
 
@@ -113,9 +117,11 @@ module ctrl_tb;
 
   // tap 8 delay, scaled with the detector cells as corners move both
   function automatic real line_delay(int b, real x);
-    real scale;
+    real scale, fast, slow;
     scale = line_scale * tau_td / 0.1;
-    return scale * (band_slow(b) - (band_slow(b) - band_fast(b)) * x);
+    fast  = band_fast(b) * fast_scale;
+    slow  = band_slow(b) * slow_scale;
+    return scale * (slow - (slow - fast) * x);
   endfunction
 
   // level of ref a time x before one of its rising edges
@@ -237,6 +243,8 @@ module ctrl_tb;
     duty              = dty;
     tau_td            = tau;
     line_scale        = scale;
+    fast_scale        = 1.0;
+    slow_scale        = 1.0;
     glitch_mask       = '0;
     no_edge_mask      = '0;
     stuck_low         = '0;
@@ -289,7 +297,7 @@ module ctrl_tb;
 
   // wait for run, check the band and the timing, then wait for lock
   task automatic clean_case(string name, real per, real dty, real tau, int want_band);
-    int run_at, lock_at, td_on, td_off, bias_on, steps, longest, bad_preset, moves;
+    int run_at, lock_at, td_on, td_off, bias_on, steps, longest, bad_preset, moves, settle;
     start(per, dty, tau, 1.0);
     ticks(RunCycles + 70);
     run_at  = first_high(tr_run, 1, cycle);
@@ -308,8 +316,14 @@ module ctrl_tb;
     check(bias_on > 0 && td_on > bias_on && td_off > td_on && td_off < run_at,
           {name, " order"},
           $sformatf("bias on at %0d, td on at %0d, td off at %0d, run at %0d", bias_on, td_on, td_off, run_at));
-    check(run_at > 0 && tr_preset[run_at - 1] && !tr_preset[run_at], {name, " preset release"},
-          "preset falls on the edge where run rises");
+    settle = 0;
+    for (int c = 1; c < run_at; c++) begin
+      if (tr_preset[c] && tr_bias[c]) settle = settle + 1;
+    end
+    check(run_at > 0 && tr_preset[run_at - 1] && !tr_preset[run_at] && settle == PresetCycles,
+          {name, " preset release"},
+          $sformatf("preset falls on the edge where run rises, after %0d cycles with bias on (expected %0d)",
+                    settle, PresetCycles));
     check(run_at > 0 && tr_band[run_at] == want_band, {name, " band"},
           $sformatf("band %0d chosen (expected %0d)", run_at > 0 ? tr_band[run_at] : -1, want_band));
     count_steps(run_at, cycle, steps, longest, bad_preset, moves);
@@ -342,13 +356,29 @@ module ctrl_tb;
     repeat (n) present(0, 0, 0, 0, 0);
   endtask
 
-  // wait until the line runs again after a step
-  task automatic wait_run(int limit);
-    for (int i = 0; i < limit && !run; i++) tick();
+  // wait until the line runs again after a step, counting the cycles with run low and those
+  // among them without preset
+  task automatic wait_run(input int limit, output int low, output int no_preset);
+    low       = 0;
+    no_preset = 0;
+    for (int i = 0; i < limit && !run; i++) begin
+      low = low + 1;
+      if (!preset) no_preset = no_preset + 1;
+      tick();
+    end
+  endtask
+
+  // directed start from a clean detector word
+  task automatic directed_start(real per, real tau);
+    start(per, 0.5, tau, 1.0);
+    direct = 1'b1;
+    {d_hi, d_lo, d_early, d_late, d_harm} = 5'b10000;
+    for (int i = 0; i < 40 && !run; i++) tick();
+    present(0, 0, 0, 0, 0);
   endtask
 
   initial begin
-    int run_at, steps, longest, bad_preset, moves, first_hi, step_at;
+    int run_at, steps, longest, bad_preset, moves, first_hi, step_at, low, no_preset;
     logic [2:0] band_before;
 
     $display("ctrl_tb: controller bench, %0d clk8 cycles from enable to run expected", RunCycles);
@@ -482,18 +512,18 @@ module ctrl_tb;
     check(tr_band[run_at] == 5 && band == 4 && steps == 1 && first_hi > 0 && lock,
           "hi steps band down", $sformatf("band 5 to %0d after hi at cycle %0d, %0d steps, lock %0b",
                                           band, first_hi, steps, lock));
-    check(longest == 1 && bad_preset == 0 && moves == 0, "step holds run low one cycle",
+    check(longest == PresetCycles && bad_preset == 0 && moves == 0, "step holds run low and preset",
           $sformatf("longest run-low %0d cycles, %0d low cycles without preset, %0d band moves while running",
                     longest, bad_preset, moves));
 
     start(3.03, 0.5, 0.1, 0.65);
-    ticks(RunCycles + 100);
+    ticks(RunCycles + 120);
     run_at = first_high(tr_run, 1, cycle);
     count_steps(run_at, cycle, steps, longest, bad_preset, moves);
     check(tr_band[run_at] == 5 && band == 7 && steps == 2 && lock, "lo steps band up",
           $sformatf("band 5 to %0d in %0d steps, lock %0b, tap 8 error %0.1f ps", band, steps, lock,
                     (delay_ns - period) * 1000.0));
-    check(longest == 1 && bad_preset == 0 && moves == 0, "lo steps hold run low one cycle",
+    check(longest == PresetCycles && bad_preset == 0 && moves == 0, "lo steps hold run low and preset",
           $sformatf("longest run-low %0d cycles, %0d low cycles without preset, %0d band moves while running",
                     longest, bad_preset, moves));
 
@@ -518,6 +548,19 @@ module ctrl_tb;
           "harmonic start locks at one period",
           $sformatf("tap 8 at %0.3f ns for a %0.3f ns period", delay_ns, period));
 
+    // Narrowed windows leave 2.373 to 2.494 ns between bands 3 and 4. Count 25 picks band 3, lo
+    // steps to 4, hi steps back to 3, and the next lo would be the second reversal.
+    start(2.43, 0.5, 0.1, 1.0);
+    fast_scale = 1.45;
+    slow_scale = 0.8;
+    ticks(RunCycles + 150);
+    run_at = first_high(tr_run, 1, cycle);
+    count_steps(run_at, cycle, steps, longest, bad_preset, moves);
+    check(tr_band[run_at] == 3 && band == 3 && steps == 2 && band_gap && !rail && run
+          && first_high(tr_lock, 1, cycle) < 0, "period between bands 3 and 4 stops stepping",
+          $sformatf("band 3 to %0d, %0d steps, band_gap %0b, rail %0b, run %0b, never locked", band,
+                    steps, band_gap, rail, run));
+
     // one harm sample is ignored
     start(2.2222, 0.5, 0.09, 1.0);
     ticks(RunCycles + 3);
@@ -536,7 +579,7 @@ module ctrl_tb;
     ticks(RunCycles + 80);
     run_at = first_high(tr_run, 1, cycle);
     count_steps(run_at, cycle, steps, longest, bad_preset, moves);
-    check(band == 7 && rail && steps == 0 && run && first_high(tr_lock, 1, cycle) < 0,
+    check(band == 7 && rail && !band_gap && steps == 0 && run && first_high(tr_lock, 1, cycle) < 0,
           "band 7 wanting slower stays",
           $sformatf("band %0d, rail %0b, %0d steps, never locked", band, rail, steps));
 
@@ -544,7 +587,7 @@ module ctrl_tb;
     ticks(RunCycles + 80);
     run_at = first_high(tr_run, 1, cycle);
     count_steps(run_at, cycle, steps, longest, bad_preset, moves);
-    check(band == 0 && rail && steps == 0 && run && first_high(tr_lock, 1, cycle) < 0,
+    check(band == 0 && rail && !band_gap && steps == 0 && run && first_high(tr_lock, 1, cycle) < 0,
           "band 0 wanting faster stays",
           $sformatf("band %0d, rail %0b, %0d steps, never locked", band, rail, steps));
 
@@ -575,27 +618,31 @@ module ctrl_tb;
     check(!run && preset && band == 2, "harm twice steps down",
           $sformatf("band %0d, run %0b, preset %0b", band, run, preset));
     d_harm = 1'b0;
-    tick();
-    check(run && !preset && band == 2, "run back after one cycle", $sformatf("run %0b after the step", run));
+    wait_run(40, low, no_preset);
+    check(run && !preset && band == 2 && low == PresetCycles && no_preset == 0,
+          "preset holds twelve cycles after a step",
+          $sformatf("run low for %0d cycles (expected %0d), %0d of them without preset", low,
+                    PresetCycles, no_preset));
 
     present(1, 0, 0, 0, 0);
     d_hi = 1'b0;
     tick();
     check(!run && band == 1, "hi steps down", $sformatf("band %0d", band));
-    wait_run(4);
+    wait_run(40, low, no_preset);
 
+    // band 2 was left going down, so going back up is the one reversal allowed
     present(0, 1, 0, 0, 0);
     d_lo = 1'b0;
     tick();
-    check(!run && band == 2, "lo steps up", $sformatf("band %0d", band));
-    wait_run(4);
+    check(!run && band == 2, "lo steps back up", $sformatf("band %0d", band));
+    wait_run(40, low, no_preset);
 
     present(0, 1, 0, 0, 0);
     d_lo = 1'b0;
     tick();
     check(!run && band == 3, "lo steps up again", $sformatf("band %0d", band));
-    wait_run(4);
-    check(!rail, "no rail flag yet", $sformatf("rail %0b", rail));
+    wait_run(40, low, no_preset);
+    check(!rail && !band_gap, "no rail or band gap flag yet", $sformatf("rail %0b, band_gap %0b", rail, band_gap));
 
     // lock needs sixteen in-window samples in a row
     present_good(15);
@@ -626,8 +673,11 @@ module ctrl_tb;
     check(!lock && lost && !run && preset && td_en && band == 3, "four bad samples restart measure",
           $sformatf("lock %0b, lost %0b, run %0b, preset %0b, td_en %0b", lock, lost, run, preset, td_en));
     present_good(1);
-    for (int i = 0; i < 20 && !run; i++) tick();
-    check(run && band == 3, "measure again after loss", $sformatf("band %0d, run %0b", band, run));
+    wait_run(40, low, no_preset);
+    // the inputs are registered, so the loss took effect on the tick before present_good
+    check(run && band == 3 && low + 1 == PresetCycles && no_preset == 0, "measure again after loss",
+          $sformatf("band %0d, run low for %0d cycles with preset (expected %0d)", band, low + 1,
+                    PresetCycles));
     present_good(18);
     check(lock, "lock again", $sformatf("lock %0b", lock));
     present(1, 0, 0, 0, 0);
@@ -635,14 +685,48 @@ module ctrl_tb;
     check(!lock && !run && band == 3, "hi for four samples in lock restarts measure",
           $sformatf("lock %0b, run %0b, band %0d", lock, run, band));
 
-    // band 7 with lo flags the rail and stays
-    start(3.3333, 0.5, 0.062, 1.0);
-    direct = 1'b1;
+    // the restart forgets the steps: down, back up, then down again is the second reversal
     for (int i = 0; i < 40 && !run; i++) tick();
+    present_good(1);
+    present(1, 0, 0, 0, 0);
+    d_hi = 1'b0;
+    tick();
+    check(!run && band == 2 && !band_gap, "hi steps down after the restart", $sformatf("band %0d", band));
+    wait_run(40, low, no_preset);
+    present(0, 1, 0, 0, 0);
+    d_lo = 1'b0;
+    tick();
+    check(!run && band == 3 && !band_gap, "lo steps back up once", $sformatf("band %0d", band));
+    wait_run(40, low, no_preset);
+    present(1, 0, 0, 0, 0);
+    d_hi = 1'b0;
+    tick();
+    check(run && !preset && band == 3 && band_gap && !rail && !lock, "second reversal stops stepping",
+          $sformatf("band %0d, run %0b, band_gap %0b, rail %0b, lock %0b", band, run, band_gap, rail, lock));
+    present_good(20);
     present(0, 1, 0, 0, 0);
     present(0, 1, 0, 0, 0);
     tick();
-    check(run && band == 7 && rail, "lo at band 7 flags rail", $sformatf("band %0d, rail %0b", band, rail));
+    check(run && band == 3 && !lock, "no lock or step once stopped",
+          $sformatf("band %0d, run %0b, lock %0b after 20 good and 2 lo samples", band, run, lock));
+
+    // band 0 with hi flags the rail and stops
+    directed_start(1.6667, 0.12);
+    check(run && band == 0, "directed start in band 0", $sformatf("band %0d", band));
+    present(1, 0, 0, 0, 0);
+    present(1, 0, 0, 0, 0);
+    present_good(20);
+    check(run && band == 0 && rail && !band_gap && !lock, "hi at band 0 flags rail and stops",
+          $sformatf("band %0d, rail %0b, band_gap %0b, lock %0b", band, rail, band_gap, lock));
+
+    // band 7 with lo flags the rail and stops
+    directed_start(3.3333, 0.062);
+    check(run && band == 7, "directed start in band 7", $sformatf("band %0d", band));
+    present(0, 1, 0, 0, 0);
+    present(0, 1, 0, 0, 0);
+    present_good(20);
+    check(run && band == 7 && rail && !band_gap && !lock, "lo at band 7 flags rail and stops",
+          $sformatf("band %0d, rail %0b, band_gap %0b, lock %0b", band, rail, band_gap, lock));
 
     // a reference step while locked: relock in the new band
     $display("-- reference step and reset");
@@ -651,7 +735,7 @@ module ctrl_tb;
     band_before = band;
     check(lock && band == 0, "locked before the step", $sformatf("band %0d, lock %0b", band, lock));
     period = 2.857;
-    ticks(70);
+    ticks(90);
     check(lock && lost && band == 3, "relock after 600 to 350 MHz",
           $sformatf("band %0d to %0d, lost %0b, lock %0b", band_before, band, lost, lock));
 

@@ -12,7 +12,7 @@ module reset_test;
   logic        hi, lo, early, late, harm, qsign;
 
   logic [2:0]  band;
-  logic        run, preset, td_en, bias_en, lock, no_transition, rail, lost, chop;
+  logic        run, preset, td_en, bias_en, lock, no_transition, rail, band_gap, lost, chop;
   logic [5:0]  trim0, trim1, trim2, trim3;
   logic [1:0]  sel;
   logic [37:0] cosim_out;
@@ -43,6 +43,7 @@ module reset_test;
     .lock_o          (lock),
     .no_transition_o (no_transition),
     .rail_o          (rail),
+    .band_gap_o      (band_gap),
     .lost_o          (lost)
   );
 
@@ -55,8 +56,8 @@ module reset_test;
     .out_v   (cosim_out[13:0])
   );
 
-  logic [76:0] outputs;
-  assign outputs = {band, run, preset, td_en, bias_en, lock, no_transition, rail, lost, chop,
+  logic [77:0] outputs;
+  assign outputs = {band, run, preset, td_en, bias_en, lock, no_transition, rail, band_gap, lost, chop,
                     trim0, trim1, trim2, trim3, sel, cosim_out};
 
   int passed = 0;
@@ -82,7 +83,7 @@ module reset_test;
   task automatic check_reset_values(string name);
     check(!$isunknown(outputs), {name, " known"}, $sformatf("outputs %b", outputs));
     check(band == 3'd0 && !run && preset && !td_en && !bias_en && !lock && !no_transition && !rail
-          && !lost && !chop && sel == 2'd0
+          && !band_gap && !lost && !chop && sel == 2'd0
           && trim0 == 6'd32 && trim1 == 6'd32 && trim2 == 6'd32 && trim3 == 6'd32,
           {name, " values"}, $sformatf("band %0d run %0b preset %0b td_en %0b bias %0b lock %0b trim0 %0d",
                                        band, run, preset, td_en, bias_en, lock, trim0));

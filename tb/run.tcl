@@ -126,10 +126,10 @@ proc cosim_check {root folder} {
         "run on clk8 edge 15"         [expr {$run_edge == 15}] \
         "td_en off before run"        [expr {[dict get $m t_td_off] < [dict get $m t_run]}] \
         "lo step on edge 17"          [expr {$step_edge == 17}] \
-        "run back after one cycle"    [expr {$back_edge == 18}] \
+        "run back after the preset"   [expr {$back_edge == 29}] \
         "preset during the step"      [level $m preset_step] \
         "band 6 after the step"       [expr {$band_step == 6}] \
-        "lock on edge 35"             [expr {$lock_edge == 35}] \
+        "lock on edge 46"             [expr {$lock_edge == 46}] \
         "trim0 at mid-scale"          [expr {$trim0_top == 2}]]
     puts "  cosim: band $band_run at run on edge $run_edge, step on edge $step_edge to band $band_step, lock on edge $lock_edge"
     set passed 0
