@@ -5,8 +5,22 @@ module ctrl_tb;
 
   localparam int BiasCycles   = 4;
   localparam int PresetCycles = 12;
-  // clk8 edges from the enable to run, with a clean count
+  localparam int VoteDepth    = 5;
+
+  // clk8 edges from the enable to run, with a clean count. The reset synchroniser releases on
+  // edge 2 and the sequence leaves off on edge 3. Bias then takes BiasCycles, the first detector
+  // sample is taken one edge later, the vote fills on VoteDepth more, and the band is set on the
+  // next edge. Run rises on the edge after it, unless the preset, which starts with bias on
+  // edge 3, is still short of PresetCycles:
+  //   RunCycles = max(3 + BiasCycles + 1 + VoteDepth + 2, 3 + PresetCycles) = max(15, 15)
   localparam int RunCycles  = 15;
+
+  // Reference cycles from the enable edge to the clk8 edge on which run rises, counted as
+  // reference falling edges. div8 is held in reset with the controller, so its first clk8 edge is
+  // the fourth falling edge after the enable, and every later one comes eight falling edges on:
+  //   BandChoiceCycles = 4 + 8 * (RunCycles - 1)
+  localparam int BandChoiceCycles = 4 + 8 * (RunCycles - 1);
+
   localparam int TraceDepth = 400;
 
   // reference and corner knobs
@@ -31,10 +45,8 @@ module ctrl_tb;
   bit          direct           = 1'b0;
   logic        d_hi, d_lo, d_early, d_late, d_harm;
 
-  // ref, and clk8 rising on every eighth falling edge of ref
+  // ref
   logic ref_clk = 1'b0;
-  logic clk8    = 1'b0;
-  int   divider = 0;
 
   initial begin
     forever begin
@@ -45,13 +57,25 @@ module ctrl_tb;
     end
   end
 
+  logic rst_n = 1'b1;
+
+  // behavioural div8: a four-stage Johnson ring on ref falling, reset with the controller
+  logic [3:0] johnson = '0;
+  logic       clk8;
+  int         ref_falls = 0;
+
+  always @(negedge ref_clk or negedge rst_n) begin
+    if (!rst_n) johnson <= '0;
+    else johnson <= {johnson[2:0], ~johnson[3]};
+  end
+
+  assign clk8 = johnson[3];
+
   always @(negedge ref_clk) begin
-    divider = (divider + 1) % 4;
-    if (divider == 0) clk8 <= ~clk8;
+    if (rst_n) ref_falls = ref_falls + 1;
   end
 
   // device under test
-  logic        rst_n = 1'b0;
   logic [63:0] td_q  = '0;
   logic        m_hi = 1'b0, m_lo = 1'b0, m_early = 1'b0, m_late = 1'b1, m_harm = 1'b0;
   logic        hi, lo, early, late, harm;
@@ -200,6 +224,7 @@ module ctrl_tb;
   logic [TraceDepth-1:0] tr_lock;
   logic [TraceDepth-1:0] tr_hi;
   logic [2:0] tr_band [TraceDepth];
+  int         tr_refs [TraceDepth];
 
   // step one clk8 edge and record what the controller shows after it
   task automatic tick();
@@ -214,6 +239,7 @@ module ctrl_tb;
       tr_lock[cycle]   = lock;
       tr_band[cycle]   = band;
       tr_hi[cycle]     = hi;
+      tr_refs[cycle]   = ref_falls;
     end
   endtask
 
@@ -236,7 +262,16 @@ module ctrl_tb;
     end
   endtask
 
-  // reset with new knobs, then release the enable between two clk8 edges
+  // release the enable a third of a period after a rising edge of ref
+  task automatic enable();
+    repeat (3) @(posedge ref_clk);
+    #(period / 3.0);
+    rst_n     = 1'b1;
+    ref_falls = 0;
+    cycle     = 0;
+  endtask
+
+  // reset with new knobs, then enable
   task automatic start(real per, real dty, real tau, real scale);
     rst_n             = 1'b0;
     period            = per;
@@ -259,11 +294,9 @@ module ctrl_tb;
     for (int c = 0; c < TraceDepth; c++) begin
       {tr_run[c], tr_preset[c], tr_td_en[c], tr_bias[c], tr_lock[c], tr_hi[c]} = '0;
       tr_band[c] = '0;
+      tr_refs[c] = 0;
     end
-    repeat (3) @(posedge clk8);
-    @(negedge clk8);
-    rst_n = 1'b1;
-    cycle = 0;
+    enable();
   endtask
 
   function automatic int first_high(input logic [TraceDepth-1:0] trace, input int from, input int upto);
@@ -295,6 +328,8 @@ module ctrl_tb;
     end
   endtask
 
+  int band_choice_cycles = -1;
+
   // wait for run, check the band and the timing, then wait for lock
   task automatic clean_case(string name, real per, real dty, real tau, int want_band);
     int run_at, lock_at, td_on, td_off, bias_on, steps, longest, bad_preset, moves, settle;
@@ -311,8 +346,10 @@ module ctrl_tb;
         break;
       end
     end
-    check(run_at == RunCycles, {name, " run timing"},
-          $sformatf("run rose %0d clk8 cycles after enable (expected %0d)", run_at, RunCycles));
+    check(run_at == RunCycles && tr_refs[run_at] == BandChoiceCycles, {name, " run timing"},
+          $sformatf("run rose %0d clk8 cycles and %0d reference cycles after enable (expected %0d and %0d)",
+                    run_at, run_at > 0 ? tr_refs[run_at] : -1, RunCycles, BandChoiceCycles));
+    if (band_choice_cycles < 0 && run_at > 0) band_choice_cycles = tr_refs[run_at];
     check(bias_on > 0 && td_on > bias_on && td_off > td_on && td_off < run_at,
           {name, " order"},
           $sformatf("bias on at %0d, td on at %0d, td off at %0d, run at %0d", bias_on, td_on, td_off, run_at));
@@ -410,6 +447,7 @@ module ctrl_tb;
     clean_case("450 MHz duty 50", 2.2222, 0.5, 0.09, 3);
     clean_case("300 MHz duty 50", 3.3333, 0.5, 0.094, 6);
     clean_case("300 MHz fast cells", 3.3333, 0.5, 0.07, 7);
+    $display("band_choice_cycles = %0d", band_choice_cycles);
 
     // supply glitches on the detector samples
     $display("-- vote");
@@ -745,9 +783,7 @@ module ctrl_tb;
     #0.5;
     check(!run && preset && !td_en && !bias_en && !lock && band == 0 && !lost,
           "reset without clock", $sformatf("run %0b preset %0b bias %0b band %0d", run, preset, bias_en, band));
-    @(negedge clk8);
-    rst_n = 1'b1;
-    cycle = 0;
+    enable();
     ticks(RunCycles);
     check(run && band == 3, "restart after reset", $sformatf("run at cycle %0d with band %0d", cycle, band));
 

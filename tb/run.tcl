@@ -23,6 +23,23 @@ proc parse_summary {text} {
     return $found
 }
 
+# read the one whole-number figure NAME that a bench log prints as "NAME = N"
+proc parse_figure {text name} {
+    set found {}
+    foreach line [split $text "\n"] {
+        if {[regexp "^\\s*$name\\s*=\\s*(\\S*)\\s*\$" $line -> value]} {
+            if {![string is integer -strict $value] || $found ne ""} {
+                error "bad or repeated figure line: $line"
+            }
+            set found $value
+        }
+    }
+    if {$found eq ""} {
+        error "no figure $name"
+    }
+    return $found
+}
+
 # read named ngspice measurements, each of which must be there and numeric
 proc parse_meas {text names} {
     set values [dict create]
@@ -70,7 +87,7 @@ proc icarus_bench {root folder name} {
             puts "  $line"
         }
     }
-    return [parse_summary $log]
+    return [list {*}[parse_summary $log] $log]
 }
 
 # clk8 edge count after the enable for a time in cosim_check.sp, where clk8 rises at
@@ -149,7 +166,7 @@ proc cosim_check {root folder} {
 
 # parse modes for the tests
 lassign $argv mode file
-if {$mode in {parse-summary parse-meas}} {
+if {$mode in {parse-summary parse-meas parse-figure}} {
     set channel [open $file]
     set text [read $channel]
     close $channel
@@ -158,6 +175,12 @@ if {$mode in {parse-summary parse-meas}} {
             fail $counts
         }
         puts "passed [lindex $counts 0] failed [lindex $counts 1]"
+    } elseif {$mode eq "parse-figure"} {
+        set name [lindex $argv 2]
+        if {[catch {parse_figure $text $name} value]} {
+            fail $value
+        }
+        puts "$name $value"
     } else {
         if {[catch {parse_meas $text [lrange $argv 2 end]} values]} {
             fail $values
@@ -186,10 +209,19 @@ foreach step {ctrl_tb reset_test cosim} {
     if {$status} {
         fail "$step did not finish: $counts"
     }
-    lassign $counts passed failed
+    lassign $counts passed failed log
     puts "$step: $passed passed, $failed failed"
     incr failures $failed
+
+    # reference cycles from the enable to the band choice, which the loop bench builds on
+    if {$step eq "ctrl_tb"} {
+        if {[catch {parse_figure $log band_choice_cycles} band_choice_cycles]} {
+            fail "ctrl_tb: $band_choice_cycles"
+        }
+    }
 }
+
+puts "band_choice_cycles = $band_choice_cycles"
 
 # Failed checks are the figure, so the run itself succeeds. A bench that could not run has
 # already left through fail with exit code 2.

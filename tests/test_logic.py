@@ -61,13 +61,28 @@ def test_meas_rejects_garbled_value():
     assert "t_run" in result.stderr
 
 
+def test_figure_value():
+    result = runner("parse-figure", CASES / "logic_figure_ok.txt", "band_choice_cycles")
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.split() == ["band_choice_cycles", "116"]
+
+
+@pytest.mark.parametrize("case", ["logic_figure_garbled.txt", "logic_summary_pass.txt"])
+def test_figure_rejects_bad_log(case):
+    result = runner("parse-figure", CASES / case, "band_choice_cycles")
+    assert result.returncode != 0
+    assert "band_choice_cycles" in result.stderr
+
+
 def test_benches_pass(tmp_path):
     print("running tb/run.tcl (Icarus benches and the d_cosim check)")
     env = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
     result = runner(env=env)
     print(result.stdout)
     assert result.returncode == 0, result.stdout + result.stderr
-    figures = re.findall(r"^(\w+)\s*=\s*(\S+)$", result.stdout, re.M)
-    assert figures == [("failures", "0")]
+    figures = dict(re.findall(r"^(\w+)\s*=\s*(\S+)$", result.stdout, re.M))
+    assert sorted(figures) == ["band_choice_cycles", "failures"]
+    assert figures["failures"] == "0"
+    assert int(figures["band_choice_cycles"]) > 0
     for bench in ("ctrl_tb", "reset_test", "cosim"):
         assert re.search(rf"^{bench}: \d+ passed, 0 failed$", result.stdout, re.M), bench
