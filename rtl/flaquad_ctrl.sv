@@ -13,6 +13,7 @@ module flaquad_ctrl #(
 ) (
   input  logic        clk_i,
   input  logic        rst_ni,
+  input  logic        ref_ok_i,
 
   input  logic [63:0] td_q_i,
   input  logic        hi_i,
@@ -50,6 +51,19 @@ module flaquad_ctrl #(
     .clk_i,
     .rst_ni,
     .rst_no (rst_n)
+  );
+
+  // ref_ok clears its copy at once, without clk8, and the copy rises again on the second clk8
+  // edge after the one-shot does. Reset clears it too, so it is never unknown.
+  logic ref_ok_q;
+  logic ref_ok_clear_n;
+
+  assign ref_ok_clear_n = rst_ni & ref_ok_i;
+
+  flaquad_sync u_ref_ok_sync (
+    .clk_i,
+    .rst_ni (ref_ok_clear_n),
+    .rst_no (ref_ok_q)
   );
 
   // The detector flops launch on ref rising, only about 0.4 T before clk8 rises, so every
@@ -93,6 +107,7 @@ module flaquad_ctrl #(
   logic       vote_clear, vote_push, vote_valid, vote_found;
   logic [5:0] vote_count;
   logic [2:0] band_pick;
+  logic       lock_seq, lost_seq;
 
   flaquad_encoder u_encoder (
     .td_q_i  (td_clean),
@@ -129,6 +144,7 @@ module flaquad_ctrl #(
   ) u_seq (
     .clk_i,
     .rst_ni          (rst_n),
+    .ref_ok_i        (ref_ok_q),
     .sample_fresh_i  (td_fresh_q),
     .vote_valid_i    (vote_valid),
     .vote_found_i    (vote_found),
@@ -145,12 +161,17 @@ module flaquad_ctrl #(
     .preset_o,
     .td_en_o,
     .bias_en_o,
-    .lock_o,
+    .lock_o          (lock_seq),
     .no_transition_o,
     .rail_o,
     .band_gap_o,
-    .lost_o
+    .lost_o          (lost_seq)
   );
+
+  // A stopped reference stops clk8, so lock falls and lost rises through gates from the
+  // asynchronously cleared ref_ok copy. The sequencer records the loss when clk8 returns.
+  assign lock_o = lock_seq & ref_ok_q;
+  assign lost_o = lost_seq | (run_o & ~ref_ok_q);
 
   // Trim codes rest at mid-scale and the detector mux and chopper idle until the trim loop
   // is added. qsign_i has no load yet.

@@ -35,6 +35,7 @@ module flaquad_ctrl_cosim (
   flaquad_ctrl u_ctrl (
     .clk_i           (in_v[0]),
     .rst_ni          (in_v[1]),
+    .ref_ok_i        (1'b1),
     .hi_i            (in_v[2]),
     .lo_i            (in_v[3]),
     .early_i         (in_v[4]),

@@ -9,6 +9,9 @@ module flaquad_seq #(
   input  logic       clk_i,
   input  logic       rst_ni,
 
+  // reference present, synchronised
+  input  logic       ref_ok_i,
+
   // detector count, voted
   input  logic       sample_fresh_i,
   input  logic       vote_valid_i,
@@ -87,8 +90,8 @@ module flaquad_seq #(
 
   assign preset_done = preset_age_q >= 4'(PresetCycles - 1);
 
-  // collect codes only in measure, once the detector has run a whole cycle
-  assign vote_clear_o = state_q != StMeasure;
+  // collect codes only in measure, once the detector has run a whole cycle on a live reference
+  assign vote_clear_o = state_q != StMeasure || !ref_ok_i;
   assign vote_push_o  = state_q == StMeasure && sample_fresh_i;
 
   always_comb begin
@@ -194,6 +197,15 @@ module flaquad_seq #(
         state_d = StOff;
       end
     endcase
+
+    // back to measure when clk8 returns after a reference loss, with lost set if the line ran
+    if (!ref_ok_i && (state_q == StBand || state_q == StAcquire || state_q == StStep
+                      || state_q == StTrack || state_q == StStop)) begin
+      state_d = StMeasure;
+      if (run_o) begin
+        lost_d = 1'b1;
+      end
+    end
 
     // restart every count on a change of state
     if (state_d != state_q) begin

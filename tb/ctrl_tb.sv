@@ -45,11 +45,13 @@ module ctrl_tb;
   bit          direct           = 1'b0;
   logic        d_hi, d_lo, d_early, d_late, d_harm;
 
-  // ref
-  logic ref_clk = 1'b0;
+  // ref, which stays low while ref_stop is set
+  logic ref_clk  = 1'b0;
+  bit   ref_stop = 1'b0;
 
   initial begin
     forever begin
+      if (ref_stop) wait (!ref_stop);
       ref_clk = 1'b1;
       #(period * duty);
       ref_clk = 1'b0;
@@ -75,6 +77,21 @@ module ctrl_tb;
     if (rst_n) ref_falls = ref_falls + 1;
   end
 
+  // refok: a one-shot retriggered by clk8 that falls RefOkHold after the last edge
+  localparam real RefOkHold = 60.0;
+  logic ref_ok = 1'b0;
+  real  last_clk8 = 0.0;
+
+  always @(posedge clk8) begin
+    last_clk8 = $realtime;
+    ref_ok <= #0.2 1'b1;
+  end
+
+  always begin
+    #2;
+    if (ref_ok && $realtime - last_clk8 > RefOkHold) ref_ok = 1'b0;
+  end
+
   // device under test
   logic [63:0] td_q  = '0;
   logic        m_hi = 1'b0, m_lo = 1'b0, m_early = 1'b0, m_late = 1'b1, m_harm = 1'b0;
@@ -95,6 +112,7 @@ module ctrl_tb;
   ) dut (
     .clk_i           (clk8),
     .rst_ni          (rst_n),
+    .ref_ok_i        (ref_ok),
     .td_q_i          (td_q),
     .hi_i            (hi),
     .lo_i            (lo),
@@ -288,6 +306,7 @@ module ctrl_tb;
     first_pairing_two = 1'b0;
     harm_force        = 1'b0;
     direct            = 1'b0;
+    ref_stop          = 1'b0;
     {d_hi, d_lo, d_early, d_late, d_harm} = 5'b00010;
     u                 = 0.5;
     running           = 1'b0;
@@ -416,6 +435,7 @@ module ctrl_tb;
 
   initial begin
     int run_at, steps, longest, bad_preset, moves, first_hi, step_at, low, no_preset;
+    real stop_at;
     logic [2:0] band_before;
 
     $display("ctrl_tb: controller bench, %0d clk8 cycles from enable to run expected", RunCycles);
@@ -765,6 +785,35 @@ module ctrl_tb;
     present_good(20);
     check(run && band == 7 && rail && !band_gap && !lock, "lo at band 7 flags rail and stops",
           $sformatf("band %0d, rail %0b, band_gap %0b, lock %0b", band, rail, band_gap, lock));
+
+    // The reference stops while locked. lock must fall with ref_ok, before any clk8 edge, and
+    // when the reference returns the sequence measures again and runs on the 13th clk8 edge:
+    // ref_ok reaches the sequencer on the third, five samples fill the vote by the eighth, the
+    // band is set on the ninth, and the preset raised on the first lasts until the 13th.
+    $display("-- reference stop");
+    start(1.6667, 0.5, 0.12, 1.0);
+    ticks(RunCycles + 40);
+    check(lock && ref_ok && !lost, "locked before the stop", $sformatf("lock %0b, band %0d", lock, band));
+    ref_stop = 1'b1;
+    #20;
+    check(lock && ref_ok, "lock holds while ref_ok is high", $sformatf("lock %0b, ref_ok %0b", lock, ref_ok));
+    wait (!ref_ok);
+    stop_at = $realtime;
+    #0.5;
+    check(!lock && lost && stop_at - last_clk8 > RefOkHold, "lock falls with ref_ok",
+          $sformatf("lock %0b, lost %0b, %0.1f ns after the last clk8 edge", lock, lost, $realtime - last_clk8));
+    #200;
+    check(!lock && lost && !ref_ok, "lock stays low without clk8", $sformatf("lock %0b, lost %0b", lock, lost));
+    ref_stop = 1'b0;
+    cycle = 0;
+    tick();
+    check(!run && preset && td_en && lost && !lock, "measure on the first edge back",
+          $sformatf("run %0b, preset %0b, td_en %0b, lost %0b", run, preset, td_en, lost));
+    wait_run(40, low, no_preset);
+    check(run && band == 0 && cycle == 13 && no_preset == 0, "run again after the stop",
+          $sformatf("run on edge %0d back (expected 13), band %0d", cycle, band));
+    ticks(40);
+    check(lock && lost && band == 0, "lock again after the stop", $sformatf("lock %0b, band %0d", lock, band));
 
     // a reference step while locked: relock in the new band
     $display("-- reference step and reset");

@@ -9,7 +9,7 @@ module reset_test;
   bit          clock_on = 1'b0;
   logic        rst_n;
   logic [63:0] td_q;
-  logic        hi, lo, early, late, harm, qsign;
+  logic        hi, lo, early, late, harm, qsign, ref_ok;
 
   logic [2:0]  band;
   logic        run, preset, td_en, bias_en, lock, no_transition, rail, band_gap, lost, chop;
@@ -22,6 +22,7 @@ module reset_test;
   flaquad_ctrl dut (
     .clk_i           (clk8),
     .rst_ni          (rst_n),
+    .ref_ok_i        (ref_ok),
     .td_q_i          (td_q),
     .hi_i            (hi),
     .lo_i            (lo),
@@ -91,11 +92,24 @@ module reset_test;
           {name, " wrapper bit map"}, $sformatf("out_v %b", cosim_out));
   endtask
 
-  // random known detector pins
-  task automatic random_pins();
+  // random known pins; the pins that the wrapper ties stay at its values unless free is set
+  task automatic random_pins(bit free);
     td_q  = {$random(seed), $random(seed)};
     {hi, lo, early, late, harm, qsign} = 6'($random(seed));
+    ref_ok = free ? ($random(seed) & 15) != 0 : 1'b1;
   endtask
+
+  // look for an unknown output on both edges of every clk8 cycle, from the start
+  int watched = 0;
+
+  always @(clk8) begin
+    #0.1;
+    watched = watched + 1;
+    if ($isunknown(outputs)) begin
+      unknown_cycles = unknown_cycles + 1;
+      $display("unknown output at %0t: %b", $time, outputs);
+    end
+  end
 
   initial begin
     $display("reset_test: reset with unknown pins, then random pins, seed %0d", Seed);
@@ -103,7 +117,7 @@ module reset_test;
     // reset asserted with every input unknown and no clock
     rst_n = 1'b0;
     td_q  = 'x;
-    {hi, lo, early, late, harm, qsign} = 'x;
+    {hi, lo, early, late, harm, qsign, ref_ok} = 'x;
     #1;
     check_reset_values("reset, no clock, unknown pins");
 
@@ -113,27 +127,33 @@ module reset_test;
     #1;
     check_reset_values("reset, clocked, unknown pins");
 
-    // release between edges and run on random pins
+    // release between edges and run on random pins, those tied in the wrapper at its values
     @(negedge clk8);
-    random_pins();
+    random_pins(1'b0);
     rst_n = 1'b1;
     repeat (400) begin
       @(negedge clk8);
-      if ($isunknown(outputs)) unknown_cycles = unknown_cycles + 1;
-      random_pins();
+      random_pins(1'b0);
       @(posedge clk8);
       #0.1;
-      if ($isunknown(outputs)) unknown_cycles = unknown_cycles + 1;
       if (cosim_out !== direct_map) map_errors = map_errors + 1;
     end
-    check(unknown_cycles == 0, "random pins after release",
-          $sformatf("%0d half cycles of 800 with an unknown output", unknown_cycles));
     check(map_errors == 0, "wrapper follows the controller",
           $sformatf("%0d of 400 cycles with out_v differing from the ports", map_errors));
+
+    // then every pin random
+    repeat (400) begin
+      @(negedge clk8);
+      random_pins(1'b1);
+    end
+    #0.2;
+    check(unknown_cycles == 0, "random pins after release",
+          $sformatf("%0d of %0d half cycles so far with an unknown output", unknown_cycles, watched));
 
     // detector pins held so the sequence reaches run; early and late kept high so it never locks
     td_q = 64'h0000_0000_03ff_f000;
     {hi, lo, early, late, harm} = 5'b00110;
+    ref_ok = 1'b1;
     repeat (40) @(posedge clk8);
     #0.1;
     check(run && !$isunknown(outputs), "sequence reaches run", $sformatf("run %0b band %0d", run, band));
@@ -152,6 +172,9 @@ module reset_test;
     repeat (5) @(posedge clk8);
     #0.1;
     check(!$isunknown(outputs), "unknown td_q before measure", $sformatf("outputs %b", outputs));
+    #0.2;
+    check(unknown_cycles == 0, "no unknown output at any edge",
+          $sformatf("%0d of %0d half cycles with an unknown output", unknown_cycles, watched));
 
     $display("%0d passed, %0d failed", passed, failed);
     if (failed != 0) $fatal(1, "reset_test: %0d checks failed", failed);
