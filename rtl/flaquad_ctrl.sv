@@ -8,7 +8,8 @@ module flaquad_ctrl #(
   parameter int unsigned     LossSamples    = 4,
   // Least count for bands 7 down to 1, fitted from the line and detector benches at tt, slow and
   // fast: every period from 300 to 600 MHz lands in a band whose control window holds it with
-  // 8.7 % or more to spare (slow, 600 MHz, band 0 is the closest).
+  // 8.7 % or more to spare (slow, 600 MHz, band 0 is the closest). These are the reset values of
+  // the threshold registers.
   parameter logic [41:0]     BandThresholds = {6'd42, 6'd36, 6'd30, 6'd26, 6'd23, 6'd20, 6'd16}
 ) (
   input  logic        clk_i,
@@ -32,6 +33,7 @@ module flaquad_ctrl #(
   output logic [5:0]  trim1_o,
   output logic [5:0]  trim2_o,
   output logic [5:0]  trim3_o,
+  output logic [3:0]  load_o,
   output logic [1:0]  sel_o,
   output logic        chop_o,
   output logic        lock_o,
@@ -39,10 +41,38 @@ module flaquad_ctrl #(
   output logic        no_transition_o,
   output logic        rail_o,
   output logic        band_gap_o,
-  output logic        lost_o
+  output logic        lost_o,
+
+  // register port, on clk8
+  input  logic [3:0]  addr_i,
+  input  logic [7:0]  wdata_i,
+  input  logic        we_i,
+  output logic [7:0]  rdata_o
 );
 
   localparam logic [5:0] TrimMiddle = 6'd32;
+
+  // register addresses
+  localparam logic [3:0] AddrCtrl      = 4'h0;
+  localparam logic [3:0] AddrStatus    = 4'h1;
+  localparam logic [3:0] AddrState     = 4'h2;
+  localparam logic [3:0] AddrCount     = 4'h3;
+  localparam logic [3:0] AddrBand      = 4'h4;
+  localparam logic [3:0] AddrTrim0     = 4'h5;
+  localparam logic [3:0] AddrTrim3     = 4'h8;
+  localparam logic [3:0] AddrThreshSel = 4'h9;
+  localparam logic [3:0] AddrThresh    = 4'hA;
+  localparam logic [3:0] AddrLockWin   = 4'hB;
+
+  // STATUS bits
+  localparam int unsigned StLock         = 0;
+  localparam int unsigned StLost         = 1;
+  localparam int unsigned StRail         = 2;
+  localparam int unsigned StBandGap      = 3;
+  localparam int unsigned StHarm         = 4;
+  localparam int unsigned StNoTransition = 5;
+  localparam int unsigned StTrimEnd      = 6;
+  localparam int unsigned StBadWrite     = 7;
 
   logic rst_n;
 
@@ -101,13 +131,28 @@ module flaquad_ctrl #(
                      | (td_q_q[61:0] & td_q_q[63:2]),
                      td_q_q[0]};
 
+  // registers
+  logic        enable_q, auto_trim_q, hold_q, force_q;
+  logic        restart_q;
+  logic [2:0]  force_band_q;
+  logic [7:1]  flags_q;
+  logic [5:0]  count_q;
+  logic [3:0][5:0] trim_target_q;
+  logic [2:0]  thresh_sel_q;
+  logic [41:0] thresholds_q;
+  logic [4:0]  lock_samples_q;
+  logic [2:0]  loss_samples_q;
+  logic [7:0]  rdata_q;
+
   // encode, vote, pick the band
   logic [5:0] count;
   logic       found;
   logic       vote_clear, vote_push, vote_valid, vote_found;
   logic [5:0] vote_count;
   logic [2:0] band_pick;
-  logic       lock_seq, lost_seq;
+  logic [2:0] state;
+  logic       lock_seq;
+  logic       no_transition_event, rail_event, band_gap_event, harm_event, lost_event;
 
   flaquad_encoder u_encoder (
     .td_q_i  (td_clean),
@@ -130,7 +175,7 @@ module flaquad_ctrl #(
   );
 
   flaquad_band u_band (
-    .thresholds_i (BandThresholds),
+    .thresholds_i (thresholds_q),
     .count_i      (vote_count),
     .band_o       (band_pick)
   );
@@ -138,12 +183,16 @@ module flaquad_ctrl #(
   // sequence
   flaquad_seq #(
     .BiasCycles   (BiasCycles),
-    .PresetCycles (PresetCycles),
-    .LockSamples  (LockSamples),
-    .LossSamples  (LossSamples)
+    .PresetCycles (PresetCycles)
   ) u_seq (
     .clk_i,
     .rst_ni          (rst_n),
+    .enable_i        (enable_q),
+    .restart_i       (restart_q),
+    .force_i         (force_q),
+    .force_band_i    (force_band_q),
+    .lock_samples_i  (lock_samples_q),
+    .loss_samples_i  (loss_samples_q),
     .ref_ok_i        (ref_ok_q),
     .sample_fresh_i  (td_fresh_q),
     .vote_valid_i    (vote_valid),
@@ -162,24 +211,177 @@ module flaquad_ctrl #(
     .td_en_o,
     .bias_en_o,
     .lock_o          (lock_seq),
-    .no_transition_o,
-    .rail_o,
-    .band_gap_o,
-    .lost_o          (lost_seq)
+    .state_o         (state),
+    .no_transition_o (no_transition_event),
+    .rail_o          (rail_event),
+    .band_gap_o      (band_gap_event),
+    .harm_o          (harm_event),
+    .lost_o          (lost_event)
   );
 
   // A stopped reference stops clk8, so lock falls and lost rises through gates from the
   // asynchronously cleared ref_ok copy. The sequencer records the loss when clk8 returns.
-  assign lock_o = lock_seq & ref_ok_q;
-  assign lost_o = lost_seq | (run_o & ~ref_ok_q);
+  assign lock_o          = lock_seq & ref_ok_q;
+  assign lost_o          = flags_q[StLost] | (run_o & ~ref_ok_q);
+  assign rail_o          = flags_q[StRail];
+  assign band_gap_o      = flags_q[StBandGap];
+  assign no_transition_o = flags_q[StNoTransition];
 
-  // Trim codes rest at mid-scale and the detector mux and chopper idle until the trim loop
-  // is added. qsign_i has no load yet.
-  assign trim0_o = TrimMiddle;
-  assign trim1_o = TrimMiddle;
-  assign trim2_o = TrimMiddle;
-  assign trim3_o = TrimMiddle;
-  assign sel_o   = 2'd0;
-  assign chop_o  = 1'b0;
+  // decode a write; one with an unused address, a read-only address or a value outside the
+  // field is ignored and flagged
+  logic       write_ok;
+  logic [3:0] trim_index;
+
+  assign trim_index = addr_i - AddrTrim0;
+
+  always_comb begin
+    write_ok = 1'b0;
+    unique case (addr_i)
+      AddrCtrl:      write_ok = wdata_i[7:5] == '0;
+      AddrStatus:    write_ok = 1'b1;
+      AddrBand:      write_ok = wdata_i[7:3] == '0;
+      AddrThreshSel: write_ok = wdata_i[7:3] == '0 && wdata_i[2:0] != 3'd0;
+      AddrThresh:    write_ok = wdata_i[7:6] == '0;
+      AddrLockWin:   write_ok = wdata_i[4:0] != '0 && wdata_i[7:5] != '0;
+      default:       write_ok = addr_i >= AddrTrim0 && addr_i <= AddrTrim3 && wdata_i[7:6] == '0;
+    endcase
+  end
+
+  // control and limit registers
+  always_ff @(posedge clk_i or negedge rst_n) begin
+    if (!rst_n) begin
+      enable_q       <= 1'b1;
+      auto_trim_q    <= 1'b0;
+      hold_q         <= 1'b0;
+      force_q        <= 1'b0;
+      restart_q      <= 1'b0;
+      force_band_q   <= '0;
+      thresh_sel_q   <= 3'd1;
+      thresholds_q   <= BandThresholds;
+      lock_samples_q <= 5'(LockSamples);
+      loss_samples_q <= 3'(LossSamples);
+    end else begin
+      restart_q <= 1'b0;
+      if (we_i && write_ok) begin
+        unique case (addr_i)
+          AddrCtrl: begin
+            {restart_q, force_q, hold_q, auto_trim_q, enable_q} <= wdata_i[4:0];
+          end
+          AddrBand:      force_band_q <= wdata_i[2:0];
+          AddrThreshSel: thresh_sel_q <= wdata_i[2:0];
+          AddrThresh:    thresholds_q[6*(thresh_sel_q-3'd1) +: 6] <= wdata_i[5:0];
+          AddrLockWin:   {loss_samples_q, lock_samples_q} <= wdata_i;
+          default: begin
+          end
+        endcase
+      end
+    end
+  end
+
+  // Sticky flags: an event sets its flag, writing one to it clears it, and a set wins.
+  logic [7:1] flag_events;
+
+  assign flag_events[StLost]         = lost_event;
+  assign flag_events[StRail]         = rail_event;
+  assign flag_events[StBandGap]      = band_gap_event;
+  assign flag_events[StHarm]         = harm_event;
+  assign flag_events[StNoTransition] = no_transition_event;
+  assign flag_events[StTrimEnd]      = 1'b0;
+  assign flag_events[StBadWrite]     = we_i && !write_ok;
+
+  always_ff @(posedge clk_i or negedge rst_n) begin
+    if (!rst_n) begin
+      flags_q <= '0;
+    end else if (we_i && addr_i == AddrStatus) begin
+      flags_q <= (flags_q & ~wdata_i[7:1]) | flag_events;
+    end else begin
+      flags_q <= flags_q | flag_events;
+    end
+  end
+
+  // keep the last count that the vote found
+  always_ff @(posedge clk_i or negedge rst_n) begin
+    if (!rst_n) begin
+      count_q <= '0;
+    end else if (vote_valid && vote_found) begin
+      count_q <= vote_count;
+    end
+  end
+
+  // TRIM registers; hold freezes the codes, so writes are ignored while it is set
+  always_ff @(posedge clk_i or negedge rst_n) begin
+    if (!rst_n) begin
+      trim_target_q <= {4{TrimMiddle}};
+    end else if (we_i && write_ok && !hold_q && addr_i >= AddrTrim0 && addr_i <= AddrTrim3) begin
+      trim_target_q[trim_index[1:0]] <= wdata_i[5:0];
+    end
+  end
+
+  // The trim cell registers its code while its synchronised load is high, so a new code is
+  // applied one clk8 after load falls, and load rises again one clk8 after that.
+  logic [3:0][5:0] trim_q;
+  logic [3:0]      load_q;
+
+  always_ff @(posedge clk_i or negedge rst_n) begin
+    if (!rst_n) begin
+      trim_q <= {4{TrimMiddle}};
+      load_q <= '0;
+    end else begin
+      for (int unsigned i = 0; i < 4; i++) begin
+        if (trim_target_q[i] != trim_q[i]) begin
+          if (load_q[i]) begin
+            load_q[i] <= 1'b0;
+          end else begin
+            trim_q[i] <= trim_target_q[i];
+          end
+        end else begin
+          load_q[i] <= 1'b1;
+        end
+      end
+    end
+  end
+
+  assign trim0_o = trim_q[0];
+  assign trim1_o = trim_q[1];
+  assign trim2_o = trim_q[2];
+  assign trim3_o = trim_q[3];
+  assign load_o  = load_q;
+
+  // read the addressed register into a flop, so rdata_o changes only on clk8
+  logic [7:0] read_value;
+
+  always_comb begin
+    unique case (addr_i)
+      AddrCtrl:      read_value = {4'b0, force_q, hold_q, auto_trim_q, enable_q};
+      AddrStatus:    read_value = {flags_q, lock_o};
+      AddrState:     read_value = {5'b0, state};
+      AddrCount:     read_value = {2'b0, count_q};
+      AddrBand:      read_value = {5'b0, band_o};
+      AddrThreshSel: read_value = {5'b0, thresh_sel_q};
+      AddrThresh:    read_value = {2'b0, thresholds_q[6*(thresh_sel_q-3'd1) +: 6]};
+      AddrLockWin:   read_value = {loss_samples_q, lock_samples_q};
+      default: begin
+        if (addr_i >= AddrTrim0 && addr_i <= AddrTrim3) begin
+          read_value = {2'b0, trim_target_q[trim_index[1:0]]};
+        end else begin
+          read_value = '0;
+        end
+      end
+    endcase
+  end
+
+  always_ff @(posedge clk_i or negedge rst_n) begin
+    if (!rst_n) begin
+      rdata_q <= '0;
+    end else begin
+      rdata_q <= read_value;
+    end
+  end
+
+  assign rdata_o = rdata_q;
+
+  // The detector mux and chopper idle until the trim loop is added. qsign_i has no load yet.
+  assign sel_o  = 2'd0;
+  assign chop_o = 1'b0;
 
 endmodule

@@ -2,7 +2,9 @@
 `timescale 1ps / 1ps
 
 // The ngspice build here moves at most 32 bits through one d_cosim port, so the detector word is
-// split over two ports. The ports fill the SPICE bracket lists in the order declared below, each
+// split over two ports. ref_ok_i is tied high and the register port is idle, and the outputs
+// load_o, band_gap_o and rdata_o are left open, so both vectors keep the layout that the loop
+// bench maps bit by bit. The ports fill the SPICE bracket lists in the order declared below, each
 // from its top bit down, so each list reads exactly as one vector would:
 //   inputs   td_q63 ... td_q0 qsign harm late early lo hi rst_n clk8
 //   outputs  trim3[5] ... trim0[0] lost rail no_transition chop sel1 sel0 lock bias_en td_en preset
@@ -57,7 +59,13 @@ module flaquad_ctrl_cosim (
     .trim0_o         (trim_v[5:0]),
     .trim1_o         (trim_v[11:6]),
     .trim2_o         (trim_v[17:12]),
-    .trim3_o         (trim_v[23:18])
+    .trim3_o         (trim_v[23:18]),
+    .load_o          (),
+    .band_gap_o      (),
+    .addr_i          (4'h0),
+    .wdata_i         (8'h00),
+    .we_i            (1'b0),
+    .rdata_o         ()
   );
 
 endmodule

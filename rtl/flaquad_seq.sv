@@ -2,12 +2,18 @@
 
 module flaquad_seq #(
   parameter int unsigned BiasCycles   = 4,
-  parameter int unsigned PresetCycles = 12,
-  parameter int unsigned LockSamples  = 16,
-  parameter int unsigned LossSamples  = 4
+  parameter int unsigned PresetCycles = 12
 ) (
   input  logic       clk_i,
   input  logic       rst_ni,
+
+  // register controls
+  input  logic       enable_i,
+  input  logic       restart_i,
+  input  logic       force_i,
+  input  logic [2:0] force_band_i,
+  input  logic [4:0] lock_samples_i,
+  input  logic [2:0] loss_samples_i,
 
   // reference present, synchronised
   input  logic       ref_ok_i,
@@ -33,21 +39,25 @@ module flaquad_seq #(
   output logic       td_en_o,
   output logic       bias_en_o,
   output logic       lock_o,
+  output logic [2:0] state_o,
+
+  // one-cycle events for the sticky status flags
   output logic       no_transition_o,
   output logic       rail_o,
   output logic       band_gap_o,
+  output logic       harm_o,
   output logic       lost_o
 );
 
   typedef enum logic [2:0] {
-    StOff,
-    StBias,
-    StMeasure,
-    StBand,
-    StAcquire,
-    StStep,
-    StTrack,
-    StStop
+    StOff     = 3'd0,
+    StBias    = 3'd1,
+    StMeasure = 3'd2,
+    StBand    = 3'd3,
+    StAcquire = 3'd4,
+    StStep    = 3'd5,
+    StTrack   = 3'd6,
+    StStop    = 3'd7
   } state_e;
 
   state_e     state_q, state_d;
@@ -61,10 +71,6 @@ module flaquad_seq #(
   logic       step_up_q, step_up_d;
   logic       reversed_q, reversed_d;
   logic       blank_q;
-  logic       no_transition_q, no_transition_d;
-  logic       rail_q, rail_d;
-  logic       band_gap_q, band_gap_d;
-  logic       lost_q, lost_d;
 
   // classify one sample
   logic faster, slower, in_window;
@@ -90,6 +96,12 @@ module flaquad_seq #(
 
   assign preset_done = preset_age_q >= 4'(PresetCycles - 1);
 
+  // states in which the band is chosen or in use
+  logic past_measure;
+
+  assign past_measure = state_q == StBand || state_q == StAcquire || state_q == StStep
+                        || state_q == StTrack || state_q == StStop;
+
   // collect codes only in measure, once the detector has run a whole cycle on a live reference
   assign vote_clear_o = state_q != StMeasure || !ref_ok_i;
   assign vote_push_o  = state_q == StMeasure && sample_fresh_i;
@@ -104,13 +116,15 @@ module flaquad_seq #(
     stepped_d       = stepped_q;
     step_up_d       = step_up_q;
     reversed_d      = reversed_q;
-    no_transition_d = no_transition_q;
-    rail_d          = rail_q;
-    band_gap_d      = band_gap_q;
-    lost_d          = lost_q;
+    no_transition_o = 1'b0;
+    rail_o          = 1'b0;
+    band_gap_o      = 1'b0;
+    harm_o          = 1'b0;
+    lost_o          = 1'b0;
 
     unique case (state_q)
       StOff: begin
+        band_d  = '0;
         state_d = StBias;
       end
 
@@ -121,14 +135,15 @@ module flaquad_seq #(
         end
       end
 
-      // stay and flag it when the vote finds no transition, rather than guess a band
+      // Stay and flag it when the vote finds no transition, rather than guess a band. A forced
+      // band goes ahead on any vote.
       StMeasure: begin
-        if (vote_valid_i && vote_found_i) begin
-          band_d          = band_pick_i;
-          no_transition_d = 1'b0;
-          state_d         = StBand;
-        end else if (vote_valid_i) begin
-          no_transition_d = 1'b1;
+        if (vote_valid_i && !vote_found_i) begin
+          no_transition_o = 1'b1;
+        end
+        if (vote_valid_i && (vote_found_i || force_i)) begin
+          band_d  = force_i ? force_band_i : band_pick_i;
+          state_d = StBand;
         end
       end
 
@@ -144,15 +159,17 @@ module flaquad_seq #(
       StAcquire: begin
         if (!blank_q) begin
           harm_last_d = harm_i;
+          harm_o      = harm_i & harm_last_q;
+          // a forced band never steps
           if (want_step) begin
             good_d = '0;
-            if (at_rail) begin
-              rail_d  = 1'b1;
+            if (!force_i && at_rail) begin
+              rail_o  = 1'b1;
               state_d = StStop;
-            end else if (second_reversal) begin
-              band_gap_d = 1'b1;
+            end else if (!force_i && second_reversal) begin
+              band_gap_o = 1'b1;
               state_d    = StStop;
-            end else begin
+            end else if (!force_i) begin
               band_d     = want_up ? band_q + 3'd1 : band_q - 3'd1;
               reversed_d = reversed_q || (stepped_q && want_up != step_up_q);
               stepped_d  = 1'b1;
@@ -161,7 +178,7 @@ module flaquad_seq #(
             end
           end else if (in_window) begin
             good_d = good_q + 5'd1;
-            if (good_q == 5'(LockSamples - 1)) begin
+            if (good_q == lock_samples_i - 5'd1) begin
               state_d = StTrack;
             end
           end else begin
@@ -182,8 +199,8 @@ module flaquad_seq #(
           bad_d = '0;
         end else begin
           bad_d = bad_q + 3'd1;
-          if (bad_q == 3'(LossSamples - 1)) begin
-            lost_d  = 1'b1;
+          if (bad_q == loss_samples_i - 3'd1) begin
+            lost_o  = 1'b1;
             state_d = StMeasure;
           end
         end
@@ -198,13 +215,17 @@ module flaquad_seq #(
       end
     endcase
 
-    // back to measure when clk8 returns after a reference loss, with lost set if the line ran
-    if (!ref_ok_i && (state_q == StBand || state_q == StAcquire || state_q == StStep
-                      || state_q == StTrack || state_q == StStop)) begin
+    // Back to measure when clk8 returns after a reference loss, with lost set if the line ran.
+    // A restart from the register port does the same without the flag.
+    if (!ref_ok_i && past_measure) begin
       state_d = StMeasure;
-      if (run_o) begin
-        lost_d = 1'b1;
-      end
+      lost_o  = run_o;
+    end else if (restart_i && (past_measure || state_q == StMeasure)) begin
+      state_d = StMeasure;
+    end
+
+    if (!enable_i) begin
+      state_d = StOff;
     end
 
     // restart every count on a change of state
@@ -218,35 +239,27 @@ module flaquad_seq #(
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
-      state_q         <= StOff;
-      band_q          <= '0;
-      wait_q          <= '0;
-      good_q          <= '0;
-      bad_q           <= '0;
-      harm_last_q     <= 1'b0;
-      stepped_q       <= 1'b0;
-      step_up_q       <= 1'b0;
-      reversed_q      <= 1'b0;
-      blank_q         <= 1'b0;
-      no_transition_q <= 1'b0;
-      rail_q          <= 1'b0;
-      band_gap_q      <= 1'b0;
-      lost_q          <= 1'b0;
+      state_q     <= StOff;
+      band_q      <= '0;
+      wait_q      <= '0;
+      good_q      <= '0;
+      bad_q       <= '0;
+      harm_last_q <= 1'b0;
+      stepped_q   <= 1'b0;
+      step_up_q   <= 1'b0;
+      reversed_q  <= 1'b0;
+      blank_q     <= 1'b0;
     end else begin
-      state_q         <= state_d;
-      band_q          <= band_d;
-      wait_q          <= wait_d;
-      good_q          <= good_d;
-      bad_q           <= bad_d;
-      harm_last_q     <= harm_last_d;
-      stepped_q       <= stepped_d;
-      step_up_q       <= step_up_d;
-      reversed_q      <= reversed_d;
-      blank_q         <= state_d == StAcquire && state_q != StAcquire;
-      no_transition_q <= no_transition_d;
-      rail_q          <= rail_d;
-      band_gap_q      <= band_gap_d;
-      lost_q          <= lost_d;
+      state_q     <= state_d;
+      band_q      <= band_d;
+      wait_q      <= wait_d;
+      good_q      <= good_d;
+      bad_q       <= bad_d;
+      harm_last_q <= harm_last_d;
+      stepped_q   <= stepped_d;
+      step_up_q   <= step_up_d;
+      reversed_q  <= reversed_d;
+      blank_q     <= state_d == StAcquire && state_q != StAcquire;
     end
   end
 
@@ -279,10 +292,7 @@ module flaquad_seq #(
     end
   end
 
-  assign band_o          = band_q;
-  assign no_transition_o = no_transition_q;
-  assign rail_o          = rail_q;
-  assign band_gap_o      = band_gap_q;
-  assign lost_o          = lost_q;
+  assign band_o  = band_q;
+  assign state_o = state_q;
 
 endmodule

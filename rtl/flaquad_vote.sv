@@ -42,16 +42,16 @@ module flaquad_vote #(
     end
   end
 
+  // The result is assigned to the function name, because the flow's Verilog reader rejects
+  // a return statement.
   function automatic logic [2:0] votes_for(input logic [Depth-1:0][Width:0] history,
                                          input logic [Width:0] symbol);
-    logic [2:0] total;
-    total = '0;
+    votes_for = '0;
     for (int unsigned i = 0; i < Depth; i++) begin
       if (history[i] == symbol) begin
-        total = total + 3'd1;
+        votes_for = votes_for + 3'd1;
       end
     end
-    return total;
   endfunction
 
   // pick the symbol held by at least three of a full window

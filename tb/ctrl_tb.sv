@@ -98,6 +98,11 @@ module ctrl_tb;
   logic        hi, lo, early, late, harm;
   logic [2:0]  band;
   logic        run, preset, td_en, bias_en, lock, no_transition, rail, band_gap, lost, chop;
+  logic [3:0]  load;
+  logic [3:0]  addr  = '0;
+  logic [7:0]  wdata = '0;
+  logic        we    = 1'b0;
+  logic [7:0]  rdata;
   logic [5:0]  trim0, trim1, trim2, trim3;
   logic [1:0]  sel;
 
@@ -129,13 +134,18 @@ module ctrl_tb;
     .trim1_o         (trim1),
     .trim2_o         (trim2),
     .trim3_o         (trim3),
+    .load_o          (load),
     .sel_o           (sel),
     .chop_o          (chop),
     .lock_o          (lock),
     .no_transition_o (no_transition),
     .rail_o          (rail),
     .band_gap_o      (band_gap),
-    .lost_o          (lost)
+    .lost_o          (lost),
+    .addr_i          (addr),
+    .wdata_i         (wdata),
+    .we_i            (we),
+    .rdata_o         (rdata)
   );
 
   // behavioural line and detectors
@@ -349,6 +359,9 @@ module ctrl_tb;
 
   int band_choice_cycles = -1;
 
+  // the shipped thresholds of bands 1 to 7
+  int shipped [7] = '{16, 20, 23, 26, 30, 36, 42};
+
   // wait for run, check the band and the timing, then wait for lock
   task automatic clean_case(string name, real per, real dty, real tau, int want_band);
     int run_at, lock_at, td_on, td_off, bias_on, steps, longest, bad_preset, moves, settle;
@@ -424,6 +437,48 @@ module ctrl_tb;
     end
   endtask
 
+  // register port: drive between edges, let one clk8 edge take it
+  localparam logic [3:0] AddrCtrl      = 4'h0;
+  localparam logic [3:0] AddrStatus    = 4'h1;
+  localparam logic [3:0] AddrState     = 4'h2;
+  localparam logic [3:0] AddrCount     = 4'h3;
+  localparam logic [3:0] AddrBand      = 4'h4;
+  localparam logic [3:0] AddrTrim0     = 4'h5;
+  localparam logic [3:0] AddrThreshSel = 4'h9;
+  localparam logic [3:0] AddrThresh    = 4'hA;
+  localparam logic [3:0] AddrLockWin   = 4'hB;
+
+  task automatic reg_write(logic [3:0] address, logic [7:0] data);
+    @(negedge clk8);
+    {addr, wdata, we} = {address, data, 1'b1};
+    tick();
+    we = 1'b0;
+  endtask
+
+  task automatic reg_read(input logic [3:0] address, output logic [7:0] data);
+    @(negedge clk8);
+    {addr, we} = {address, 1'b0};
+    tick();
+    data = rdata;
+  endtask
+
+  task automatic reg_expect(logic [3:0] address, logic [7:0] want, string name);
+    logic [7:0] data;
+    reg_read(address, data);
+    check(data === want, name, $sformatf("address %0h reads %02h (expected %02h)", address, data, want));
+  endtask
+
+  // a write that must be ignored and flagged, then the flag cleared
+  task automatic bad_write(logic [3:0] address, logic [7:0] data, logic [7:0] keep, string name);
+    logic [7:0] flags, after;
+    reg_write(address, data);
+    reg_read(AddrStatus, flags);
+    reg_read(address, after);
+    reg_write(AddrStatus, 8'h80);
+    check(flags[7] && !$isunknown(after) && (address > 4'hb || after == keep), name,
+          $sformatf("STATUS %02h, address %0h reads %02h (kept %02h)", flags, address, after, keep));
+  endtask
+
   // directed start from a clean detector word
   task automatic directed_start(real per, real tau);
     start(per, 0.5, tau, 1.0);
@@ -436,6 +491,7 @@ module ctrl_tb;
   initial begin
     int run_at, steps, longest, bad_preset, moves, first_hi, step_at, low, no_preset;
     real stop_at;
+    logic [7:0] value;
     logic [2:0] band_before;
 
     $display("ctrl_tb: controller bench, %0d clk8 cycles from enable to run expected", RunCycles);
@@ -531,6 +587,8 @@ module ctrl_tb;
     run_at = first_high(tr_run, 1, cycle);
     check(run_at == RunCycles && tr_band[run_at] == 4, "q15 stuck low",
           $sformatf("band %0d at cycle %0d (expected 4 at %0d)", tr_band[run_at], run_at, RunCycles));
+    reg_read(AddrCount, value);
+    check(value == 8'd28, "q15 stuck low count", $sformatf("COUNT %0d (expected 28)", value));
 
     start(2.75, 0.5, 0.1, 1.0);
     stuck_high = 64'b1 << 10;
@@ -538,6 +596,8 @@ module ctrl_tb;
     run_at = first_high(tr_run, 1, cycle);
     check(run_at == RunCycles && tr_band[run_at] == 4, "q10 stuck high",
           $sformatf("band %0d at cycle %0d (expected 4 at %0d)", tr_band[run_at], run_at, RunCycles));
+    reg_read(AddrCount, value);
+    check(value == 8'd28, "q10 stuck high count", $sformatf("COUNT %0d (expected 28)", value));
 
     // two neighbours wrong together are beyond the vote, which shows that the injection bites
     start(2.75, 0.5, 0.1, 1.0);
@@ -555,10 +615,14 @@ module ctrl_tb;
           "no transition holds measure",
           $sformatf("run never rose, td_en %0b, preset %0b, flag %0b, band %0d", td_en, preset,
                     no_transition, band));
+    reg_expect(AddrStatus, 8'h20, "STATUS no transition");
+    reg_expect(AddrState, 8'd2, "STATE measure");
     tau_td = 0.094;
     ticks(12);
-    check(run && band == 6 && !no_transition, "no transition recovers",
-          $sformatf("band %0d, run %0b, flag %0b once the edge returns", band, run, no_transition));
+    check(run && band == 6 && no_transition, "no transition recovers",
+          $sformatf("band %0d, run %0b, flag %0b (sticky) once the edge returns", band, run, no_transition));
+    reg_write(AddrStatus, 8'h20);
+    check(!no_transition, "no transition flag cleared by writing one", $sformatf("flag %0b", no_transition));
 
     // closed-loop band steps
     $display("-- band steps with the loop closed");
@@ -605,6 +669,7 @@ module ctrl_tb;
     check(lock && (delay_ns - period) < window_ns && (delay_ns - period) > -window_ns,
           "harmonic start locks at one period",
           $sformatf("tap 8 at %0.3f ns for a %0.3f ns period", delay_ns, period));
+    reg_expect(AddrStatus, 8'h11, "STATUS locked, harmonic seen");
 
     // Narrowed windows leave 2.373 to 2.494 ns between bands 3 and 4. Count 25 picks band 3, lo
     // steps to 4, hi steps back to 3, and the next lo would be the second reversal.
@@ -618,6 +683,11 @@ module ctrl_tb;
           && first_high(tr_lock, 1, cycle) < 0, "period between bands 3 and 4 stops stepping",
           $sformatf("band 3 to %0d, %0d steps, band_gap %0b, rail %0b, run %0b, never locked", band,
                     steps, band_gap, rail, run));
+    reg_expect(AddrStatus, 8'h08, "STATUS band gap");
+    reg_expect(AddrState, 8'd7, "STATE stopped");
+    reg_write(AddrCtrl, 8'h11);
+    tick();
+    reg_expect(AddrState, 8'd2, "restart leaves the stop for measure");
 
     // one harm sample is ignored
     start(2.2222, 0.5, 0.09, 1.0);
@@ -640,6 +710,7 @@ module ctrl_tb;
     check(band == 7 && rail && !band_gap && steps == 0 && run && first_high(tr_lock, 1, cycle) < 0,
           "band 7 wanting slower stays",
           $sformatf("band %0d, rail %0b, %0d steps, never locked", band, rail, steps));
+    reg_expect(AddrStatus, 8'h04, "STATUS rail");
 
     start(1.6667, 0.5, 0.12, 2.0);
     ticks(RunCycles + 80);
@@ -786,6 +857,141 @@ module ctrl_tb;
     check(run && band == 7 && rail && !band_gap && !lock, "lo at band 7 flags rail and stops",
           $sformatf("band %0d, rail %0b, band_gap %0b, lock %0b", band, rail, band_gap, lock));
 
+    // register port: reset values, every register written and read back
+    $display("-- register port");
+    start(2.2222, 0.5, 0.09, 1.0);
+    ticks(RunCycles + 40);
+    check(lock && band == 3, "locked for the register checks", $sformatf("lock %0b, band %0d", lock, band));
+    reg_expect(AddrCtrl, 8'h01, "CTRL reset value");
+    reg_expect(AddrStatus, 8'h01, "STATUS locked, no flags");
+    reg_expect(AddrState, 8'd6, "STATE track");
+    reg_expect(AddrCount, 8'd25, "COUNT 25 at 450 MHz");
+    reg_expect(AddrBand, 8'd3, "BAND 3");
+    for (int i = 0; i < 4; i++) reg_expect(AddrTrim0 + 4'(i), 8'd32, $sformatf("TRIM%0d reset value", i));
+    reg_expect(AddrThreshSel, 8'd1, "THRESH_SEL reset value");
+    reg_expect(AddrLockWin, 8'h90, "LOCKWIN 16 to lock, 4 to lose");
+    foreach (shipped[b]) begin
+      reg_write(AddrThreshSel, 8'(b + 1));
+      reg_expect(AddrThresh, 8'(shipped[b]), $sformatf("threshold of band %0d", b + 1));
+    end
+
+    // write and read back
+    reg_write(AddrThreshSel, 8'd3);
+    reg_write(AddrThresh, 8'd24);
+    reg_expect(AddrThresh, 8'd24, "threshold of band 3 written");
+    reg_write(AddrThresh, 8'd23);
+    reg_write(AddrLockWin, 8'h64);
+    reg_expect(AddrLockWin, 8'h64, "LOCKWIN written");
+    reg_write(AddrLockWin, 8'h90);
+    reg_write(AddrBand, 8'd5);
+    reg_expect(AddrBand, 8'd3, "BAND reads the band in use after a write");
+    reg_write(AddrCtrl, 8'h0f);
+    reg_expect(AddrCtrl, 8'h0f, "CTRL written");
+    reg_write(AddrCtrl, 8'h01);
+    reg_expect(AddrStatus, 8'h01, "no flag from good writes");
+
+    // each trim code follows its register, inside a low pulse of its load
+    for (int i = 0; i < 4; i++) begin
+      logic [5:0] code;
+      logic [5:0] seen [4];
+      logic       load_seen [4];
+      @(negedge clk8);
+      {addr, wdata, we} = {AddrTrim0 + 4'(i), 8'd40 + 8'(i), 1'b1};
+      for (int k = 0; k < 4; k++) begin
+        tick();
+        we = 1'b0;
+        seen[k]      = i == 0 ? trim0 : i == 1 ? trim1 : i == 2 ? trim2 : trim3;
+        load_seen[k] = load[i];
+      end
+      code = 6'd40 + 6'(i);
+      check(load_seen[0] && seen[0] == 6'd32 && !load_seen[1] && seen[1] == 6'd32 && !load_seen[2]
+            && seen[2] == code && load_seen[3] && seen[3] == code && load == 4'hf,
+            $sformatf("TRIM%0d written", i),
+            $sformatf("code %0d %0d %0d %0d, load %0b%0b%0b%0b on the four edges from the write",
+                      seen[0], seen[1], seen[2], seen[3], load_seen[0], load_seen[1], load_seen[2],
+                      load_seen[3]));
+      reg_expect(AddrTrim0 + 4'(i), 8'd40 + 8'(i), $sformatf("TRIM%0d reads back", i));
+    end
+
+    // hold freezes the codes
+    reg_write(AddrCtrl, 8'h05);
+    reg_write(AddrTrim0 + 4'd1, 8'd10);
+    ticks(3);
+    check(trim1 == 6'd41 && load == 4'hf, "hold ignores a trim write", $sformatf("trim1 %0d", trim1));
+    reg_expect(AddrTrim0 + 4'd1, 8'd41, "TRIM1 unchanged under hold");
+    reg_write(AddrCtrl, 8'h01);
+
+    // writes that must be ignored and flagged
+    bad_write(4'hc, 8'h01, 8'h00, "write to unused address c");
+    bad_write(4'hf, 8'h01, 8'h00, "write to unused address f");
+    bad_write(AddrState, 8'h01, 8'd6, "write to STATE");
+    bad_write(AddrCount, 8'h01, 8'd25, "write to COUNT");
+    bad_write(AddrBand, 8'd8, 8'd3, "band code 8");
+    bad_write(AddrThreshSel, 8'd0, 8'd3, "threshold of band 0");
+    bad_write(AddrThresh, 8'd64, 8'd23, "threshold 64");
+    bad_write(AddrTrim0, 8'd64, 8'd40, "trim code 64");
+    bad_write(AddrCtrl, 8'h21, 8'h01, "CTRL bit 5");
+    bad_write(AddrLockWin, 8'h80, 8'h90, "zero samples to lock");
+    bad_write(AddrLockWin, 8'h10, 8'h90, "zero samples to lose");
+    check(lock && band == 3, "bad writes leave the loop alone", $sformatf("lock %0b, band %0d", lock, band));
+
+    // sticky flags are cleared by writing one, and lock is read-only
+    reg_write(AddrCount, 8'h00);
+    reg_write(AddrStatus, 8'h01);
+    reg_expect(AddrStatus, 8'h81, "STATUS flag stays after writing zero to it");
+    reg_write(AddrStatus, 8'hfe);
+    reg_expect(AddrStatus, 8'h01, "STATUS flag cleared by writing one");
+
+    // a lower threshold for band 4 moves count 25 up a band on restart
+    reg_write(AddrThreshSel, 8'd4);
+    reg_write(AddrThresh, 8'd25);
+    reg_write(AddrCtrl, 8'h11);
+    tick();
+    check(!run && td_en && !lock, "restart measures again", $sformatf("run %0b, td_en %0b", run, td_en));
+    wait_run(40, low, no_preset);
+    check(run && band == 4, "written threshold picks band 4", $sformatf("band %0d", band));
+    reg_write(AddrThresh, 8'd26);
+
+    // a forced band skips the table and never steps
+    reg_write(AddrBand, 8'd6);
+    reg_write(AddrCtrl, 8'h19);
+    tick();
+    wait_run(40, low, no_preset);
+    check(run && band == 6, "forced band 6", $sformatf("band %0d", band));
+    direct = 1'b1;
+    present(1, 0, 0, 0, 0);
+    present(1, 0, 0, 0, 0);
+    present(0, 1, 0, 0, 0);
+    present_good(1);
+    check(run && band == 6 && !rail && !band_gap, "forced band does not step",
+          $sformatf("band %0d, run %0b", band, run));
+
+    // four samples to lock; the sequencer sees each sample one edge after the pins are taken
+    reg_write(AddrLockWin, 8'h84);
+    present(0, 0, 0, 1, 0);
+    present_good(4);
+    check(!lock, "three good samples do not lock", $sformatf("lock %0b", lock));
+    tick();
+    check(lock && band == 6, "four good samples lock", $sformatf("lock %0b, band %0d", lock, band));
+    reg_write(AddrCtrl, 8'h01);
+
+    // enable low turns everything off, and a new enable starts from bias
+    reg_write(AddrCtrl, 8'h00);
+    ticks(2);
+    check(!run && !bias_en && !td_en && !lock && band == 0, "enable low turns off",
+          $sformatf("run %0b, bias_en %0b, band %0d", run, bias_en, band));
+    reg_expect(AddrState, 8'd0, "STATE off");
+    @(negedge clk8);
+    {addr, wdata, we} = {AddrCtrl, 8'h01, 1'b1};
+    cycle = 0;
+    tick();
+    we = 1'b0;
+    direct = 1'b0;
+    wait_run(40, low, no_preset);
+    // one edge sooner than from the pin, whose synchroniser takes two edges
+    check(run && band == 3 && cycle == RunCycles - 1, "enable from the register",
+          $sformatf("run on edge %0d from the write (expected %0d), band %0d", cycle, RunCycles - 1, band));
+
     // The reference stops while locked. lock must fall with ref_ok, before any clk8 edge, and
     // when the reference returns the sequence measures again and runs on the 13th clk8 edge:
     // ref_ok reaches the sequencer on the third, five samples fill the vote by the eighth, the
@@ -814,6 +1020,7 @@ module ctrl_tb;
           $sformatf("run on edge %0d back (expected 13), band %0d", cycle, band));
     ticks(40);
     check(lock && lost && band == 0, "lock again after the stop", $sformatf("lock %0b, band %0d", lock, band));
+    reg_expect(AddrStatus, 8'h03, "STATUS locked, lost");
 
     // a reference step while locked: relock in the new band
     $display("-- reference step and reset");

@@ -13,6 +13,11 @@ module reset_test;
 
   logic [2:0]  band;
   logic        run, preset, td_en, bias_en, lock, no_transition, rail, band_gap, lost, chop;
+  logic [3:0]  load;
+  logic [3:0]  addr;
+  logic [7:0]  wdata;
+  logic        we;
+  logic [7:0]  rdata;
   logic [5:0]  trim0, trim1, trim2, trim3;
   logic [1:0]  sel;
   logic [37:0] cosim_out;
@@ -39,13 +44,18 @@ module reset_test;
     .trim1_o         (trim1),
     .trim2_o         (trim2),
     .trim3_o         (trim3),
+    .load_o          (load),
     .sel_o           (sel),
     .chop_o          (chop),
     .lock_o          (lock),
     .no_transition_o (no_transition),
     .rail_o          (rail),
     .band_gap_o      (band_gap),
-    .lost_o          (lost)
+    .lost_o          (lost),
+    .addr_i          (addr),
+    .wdata_i         (wdata),
+    .we_i            (we),
+    .rdata_o         (rdata)
   );
 
   // the co-simulation wrapper sees the same pins
@@ -57,8 +67,8 @@ module reset_test;
     .out_v   (cosim_out[13:0])
   );
 
-  logic [77:0] outputs;
-  assign outputs = {band, run, preset, td_en, bias_en, lock, no_transition, rail, band_gap, lost, chop,
+  logic [89:0] outputs;
+  assign outputs = {load, rdata, band, run, preset, td_en, bias_en, lock, no_transition, rail, band_gap, lost, chop,
                     trim0, trim1, trim2, trim3, sel, cosim_out};
 
   int passed = 0;
@@ -85,7 +95,8 @@ module reset_test;
     check(!$isunknown(outputs), {name, " known"}, $sformatf("outputs %b", outputs));
     check(band == 3'd0 && !run && preset && !td_en && !bias_en && !lock && !no_transition && !rail
           && !band_gap && !lost && !chop && sel == 2'd0
-          && trim0 == 6'd32 && trim1 == 6'd32 && trim2 == 6'd32 && trim3 == 6'd32,
+          && trim0 == 6'd32 && trim1 == 6'd32 && trim2 == 6'd32 && trim3 == 6'd32
+          && load == 4'd0 && rdata == 8'd0,
           {name, " values"}, $sformatf("band %0d run %0b preset %0b td_en %0b bias %0b lock %0b trim0 %0d",
                                        band, run, preset, td_en, bias_en, lock, trim0));
     check(cosim_out === direct_map,
@@ -97,6 +108,9 @@ module reset_test;
     td_q  = {$random(seed), $random(seed)};
     {hi, lo, early, late, harm, qsign} = 6'($random(seed));
     ref_ok = free ? ($random(seed) & 15) != 0 : 1'b1;
+    addr   = free ? 4'($random(seed)) : 4'h0;
+    wdata  = free ? 8'($random(seed)) : 8'h00;
+    we     = free ? ($random(seed) & 7) == 0 : 1'b0;
   endtask
 
   // look for an unknown output on both edges of every clk8 cycle, from the start
@@ -118,6 +132,7 @@ module reset_test;
     rst_n = 1'b0;
     td_q  = 'x;
     {hi, lo, early, late, harm, qsign, ref_ok} = 'x;
+    {addr, wdata, we} = 'x;
     #1;
     check_reset_values("reset, no clock, unknown pins");
 
@@ -150,10 +165,17 @@ module reset_test;
     check(unknown_cycles == 0, "random pins after release",
           $sformatf("%0d of %0d half cycles so far with an unknown output", unknown_cycles, watched));
 
+    // reset again, because the random writes may have disabled the sequence
+    @(negedge clk8);
+    {ref_ok, addr, wdata, we} = {1'b1, 4'h0, 8'h00, 1'b0};
+    rst_n = 1'b0;
+    @(negedge clk8);
+    rst_n = 1'b1;
+
     // detector pins held so the sequence reaches run; early and late kept high so it never locks
     td_q = 64'h0000_0000_03ff_f000;
     {hi, lo, early, late, harm} = 5'b00110;
-    ref_ok = 1'b1;
+    {ref_ok, addr, wdata, we} = {1'b1, 4'h0, 8'h00, 1'b0};
     repeat (40) @(posedge clk8);
     #0.1;
     check(run && !$isunknown(outputs), "sequence reaches run", $sformatf("run %0b band %0d", run, band));
