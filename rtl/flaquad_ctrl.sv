@@ -6,6 +6,14 @@ module flaquad_ctrl #(
   parameter int unsigned     PresetCycles   = 12,
   parameter int unsigned     LockSamples    = 16,
   parameter int unsigned     LossSamples    = 4,
+  // trim loop waits in clk8 cycles at 600 MHz: 5 tau (2 us) of the qed averages after a sel or
+  // trim change, tau after a chop change, and two cycles after an offset code change
+  parameter int unsigned     SettleCycles   = 150,
+  parameter int unsigned     ChopCycles     = 30,
+  parameter int unsigned     CalWaitCycles  = 2,
+  // a trim step needs at least 16 + DecisiveMargin late (or at most 16 - DecisiveMargin) of
+  // 32 decisions, 16 in each chop state
+  parameter int unsigned     DecisiveMargin = 8,
   // Least count for bands 7 down to 1, fitted from the line and detector benches at tt, slow and
   // fast: every period from 300 to 600 MHz lands in a band whose control window holds it with
   // 8.7 % or more to spare (slow, 600 MHz, band 0 is the closest). These are the reset values of
@@ -36,6 +44,8 @@ module flaquad_ctrl #(
   output logic [3:0]  load_o,
   output logic [1:0]  sel_o,
   output logic        chop_o,
+  output logic        cal_o,
+  output logic [5:0]  otrim_o,
   output logic        lock_o,
 
   output logic        no_transition_o,
@@ -100,7 +110,7 @@ module flaquad_ctrl #(
   // input is taken into a flop first and the encoder works on the copy.
   logic [63:0] td_q_q;
   logic        td_fresh_q;
-  logic        hi_q, lo_q, early_q, late_q, harm_q;
+  logic        hi_q, lo_q, early_q, late_q, harm_q, qsign_q;
 
   always_ff @(posedge clk_i or negedge rst_n) begin
     if (!rst_n) begin
@@ -111,6 +121,7 @@ module flaquad_ctrl #(
       early_q    <= 1'b0;
       late_q     <= 1'b0;
       harm_q     <= 1'b0;
+      qsign_q    <= 1'b0;
     end else begin
       td_q_q     <= td_q_i;
       td_fresh_q <= td_en_o;
@@ -119,6 +130,7 @@ module flaquad_ctrl #(
       early_q    <= early_i;
       late_q     <= late_i;
       harm_q     <= harm_i;
+      qsign_q    <= qsign_i;
     end
   end
 
@@ -143,6 +155,35 @@ module flaquad_ctrl #(
   logic [4:0]  lock_samples_q;
   logic [2:0]  loss_samples_q;
   logic [7:0]  rdata_q;
+
+  // trim loop
+  typedef enum logic [2:0] {
+    TrIdle,
+    TrCal,
+    TrSettle,
+    TrChop0,
+    TrChopSettle,
+    TrChop1,
+    TrDecide,
+    TrStop
+  } trim_e;
+
+  localparam int unsigned Decisions = 16;
+
+  trim_e      trim_state_q, trim_state_d;
+  logic [7:0] trim_wait_q, trim_wait_d;
+  logic [4:0] taken_q, taken_d;
+  logic [5:0] ones_q, ones_d;
+  logic [2:0] cal_bit_q, cal_bit_d;
+  logic [5:0] otrim_q, otrim_d;
+  logic [1:0] trim_phase_q, trim_phase_d;
+  logic       trim_run;
+  logic       trim_step;
+  logic [5:0] trim_step_code;
+  logic       trim_end_event;
+  logic [5:0] ones_next;
+  logic       last_decision;
+  logic [5:0] phase_code;
 
   // encode, vote, pick the band
   logic [5:0] count;
@@ -286,7 +327,7 @@ module flaquad_ctrl #(
   assign flag_events[StBandGap]      = band_gap_event;
   assign flag_events[StHarm]         = harm_event;
   assign flag_events[StNoTransition] = no_transition_event;
-  assign flag_events[StTrimEnd]      = 1'b0;
+  assign flag_events[StTrimEnd]      = trim_end_event;
   assign flag_events[StBadWrite]     = we_i && !write_ok;
 
   always_ff @(posedge clk_i or negedge rst_n) begin
@@ -308,12 +349,15 @@ module flaquad_ctrl #(
     end
   end
 
-  // TRIM registers; hold freezes the codes, so writes are ignored while it is set
+  // TRIM registers; hold freezes the codes, so writes are ignored while it is set. A write
+  // wins over a step of the trim loop in the same cycle.
   always_ff @(posedge clk_i or negedge rst_n) begin
     if (!rst_n) begin
       trim_target_q <= {4{TrimMiddle}};
     end else if (we_i && write_ok && !hold_q && addr_i >= AddrTrim0 && addr_i <= AddrTrim3) begin
       trim_target_q[trim_index[1:0]] <= wdata_i[5:0];
+    end else if (trim_step) begin
+      trim_target_q[trim_phase_q] <= trim_step_code;
     end
   end
 
@@ -380,8 +424,179 @@ module flaquad_ctrl #(
 
   assign rdata_o = rdata_q;
 
-  // The detector mux and chopper idle until the trim loop is added. qsign_i has no load yet.
-  assign sel_o  = 2'd0;
-  assign chop_o = 1'b0;
+  // Trim loop, while locked with auto-trim on and hold off. The comparator's offset is cancelled
+  // first by a binary search of otrim with cal on, keeping each trial bit that a majority of its
+  // 16 decisions still reads as high. Phases 1 to 3 are then visited in turn: sel, settle, 16
+  // decisions at chop 0, chop 1, settle, 16 more, and at most one code step. qsign is already
+  // swapped back inside qed, so a 1 reads as late in both chop states.
+
+  assign trim_run      = auto_trim_q && !hold_q && lock_o;
+  assign ones_next     = ones_q + 6'(qsign_q);
+  assign last_decision = taken_q == 5'(Decisions - 1);
+  assign phase_code    = trim_target_q[trim_phase_q];
+
+  always_comb begin
+    trim_state_d   = trim_state_q;
+    trim_wait_d    = trim_wait_q;
+    taken_d        = taken_q;
+    ones_d         = ones_q;
+    cal_bit_d      = cal_bit_q;
+    otrim_d        = otrim_q;
+    trim_phase_d   = trim_phase_q;
+    trim_step      = 1'b0;
+    trim_step_code = phase_code;
+    trim_end_event = 1'b0;
+
+    unique case (trim_state_q)
+      TrIdle: begin
+        trim_state_d = TrCal;
+        cal_bit_d    = 3'd5;
+        otrim_d      = 6'b10_0000;
+      end
+
+      // try each otrim bit from the top
+      TrCal: begin
+        if (trim_wait_q != 8'(CalWaitCycles)) begin
+          trim_wait_d = trim_wait_q + 8'd1;
+        end else begin
+          taken_d = taken_q + 5'd1;
+          ones_d  = ones_next;
+          if (last_decision) begin
+            taken_d     = '0;
+            ones_d      = '0;
+            trim_wait_d = '0;
+            if (ones_next <= 6'(Decisions / 2)) begin
+              otrim_d[cal_bit_q] = 1'b0;
+            end
+            if (cal_bit_q != 3'd0) begin
+              cal_bit_d              = cal_bit_q - 3'd1;
+              otrim_d[cal_bit_q-1]   = 1'b1;
+            end else if (otrim_d == 6'd0 || otrim_d == 6'd63) begin
+              trim_end_event = 1'b1;
+              trim_state_d   = TrStop;
+            end else begin
+              trim_phase_d = 2'd1;
+              trim_state_d = TrSettle;
+            end
+          end
+        end
+      end
+
+      TrSettle: begin
+        trim_wait_d = trim_wait_q + 8'd1;
+        if (trim_wait_q == 8'(SettleCycles - 1)) begin
+          trim_wait_d  = '0;
+          trim_state_d = TrChop0;
+        end
+      end
+
+      TrChop0: begin
+        taken_d = taken_q + 5'd1;
+        ones_d  = ones_next;
+        if (last_decision) begin
+          taken_d      = '0;
+          trim_state_d = TrChopSettle;
+        end
+      end
+
+      TrChopSettle: begin
+        trim_wait_d = trim_wait_q + 8'd1;
+        if (trim_wait_q == 8'(ChopCycles - 1)) begin
+          trim_wait_d  = '0;
+          trim_state_d = TrChop1;
+        end
+      end
+
+      TrChop1: begin
+        taken_d = taken_q + 5'd1;
+        ones_d  = ones_next;
+        if (last_decision) begin
+          taken_d      = '0;
+          trim_state_d = TrDecide;
+        end
+      end
+
+      // A late phase gets a smaller code, which switches in less capacitance. A code at an end
+      // that must go further is flagged and stays.
+      TrDecide: begin
+        if (ones_q >= 6'(Decisions + DecisiveMargin)) begin
+          if (phase_code == 6'd0) begin
+            trim_end_event = 1'b1;
+          end else begin
+            trim_step      = 1'b1;
+            trim_step_code = phase_code - 6'd1;
+          end
+        end else if (ones_q <= 6'(Decisions - DecisiveMargin)) begin
+          if (phase_code == 6'd63) begin
+            trim_end_event = 1'b1;
+          end else begin
+            trim_step      = 1'b1;
+            trim_step_code = phase_code + 6'd1;
+          end
+        end
+        ones_d       = '0;
+        trim_phase_d = trim_phase_q == 2'd3 ? 2'd1 : trim_phase_q + 2'd1;
+        trim_state_d = TrSettle;
+      end
+
+      // the offset could not be cancelled: the codes stay until the loop is started again
+      TrStop: begin
+      end
+
+      default: begin
+        trim_state_d = TrIdle;
+      end
+    endcase
+
+    if (!trim_run) begin
+      trim_state_d = TrIdle;
+      trim_wait_d  = '0;
+      taken_d      = '0;
+      ones_d       = '0;
+      trim_step    = 1'b0;
+    end
+  end
+
+  always_ff @(posedge clk_i or negedge rst_n) begin
+    if (!rst_n) begin
+      trim_state_q <= TrIdle;
+      trim_wait_q  <= '0;
+      taken_q      <= '0;
+      ones_q       <= '0;
+      cal_bit_q    <= '0;
+      otrim_q      <= 6'd32;
+      trim_phase_q <= 2'd1;
+    end else begin
+      trim_state_q <= trim_state_d;
+      trim_wait_q  <= trim_wait_d;
+      taken_q      <= taken_d;
+      ones_q       <= ones_d;
+      cal_bit_q    <= cal_bit_d;
+      otrim_q      <= otrim_d;
+      trim_phase_q <= trim_phase_d;
+    end
+  end
+
+  // qed controls leave flops fed from the next state
+  logic [1:0] sel_q;
+  logic       chop_q, cal_q;
+
+  always_ff @(posedge clk_i or negedge rst_n) begin
+    if (!rst_n) begin
+      sel_q  <= '0;
+      chop_q <= 1'b0;
+      cal_q  <= 1'b0;
+    end else begin
+      sel_q  <= trim_state_d == TrIdle || trim_state_d == TrCal || trim_state_d == TrStop ?
+                2'd0 : trim_phase_d;
+      chop_q <= trim_state_d == TrChopSettle || trim_state_d == TrChop1;
+      cal_q  <= trim_state_d == TrCal;
+    end
+  end
+
+  assign sel_o   = sel_q;
+  assign chop_o  = chop_q;
+  assign cal_o   = cal_q;
+  assign otrim_o = otrim_q;
 
 endmodule

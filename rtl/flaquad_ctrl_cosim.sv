@@ -3,8 +3,8 @@
 
 // The ngspice build here moves at most 32 bits through one d_cosim port, so the detector word is
 // split over two ports. ref_ok_i is tied high and the register port is idle, and the outputs
-// load_o, band_gap_o and rdata_o are left open, so both vectors keep the layout that the loop
-// bench maps bit by bit. The ports fill the SPICE bracket lists in the order declared below, each
+// load_o, cal_o, otrim_o, band_gap_o and rdata_o are left open, so both vectors keep the layout
+// that the loop bench maps bit by bit. The ports fill the SPICE bracket lists in the order declared below, each
 // from its top bit down, so each list reads exactly as one vector would:
 //   inputs   td_q63 ... td_q0 qsign harm late early lo hi rst_n clk8
 //   outputs  trim3[5] ... trim0[0] lost rail no_transition chop sel1 sel0 lock bias_en td_en preset
@@ -61,6 +61,8 @@ module flaquad_ctrl_cosim (
     .trim2_o         (trim_v[17:12]),
     .trim3_o         (trim_v[23:18]),
     .load_o          (),
+    .cal_o           (),
+    .otrim_o         (),
     .band_gap_o      (),
     .addr_i          (4'h0),
     .wdata_i         (8'h00),

@@ -105,6 +105,9 @@ module ctrl_tb;
   logic [7:0]  rdata;
   logic [5:0]  trim0, trim1, trim2, trim3;
   logic [1:0]  sel;
+  logic        cal;
+  logic [5:0]  otrim;
+  logic        qsign = 1'b0;
 
   assign hi    = direct ? d_hi    : m_hi;
   assign lo    = direct ? d_lo    : m_lo;
@@ -124,7 +127,7 @@ module ctrl_tb;
     .early_i         (early),
     .late_i          (late),
     .harm_i          (harm),
-    .qsign_i         (1'b0),
+    .qsign_i         (qsign),
     .band_o          (band),
     .run_o           (run),
     .preset_o        (preset),
@@ -137,6 +140,8 @@ module ctrl_tb;
     .load_o          (load),
     .sel_o           (sel),
     .chop_o          (chop),
+    .cal_o           (cal),
+    .otrim_o         (otrim),
     .lock_o          (lock),
     .no_transition_o (no_transition),
     .rail_o          (rail),
@@ -236,6 +241,35 @@ module ctrl_tb;
     td_q = td_en ? (td_q & ~stuck_low) | stuck_high : td_q;
   end
 
+  // Behavioural qed. Each phase is off by its skew plus 1 ps a trim LSB from code 32, the four
+  // spacing averages settle with tau = 400 ns, and the comparator has an offset, referred to a
+  // spacing difference, that each otrim LSB above 32 lowers by 0.5 ps. It decides on clk8 falling,
+  // and chop swaps its inputs, which is undone at its output.
+  real skew [4]       = '{0.0, 0.0, 0.0, 0.0};
+  real offset_ps      = 0.0;
+  real spacing_avg [4] = '{0.0, 0.0, 0.0, 0.0};
+
+  function automatic real phase_error(int k);
+    logic [5:0] code;
+    code = k == 0 ? trim0 : k == 1 ? trim1 : k == 2 ? trim2 : trim3;
+    return skew[k] + (real'(code) - 32.0) * 1.0;
+  endfunction
+
+  always @(negedge clk8) begin
+    real share, leading, trailing, residual;
+    share = 1.0 - $exp(-8.0 * period / 400.0);
+    for (int k = 0; k < 4; k++) begin
+      spacing_avg[k] = spacing_avg[k]
+                       + (phase_error((k + 1) % 4) - phase_error(k) - spacing_avg[k]) * share;
+    end
+    leading  = spacing_avg[(sel + 3) % 4];
+    trailing = spacing_avg[sel];
+    residual = offset_ps - (real'(otrim) - 32.0) * 0.5;
+    if (cal) qsign <= residual > 0.0;
+    else if (!chop) qsign <= leading - trailing + residual > 0.0;
+    else qsign <= !(trailing - leading + residual > 0.0);
+  end
+
   // rail comparators decide on clk8 falling
   always @(negedge clk8) begin
     m_hi = u > 1.0;
@@ -317,6 +351,9 @@ module ctrl_tb;
     harm_force        = 1'b0;
     direct            = 1'b0;
     ref_stop          = 1'b0;
+    skew              = '{0.0, 0.0, 0.0, 0.0};
+    offset_ps         = 0.0;
+    spacing_avg       = '{0.0, 0.0, 0.0, 0.0};
     {d_hi, d_lo, d_early, d_late, d_harm} = 5'b00010;
     u                 = 0.5;
     running           = 1'b0;
@@ -477,6 +514,68 @@ module ctrl_tb;
     reg_write(AddrStatus, 8'h80);
     check(flags[7] && !$isunknown(after) && (address > 4'hb || after == keep), name,
           $sformatf("STATUS %02h, address %0h reads %02h (kept %02h)", flags, address, after, keep));
+  endtask
+
+  // Lock at 600 MHz, set the skews and the comparator offset, write TRIM1, turn auto-trim on and
+  // let it run. The otrim found and, where want_end is clear, the final codes are checked, and the
+  // sel and chop windows are timed.
+  task automatic trim_case(string name, real skew1, real skew2, real skew3, real offset,
+                           logic [7:0] trim1_start, logic [5:0] want_otrim, int cycles,
+                           int want1, int want2, int want3, bit want_end);
+    int sel_run, chop_run, sel_shortest, sel_longest, chop_shortest, chop_longest, windows;
+    logic [1:0] sel_last;
+    logic       chop_last;
+    logic [7:0] status;
+    start(1.6667, 0.5, 0.12, 1.0);
+    skew      = '{0.0, skew1, skew2, skew3};
+    offset_ps = offset;
+    ticks(RunCycles + 40);
+    reg_write(AddrTrim0 + 4'd1, trim1_start);
+    reg_write(AddrCtrl, 8'h03);
+    sel_run       = 0;
+    chop_run      = 0;
+    sel_shortest  = 1000;
+    sel_longest   = 0;
+    chop_shortest = 1000;
+    chop_longest  = 0;
+    windows       = 0;
+    sel_last      = sel;
+    chop_last     = chop;
+    repeat (cycles) begin
+      tick();
+      if (sel != sel_last && sel_last != 2'd0 && sel != 2'd0) begin
+        windows = windows + 1;
+        if (sel_run < sel_shortest) sel_shortest = sel_run;
+        if (sel_run > sel_longest) sel_longest = sel_run;
+      end
+      if (!chop && chop_last) begin
+        if (chop_run < chop_shortest) chop_shortest = chop_run;
+        if (chop_run > chop_longest) chop_longest = chop_run;
+      end
+      sel_run   = sel == sel_last ? sel_run + 1 : 1;
+      chop_run  = chop ? (chop_last ? chop_run + 1 : 1) : 0;
+      sel_last  = sel;
+      chop_last = chop;
+    end
+    reg_read(AddrStatus, status);
+    check(lock && otrim == want_otrim, {name, " calibration"},
+          $sformatf("otrim %0d (expected %0d), lock %0b", otrim, want_otrim, lock));
+    check(status[6] == want_end, {name, " end of range flag"},
+          $sformatf("STATUS %02h, trim at end of range %0b (expected %0b)", status, status[6], want_end));
+    if (!want_end) begin
+      check(trim1 == want1 && trim2 == want2 && trim3 == want3, {name, " codes"},
+            $sformatf("trim1..3 %0d %0d %0d (expected %0d %0d %0d), phase errors %0.1f %0.1f %0.1f ps",
+                      trim1, trim2, trim3, want1, want2, want3, phase_error(1), phase_error(2),
+                      phase_error(3)));
+      check(windows > 3 && sel_shortest == 213 && sel_longest == 213 && chop_shortest == 46
+            && chop_longest == 46, {name, " windows"},
+            $sformatf("%0d phase windows of %0d to %0d cycles (expected 213), chop high %0d to %0d (expected 46)",
+                      windows, sel_shortest, sel_longest, chop_shortest, chop_longest));
+    end else if (want_otrim != 6'd63) begin
+      check(trim1 == want1 && windows > 3, {name, " code"},
+            $sformatf("trim1 %0d (expected %0d) after %0d phase windows", trim1, want1, windows));
+    end
+    reg_write(AddrCtrl, 8'h01);
   endtask
 
   // directed start from a clean detector word
@@ -996,6 +1095,17 @@ module ctrl_tb;
     // when the reference returns the sequence measures again and runs on the 13th clk8 edge:
     // ref_ok reaches the sequencer on the third, five samples fill the vote by the eighth, the
     // band is set on the ninth, and the preset raised on the first lasts until the 13th.
+    $display("-- trim loop");
+    trim_case("skews +5, -3, +2 ps", 5.0, -3.0, 2.0, 3.0, 8'd32, 6'd37, 6000, 27, 35, 30, 1'b0);
+
+    // an offset beyond otrim's reach leaves otrim at 63 and stops the loop
+    trim_case("offset out of reach", 5.0, -3.0, 2.0, 20.0, 8'd32, 6'd63, 400, 32, 32, 32, 1'b1);
+    check(!cal && sel == 2'd0 && !chop, "trim loop stopped after the failed calibration",
+          $sformatf("cal %0b, sel %0d, chop %0b", cal, sel, chop));
+
+    // phase 1 written to code 1 is still 9 ps late, so it reaches code 0 and wants to go further
+    trim_case("phase 1 beyond reach", 40.0, 0.0, 0.0, 0.0, 8'd1, 6'd31, 1500, 0, 0, 0, 1'b1);
+
     $display("-- reference stop");
     start(1.6667, 0.5, 0.12, 1.0);
     ticks(RunCycles + 40);
@@ -1050,7 +1160,7 @@ module ctrl_tb;
 
   // stop a hung run
   initial begin
-    #200000;
+    #1000000;
     $display("%0d passed, %0d failed", passed, failed + 1);
     $fatal(1, "ctrl_tb: timed out");
   end

@@ -14,6 +14,8 @@ module reset_test;
   logic [2:0]  band;
   logic        run, preset, td_en, bias_en, lock, no_transition, rail, band_gap, lost, chop;
   logic [3:0]  load;
+  logic        cal;
+  logic [5:0]  otrim;
   logic [3:0]  addr;
   logic [7:0]  wdata;
   logic        we;
@@ -45,6 +47,8 @@ module reset_test;
     .trim2_o         (trim2),
     .trim3_o         (trim3),
     .load_o          (load),
+    .cal_o           (cal),
+    .otrim_o         (otrim),
     .sel_o           (sel),
     .chop_o          (chop),
     .lock_o          (lock),
@@ -67,8 +71,8 @@ module reset_test;
     .out_v   (cosim_out[13:0])
   );
 
-  logic [89:0] outputs;
-  assign outputs = {load, rdata, band, run, preset, td_en, bias_en, lock, no_transition, rail, band_gap, lost, chop,
+  logic [96:0] outputs;
+  assign outputs = {cal, otrim, load, rdata, band, run, preset, td_en, bias_en, lock, no_transition, rail, band_gap, lost, chop,
                     trim0, trim1, trim2, trim3, sel, cosim_out};
 
   int passed = 0;
@@ -80,6 +84,7 @@ module reset_test;
   assign direct_map = {trim3, trim2, trim1, trim0, lost, rail, no_transition, chop, sel, lock,
                        bias_en, td_en, preset, run, band};
   int seed = Seed;
+  int cal_seen;
 
   task automatic check(bit ok, string name, string detail);
     if (ok) begin
@@ -96,7 +101,7 @@ module reset_test;
     check(band == 3'd0 && !run && preset && !td_en && !bias_en && !lock && !no_transition && !rail
           && !band_gap && !lost && !chop && sel == 2'd0
           && trim0 == 6'd32 && trim1 == 6'd32 && trim2 == 6'd32 && trim3 == 6'd32
-          && load == 4'd0 && rdata == 8'd0,
+          && load == 4'd0 && rdata == 8'd0 && !cal && otrim == 6'd32,
           {name, " values"}, $sformatf("band %0d run %0b preset %0b td_en %0b bias %0b lock %0b trim0 %0d",
                                        band, run, preset, td_en, bias_en, lock, trim0));
     check(cosim_out === direct_map,
@@ -179,6 +184,21 @@ module reset_test;
     repeat (40) @(posedge clk8);
     #0.1;
     check(run && !$isunknown(outputs), "sequence reaches run", $sformatf("run %0b band %0d", run, band));
+
+    // lock with auto-trim on and random comparator decisions, so the trim loop runs
+    {early, late} = 2'b00;
+    @(negedge clk8);
+    {addr, wdata, we} = {4'h0, 8'h03, 1'b1};
+    @(negedge clk8);
+    we = 1'b0;
+    cal_seen = 0;
+    repeat (600) begin
+      @(negedge clk8);
+      qsign = 1'($random(seed));
+      if (cal) cal_seen = cal_seen + 1;
+    end
+    check(lock && cal_seen > 0 && !$isunknown(outputs), "trim loop runs on random decisions",
+          $sformatf("lock %0b, cal high for %0d cycles, sel %0d, otrim %0d", lock, cal_seen, sel, otrim));
 
     // asynchronous reset between edges
     @(negedge clk8);
