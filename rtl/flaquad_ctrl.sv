@@ -268,8 +268,8 @@ module flaquad_ctrl #(
   assign band_gap_o      = flags_q[StBandGap];
   assign no_transition_o = flags_q[StNoTransition];
 
-  // decode a write; one with an unused address, a read-only address or a value outside the
-  // field is ignored and flagged
+  // A write to an unused or read-only address, or of a value outside the field, is ignored and
+  // flagged.
   logic       write_ok;
   logic [3:0] trim_index;
 
@@ -349,8 +349,8 @@ module flaquad_ctrl #(
     end
   end
 
-  // TRIM registers; hold freezes the codes, so writes are ignored while it is set. A write
-  // wins over a step of the trim loop in the same cycle.
+  // TRIM registers. Hold freezes the codes, so writes are ignored while it is set. A write wins
+  // over a step of the trim loop in the same cycle.
   always_ff @(posedge clk_i or negedge rst_n) begin
     if (!rst_n) begin
       trim_target_q <= {4{TrimMiddle}};

@@ -1065,7 +1065,7 @@ module ctrl_tb;
     check(run && band == 6 && !rail && !band_gap, "forced band does not step",
           $sformatf("band %0d, run %0b", band, run));
 
-    // four samples to lock; the sequencer sees each sample one edge after the pins are taken
+    // four samples to lock, each seen by the sequencer one edge after the pins are taken
     reg_write(AddrLockWin, 8'h84);
     present(0, 0, 0, 1, 0);
     present_good(4);

@@ -108,7 +108,7 @@ module reset_test;
           {name, " wrapper bit map"}, $sformatf("out_v %b", cosim_out));
   endtask
 
-  // random known pins; the pins that the wrapper ties stay at its values unless free is set
+  // random known pins, with those that the wrapper ties kept at its values unless free is set
   task automatic random_pins(bit free);
     td_q  = {$random(seed), $random(seed)};
     {hi, lo, early, late, harm, qsign} = 6'($random(seed));

@@ -188,6 +188,16 @@ with `--top flaquad_ctrl`.
 from the line and detector benches at every corner, so that the chosen band holds the period near the
 middle of its window.
 
+**Function return in the vote.** The flow's `read_verilog -sv` stopped at the `return` in the vote's
+counting function (Design review of the plan, R24). The function now assigns its result to its own name,
+and the RTL reads in both Yosys front ends.
+
+**Two wrong neighbours at a run edge (logic bench).** With q15 and q16 both forced low on a word that
+rises at q14 and falls at q28, the neighbour vote also removed the lone q14, so the count stayed 28
+and the case showed nothing. A pair of wrong flops next to the rising edge only moves that edge,
+which the encoder does not count. The bench's control case forces q20 and q21 low instead, which cuts
+the run and gives count 20.
+
 ## Loop
 
 **Operating point of the whole deck (tt).** The operating point of the whole loop failed after
@@ -217,3 +227,8 @@ names every leaf that its deck uses.
 **Logic runner exit code (first whole CI run).** `tb/run.tcl` exited 1 when a check failed, so the
 planted logic bug gave no figure instead of a failure count. It now prints `failures` and exits 0
 once the benches have run, and exits 2 only when one could not run.
+
+**Enable without a falling edge (logic bench).** With the enable initialised low, Icarus saw no
+falling edge at time 0, so the controller's flops stayed unknown until clk8 ran and the first case
+chose its band one edge early. Once the bench's div8 was reset by the enable, clk8 could not clear
+them either. The enable now starts high and is pulled low at time 0.
