@@ -3,6 +3,7 @@
 
 import argparse
 import os
+import re
 import resource
 import subprocess
 import sys
@@ -12,8 +13,11 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
+import loop_decks as decks  # noqa: E402
 import measure  # noqa: E402
 import spice  # noqa: E402
+import tdc  # noqa: E402
 
 ROOT = spice.ROOT
 STDCELLS = spice.PDK_ROOT / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -23,8 +27,17 @@ RTL = ["flaquad_ctrl_cosim.sv", "flaquad_ctrl.sv", "flaquad_sync.sv", "flaquad_v
        "flaquad_band.sv", "flaquad_seq.sv", "flaquad_encoder.sv"]
 
 LOCK_WINDOW_S = 40e-12
+WINDOW = (0.45, 0.62)
+DETECTOR_CYCLES = {300: 6, 600: 8}
+FIT_POINTS = 7
+FIT_HOLD = 4
+FIT_SKIP = 2
+FIT_PASSES = 3
+LOCKED_TAIL = 32
 T_RAMP_S = 2e-9
 T_ENABLE_S = 5e-9
+# settling run: bias and the preset settle from zero before the enable
+T_SETTLE_ENABLE_S = 30e-9
 
 # controller vectors, most significant bit first (d_cosim order), as rtl/flaquad_ctrl_cosim.sv maps them
 CTRL_IN = [f"q{i}" for i in range(63, -1, -1)] + ["qsign", "harm", "late", "early", "lo", "hi", "rst_n", "clk8"]
@@ -38,21 +51,26 @@ SAVED = ["v(ref)", "v(tap3)", "v(tap8)", "v(vctrl)", "v(out0)", "v(out90)", "v(o
          "v(xcore.vpre)", "i(VDD)"]
 
 
-def build_ctrl(folder):
-    """Compile the controller and its co-simulation wrapper for Icarus."""
+def build_ctrl(folder, band=None):
+    """Compile the controller and its co-simulation wrapper for Icarus; with BAND, the bench's
+    wrapper that starts it at the band choice."""
     sources = [str(ROOT / "rtl" / name) for name in RTL]
+    top = ["-s", "flaquad_ctrl_cosim"]
+    if band is not None:
+        sources = [str(ROOT / "bench" / "cosim" / "ctrl_at_band.sv")] + sources
+        top = ["-s", "ctrl_at_band", f"-Pctrl_at_band.Band={band}"]
     missing = [s for s in sources if not Path(s).exists()]
     if missing:
         raise spice.SpiceError(f"controller sources missing: {', '.join(missing)}")
     out = Path(folder) / "ctrl.vvp"
-    proc = subprocess.run(["iverilog", "-g2012", "-s", "flaquad_ctrl_cosim", "-o", str(out)] + sources,
+    proc = subprocess.run(["iverilog", "-g2012", *top, "-o", str(out)] + sources,
                           capture_output=True, text=True)
     if proc.returncode != 0:
         raise spice.SpiceError(f"iverilog failed:\n{proc.stdout}{proc.stderr}")
     return out
 
 
-def loop_deck(fref_hz, duty, cycles, vdd, ctrl_delay_s):
+def startup_deck(fref_hz, duty, cycles, vdd, ctrl_delay_s):
     period = 1.0 / fref_hz
     t_stop = T_ENABLE_S + cycles * period
     edge = 40e-12
@@ -194,12 +212,221 @@ def loop_figures(wave, fref_hz, vdd, t_enable=T_ENABLE_S):
     return fig
 
 
+def band_thresholds():
+    """Least count of bands 1 to 7, read from the controller's shipped table."""
+    text = (ROOT / "rtl" / "flaquad_ctrl.sv").read_text()
+    found = re.search(r"BandThresholds\s*=\s*\{([^}]*)\}", text)
+    if not found:
+        raise spice.SpiceError("no BandThresholds table in rtl/flaquad_ctrl.sv")
+    values = [int(v) for v in re.findall(r"\d+'d(\d+)", found.group(1))]
+    if len(values) != 7:
+        raise spice.SpiceError(f"BandThresholds holds {len(values)} entries, not 7")
+    return values[::-1]
+
+
+def band_of_count(count, thresholds):
+    """Highest band whose threshold the count reaches, as flaquad_band picks it."""
+    band = 0
+    for b, least in enumerate(thresholds, start=1):
+        if count >= least:
+            band = b
+    return band
+
+
+def edges_before(events, times):
+    """For each time, the last event before it (NaN where there is none)."""
+    events = np.asarray(events, dtype=float)
+    idx = np.searchsorted(events, times) - 1
+    out = np.full(len(times), np.nan)
+    ok = idx >= 0
+    out[ok] = events[idx[ok]]
+    return out
+
+
+def line_delays(t, ref, tap3, tap8, level, edge, t_from, t_to):
+    """Delays ref -> tap 8 of every EDGE whose tap 8 crossing lies in (t_from, t_to), taken as
+    ref -> tap 3 plus tap 3 -> tap 8, each shorter than a period, so the pairing is unique."""
+    ref_e = measure.crossings(t, ref, level, edge)
+    tap3_e = measure.crossings(t, tap3, level, edge)
+    tap8_e = measure.crossings(t, tap8, level, edge)
+    tap8_e = tap8_e[(tap8_e > t_from) & (tap8_e < t_to)]
+    start3 = edges_before(tap3_e, tap8_e)
+    start = edges_before(ref_e, start3)
+    d = tap8_e - start
+    d = d[np.isfinite(d)]
+    if d.size == 0:
+        raise measure.MeasureError(f"no {edge} edge crossed the line between {t_from:.4g} and {t_to:.4g} s")
+    return d
+
+
+def edge_time(t, v, vdd, t_from, t_to):
+    """Mean 20-80 % rise time of V's rising edges in (t_from, t_to)."""
+    low = measure.crossings(t, v, 0.2 * vdd, "rise")
+    high = measure.crossings(t, v, 0.8 * vdd, "rise")
+    low = low[(low > t_from) & (low < t_to)]
+    times = [high[high > x][0] - x for x in low if np.any(high > x)]
+    if not times:
+        raise measure.MeasureError("no rising edge to time")
+    return float(np.mean(times))
+
+
+def detector_word(fref_hz, duty, vdd, folder):
+    """The transistor detector's word at this corner and frequency, its count and band, and
+    div8's delay from ref_i falling."""
+    period = 1.0 / fref_hz
+    cycles = DETECTOR_CYCLES[round(fref_hz / 1e6)] if round(fref_hz / 1e6) in DETECTOR_CYCLES else 8
+    spice.run(decks.detector(period, duty, vdd, cycles), "detector", folder)
+    wave = spice.read_wrdata(Path(folder) / "detector.txt")
+    t = wave["time"]
+    level = vdd / 2
+    rises = measure.crossings(t, wave["v(ref_i)"], level, "rise")
+    if rises.size < 3:
+        raise measure.MeasureError("the detector run shows fewer than three ref_i edges")
+    words = []
+    for r in rises[-2:]:
+        at = np.searchsorted(t, r + 0.5 * period)
+        words.append([int(wave[f"v(q{i})"][at] > level) for i in range(decks.TAPS)])
+    if words[0] != words[1]:
+        raise measure.MeasureError("the detector's word still changes in its last two cycles")
+    found, count = tdc.encode(words[-1])
+    if not found:
+        raise measure.MeasureError("the detector word holds no transition")
+
+    # div8: each clk8 edge against the ref_i falling edge before it
+    falls = measure.crossings(t, wave["v(ref_i)"], level, "fall")
+    div = {}
+    for edge in ("rise", "fall"):
+        clk = measure.crossings(t, wave["v(clk8)"], level, edge)
+        clk = clk[clk > 2e-9]
+        if clk.size == 0:
+            raise measure.MeasureError(f"clk8 shows no {edge} edge")
+        div[f"{edge}_s"] = float(np.mean(clk - edges_before(falls, clk)))
+    div["edge_s"] = edge_time(t, wave["v(clk8)"], vdd, 2e-9, t[-1]) / 0.6
+    return {"word": words[-1], "count": count, "div": div}
+
+
+def window_points(vdd, points=FIT_POINTS):
+    return list(np.linspace(WINDOW[0] * vdd, WINDOW[1] * vdd, points))
+
+
+def stepped_delays(wave, vdd, period, points, hold):
+    """Tap 8's rise and fall delay and 20-80 rise time at each vctrl step of a stepped run."""
+    t = wave["time"]
+    rise, fall, edge = [], [], []
+    for k in range(len(points)):
+        t_from = 0.2e-9 + (k * hold + FIT_SKIP) * period
+        t_to = 0.2e-9 + (k + 1) * hold * period
+        args = (t, wave["v(ref)"], wave["v(tap3)"], wave["v(tap8)"], vdd / 2)
+        rise.append(float(np.mean(line_delays(*args, "rise", t_from, t_to))))
+        fall.append(float(np.mean(line_delays(*args, "fall", t_from, t_to))))
+        edge.append(edge_time(t, wave["v(tap8)"], vdd, t_from, t_to))
+    return np.array(rise), np.array(fall), np.array(edge)
+
+
+def fit_line(band, fref_hz, duty, vdd, folder):
+    """Tap 8's delays against vctrl on transistors, and a behavioural line that matches them."""
+    period = 1.0 / fref_hz
+    points = window_points(vdd)
+    spice.run(decks.line_fit(band, points, period, duty, vdd, FIT_HOLD), f"linefit_b{band}", folder)
+    wave = spice.read_wrdata(Path(folder) / "linefit.txt")
+    rise, fall, edge = stepped_delays(wave, vdd, period, points, FIT_HOLD)
+    fit = {"band": band, "vctrl": points, "rise_s": rise, "fall_s": fall, "edge_s": float(np.mean(edge))}
+    fit["stage_rise_s"] = rise / 8
+    fit["stage_fall_s"] = fall / 8
+
+    # trim the behavioural stages until they give the transistor line's delays
+    for attempt in range(FIT_PASSES):
+        spice.run(decks.line_check(fit, points, period, duty, vdd, FIT_HOLD), f"linecheck_b{band}", folder)
+        check = spice.read_wrdata(Path(folder) / "linecheck.txt")
+        b_rise, b_fall, _ = stepped_delays(check, vdd, period, points, FIT_HOLD)
+        miss = max(np.max(np.abs(b_rise - rise)), np.max(np.abs(b_fall - fall)))
+        print(f"band {band}: behavioural line off by {miss * 1e12:.2f} ps after {attempt} trims", flush=True)
+        fit["miss_s"] = miss
+        if attempt + 1 < FIT_PASSES:
+            fit["stage_rise_s"] = fit["stage_rise_s"] + (rise - b_rise) / 8
+            fit["stage_fall_s"] = fit["stage_fall_s"] + (fall - b_fall) / 8
+    return fit
+
+
+def band_code(wave, vdd, at):
+    """Band code on the controller's outputs at the sample indices AT."""
+    bits = [(wave[f"v(b{i}_o)"][at] > vdd / 2).astype(int) for i in range(3)]
+    return bits[0] + 2 * bits[1] + 4 * bits[2]
+
+
+def settling_figures(wave, fref_hz, vdd, band):
+    """Cycles from the band choice (run rising) to lock, the band held, harmonic check, and the
+    loop path's power and vctrl over the last cycles."""
+    t = wave["time"]
+    period = 1.0 / fref_hz
+    level = vdd / 2
+    run = measure.crossings(t, wave["v(run_o)"], level, "rise")
+    if run.size == 0:
+        raise measure.MeasureError("run never rose: the controller chose no band")
+    ref_edges = measure.crossings(t, wave["v(ref)"], level, "rise")
+    ref_edges = ref_edges[ref_edges > run[0]]
+    if ref_edges.size < LOCKED_TAIL + 8:
+        raise measure.MeasureError(f"only {ref_edges.size} reference edges after run")
+    fb_edges = measure.crossings(t, wave["v(tap8)"], level, "rise")
+    errors = measure.pair_edges(ref_edges, fb_edges, period)
+    after = np.nonzero(t > run[0])[0]
+    bands = sorted(set(band_code(wave, vdd, after).tolist()))
+    fig = {"errors": errors, "bands": bands, "settle_cycles": None, "no_lock": None}
+    if bands != [band]:
+        fig["no_lock"] = f"the controller held bands {bands} after run; the line was fitted at band {band} only"
+        return fig
+    lag = harmonic_share(t, wave["v(ref)"], wave["v(tap3)"], period, level)[-16:]
+    locked = measure.lock_cycle(errors, LOCK_WINDOW_S)
+    if np.any(lag > 0.56):
+        fig["no_lock"] = f"harmonic lock: tap 3 lags the reference by {np.max(lag):.2f} of a period"
+    elif locked is None:
+        fig["no_lock"] = f"no lock: errors of the last cycles {np.round(errors[-5:] * 1e12, 1)} ps"
+    elif errors.size - locked < LOCKED_TAIL:
+        fig["no_lock"] = f"lock at cycle {locked} leaves fewer than {LOCKED_TAIL} locked cycles to judge"
+    else:
+        fig["settle_cycles"] = locked
+    fig["power_mw"] = 1e3 * measure.average_power(t, -wave["i(vdd)"], vdd, ref_edges[-17], ref_edges[-1])
+    fig["vctrl"] = float(np.mean(wave["v(vctrl)"][t > ref_edges[-9]]))
+    fig["offset_ps"] = float(np.mean(errors[-16:])) * 1e12
+    return fig
+
+
+def band_choice_cycles(folder):
+    """Reference cycles from enable to run, from the controller's own bench (tb/ctrl_tb.sv)."""
+    sources = [str(ROOT / "rtl" / name) for name in RTL] + [str(ROOT / "tb" / "ctrl_tb.sv")]
+    out = Path(folder) / "ctrl_tb.vvp"
+    proc = subprocess.run(["iverilog", "-g2012", "-s", "ctrl_tb", "-o", str(out)] + sources,
+                          capture_output=True, text=True)
+    if proc.returncode != 0:
+        raise spice.SpiceError(f"iverilog failed on the controller's bench:\n{proc.stdout}{proc.stderr}")
+    proc = subprocess.run(["vvp", "-n", str(out)], capture_output=True, text=True, cwd=folder)
+    found = re.findall(r"^band_choice_cycles = (\d+)\s*$", proc.stdout, re.M)
+    if proc.returncode != 0 or len(found) != 1:
+        raise spice.SpiceError("the controller's bench gave no band_choice_cycles line")
+    return int(found[0])
+
+
+def settling_run(fref_hz, duty, cycles, c):
+    """Detector word, line fit and the settling run at one frequency and duty."""
+    folder = c["dir"]
+    vdd = c["vdd"]
+    det = detector_word(fref_hz, duty, vdd, folder)
+    band = band_of_count(det["count"], band_thresholds())
+    print(f"detector count {det['count']}: band {band}; div8 delay {det['div']['rise_s'] * 1e12:.0f} ps", flush=True)
+    fit = fit_line(band, fref_hz, duty, vdd, folder)
+    build_ctrl(folder, band)
+    spice.run(decks.settling(fit, det, 1.0 / fref_hz, duty, vdd, cycles, T_SETTLE_ENABLE_S), "settling", folder)
+    wave = spice.read_wrdata(Path(folder) / "settling.txt")
+    fig = settling_figures(wave, fref_hz, vdd, band)
+    return det, band, fit, fig
+
+
 def run_loop(fref_hz, duty, cycles):
     c = spice.corner()
     build_ctrl(c["dir"])
     print(f"loop: {c['name']}, {fref_hz / 1e6:.0f} MHz, duty {duty:.2f}, {cycles} reference cycles", flush=True)
     started = time.process_time()
-    spice.run(loop_deck(fref_hz, duty, cycles, c["vdd"], ctrl_delay_s=1e-9), "loop")
+    spice.run(startup_deck(fref_hz, duty, cycles, c["vdd"], ctrl_delay_s=1e-9), "loop")
     cpu_min = (time.process_time() - started + children_cpu_s()) / 60
     wave = spice.read_wrdata(c["dir"] / "loop.txt")
     fig = loop_figures(wave, fref_hz, c["vdd"])
