@@ -168,7 +168,8 @@ by short runs of single blocks. Rows R26 to R32 come from later readings of the 
      - The preset after a band step lasts one clk8 against a 36 to 50 ns time constant.
      - high
      - Preset for at least three time constants, or a buffered vpre.
-     - Not built yet (pending).
+     - The controller holds the preset 12 clk8 cycles before every run (``logic`` bench). The loop
+       case that starts one band off is not built yet (pending).
    * - R17
      - The StrongARM's latch loads one side by its state, about 8 mV of hysteresis.
      - high
@@ -187,22 +188,24 @@ by short runs of single blocks. Rows R26 to R32 come from later readings of the 
      - Band stepping has no exit but lock.
      - high
      - One reversal, then STATUS.band_gap (STATUS.rail at the ends), lock low.
-     - Not built yet (pending).
+     - ``logic`` bench: a period between two bands, and a step beyond each end.
    * - R20
      - One wrong detector flop sets the count in every sample.
      - high
      - Majority of each bit and its two neighbours before the scan.
-     - Not built yet (pending).
+     - ``logic`` bench: the review's case (q15 stuck low, q10 stuck high) keeps the count. The
+       ``tdc`` bench co-simulates the encoder alone, without the filter.
    * - R21
      - The logic bench replaces the shipped band table with its own.
      - medium
      - One table, each threshold tested at t−1 and t.
-     - Not built yet (pending).
+     - ``logic`` bench, on the shipped table (the reset value of the threshold registers).
    * - R22
      - A stopped reference leaves ``lock`` high.
      - medium
      - ``ref_ok`` from a retriggered one-shot on clk8 drops lock at once.
-     - Not built yet (pending).
+     - ``logic`` bench stopped-clock case; ``refok`` bench (drop within 107 ns, no false drop),
+       every corner. The leaf is not in the analog top yet (pending).
    * - R23
      - The loop check takes 44 to 62 CPU-minutes a corner, and CI 76 minutes.
      - high
@@ -213,7 +216,7 @@ by short runs of single blocks. Rows R26 to R32 come from later readings of the 
      - The stock flow's reader rejects a function ``return``.
      - medium
      - Plain assignment, or the slang front end.
-     - Not built yet (flow, pending).
+     - The vote assigns to the function name. The flow itself is not built yet (pending).
    * - R25
      - The lock-time budget left out reset and bias before measurement.
      - medium

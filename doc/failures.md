@@ -208,6 +208,16 @@ gmin and source stepping. The loop run now starts from zero with `uic` and ramps
 truncation tolerance to 1 for XSPICE devices. Setting `xtrtol` back to 7 and saving only the measured
 vectors brought it to about 6 s a cycle.
 
+**Behavioural line for the settling run (tt, band 1, 600 MHz, first cut, not in the tree).** Each
+stage was a slew-limited follower, with its node's current switched on by the input's crossing of
+half supply. At 50 steps a cycle the fitted line missed the transistor line by up to 40 ps from edge
+to edge, because the trapezoidal rule placed each ramp's start anywhere inside a step and the node's
+10 fF charge sat below ngspice's charge tolerance, so no step was refused. A 1 pF node and a current
+that turns on over the whole input edge brought the miss to 2.7 ps at 100 steps a cycle. That step
+and the loop path's 17 ms a time point make the settling run cost about 2 CPU-minutes for 80 cycles,
+and the ten-cycle run of the whole core at T/200 took 6.8 CPU-minutes, so the two-run form is not in
+CI yet.
+
 ## Verification set-up
 
 **Comparator ramps at the default tolerance (sacmp deck, tt).** The first ramp through the qed mux
