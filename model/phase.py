@@ -1,0 +1,606 @@
+"""Discrete-time phase model"""
+
+import bisect
+import math
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+RTL = ROOT / "rtl"
+
+TAPS = 64
+LOCK_WINDOW_S = 40e-12
+# lockdet's early and late window, trimmed to 40 ps at tt
+LOCKDET_WINDOW_S = 40e-12
+# div8 toggles on every fourth falling edge of ref_i once rst_n is high, so clk8 first rises on
+# the fourth falling edge after enable (loop bench, every corner)
+CLK8_FIRST_FALL = 4
+CLK8_RATIO = 8
+
+
+class PhaseError(ValueError):
+    pass
+
+
+def _finite(name, value, positive=False):
+    if isinstance(value, bool) or not isinstance(value, (int, float, np.floating, np.integer)):
+        raise PhaseError(f"{name} must be a number, not {type(value).__name__}")
+    value = float(value)
+    if not math.isfinite(value) or (positive and value <= 0):
+        raise PhaseError(f"{name} must be {'positive and ' if positive else ''}finite, not {value}")
+    return value
+
+
+# ---- controller constants, read from the RTL
+
+@dataclass(frozen=True)
+class Controller:
+    bias_cycles: int
+    preset_cycles: int
+    lock_samples: int
+    loss_samples: int
+    thresholds: tuple      # least count of bands 1 to 7
+    first_index: int       # encoder's lowest index for the 1-to-0 step
+    vote_depth: int
+    vote_majority: int
+    sync_stages: int
+
+    @classmethod
+    def from_rtl(cls, folder=RTL):
+        folder = Path(folder)
+        ctrl = _read(folder / "flaquad_ctrl.sv")
+        encoder = _read(folder / "flaquad_encoder.sv")
+        vote = _read(folder / "flaquad_vote.sv")
+        sync = _read(folder / "flaquad_sync.sv")
+        ints = {name: _int_parameter(ctrl, name) for name in
+                ("BiasCycles", "PresetCycles", "LockSamples", "LossSamples")}
+        sync_width = re.search(r"logic\s*\[(\d+):0\]\s*sync_q", sync)
+        if not sync_width:
+            raise PhaseError("flaquad_sync.sv: no sync_q register")
+        return cls(
+            bias_cycles=ints["BiasCycles"], preset_cycles=ints["PresetCycles"],
+            lock_samples=ints["LockSamples"], loss_samples=ints["LossSamples"],
+            thresholds=band_thresholds(ctrl),
+            first_index=_int_parameter(encoder, "FirstIndex"),
+            vote_depth=_int_parameter(vote, "Depth"), vote_majority=_int_parameter(vote, "Majority"),
+            sync_stages=int(sync_width.group(1)) + 1,
+        )
+
+
+def _read(path):
+    if not Path(path).exists():
+        raise PhaseError(f"no controller source {path}")
+    return Path(path).read_text()
+
+
+def _int_parameter(text, name):
+    found = re.search(rf"\b(?:local)?param(?:eter)?\s+int\s+unsigned\s+{name}\s*=\s*(\d+)", text)
+    if not found:
+        raise PhaseError(f"no integer parameter {name} in the controller source")
+    return int(found.group(1))
+
+
+def band_thresholds(ctrl_text):
+    """Least count of bands 1 to 7 from the shipped BandThresholds default, band 7 written first."""
+    found = re.search(r"parameter\s+logic\s*\[41:0\]\s*BandThresholds\s*=\s*\{([^}]*)\}", ctrl_text)
+    if not found:
+        raise PhaseError("no BandThresholds parameter in flaquad_ctrl.sv")
+    values = re.findall(r"6'd(\d+)", found.group(1))
+    if len(values) != 7:
+        raise PhaseError(f"BandThresholds holds {len(values)} thresholds, 7 expected")
+    thresholds = tuple(int(v) for v in reversed(values))
+    if any(b <= a for a, b in zip(thresholds, thresholds[1:])) or thresholds[-1] > 63:
+        raise PhaseError(f"band thresholds {thresholds} do not rise within six bits")
+    return thresholds
+
+
+# ---- detector: 64 cells sampled on the reference's rising edge
+
+def encode(bits, first_index):
+    """(found, count) of flaquad_encoder: the first 1-to-0 step at index first_index or above that
+    follows a 0-to-1 step, bit 0 first."""
+    bits = [int(b) for b in bits]
+    if len(bits) != TAPS or any(b not in (0, 1) for b in bits):
+        raise PhaseError(f"expected {TAPS} bits of 0 or 1")
+    rise_seen = False
+    for i in range(1, TAPS):
+        if i >= first_index and rise_seen and bits[i - 1] == 1 and bits[i] == 0:
+            return True, i
+        if bits[i - 1] == 0 and bits[i] == 1:
+            rise_seen = True
+    return False, 0
+
+
+@dataclass(frozen=True)
+class DetectorTiming:
+    head_rise_s: float     # reference rising to tap 0 rising
+    cell_rise_s: float
+    head_fall_s: float
+    cell_fall_s: float
+    clock_s: float         # reference rising to the flop clock
+
+    @classmethod
+    def fit(cls, tap_rise_s, tap_fall_s, clock_s):
+        """Straight-line fit of tap delays (tap 0 first) from the reference's own edge."""
+        rise = np.asarray(tap_rise_s, dtype=float)
+        fall = np.asarray(tap_fall_s, dtype=float)
+        if rise.size < 4 or rise.shape != fall.shape or not np.all(np.isfinite(rise)) \
+                or not np.all(np.isfinite(fall)):
+            raise PhaseError("need four or more tap delays of each edge")
+        index = np.arange(rise.size)
+        cell_rise, head_rise = np.polyfit(index, rise, 1)
+        cell_fall, head_fall = np.polyfit(index, fall, 1)
+        if cell_rise <= 0 or cell_fall <= 0:
+            raise PhaseError("detector tap delays do not grow along the line")
+        return cls(float(head_rise), float(cell_rise), float(head_fall), float(cell_fall),
+                   _finite("clock delay", clock_s))
+
+    def bits(self, period_s, duty=0.5):
+        """Flop outputs in steady state: tap i is high when the last edge to pass it before the
+        flop clock was a rising one."""
+        sample = period_s + self.clock_s
+        out = []
+        for i in range(TAPS):
+            rise = self.head_rise_s + i * self.cell_rise_s
+            fall = duty * period_s + self.head_fall_s + i * self.cell_fall_s
+            last_rise = rise + math.floor((sample - rise) / period_s) * period_s
+            last_fall = fall + math.floor((sample - fall) / period_s) * period_s
+            out.append(1 if last_rise > last_fall else 0)
+        return out
+
+    def count(self, period_s, first_index, duty=0.5):
+        return encode(self.bits(period_s, duty), first_index)
+
+
+def band_pick(count, thresholds):
+    """flaquad_band: the highest band whose threshold the count reaches."""
+    band = 0
+    for b, least in enumerate(thresholds, start=1):
+        if count >= least:
+            band = b
+    return band
+
+
+# ---- controller mirror, one step a clk8 rising edge
+
+STATES = ("off", "bias", "measure", "band", "acquire", "step", "track")
+
+
+@dataclass
+class Sequencer:
+    """flaquad_ctrl's sequence: synchroniser, input flops, vote and flaquad_seq, with every
+    register updated at once on each clk8 edge."""
+    ctrl: Controller
+    forced_band: int = None
+
+    sync: int = 0
+    state: str = "off"
+    band: int = 0
+    wait: int = 0
+    good: int = 0
+    bad: int = 0
+    harm_last: bool = False
+    blank: bool = False
+    no_transition: bool = False
+    rail: bool = False
+    lost: bool = False
+    history: list = field(default_factory=list)
+    inputs: dict = field(default_factory=lambda: dict(td=(False, 0), fresh=False, hi=False, lo=False,
+                                                      early=False, late=False, harm=False))
+    run: bool = False
+    preset: bool = True
+    td_en: bool = False
+    bias_en: bool = False
+    lock: bool = False
+
+    def vote(self):
+        """(valid, found, code) of flaquad_vote over a full window."""
+        if len(self.history) < self.ctrl.vote_depth:
+            return False, False, 0
+        winner = None
+        for symbol in self.history:
+            if self.history.count(symbol) >= self.ctrl.vote_majority:
+                winner = symbol
+        if winner is None:
+            return False, False, 0
+        return True, winner[0], winner[1]
+
+    def clock(self, td, hi, lo, early, late, harm):
+        """One clk8 edge. TD is (found, count) of the encoder on the detector's present bits."""
+        if self.sync < self.ctrl.sync_stages:
+            self.sync += 1
+            return
+        i = self.inputs
+        faster = i["hi"] or (i["harm"] and self.harm_last)
+        slower = i["lo"] and not i["harm"]
+        in_window = not (i["hi"] or i["lo"] or i["early"] or i["late"] or i["harm"])
+        valid, found, code = self.vote()
+        pick = band_pick(code, self.ctrl.thresholds)
+        if self.forced_band is not None:
+            pick = self.forced_band
+        push = self.state == "measure" and i["fresh"]
+        clear = self.state != "measure"
+
+        # next state, as flaquad_seq's always_comb
+        state, band, wait, good, bad = self.state, self.band, self.wait, self.good, self.bad
+        harm_last, no_transition, rail, lost = self.harm_last, self.no_transition, self.rail, self.lost
+        if self.state == "off":
+            state = "bias"
+        elif self.state == "bias":
+            wait += 1
+            if self.wait == self.ctrl.bias_cycles - 1:
+                state = "measure"
+        elif self.state == "measure":
+            if valid and found:
+                band, no_transition, state = pick, False, "band"
+            elif valid:
+                no_transition = True
+        elif self.state == "band":
+            state = "acquire"
+        elif self.state == "acquire":
+            if not self.blank:
+                harm_last = i["harm"]
+                if faster:
+                    good = 0
+                    if self.band == 0:
+                        rail = True
+                    else:
+                        band, state = self.band - 1, "step"
+                elif slower:
+                    good = 0
+                    if self.band == 7:
+                        rail = True
+                    else:
+                        band, state = self.band + 1, "step"
+                elif in_window:
+                    good += 1
+                    if self.good == self.ctrl.lock_samples - 1:
+                        state = "track"
+                else:
+                    good = 0
+        elif self.state == "step":
+            wait += 1
+            if self.wait == self.ctrl.preset_cycles - 1:
+                state = "acquire"
+        elif self.state == "track":
+            if in_window:
+                bad = 0
+            else:
+                bad += 1
+                if self.bad == self.ctrl.loss_samples - 1:
+                    lost, state = True, "measure"
+        if state != self.state:
+            wait, good, bad, harm_last = 0, 0, 0, False
+
+        # registers
+        if clear:
+            self.history = []
+        elif push:
+            self.history = (self.history + [td_sample(*i["td"])])[-self.ctrl.vote_depth:]
+        self.inputs = dict(td=td, fresh=self.td_en, hi=hi, lo=lo, early=early, late=late, harm=harm)
+        self.blank = state == "acquire" and self.state != "acquire"
+        self.state, self.band, self.wait, self.good, self.bad = state, band, wait, good, bad
+        self.harm_last, self.no_transition, self.rail, self.lost = harm_last, no_transition, rail, lost
+        self.run = state in ("acquire", "track")
+        self.preset = not self.run
+        self.td_en = state == "measure"
+        self.bias_en = state != "off"
+        self.lock = state == "track"
+
+
+def td_sample(found, count):
+    """A vote symbol: a sample without a transition votes for one shared none symbol."""
+    return (bool(found), int(count) if found else 0)
+
+
+# ---- the loop, one event at a time
+
+@dataclass
+class Pfd:
+    """Tri-state pfd: the first edge sets up or dn, the other input's edge resets both and ends
+    the pulse; a second edge on the same input is lost."""
+    state: str = "idle"
+    since_s: float = 0.0
+
+    def ref_edge(self, t):
+        if self.state == "dn":
+            self.state = "idle"
+            return self.since_s - t
+        if self.state == "idle":
+            self.state, self.since_s = "up", t
+        return None
+
+    def fb_edge(self, t):
+        if self.state == "up":
+            self.state = "idle"
+            return t - self.since_s
+        if self.state == "idle":
+            self.state, self.since_s = "dn", t
+        return None
+
+
+@dataclass
+class Edge:
+    entered_s: float
+    progress: float = 0.0
+    passed: dict = field(default_factory=dict)
+
+
+class Loop:
+    """Line, pfd, pump and filter, with the controller mirror or a fixed band.
+
+    vctrl is constant between pump pulses, except while preset pulls it toward vpre; each pulse's
+    whole charge lands when the pfd resets, at the later of its two edges."""
+
+    # taps whose passages are kept, as shares of the line
+    MARKS = {3: 3 / 8, 5: 5 / 8, 8: 1.0}
+
+    def __init__(self, delay_of, charge_of_error, capacitance_of, period_s, v_start, duty=0.5,
+                 band=0, window=None, v_preset=None, preset_tau_s=None, vdd=None):
+        self.delay_of = delay_of
+        self.charge_of_error = charge_of_error
+        self.capacitance_of = capacitance_of
+        self.period = period_s
+        self.duty = duty
+        self.v = v_start
+        self.band = band
+        self.window = window
+        self.v_preset = v_preset
+        self.preset_tau = preset_tau_s
+        self.vdd = vdd
+        self.t = 0.0
+        self.edges = []
+        self.pfd = Pfd()
+        self.pfd_enabled = False
+        self.run_line = False
+        self.preset = False
+        self.fb_times = []
+        self.tap_history = {tap: [] for tap in self.MARKS}
+
+    def delay(self):
+        d = float(self.delay_of(self.v, self.band))
+        if not math.isfinite(d) or d <= 0:
+            raise PhaseError(f"line delay {d} s at vctrl {self.v} V, band {self.band}")
+        return d
+
+    def pump(self, error_s, when_s):
+        charge = float(self.charge_of_error(error_s, self.v))
+        c = float(self.capacitance_of(self.v))
+        if not math.isfinite(charge) or not math.isfinite(c) or c <= 0:
+            raise PhaseError(f"pump charge {charge} C or node capacitance {c} F is not usable")
+        self.v += charge / c
+        if self.vdd is not None:
+            self.v = min(max(self.v, 0.0), self.vdd)
+
+    def _move(self, dt, d):
+        """Move every edge on by DT at delay D; returns the exits, earliest first."""
+        exits = []
+        for edge in self.edges:
+            before = edge.progress
+            edge.progress += dt / d
+            for tap, share in self.MARKS.items():
+                if before < share <= edge.progress + 1e-12 and tap not in edge.passed:
+                    when = self.t + (share - before) * d
+                    edge.passed[tap] = when
+                    self.tap_history[tap].append(when)
+        while self.edges and self.edges[0].progress >= 1.0 - 1e-12:
+            exits.append(self.edges.pop(0).passed[8])
+        return exits
+
+    def advance(self, t_target):
+        """Run the line to T_TARGET, handing each tap 8 edge to the pfd as it comes."""
+        while self.t < t_target:
+            stop = t_target
+            if self.preset and self.preset_tau:
+                stop = min(stop, self.t + self.period / 8)
+            d = self.delay()
+            if self.edges:
+                first_exit = self.t + (1.0 - self.edges[0].progress) * d
+                stop = min(stop, max(first_exit, self.t))
+            exits = self._move(stop - self.t, d)
+            if self.preset and self.preset_tau:
+                self.v = self.v_preset + (self.v - self.v_preset) * math.exp(-(stop - self.t) / self.preset_tau)
+            self.t = stop
+            for when in exits:
+                self.fb_times.append(when)
+                if self.pfd_enabled:
+                    error = self.pfd.fb_edge(when)
+                    if error is not None:
+                        self.pump(error, when)
+
+    def ref_rise(self, t):
+        """A rising reference edge: the pfd sees it while enabled, the line takes it while
+        run_line is high, and en_pfd follows run_line just after it."""
+        self.advance(t)
+        if self.pfd_enabled:
+            error = self.pfd.ref_edge(t)
+            if error is not None:
+                self.pump(error, t)
+        if self.run_line:
+            self.edges.append(Edge(entered_s=t))
+        if self.pfd_enabled != self.run_line:
+            self.pfd_enabled = self.run_line
+            self.pfd = Pfd()
+
+    def tap_high(self, tap, t):
+        """Tap level at T, taking each rising passage as the start of a pulse of the reference's
+        high time."""
+        history = self.tap_history[tap]
+        k = bisect.bisect_right(history, t)
+        return k > 0 and t - history[k - 1] < self.duty * self.period
+
+
+def pair_errors(ref_times, fb_times, period_s):
+    """Tap 8 minus reference for each reference edge, from the tap 8 edge nearest to it within
+    half a period; NaN where there is none."""
+    ref_times = np.asarray(ref_times, dtype=float)
+    fb = np.asarray(fb_times, dtype=float)
+    errors = np.full(ref_times.shape, np.nan)
+    if fb.size == 0:
+        return errors
+    pos = np.searchsorted(fb, ref_times)
+    for i, (r, p) in enumerate(zip(ref_times, pos)):
+        near = [fb[j] for j in (p - 1, p) if 0 <= j < fb.size]
+        best = min(near, key=lambda f: abs(f - r))
+        if abs(best - r) < period_s / 2:
+            errors[i] = best - r
+    return errors
+
+
+def lock_cycle(errors, window=LOCK_WINDOW_S):
+    """First cycle from which |error| stays within WINDOW to the end; None if never."""
+    inside = np.abs(np.nan_to_num(np.asarray(errors, dtype=float), nan=np.inf)) <= window
+    if inside.size == 0 or not inside[-1]:
+        return None
+    outside = np.nonzero(~inside)[0]
+    return 0 if outside.size == 0 else int(outside[-1] + 1)
+
+
+# ---- phase step at a fixed band
+
+def static_error(charge_of_error, period_s):
+    """Phase error at which the pump's net charge per cycle is zero (s), by bisection."""
+    low, high = -period_s / 2, period_s / 2
+    q_low, q_high = charge_of_error(low), charge_of_error(high)
+    if not (math.isfinite(q_low) and math.isfinite(q_high)) or q_low * q_high > 0:
+        raise PhaseError("the pump charge does not change sign within half a period of zero error")
+    for _ in range(80):
+        middle = (low + high) / 2
+        q = charge_of_error(middle)
+        if (q < 0) == (q_low < 0):
+            low, q_low = middle, q
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+def loop_gain(delay_of_v, charge_of_error, c_f, v, error_s, span_s=5e-12):
+    """Share of a phase error that one cycle removes: k = -(dD/dv) (dQ/de) / C at the lock point."""
+    dv = 1e-3
+    slope_d = (delay_of_v(v + dv) - delay_of_v(v - dv)) / (2 * dv)
+    slope_q = (charge_of_error(error_s + span_s) - charge_of_error(error_s - span_s)) / (2 * span_s)
+    return -slope_d * slope_q / c_f
+
+
+def phase_step(delay_of_v, charge_of_error, c_f, period_s, v_start, step_s, cycles):
+    """Tap 8 minus reference (s) at reference cycles 0 to CYCLES-1, for a loop held in lock at
+    vctrl = V_START whose reference moves later by STEP_S at cycle 0.
+
+    In lock the error sits where the pump's net charge is zero, so the line's delay curve is moved
+    by the small gap between delay_of_v(v_start) and that lock point; a larger gap is an error."""
+    if not callable(delay_of_v) or not callable(charge_of_error):
+        raise PhaseError("delay_of_v and charge_of_error must be functions")
+    c_f = _finite("c_f", c_f, positive=True)
+    period_s = _finite("period_s", period_s, positive=True)
+    v_start = _finite("v_start", v_start)
+    step_s = _finite("step_s", step_s)
+    if isinstance(cycles, bool) or not isinstance(cycles, (int, np.integer)) or cycles < 1:
+        raise PhaseError(f"cycles must be a whole number of one or more, not {cycles!r}")
+    if abs(step_s) >= period_s / 2:
+        raise PhaseError("a step of half a period or more has no defined edge pairing")
+
+    e_lock = static_error(charge_of_error, period_s)
+    d_start = _finite("delay_of_v(v_start)", delay_of_v(v_start), positive=True)
+    gap = d_start - (period_s + e_lock)
+    if abs(gap) > 0.1 * period_s:
+        raise PhaseError(f"tap 8 sits {gap * 1e12:.0f} ps from its lock point at v_start: the loop is not in lock")
+    k = loop_gain(delay_of_v, charge_of_error, c_f, v_start, e_lock)
+    if not math.isfinite(k) or k <= 0:
+        raise PhaseError(f"loop gain {k:.3g} at v_start: a late tap 8 does not speed the line up")
+
+    # settle a few cycles in lock before the step
+    lead = 4
+    loop = Loop(lambda v, band: delay_of_v(v) - gap, lambda e, v: charge_of_error(e), lambda v: c_f,
+                period_s, v_start)
+    loop.run_line = True
+    refs = []
+    for n in range(-lead, cycles + 1):
+        t = (n + lead) * period_s + (step_s if n >= 0 else 0.0)
+        loop.ref_rise(t)
+        refs.append(t)
+    loop.advance(refs[-1] + period_s)
+    errors = pair_errors(refs, loop.fb_times, period_s)[lead:lead + cycles]
+    if np.any(np.isnan(errors)):
+        raise PhaseError("tap 8 lost the reference during the step")
+    return errors
+
+
+# ---- discrete-time bandwidth
+
+def bandwidth_hz(k, period_s):
+    """-3 dB frequency of the first-order loop e[n+1] = (1 - k) e[n], whose closed-loop response
+    is H(z) = k / (z - (1 - k)); |H| = 1/sqrt(2) where
+    cos(theta) = (1 + (1 - k)^2 - 2 k^2) / (2 (1 - k))."""
+    if not 0 < k < 2:
+        raise PhaseError(f"loop gain {k:.3g} per cycle is outside the stable range 0 to 2")
+    if k == 1:
+        return 0.5 / period_s
+    cos_theta = (1 + (1 - k) ** 2 - 2 * k ** 2) / (2 * (1 - k))
+    if not -1 <= cos_theta <= 1:
+        return 0.5 / period_s
+    return math.acos(cos_theta) / (2 * math.pi * period_s)
+
+
+# ---- start-up from enable through the sequence
+
+@dataclass
+class LockRun:
+    errors: np.ndarray
+    lock_cycle: int
+    final_delay_s: float
+    final_band: int
+    final_v: float
+    states: list
+    harmonic: bool
+    flags: dict
+
+
+def lock_from_enable(line_delay, charge_of_error, capacitance_of, detector, ctrl, period_s, v_preset,
+                     window, preset_tau_s, vdd, cycles, forced_band=None, duty=0.5, sequencer=None):
+    """Run the loop from enable for CYCLES reference cycles. Reference edge n rises at
+    (n + 1/4) T after enable; clk8 rises just after falling edges 3, 11, 19 and so on, where run_line
+    has already taken the value run had before that clk8 edge."""
+    loop = Loop(line_delay, charge_of_error, capacitance_of, period_s, v_preset, duty=duty,
+                window=window, v_preset=v_preset, preset_tau_s=preset_tau_s, vdd=vdd)
+    seq = sequencer or Sequencer(ctrl, forced_band=forced_band)
+    loop.band = seq.band
+    loop.preset = seq.preset
+    td_code = detector.count(period_s, ctrl.first_index, duty)
+    hi = lo = False
+    refs, states = [], []
+    run_held = False
+    for n in range(cycles):
+        t_rise = (n + 0.25) * period_s
+        loop.ref_rise(t_rise)
+        refs.append(t_rise)
+
+        # lockdet flops on this edge
+        early = loop.tap_high(8, t_rise - LOCKDET_WINDOW_S)
+        t_fall = t_rise + duty * period_s
+        loop.advance(t_fall)
+        late = not loop.tap_high(8, t_rise + LOCKDET_WINDOW_S)
+        harm = loop.tap_high(3, t_rise) and not loop.tap_high(5, t_rise)
+
+        # start takes run on the falling edge
+        loop.run_line = run_held
+        fall_index = n + 1
+        if fall_index >= CLK8_FIRST_FALL and (fall_index - CLK8_FIRST_FALL) % CLK8_RATIO == CLK8_RATIO // 2:
+            hi, lo = loop.v > window[1], loop.v < window[0]
+        if fall_index >= CLK8_FIRST_FALL and (fall_index - CLK8_FIRST_FALL) % CLK8_RATIO == 0:
+            td = td_code if seq.td_en else (False, 0)
+            seq.clock(td, hi, lo, early, late, harm)
+            run_held = seq.run
+            loop.band = seq.band
+            loop.preset = seq.preset
+            states.append((n, seq.state, seq.band))
+    loop.advance(cycles * period_s + period_s)
+
+    errors = pair_errors(refs, loop.fb_times, period_s)
+    locked = lock_cycle(errors)
+    d_final = float(line_delay(loop.v, loop.band))
+    return LockRun(errors=errors, lock_cycle=locked, final_delay_s=d_final, final_band=loop.band,
+                   final_v=loop.v, states=states, harmonic=d_final > 1.5 * period_s,
+                   flags=dict(rail=seq.rail, lost=seq.lost, no_transition=seq.no_transition, lock=seq.lock))
