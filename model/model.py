@@ -26,9 +26,14 @@ BANDS = range(8)
 LINE_SHARES = (0.45, 0.475, 0.51, 0.56, 0.62)
 
 # Band 0's delay at the window bottom, as a first guess of each corner's reference period.
-# A band whose edges come closer than the margin below is run again at its measured delay.
+# A band whose longest delay falls outside 0.45 to 0.85 of its period is run again at the
+# period that its measured delay asks for.
 BAND0_GUESS_S = {"tt": 1.75e-9, "slow": 2.5e-9, "fast": 1.3e-9}
 PERIOD_MARGIN = 1.3
+
+# supply steps at the middle vctrl point, for the line's supply sensitivity
+SUPPLY_POINT = 2
+SUPPLY_STEP_V = 0.02
 
 PUMP_PERIOD_S = 1 / 600e6
 PUMP_WARMUP = 4
@@ -36,6 +41,16 @@ PUMP_ERRORS_PS = (5, -5, 15, -15, 40, -40, 100, -100, 250, -250)
 PUMP_SHARES = (0.45, 0.535, 0.62)
 
 LOCK_FREQUENCIES_HZ = np.linspace(300e6, 600e6, 31)
+
+# supply ripple for the deterministic jitter, taken as 10 mV amplitude (20 mV peak to peak)
+RIPPLE_V = 0.010
+RIPPLE_HZ = 1e6
+
+# design-review R10: reference steps and a supply dip, once the loop has locked
+STEP_CYCLE = 450
+AFTER_CYCLES = 700
+DIP_V = -0.050
+DIP_S = 100e-9
 BANDWIDTH_POINTS = 12
 SWEEP_CYCLES = 800
 
@@ -51,24 +66,26 @@ def children_cpu_s():
 
 # ---- line: tap 8 delay against vctrl, every band
 
-def line_deck(band, period, shares, vdd):
-    """One transient: vctrl steps to the next point just before each rising edge enters."""
+def line_deck(band, period, points, vdd):
+    """One transient: vctrl and the supply step to the next (share of VDD, supply offset) point
+    just before each rising edge enters."""
     bits = [(band >> i) & 1 for i in range(3)]
     first_rise = 0.2e-9 + period / 2
-    pwl = [f"0 {shares[0] * vdd:.4f}"]
-    for k, share in enumerate(shares):
+    control = [f"0 {points[0][0] * vdd:.4f}"]
+    supply = [f"0 {vdd + points[0][1]:.4f}"]
+    for k in range(1, len(points)):
         step = first_rise + (k + 1) * period - 0.2 * period
-        if k:
-            pwl += [f"{step:.5g} {shares[k - 1] * vdd:.4f}", f"{step + 20e-12:.5g} {share * vdd:.4f}"]
-    stop = first_rise + (len(shares) + 1) * period
+        for wave, value in ((control, lambda p: p[0] * vdd), (supply, lambda p: vdd + p[1])):
+            wave += [f"{step:.5g} {value(points[k - 1]):.4f}", f"{step + 20e-12:.5g} {value(points[k]):.4f}"]
+    stop = first_rise + (len(points) + 1) * period
     lines = [
         f"model bench line, band {band}",
         spice.includes(["dline.sp"]),
         "",
-        f"vdd VDD 0 {vdd}",
+        f"vdd VDD 0 pwl({' '.join(supply)})",
         "vss VSS 0 0",
         f"vrun run 0 {vdd}",
-        f"vctrl vctrl 0 pwl({' '.join(pwl)})",
+        f"vctrl vctrl 0 pwl({' '.join(control)})",
     ]
     lines += [f"vb{i} b{i} 0 {vdd * bits[i]}" for i in range(3)]
     lines += [
@@ -108,25 +125,30 @@ def line_deck(band, period, shares, vdd):
 
 
 def run_line_band(band, period, vdd, folder):
-    """Delays of the rising edges that carry each vctrl point, [(vctrl, delay_s)]."""
-    spice.run(line_deck(band, period, LINE_SHARES, vdd), f"model_line_b{band}")
+    """Delays of the rising edges that carry each vctrl point, [(vctrl, delay_s)], and the tap 8
+    delay's share per volt of supply at the middle point."""
+    points = [(share, 0.0) for share in LINE_SHARES]
+    points += [(LINE_SHARES[SUPPLY_POINT], -SUPPLY_STEP_V), (LINE_SHARES[SUPPLY_POINT], SUPPLY_STEP_V)]
+    spice.run(line_deck(band, period, points, vdd), f"model_line_b{band}")
     wave = spice.read_wrdata(folder / f"model_line_b{band}.dat")
     names = list(wave)
     delays = line.edge_delays(wave[names[0]], wave[names[1]], wave[names[2]], wave[names[3]], vdd / 2)
-    if delays.size != len(LINE_SHARES) + 1:
-        raise ModelBenchError(f"band {band}: {delays.size} edges crossed the line, "
-                              f"{len(LINE_SHARES) + 1} expected")
-    return [(share * vdd, float(d)) for share, d in zip(LINE_SHARES, delays[1:])]
+    if delays.size != len(points) + 1:
+        raise ModelBenchError(f"band {band}: {delays.size} edges crossed the line, {len(points) + 1} expected")
+    window = [(share * vdd, float(d)) for share, d in zip(LINE_SHARES, delays[1:])]
+    low, high = delays[-2], delays[-1]
+    gain = (high - low) / (2 * SUPPLY_STEP_V) / window[SUPPLY_POINT][1]
+    return window, float(gain)
 
 
 def measure_line(corner, folder):
-    """{band: [(vctrl, delay_s)]} over the window."""
+    """{band: [(vctrl, delay_s)]} over the window, and {band: delay's share per volt of supply}."""
     vdd = corner["vdd"]
     slowest = BAND0_GUESS_S.get(corner["name"], BAND0_GUESS_S["slow"])
-    table = {}
+    table, supply_gains = {}, {}
     for band in BANDS:
         period = PERIOD_MARGIN * slowest
-        points = run_line_band(band, period, vdd, folder)
+        points, gain = run_line_band(band, period, vdd, folder)
         longest = max(d for _, d in points)
 
         # rerun a band whose edges overlapped the next step or came far too early
@@ -134,7 +156,7 @@ def measure_line(corner, folder):
             print(f"band {band}: delay {longest * 1e12:.0f} ps in a {period * 1e12:.0f} ps period, "
                   "running again", flush=True)
             period = PERIOD_MARGIN * longest
-            points = run_line_band(band, period, vdd, folder)
+            points, gain = run_line_band(band, period, vdd, folder)
             longest = max(d for _, d in points)
             if longest >= 0.85 * period:
                 raise ModelBenchError(f"band {band}: the edges overlap at the measured delay")
@@ -142,11 +164,13 @@ def measure_line(corner, folder):
             raise ModelBenchError(f"band {band}: delay does not fall as vctrl rises: "
                                   + ", ".join(f"{d * 1e12:.0f}" for _, d in points))
         table[band] = points
+        supply_gains[band] = gain
         print(f"band {band}: tap 8 delay " + ", ".join(f"{d * 1e12:.0f}" for _, d in points)
-              + f" ps at vctrl {points[0][0]:.3f} to {points[-1][0]:.3f} V", flush=True)
+              + f" ps at vctrl {points[0][0]:.3f} to {points[-1][0]:.3f} V, {100 * gain:+.1f} % a volt "
+              "of supply", flush=True)
         if band + 1 in BANDS:
             slowest = longest * line.D_GUESS_NS[band + 1] / line.D_GUESS_NS[band]
-    return table
+    return table, supply_gains
 
 
 # ---- pump: net charge per cycle against phase error
@@ -595,6 +619,53 @@ def lock_sweep(line_fit, pump, node, detector, ctrl, ladder, vdd, frequencies, c
     return runs
 
 
+def ripple_jitter(rows, supply_gains, ripple_v=RIPPLE_V, ripple_hz=RIPPLE_HZ):
+    """[(band, f_ref, pp_s)]: tap 8 minus reference peak to peak for a supply sine. The ripple
+    moves the line's delay by gain T dV, and the loop passes a delay move to the phase error
+    through (z - 1) / (z - (1 - k))."""
+    out = []
+    for band, f, _, k, _ in rows:
+        period = 1 / f
+        z = np.exp(2j * np.pi * ripple_hz * period)
+        amplitude = abs(supply_gains[band]) * period * ripple_v
+        out.append((band, f, 2 * amplitude * abs((z - 1) / (z - (1 - k)))))
+    return out
+
+
+def sequence_parts(line_fit, pump, node, detector, ctrl, ladder, vdd):
+    return dict(line_delay=line_fit, charge_of_error=pump, capacitance_of=node, detector=detector,
+                ctrl=ctrl, v_preset=ladder["preset"], window=(ladder["low"], ladder["high"]),
+                preset_tau_s=node.preset_tau(), vdd=vdd)
+
+
+def reference_steps(parts):
+    """Relock after a 300 to 600 MHz step and back, each applied well after lock."""
+    results = []
+    for f_from, f_to in ((300e6, 600e6), (600e6, 300e6)):
+        run = phase.lock_from_enable(period_s=1 / f_from, cycles=STEP_CYCLE + AFTER_CYCLES,
+                                     period_of=lambda n, a=f_from, b=f_to: 1 / (a if n < STEP_CYCLE else b),
+                                     **parts)
+        before = phase.lock_cycle(run.errors[:STEP_CYCLE])
+        after = phase.lock_cycle(run.errors[STEP_CYCLE:])
+        results.append((f_from, f_to, before, after, run))
+    return results
+
+
+def supply_dip(parts, supply_gains, f_ref=600e6):
+    """Lock at F_REF, then a supply dip; the band before and after, and the relock if lost."""
+    period = 1 / f_ref
+    t_dip = (STEP_CYCLE + 0.25) * period
+    found, count = parts["detector"].count(period, parts["ctrl"].first_index)
+    band = phase.band_pick(count, parts["ctrl"].thresholds)
+    run = phase.lock_from_enable(period_s=period, cycles=STEP_CYCLE + AFTER_CYCLES,
+                                 supply_of=lambda t: DIP_V if t_dip <= t < t_dip + DIP_S else 0.0,
+                                 supply_gain=supply_gains[band], **parts)
+    bands = [b for n, _, b in run.states if n >= STEP_CYCLE]
+    after = phase.lock_cycle(run.errors[STEP_CYCLE:])
+    worst = float(np.nanmax(np.abs(run.errors[STEP_CYCLE:])))
+    return band, bands, after, worst, run
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.parse_args()
@@ -611,14 +682,15 @@ def main():
     node = NodeFit(node_rows)
     pump = PumpFit(measure_pump(vdd, ladder["preset"], folder))
     detector = measure_detector(vdd, folder, corner["name"])
-    line_fit = LineFit(measure_line(corner, folder))
+    table, supply_gains = measure_line(corner, folder)
+    line_fit = LineFit(table)
     for v in pump.v:
         print(f"vctrl {v:.3f} V: pump current {pump.current(v) * 1e6:.1f} uA, zero-error charge "
               f"{pump.zero_charge(v) * 1e15:+.3f} fC ({pump.zero_charge(v) / pump.current(v) * 1e12:+.2f} ps)",
               flush=True)
     print(f"preset time constant {node.preset_tau() * 1e9:.1f} ns", flush=True)
 
-    # bandwidth over every lock point
+    # sweep the bandwidth over every lock point
     frequencies = LOCK_FREQUENCIES_HZ
     rows = bandwidth_sweep(line_fit, pump, node, frequencies)
     for band in sorted({r[0] for r in rows}):
@@ -628,7 +700,14 @@ def main():
               f"{high[3]:.3f}, bandwidth {low[4] / 1e6:.2f} MHz at {low[1] / 1e6:.0f} MHz to "
               f"{high[4] / 1e6:.2f} MHz at {high[1] / 1e6:.0f} MHz", flush=True)
 
-    # lock from enable
+    # estimate the deterministic jitter from supply ripple
+    jitter = ripple_jitter(rows, supply_gains)
+    worst_jitter = max(jitter, key=lambda r: r[2])
+    print(f"supply ripple of {1e3 * RIPPLE_V:.0f} mV amplitude at {RIPPLE_HZ / 1e6:.0f} MHz: tap 8 moves "
+          f"{worst_jitter[2] * 1e12:.2f} ps peak to peak at worst (band {worst_jitter[0]}, "
+          f"{worst_jitter[1] / 1e6:.0f} MHz)", flush=True)
+
+    # run the lock sweep from enable
     runs = lock_sweep(line_fit, pump, node, detector, ctrl, ladder, vdd, frequencies)
     failed, harmonic, worst = [], 0, None
     for f, count, pick, start, run in runs:
@@ -645,9 +724,24 @@ def main():
               f"{run.lock_cycle}, band {run.final_band}, {len(steps)} band steps, vctrl {run.final_v:.3f} V, "
               f"flags {', '.join(k for k, v in run.flags.items() if v) or 'none'}{note}", flush=True)
 
+    # step the reference and dip the supply once locked (design-review R10)
+    parts = sequence_parts(line_fit, pump, node, detector, ctrl, ladder, vdd)
+    for f_from, f_to, before, after, run in reference_steps(parts):
+        print(f"reference step {f_from / 1e6:.0f} to {f_to / 1e6:.0f} MHz at cycle {STEP_CYCLE} (locked at "
+              f"cycle {before}): relocked {after} cycles after the step, band {run.final_band}, flags "
+              f"{', '.join(k for k, v in run.flags.items() if v) or 'none'}"
+              + (", harmonic" if run.harmonic else ""), flush=True)
+    band, bands, after, worst_error, run = supply_dip(parts, supply_gains)
+    moved = sorted(set(bands) - {band})
+    print(f"supply dip of {-1e3 * DIP_V:.0f} mV for {DIP_S * 1e9:.0f} ns at 600 MHz, band {band}: "
+          f"{'band changed to ' + ', '.join(map(str, moved)) if moved else 'band unchanged'}, largest error "
+          f"{worst_error * 1e12:.1f} ps, within 40 ps again {after} cycles after the dip, flags "
+          f"{', '.join(k for k, v in run.flags.items() if v) or 'none'}", flush=True)
+
     cpu_min = (time.process_time() - started + children_cpu_s()) / 60
     print(f"bw_min_mhz = {min(r[4] for r in rows) / 1e6:.2f}")
     print(f"bw_max_mhz = {max(r[4] for r in rows) / 1e6:.2f}")
+    print(f"dj_pp_ps = {worst_jitter[2] * 1e12:.2f}")
     print(f"harmonic_locks = {harmonic}")
     if failed:
         for f, start, run in failed:

@@ -224,7 +224,7 @@ class Sequencer:
         push = self.state == "measure" and i["fresh"]
         clear = self.state != "measure"
 
-        # next state, as flaquad_seq's always_comb
+        # work out the next state as flaquad_seq's always_comb does
         state, band, wait, good, bad = self.state, self.band, self.wait, self.good, self.bad
         harm_last, no_transition, rail, lost = self.harm_last, self.no_transition, self.rail, self.lost
         if self.state == "off":
@@ -275,7 +275,7 @@ class Sequencer:
         if state != self.state:
             wait, good, bad, harm_last = 0, 0, 0, False
 
-        # registers
+        # update the registers
         if clear:
             self.history = []
         elif push:
@@ -359,9 +359,12 @@ class Loop:
         self.preset = False
         self.fb_times = []
         self.tap_history = {tap: [] for tap in self.MARKS}
+        self.stretch = None
 
     def delay(self):
         d = float(self.delay_of(self.v, self.band))
+        if self.stretch is not None:
+            d *= self.stretch(self.t)
         if not math.isfinite(d) or d <= 0:
             raise PhaseError(f"line delay {d} s at vctrl {self.v} V, band {self.band}")
         return d
@@ -559,48 +562,60 @@ class LockRun:
 
 
 def lock_from_enable(line_delay, charge_of_error, capacitance_of, detector, ctrl, period_s, v_preset,
-                     window, preset_tau_s, vdd, cycles, forced_band=None, duty=0.5, sequencer=None):
-    """Run the loop from enable for CYCLES reference cycles. Reference edge n rises at
-    (n + 1/4) T after enable; clk8 rises just after falling edges 3, 11, 19 and so on, where run_line
-    has already taken the value run had before that clk8 edge."""
-    loop = Loop(line_delay, charge_of_error, capacitance_of, period_s, v_preset, duty=duty,
+                     window, preset_tau_s, vdd, cycles, forced_band=None, duty=0.5, period_of=None,
+                     supply_of=None, supply_gain=0.0):
+    """Run the loop from enable for CYCLES reference cycles. Reference edge 0 rises a quarter
+    period after enable; clk8 rises just after falling edges 3, 11, 19 and so on, where run_line
+    has already taken the value run had before that clk8 edge.
+
+    period_of(n) gives the period that starts at edge n (default PERIOD_S). supply_of(t) gives a
+    supply offset (V), which stretches the line's delay by supply_gain (share per volt) and moves
+    the rail thresholds, which the ladder takes from the supply."""
+    period_of = period_of or (lambda n: period_s)
+    loop = Loop(line_delay, charge_of_error, capacitance_of, period_of(0), v_preset, duty=duty,
                 window=window, v_preset=v_preset, preset_tau_s=preset_tau_s, vdd=vdd)
-    seq = sequencer or Sequencer(ctrl, forced_band=forced_band)
+    if supply_of is not None:
+        loop.stretch = lambda t: 1.0 + supply_gain * supply_of(t)
+    seq = Sequencer(ctrl, forced_band=forced_band)
     loop.band = seq.band
     loop.preset = seq.preset
-    td_code = detector.count(period_s, ctrl.first_index, duty)
     hi = lo = False
     refs, states = [], []
     run_held = False
+    t_rise = 0.25 * period_of(0)
     for n in range(cycles):
-        t_rise = (n + 0.25) * period_s
+        period = period_of(n)
+        loop.period = period
         loop.ref_rise(t_rise)
         refs.append(t_rise)
 
-        # lockdet flops on this edge
+        # sample lockdet on this edge
         early = loop.tap_high(8, t_rise - LOCKDET_WINDOW_S)
-        t_fall = t_rise + duty * period_s
+        t_fall = t_rise + duty * period
         loop.advance(t_fall)
         late = not loop.tap_high(8, t_rise + LOCKDET_WINDOW_S)
         harm = loop.tap_high(3, t_rise) and not loop.tap_high(5, t_rise)
 
-        # start takes run on the falling edge
+        # let start take run on the falling edge
         loop.run_line = run_held
         fall_index = n + 1
         if fall_index >= CLK8_FIRST_FALL and (fall_index - CLK8_FIRST_FALL) % CLK8_RATIO == CLK8_RATIO // 2:
-            hi, lo = loop.v > window[1], loop.v < window[0]
+            scale = 1.0 + (supply_of(t_fall) / vdd if supply_of is not None else 0.0)
+            hi, lo = loop.v > window[1] * scale, loop.v < window[0] * scale
         if fall_index >= CLK8_FIRST_FALL and (fall_index - CLK8_FIRST_FALL) % CLK8_RATIO == 0:
-            td = td_code if seq.td_en else (False, 0)
+            td = detector.count(period, ctrl.first_index, duty) if seq.td_en else (False, 0)
             seq.clock(td, hi, lo, early, late, harm)
             run_held = seq.run
             loop.band = seq.band
             loop.preset = seq.preset
             states.append((n, seq.state, seq.band))
-    loop.advance(cycles * period_s + period_s)
+        t_rise += period
+    loop.advance(t_rise + period_of(cycles))
 
-    errors = pair_errors(refs, loop.fb_times, period_s)
+    last_period = period_of(cycles - 1)
+    errors = pair_errors(refs, loop.fb_times, min(period_of(0), last_period))
     locked = lock_cycle(errors)
     d_final = float(line_delay(loop.v, loop.band))
     return LockRun(errors=errors, lock_cycle=locked, final_delay_s=d_final, final_band=loop.band,
-                   final_v=loop.v, states=states, harmonic=d_final > 1.5 * period_s,
+                   final_v=loop.v, states=states, harmonic=d_final > 1.5 * last_period,
                    flags=dict(rail=seq.rail, lost=seq.lost, no_transition=seq.no_transition, lock=seq.lock))

@@ -104,6 +104,32 @@ cores, so each figure is an upper bound. tdc and lockdet were not rerun.
 
 The loop and qed benches are above the 20 CPU-minutes that a CI bench may take (pending list).
 
+### Phase model
+
+The `model` bench measures the loop's blocks at the corner (tap 8 delay of every band over the
+vctrl window and at ± 20 mV of supply, the pump's net charge per cycle from −250 to 250 ps of error,
+the capacitance and preset conductance on vctrl, the rail ladder and the detector cells), fits them
+and runs `model/phase.py`. That is a cycle-by-cycle model of line, pfd, pump and filter under a
+mirror of the controller's sequence, which reads its constants and band thresholds from `rtl/`.
+The lock sweep runs from enable at 300 to 600 MHz in 10 MHz steps, from the band that the table
+picks and from each neighbour. The bench took 5.7 to 6.1 CPU-minutes a corner. The figures below
+are model figures fitted to schematic block runs of `signoff sim`:
+
+| figure (limit) | tt | slow | fast |
+|---|---|---|---|
+| least bandwidth (≥ 3 MHz) | 4.69 | 6.01 | 7.60 |
+| greatest bandwidth (≤ 30 MHz) | 32.56 | 25.59 | 150.00 |
+| lock from enable, worst case (≤ 500 cycles) | 274 | 213 | 140 |
+| harmonic locks (0) | 0 | 0 | 0 |
+| deterministic jitter, 10 mV amplitude at 1 MHz (≤ 15 ps) | 5.00 | 6.60 | 2.75 |
+
+The greatest bandwidth misses at tt and fast. It comes from lock points at the bottom of the
+window, where the starving devices' gm/I is highest (design review, R5), and 150 MHz is half the
+reference, because a gain of 0.87 a cycle never falls 3 dB. At tt and 600 MHz the model locks at
+cycle 125 with a gain of 0.14 a cycle, while the loop run on transistors locked at cycle 124 and
+settled at about the same rate. A 300 ↔ 600 MHz reference step relocks within 103 to 115 cycles,
+and a 50 mV, 100 ns supply dip at 600 MHz leaves the band unchanged at every corner.
+
 ## Use
 
 You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with Icarus co-simulation (`d_cosim`),

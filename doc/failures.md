@@ -217,3 +217,25 @@ names every leaf that its deck uses.
 **Logic runner exit code (first whole CI run).** `tb/run.tcl` exited 1 when a check failed, so the
 planted logic bug gave no figure instead of a failure count. It now prints `failures` and exits 0
 once the benches have run, and exits 2 only when one could not run.
+
+## Phase model
+
+**Pump errors back to back (model bench, tt).** The first pump run gave each cycle a new phase
+error and took the charge of that cycle alone. A pulse's tail runs into the next cycle (after a
+320 ps down pulse the next cycle still carried -0.39 fC, with no error of its own), so each charge
+was off by the tail of the error before it and the down side came out up to 1.8 times the up
+side. Each error is now followed by a cycle at zero error, and its charge is the sum of both
+cycles less one zero-error charge.
+
+**Whole detector for its cell delay (model bench, tt).** A transient of the whole td, 64 cells and
+64 flops for 12 ns, took 2.1 CPU-minutes of the bench's 8. The bench now cuts td after 24 cells
+with their flops and keeps clock branch 0 at its full sixteen flops. It gives the same cell delay
+(97.0 against 97.5 ps) in 16 CPU-seconds.
+
+**Pump gain from the pump current (model bench, every corner).** The small-signal loop gain is not
+the pump current times the error. Around zero error the net charge grows at about 40 uA at tt and
+70 uA at fast (the up and down switches do not open and close alike when their edges part by a few
+picoseconds), while long pulses give 21 and 29 uA. A loop gain worked out from the cp bench's
+current is therefore about half the real one. The model takes the charge from the measured curve
+at each error, so its gain near lock comes out right (tt, 600 MHz, band 1: 0.14 a cycle in the
+model against about 0.14 in the loop bench's transistor run).
