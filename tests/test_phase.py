@@ -150,3 +150,94 @@ def test_sequence_reaches_lock_at_a_known_cycle():
     assert starts[0] == 115
     assert run.lock_cycle is not None and 115 < run.lock_cycle < 125
     assert run.flags["lock"] and not run.harmonic
+
+
+MIRROR_BENCH = """`timescale 1ns / 1ps
+module mirror_tb;
+  logic clk = 0;
+  logic rst_n;
+  logic [63:0] td_q;
+  logic hi, lo, early, late, harm;
+  logic [2:0] band;
+  logic run, preset, td_en, bias_en, lock, no_transition, rail, lost;
+  logic [5:0] trim0, trim1, trim2, trim3;
+  logic [1:0] sel;
+  logic chop;
+  logic [69:0] stimulus [0:CYCLES-1];
+  flaquad_ctrl dut (.clk_i(clk), .rst_ni(rst_n), .td_q_i(td_q), .hi_i(hi), .lo_i(lo), .early_i(early),
+    .late_i(late), .harm_i(harm), .qsign_i(1'b0), .band_o(band), .run_o(run), .preset_o(preset),
+    .td_en_o(td_en), .bias_en_o(bias_en), .trim0_o(trim0), .trim1_o(trim1), .trim2_o(trim2),
+    .trim3_o(trim3), .sel_o(sel), .chop_o(chop), .lock_o(lock), .no_transition_o(no_transition),
+    .rail_o(rail), .lost_o(lost));
+  initial begin
+    $readmemh("STIMULUS", stimulus);
+    for (int i = 0; i < CYCLES; i++) begin
+      {rst_n, harm, late, early, lo, hi, td_q} = stimulus[i];
+      #5 clk = 1;
+      #1 $display("%0d %0d %0d %0d %0d %0d %0d %0d %0d %0d", i, band, run, preset, td_en, bias_en, lock,
+                  rail, lost, no_transition);
+      #4 clk = 0;
+    end
+    $finish;
+  end
+endmodule
+"""
+MIRROR_SOURCES = ["flaquad_ctrl.sv", "flaquad_sync.sv", "flaquad_vote.sv", "flaquad_band.sv",
+                  "flaquad_seq.sv", "flaquad_encoder.sv"]
+
+
+def mirror_stimulus(seed, cycles):
+    """Rows of (rst_n, harm, late, early, lo, hi, td bits q0 first): quiet stretches that let the
+    sequence lock, noisy ones that step bands and lose lock, and detector words for several periods,
+    with and without a transition or a stray bit."""
+    rng = np.random.default_rng(seed)
+    timing = phase.DetectorTiming(150e-12, 100e-12, 150e-12, 100e-12, 250e-12)
+    rows = []
+    period, noisy = PERIOD, False
+    for n in range(cycles):
+        if n % 40 == 0:
+            period = 1 / rng.uniform(250e6, 700e6)
+            noisy = rng.random() < 0.5
+        bits = timing.bits(period)
+        if rng.random() < 0.1:
+            bits = [0] * 64
+        elif rng.random() < 0.2:
+            bits[int(rng.integers(64))] ^= 1
+        flags = rng.random(5) < (0.15 if noisy else 0.0)
+        rows.append((int(n >= 3), *map(int, flags[::-1]), bits))
+    return rows
+
+
+@pytest.mark.parametrize("seed", [1, 2, 3])
+def test_sequence_mirror_matches_the_rtl(tmp_path, seed):
+    import subprocess
+    cycles = 600
+    rows = mirror_stimulus(seed, cycles)
+    with open(tmp_path / "stimulus.hex", "w") as f:
+        for rst_n, harm, late, early, lo, hi, bits in rows:
+            word = (rst_n << 69) | (harm << 68) | (late << 67) | (early << 66) | (lo << 65) | (hi << 64)
+            word |= sum(b << i for i, b in enumerate(bits))
+            f.write(f"{word:018x}\n")
+    bench = MIRROR_BENCH.replace("CYCLES", str(cycles)).replace("STIMULUS", str(tmp_path / "stimulus.hex"))
+    (tmp_path / "mirror_tb.sv").write_text(bench)
+    sources = [str(phase.RTL / name) for name in MIRROR_SOURCES]
+    build = subprocess.run(["iverilog", "-g2012", "-s", "mirror_tb", "-o", str(tmp_path / "tb.vvp"),
+                            str(tmp_path / "mirror_tb.sv")] + sources, capture_output=True, text=True)
+    assert build.returncode == 0, build.stdout + build.stderr
+    sim = subprocess.run(["vvp", "-n", str(tmp_path / "tb.vvp")], capture_output=True, text=True)
+    lines = [text.split() for text in sim.stdout.splitlines() if text[:1].isdigit()]
+    assert len(lines) == cycles, sim.stdout[-500:] + sim.stderr
+
+    ctrl = phase.Controller.from_rtl()
+    seq = phase.Sequencer(ctrl)
+    visited = set()
+    for (rst_n, harm, late, early, lo, hi, bits), line in zip(rows, lines):
+        if rst_n:
+            seq.clock(phase.encode(bits, ctrl.first_index), bool(hi), bool(lo), bool(early), bool(late),
+                      bool(harm))
+        visited.add(seq.state)
+        mine = [seq.band, seq.run, seq.preset, seq.td_en, seq.bias_en, seq.lock, seq.rail, seq.lost,
+                seq.no_transition]
+        assert [int(x) for x in mine] == [int(x) for x in line[1:]], f"cycle {line[0]}"
+    print(f"seed {seed}: {cycles} clk8 cycles agree, states {sorted(visited)}")
+    assert {"measure", "acquire", "step", "track"} <= visited
