@@ -378,6 +378,9 @@ def measure_vctrl_node(vdd, folder):
 # ---- detector: tap and clock delays along the first cells of td
 
 DETECTOR_CELLS = 24
+# Taps past 12 of the cut td run up to 10 ps late against the whole td, so only taps 0 to 12 are
+# fitted. Their line meets the whole td's tap 36 within 0.5 ps (tt).
+DETECTOR_FIT_TAPS = 13
 
 
 def short_td(cells=DETECTOR_CELLS):
@@ -453,7 +456,8 @@ def measure_detector(vdd, folder, corner_name):
     clock = measure.crossings(t, wave["v(xtd.ck0)"], level, "rise")
     if clock.size != 1:
         raise ModelBenchError("detector run: the flop clock did not rise once")
-    timing = phase.DetectorTiming.fit(rises, falls, clock[0] - ref_rise[0])
+    fitted = slice(0, DETECTOR_FIT_TAPS)
+    timing = phase.DetectorTiming.fit(rises[fitted], falls[fitted], clock[0] - ref_rise[0])
     print(f"detector: cell {timing.cell_rise_s * 1e12:.1f} ps rising, {timing.cell_fall_s * 1e12:.1f} ps "
           f"falling, tap 0 {timing.head_rise_s * 1e12:.0f} ps and the flop clock "
           f"{timing.clock_s * 1e12:.0f} ps after the reference", flush=True)

@@ -166,9 +166,6 @@ def band_pick(count, thresholds):
 
 # ---- controller mirror, one step a clk8 rising edge
 
-STATES = ("off", "bias", "measure", "band", "acquire", "step", "track")
-
-
 @dataclass
 class Sequencer:
     """flaquad_ctrl's sequence: synchroniser, input flops, vote and flaquad_seq, with every
@@ -324,7 +321,6 @@ class Pfd:
 
 @dataclass
 class Edge:
-    entered_s: float
     progress: float = 0.0
     passed: dict = field(default_factory=dict)
 
@@ -339,7 +335,7 @@ class Loop:
     MARKS = {3: 3 / 8, 5: 5 / 8, 8: 1.0}
 
     def __init__(self, delay_of, charge_of_error, capacitance_of, period_s, v_start, duty=0.5,
-                 band=0, window=None, v_preset=None, preset_tau_s=None, vdd=None):
+                 band=0, v_preset=None, preset_tau_s=None, vdd=None):
         self.delay_of = delay_of
         self.charge_of_error = charge_of_error
         self.capacitance_of = capacitance_of
@@ -347,7 +343,6 @@ class Loop:
         self.duty = duty
         self.v = v_start
         self.band = band
-        self.window = window
         self.v_preset = v_preset
         self.preset_tau = preset_tau_s
         self.vdd = vdd
@@ -369,7 +364,7 @@ class Loop:
             raise PhaseError(f"line delay {d} s at vctrl {self.v} V, band {self.band}")
         return d
 
-    def pump(self, error_s, when_s):
+    def pump(self, error_s):
         charge = float(self.charge_of_error(error_s, self.v))
         c = float(self.capacitance_of(self.v))
         if not math.isfinite(charge) or not math.isfinite(c) or c <= 0:
@@ -412,7 +407,7 @@ class Loop:
                 if self.pfd_enabled:
                     error = self.pfd.fb_edge(when)
                     if error is not None:
-                        self.pump(error, when)
+                        self.pump(error)
 
     def ref_rise(self, t):
         """A rising reference edge: the pfd sees it while enabled, the line takes it while
@@ -421,9 +416,9 @@ class Loop:
         if self.pfd_enabled:
             error = self.pfd.ref_edge(t)
             if error is not None:
-                self.pump(error, t)
+                self.pump(error)
         if self.run_line:
-            self.edges.append(Edge(entered_s=t))
+            self.edges.append(Edge())
         if self.pfd_enabled != self.run_line:
             self.pfd_enabled = self.run_line
             self.pfd = Pfd()
@@ -573,7 +568,7 @@ def lock_from_enable(line_delay, charge_of_error, capacitance_of, detector, ctrl
     the rail thresholds, which the ladder takes from the supply."""
     period_of = period_of or (lambda n: period_s)
     loop = Loop(line_delay, charge_of_error, capacitance_of, period_of(0), v_preset, duty=duty,
-                window=window, v_preset=v_preset, preset_tau_s=preset_tau_s, vdd=vdd)
+                v_preset=v_preset, preset_tau_s=preset_tau_s, vdd=vdd)
     if supply_of is not None:
         loop.stretch = lambda t: 1.0 + supply_gain * supply_of(t)
     seq = Sequencer(ctrl, forced_band=forced_band)
