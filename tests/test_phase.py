@@ -241,3 +241,40 @@ def test_sequence_mirror_matches_the_rtl(tmp_path, seed):
         assert [int(x) for x in mine] == [int(x) for x in line[1:]], f"cycle {line[0]}"
     print(f"seed {seed}: {cycles} clk8 cycles agree, states {sorted(visited)}")
     assert {"measure", "acquire", "step", "track"} <= visited
+
+
+def test_fits_refuse_curves_of_the_wrong_slope():
+    import model
+    window = [(0.54, 1.7e-9), (0.57, 1.5e-9), (0.61, 1.3e-9), (0.67, 1.13e-9), (0.74, 1.04e-9)]
+    fit = model.LineFit({0: window})
+    assert fit(0.61, 0) == pytest.approx(1.3e-9, rel=0.01)
+    assert fit(0.50, 0) > fit(0.54, 0) and fit(0.80, 0) < fit(0.74, 0)
+    assert fit.lock_point(0, 1.3e-9) == pytest.approx(0.61, abs=0.005)
+    assert fit.lock_point(0, 2.0e-9) is None
+    with pytest.raises(model.ModelBenchError):
+        model.LineFit({0: [(v, 2.5e-9 - d) for v, d in window]})
+
+    errors = np.array([-100e-12, -5e-12, 0.0, 5e-12, 100e-12])
+    charges = I_PUMP * errors - 0.03e-15
+    pump = model.PumpFit({0.6: (errors, charges), 0.7: (errors, charges)})
+    assert pump(200e-12, 0.65) == pytest.approx(I_PUMP * 200e-12 - 0.03e-15)
+    assert phase.static_error(pump.at(0.65), PERIOD) == pytest.approx(0.03e-15 / I_PUMP, rel=1e-6)
+    with pytest.raises(model.ModelBenchError):
+        model.PumpFit({0.6: (errors, -charges)})
+
+
+def test_ripple_jitter_follows_the_loop_transfer():
+    import model
+    k, f_ref, gain = 0.1, 600e6, -0.8
+    rows = [(0, f_ref, 0.6, k, phase.bandwidth_hz(k, 1 / f_ref))]
+    (_, _, pp), = model.ripple_jitter(rows, {0: gain})
+
+    # run the recursion e[n+1] = (1 - k) e[n] + d[n+1] - d[n] for ten ripple periods
+    n = np.arange(6000)
+    delay = gain / f_ref * model.RIPPLE_V * np.sin(2 * np.pi * model.RIPPLE_HZ * n / f_ref)
+    errors = np.zeros_like(delay)
+    for i in range(1, n.size):
+        errors[i] = (1 - k) * errors[i - 1] + delay[i] - delay[i - 1]
+    tail = errors[-600:]
+    print(f"ripple jitter {pp * 1e12:.3f} ps from the transfer, {np.ptp(tail) * 1e12:.3f} ps from the recursion")
+    assert pp == pytest.approx(np.ptp(tail), rel=0.01)
