@@ -112,7 +112,7 @@ the capacitance and preset conductance on vctrl, the rail ladder and the detecto
 and runs `model/phase.py`. That is a cycle-by-cycle model of line, pfd, pump and filter under a
 mirror of the controller's sequence, which reads its constants and band thresholds from `rtl/`.
 The lock sweep runs from enable at 300 to 600 MHz in 10 MHz steps, from the band that the table
-picks and from each neighbour. The bench took 5.7 to 6.1 CPU-minutes a corner. The figures below
+picks and from each neighbour. The bench took 5.2 to 5.9 CPU-minutes a corner. The figures below
 are model figures fitted to schematic block runs of `signoff sim`:
 
 | figure (limit) | tt | slow | fast |
