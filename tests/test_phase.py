@@ -278,3 +278,29 @@ def test_ripple_jitter_follows_the_loop_transfer():
     tail = errors[-600:]
     print(f"ripple jitter {pp * 1e12:.3f} ps from the transfer, {np.ptp(tail) * 1e12:.3f} ps from the recursion")
     assert pp == pytest.approx(np.ptp(tail), rel=0.01)
+
+
+@pytest.mark.parametrize("excess", [30e-12, -30e-12, 0.5 * PERIOD])
+def test_pfd_pairs_fb_n_with_ref_n_plus_1(excess):
+    """The line takes edge 2 first and the pfd is enabled just after it, so the first pulse
+    compares tap 8's edge 2 with reference edge 3: its error is D - T for any delay up to 2T."""
+    seen = []
+    loop = phase.Loop(lambda v, band: PERIOD + excess, lambda e, v: seen.append(e) or 0.0,
+                      lambda v: C_NODE, PERIOD, V_LOCK)
+    for n in range(8):
+        loop.run_line = n >= 2
+        loop.ref_rise(n * PERIOD)
+    print(f"D - T = {excess * 1e12:.0f} ps: errors {[round(e * 1e12, 1) for e in seen]} ps")
+    assert seen and seen[0] == pytest.approx(excess, abs=1e-15)
+    assert all(e == pytest.approx(excess, abs=1e-15) for e in seen)
+
+
+@pytest.mark.parametrize("periods, harm", [(1.0, False), (2.0, True)])
+def test_harmonic_sample_from_taps_3_and_5(periods, harm):
+    loop = phase.Loop(lambda v, band: periods * PERIOD, lambda e, v: 0.0, lambda v: C_NODE, PERIOD, V_LOCK)
+    loop.run_line = True
+    for n in range(6):
+        loop.ref_rise(n * PERIOD)
+    t = 6 * PERIOD
+    loop.advance(t)
+    assert (loop.tap_high(3, t) and not loop.tap_high(5, t)) == harm
