@@ -41,6 +41,8 @@ PUMP_ERRORS_PS = (5, -5, 15, -15, 40, -40, 100, -100, 250, -250)
 PUMP_SHARES = (0.45, 0.535, 0.62)
 
 LOCK_FREQUENCIES_HZ = np.linspace(300e6, 600e6, 31)
+BANDWIDTH_POINTS = 12
+SWEEP_CYCLES = 800
 
 # supply ripple for the deterministic jitter, taken as 10 mV amplitude (20 mV peak to peak)
 RIPPLE_V = 0.010
@@ -51,8 +53,6 @@ STEP_CYCLE = 450
 AFTER_CYCLES = 700
 DIP_V = -0.050
 DIP_S = 100e-9
-BANDWIDTH_POINTS = 12
-SWEEP_CYCLES = 800
 
 
 class ModelBenchError(RuntimeError):
@@ -586,13 +586,12 @@ def bandwidth_sweep(line_fit, pump, node, frequencies, points=BANDWIDTH_POINTS):
             continue
         for f in np.linspace(f_low, f_high, points):
             period = 1 / f
-            v_guess = line_fit.lock_point(band, period)
-            if v_guess is None:
-                v_guess = line_fit.ends[band][0 if period > fastest else 1]
+            # The sweep's end points sit on the window's ends, and the static error can move them
+            # a hair outside, so those two are held on the window's end.
+            nearest_end = line_fit.ends[band][0 if period > fastest else 1]
+            v_guess = line_fit.lock_point(band, period) or nearest_end
             e_lock = phase.static_error(pump.at(v_guess), period)
-            v = line_fit.lock_point(band, period + e_lock)
-            if v is None:
-                continue
+            v = line_fit.lock_point(band, period + e_lock) or nearest_end
             gains = []
             for step in (5e-12, -5e-12):
                 errors = phase.phase_step(lambda x: line_fit(x, band), pump.at(v), node(v), period, v, step, 3)

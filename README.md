@@ -117,11 +117,11 @@ are model figures fitted to schematic block runs of `signoff sim`:
 
 | figure (limit) | tt | slow | fast |
 |---|---|---|---|
-| least bandwidth (≥ 3 MHz) | 4.69 | 6.01 | 7.60 |
-| greatest bandwidth (≤ 30 MHz) | 32.56 | 25.59 | 150.00 |
+| least bandwidth (≥ 3 MHz) | 4.69 | 4.39 | 7.60 |
+| greatest bandwidth (≤ 30 MHz) | 36.79 | 25.59 | 150.00 |
 | lock from enable, worst case (≤ 500 cycles) | 274 | 213 | 140 |
 | harmonic locks (0) | 0 | 0 | 0 |
-| deterministic jitter, 10 mV amplitude at 1 MHz (≤ 15 ps) | 5.00 | 6.60 | 2.75 |
+| deterministic jitter, 10 mV amplitude at 1 MHz (≤ 15 ps) | 5.00 | 7.87 | 2.75 |
 
 The greatest bandwidth misses at tt and fast. It comes from lock points at the bottom of the
 window, where the starving devices' gm/I is highest (design review, R5), and 150 MHz is half the
