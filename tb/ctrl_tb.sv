@@ -3,12 +3,24 @@
 
 module ctrl_tb;
 
-  // Thresholds are given here rather than taken from the defaults, so that a refit of the
-  // defaults leaves the expected bands of this bench valid.
-  localparam logic [41:0] Thresholds = {6'd50, 6'd44, 6'd39, 6'd33, 6'd28, 6'd22, 6'd17};
-  localparam int BiasCycles = 4;
-  // clk8 edges from the enable to run, with a clean count
+  localparam int BiasCycles   = 4;
+  localparam int PresetCycles = 12;
+  localparam int VoteDepth    = 5;
+
+  // clk8 edges from the enable to run, with a clean count. The reset synchroniser releases on
+  // edge 2 and the sequence leaves off on edge 3. Bias then takes BiasCycles, the first detector
+  // sample is taken one edge later, the vote fills on VoteDepth more, and the band is set on the
+  // next edge. Run rises on the edge after it, unless the preset, which starts with bias on
+  // edge 3, is still short of PresetCycles:
+  //   RunCycles = max(3 + BiasCycles + 1 + VoteDepth + 2, 3 + PresetCycles) = max(15, 15)
   localparam int RunCycles  = 15;
+
+  // Reference cycles from the enable edge to the clk8 edge on which run rises, counted as
+  // reference falling edges. div8 is held in reset with the controller, so its first clk8 edge is
+  // the fourth falling edge after the enable, and every later one comes eight falling edges on:
+  //   BandChoiceCycles = 4 + 8 * (RunCycles - 1)
+  localparam int BandChoiceCycles = 4 + 8 * (RunCycles - 1);
+
   localparam int TraceDepth = 400;
 
   // reference and corner knobs
@@ -18,23 +30,28 @@ module ctrl_tb;
   real line_scale = 1.0;
   real loop_gain  = 0.05;
   real window_ns  = 0.04;
+  real fast_scale = 1.0;
+  real slow_scale = 1.0;
 
   // fault injection
   logic [31:0] glitch_mask      = '0;
   logic [31:0] no_edge_mask     = '0;
+  logic [63:0] stuck_low        = '0;
+  logic [63:0] stuck_high       = '0;
+  int          word_count       = 0;
   real         glitch_factor    = 0.75;
   bit          first_pairing_two = 1'b0;
   bit          harm_force       = 1'b0;
   bit          direct           = 1'b0;
   logic        d_hi, d_lo, d_early, d_late, d_harm;
 
-  // ref, and clk8 rising on every eighth falling edge of ref
-  logic ref_clk = 1'b0;
-  logic clk8    = 1'b0;
-  int   divider = 0;
+  // ref, which stays low while ref_stop is set
+  logic ref_clk  = 1'b0;
+  bit   ref_stop = 1'b0;
 
   initial begin
     forever begin
+      if (ref_stop) wait (!ref_stop);
       ref_clk = 1'b1;
       #(period * duty);
       ref_clk = 1'b0;
@@ -42,20 +59,55 @@ module ctrl_tb;
     end
   end
 
+  logic rst_n = 1'b1;
+
+  // behavioural div8: a four-stage Johnson ring on ref falling, reset with the controller
+  logic [3:0] johnson = '0;
+  logic       clk8;
+  int         ref_falls = 0;
+
+  always @(negedge ref_clk or negedge rst_n) begin
+    if (!rst_n) johnson <= '0;
+    else johnson <= {johnson[2:0], ~johnson[3]};
+  end
+
+  assign clk8 = johnson[3];
+
   always @(negedge ref_clk) begin
-    divider = (divider + 1) % 4;
-    if (divider == 0) clk8 <= ~clk8;
+    if (rst_n) ref_falls = ref_falls + 1;
+  end
+
+  // refok: a one-shot retriggered by clk8 that falls RefOkHold after the last edge
+  localparam real RefOkHold = 60.0;
+  logic ref_ok = 1'b0;
+  real  last_clk8 = 0.0;
+
+  always @(posedge clk8) begin
+    last_clk8 = $realtime;
+    ref_ok <= #0.2 1'b1;
+  end
+
+  always begin
+    #2;
+    if (ref_ok && $realtime - last_clk8 > RefOkHold) ref_ok = 1'b0;
   end
 
   // device under test
-  logic        rst_n = 1'b0;
   logic [63:0] td_q  = '0;
   logic        m_hi = 1'b0, m_lo = 1'b0, m_early = 1'b0, m_late = 1'b1, m_harm = 1'b0;
   logic        hi, lo, early, late, harm;
   logic [2:0]  band;
-  logic        run, preset, td_en, bias_en, lock, no_transition, rail, lost, chop;
+  logic        run, preset, td_en, bias_en, lock, no_transition, rail, band_gap, lost, chop;
+  logic [3:0]  load;
+  logic [3:0]  addr  = '0;
+  logic [7:0]  wdata = '0;
+  logic        we    = 1'b0;
+  logic [7:0]  rdata;
   logic [5:0]  trim0, trim1, trim2, trim3;
   logic [1:0]  sel;
+  logic        cal;
+  logic [5:0]  otrim;
+  logic        qsign = 1'b0;
 
   assign hi    = direct ? d_hi    : m_hi;
   assign lo    = direct ? d_lo    : m_lo;
@@ -64,18 +116,18 @@ module ctrl_tb;
   assign harm  = direct ? d_harm  : (m_harm | harm_force);
 
   flaquad_ctrl #(
-    .BiasCycles     (BiasCycles),
-    .BandThresholds (Thresholds)
+    .BiasCycles (BiasCycles)
   ) dut (
     .clk_i           (clk8),
     .rst_ni          (rst_n),
+    .ref_ok_i        (ref_ok),
     .td_q_i          (td_q),
     .hi_i            (hi),
     .lo_i            (lo),
     .early_i         (early),
     .late_i          (late),
     .harm_i          (harm),
-    .qsign_i         (1'b0),
+    .qsign_i         (qsign),
     .band_o          (band),
     .run_o           (run),
     .preset_o        (preset),
@@ -85,12 +137,20 @@ module ctrl_tb;
     .trim1_o         (trim1),
     .trim2_o         (trim2),
     .trim3_o         (trim3),
+    .load_o          (load),
     .sel_o           (sel),
     .chop_o          (chop),
+    .cal_o           (cal),
+    .otrim_o         (otrim),
     .lock_o          (lock),
     .no_transition_o (no_transition),
     .rail_o          (rail),
-    .lost_o          (lost)
+    .band_gap_o      (band_gap),
+    .lost_o          (lost),
+    .addr_i          (addr),
+    .wdata_i         (wdata),
+    .we_i            (we),
+    .rdata_o         (rdata)
   );
 
   // behavioural line and detectors
@@ -102,19 +162,23 @@ module ctrl_tb;
   bit  running  = 1'b0;
   int  captures = 0;
 
+  // Each band spans a factor of two in delay and the next band is 16 % slower, so that with
+  // tau_td = 0.1 ns every count of the shipped table lands inside its band's window.
   function automatic real band_fast(int b);
-    return 0.85 * (1.1 + 0.55 * b);
+    return 0.95 * (1.16 ** b);
   endfunction
 
   function automatic real band_slow(int b);
-    return 1.15 * (1.65 + 0.55 * b);
+    return 1.9 * (1.16 ** b);
   endfunction
 
   // tap 8 delay, scaled with the detector cells as corners move both
   function automatic real line_delay(int b, real x);
-    real scale;
+    real scale, fast, slow;
     scale = line_scale * tau_td / 0.1;
-    return scale * (band_slow(b) - (band_slow(b) - band_fast(b)) * x);
+    fast  = band_fast(b) * fast_scale;
+    slow  = band_slow(b) * slow_scale;
+    return scale * (slow - (slow - fast) * x);
   endfunction
 
   // level of ref a time x before one of its rising edges
@@ -173,6 +237,37 @@ module ctrl_tb;
     for (int i = 0; i < 64; i++) begin
       td_q[i] = td_en && !no_edge && ref_before(i * tau);
     end
+    if (td_en && word_count > 0) td_q = ((64'd1 << word_count) - 64'd1) & ~64'hf;
+    td_q = td_en ? (td_q & ~stuck_low) | stuck_high : td_q;
+  end
+
+  // Behavioural qed. Each phase is off by its skew plus 1 ps a trim LSB from code 32, the four
+  // spacing averages settle with tau = 400 ns, and the comparator has an offset, referred to a
+  // spacing difference, that each otrim LSB above 32 lowers by 0.5 ps. It decides on clk8 falling,
+  // and chop swaps its inputs, which is undone at its output.
+  real skew [4]       = '{0.0, 0.0, 0.0, 0.0};
+  real offset_ps      = 0.0;
+  real spacing_avg [4] = '{0.0, 0.0, 0.0, 0.0};
+
+  function automatic real phase_error(int k);
+    logic [5:0] code;
+    code = k == 0 ? trim0 : k == 1 ? trim1 : k == 2 ? trim2 : trim3;
+    return skew[k] + (real'(code) - 32.0) * 1.0;
+  endfunction
+
+  always @(negedge clk8) begin
+    real share, leading, trailing, residual;
+    share = 1.0 - $exp(-8.0 * period / 400.0);
+    for (int k = 0; k < 4; k++) begin
+      spacing_avg[k] = spacing_avg[k]
+                       + (phase_error((k + 1) % 4) - phase_error(k) - spacing_avg[k]) * share;
+    end
+    leading  = spacing_avg[(sel + 3) % 4];
+    trailing = spacing_avg[sel];
+    residual = offset_ps - (real'(otrim) - 32.0) * 0.5;
+    if (cal) qsign <= residual > 0.0;
+    else if (!chop) qsign <= leading - trailing + residual > 0.0;
+    else qsign <= !(trailing - leading + residual > 0.0);
   end
 
   // rail comparators decide on clk8 falling
@@ -191,6 +286,7 @@ module ctrl_tb;
   logic [TraceDepth-1:0] tr_lock;
   logic [TraceDepth-1:0] tr_hi;
   logic [2:0] tr_band [TraceDepth];
+  int         tr_refs [TraceDepth];
 
   // step one clk8 edge and record what the controller shows after it
   task automatic tick();
@@ -205,6 +301,7 @@ module ctrl_tb;
       tr_lock[cycle]   = lock;
       tr_band[cycle]   = band;
       tr_hi[cycle]     = hi;
+      tr_refs[cycle]   = ref_falls;
     end
   endtask
 
@@ -227,29 +324,45 @@ module ctrl_tb;
     end
   endtask
 
-  // reset with new knobs, then release the enable between two clk8 edges
+  // release the enable a third of a period after a rising edge of ref
+  task automatic enable();
+    repeat (3) @(posedge ref_clk);
+    #(period / 3.0);
+    rst_n     = 1'b1;
+    ref_falls = 0;
+    cycle     = 0;
+  endtask
+
+  // reset with new knobs, then enable
   task automatic start(real per, real dty, real tau, real scale);
     rst_n             = 1'b0;
     period            = per;
     duty              = dty;
     tau_td            = tau;
     line_scale        = scale;
+    fast_scale        = 1.0;
+    slow_scale        = 1.0;
     glitch_mask       = '0;
     no_edge_mask      = '0;
+    stuck_low         = '0;
+    stuck_high        = '0;
+    word_count        = 0;
     first_pairing_two = 1'b0;
     harm_force        = 1'b0;
     direct            = 1'b0;
+    ref_stop          = 1'b0;
+    skew              = '{0.0, 0.0, 0.0, 0.0};
+    offset_ps         = 0.0;
+    spacing_avg       = '{0.0, 0.0, 0.0, 0.0};
     {d_hi, d_lo, d_early, d_late, d_harm} = 5'b00010;
     u                 = 0.5;
     running           = 1'b0;
     for (int c = 0; c < TraceDepth; c++) begin
       {tr_run[c], tr_preset[c], tr_td_en[c], tr_bias[c], tr_lock[c], tr_hi[c]} = '0;
       tr_band[c] = '0;
+      tr_refs[c] = 0;
     end
-    repeat (3) @(posedge clk8);
-    @(negedge clk8);
-    rst_n = 1'b1;
-    cycle = 0;
+    enable();
   endtask
 
   function automatic int first_high(input logic [TraceDepth-1:0] trace, input int from, input int upto);
@@ -281,9 +394,14 @@ module ctrl_tb;
     end
   endtask
 
+  int band_choice_cycles = -1;
+
+  // the shipped thresholds of bands 1 to 7
+  int shipped [7] = '{16, 20, 23, 26, 30, 36, 42};
+
   // wait for run, check the band and the timing, then wait for lock
   task automatic clean_case(string name, real per, real dty, real tau, int want_band);
-    int run_at, lock_at, td_on, td_off, bias_on, steps, longest, bad_preset, moves;
+    int run_at, lock_at, td_on, td_off, bias_on, steps, longest, bad_preset, moves, settle;
     start(per, dty, tau, 1.0);
     ticks(RunCycles + 70);
     run_at  = first_high(tr_run, 1, cycle);
@@ -297,13 +415,21 @@ module ctrl_tb;
         break;
       end
     end
-    check(run_at == RunCycles, {name, " run timing"},
-          $sformatf("run rose %0d clk8 cycles after enable (expected %0d)", run_at, RunCycles));
+    check(run_at == RunCycles && tr_refs[run_at] == BandChoiceCycles, {name, " run timing"},
+          $sformatf("run rose %0d clk8 cycles and %0d reference cycles after enable (expected %0d and %0d)",
+                    run_at, run_at > 0 ? tr_refs[run_at] : -1, RunCycles, BandChoiceCycles));
+    if (band_choice_cycles < 0 && run_at > 0) band_choice_cycles = tr_refs[run_at];
     check(bias_on > 0 && td_on > bias_on && td_off > td_on && td_off < run_at,
           {name, " order"},
           $sformatf("bias on at %0d, td on at %0d, td off at %0d, run at %0d", bias_on, td_on, td_off, run_at));
-    check(run_at > 0 && tr_preset[run_at - 1] && !tr_preset[run_at], {name, " preset release"},
-          "preset falls on the edge where run rises");
+    settle = 0;
+    for (int c = 1; c < run_at; c++) begin
+      if (tr_preset[c] && tr_bias[c]) settle = settle + 1;
+    end
+    check(run_at > 0 && tr_preset[run_at - 1] && !tr_preset[run_at] && settle == PresetCycles,
+          {name, " preset release"},
+          $sformatf("preset falls on the edge where run rises, after %0d cycles with bias on (expected %0d)",
+                    settle, PresetCycles));
     check(run_at > 0 && tr_band[run_at] == want_band, {name, " band"},
           $sformatf("band %0d chosen (expected %0d)", run_at > 0 ? tr_band[run_at] : -1, want_band));
     count_steps(run_at, cycle, steps, longest, bad_preset, moves);
@@ -312,21 +438,16 @@ module ctrl_tb;
                     lock_at, steps, (delay_ns - period) * 1000.0));
   endtask
 
-  // band table at its edges
-  logic [5:0] probe_count;
-  logic [2:0] probe_band;
-
-  flaquad_band #(
-    .Thresholds (Thresholds)
-  ) u_table (
-    .count_i (probe_count),
-    .band_o  (probe_band)
-  );
-
-  task automatic table_case(int count, int want);
-    probe_count = 6'(count);
-    #0.01;
-    check(probe_band == want, $sformatf("count %0d", count), $sformatf("band %0d (expected %0d)", probe_band, want));
+  // start on a detector word that rises at q4 and falls at q<count>, and check the band at run
+  task automatic threshold_case(int count, int want);
+    int run_at;
+    start(2.2222, 0.5, 0.09, 1.0);
+    word_count = count;
+    ticks(RunCycles + 1);
+    run_at = first_high(tr_run, 1, cycle);
+    check(run_at == RunCycles && tr_band[run_at] == want, $sformatf("count %0d", count),
+          $sformatf("band %0d at cycle %0d (expected %0d)", run_at > 0 ? tr_band[run_at] : -1,
+                    run_at, want));
   endtask
 
   // present one directed sample on the detector pins and let clk8 take it
@@ -341,37 +462,167 @@ module ctrl_tb;
     repeat (n) present(0, 0, 0, 0, 0);
   endtask
 
-  // wait until the line runs again after a step
-  task automatic wait_run(int limit);
-    for (int i = 0; i < limit && !run; i++) tick();
+  // wait until the line runs again after a step, counting the cycles with run low and those
+  // among them without preset
+  task automatic wait_run(input int limit, output int low, output int no_preset);
+    low       = 0;
+    no_preset = 0;
+    for (int i = 0; i < limit && !run; i++) begin
+      low = low + 1;
+      if (!preset) no_preset = no_preset + 1;
+      tick();
+    end
+  endtask
+
+  // register port: drive between edges, let one clk8 edge take it
+  localparam logic [3:0] AddrCtrl      = 4'h0;
+  localparam logic [3:0] AddrStatus    = 4'h1;
+  localparam logic [3:0] AddrState     = 4'h2;
+  localparam logic [3:0] AddrCount     = 4'h3;
+  localparam logic [3:0] AddrBand      = 4'h4;
+  localparam logic [3:0] AddrTrim0     = 4'h5;
+  localparam logic [3:0] AddrThreshSel = 4'h9;
+  localparam logic [3:0] AddrThresh    = 4'hA;
+  localparam logic [3:0] AddrLockWin   = 4'hB;
+
+  task automatic reg_write(logic [3:0] address, logic [7:0] data);
+    @(negedge clk8);
+    {addr, wdata, we} = {address, data, 1'b1};
+    tick();
+    we = 1'b0;
+  endtask
+
+  task automatic reg_read(input logic [3:0] address, output logic [7:0] data);
+    @(negedge clk8);
+    {addr, we} = {address, 1'b0};
+    tick();
+    data = rdata;
+  endtask
+
+  task automatic reg_expect(logic [3:0] address, logic [7:0] want, string name);
+    logic [7:0] data;
+    reg_read(address, data);
+    check(data === want, name, $sformatf("address %0h reads %02h (expected %02h)", address, data, want));
+  endtask
+
+  // a write that must be ignored and flagged, then the flag cleared
+  task automatic bad_write(logic [3:0] address, logic [7:0] data, logic [7:0] keep, string name);
+    logic [7:0] flags, after;
+    reg_write(address, data);
+    reg_read(AddrStatus, flags);
+    reg_read(address, after);
+    reg_write(AddrStatus, 8'h80);
+    check(flags[7] && !$isunknown(after) && (address > 4'hb || after == keep), name,
+          $sformatf("STATUS %02h, address %0h reads %02h (kept %02h)", flags, address, after, keep));
+  endtask
+
+  // Lock at 600 MHz, set the skews and the comparator offset, write TRIM1, turn auto-trim on and
+  // let it run. The otrim found and, where want_end is clear, the final codes are checked, and the
+  // sel and chop windows are timed.
+  task automatic trim_case(string name, real skew1, real skew2, real skew3, real offset,
+                           logic [7:0] trim1_start, logic [5:0] want_otrim, int cycles,
+                           int want1, int want2, int want3, bit want_end);
+    int sel_run, chop_run, sel_shortest, sel_longest, chop_shortest, chop_longest, windows;
+    logic [1:0] sel_last;
+    logic       chop_last;
+    logic [7:0] status;
+    start(1.6667, 0.5, 0.12, 1.0);
+    skew      = '{0.0, skew1, skew2, skew3};
+    offset_ps = offset;
+    ticks(RunCycles + 40);
+    reg_write(AddrTrim0 + 4'd1, trim1_start);
+    reg_write(AddrCtrl, 8'h03);
+    sel_run       = 0;
+    chop_run      = 0;
+    sel_shortest  = 1000;
+    sel_longest   = 0;
+    chop_shortest = 1000;
+    chop_longest  = 0;
+    windows       = 0;
+    sel_last      = sel;
+    chop_last     = chop;
+    repeat (cycles) begin
+      tick();
+      if (sel != sel_last && sel_last != 2'd0 && sel != 2'd0) begin
+        windows = windows + 1;
+        if (sel_run < sel_shortest) sel_shortest = sel_run;
+        if (sel_run > sel_longest) sel_longest = sel_run;
+      end
+      if (!chop && chop_last) begin
+        if (chop_run < chop_shortest) chop_shortest = chop_run;
+        if (chop_run > chop_longest) chop_longest = chop_run;
+      end
+      sel_run   = sel == sel_last ? sel_run + 1 : 1;
+      chop_run  = chop ? (chop_last ? chop_run + 1 : 1) : 0;
+      sel_last  = sel;
+      chop_last = chop;
+    end
+    reg_read(AddrStatus, status);
+    check(lock && otrim == want_otrim, {name, " calibration"},
+          $sformatf("otrim %0d (expected %0d), lock %0b", otrim, want_otrim, lock));
+    check(status[6] == want_end, {name, " end of range flag"},
+          $sformatf("STATUS %02h, trim at end of range %0b (expected %0b)", status, status[6], want_end));
+    if (!want_end) begin
+      check(trim1 == want1 && trim2 == want2 && trim3 == want3, {name, " codes"},
+            $sformatf("trim1..3 %0d %0d %0d (expected %0d %0d %0d), phase errors %0.1f %0.1f %0.1f ps",
+                      trim1, trim2, trim3, want1, want2, want3, phase_error(1), phase_error(2),
+                      phase_error(3)));
+      check(windows > 3 && sel_shortest == 213 && sel_longest == 213 && chop_shortest == 46
+            && chop_longest == 46, {name, " windows"},
+            $sformatf("%0d phase windows of %0d to %0d cycles (expected 213), chop high %0d to %0d (expected 46)",
+                      windows, sel_shortest, sel_longest, chop_shortest, chop_longest));
+    end else if (want_otrim != 6'd63) begin
+      check(trim1 == want1 && windows > 3, {name, " code"},
+            $sformatf("trim1 %0d (expected %0d) after %0d phase windows", trim1, want1, windows));
+    end
+    reg_write(AddrCtrl, 8'h01);
+  endtask
+
+  // directed start from a clean detector word
+  task automatic directed_start(real per, real tau);
+    start(per, 0.5, tau, 1.0);
+    direct = 1'b1;
+    {d_hi, d_lo, d_early, d_late, d_harm} = 5'b10000;
+    for (int i = 0; i < 40 && !run; i++) tick();
+    present(0, 0, 0, 0, 0);
   endtask
 
   initial begin
-    int run_at, steps, longest, bad_preset, moves, first_hi, step_at;
+    int run_at, steps, longest, bad_preset, moves, first_hi, step_at, low, no_preset;
+    real stop_at;
+    logic [7:0] value;
     logic [2:0] band_before;
 
     $display("ctrl_tb: controller bench, %0d clk8 cycles from enable to run expected", RunCycles);
 
+    // the shipped thresholds 16, 20, 23, 26, 30, 36 and 42, each at t - 1 and t
     $display("-- band table");
-    table_case(0, 0);
-    table_case(16, 0);
-    table_case(17, 1);
-    table_case(21, 1);
-    table_case(22, 2);
-    table_case(38, 4);
-    table_case(39, 5);
-    table_case(49, 6);
-    table_case(50, 7);
-    table_case(63, 7);
+    threshold_case(15, 0);
+    threshold_case(16, 1);
+    threshold_case(19, 1);
+    threshold_case(20, 2);
+    threshold_case(22, 2);
+    threshold_case(23, 3);
+    threshold_case(25, 3);
+    threshold_case(26, 4);
+    threshold_case(29, 4);
+    threshold_case(30, 5);
+    threshold_case(35, 5);
+    threshold_case(36, 6);
+    threshold_case(41, 6);
+    threshold_case(42, 7);
+    threshold_case(9, 0);
+    threshold_case(63, 7);
 
     // clean starts across the range and the reference duty
     $display("-- clean start");
     clean_case("600 MHz duty 50", 1.6667, 0.5, 0.12, 0);
     clean_case("600 MHz duty 40", 1.6667, 0.4, 0.12, 0);
     clean_case("600 MHz duty 60", 1.6667, 0.6, 0.12, 0);
-    clean_case("450 MHz duty 50", 2.2222, 0.5, 0.09, 2);
-    clean_case("300 MHz duty 50", 3.3333, 0.5, 0.094, 4);
-    clean_case("300 MHz fast cells", 3.3333, 0.5, 0.062, 7);
+    clean_case("450 MHz duty 50", 2.2222, 0.5, 0.09, 3);
+    clean_case("300 MHz duty 50", 3.3333, 0.5, 0.094, 6);
+    clean_case("300 MHz fast cells", 3.3333, 0.5, 0.07, 7);
+    $display("band_choice_cycles = %0d", band_choice_cycles);
 
     // supply glitches on the detector samples
     $display("-- vote");
@@ -379,28 +630,28 @@ module ctrl_tb;
     glitch_mask = 32'b1 << 3;
     ticks(RunCycles + 2);
     run_at = first_high(tr_run, 1, cycle);
-    check(run_at == RunCycles && tr_band[run_at] == 2, "glitch on sample 3",
+    check(run_at == RunCycles && tr_band[run_at] == 3, "glitch on sample 3",
           $sformatf("band %0d at cycle %0d, as without the glitch", band, run_at));
 
     start(2.2222, 0.5, 0.09, 1.0);
     glitch_mask = (32'b1 << 2) | (32'b1 << 4);
     ticks(RunCycles + 2);
     run_at = first_high(tr_run, 1, cycle);
-    check(run_at == RunCycles && tr_band[run_at] == 2, "glitch on samples 2 and 4",
+    check(run_at == RunCycles && tr_band[run_at] == 3, "glitch on samples 2 and 4",
           $sformatf("band %0d at cycle %0d", band, run_at));
 
     start(2.2222, 0.5, 0.09, 1.0);
     no_edge_mask = 32'b1 << 1;
     ticks(RunCycles + 2);
     run_at = first_high(tr_run, 1, cycle);
-    check(run_at == RunCycles && tr_band[run_at] == 2 && !no_transition, "lost edge on sample 1",
+    check(run_at == RunCycles && tr_band[run_at] == 3 && !no_transition, "lost edge on sample 1",
           $sformatf("band %0d at cycle %0d", band, run_at));
 
     start(2.2222, 0.5, 0.09, 1.0);
     glitch_mask = (32'b1 << 1) | (32'b1 << 2);
     ticks(RunCycles + 2);
     run_at = first_high(tr_run, 1, cycle);
-    check(run_at == RunCycles && tr_band[run_at] == 2, "glitch on samples 1 and 2",
+    check(run_at == RunCycles && tr_band[run_at] == 3, "glitch on samples 1 and 2",
           $sformatf("band %0d at cycle %0d", band, run_at));
 
     // two glitched, one empty and two clean samples give no majority, so the vote waits
@@ -409,7 +660,7 @@ module ctrl_tb;
     no_edge_mask = 32'b1 << 3;
     ticks(RunCycles + 3);
     run_at = first_high(tr_run, 1, cycle);
-    check(run_at == RunCycles + 1 && tr_band[run_at] == 2, "split window waits one sample",
+    check(run_at == RunCycles + 1 && tr_band[run_at] == 3, "split window waits one sample",
           $sformatf("band %0d at cycle %0d", band, run_at));
 
     // the same glitch on three samples must win, which shows that the injection bites
@@ -417,8 +668,43 @@ module ctrl_tb;
     glitch_mask = (32'b1 << 1) | (32'b1 << 2) | (32'b1 << 3);
     ticks(RunCycles + 2);
     run_at = first_high(tr_run, 1, cycle);
-    check(run_at > 0 && tr_band[run_at] != 2, "glitch on samples 1 to 3 (control)",
+    check(run_at > 0 && tr_band[run_at] != 3, "glitch on samples 1 to 3 (control)",
           $sformatf("band %0d taken from the glitched code", band));
+
+    // One detector flop that is always wrong, with the edge rising at q14 and falling at q28
+    // (count 28, band 4). Without the neighbour vote q15 low gives count 15 and q10 high gives 11.
+    $display("-- one wrong detector flop");
+    start(2.75, 0.5, 0.1, 1.0);
+    ticks(RunCycles + 2);
+    run_at = first_high(tr_run, 1, cycle);
+    check(run_at == RunCycles && tr_band[run_at] == 4, "clean word rise 14 fall 28",
+          $sformatf("band %0d at cycle %0d (expected 4 at %0d)", tr_band[run_at], run_at, RunCycles));
+
+    start(2.75, 0.5, 0.1, 1.0);
+    stuck_low = 64'b1 << 15;
+    ticks(RunCycles + 2);
+    run_at = first_high(tr_run, 1, cycle);
+    check(run_at == RunCycles && tr_band[run_at] == 4, "q15 stuck low",
+          $sformatf("band %0d at cycle %0d (expected 4 at %0d)", tr_band[run_at], run_at, RunCycles));
+    reg_read(AddrCount, value);
+    check(value == 8'd28, "q15 stuck low count", $sformatf("COUNT %0d (expected 28)", value));
+
+    start(2.75, 0.5, 0.1, 1.0);
+    stuck_high = 64'b1 << 10;
+    ticks(RunCycles + 2);
+    run_at = first_high(tr_run, 1, cycle);
+    check(run_at == RunCycles && tr_band[run_at] == 4, "q10 stuck high",
+          $sformatf("band %0d at cycle %0d (expected 4 at %0d)", tr_band[run_at], run_at, RunCycles));
+    reg_read(AddrCount, value);
+    check(value == 8'd28, "q10 stuck high count", $sformatf("COUNT %0d (expected 28)", value));
+
+    // two neighbours wrong together are beyond the vote, which shows that the injection bites
+    start(2.75, 0.5, 0.1, 1.0);
+    stuck_low = 64'b11 << 20;
+    ticks(RunCycles + 2);
+    run_at = first_high(tr_run, 1, cycle);
+    check(run_at == RunCycles && tr_band[run_at] == 2, "q20 and q21 stuck low (control)",
+          $sformatf("band %0d from count 20 (expected 2)", tr_band[run_at]));
 
     // no transition in the detector line must hold measure with the flag up
     $display("-- no transition");
@@ -428,33 +714,37 @@ module ctrl_tb;
           "no transition holds measure",
           $sformatf("run never rose, td_en %0b, preset %0b, flag %0b, band %0d", td_en, preset,
                     no_transition, band));
+    reg_expect(AddrStatus, 8'h20, "STATUS no transition");
+    reg_expect(AddrState, 8'd2, "STATE measure");
     tau_td = 0.094;
     ticks(12);
-    check(run && band == 4 && !no_transition, "no transition recovers",
-          $sformatf("band %0d, run %0b, flag %0b once the edge returns", band, run, no_transition));
+    check(run && band == 6 && no_transition, "no transition recovers",
+          $sformatf("band %0d, run %0b, flag %0b (sticky) once the edge returns", band, run, no_transition));
+    reg_write(AddrStatus, 8'h20);
+    check(!no_transition, "no transition flag cleared by writing one", $sformatf("flag %0b", no_transition));
 
     // closed-loop band steps
     $display("-- band steps with the loop closed");
-    start(3.03, 0.5, 0.1, 1.5);
+    start(3.03, 0.5, 0.1, 1.6);
     ticks(RunCycles + 80);
     run_at   = first_high(tr_run, 1, cycle);
     first_hi = first_high(tr_hi, run_at, cycle);
     count_steps(run_at, cycle, steps, longest, bad_preset, moves);
-    check(tr_band[run_at] == 3 && band == 2 && steps == 1 && first_hi > 0 && lock,
-          "hi steps band down", $sformatf("band 3 to %0d after hi at cycle %0d, %0d steps, lock %0b",
+    check(tr_band[run_at] == 5 && band == 4 && steps == 1 && first_hi > 0 && lock,
+          "hi steps band down", $sformatf("band 5 to %0d after hi at cycle %0d, %0d steps, lock %0b",
                                           band, first_hi, steps, lock));
-    check(longest == 1 && bad_preset == 0 && moves == 0, "step holds run low one cycle",
+    check(longest == PresetCycles && bad_preset == 0 && moves == 0, "step holds run low and preset",
           $sformatf("longest run-low %0d cycles, %0d low cycles without preset, %0d band moves while running",
                     longest, bad_preset, moves));
 
     start(3.03, 0.5, 0.1, 0.65);
-    ticks(RunCycles + 100);
+    ticks(RunCycles + 120);
     run_at = first_high(tr_run, 1, cycle);
     count_steps(run_at, cycle, steps, longest, bad_preset, moves);
-    check(tr_band[run_at] == 3 && band == 5 && steps == 2 && lock, "lo steps band up",
-          $sformatf("band 3 to %0d in %0d steps, lock %0b, tap 8 error %0.1f ps", band, steps, lock,
+    check(tr_band[run_at] == 5 && band == 7 && steps == 2 && lock, "lo steps band up",
+          $sformatf("band 5 to %0d in %0d steps, lock %0b, tap 8 error %0.1f ps", band, steps, lock,
                     (delay_ns - period) * 1000.0));
-    check(longest == 1 && bad_preset == 0 && moves == 0, "lo steps hold run low one cycle",
+    check(longest == PresetCycles && bad_preset == 0 && moves == 0, "lo steps hold run low and preset",
           $sformatf("longest run-low %0d cycles, %0d low cycles without preset, %0d band moves while running",
                     longest, bad_preset, moves));
 
@@ -472,12 +762,31 @@ module ctrl_tb;
       end
     end
     first_hi = first_high(tr_hi, run_at, cycle);
-    check(tr_band[run_at] == 1 && band == 0 && steps == 1 && (first_hi < 0 || first_hi > step_at),
+    check(tr_band[run_at] == 2 && band == 1 && steps == 1 && (first_hi < 0 || first_hi > step_at),
           "harmonic start steps band down",
-          $sformatf("band 1 to %0d at cycle %0d with hi first seen at %0d", band, step_at, first_hi));
+          $sformatf("band 2 to %0d at cycle %0d with hi first seen at %0d", band, step_at, first_hi));
     check(lock && (delay_ns - period) < window_ns && (delay_ns - period) > -window_ns,
           "harmonic start locks at one period",
           $sformatf("tap 8 at %0.3f ns for a %0.3f ns period", delay_ns, period));
+    reg_expect(AddrStatus, 8'h11, "STATUS locked, harmonic seen");
+
+    // Narrowed windows leave 2.373 to 2.494 ns between bands 3 and 4. Count 25 picks band 3, lo
+    // steps to 4, hi steps back to 3, and the next lo would be the second reversal.
+    start(2.43, 0.5, 0.1, 1.0);
+    fast_scale = 1.45;
+    slow_scale = 0.8;
+    ticks(RunCycles + 150);
+    run_at = first_high(tr_run, 1, cycle);
+    count_steps(run_at, cycle, steps, longest, bad_preset, moves);
+    check(tr_band[run_at] == 3 && band == 3 && steps == 2 && band_gap && !rail && run
+          && first_high(tr_lock, 1, cycle) < 0, "period between bands 3 and 4 stops stepping",
+          $sformatf("band 3 to %0d, %0d steps, band_gap %0b, rail %0b, run %0b, never locked", band,
+                    steps, band_gap, rail, run));
+    reg_expect(AddrStatus, 8'h08, "STATUS band gap");
+    reg_expect(AddrState, 8'd7, "STATE stopped");
+    reg_write(AddrCtrl, 8'h11);
+    tick();
+    reg_expect(AddrState, 8'd2, "restart leaves the stop for measure");
 
     // one harm sample is ignored
     start(2.2222, 0.5, 0.09, 1.0);
@@ -488,7 +797,7 @@ module ctrl_tb;
     harm_force = 1'b0;
     ticks(40);
     count_steps(RunCycles, cycle, steps, longest, bad_preset, moves);
-    check(steps == 0 && band == 2 && lock, "single harm sample ignored",
+    check(steps == 0 && band == 3 && lock, "single harm sample ignored",
           $sformatf("%0d steps, band %0d, lock %0b", steps, band, lock));
 
     // rails, with no band left in the wanted direction
@@ -497,15 +806,16 @@ module ctrl_tb;
     ticks(RunCycles + 80);
     run_at = first_high(tr_run, 1, cycle);
     count_steps(run_at, cycle, steps, longest, bad_preset, moves);
-    check(band == 7 && rail && steps == 0 && run && first_high(tr_lock, 1, cycle) < 0,
+    check(band == 7 && rail && !band_gap && steps == 0 && run && first_high(tr_lock, 1, cycle) < 0,
           "band 7 wanting slower stays",
           $sformatf("band %0d, rail %0b, %0d steps, never locked", band, rail, steps));
+    reg_expect(AddrStatus, 8'h04, "STATUS rail");
 
     start(1.6667, 0.5, 0.12, 2.0);
     ticks(RunCycles + 80);
     run_at = first_high(tr_run, 1, cycle);
     count_steps(run_at, cycle, steps, longest, bad_preset, moves);
-    check(band == 0 && rail && steps == 0 && run && first_high(tr_lock, 1, cycle) < 0,
+    check(band == 0 && rail && !band_gap && steps == 0 && run && first_high(tr_lock, 1, cycle) < 0,
           "band 0 wanting faster stays",
           $sformatf("band %0d, rail %0b, %0d steps, never locked", band, rail, steps));
 
@@ -515,48 +825,52 @@ module ctrl_tb;
     direct = 1'b1;
     {d_hi, d_lo, d_early, d_late, d_harm} = 5'b10000;
     for (int i = 0; i < 40 && !run; i++) tick();
-    check(run && band == 2, "directed start", $sformatf("run with band %0d", band));
+    check(run && band == 3, "directed start", $sformatf("run with band %0d", band));
 
     // the sample taken as run rose saw the stopped line, so its hi must not step
     present(0, 0, 1, 0, 0);
     tick();
-    check(run && band == 2, "sample from before run skipped", $sformatf("band %0d, run %0b", band, run));
+    check(run && band == 3, "sample from before run skipped", $sformatf("band %0d, run %0b", band, run));
 
     present(0, 0, 0, 0, 1);
     present_good(2);
-    check(run && band == 2, "harm once does not step", $sformatf("band %0d, run %0b", band, run));
+    check(run && band == 3, "harm once does not step", $sformatf("band %0d, run %0b", band, run));
 
     present(0, 1, 0, 0, 1);
     present_good(2);
-    check(run && band == 2, "harm wins over lo", $sformatf("band %0d, run %0b", band, run));
+    check(run && band == 3, "harm wins over lo", $sformatf("band %0d, run %0b", band, run));
 
     present(0, 0, 0, 0, 1);
     present(0, 0, 0, 0, 1);
     tick();
-    check(!run && preset && band == 1, "harm twice steps down",
+    check(!run && preset && band == 2, "harm twice steps down",
           $sformatf("band %0d, run %0b, preset %0b", band, run, preset));
     d_harm = 1'b0;
-    tick();
-    check(run && !preset && band == 1, "run back after one cycle", $sformatf("run %0b after the step", run));
+    wait_run(40, low, no_preset);
+    check(run && !preset && band == 2 && low == PresetCycles && no_preset == 0,
+          "preset holds twelve cycles after a step",
+          $sformatf("run low for %0d cycles (expected %0d), %0d of them without preset", low,
+                    PresetCycles, no_preset));
 
     present(1, 0, 0, 0, 0);
     d_hi = 1'b0;
     tick();
-    check(!run && band == 0, "hi steps down", $sformatf("band %0d", band));
-    wait_run(4);
+    check(!run && band == 1, "hi steps down", $sformatf("band %0d", band));
+    wait_run(40, low, no_preset);
+
+    // band 2 was left going down, so going back up is the one reversal allowed
+    present(0, 1, 0, 0, 0);
+    d_lo = 1'b0;
+    tick();
+    check(!run && band == 2, "lo steps back up", $sformatf("band %0d", band));
+    wait_run(40, low, no_preset);
 
     present(0, 1, 0, 0, 0);
     d_lo = 1'b0;
     tick();
-    check(!run && band == 1, "lo steps up", $sformatf("band %0d", band));
-    wait_run(4);
-
-    present(0, 1, 0, 0, 0);
-    d_lo = 1'b0;
-    tick();
-    check(!run && band == 2, "lo steps up again", $sformatf("band %0d", band));
-    wait_run(4);
-    check(!rail, "no rail flag yet", $sformatf("rail %0b", rail));
+    check(!run && band == 3, "lo steps up again", $sformatf("band %0d", band));
+    wait_run(40, low, no_preset);
+    check(!rail && !band_gap, "no rail or band gap flag yet", $sformatf("rail %0b, band_gap %0b", rail, band_gap));
 
     // lock needs sixteen in-window samples in a row
     present_good(15);
@@ -567,7 +881,7 @@ module ctrl_tb;
     tick();
     check(!lock, "late sample restarts the count", $sformatf("lock %0b after 15 more", lock));
     tick();
-    check(lock && run && band == 2, "lock after sixteen", $sformatf("lock %0b, band %0d", lock, band));
+    check(lock && run && band == 3, "lock after sixteen", $sformatf("lock %0b, band %0d", lock, band));
 
     // loss of lock needs four bad samples in a row
     present(0, 0, 0, 1, 0);
@@ -575,7 +889,7 @@ module ctrl_tb;
     present(0, 0, 0, 0, 1);
     present_good(1);
     tick();
-    check(lock && band == 2, "three bad samples keep lock", $sformatf("lock %0b", lock));
+    check(lock && band == 3, "three bad samples keep lock", $sformatf("lock %0b", lock));
     present(0, 0, 0, 0, 1);
     present_good(2);
     check(lock && run, "harm once in lock ignored", $sformatf("lock %0b", lock));
@@ -584,26 +898,239 @@ module ctrl_tb;
     present(0, 0, 1, 0, 0);
     present(0, 0, 0, 1, 0);
     tick();
-    check(!lock && lost && !run && preset && td_en && band == 2, "four bad samples restart measure",
+    check(!lock && lost && !run && preset && td_en && band == 3, "four bad samples restart measure",
           $sformatf("lock %0b, lost %0b, run %0b, preset %0b, td_en %0b", lock, lost, run, preset, td_en));
     present_good(1);
-    for (int i = 0; i < 20 && !run; i++) tick();
-    check(run && band == 2, "measure again after loss", $sformatf("band %0d, run %0b", band, run));
+    wait_run(40, low, no_preset);
+    // the inputs are registered, so the loss took effect on the tick before present_good
+    check(run && band == 3 && low + 1 == PresetCycles && no_preset == 0, "measure again after loss",
+          $sformatf("band %0d, run low for %0d cycles with preset (expected %0d)", band, low + 1,
+                    PresetCycles));
     present_good(18);
     check(lock, "lock again", $sformatf("lock %0b", lock));
     present(1, 0, 0, 0, 0);
     ticks(4);
-    check(!lock && !run && band == 2, "hi for four samples in lock restarts measure",
+    check(!lock && !run && band == 3, "hi for four samples in lock restarts measure",
           $sformatf("lock %0b, run %0b, band %0d", lock, run, band));
 
-    // band 7 with lo flags the rail and stays
-    start(3.3333, 0.5, 0.062, 1.0);
-    direct = 1'b1;
+    // the restart forgets the steps: down, back up, then down again is the second reversal
     for (int i = 0; i < 40 && !run; i++) tick();
+    present_good(1);
+    present(1, 0, 0, 0, 0);
+    d_hi = 1'b0;
+    tick();
+    check(!run && band == 2 && !band_gap, "hi steps down after the restart", $sformatf("band %0d", band));
+    wait_run(40, low, no_preset);
+    present(0, 1, 0, 0, 0);
+    d_lo = 1'b0;
+    tick();
+    check(!run && band == 3 && !band_gap, "lo steps back up once", $sformatf("band %0d", band));
+    wait_run(40, low, no_preset);
+    present(1, 0, 0, 0, 0);
+    d_hi = 1'b0;
+    tick();
+    check(run && !preset && band == 3 && band_gap && !rail && !lock, "second reversal stops stepping",
+          $sformatf("band %0d, run %0b, band_gap %0b, rail %0b, lock %0b", band, run, band_gap, rail, lock));
+    present_good(20);
     present(0, 1, 0, 0, 0);
     present(0, 1, 0, 0, 0);
     tick();
-    check(run && band == 7 && rail, "lo at band 7 flags rail", $sformatf("band %0d, rail %0b", band, rail));
+    check(run && band == 3 && !lock, "no lock or step once stopped",
+          $sformatf("band %0d, run %0b, lock %0b after 20 good and 2 lo samples", band, run, lock));
+
+    // band 0 with hi flags the rail and stops
+    directed_start(1.6667, 0.12);
+    check(run && band == 0, "directed start in band 0", $sformatf("band %0d", band));
+    present(1, 0, 0, 0, 0);
+    present(1, 0, 0, 0, 0);
+    present_good(20);
+    check(run && band == 0 && rail && !band_gap && !lock, "hi at band 0 flags rail and stops",
+          $sformatf("band %0d, rail %0b, band_gap %0b, lock %0b", band, rail, band_gap, lock));
+
+    // band 7 with lo flags the rail and stops
+    directed_start(3.3333, 0.062);
+    check(run && band == 7, "directed start in band 7", $sformatf("band %0d", band));
+    present(0, 1, 0, 0, 0);
+    present(0, 1, 0, 0, 0);
+    present_good(20);
+    check(run && band == 7 && rail && !band_gap && !lock, "lo at band 7 flags rail and stops",
+          $sformatf("band %0d, rail %0b, band_gap %0b, lock %0b", band, rail, band_gap, lock));
+
+    // register port: reset values, every register written and read back
+    $display("-- register port");
+    start(2.2222, 0.5, 0.09, 1.0);
+    ticks(RunCycles + 40);
+    check(lock && band == 3, "locked for the register checks", $sformatf("lock %0b, band %0d", lock, band));
+    reg_expect(AddrCtrl, 8'h01, "CTRL reset value");
+    reg_expect(AddrStatus, 8'h01, "STATUS locked, no flags");
+    reg_expect(AddrState, 8'd6, "STATE track");
+    reg_expect(AddrCount, 8'd25, "COUNT 25 at 450 MHz");
+    reg_expect(AddrBand, 8'd3, "BAND 3");
+    for (int i = 0; i < 4; i++) reg_expect(AddrTrim0 + 4'(i), 8'd32, $sformatf("TRIM%0d reset value", i));
+    reg_expect(AddrThreshSel, 8'd1, "THRESH_SEL reset value");
+    reg_expect(AddrLockWin, 8'h90, "LOCKWIN 16 to lock, 4 to lose");
+    foreach (shipped[b]) begin
+      reg_write(AddrThreshSel, 8'(b + 1));
+      reg_expect(AddrThresh, 8'(shipped[b]), $sformatf("threshold of band %0d", b + 1));
+    end
+
+    // write and read back
+    reg_write(AddrThreshSel, 8'd3);
+    reg_write(AddrThresh, 8'd24);
+    reg_expect(AddrThresh, 8'd24, "threshold of band 3 written");
+    reg_write(AddrThresh, 8'd23);
+    reg_write(AddrLockWin, 8'h64);
+    reg_expect(AddrLockWin, 8'h64, "LOCKWIN written");
+    reg_write(AddrLockWin, 8'h90);
+    reg_write(AddrBand, 8'd5);
+    reg_expect(AddrBand, 8'd3, "BAND reads the band in use after a write");
+    reg_write(AddrCtrl, 8'h0f);
+    reg_expect(AddrCtrl, 8'h0f, "CTRL written");
+    reg_write(AddrCtrl, 8'h01);
+    reg_expect(AddrStatus, 8'h01, "no flag from good writes");
+
+    // each trim code follows its register, inside a low pulse of its load
+    for (int i = 0; i < 4; i++) begin
+      logic [5:0] code;
+      logic [5:0] seen [4];
+      logic       load_seen [4];
+      @(negedge clk8);
+      {addr, wdata, we} = {AddrTrim0 + 4'(i), 8'd40 + 8'(i), 1'b1};
+      for (int k = 0; k < 4; k++) begin
+        tick();
+        we = 1'b0;
+        seen[k]      = i == 0 ? trim0 : i == 1 ? trim1 : i == 2 ? trim2 : trim3;
+        load_seen[k] = load[i];
+      end
+      code = 6'd40 + 6'(i);
+      check(load_seen[0] && seen[0] == 6'd32 && !load_seen[1] && seen[1] == 6'd32 && !load_seen[2]
+            && seen[2] == code && load_seen[3] && seen[3] == code && load == 4'hf,
+            $sformatf("TRIM%0d written", i),
+            $sformatf("code %0d %0d %0d %0d, load %0b%0b%0b%0b on the four edges from the write",
+                      seen[0], seen[1], seen[2], seen[3], load_seen[0], load_seen[1], load_seen[2],
+                      load_seen[3]));
+      reg_expect(AddrTrim0 + 4'(i), 8'd40 + 8'(i), $sformatf("TRIM%0d reads back", i));
+    end
+
+    // hold freezes the codes
+    reg_write(AddrCtrl, 8'h05);
+    reg_write(AddrTrim0 + 4'd1, 8'd10);
+    ticks(3);
+    check(trim1 == 6'd41 && load == 4'hf, "hold ignores a trim write", $sformatf("trim1 %0d", trim1));
+    reg_expect(AddrTrim0 + 4'd1, 8'd41, "TRIM1 unchanged under hold");
+    reg_write(AddrCtrl, 8'h01);
+
+    // writes that must be ignored and flagged
+    bad_write(4'hc, 8'h01, 8'h00, "write to unused address c");
+    bad_write(4'hf, 8'h01, 8'h00, "write to unused address f");
+    bad_write(AddrState, 8'h01, 8'd6, "write to STATE");
+    bad_write(AddrCount, 8'h01, 8'd25, "write to COUNT");
+    bad_write(AddrBand, 8'd8, 8'd3, "band code 8");
+    bad_write(AddrThreshSel, 8'd0, 8'd3, "threshold of band 0");
+    bad_write(AddrThresh, 8'd64, 8'd23, "threshold 64");
+    bad_write(AddrTrim0, 8'd64, 8'd40, "trim code 64");
+    bad_write(AddrCtrl, 8'h21, 8'h01, "CTRL bit 5");
+    bad_write(AddrLockWin, 8'h80, 8'h90, "zero samples to lock");
+    bad_write(AddrLockWin, 8'h10, 8'h90, "zero samples to lose");
+    check(lock && band == 3, "bad writes leave the loop alone", $sformatf("lock %0b, band %0d", lock, band));
+
+    // sticky flags are cleared by writing one, and lock is read-only
+    reg_write(AddrCount, 8'h00);
+    reg_write(AddrStatus, 8'h01);
+    reg_expect(AddrStatus, 8'h81, "STATUS flag stays after writing zero to it");
+    reg_write(AddrStatus, 8'hfe);
+    reg_expect(AddrStatus, 8'h01, "STATUS flag cleared by writing one");
+
+    // a lower threshold for band 4 moves count 25 up a band on restart
+    reg_write(AddrThreshSel, 8'd4);
+    reg_write(AddrThresh, 8'd25);
+    reg_write(AddrCtrl, 8'h11);
+    tick();
+    check(!run && td_en && !lock, "restart measures again", $sformatf("run %0b, td_en %0b", run, td_en));
+    wait_run(40, low, no_preset);
+    check(run && band == 4, "written threshold picks band 4", $sformatf("band %0d", band));
+    reg_write(AddrThresh, 8'd26);
+
+    // a forced band skips the table and never steps
+    reg_write(AddrBand, 8'd6);
+    reg_write(AddrCtrl, 8'h19);
+    tick();
+    wait_run(40, low, no_preset);
+    check(run && band == 6, "forced band 6", $sformatf("band %0d", band));
+    direct = 1'b1;
+    present(1, 0, 0, 0, 0);
+    present(1, 0, 0, 0, 0);
+    present(0, 1, 0, 0, 0);
+    present_good(1);
+    check(run && band == 6 && !rail && !band_gap, "forced band does not step",
+          $sformatf("band %0d, run %0b", band, run));
+
+    // four samples to lock, each seen by the sequencer one edge after the pins are taken
+    reg_write(AddrLockWin, 8'h84);
+    present(0, 0, 0, 1, 0);
+    present_good(4);
+    check(!lock, "three good samples do not lock", $sformatf("lock %0b", lock));
+    tick();
+    check(lock && band == 6, "four good samples lock", $sformatf("lock %0b, band %0d", lock, band));
+    reg_write(AddrCtrl, 8'h01);
+
+    // enable low turns everything off, and a new enable starts from bias
+    reg_write(AddrCtrl, 8'h00);
+    ticks(2);
+    check(!run && !bias_en && !td_en && !lock && band == 0, "enable low turns off",
+          $sformatf("run %0b, bias_en %0b, band %0d", run, bias_en, band));
+    reg_expect(AddrState, 8'd0, "STATE off");
+    @(negedge clk8);
+    {addr, wdata, we} = {AddrCtrl, 8'h01, 1'b1};
+    cycle = 0;
+    tick();
+    we = 1'b0;
+    direct = 1'b0;
+    wait_run(40, low, no_preset);
+    // one edge sooner than from the pin, whose synchroniser takes two edges
+    check(run && band == 3 && cycle == RunCycles - 1, "enable from the register",
+          $sformatf("run on edge %0d from the write (expected %0d), band %0d", cycle, RunCycles - 1, band));
+
+    // The reference stops while locked. lock must fall with ref_ok, before any clk8 edge, and
+    // when the reference returns the sequence measures again and runs on the 13th clk8 edge:
+    // ref_ok reaches the sequencer on the third, five samples fill the vote by the eighth, the
+    // band is set on the ninth, and the preset raised on the first lasts until the 13th.
+    $display("-- trim loop");
+    trim_case("skews +5, -3, +2 ps", 5.0, -3.0, 2.0, 3.0, 8'd32, 6'd37, 6000, 27, 35, 30, 1'b0);
+
+    // an offset beyond otrim's reach leaves otrim at 63 and stops the loop
+    trim_case("offset out of reach", 5.0, -3.0, 2.0, 20.0, 8'd32, 6'd63, 400, 32, 32, 32, 1'b1);
+    check(!cal && sel == 2'd0 && !chop, "trim loop stopped after the failed calibration",
+          $sformatf("cal %0b, sel %0d, chop %0b", cal, sel, chop));
+
+    // phase 1 written to code 1 is still 9 ps late, so it reaches code 0 and wants to go further
+    trim_case("phase 1 beyond reach", 40.0, 0.0, 0.0, 0.0, 8'd1, 6'd31, 1500, 0, 0, 0, 1'b1);
+
+    $display("-- reference stop");
+    start(1.6667, 0.5, 0.12, 1.0);
+    ticks(RunCycles + 40);
+    check(lock && ref_ok && !lost, "locked before the stop", $sformatf("lock %0b, band %0d", lock, band));
+    ref_stop = 1'b1;
+    #20;
+    check(lock && ref_ok, "lock holds while ref_ok is high", $sformatf("lock %0b, ref_ok %0b", lock, ref_ok));
+    wait (!ref_ok);
+    stop_at = $realtime;
+    #0.5;
+    check(!lock && lost && stop_at - last_clk8 > RefOkHold, "lock falls with ref_ok",
+          $sformatf("lock %0b, lost %0b, %0.1f ns after the last clk8 edge", lock, lost, $realtime - last_clk8));
+    #200;
+    check(!lock && lost && !ref_ok, "lock stays low without clk8", $sformatf("lock %0b, lost %0b", lock, lost));
+    ref_stop = 1'b0;
+    cycle = 0;
+    tick();
+    check(!run && preset && td_en && lost && !lock, "measure on the first edge back",
+          $sformatf("run %0b, preset %0b, td_en %0b, lost %0b", run, preset, td_en, lost));
+    wait_run(40, low, no_preset);
+    check(run && band == 0 && cycle == 13 && no_preset == 0, "run again after the stop",
+          $sformatf("run on edge %0d back (expected 13), band %0d", cycle, band));
+    ticks(40);
+    check(lock && lost && band == 0, "lock again after the stop", $sformatf("lock %0b, band %0d", lock, band));
+    reg_expect(AddrStatus, 8'h03, "STATUS locked, lost");
 
     // a reference step while locked: relock in the new band
     $display("-- reference step and reset");
@@ -612,8 +1139,8 @@ module ctrl_tb;
     band_before = band;
     check(lock && band == 0, "locked before the step", $sformatf("band %0d, lock %0b", band, lock));
     period = 2.857;
-    ticks(70);
-    check(lock && lost && band == 2, "relock after 600 to 350 MHz",
+    ticks(90);
+    check(lock && lost && band == 3, "relock after 600 to 350 MHz",
           $sformatf("band %0d to %0d, lost %0b, lock %0b", band_before, band, lost, lock));
 
     // an asynchronous reset acts without a clock edge
@@ -622,11 +1149,9 @@ module ctrl_tb;
     #0.5;
     check(!run && preset && !td_en && !bias_en && !lock && band == 0 && !lost,
           "reset without clock", $sformatf("run %0b preset %0b bias %0b band %0d", run, preset, bias_en, band));
-    @(negedge clk8);
-    rst_n = 1'b1;
-    cycle = 0;
+    enable();
     ticks(RunCycles);
-    check(run && band == 2, "restart after reset", $sformatf("run at cycle %0d with band %0d", cycle, band));
+    check(run && band == 3, "restart after reset", $sformatf("run at cycle %0d with band %0d", cycle, band));
 
     $display("%0d passed, %0d failed", passed, failed);
     if (failed != 0) $fatal(1, "ctrl_tb: %0d checks failed", failed);
@@ -635,7 +1160,7 @@ module ctrl_tb;
 
   // stop a hung run
   initial begin
-    #200000;
+    #1000000;
     $display("%0d passed, %0d failed", passed, failed + 1);
     $fatal(1, "ctrl_tb: timed out");
   end
