@@ -166,10 +166,20 @@ def band_pick(count, thresholds):
 
 # ---- controller mirror, one step a clk8 rising edge
 
+def clean_bits(bits):
+    """flaquad_ctrl's bubble filter: each bit but the two end ones becomes the majority of itself
+    and its two neighbours."""
+    bits = [int(b) for b in bits]
+    middle = [1 if bits[i - 1] + bits[i] + bits[i + 1] >= 2 else 0 for i in range(1, len(bits) - 1)]
+    return [bits[0]] + middle + [bits[-1]]
+
+
 @dataclass
 class Sequencer:
-    """flaquad_ctrl's sequence: synchroniser, input flops, vote and flaquad_seq, with every
-    register updated at once on each clk8 edge."""
+    """flaquad_ctrl's start-up and acquisition path with the register port at its reset values
+    and the reference present: synchroniser, input flops, bubble filter, encoder, vote, band table
+    and flaquad_seq, with every register updated at once on each clk8 edge. forced_band replaces
+    the table's pick, as if the count had landed on that band, and leaves band stepping on."""
     ctrl: Controller
     forced_band: int = None
 
@@ -180,18 +190,37 @@ class Sequencer:
     good: int = 0
     bad: int = 0
     harm_last: bool = False
+    stepped: bool = False
+    step_up: bool = False
+    reversed: bool = False
     blank: bool = False
-    no_transition: bool = False
-    rail: bool = False
-    lost: bool = False
+    preset_age: int = 0
     history: list = field(default_factory=list)
-    inputs: dict = field(default_factory=lambda: dict(td=(False, 0), fresh=False, hi=False, lo=False,
+    inputs: dict = field(default_factory=lambda: dict(bits=[0] * TAPS, fresh=False, hi=False, lo=False,
                                                       early=False, late=False, harm=False))
+    flags: dict = field(default_factory=lambda: dict(lost=False, rail=False, band_gap=False, harm=False,
+                                                     no_transition=False))
     run: bool = False
     preset: bool = True
     td_en: bool = False
     bias_en: bool = False
     lock: bool = False
+
+    @property
+    def rail(self):
+        return self.flags["rail"]
+
+    @property
+    def lost(self):
+        return self.flags["lost"]
+
+    @property
+    def band_gap(self):
+        return self.flags["band_gap"]
+
+    @property
+    def no_transition(self):
+        return self.flags["no_transition"]
 
     def vote(self):
         """(valid, found, code) of flaquad_vote over a full window."""
@@ -205,70 +234,80 @@ class Sequencer:
             return False, False, 0
         return True, winner[0], winner[1]
 
-    def clock(self, td, hi, lo, early, late, harm):
-        """One clk8 edge. TD is (found, count) of the encoder on the detector's present bits."""
+    def clock(self, bits, hi, lo, early, late, harm):
+        """One clk8 edge. BITS are the detector's 64 outputs, q0 first, as they stand at the edge."""
         if self.sync < self.ctrl.sync_stages:
             self.sync += 1
             return
         i = self.inputs
+        c = self.ctrl
         faster = i["hi"] or (i["harm"] and self.harm_last)
         slower = i["lo"] and not i["harm"]
         in_window = not (i["hi"] or i["lo"] or i["early"] or i["late"] or i["harm"])
+        want_step = not self.blank and (faster or slower)
+        want_up = not faster
+        at_rail = self.band == 7 if want_up else self.band == 0
+        second_reversal = self.stepped and want_up != self.step_up and self.reversed
+        preset_done = self.preset_age >= c.preset_cycles - 1
+        sample = td_sample(*encode(clean_bits(i["bits"]), c.first_index))
         valid, found, code = self.vote()
-        pick = band_pick(code, self.ctrl.thresholds)
-        if self.forced_band is not None:
-            pick = self.forced_band
+        pick = band_pick(code, c.thresholds) if self.forced_band is None else self.forced_band
         push = self.state == "measure" and i["fresh"]
         clear = self.state != "measure"
 
         # work out the next state as flaquad_seq's always_comb does
         state, band, wait, good, bad = self.state, self.band, self.wait, self.good, self.bad
-        harm_last, no_transition, rail, lost = self.harm_last, self.no_transition, self.rail, self.lost
+        harm_last, stepped, step_up, reversed_ = self.harm_last, self.stepped, self.step_up, self.reversed
+        events = set()
         if self.state == "off":
-            state = "bias"
+            band, state = 0, "bias"
         elif self.state == "bias":
             wait += 1
-            if self.wait == self.ctrl.bias_cycles - 1:
+            if self.wait == c.bias_cycles - 1:
                 state = "measure"
         elif self.state == "measure":
+            if valid and not found:
+                events.add("no_transition")
             if valid and found:
-                band, no_transition, state = pick, False, "band"
-            elif valid:
-                no_transition = True
+                band, state = pick, "band"
         elif self.state == "band":
-            state = "acquire"
+            stepped, reversed_ = False, False
+            if preset_done:
+                state = "acquire"
         elif self.state == "acquire":
             if not self.blank:
                 harm_last = i["harm"]
-                if faster:
+                if i["harm"] and self.harm_last:
+                    events.add("harm")
+                if want_step:
                     good = 0
-                    if self.band == 0:
-                        rail = True
+                    if at_rail:
+                        events.add("rail")
+                        state = "stop"
+                    elif second_reversal:
+                        events.add("band_gap")
+                        state = "stop"
                     else:
-                        band, state = self.band - 1, "step"
-                elif slower:
-                    good = 0
-                    if self.band == 7:
-                        rail = True
-                    else:
-                        band, state = self.band + 1, "step"
+                        band = self.band + 1 if want_up else self.band - 1
+                        reversed_ = self.reversed or (self.stepped and want_up != self.step_up)
+                        stepped, step_up, state = True, want_up, "step"
                 elif in_window:
                     good += 1
-                    if self.good == self.ctrl.lock_samples - 1:
+                    if self.good == c.lock_samples - 1:
                         state = "track"
                 else:
                     good = 0
         elif self.state == "step":
-            wait += 1
-            if self.wait == self.ctrl.preset_cycles - 1:
+            if preset_done:
                 state = "acquire"
         elif self.state == "track":
             if in_window:
                 bad = 0
             else:
                 bad += 1
-                if self.bad == self.ctrl.loss_samples - 1:
-                    lost, state = True, "measure"
+                if self.bad == c.loss_samples - 1:
+                    events.add("lost")
+                    state = "measure"
         if state != self.state:
             wait, good, bad, harm_last = 0, 0, 0, False
 
@@ -276,12 +315,18 @@ class Sequencer:
         if clear:
             self.history = []
         elif push:
-            self.history = (self.history + [td_sample(*i["td"])])[-self.ctrl.vote_depth:]
-        self.inputs = dict(td=td, fresh=self.td_en, hi=hi, lo=lo, early=early, late=late, harm=harm)
+            self.history = (self.history + [sample])[-c.vote_depth:]
+        if not self.preset or not self.bias_en:
+            self.preset_age = 0
+        elif not preset_done:
+            self.preset_age += 1
+        for name in events:
+            self.flags[name] = True
+        self.inputs = dict(bits=list(bits), fresh=self.td_en, hi=hi, lo=lo, early=early, late=late, harm=harm)
         self.blank = state == "acquire" and self.state != "acquire"
         self.state, self.band, self.wait, self.good, self.bad = state, band, wait, good, bad
-        self.harm_last, self.no_transition, self.rail, self.lost = harm_last, no_transition, rail, lost
-        self.run = state in ("acquire", "track")
+        self.harm_last, self.stepped, self.step_up, self.reversed = harm_last, stepped, step_up, reversed_
+        self.run = state in ("acquire", "track", "stop")
         self.preset = not self.run
         self.td_en = state == "measure"
         self.bias_en = state != "off"
@@ -598,8 +643,8 @@ def lock_from_enable(line_delay, charge_of_error, capacitance_of, detector, ctrl
             scale = 1.0 + (supply_of(t_fall) / vdd if supply_of is not None else 0.0)
             hi, lo = loop.v > window[1] * scale, loop.v < window[0] * scale
         if fall_index >= CLK8_FIRST_FALL and (fall_index - CLK8_FIRST_FALL) % CLK8_RATIO == 0:
-            td = detector.count(period, ctrl.first_index, duty) if seq.td_en else (False, 0)
-            seq.clock(td, hi, lo, early, late, harm)
+            bits = detector.bits(period, duty) if seq.td_en else [0] * TAPS
+            seq.clock(bits, hi, lo, early, late, harm)
             run_held = seq.run
             loop.band = seq.band
             loop.preset = seq.preset
@@ -613,4 +658,4 @@ def lock_from_enable(line_delay, charge_of_error, capacitance_of, detector, ctrl
     d_final = float(line_delay(loop.v, loop.band))
     return LockRun(errors=errors, lock_cycle=locked, final_delay_s=d_final, final_band=loop.band,
                    final_v=loop.v, states=states, harmonic=d_final > 1.5 * last_period,
-                   flags=dict(rail=seq.rail, lost=seq.lost, no_transition=seq.no_transition, lock=seq.lock))
+                   flags=dict(seq.flags, lock=seq.lock))

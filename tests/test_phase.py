@@ -159,23 +159,25 @@ module mirror_tb;
   logic [63:0] td_q;
   logic hi, lo, early, late, harm;
   logic [2:0] band;
-  logic run, preset, td_en, bias_en, lock, no_transition, rail, lost;
-  logic [5:0] trim0, trim1, trim2, trim3;
+  logic run, preset, td_en, bias_en, lock, no_transition, rail, band_gap, lost, chop, cal;
+  logic [5:0] trim0, trim1, trim2, trim3, otrim;
+  logic [3:0] load;
   logic [1:0] sel;
-  logic chop;
+  logic [7:0] rdata;
   logic [69:0] stimulus [0:CYCLES-1];
-  flaquad_ctrl dut (.clk_i(clk), .rst_ni(rst_n), .td_q_i(td_q), .hi_i(hi), .lo_i(lo), .early_i(early),
-    .late_i(late), .harm_i(harm), .qsign_i(1'b0), .band_o(band), .run_o(run), .preset_o(preset),
-    .td_en_o(td_en), .bias_en_o(bias_en), .trim0_o(trim0), .trim1_o(trim1), .trim2_o(trim2),
-    .trim3_o(trim3), .sel_o(sel), .chop_o(chop), .lock_o(lock), .no_transition_o(no_transition),
-    .rail_o(rail), .lost_o(lost));
+  flaquad_ctrl dut (.clk_i(clk), .rst_ni(rst_n), .ref_ok_i(1'b1), .td_q_i(td_q), .hi_i(hi), .lo_i(lo),
+    .early_i(early), .late_i(late), .harm_i(harm), .qsign_i(1'b0), .band_o(band), .run_o(run),
+    .preset_o(preset), .td_en_o(td_en), .bias_en_o(bias_en), .trim0_o(trim0), .trim1_o(trim1),
+    .trim2_o(trim2), .trim3_o(trim3), .load_o(load), .sel_o(sel), .chop_o(chop), .cal_o(cal),
+    .otrim_o(otrim), .lock_o(lock), .no_transition_o(no_transition), .rail_o(rail),
+    .band_gap_o(band_gap), .lost_o(lost), .addr_i(4'h0), .wdata_i(8'h00), .we_i(1'b0), .rdata_o(rdata));
   initial begin
     $readmemh("STIMULUS", stimulus);
     for (int i = 0; i < CYCLES; i++) begin
       {rst_n, harm, late, early, lo, hi, td_q} = stimulus[i];
       #5 clk = 1;
-      #1 $display("%0d %0d %0d %0d %0d %0d %0d %0d %0d %0d", i, band, run, preset, td_en, bias_en, lock,
-                  rail, lost, no_transition);
+      #1 $display("%0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d", i, band, run, preset, td_en, bias_en,
+                  lock, rail, band_gap, lost, no_transition);
       #4 clk = 0;
     end
     $finish;
@@ -233,11 +235,10 @@ def test_sequence_mirror_matches_the_rtl(tmp_path, seed):
     visited = set()
     for (rst_n, harm, late, early, lo, hi, bits), line in zip(rows, lines):
         if rst_n:
-            seq.clock(phase.encode(bits, ctrl.first_index), bool(hi), bool(lo), bool(early), bool(late),
-                      bool(harm))
+            seq.clock(bits, bool(hi), bool(lo), bool(early), bool(late), bool(harm))
         visited.add(seq.state)
-        mine = [seq.band, seq.run, seq.preset, seq.td_en, seq.bias_en, seq.lock, seq.rail, seq.lost,
-                seq.no_transition]
+        mine = [seq.band, seq.run, seq.preset, seq.td_en, seq.bias_en, seq.lock, seq.rail, seq.band_gap,
+                seq.lost, seq.no_transition]
         assert [int(x) for x in mine] == [int(x) for x in line[1:]], f"cycle {line[0]}"
     print(f"seed {seed}: {cycles} clk8 cycles agree, states {sorted(visited)}")
     assert {"measure", "acquire", "step", "track"} <= visited
