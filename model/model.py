@@ -722,7 +722,7 @@ def main():
             failed.append((f, start, run))
         elif worst is None or run.lock_cycle > worst[0]:
             worst = (run.lock_cycle, f, start)
-        steps = [s for s in run.states if s[1] == "step"]
+        steps = [now for before, now in zip(run.states, run.states[1:]) if now[1] == "step" != before[1]]
         print(f"{f / 1e6:.0f} MHz, count {count}, table band {pick}, start band {start}: lock at cycle "
               f"{run.lock_cycle}, band {run.final_band}, {len(steps)} band steps, vctrl {run.final_v:.3f} V, "
               f"flags {', '.join(k for k, v in run.flags.items() if v) or 'none'}{note}", flush=True)
