@@ -724,7 +724,7 @@ def main():
             worst = (run.lock_cycle, f, start)
         steps = [now for before, now in zip(run.states, run.states[1:]) if now[1] == "step" != before[1]]
         print(f"{f / 1e6:.0f} MHz, count {count}, table band {pick}, start band {start}: lock at cycle "
-              f"{run.lock_cycle}, band {run.final_band}, {len(steps)} band steps, vctrl {run.final_v:.3f} V, "
+              f"{run.lock_cycle}, band {run.final_band}, band steps {len(steps)}, vctrl {run.final_v:.3f} V, "
               f"flags {', '.join(k for k, v in run.flags.items() if v) or 'none'}{note}", flush=True)
 
     # step the reference and dip the supply once locked (design-review R10)

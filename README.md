@@ -112,14 +112,14 @@ the capacitance and preset conductance on vctrl, the rail ladder and the detecto
 and runs `model/phase.py`. That is a cycle-by-cycle model of line, pfd, pump and filter under a
 mirror of the controller's sequence, which reads its constants and band thresholds from `rtl/`.
 The lock sweep runs from enable at 300 to 600 MHz in 10 MHz steps, from the band that the table
-picks and from each neighbour. The bench took 5.2 to 5.9 CPU-minutes a corner. The figures below
+picks and from each neighbour. The bench took 4.8 to 5.3 CPU-minutes a corner. The figures below
 are model figures fitted to schematic block runs of `signoff sim`:
 
 | figure (limit) | tt | slow | fast |
 |---|---|---|---|
 | least bandwidth (≥ 3 MHz) | 4.69 | 4.39 | 7.60 |
 | greatest bandwidth (≤ 30 MHz) | 36.79 | 25.59 | 150.00 |
-| lock from enable, worst case (≤ 500 cycles) | 274 | 213 | 140 |
+| lock from enable, worst case (≤ 500 cycles) | 359 | 288 | 140 |
 | harmonic locks (0) | 0 | 0 | 0 |
 | deterministic jitter, 10 mV amplitude at 1 MHz (≤ 15 ps) | 5.00 | 7.87 | 2.75 |
 
@@ -127,7 +127,7 @@ The greatest bandwidth misses at tt and fast. It comes from lock points at the b
 window, where the starving devices' gm/I is highest (design review, R5), and 150 MHz is half the
 reference, because a gain of 0.87 a cycle never falls 3 dB. At tt and 600 MHz the model locks at
 cycle 125 with a gain of 0.14 a cycle, while the loop run on transistors locked at cycle 124 and
-settled at about the same rate. A 300 ↔ 600 MHz reference step relocks within 103 to 115 cycles,
+settled at about the same rate. A 300 ↔ 600 MHz reference step relocks within 137 to 147 cycles,
 and a 50 mV, 100 ns supply dip at 600 MHz leaves the band unchanged at every corner.
 
 ## Use
