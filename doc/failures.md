@@ -208,15 +208,26 @@ gmin and source stepping. The loop run now starts from zero with `uic` and ramps
 truncation tolerance to 1 for XSPICE devices. Setting `xtrtol` back to 7 and saving only the measured
 vectors brought it to about 6 s a cycle.
 
-**Behavioural line for the settling run (tt, band 1, 600 MHz, first cut, not in the tree).** Each
-stage was a slew-limited follower, with its node's current switched on by the input's crossing of
-half supply. At 50 steps a cycle the fitted line missed the transistor line by up to 40 ps from edge
-to edge, because the trapezoidal rule placed each ramp's start anywhere inside a step and the node's
-10 fF charge sat below ngspice's charge tolerance, so no step was refused. A 1 pF node and a current
-that turns on over the whole input edge brought the miss to 2.7 ps at 100 steps a cycle. That step
-and the loop path's 17 ms a time point make the settling run cost about 2 CPU-minutes for 80 cycles,
-and the ten-cycle run of the whole core at T/200 took 6.8 CPU-minutes, so the two-run form is not in
-CI yet.
+**Two-run loop check (tt, 600 MHz, first cut, not in CI).** The settling run and the ten-cycle
+transistor runs were built on a side branch and run once at tt, 600 MHz. Four things went wrong.
+
+- Each behavioural stage was a slew-limited follower whose current the input's crossing of half
+  supply switched on. At 50 steps a cycle the fitted line missed the transistor line by up to 40 ps
+  from edge to edge, because the trapezoidal rule placed each ramp's start anywhere inside a step
+  and the node's 10 fF charge sat below ngspice's charge tolerance, so no step was refused. A 1 pF
+  node and a current that turns on over the whole input edge brought the miss to 2.7 ps at 100
+  steps a cycle.
+- The loop path (448 transistors, 158 of them in railc) has no operating point that ngspice finds,
+  and a start from zero with `.ic` on vctrl lost 90 mV at once, because every kit MOSFET's inner
+  gate node starts at 0 V and takes its charge from the node it hangs on. A preset run of 120 ns
+  at T/10 whose last node values start the settling run cured it (93 s), and the settling run then
+  locked 30 cycles after run rose (7.1 CPU-minutes with the detector word, line fit and preset run).
+- The whole core's ten-cycle run from zero picked up junk pulses from the line's uninitialised
+  stages. With the operating point instead (it converges there, with the controller's outputs held
+  by sources) the run is clean: 3.1 to 3.2 CPU-minutes a case at T/100 and 6.8 at T/200.
+- vctrl moves by ±0.3 mV a cycle from switching kickback, against 0.5 mV of correction for 20 ps of
+  error, so a zero crossing fitted cycle by cycle scatters by several ps. The late case (32 to 11 ps
+  in six cycles) shows the correction plainly, the early one (about −6 ps) does not.
 
 ## Verification set-up
 
