@@ -1,0 +1,307 @@
+"""Known-answer tests of the phase model"""
+
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+import phase
+
+PERIOD = 1 / 600e6
+V_LOCK = 0.64
+K_LINE = -2.5e-9        # dD/dvctrl, s/V
+I_PUMP = 40e-6          # pump gain, C per s of error
+C_NODE = 1.76e-12
+K_LOOP = -K_LINE * I_PUMP / C_NODE
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def linear_delay(v):
+    return PERIOD + K_LINE * (v - V_LOCK)
+
+
+def linear_charge(e):
+    return I_PUMP * e
+
+
+def first_order_gap(errors, k, step):
+    """Largest gap between a step response and the first-order answer e[n] = (1 - k)^(n-1) k s,
+    as a share of k s."""
+    expected = np.array([-step] + [k * step * (1 - k) ** (n - 1) for n in range(1, len(errors))])
+    return float(np.max(np.abs(errors - expected)) / (k * step))
+
+
+def test_first_order_loop_follows_its_gain():
+    print(f"loop gain k = {K_LOOP:.4f} per cycle")
+    errors = phase.phase_step(linear_delay, linear_charge, C_NODE, PERIOD, V_LOCK, 100e-12, 40)
+    gap = first_order_gap(errors, K_LOOP, 100e-12)
+    print(f"largest gap to (1 - k)^n: {gap:.4f} of the first correction")
+    assert gap < 0.02
+    assert errors[1] / errors[2] == pytest.approx(1 / (1 - K_LOOP), rel=1e-3)
+
+
+def test_factor_two_in_gain_is_caught():
+    errors = phase.phase_step(linear_delay, linear_charge, C_NODE / 2, PERIOD, V_LOCK, 100e-12, 40)
+    assert first_order_gap(errors, K_LOOP, 100e-12) > 0.5
+    errors = phase.phase_step(linear_delay, lambda e: 0.5 * linear_charge(e), C_NODE, PERIOD, V_LOCK,
+                              100e-12, 40)
+    assert first_order_gap(errors, K_LOOP, 100e-12) > 0.3
+
+
+def test_swapped_pump_sign_is_refused():
+    with pytest.raises(phase.PhaseError, match="speed the line up"):
+        phase.phase_step(linear_delay, lambda e: -linear_charge(e), C_NODE, PERIOD, V_LOCK, 100e-12, 40)
+
+
+def test_zero_error_charge_sets_the_static_error():
+    offset = 3e-12
+    errors = phase.phase_step(linear_delay, lambda e: I_PUMP * (e - offset), C_NODE, PERIOD,
+                              V_LOCK + offset / K_LINE, 50e-12, 60)
+    assert errors[-1] == pytest.approx(offset, abs=0.1e-12)
+    assert errors[0] == pytest.approx(offset - 50e-12, abs=0.1e-12)
+
+
+@pytest.mark.parametrize("arguments, message", [
+    ((None, linear_charge, C_NODE, PERIOD, V_LOCK, 1e-12, 10), "functions"),
+    ((linear_delay, linear_charge, 0.0, PERIOD, V_LOCK, 1e-12, 10), "c_f"),
+    ((linear_delay, linear_charge, "1p", PERIOD, V_LOCK, 1e-12, 10), "c_f"),
+    ((linear_delay, linear_charge, C_NODE, float("nan"), V_LOCK, 1e-12, 10), "period_s"),
+    ((linear_delay, linear_charge, C_NODE, PERIOD, V_LOCK, 1e-12, 0), "cycles"),
+    ((linear_delay, linear_charge, C_NODE, PERIOD, V_LOCK, 1e-12, 2.5), "cycles"),
+    ((linear_delay, linear_charge, C_NODE, PERIOD, None, 1e-12, 10), "v_start"),
+    ((lambda v: 1e9 * linear_delay(v), linear_charge, C_NODE, PERIOD, V_LOCK, 1e-12, 10), "not in lock"),
+    ((linear_delay, lambda e: I_PUMP * 1e-12, C_NODE, PERIOD, V_LOCK, 1e-12, 10), "sign"),
+    ((linear_delay, linear_charge, C_NODE, PERIOD, V_LOCK, PERIOD, 10), "half a period"),
+])
+def test_bad_input_raises(arguments, message):
+    with pytest.raises(phase.PhaseError, match=message):
+        phase.phase_step(*arguments)
+
+
+def test_bandwidth_of_a_small_gain():
+    k = 0.05
+    found = phase.bandwidth_hz(k, PERIOD)
+    response = abs(k / (np.exp(2j * math.pi * found * PERIOD) - (1 - k)))
+    print(f"k = {k}: {found / 1e6:.3f} MHz, |H| there {response:.4f}")
+    assert response == pytest.approx(1 / math.sqrt(2), rel=1e-6)
+    assert found == pytest.approx(k / (2 * math.pi * PERIOD), rel=0.05)
+    with pytest.raises(phase.PhaseError):
+        phase.bandwidth_hz(-0.1, PERIOD)
+
+
+def test_encoder_mirror_on_the_detector_patterns():
+    """The patterns that the detector bench's encoder tests use, with their expected counts."""
+    rows = []
+    for text in (CASES / "detector_patterns.txt").read_text().splitlines():
+        if text.strip() and not text.startswith("#"):
+            rows.append(text.split())
+    assert rows, "no detector patterns"
+    for row in rows:
+        bits, found, count = row[0], row[1] == "1", int(row[2])
+        print(f"{bits} -> {found} {count}")
+        assert phase.encode([int(b) for b in bits], 8) == (found, count if found else 0)
+
+
+def test_detector_count_is_period_over_cell():
+    timing = phase.DetectorTiming(head_rise_s=100e-12, cell_rise_s=100e-12, head_fall_s=100e-12,
+                                  cell_fall_s=100e-12, clock_s=250e-12)
+    for mhz in (300, 450, 600):
+        period = 1e-6 / mhz
+        found, count = timing.count(period, 8)
+        expected = math.floor((period + 150e-12) / 100e-12) + 1
+        print(f"{mhz} MHz: count {count}, period over cell {period / 100e-12:.1f}")
+        assert found and count == expected
+
+
+def test_controller_constants_come_from_the_rtl():
+    ctrl = phase.Controller.from_rtl()
+    assert len(ctrl.thresholds) == 7
+    assert list(ctrl.thresholds) == sorted(ctrl.thresholds)
+    assert ctrl.first_index == 8 and ctrl.vote_depth == 5 and ctrl.lock_samples == 16
+    assert phase.band_pick(ctrl.thresholds[0] - 1, ctrl.thresholds) == 0
+    assert phase.band_pick(ctrl.thresholds[0], ctrl.thresholds) == 1
+    assert phase.band_pick(63, ctrl.thresholds) == 7
+
+
+def test_garbled_threshold_table_raises():
+    with pytest.raises(phase.PhaseError):
+        phase.band_thresholds("parameter logic [41:0] BandThresholds = {6'd42, 6'd36, 6'd30}")
+    with pytest.raises(phase.PhaseError):
+        phase.band_thresholds("no table here")
+
+
+def test_missing_rtl_raises(tmp_path):
+    with pytest.raises(phase.PhaseError, match="no controller source"):
+        phase.Controller.from_rtl(tmp_path)
+
+
+def test_sequence_reaches_lock_at_a_known_cycle():
+    """A line that sits one period long at the preset voltage in every band: run rises on clk8
+    edge 15 (reference cycle 115) and lock follows the 16 in-window samples."""
+    ctrl = phase.Controller.from_rtl()
+    timing = phase.DetectorTiming(100e-12, 100e-12, 100e-12, 100e-12, 250e-12)
+    vdd, v_pre = 1.2, 0.642
+    window = (0.54, 0.744)
+    run = phase.lock_from_enable(lambda v, band: PERIOD + K_LINE * (v - v_pre), lambda e, v: linear_charge(e),
+                                 lambda v: C_NODE, timing, ctrl, PERIOD, v_pre, window, 30e-9, vdd, 400)
+    starts = [n for n, state, _ in run.states if state == "acquire"]
+    print(f"acquire from cycle {starts[0]}, lock at cycle {run.lock_cycle}, flags {run.flags}")
+    assert starts[0] == 115
+    assert run.lock_cycle is not None and 115 < run.lock_cycle < 125
+    assert run.flags["lock"] and not run.harmonic
+
+
+MIRROR_BENCH = """`timescale 1ns / 1ps
+module mirror_tb;
+  logic clk = 0;
+  logic rst_n;
+  logic [63:0] td_q;
+  logic hi, lo, early, late, harm;
+  logic [2:0] band;
+  logic run, preset, td_en, bias_en, lock, no_transition, rail, band_gap, lost, chop, cal;
+  logic [5:0] trim0, trim1, trim2, trim3, otrim;
+  logic [3:0] load;
+  logic [1:0] sel;
+  logic [7:0] rdata;
+  logic [69:0] stimulus [0:CYCLES-1];
+  flaquad_ctrl dut (.clk_i(clk), .rst_ni(rst_n), .ref_ok_i(1'b1), .td_q_i(td_q), .hi_i(hi), .lo_i(lo),
+    .early_i(early), .late_i(late), .harm_i(harm), .qsign_i(1'b0), .band_o(band), .run_o(run),
+    .preset_o(preset), .td_en_o(td_en), .bias_en_o(bias_en), .trim0_o(trim0), .trim1_o(trim1),
+    .trim2_o(trim2), .trim3_o(trim3), .load_o(load), .sel_o(sel), .chop_o(chop), .cal_o(cal),
+    .otrim_o(otrim), .lock_o(lock), .no_transition_o(no_transition), .rail_o(rail),
+    .band_gap_o(band_gap), .lost_o(lost), .addr_i(4'h0), .wdata_i(8'h00), .we_i(1'b0), .rdata_o(rdata));
+  initial begin
+    $readmemh("STIMULUS", stimulus);
+    for (int i = 0; i < CYCLES; i++) begin
+      {rst_n, harm, late, early, lo, hi, td_q} = stimulus[i];
+      #5 clk = 1;
+      #1 $display("%0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d", i, band, run, preset, td_en, bias_en,
+                  lock, rail, band_gap, lost, no_transition);
+      #4 clk = 0;
+    end
+    $finish;
+  end
+endmodule
+"""
+MIRROR_SOURCES = ["flaquad_ctrl.sv", "flaquad_sync.sv", "flaquad_vote.sv", "flaquad_band.sv",
+                  "flaquad_seq.sv", "flaquad_encoder.sv"]
+
+
+def mirror_stimulus(seed, cycles):
+    """Rows of (rst_n, harm, late, early, lo, hi, td bits q0 first): quiet stretches that let the
+    sequence lock, noisy ones that step bands and lose lock, and detector words for several periods,
+    with and without a transition or a stray bit."""
+    rng = np.random.default_rng(seed)
+    timing = phase.DetectorTiming(150e-12, 100e-12, 150e-12, 100e-12, 250e-12)
+    rows = []
+    period, noisy = PERIOD, False
+    for n in range(cycles):
+        if n % 40 == 0:
+            period = 1 / rng.uniform(250e6, 700e6)
+            noisy = rng.random() < 0.5
+        bits = timing.bits(period)
+        if rng.random() < 0.1:
+            bits = [0] * 64
+        elif rng.random() < 0.2:
+            bits[int(rng.integers(64))] ^= 1
+        flags = rng.random(5) < (0.15 if noisy else 0.0)
+        rows.append((int(n >= 3), *map(int, flags[::-1]), bits))
+    return rows
+
+
+@pytest.mark.parametrize("seed", [1, 2, 3])
+def test_sequence_mirror_matches_the_rtl(tmp_path, seed):
+    import subprocess
+    cycles = 600
+    rows = mirror_stimulus(seed, cycles)
+    with open(tmp_path / "stimulus.hex", "w") as f:
+        for rst_n, harm, late, early, lo, hi, bits in rows:
+            word = (rst_n << 69) | (harm << 68) | (late << 67) | (early << 66) | (lo << 65) | (hi << 64)
+            word |= sum(b << i for i, b in enumerate(bits))
+            f.write(f"{word:018x}\n")
+    bench = MIRROR_BENCH.replace("CYCLES", str(cycles)).replace("STIMULUS", str(tmp_path / "stimulus.hex"))
+    (tmp_path / "mirror_tb.sv").write_text(bench)
+    sources = [str(phase.RTL / name) for name in MIRROR_SOURCES]
+    build = subprocess.run(["iverilog", "-g2012", "-s", "mirror_tb", "-o", str(tmp_path / "tb.vvp"),
+                            str(tmp_path / "mirror_tb.sv")] + sources, capture_output=True, text=True)
+    assert build.returncode == 0, build.stdout + build.stderr
+    sim = subprocess.run(["vvp", "-n", str(tmp_path / "tb.vvp")], capture_output=True, text=True)
+    lines = [text.split() for text in sim.stdout.splitlines() if text[:1].isdigit()]
+    assert len(lines) == cycles, sim.stdout[-500:] + sim.stderr
+
+    ctrl = phase.Controller.from_rtl()
+    seq = phase.Sequencer(ctrl)
+    visited = set()
+    for (rst_n, harm, late, early, lo, hi, bits), line in zip(rows, lines):
+        if rst_n:
+            seq.clock(bits, bool(hi), bool(lo), bool(early), bool(late), bool(harm))
+        visited.add(seq.state)
+        mine = [seq.band, seq.run, seq.preset, seq.td_en, seq.bias_en, seq.lock, seq.rail, seq.band_gap,
+                seq.lost, seq.no_transition]
+        assert [int(x) for x in mine] == [int(x) for x in line[1:]], f"cycle {line[0]}"
+    print(f"seed {seed}: {cycles} clk8 cycles agree, states {sorted(visited)}")
+    assert {"measure", "acquire", "step", "track"} <= visited
+
+
+def test_fits_refuse_curves_of_the_wrong_slope():
+    import model
+    window = [(0.54, 1.7e-9), (0.57, 1.5e-9), (0.61, 1.3e-9), (0.67, 1.13e-9), (0.74, 1.04e-9)]
+    fit = model.LineFit({0: window})
+    assert fit(0.61, 0) == pytest.approx(1.3e-9, rel=0.01)
+    assert fit(0.50, 0) > fit(0.54, 0) and fit(0.80, 0) < fit(0.74, 0)
+    assert fit.lock_point(0, 1.3e-9) == pytest.approx(0.61, abs=0.005)
+    assert fit.lock_point(0, 2.0e-9) is None
+    with pytest.raises(model.ModelBenchError):
+        model.LineFit({0: [(v, 2.5e-9 - d) for v, d in window]})
+
+    errors = np.array([-100e-12, -5e-12, 0.0, 5e-12, 100e-12])
+    charges = I_PUMP * errors - 0.03e-15
+    pump = model.PumpFit({0.6: (errors, charges), 0.7: (errors, charges)})
+    assert pump(200e-12, 0.65) == pytest.approx(I_PUMP * 200e-12 - 0.03e-15)
+    assert phase.static_error(pump.at(0.65), PERIOD) == pytest.approx(0.03e-15 / I_PUMP, rel=1e-6)
+    with pytest.raises(model.ModelBenchError):
+        model.PumpFit({0.6: (errors, -charges)})
+
+
+def test_ripple_jitter_follows_the_loop_transfer():
+    import model
+    k, f_ref, gain = 0.1, 600e6, -0.8
+    rows = [(0, f_ref, 0.6, k, phase.bandwidth_hz(k, 1 / f_ref))]
+    (_, _, pp), = model.ripple_jitter(rows, {0: gain})
+
+    # run the recursion e[n+1] = (1 - k) e[n] + d[n+1] - d[n] for ten ripple periods
+    n = np.arange(6000)
+    delay = gain / f_ref * model.RIPPLE_V * np.sin(2 * np.pi * model.RIPPLE_HZ * n / f_ref)
+    errors = np.zeros_like(delay)
+    for i in range(1, n.size):
+        errors[i] = (1 - k) * errors[i - 1] + delay[i] - delay[i - 1]
+    tail = errors[-600:]
+    print(f"ripple jitter {pp * 1e12:.3f} ps from the transfer, {np.ptp(tail) * 1e12:.3f} ps from the recursion")
+    assert pp == pytest.approx(np.ptp(tail), rel=0.01)
+
+
+@pytest.mark.parametrize("excess", [30e-12, -30e-12, 0.5 * PERIOD])
+def test_pfd_pairs_fb_n_with_ref_n_plus_1(excess):
+    """The line takes edge 2 first and the pfd is enabled just after it, so the first pulse
+    compares tap 8's edge 2 with reference edge 3: its error is D - T for any delay up to 2T."""
+    seen = []
+    loop = phase.Loop(lambda v, band: PERIOD + excess, lambda e, v: seen.append(e) or 0.0,
+                      lambda v: C_NODE, PERIOD, V_LOCK)
+    for n in range(8):
+        loop.run_line = n >= 2
+        loop.ref_rise(n * PERIOD)
+    print(f"D - T = {excess * 1e12:.0f} ps: errors {[round(e * 1e12, 1) for e in seen]} ps")
+    assert seen and seen[0] == pytest.approx(excess, abs=1e-15)
+    assert all(e == pytest.approx(excess, abs=1e-15) for e in seen)
+
+
+@pytest.mark.parametrize("periods, harm", [(1.0, False), (2.0, True)])
+def test_harmonic_sample_from_taps_3_and_5(periods, harm):
+    loop = phase.Loop(lambda v, band: periods * PERIOD, lambda e, v: 0.0, lambda v: C_NODE, PERIOD, V_LOCK)
+    loop.run_line = True
+    for n in range(6):
+        loop.ref_rise(n * PERIOD)
+    t = 6 * PERIOD
+    loop.advance(t)
+    assert (loop.tap_high(3, t) and not loop.tap_high(5, t)) == harm

@@ -208,15 +208,26 @@ gmin and source stepping. The loop run now starts from zero with `uic` and ramps
 truncation tolerance to 1 for XSPICE devices. Setting `xtrtol` back to 7 and saving only the measured
 vectors brought it to about 6 s a cycle.
 
-**Behavioural line for the settling run (tt, band 1, 600 MHz, first cut, not in the tree).** Each
-stage was a slew-limited follower, with its node's current switched on by the input's crossing of
-half supply. At 50 steps a cycle the fitted line missed the transistor line by up to 40 ps from edge
-to edge, because the trapezoidal rule placed each ramp's start anywhere inside a step and the node's
-10 fF charge sat below ngspice's charge tolerance, so no step was refused. A 1 pF node and a current
-that turns on over the whole input edge brought the miss to 2.7 ps at 100 steps a cycle. That step
-and the loop path's 17 ms a time point make the settling run cost about 2 CPU-minutes for 80 cycles,
-and the ten-cycle run of the whole core at T/200 took 6.8 CPU-minutes, so the two-run form is not in
-CI yet.
+**Two-run loop check (tt, 600 MHz, first cut, not in CI).** The settling run and the ten-cycle
+transistor runs were built on a side branch and run once at tt, 600 MHz. Four things went wrong.
+
+- Each behavioural stage was a slew-limited follower whose current the input's crossing of half
+  supply switched on. At 50 steps a cycle the fitted line missed the transistor line by up to 40 ps
+  from edge to edge, because the trapezoidal rule placed each ramp's start anywhere inside a step
+  and the node's 10 fF charge sat below ngspice's charge tolerance, so no step was refused. A 1 pF
+  node and a current that turns on over the whole input edge brought the miss to 2.7 ps at 100
+  steps a cycle.
+- The loop path (448 transistors, 158 of them in railc) has no operating point that ngspice finds,
+  and a start from zero with `.ic` on vctrl lost 90 mV at once, because every kit MOSFET's inner
+  gate node starts at 0 V and takes its charge from the node it hangs on. A preset run of 120 ns
+  at T/10 whose last node values start the settling run cured it (93 s), and the settling run then
+  locked 30 cycles after run rose (7.1 CPU-minutes with the detector word, line fit and preset run).
+- The whole core's ten-cycle run from zero picked up junk pulses from the line's uninitialised
+  stages. With the operating point instead (it converges there, with the controller's outputs held
+  by sources) the run is clean: 3.1 to 3.2 CPU-minutes a case at T/100 and 6.8 at T/200.
+- vctrl moves by ±0.3 mV a cycle from switching kickback, against 0.5 mV of correction for 20 ps of
+  error, so a zero crossing fitted cycle by cycle scatters by several ps. The late case (32 to 11 ps
+  in six cycles) shows the correction plainly, the early one (about −6 ps) does not.
 
 ## Verification set-up
 
@@ -242,3 +253,25 @@ once the benches have run, and exits 2 only when one could not run.
 falling edge at time 0, so the controller's flops stayed unknown until clk8 ran and the first case
 chose its band one edge early. Once the bench's div8 was reset by the enable, clk8 could not clear
 them either. The enable now starts high and is pulled low at time 0.
+
+## Phase model
+
+**Pump errors back to back (model bench, tt).** The first pump run gave each cycle a new phase
+error and took the charge of that cycle alone. A pulse's tail runs into the next cycle (after a
+320 ps down pulse the next cycle still carried -0.39 fC, with no error of its own), so each charge
+was off by the tail of the error before it and the down side came out up to 1.8 times the up
+side. Each error is now followed by a cycle at zero error, and its charge is the sum of both
+cycles less one zero-error charge.
+
+**Whole detector for its cell delay (model bench, tt).** A transient of the whole td, 64 cells and
+64 flops for 12 ns, took 2.1 CPU-minutes of the bench's 8. The bench now cuts td after 24 cells
+with their flops and keeps clock branch 0 at its full sixteen flops. It gives the same cell delay
+(97.0 against 97.5 ps) in 16 CPU-seconds.
+
+**Pump gain from the pump current (model bench, every corner).** The small-signal loop gain is not
+the pump current times the error. Around zero error the net charge grows at about 40 uA at tt and
+70 uA at fast (the up and down switches do not open and close alike when their edges part by a few
+picoseconds), while long pulses give 21 and 29 uA. A loop gain worked out from the cp bench's
+current is therefore about half the real one. The model takes the charge from the measured curve
+at each error, so its gain near lock comes out right (tt, 600 MHz, band 1: 0.14 a cycle in the
+model against about 0.14 in the loop bench's transistor run).
