@@ -12,7 +12,7 @@ NETLISTS := $(addprefix $(NETDIR)/,$(addsuffix .spice,$(LEAVES)))
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps netlists test pytest signoff line loop plots clean
+.PHONY: all deps netlists test pytest signoff line loop startup plots clean
 
 # netlists, the line and the loop at the typical corner, and the plots
 all: deps netlists line loop plots
@@ -47,10 +47,21 @@ line: netlists
 loop: netlists
 	signoff sim signoff/flaquad.toml loop --corner tt
 
-# plots from the runs of `make line loop`
+# the whole transistor loop from enable, three corners and both frequencies, one run a core
+STARTUP_RUNS := $(foreach c,tt slow fast,$(foreach f,300 600,startup_$(c)_$(f)))
+
+startup: netlists $(addprefix build/,$(addsuffix .log,$(STARTUP_RUNS)))
+	@grep -H -E '^(lock_cycles|spe_ps|power_mw|cpu_min) =|loop:' $(addprefix build/,$(addsuffix .log,$(STARTUP_RUNS))) || true
+
+build/startup_%.log: netlists
+	@run=$*; corner=$${run%_*}; mhz=$${run#*_}; \
+	eval $$(tclsh bench/hand_env.tcl $$corner build/startup/$$run) && \
+	SIGNOFF_FREF_MHZ=$$mhz python3 model/loop.py startup > $@ 2>&1 || echo "startup $$run failed (see $@)"
+
+# plots from the runs of `make line loop`: tuning curves, and the settling run's lock
 plots:
 	python3 model/plots.py tuning $(firstword $(shell find build/signoff/flaquad.sim.line -path '*tt*' -name line_bands.csv)) doc/tuning_tt.png
-	python3 model/plots.py lock $(firstword $(shell find build/signoff/flaquad.sim.loop -path '*tt*600*' -name loop.txt)) 600 doc/lock_tt_600.png --title "loop bench, schematic, tt, 600 MHz"
+	python3 model/plots.py lock $(firstword $(shell find build/signoff/flaquad.sim.loop -path '*tt*600*' -name settling.txt)) 600 doc/lock_tt_600.png --title "settling run (behavioural line), schematic, tt, 600 MHz, from the band choice"
 
 clean:
 	rm -rf build

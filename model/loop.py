@@ -2,6 +2,7 @@
 """flaquad loop bench: the whole transistor deck with the controller co-simulated."""
 
 import argparse
+import math
 import os
 import re
 import resource
@@ -28,16 +29,26 @@ RTL = ["flaquad_ctrl_cosim.sv", "flaquad_ctrl.sv", "flaquad_sync.sv", "flaquad_v
 
 LOCK_WINDOW_S = 40e-12
 WINDOW = (0.45, 0.62)
-DETECTOR_CYCLES = {300: 6, 600: 8}
+# the detector run holds one and a half clk8 periods at 300 MHz, for both of div8's edges
+DETECTOR_S = 40e-9
 FIT_POINTS = 7
 FIT_HOLD = 4
 FIT_SKIP = 2
-FIT_PASSES = 3
+FIT_PASSES = 6
+FIT_MISS_S = 3e-12
+FIT_FIRST = 0.93
 LOCKED_TAIL = 32
 T_RAMP_S = 2e-9
 T_ENABLE_S = 5e-9
 # settling run: bias and the preset settle from zero before the enable
-T_SETTLE_ENABLE_S = 30e-9
+T_SETTLE_ENABLE_S = 2e-9
+PRESET_S = 120e-9
+SETTLING_CYCLES = 90
+TRANSISTOR_CYCLES = 10
+# the lock window, so that a static error up to the limit can't flip a case's expected sign
+OFFSET_S = 40e-12
+# nodes held by an ideal or bridge source, which KLU can't take an .ic on
+SOURCE_DRIVEN = re.compile(r"^(q\d+|qsign|vdd|vss|src|rst_src|rst_n|clk8|tap\d|.*_a)$")
 
 # controller vectors, most significant bit first (d_cosim order), as rtl/flaquad_ctrl_cosim.sv maps them
 CTRL_IN = [f"q{i}" for i in range(63, -1, -1)] + ["qsign", "harm", "late", "early", "lo", "hi", "rst_n", "clk8"]
@@ -243,15 +254,16 @@ def edges_before(events, times):
     return out
 
 
-def line_delays(t, ref, tap3, tap8, level, edge, t_from, t_to):
+def line_delays(t, ref, tap3, tap5, tap8, level, edge, t_from, t_to):
     """Delays ref -> tap 8 of every EDGE whose tap 8 crossing lies in (t_from, t_to), taken as
-    ref -> tap 3 plus tap 3 -> tap 8, each shorter than a period, so the pairing is unique."""
+    ref -> tap 3 -> tap 5 -> tap 8, each part shorter than a period up to D = 2.6 T, so the
+    pairing is unique."""
     ref_e = measure.crossings(t, ref, level, edge)
     tap3_e = measure.crossings(t, tap3, level, edge)
+    tap5_e = measure.crossings(t, tap5, level, edge)
     tap8_e = measure.crossings(t, tap8, level, edge)
     tap8_e = tap8_e[(tap8_e > t_from) & (tap8_e < t_to)]
-    start3 = edges_before(tap3_e, tap8_e)
-    start = edges_before(ref_e, start3)
+    start = edges_before(ref_e, edges_before(tap3_e, edges_before(tap5_e, tap8_e)))
     d = tap8_e - start
     d = d[np.isfinite(d)]
     if d.size == 0:
@@ -274,7 +286,7 @@ def detector_word(fref_hz, duty, vdd, folder):
     """The transistor detector's word at this corner and frequency, its count and band, and
     div8's delay from ref_i falling."""
     period = 1.0 / fref_hz
-    cycles = DETECTOR_CYCLES[round(fref_hz / 1e6)] if round(fref_hz / 1e6) in DETECTOR_CYCLES else 8
+    cycles = max(8, math.ceil(DETECTOR_S / period))
     spice.run(decks.detector(period, duty, vdd, cycles), "detector", folder)
     wave = spice.read_wrdata(Path(folder) / "detector.txt")
     t = wave["time"]
@@ -282,15 +294,20 @@ def detector_word(fref_hz, duty, vdd, folder):
     rises = measure.crossings(t, wave["v(ref_i)"], level, "rise")
     if rises.size < 3:
         raise measure.MeasureError("the detector run shows fewer than three ref_i edges")
-    words = []
-    for r in rises[-2:]:
+    # The count of a period close to a cell boundary may step by one from cycle to cycle, as the
+    # controller's vote allows; take the word of the last three cycles' most common count.
+    words, counts = [], []
+    for r in rises[-3:]:
         at = np.searchsorted(t, r + 0.5 * period)
         words.append([int(wave[f"v(q{i})"][at] > level) for i in range(decks.TAPS)])
-    if words[0] != words[1]:
-        raise measure.MeasureError("the detector's word still changes in its last two cycles")
-    found, count = tdc.encode(words[-1])
-    if not found:
-        raise measure.MeasureError("the detector word holds no transition")
+        found, count = tdc.encode(words[-1])
+        if not found:
+            raise measure.MeasureError("the detector word holds no transition")
+        counts.append(count)
+    if max(counts) - min(counts) > 1:
+        raise measure.MeasureError(f"the detector's count still moves in its last three cycles: {counts}")
+    count = max(set(counts), key=counts.count)
+    word = words[len(counts) - 1 - counts[::-1].index(count)]
 
     # div8: each clk8 edge against the ref_i falling edge before it
     falls = measure.crossings(t, wave["v(ref_i)"], level, "fall")
@@ -302,24 +319,31 @@ def detector_word(fref_hz, duty, vdd, folder):
             raise measure.MeasureError(f"clk8 shows no {edge} edge")
         div[f"{edge}_s"] = float(np.mean(clk - edges_before(falls, clk)))
     div["edge_s"] = edge_time(t, wave["v(clk8)"], vdd, 2e-9, t[-1]) / 0.6
-    return {"word": words[-1], "count": count, "div": div}
+    return {"word": word, "count": count, "counts": counts, "div": div}
 
 
 def window_points(vdd, points=FIT_POINTS):
     return list(np.linspace(WINDOW[0] * vdd, WINDOW[1] * vdd, points))
 
 
-def stepped_delays(wave, vdd, period, points, hold):
-    """Tap 8's rise and fall delay and 20-80 rise time at each vctrl step of a stepped run."""
+def stepped_delays(wave, vdd, period, points, hold, missing=None):
+    """Tap 8's rise and fall delay and 20-80 rise time at each vctrl step of a stepped run. A step
+    with no edge through the line raises, or with MISSING gets MISSING's delays instead."""
     t = wave["time"]
     rise, fall, edge = [], [], []
     for k in range(len(points)):
         t_from = 0.2e-9 + (k * hold + FIT_SKIP) * period
         t_to = 0.2e-9 + (k + 1) * hold * period
-        args = (t, wave["v(ref)"], wave["v(tap3)"], wave["v(tap8)"], vdd / 2)
-        rise.append(float(np.mean(line_delays(*args, "rise", t_from, t_to))))
-        fall.append(float(np.mean(line_delays(*args, "fall", t_from, t_to))))
-        edge.append(edge_time(t, wave["v(tap8)"], vdd, t_from, t_to))
+        args = (t, wave["v(ref)"], wave["v(tap3)"], wave["v(tap5)"], wave["v(tap8)"], vdd / 2)
+        try:
+            rise.append(float(np.mean(line_delays(*args, "rise", t_from, t_to))))
+            fall.append(float(np.mean(line_delays(*args, "fall", t_from, t_to))))
+        except measure.MeasureError:
+            if missing is None:
+                raise
+            rise.append(missing[0][k])
+            fall.append(missing[1][k])
+        edge.append(edge_time(t, wave["v(tap8)"], vdd, t_from, t_to) if missing is None else np.nan)
     return np.array(rise), np.array(fall), np.array(edge)
 
 
@@ -331,17 +355,21 @@ def fit_line(band, fref_hz, duty, vdd, folder):
     wave = spice.read_wrdata(Path(folder) / "linefit.txt")
     rise, fall, edge = stepped_delays(wave, vdd, period, points, FIT_HOLD)
     fit = {"band": band, "vctrl": points, "rise_s": rise, "fall_s": fall, "edge_s": float(np.mean(edge))}
-    fit["stage_rise_s"] = rise / 8
-    fit["stage_fall_s"] = fall / 8
+    # a behavioural stage adds about its input's edge to the ramp, so start a little short
+    fit["stage_rise_s"] = FIT_FIRST * rise / 8
+    fit["stage_fall_s"] = FIT_FIRST * fall / 8
 
     # trim the behavioural stages until they give the transistor line's delays
     for attempt in range(FIT_PASSES):
         spice.run(decks.line_check(fit, points, period, duty, vdd, FIT_HOLD), f"linecheck_b{band}", folder)
         check = spice.read_wrdata(Path(folder) / "linecheck.txt")
-        b_rise, b_fall, _ = stepped_delays(check, vdd, period, points, FIT_HOLD)
+        # a step whose edge the behavioural line lost counts as a fifth too slow
+        b_rise, b_fall, _ = stepped_delays(check, vdd, period, points, FIT_HOLD, missing=(1.2 * rise, 1.2 * fall))
         miss = max(np.max(np.abs(b_rise - rise)), np.max(np.abs(b_fall - fall)))
         print(f"band {band}: behavioural line off by {miss * 1e12:.2f} ps after {attempt} trims", flush=True)
         fit["miss_s"] = miss
+        if miss < FIT_MISS_S:
+            break
         if attempt + 1 < FIT_PASSES:
             fit["stage_rise_s"] = fit["stage_rise_s"] + (rise - b_rise) / 8
             fit["stage_fall_s"] = fit["stage_fall_s"] + (fall - b_fall) / 8
@@ -406,18 +434,83 @@ def band_choice_cycles(folder):
     return int(found[0])
 
 
+def last_node_values(path):
+    """Every node voltage at the last point of a wrdata file written with 'all'."""
+    wave = spice.read_wrdata(path)
+    values = {}
+    for name, column in wave.items():
+        node = name[2:-1] if name.startswith("v(") else name
+        if name == "time" or "#" in name or name.startswith("i(") or SOURCE_DRIVEN.match(node):
+            continue
+        values[node] = float(column[-1])
+    if "vctrl" not in values:
+        raise spice.SpiceError(f"{path} holds no vctrl")
+    return values
+
+
+# settling deck's loop-path instances and nets, and where they sit in flaquad_core
+CORE_PATH = {"xbias.": "xcore.xbias.", "xcp.": "xcore.xcp.", "xrail.": "xcore.xrail.",
+             "xctl.": "xcore.xline.xctrl.", "vpre": "xcore.vpre", "ibcp": "xcore.ibcp",
+             "ibamp": "xcore.ibamp", "vn": "xcore.xline.vn", "vp": "xcore.xline.vp"}
+
+
+def core_start(preset, v_start):
+    """The preset state of the loop path, renamed into the core, with vctrl at V_START."""
+    start = {}
+    for node, value in preset.items():
+        for prefix, inside in CORE_PATH.items():
+            if node == prefix or (prefix.endswith(".") and node.startswith(prefix)):
+                start[inside + node[len(prefix):]] = value
+    start["vctrl"] = v_start
+    start["xcore.xcp.xcf.1"] = v_start
+    return start
+
+
+def transistor_figures(wave, fref_hz, vdd, fit):
+    """Per compared cycle: tap 8 - ref, the change of vctrl that the pump made, and that change as
+    the change of tap 8's delay it gives (the line's gain at that vctrl). vctrl is averaged over
+    the quiet part of each cycle, before the reference edge that starts the next compare."""
+    t = wave["time"]
+    period = 1.0 / fref_hz
+    level = vdd / 2
+    ref_edges = measure.crossings(t, wave["v(ref)"], level, "rise")
+    fb_edges = measure.crossings(t, wave["v(tap8)"], level, "rise")
+    errors = measure.pair_edges(ref_edges, fb_edges, period)
+    quiet = []
+    for edge in ref_edges:
+        keep = (t > edge - 0.45 * period) & (t < edge - 0.1 * period)
+        quiet.append(float(np.mean(wave["v(vctrl)"][keep])) if np.count_nonzero(keep) > 1 else np.nan)
+    quiet = np.array(quiet)
+    gain = np.gradient(fit["rise_s"], fit["vctrl"])
+    rows = []
+    for n in range(1, ref_edges.size - 1):
+        dv = quiet[n + 1] - quiet[n]
+        if not (np.isfinite(errors[n]) and np.isfinite(dv)):
+            continue
+        rows.append((errors[n], dv, dv * float(np.interp(quiet[n], fit["vctrl"], gain))))
+    if len(rows) < 4:
+        raise measure.MeasureError(f"only {len(rows)} compared cycles in the transistor run")
+    return np.array(rows)
+
+
 def settling_run(fref_hz, duty, cycles, c):
     """Detector word, line fit and the settling run at one frequency and duty."""
     folder = c["dir"]
     vdd = c["vdd"]
     det = detector_word(fref_hz, duty, vdd, folder)
     band = band_of_count(det["count"], band_thresholds())
-    print(f"detector count {det['count']}: band {band}; div8 delay {det['div']['rise_s'] * 1e12:.0f} ps", flush=True)
+    print(f"detector count {det['count']} (last cycles {det['counts']}): band {band}; "
+          f"div8 delay {det['div']['rise_s'] * 1e12:.0f} ps", flush=True)
     fit = fit_line(band, fref_hz, duty, vdd, folder)
     build_ctrl(folder, band)
-    spice.run(decks.settling(fit, det, 1.0 / fref_hz, duty, vdd, cycles, T_SETTLE_ENABLE_S), "settling", folder)
+    period = 1.0 / fref_hz
+    spice.run(decks.settling(fit, det, period, duty, vdd, math.ceil(PRESET_S / period), 0.0), "preset", folder)
+    preset = last_node_values(Path(folder) / "preset.txt")
+    spice.run(decks.settling(fit, det, period, duty, vdd, cycles, T_SETTLE_ENABLE_S, start=preset),
+              "settling", folder)
     wave = spice.read_wrdata(Path(folder) / "settling.txt")
     fig = settling_figures(wave, fref_hz, vdd, band)
+    fig["preset"] = preset
     return det, band, fit, fig
 
 
@@ -444,6 +537,111 @@ def run_loop(fref_hz, duty, cycles):
     print(f"spe_ps = {fig['spe_ps']:.2f}")
 
 
+def count_of(wave, fref_hz, vdd, cycles=3):
+    """The co-simulated encoder's count in the last CYCLES reference cycles."""
+    t = wave["time"]
+    period = 1.0 / fref_hz
+    ref_edges = measure.crossings(t, wave["v(ref)"], vdd / 2, "rise")
+    counts = []
+    for edge in ref_edges[-cycles - 1:-1]:
+        at = np.searchsorted(t, edge + period / 2)
+        bits = [int(wave[f"v(code{b})"][at] > vdd / 2) for b in range(7)]
+        if not bits[6]:
+            raise measure.MeasureError("the encoder found no transition in the transistor run")
+        counts.append(sum(bit << b for b, bit in enumerate(bits[:6])))
+    return counts
+
+
+def transistor_case(name, band, td_en, v_start, fref_hz, duty, fit, c):
+    """One ten-cycle run on transistors; per-cycle rows, its mean error and correction, power."""
+    period = 1.0 / fref_hz
+    top = build_encoder(c["dir"]) if td_en else None
+    spice.run(decks.transistor(name, band, td_en, v_start, period, duty, c["vdd"], TRANSISTOR_CYCLES, top),
+              name, c["dir"])
+    wave = spice.read_wrdata(Path(c["dir"]) / f"{name}.txt")
+    rows = transistor_figures(wave, fref_hz, c["vdd"], fit)
+    t = wave["time"]
+    ref_edges = measure.crossings(t, wave["v(ref)"], c["vdd"] / 2, "rise")
+    case = {"rows": rows, "error_s": float(np.mean(rows[:, 0])), "correction_s": float(np.mean(rows[:, 2])),
+            "sign_ok": bool(rows[0, 0] * rows[0, 2] < 0),
+            "power_mw": 1e3 * measure.average_power(t, -wave["i(vdd)"], c["vdd"], ref_edges[-5], ref_edges[-1])}
+    if td_en:
+        case["counts"] = count_of(wave, fref_hz, c["vdd"])
+    return case
+
+
+def build_encoder(folder):
+    """Compile the detector's encoder alone for Icarus (bench/cosim/tdc_encoder_top.sv)."""
+    out = Path(folder) / "encoder.vvp"
+    sources = [str(ROOT / "bench" / "cosim" / "tdc_encoder_top.sv"), str(ROOT / "rtl" / "flaquad_encoder.sv")]
+    proc = subprocess.run(["iverilog", "-g2012", "-s", "tdc_encoder_top", "-o", str(out)] + sources,
+                          capture_output=True, text=True)
+    if proc.returncode != 0:
+        raise spice.SpiceError(f"iverilog failed on the encoder:\n{proc.stdout}{proc.stderr}")
+    return out.name
+
+
+def zero_crossing(cases):
+    """Error at which the line through the cases' mean (error, correction) crosses zero correction."""
+    (e1, c1), (e2, c2) = [(case["error_s"], case["correction_s"]) for case in cases]
+    if e1 == e2 or c1 == c2:
+        raise measure.MeasureError("the two transistor cases gave the same mean error or correction")
+    slope = (c2 - c1) / (e2 - e1)
+    if slope >= 0:
+        raise measure.MeasureError("the pump's correction grows with the error: wrong sign")
+    return e1 - c1 / slope
+
+
+def run_two(fref_hz, duty, settling_only):
+    """Settling run, then the two ten-cycle runs on transistors."""
+    c = spice.corner()
+    started = time.process_time()
+    print(f"loop: {c['name']}, {fref_hz / 1e6:.0f} MHz, duty {duty:.2f}: settling run", flush=True)
+    det, band, fit, fig = settling_run(fref_hz, duty, SETTLING_CYCLES, c)
+    choice = band_choice_cycles(c["dir"])
+    print(f"settling run: band {band}, tap 8 minus reference over its last 16 cycles {fig['offset_ps']:+.1f} ps, "
+          f"vctrl {fig['vctrl']:.4f} V, loop path {fig['power_mw']:.2f} mW")
+    if fig["no_lock"]:
+        print(f"loop: {fig['no_lock']}; lock_cycles is not given")
+    else:
+        print(f"settling run: lock {fig['settle_cycles']} cycles after run, plus {choice} from enable to run "
+              "(controller's bench)")
+        print(f"lock_cycles = {choice + fig['settle_cycles']}")
+
+    if not settling_only:
+        vctrl = np.array(fit["vctrl"])
+        gain = float(np.interp(fig["vctrl"], vctrl, np.gradient(fit["rise_s"], vctrl)))
+        cases = []
+        # Aim tap 8 the offset away from the pin, past the static error, so that each case's
+        # correction must point back towards the pin. The first case is aimed from the settling
+        # run; the second from the first case's own first error, to the other side of the pin,
+        # because the behavioural line's lock point can be tens of ps off the transistors'.
+        v_start = fig["vctrl"] + (OFFSET_S - fig["offset_ps"] * 1e-12) / gain
+        for name, td_en in (("first", 1), ("second", 0)):
+            aim = OFFSET_S if not cases else -np.sign(cases[0]["rows"][0, 0]) * OFFSET_S
+            if cases:
+                v_start = cases[0]["v_start"] + (aim - cases[0]["rows"][0, 0]) / gain
+            print(f"transistor run, tap 8 aimed {aim * 1e12:+.0f} ps from the pin "
+                  f"(vctrl {v_start:.4f} V), detector {'on' if td_en else 'off'}", flush=True)
+            case = transistor_case(f"transistor_{name}", band, td_en, v_start, fref_hz, duty, fit, c)
+            case["v_start"] = v_start
+            rows = case["rows"]
+            print("  tap 8 - ref (ps):       " + " ".join(f"{e * 1e12:6.1f}" for e in rows[:, 0]))
+            print("  correction (ps/cycle):  " + " ".join(f"{x * 1e12:6.2f}" for x in rows[:, 2]))
+            print(f"  first cycle {rows[0, 0] * 1e12:+.1f} ps, correction {rows[0, 2] * 1e12:+.2f} ps: "
+                  f"sign {'right' if case['sign_ok'] else 'WRONG'}")
+            if td_en:
+                bands = sorted({band_of_count(n, band_thresholds()) for n in case["counts"]})
+                print(f"  detector count {case['counts']} (band {bands}, run at band {band})")
+            cases.append(case)
+        print(f"power_mw = {cases[1]['power_mw']:.3f}")
+        if all(case["sign_ok"] for case in cases):
+            print(f"spe_ps = {abs(zero_crossing(cases)) * 1e12:.2f}")
+        else:
+            print("loop: a transistor case corrected the wrong way; spe_ps is not given")
+    print(f"cpu_min = {(time.process_time() - started + children_cpu_s()) / 60:.1f}")
+
+
 def children_cpu_s():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
@@ -451,15 +649,19 @@ def children_cpu_s():
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["loop"])
+    parser.add_argument("bench", choices=["loop", "startup"])
     parser.add_argument("--duty", type=float, default=0.5)
     parser.add_argument("--cycles", type=int, default=190)
+    parser.add_argument("--settling-only", action="store_true")
     args = parser.parse_args()
     fref = os.environ.get("SIGNOFF_FREF_MHZ")
     if not fref:
         sys.exit("loop: SIGNOFF_FREF_MHZ is not set")
     try:
-        run_loop(float(fref) * 1e6, args.duty, args.cycles)
+        if args.bench == "startup":
+            run_loop(float(fref) * 1e6, args.duty, args.cycles)
+        else:
+            run_two(float(fref) * 1e6, args.duty, args.settling_only)
     except (spice.SpiceError, measure.MeasureError) as err:
         sys.exit(f"loop: {err}")
 

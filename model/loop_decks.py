@@ -18,6 +18,8 @@ TAPS = 64
 BH_INPUT_WIDTH = 0.25
 # steps a cycle wherever the behavioural line runs
 STEPS_BEHAVIOURAL = 100
+# steps a cycle of the ten-cycle runs on transistors
+STEPS_TRANSISTOR = 100
 
 # controller vectors, most significant bit first (d_cosim order), as rtl/flaquad_ctrl_cosim.sv maps them
 CTRL_IN = [f"q{i}" for i in range(63, -1, -1)] + ["qsign", "harm", "late", "early", "lo", "hi", "rst_n", "clk8"]
@@ -220,7 +222,7 @@ def controller(vdd, word, ctrl_delay_s, used=None):
     only those outputs get a buffer; the rest end in a wire load."""
     half = vdd / 2
     driven = [n for n in CTRL_OUT if n not in STATUS_ONLY and (used is None or n in used)]
-    buffers = "\n".join(f"xb_{name} {name}_a {name}_o VDD VSS sg13g2_buf_2" for name in driven)
+    buffers = "\n".join(f"xb_{name} {name}_o {name}_a VDD VSS sg13g2_buf_2" for name in driven)
     status = "\n".join(f"c_{name} {name}_a 0 5f" for name in CTRL_OUT if name not in driven)
     lines = []
     if word is not None:
@@ -248,9 +250,14 @@ BIAS_LOADS = """xwvn vn VSS cparasitic C=330f
 xwvp vp VSS cparasitic C=600f"""
 
 
-def settling(fit, det, period, duty, vdd, cycles, t_enable, ctrl_delay_s=1e-9):
+def settling(fit, det, period, duty, vdd, cycles, t_enable, ctrl_delay_s=1e-9, start=None):
     """Loop path on transistors around the behavioural line and divider, from the band choice:
-    the controller (bench/cosim/ctrl_at_band.sv) takes its band on the enable edge."""
+    the controller (bench/cosim/ctrl_at_band.sv) takes its band on the enable edge.
+
+    Without START this is the preset run: the enable never rises, the step is T/10, and the run
+    writes every node's last value. START holds those values, from which the settling run begins.
+    """
+    preset_run = start is None
     t_stop = t_enable + cycles * period
     saved = ["v(ref)", "v(tap3)", "v(tap8)", "v(vctrl)", "v(rst_n)", "v(run_o)", "v(preset_o)",
              "v(b0_o)", "v(b1_o)", "v(b2_o)", "v(lock_a)", "v(hi)", "v(lo)", "v(harm)", "v(clk8)", "i(vdd)"]
@@ -258,15 +265,15 @@ def settling(fit, det, period, duty, vdd, cycles, t_enable, ctrl_delay_s=1e-9):
 {spice.includes(["railc.sp"])}
 .include {STDCELLS}
 
-* The whole loop path has no operating point that ngspice finds, so the run starts from zero
-* with the supply up and the rail ladder and vctrl set at their divider values; bias and the
-* preset settle before the enable.
+* The whole loop path has no operating point that ngspice finds. A preset run starts it from zero
+* with the supply up and the rail ladder and vctrl at their divider values, and lets bias and the
+* preset settle with the line stopped; the settling run starts from where that one ended.
 vdd VDD 0 {vdd}
 vss VSS 0 0
 {reference(period, duty, vdd, delay=2e-9)}
 
 * converter enable, on which the controller takes its band
-ven rst_src 0 pwl(0 0 {t_enable} 0 {t_enable + 100e-12} {vdd})
+ven rst_src 0 {"0" if preset_run else f"pwl(0 0 {t_enable} 0 {t_enable + 100e-12} {vdd})"}
 ren rst_src rst_n 1k
 cen rst_n 0 5f
 
@@ -300,16 +307,13 @@ xwr ref VSS cparasitic C=15f
 * controller
 {controller(vdd, det["word"], ctrl_delay_s, used={"bias_en", "run", "preset", "b0", "b1", "b2"})}
 
-.ic v(xrail.vhi)={LADDER["hi"] * vdd:.4f} v(xrail.vlo)={LADDER["lo"] * vdd:.4f} v(vpre)={LADDER["pre"] * vdd:.4f} v(vctrl)={LADDER["pre"] * vdd:.4f}
+{initial_conditions(vdd, start)}
 .option klu
 .control
 set xtrtol=7
 set wr_singlescale
 set wr_vecnames
-save {" ".join(saved)}
-tran {period / STEPS_BEHAVIOURAL:.4g} {t_stop:.5g} uic
-rusage time
-wrdata settling.txt {" ".join(saved)}
+{preset_control(period, t_stop) if preset_run else settling_control(period, t_stop, saved)}
 .endc
 .end
 """
@@ -335,13 +339,13 @@ def static_controls(band, td_en, vdd, t_run):
     held.update({f"t{p}_{b}": int(b == 5) for p in range(4) for b in range(6)})
     lines = [f"v{name} {name}_a 0 {vdd * level}" for name, level in held.items()]
     lines.append(f"vrun run_a 0 pwl(0 0 {t_run:.5g} 0 {t_run + 50e-12:.5g} {vdd})")
-    lines += [f"xb_{name} {name}_a {name}_o VDD VSS sg13g2_buf_2" for name in list(held) + ["run"]]
+    lines += [f"xb_{name} {name}_o {name}_a VDD VSS sg13g2_buf_2" for name in list(held) + ["run"]]
     return "\n".join(lines)
 
 
-def transistor(band, td_en, v_start, period, duty, vdd, cycles, count_top=None):
-    """Every block on transistors, started in lock: vctrl set to V_START, run rising before the
-    first reference edge. With COUNT_TOP, the encoder is co-simulated on the detector's word."""
+def transistor(name, band, td_en, v_start, period, duty, vdd, cycles, count_top=None):
+    """Every block on transistors, started in lock: vctrl at V_START, run rising before the first
+    reference edge. With COUNT_TOP, the encoder is co-simulated on the detector's word."""
     q = [f"q{i}" for i in range(TAPS)]
     t_stop = 0.2e-9 + cycles * period
     saved = ["v(ref)", "v(tap8)", "v(vctrl)", "v(refd)", "i(vdd)"]
@@ -353,8 +357,7 @@ def transistor(band, td_en, v_start, period, duty, vdd, cycles, count_top=None):
             "* encoder co-simulated on the detector's word",
             f"aq [{' '.join(reversed(q))}] [{' '.join('d_' + n for n in reversed(q))}] bridge_in",
             f".model bridge_in adc_bridge(in_low={half} in_high={half} rise_delay=1p fall_delay=1p)",
-            f"aenc [{' '.join('d_' + n for n in reversed(q[32:]))}] [{' '.join('d_' + n for n in reversed(q[:32]))}]"
-            f" [{' '.join('d_' + n for n in code)}] enc_model",
+            f"aenc [{' '.join('d_' + n for n in reversed(q))}] [{' '.join('d_' + n for n in code)}] enc_model",
             f'.model enc_model d_cosim simulation="ivlng" sim_args=["{count_top}"]',
             f"acode [{' '.join('d_' + n for n in code)}] [{' '.join(code)}] bridge_out",
             f".model bridge_out dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)",
@@ -377,6 +380,7 @@ xcore {core_ports(q)} flaquad_core
 {chr(10).join(f"cq{i} q{i} 0 2f" for i in range(TAPS))}
 {encoder}
 
+* vctrl where the run starts; the rest from the operating point, run low
 .ic v(vctrl)={v_start:.5f}
 .option klu
 .control
@@ -384,9 +388,39 @@ set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 save {" ".join(saved)}
-tran {period / 200:.4g} {t_stop:.5g}
+tran {period / STEPS_TRANSISTOR:.4g} {t_stop:.5g}
 rusage time
-wrdata transistor.txt {" ".join(saved)}
+wrdata {name}.txt {" ".join(saved)}
 .endc
 .end
 """
+
+
+def initial_conditions(vdd, start):
+    """.ic lines: the ladder and vctrl at their divider values, or every node of START."""
+    if start is None:
+        # the kit's cmim holds its charge on an inner node behind 55 mOhm, so both are set
+        values = {"xrail.vhi": LADDER["hi"], "xrail.xchi.1": LADDER["hi"], "xrail.vlo": LADDER["lo"],
+                  "xrail.xclo.1": LADDER["lo"], "vpre": LADDER["pre"], "vctrl": LADDER["pre"],
+                  "xcp.xcf.1": LADDER["pre"]}
+        values = {node: share * vdd for node, share in values.items()}
+    else:
+        values = start
+    items = [f"v({node})={value:.6g}" for node, value in values.items()]
+    lines = [".ic " + " ".join(items[:6])]
+    lines += ["+ " + " ".join(items[k:k + 6]) for k in range(6, len(items), 6)]
+    return "\n".join(lines)
+
+
+def preset_control(period, t_stop):
+    return f"""save all
+tran {period / 10:.4g} {t_stop:.5g} {t_stop - period:.5g} uic
+rusage time
+wrdata preset.txt all"""
+
+
+def settling_control(period, t_stop, saved):
+    return f"""save {" ".join(saved)}
+tran {period / STEPS_BEHAVIOURAL:.4g} {t_stop:.5g} uic
+rusage time
+wrdata settling.txt {" ".join(saved)}"""

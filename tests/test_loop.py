@@ -5,6 +5,7 @@ import pytest
 
 import loop
 import measure
+import spice
 
 VDD = 1.2
 FREF = 600e6
@@ -86,3 +87,89 @@ def test_missing_waveform_fails():
     del wave["v(tap3)"]
     with pytest.raises(KeyError):
         loop.loop_figures(wave, FREF, VDD, t_enable=PERIOD)
+
+
+# ---- two-run form
+
+def line_wave(delay, period=PERIOD, cycles=8, duty=0.5, step=2e-12):
+    """ref and taps 3, 5 and 8 of a line whose rising and falling edges take DELAY to tap 8."""
+    t = np.arange(0, (cycles + 3) * period, step)
+    wave = {"time": t, "v(ref)": clock(t, [0.0] * cycles, duty)}
+    for tap in (3, 5, 8):
+        wave[f"v(tap{tap})"] = clock(t, [tap * delay / 8] * cycles, duty)
+    return wave
+
+
+@pytest.mark.parametrize("delay", [0.8 * PERIOD, 1.5 * PERIOD, 2.2 * PERIOD])
+def test_line_delay_pairs_edges_beyond_a_period(delay):
+    wave = line_wave(delay)
+    for edge in ("rise", "fall"):
+        d = loop.line_delays(wave["time"], wave["v(ref)"], wave["v(tap3)"], wave["v(tap5)"], wave["v(tap8)"],
+                             VDD / 2, edge, 3 * PERIOD, 7 * PERIOD)
+        assert d == pytest.approx(delay, abs=1e-12)
+
+
+def test_line_delay_without_edges_fails():
+    wave = line_wave(PERIOD)
+    with pytest.raises(measure.MeasureError):
+        loop.line_delays(wave["time"], wave["v(ref)"], wave["v(tap3)"], wave["v(tap5)"], wave["v(tap8)"],
+                         VDD / 2, "rise", 20 * PERIOD, 21 * PERIOD)
+
+
+def test_band_follows_the_table_at_each_threshold():
+    table = [16, 20, 23, 26, 30, 36, 42]
+    assert loop.band_of_count(15, table) == 0
+    assert loop.band_of_count(16, table) == 1
+    assert loop.band_of_count(35, table) == 5
+    assert loop.band_of_count(36, table) == 6
+    assert loop.band_of_count(63, table) == 7
+
+
+def test_shipped_table_is_read_from_the_controller():
+    table = loop.band_thresholds()
+    assert len(table) == 7 and table == sorted(table)
+
+
+def test_zero_crossing_of_two_cases():
+    late = {"error_s": 20e-12, "correction_s": -3e-12}
+    early = {"error_s": -10e-12, "correction_s": 1.5e-12}
+    # correction = -0.15 * (error - 0)
+    assert loop.zero_crossing([late, early]) == pytest.approx(0.0, abs=1e-15)
+    assert loop.zero_crossing([early, late]) == pytest.approx(0.0, abs=1e-15)
+    shifted = [dict(late, correction_s=-1.5e-12), dict(early, correction_s=3e-12)]
+    assert loop.zero_crossing(shifted) == pytest.approx(10e-12, abs=1e-15)
+
+
+def test_zero_crossing_refuses_a_pump_of_the_wrong_sign():
+    late = {"error_s": 20e-12, "correction_s": 3e-12}
+    early = {"error_s": -10e-12, "correction_s": -1.5e-12}
+    with pytest.raises(measure.MeasureError):
+        loop.zero_crossing([late, early])
+
+
+def test_transistor_rows_give_the_correction_of_a_known_pump():
+    # tap 8 late by 20 ps, then each cycle vctrl rises by 1 mV; the line loses 5 ps per mV
+    cycles = 8
+    t = np.arange(0, (cycles + 1) * PERIOD, 2e-12)
+    ref_delays = [0.0] * cycles
+    wave = {"time": t, "v(ref)": clock(t, ref_delays), "v(tap8)": clock(t, [20e-12] * cycles)}
+    wave["v(vctrl)"] = 0.6 + 1e-3 * np.floor(t / PERIOD + 0.05)
+    fit = {"vctrl": [0.5, 0.6, 0.7], "rise_s": np.array([2.5e-9, 2.0e-9, 1.5e-9])}
+    rows = loop.transistor_figures(wave, FREF, VDD, fit)
+    assert rows[:, 0] == pytest.approx(20e-12, abs=0.5e-12)
+    assert rows[:, 1] == pytest.approx(1e-3, abs=1e-6)
+    assert rows[:, 2] == pytest.approx(-5e-12, abs=0.1e-12)
+
+
+def test_node_values_leave_out_source_driven_nodes(tmp_path):
+    path = tmp_path / "preset.txt"
+    path.write_text("time v(vctrl) v(xcp.vr) v(q12) v(run_a) vdd#branch\n0 0.6 0.5 1.2 0 1e-3\n1e-9 0.62 0.51 1.2 1.2 1e-3\n")
+    values = loop.last_node_values(path)
+    assert values == {"vctrl": 0.62, "xcp.vr": 0.51}
+
+
+def test_node_values_without_vctrl_fail(tmp_path):
+    path = tmp_path / "preset.txt"
+    path.write_text("time v(xcp.vr)\n0 0.5\n")
+    with pytest.raises(spice.SpiceError):
+        loop.last_node_values(path)

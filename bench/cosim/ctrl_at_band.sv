@@ -1,11 +1,12 @@
 // Controller started at its band choice, for the loop's settling run
 `timescale 1ps / 1ps
 
-// The settling run starts where the sequence picks its band, so that the 116 reference cycles of
-// bias, measurement and vote are not simulated on transistors. Until the enable rises the
-// controller holds bias on and the preset closed, as it does from its bias state on. On the
-// enable edge the sequencer is put in its band state with the band that the detector's word gave,
-// the reset synchroniser released and the preset counted out; every register then runs freely.
+// The settling run starts where the sequence picks its band, so that the reference cycles of bias,
+// measurement and vote are not simulated on transistors. The registers are first cleared (the
+// enable starts low, so Icarus sees no reset edge), and until the enable rises the controller
+// holds bias on and the preset closed, as it does from its bias state on. On the enable edge the
+// sequencer is put in its band state with the band that the detector's word gave, the reset
+// and ref_ok synchronisers released and the preset counted out; every register then runs freely.
 module ctrl_at_band #(
   parameter logic [2:0] Band = 3'd0
 ) (
@@ -24,8 +25,11 @@ module ctrl_at_band #(
     .out_v
   );
 
-  // hold bias on and the preset closed before the enable
   initial begin
+    // clear every register through the synchronised reset
+    #1;
+    force u_cosim.u_ctrl.u_sync.sync_q = 2'b00;
+    #1;
     force u_cosim.u_ctrl.u_seq.bias_en_o = 1'b1;
     force u_cosim.u_ctrl.u_seq.preset_o = 1'b1;
     force u_cosim.u_ctrl.u_seq.run_o = 1'b0;
@@ -34,11 +38,13 @@ module ctrl_at_band #(
 
     // deposit the band state, then let every register run
     force u_cosim.u_ctrl.u_sync.sync_q = 2'b11;
+    force u_cosim.u_ctrl.u_ref_ok_sync.sync_q = 2'b11;
     force u_cosim.u_ctrl.u_seq.state_q = u_cosim.u_ctrl.u_seq.StBand;
     force u_cosim.u_ctrl.u_seq.band_q = Band;
     force u_cosim.u_ctrl.u_seq.preset_age_q = 4'd15;
     #1;
     release u_cosim.u_ctrl.u_sync.sync_q;
+    release u_cosim.u_ctrl.u_ref_ok_sync.sync_q;
     release u_cosim.u_ctrl.u_seq.state_q;
     release u_cosim.u_ctrl.u_seq.band_q;
     release u_cosim.u_ctrl.u_seq.preset_age_q;
