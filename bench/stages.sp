@@ -52,6 +52,7 @@ xt3n t3 ph270 VSS VSS sg13_lv_nmos w=1.35u l=0.13u ng=1 m=1
 .control
 set worst_stage = 0
 set least_pulse = 100
+set bottom_delay = 3e-9
 foreach b 0 1 2 3 4 5 6 7
   foreach v 0.45 0.62
     alterparam band = $b
@@ -62,7 +63,19 @@ foreach b 0 1 2 3 4 5 6 7
     alterparam per = 40n
     alterparam low = 4n
     reset
-    tran 20p 16n
+
+    * stop once the edge has left tap 8: D at the window bottom grows by less than 1.5 times
+    * from one band to the next, and the window top is faster than the bottom of its band
+    if $v < 0.5
+      let bound = 1.8 * $bottom_delay
+    else
+      let bound = $bottom_delay
+    end
+    let stop = 4.8e-9 + bound
+    if stop > 16e-9
+      let stop = 16e-9
+    end
+    tran 20p $&stop
     let h = v(half)[0]
     meas tran tr0 when v(ref)=$&h rise=1
     meas tran tr1 when v(xdut.tap1)=$&h rise=1
@@ -76,6 +89,9 @@ foreach b 0 1 2 3 4 5 6 7
       set worst_stage = $&err
     end
     set dval = $&d
+    if $v < 0.5
+      set bottom_delay = $&d
+    end
 
     * the same line run at T = D for reference duties of 40 and 60 %, at the window bottom,
     * where the two starving currents differ most
@@ -84,7 +100,8 @@ foreach b 0 1 2 3 4 5 6 7
     end
     foreach duty 0.4 0.6
       let lowtime = (1 - $duty) * $dval - 40e-12
-      let tstop = 0.2e-9 + 6 * $dval
+      * the measured pulse ends by 4.6 D
+      let tstop = 0.2e-9 + 5 * $dval
       let tstep = $dval / 100
       alterparam per = $dval
       alterparam low = $&lowtime
