@@ -16,6 +16,10 @@ VSS VSS 0 0
 * averages: both ends of the rppd and cmim ride on the source, so the mux path sees the
 * average's impedance while the ramp reaches the comparator with no filter lag
 Vramp srcp 0 pwl(0 {vcm-span} {t1} {vcm-span} {t2} {vcm+span} {t3} {vcm-span})
+
+* rises on the ramp's way down, for the stop condition below; it has the ramp's corners, so
+* it adds no time step
+Vdown down 0 pwl(0 0 {t2} 0 {t3} 1)
 Vref srcn 0 {vcm}
 Vside srcq 0 {vcm}
 XRp srcp avp VSS rppd w=0.5e-6 l=389e-6 b=0 m=1
@@ -83,7 +87,10 @@ let half = vdd_c / 2
 let hyst = 0
 let worst = 0
 
-* ramp at the middle code with no added offset
+* ramp at the middle code with no added offset; each ramp stops once q has fallen on the
+* way down, because nothing after the down trip is measured
+let qlow = vdd_c / 5
+stop when v(down) > 0 when v(q) < $&qlow
 tran 100p $&t3_c
 meas tran tup when v(q)=$&half rise=1 td=$&t1_c
 meas tran tdn when v(q)=$&half fall=1 td=$&t2_c
@@ -94,6 +101,7 @@ let mid = ((vup + vdn) / 2 - vcm_c) * 1000
 echo "middle code: trips $&mid mV apart by $&h mV"
 let hyst = h
 destroy all
+delete all
 
 foreach offset 8m -8m
   alter vos dc = $offset
@@ -112,9 +120,9 @@ foreach offset 8m -8m
       let rest = floor(rest / 2)
       let k = k + 1
     end
-    let stop = 19 * tclk_c
     let t_from = 7n + 2 * tclk_c
     let t_to = 7n + 18 * tclk_c
+    let stop = t_to + 0.1n
     tran 100p $&stop
     meas tran qavg avg v(q) from=$&t_from to=$&t_to
     if qavg > half
@@ -134,6 +142,7 @@ foreach offset 8m -8m
     let k = k + 1
   end
   alter vcal dc = 0
+  stop when v(down) > 0 when v(q) < $&qlow
   tran 100p $&t3_c
   meas tran tup when v(q)=$&half rise=1 td=$&t1_c
   meas tran tdn when v(q)=$&half fall=1 td=$&t2_c
@@ -149,6 +158,7 @@ foreach offset 8m -8m
     let worst = abs(mid)
   end
   destroy all
+  delete all
 end
 
 echo "hysteresis_mv = $&hyst"
