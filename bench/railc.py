@@ -76,7 +76,7 @@ def deck(c):
         "XClo lo VSS cparasitic C=5f",
         ".option method=trap",
         ".control",
-        f"tran 5p {stop:.6g}",
+        f"tran {CLK_PERIOD / 50:.4g} {stop:.6g}",
         "set wr_singlescale",
         "set wr_vecnames",
         "wrdata railc.dat v(clk) v(hi) v(lo) v(vctrl)",
