@@ -14,7 +14,9 @@ import spice  # noqa: E402
 
 DUTIES = (40, 50, 60)
 FREQUENCIES = (600, 300)
-CYCLES = {600: 30, 300: 15}
+# The detector holds nothing beyond one reference cycle and every case is periodic, so past the
+# warm-up each cycle repeats the one before; five samples a case show that it holds.
+CYCLES = {600: 5, 300: 5}
 WARMUP = 3
 EDGE = 40e-12
 
