@@ -106,7 +106,7 @@ def deck(c):
     lines += [
         ".option method=trap",
         ".control",
-        f"tran 1p {stop:.6g}",
+        f"tran {PERIOD / 200:.4g} {stop:.6g}",
         "set wr_singlescale",
         "set wr_vecnames",
         "wrdata trim.dat v(in) " + " ".join(f"v(q{code})" for code in CODES),
