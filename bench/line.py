@@ -12,14 +12,21 @@ import measure  # noqa: E402
 import spice  # noqa: E402
 
 WINDOW = (0.45, 0.62)
-POINTS = 5
 BANDS = range(8)
+
+# D falls steadily with vctrl, so every figure comes from the window ends; the middle point
+# shows the bend of the tuning curve in the plot.
+POINTS = 3
 
 # Typical-corner guess of D at the window bottom, band 0 to 7 (ns), and of D across the window
 # relative to it. Only the reference period comes from them; each band after the first starts
 # from what the band before it measured.
 D_GUESS_NS = (1.71, 2.36, 3.07, 3.74, 4.50, 5.10, 5.80, 6.40)
-SHAPE_GUESS = (1.0, 0.82, 0.71, 0.64, 0.60)
+SHAPE_GUESS = (1.0, 0.71, 0.60)
+
+# The slow corner's band 0 is about 1.47 times the typical D, which the typical guess misses by
+# more than the settle check allows; scale its first guess to save a rerun.
+CORNER_SCALE = {"slow": 1.47}
 
 # Drive the line a little slower than its lock frequency so that every period holds one edge pair.
 PERIOD_MARGIN = 1.25
@@ -176,7 +183,8 @@ def deck(band, points, vdd):
                   f"xwt_{node} t_{node} VSS cparasitic C=2f"]
 
     # each point: set vctrl and the period, run, dump ref, tap 1, tap 8
-    lines += ["", ".control", "set wr_singlescale", "set wr_vecnames"]
+    lines += ["", ".save v(ref) v(xdut.tap1) v(tap8) i(vline)"]
+    lines += [".control", "set wr_singlescale", "set wr_vecnames"]
     for k, (vc, period) in enumerate(points):
         stop = 0.2e-9 + 2.6 * period
         lines += [
@@ -232,7 +240,8 @@ def main():
     print(f"line bench at {corner['name']}: {vdd} V, {corner['temp']} C", flush=True)
 
     table = []
-    guess = [D_GUESS_NS[0] * 1e-9 * shape for shape in SHAPE_GUESS]
+    scale = CORNER_SCALE.get(corner["name"], 1.0)
+    guess = [D_GUESS_NS[0] * 1e-9 * scale * shape for shape in SHAPE_GUESS]
     for band in BANDS:
         rows = measure_band(band, vdd, folder, guess)
         if band + 1 in BANDS:
