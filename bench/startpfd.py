@@ -62,7 +62,7 @@ def control(probes, run_at):
     # long enough for fb n and refd n+1 with a line of up to two periods
     stop = run_at + 3 * PERIOD_NS + 1.0
     return [
-        f".tran 5p {stop:.3f}n",
+        f".tran {PERIOD_NS / 200 * 1e3:.2f}p {stop:.3f}n",
         ".options method=trap",
         ".control",
         "set num_threads=1",
