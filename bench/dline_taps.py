@@ -17,6 +17,10 @@ TAPS = tuple(f"tap{k}" for k in range(1, 9))
 CYCLES = 8
 SEARCH_STEPS = 6
 
+# delay gain of a band near its lock point (s/V), for the first search step, and that step's limit
+DELAY_GAIN = -5e-9
+FIRST_STEP_MAX = 0.02
+
 
 class TapsError(RuntimeError):
     pass
@@ -145,7 +149,8 @@ def find_lock(band, period, duty, vdd, start_vctrl):
         if abs(delay - period) < 0.5e-12:
             return vctrl
         if len(points) == 1:
-            vctrl += 0.01 if delay > period else -0.01
+            step = (period - delay) / DELAY_GAIN
+            vctrl += min(max(step, -FIRST_STEP_MAX), FIRST_STEP_MAX)
         else:
             (v0, f0), (v1, f1) = points[-2], points[-1]
             if f1 == f0:

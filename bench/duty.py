@@ -18,6 +18,9 @@ DUTIES = (0.4, 0.6)
 # Band that the controller's threshold table picks at 600 MHz from the detector count at each corner
 BAND = {"tt": 1, "slow": 0, "fast": 3}
 
+# vctrl at which that band has locked at 600 MHz in earlier runs (V); the search starts there
+START_VCTRL = {"tt": 0.6188, "slow": 0.6447, "fast": 0.6291}
+
 
 def output_duties(t, signals, level):
     """Mean duty of each buffered phase over its last three whole periods."""
@@ -30,9 +33,10 @@ def main():
     band = BAND[corner["name"]]
     period = 1.0 / FREQ
     everything = []
+    vctrl = START_VCTRL.get(corner["name"], 0.535 * vdd)
     for ref_duty in DUTIES:
         print(f"duty: reference duty {100 * ref_duty:.0f} %, band {band}, corner {corner['name']}", flush=True)
-        vctrl = dline_taps.find_lock(band, period, ref_duty, vdd, 0.535 * vdd)
+        vctrl = dline_taps.find_lock(band, period, ref_duty, vdd, vctrl)
         t, signals, _ = dline_taps.simulate(band, vctrl, period, ref_duty, vdd, outputs=True)
         found = output_duties(t, signals, vdd / 2)
         print("  out0, out90, out180, out270 duty (%): " + ", ".join(f"{100 * d:.2f}" for d in found), flush=True)

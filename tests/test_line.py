@@ -145,3 +145,33 @@ def test_spacings_reject_swapped_or_missing_phases():
         dline_taps.spacings([base, base + quarter, np.array([]), base + 3 * quarter], period)
     with pytest.raises(dline_taps.TapsError):
         dline_taps.spacings([base, base + quarter, base + 2 * quarter, base + 3 * quarter], -period)
+
+
+def test_lock_search_steps_by_the_delay_gain(monkeypatch):
+    import dline_taps
+
+    period = 1 / 600e6
+    lock = 0.61
+
+    # a band whose delay falls a little faster than the assumed gain, and bends
+    def fake_delay(vctrl):
+        return period - 6.2e-9 * (vctrl - lock) + 40e-9 * (vctrl - lock) ** 2
+
+    tried = []
+
+    def measured_delay(vctrl, signals, level):
+        tried.append(vctrl)
+        return fake_delay(vctrl)
+
+    monkeypatch.setattr(dline_taps, "simulate", lambda band, vctrl, *args, **kwargs: (vctrl, None, None))
+    monkeypatch.setattr(dline_taps, "line_delay", measured_delay)
+
+    got = dline_taps.find_lock(1, period, 0.4, 1.2, 0.615)
+    assert abs(fake_delay(got) - period) < 0.5e-12
+    assert len(tried) <= 3
+    assert tried[1] == pytest.approx(0.615 + (period - fake_delay(0.615)) / dline_taps.DELAY_GAIN)
+
+    # far from lock, the first step stops at its limit
+    tried.clear()
+    dline_taps.find_lock(1, period, 0.4, 1.2, 0.70)
+    assert tried[1] == pytest.approx(0.70 - dline_taps.FIRST_STEP_MAX)
