@@ -18,7 +18,8 @@ STDCELLS = spice.PDK_ROOT / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_std
 TAPS = 64
 FIRST_INDEX = 8
 CASES = [(300, 40), (300, 60), (600, 40), (600, 60)]
-CYCLES_AFTER_EN = {300: 6, 600: 8}
+# six cycles after enable are the fewest that tell a count settled at cycle 5 from one that is not
+CYCLES_AFTER_EN = {300: 6, 600: 6}
 
 
 class BenchError(RuntimeError):
@@ -133,7 +134,7 @@ def deck(title, vdd, period, duty, t_en, t_stop, subckt="td", extra="", start="u
 {spice.includes(["td.sp"])}
 .include {STDCELLS}
 {extra}
-.options method=trap
+.options method=trap klu
 
 * supply and stimulus
 Vdd VDD 0 {vdd}
