@@ -217,3 +217,25 @@ names every leaf that its deck uses.
 **Logic runner exit code (first whole CI run).** `tb/run.tcl` exited 1 when a check failed, so the
 planted logic bug gave no figure instead of a failure count. It now prints `failures` and exits 0
 once the benches have run, and exits 2 only when one could not run.
+
+**Shortened comparator ramp (sacmp deck, tt).** A coarse ramp over ± 1 mV at 0.2 mV a decision,
+then the 0.025 mV ramp over only the 0.6 mV around the coarse trips, gave the same trip midpoint
+(0.038 mV) but a hysteresis of −0.002 mV, against 0.098 mV from the full ramp. The trip depends on
+how many decisions come before it (about 11 in the short ramp, 43 in the full one), which points at
+kickback charge that the averages hold from one decision to the next (their time constant is about
+400 ns, or 30 decisions). Each ramp therefore keeps its whole ± 1 mV sweep and stops only once the
+down trip is past.
+
+**Trim bench at 50 steps a period (tt).** With the step limited to T/50 instead of 1 ps, the
+buffer's rise into 150 fF read 44.6 ps instead of 38.4 ps and the reach 34.94 ps instead of 35.40 ps.
+The bench now steps at T/200, which gives 39.7 ps and 35.37 ps.
+
+**Pairing bench at 50 steps a period (tt).** At T/50 the first pairing run stopped with "an edge of
+the first pair is missing", because the pfd's first pulses, about 100 ps wide, fell between a few
+time points. At T/200 every case pairs as it did at 5 ps, with the up lags 1 ps longer.
+
+**Usual truncation tolerance in the detector deck (tt, fast).** Setting `xtrtol` back to 7, as the
+loop deck does, cut the detector bench from 6.0 to 4.6 CPU-minutes at tt but moved its figures. At
+fast the shortest cell read 63.85 ps instead of 64.26 ps, the line 4.354 ns instead of 4.302 ns, and
+the cells spread over 63.9 to 71.4 ps instead of 64.3 to 70.1 ps. The detector deck keeps the
+tolerance of 1 that ngspice sets for its XSPICE devices.
