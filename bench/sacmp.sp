@@ -84,6 +84,10 @@ XLqb qb VSS cparasitic C=3f
 
 .control
 let half = vdd_c / 2
+
+* keep each step within a fiftieth of a clk8 cycle
+let tmax = tclk_c / 50
+
 let hyst = 0
 let worst = 0
 
@@ -91,7 +95,7 @@ let worst = 0
 * way down, because nothing after the down trip is measured
 let qlow = vdd_c / 5
 stop when v(down) > 0 when v(q) < $&qlow
-tran 100p $&t3_c
+tran $&tmax $&t3_c
 meas tran tup when v(q)=$&half rise=1 td=$&t1_c
 meas tran tdn when v(q)=$&half fall=1 td=$&t2_c
 meas tran vup find v(srcp) at=$&tup
@@ -123,7 +127,7 @@ foreach offset 8m -8m
     let t_from = 7n + 2 * tclk_c
     let t_to = 7n + 18 * tclk_c
     let stop = t_to + 0.1n
-    tran 100p $&stop
+    tran $&tmax $&stop
     meas tran qavg avg v(q) from=$&t_from to=$&t_to
     if qavg > half
       let code = trial
@@ -143,7 +147,7 @@ foreach offset 8m -8m
   end
   alter vcal dc = 0
   stop when v(down) > 0 when v(q) < $&qlow
-  tran 100p $&t3_c
+  tran $&tmax $&t3_c
   meas tran tup when v(q)=$&half rise=1 td=$&t1_c
   meas tran tdn when v(q)=$&half fall=1 td=$&t2_c
   meas tran vup find v(srcp) at=$&tup
