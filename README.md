@@ -81,21 +81,24 @@ the higher bands, so tap 8 settles early.
 
 ### CPU time of each bench
 
-User CPU time of one `signoff sim` run at one corner, on this machine with other runs sharing its
-cores, so each figure is an upper bound. tdc and lockdet were not rerun.
+User CPU time of one `signoff sim` run at one corner, read with `/usr/bin/time`, with two such runs
+at a time on a machine that other work shares, so each figure is an upper bound. Each figure names
+the corner of its run. A range with no corner comes from earlier runs at every corner.
 
 | bench | CPU-minutes a corner |
 |---|---|
-| line | 5.3 to 5.7 |
-| stages | 7.4 to 8.0 |
-| duty | 3.3 to 3.8 |
-| trim | 3.2 to 3.6 |
+| line | 3.3 (tt), 3.0 (slow), 2.8 (fast) |
+| stages | 6.5 (tt), 6.5 (slow) |
+| duty | 2.3 (tt), 2.8 (fast) |
+| tdc | 6.0 (tt), 7.0 (fast) |
+| trim | 0.6 (tt), 0.5 (fast) |
 | trimlatch | 4.4 to 4.7 |
-| pfd | 2.1 to 2.3 |
+| pfd | 2.1 (tt), 2.1 to 2.3 |
 | cp | 0.2 to 0.3 |
-| startpfd (tt) | 6.8 |
-| sacmp | 16 to 19.5 |
-| railc | 2.8 to 3.1 |
+| lockdet | 1.7 (tt), 1.6 (slow) |
+| startpfd (judged at tt) | 5.2 (tt), 5.1 (slow), 4.7 (fast) |
+| sacmp | 15.9 (tt), 16.9 (slow) |
+| railc | 0.2 (tt), 0.2 (fast) |
 | qed (tt, four cases, not in CI) | about 72 |
 | loop, 600 MHz, 240 cycles | 44.4 (tt, alone) to 65.4 (fast, in CI) |
 | loop, 300 MHz, 240 cycles | 63.6 (tt, alone) to 80.8 (tt, in CI) |
