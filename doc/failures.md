@@ -208,26 +208,39 @@ gmin and source stepping. The loop run now starts from zero with `uic` and ramps
 truncation tolerance to 1 for XSPICE devices. Setting `xtrtol` back to 7 and saving only the measured
 vectors brought it to about 6 s a cycle.
 
-**Two-run loop check (tt, 600 MHz, first cut, not in CI).** The settling run and the ten-cycle
-transistor runs were built on a side branch and run once at tt, 600 MHz. Four things went wrong.
+**Two-run loop check (side branch, not in CI).** The settling run and the ten-cycle transistor
+runs were built and run by hand at each corner and frequency. Five things went wrong.
 
 - Each behavioural stage was a slew-limited follower whose current the input's crossing of half
   supply switched on. At 50 steps a cycle the fitted line missed the transistor line by up to 40 ps
   from edge to edge, because the trapezoidal rule placed each ramp's start anywhere inside a step
   and the node's 10 fF charge sat below ngspice's charge tolerance, so no step was refused. A 1 pF
-  node and a current that turns on over the whole input edge brought the miss to 2.7 ps at 100
+  node and a current that turns on over the whole input edge brought the miss under 4 ps at 100
   steps a cycle.
 - The loop path (448 transistors, 158 of them in railc) has no operating point that ngspice finds,
   and a start from zero with `.ic` on vctrl lost 90 mV at once, because every kit MOSFET's inner
   gate node starts at 0 V and takes its charge from the node it hangs on. A preset run of 120 ns
-  at T/10 whose last node values start the settling run cured it (93 s), and the settling run then
-  locked 30 cycles after run rose (7.1 CPU-minutes with the detector word, line fit and preset run).
+  at T/10, whose last node values start the settling run, cured it.
 - The whole core's ten-cycle run from zero picked up junk pulses from the line's uninitialised
-  stages. With the operating point instead (it converges there, with the controller's outputs held
-  by sources) the run is clean: 3.1 to 3.2 CPU-minutes a case at T/100 and 6.8 at T/200.
-- vctrl moves by ±0.3 mV a cycle from switching kickback, against 0.5 mV of correction for 20 ps of
-  error, so a zero crossing fitted cycle by cycle scatters by several ps. The late case (32 to 11 ps
-  in six cycles) shows the correction plainly, the early one (about −6 ps) does not.
+  stages. From the operating point instead (it converges with the controller's outputs held by
+  sources) the run is clean: 3.1 to 3.2 CPU-minutes a case at T/100, 6.8 at T/200.
+- Cases aimed 20 ps either side of the settled point could not show the sign, because a static
+  error near the limit puts both on one side of the pin. Cases aimed 40 ps either side of the pin
+  fixed that, but the behavioural line's lock point sits up to 100 ps off the transistors' at fast,
+  300 MHz, so the second case must be aimed from the first case's measured error.
+- The behavioural line matches tap 8's crossings of half supply, not what the pfd's receivers
+  make of its edge. At slow, 300 MHz the settling run held tap 8 at −38.8 ps, so lock was never
+  held for 32 cycles, where the whole run settles at about −24 ps. Fitting refd to fb instead is
+  the next step.
+
+| corner, MHz | lock (116 + settling) | spe from the two cases (ps) | power (mW) | CPU-minutes |
+|---|---|---|---|---|
+| tt, 600 | 146 | 1.3 | 4.63 | 15.8 |
+| tt, 300 | 134 | 21.0 | 3.03 | 17.0 |
+| slow, 600 | 169 | 2.8 | 3.98 | 14.6 |
+| slow, 300 | not held (−38.8 ps) | not run | | |
+| fast, 600 | 141 | 4.3 | 6.21 | 16.9 |
+| fast, 300 | 126 | 28.8 (both cases late) | 3.66 | 18.8 |
 
 ## Verification set-up
 
