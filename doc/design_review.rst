@@ -56,7 +56,8 @@ First review
      - high
      - Window kept in strong inversion (0.45 to 0.62 VDD), range recovered by more bands, bandwidth
        from the discrete-time response.
-     - Not built yet (model sweep of bandwidth over lock points).
+     - ``model`` bench, bandwidth over every band and lock point at every corner: least 4.4 MHz,
+       greatest 36.8 MHz at tt and 150 MHz at fast, so the spread is still too wide (pending).
    * - R6
      - XORs of the phases mix falling edges into the skew measure and can't see a stage-pair error.
      - high
@@ -86,7 +87,8 @@ First review
      - One sample of hi, lo or harm steps the band while locked, so a supply dip stops the clocks.
      - medium
      - After lock, four samples in a row are needed, then the sequence restarts at measurement.
-     - Logic bench ``tb/ctrl_tb.sv``. The model run with a supply dip is not built yet.
+     - Logic bench ``tb/ctrl_tb.sv``. The ``model`` bench runs a 50 mV, 100 ns dip at 600 MHz (band
+       unchanged at every corner) and 300 to 600 MHz reference steps (relock within 147 cycles).
    * - R11
      - A trim code changing on clk8 can land while an edge passes and move it by up to 25 ps.
      - medium
@@ -211,7 +213,9 @@ by short runs of single blocks. Rows R26 to R32 come from later readings of the 
      - high
      - Two-run form in CI, every CI bench within 20 CPU-minutes, the run from enable as
        ``make startup``.
-     - Not built yet (pending). The README records the CPU time of each bench.
+     - The two-run form is built on a side branch and was run by hand at every corner and
+       frequency (``doc/failures.md``, Loop); CI still runs the whole loop from enable (pending).
+       The README records the CPU time of each bench.
    * - R24
      - The stock flow's reader rejects a function ``return``.
      - medium
@@ -221,7 +225,8 @@ by short runs of single blocks. Rows R26 to R32 come from later readings of the 
      - The lock-time budget left out reset and bias before measurement.
      - medium
      - Budget from enable, one band step within 150 cycles.
-     - Not built yet (model lock sweep, pending).
+     - ``model`` bench lock sweep from enable, from the table's band and each neighbour, every
+       corner (worst 359 cycles at tt).
    * - R26
      - Judging lock against a stage 0 output instead of the pin would hide 0.24 ns.
      - high
@@ -231,22 +236,24 @@ by short runs of single blocks. Rows R26 to R32 come from later readings of the 
      - spe_ps from a run with a behavioural line can't see edge, receiver or loading errors.
      - high
      - spe_ps from the transistor run.
-     - The ``loop`` bench is all transistors today; the two-run form is not built yet.
+     - The ``loop`` bench is all transistors today. The two-run study takes spe_ps from the
+       transistor runs (not in CI yet, pending).
    * - R28
      - A settling run with only the line and div8 behavioural does not fit CI.
      - high
      - The settling run starts at the band choice with td off.
-     - Not built yet (pending).
+     - Built on a side branch, 14.6 to 18.8 CPU-minutes with both transistor runs (pending).
    * - R29
      - step_err_pct as a share of the step can't fail.
      - high
      - Share of the transistor run's largest error after the first cycle.
-     - Not built yet (model, pending).
+     - The model's ``phase_step`` is built; the step run on transistors is not (pending).
    * - R30
      - The ten-cycle run starts from the fitted line's vctrl and with td off.
      - medium
      - Offsets from the transistor line bench, signs against the first cycle's error.
-     - Not built yet (pending).
+     - Built on a side branch: cases aimed 40 ps either side of the pin, the second from the
+       first's measured error, detector on in the first (pending).
    * - R31
      - An edge range at the pin does not make its edge match a restored tap's.
      - high

@@ -179,6 +179,44 @@ you drive `ref` with a copy of the stage's restoring inverter (PMOS 6 µm, NMOS 
 flaquad's supply, close to the pin. Every bench and loop run drives the pin that way, from a
 50 Ω source and a 2/1 µm inverter.
 
+## Controller
+
+The controller (`rtl/flaquad_ctrl.sv`) runs on clk8. After the enable it turns bias on with the
+preset closed, waits four cycles, lets the detector run, votes five codes, picks the band from the
+count and raises `run`: 116 reference cycles from the enable edge to the clk8 edge on which `run` rises, as
+the logic bench measures (`band_choice_cycles`). Each detector bit is first replaced by the
+majority of itself and its two neighbours, so one wrong flop can't move the count. The preset lasts
+12 clk8 cycles before every run, which is three time constants of vctrl at 600 MHz. In acquisition
+one `hi` sample steps a band down, one `lo` sample steps a band up, and two `harm` samples in a row
+step a band down. One step back into a band already left is allowed; a second reversal stops
+stepping with STATUS band gap, and a step beyond band 0 or 7 stops it with STATUS rail, lock low in
+both. Sixteen in-window samples in a row give `lock`. When `ref_ok` falls (clk8 has stopped),
+`lock` drops at once and the sequence measures again when clk8 returns. Once locked, the
+sign-driven trim loop (auto-trim) first calibrates the comparator's offset, then walks each trim
+code on decisions summed over both chop states, waiting 150 clk8 cycles after a sel or trim
+change and 30 after a chop change.
+
+The register port (`addr_i[3:0]`, `wdata_i[7:0]`, `we_i`, `rdata_o[7:0]`) is synchronous to clk8;
+a read returns the register addressed on the clk8 edge before. STATUS flags are sticky and cleared
+by writing one.
+
+| addr | register | access | fields (reset value) |
+|---|---|---|---|
+| 0 | CTRL | read/write | [0] enable (1), [1] auto-trim (0), [2] hold (0), [3] force band (0), [4] restart (write 1, reads 0) |
+| 1 | STATUS | [0] read, [7:1] write 1 to clear | [0] lock, [1] lost, [2] rail, [3] band gap, [4] harmonic seen, [5] no transition, [6] trim at end of range, [7] bad write |
+| 2 | STATE | read | [2:0] sequencer state |
+| 3 | COUNT | read | [5:0] last voted count |
+| 4 | BAND | read/write | band in use; a write sets the forced band |
+| 5 to 8 | TRIM0 to TRIM3 | read/write | [5:0] trim code (32) |
+| 9 | THRESH_SEL | read/write | [2:0] band 1 to 7 (1) |
+| A | THRESH | read/write | [5:0] least count of the selected band (16, 20, 23, 26, 30, 36, 42 for bands 1 to 7) |
+| B | LOCKWIN | read/write | [4:0] samples to lock (16), [7:5] samples to lose lock (4) |
+
+A write to addresses C to F, to STATE or COUNT, or of a value outside its field is ignored and
+sets STATUS bad write. The register port, `ref_ok`, the trim loads and the comparator's `cal` and
+offset trim are not wired into the analog top yet (`signoff/pending`, row `ctrl-wiring`); the
+`refok` one-shot that will drive `ref_ok` is built and has its own bench.
+
 ## Design notes
 
 The blocks, their ports and the budgets follow the architecture of the plan. The design review of
