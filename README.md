@@ -158,8 +158,8 @@ for a hand run of any `bench/*.py` script.
 | `spice/` | hand-written parents: `dline`, `td`, `railc`, `qed` and the analog top `flaquad_core` |
 | `rtl/` | the controller, one module a file |
 | `tb/` | the controller's Icarus benches and their runner |
-| `bench/` | ngspice benches, one Python script each |
-| `model/` | ngspice runner, waveform measurements, the loop bench and plots |
+| `bench/` | ngspice benches, plain decks or one Python script each, and the encoder wrapper for co-simulation (`bench/cosim/`) |
+| `model/` | ngspice runner, waveform measurements, the phase model and its bench (`phase.py`, `model.py`), the loop bench and plots |
 | `signoff/` | the locked limits, the configuration and the pending list |
 | `tests/` | unit tests of the measurement code, with their inputs in `tests/cases/` |
 | `doc/` | design review, design failures, plots |
