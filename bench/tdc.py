@@ -18,8 +18,9 @@ STDCELLS = spice.PDK_ROOT / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_std
 TAPS = 64
 FIRST_INDEX = 8
 CASES = [(300, 40), (300, 60), (600, 40), (600, 60)]
-# six cycles after enable are the fewest that tell a count settled at cycle 5 from one that is not
-CYCLES_AFTER_EN = {300: 6, 600: 6}
+# At 600 MHz the run must also hold a whole cycle after the line's span has filled, for the
+# power figure: at slow the span is 9.2 ns, five and a half cycles.
+CYCLES_AFTER_EN = {300: 6, 600: 8}
 
 
 class BenchError(RuntimeError):

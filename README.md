@@ -23,61 +23,72 @@ bias (beta multiplier) ──► cp, railc
 
 ## Results
 
-Every figure below is schematic (estimated wire loads, no layout yet) and comes from a
-`signoff sim` run of the named bench at that corner, made on this tree before the whole CI run.
-The corners are the specification's: tt (27 °C, 1.20 V), slow (ss, 125 °C, 1.14 V, passives
-worst) and fast (ff, −40 °C, 1.26 V, passives best). Rows marked "first CI" were not rerun, because
-nothing they simulate changed; their figures come from the first whole CI run of the project. The
-model rows, the skew rows and the logic's flow are not built yet and stand on the pending list
-(`signoff/pending`), which CI prints. With every miss on that list a run ends `SIGNOFF OPEN`,
-which is not a sign-off.
+Every figure below is schematic (estimated wire loads, no layout yet) and comes from the whole CI
+run of commit 3ef6f70 (`.ci/run` in a fresh clone with an empty HOME, 71 minutes, 431 CPU-minutes),
+except the detector rows. That run stopped on the tdc bench at slow, whose 600 MHz cases had been
+cut to six cycles and no longer held a whole cycle for the power figure once the slow detector's
+9.2 ns span had filled; the cases run eight cycles again, and the detector rows come from
+`signoff sim` runs of tdc at each corner after that fix. The corners are the specification's:
+tt (27 °C, 1.20 V), slow (ss, 125 °C, 1.14 V, passives worst) and fast (ff, −40 °C, 1.26 V,
+passives best). Open items stand on the pending list (`signoff/pending`), which CI prints. With
+every miss on that list a run ends `SIGNOFF OPEN`, which is not a sign-off.
 
 The loop runs are the whole transistor deck with the controller co-simulated in Icarus, from
-enable through measurement, band choice and settling, for 190 reference cycles. The figures come
-from the whole CI run of this tree, which ran 240 cycles (43.5 to 80.8 CPU-minutes a run, with
-eight runs sharing eight cores; fast at 300 MHz was stopped by its 90-minute time-out), read over
-their first 190 cycles, which is what a 190-cycle run simulates. Every run locks by cycle 145. The two-run form
-that would bring each loop run under 20 CPU-minutes is not built yet.
+enable through measurement, band choice and settling, for 190 reference cycles (30.7 to 58.5
+CPU-minutes a run). The two-run form that would bring each loop run under 20 CPU-minutes was built
+on a side branch and run by hand at every corner (`doc/failures.md`, Loop), and is not in CI yet.
+The model rows are model figures fitted to schematic block runs at the same corner.
 
 The plots come from the line bench at tt (tuning curves of every band) and the loop run at tt,
-600 MHz (lock transient).
+600 MHz (lock transient), made on an earlier tree with the same line and loop.
 
 ![tuning curves](doc/tuning_tt.png) ![lock transient](doc/lock_tt_600.png)
 
 | row (limit) | bench | tt | slow | fast | status |
 |---|---|---|---|---|---|
 | lowest frequency (≤ 300 MHz) | line | 152.1 | 95.9 | 267.9 | met |
-| highest frequency (≥ 600 MHz) | line | 963.9 | 652.1 | 1372.4 | met |
+| highest frequency (≥ 600 MHz) | line | 963.9 | 652.2 | 1372.4 | met |
 | band overlap (≥ 15 %) | line | 32.6 | 27.9 | 24.5 | met |
 | stage 1 against stages 2 to 8 (≤ 3 ps) | stages | 14.5 | 21.2 | 10.0 | open |
 | tap 8 high or low time, duty 40 and 60 % (≥ 30 % of T) | stages | 36.2 | 34.0 | 37.4 | met |
-| output duty, ref duty 40 and 60 % (48 to 52 %) | duty | 50.27 to 50.62 | 50.03 to 50.22 | 49.86 to 50.31 | met |
-| trim reach (≥ 25 ps) | trim | 35.4 | 47.7 | 27.7 | met |
+| output duty, ref duty 40 and 60 % (48 to 52 %) | duty | 50.26 to 50.64 | 50.02 to 50.21 | 49.86 to 50.32 | met |
+| trim reach (≥ 25 ps) | trim | 35.4 | 47.6 | 27.6 | met |
 | trim edge moved by a code change (≤ 1.6 ps) | trimlatch | 0.14 | 0.20 | 0.06 | met |
-| detector settling (≤ 5 cycles) | tdc, first CI | 2 | 2 | 2 | met |
-| shortest detector cell (≥ 60 ps) | tdc, first CI | 95.0 | 141.6 | 64.3 | met |
-| detector span (≥ 3.8 ns) | tdc, first CI | 6.28 | 9.20 | 4.30 | met |
+| detector settling (≤ 5 cycles) | tdc, after the fix | 2 | 2 | 2 | met |
+| shortest detector cell (≥ 60 ps) | tdc, after the fix | 95.0 | 141.6 | 64.3 | met |
+| detector span (≥ 3.8 ns) | tdc, after the fix | 6.28 | 9.20 | 4.30 | met |
+| least loop bandwidth (≥ 3 MHz) | model | 4.69 | 4.39 | 7.60 | met |
+| greatest loop bandwidth (≤ 30 MHz) | model | 36.79 | 25.59 | 150.00 | open |
+| lock from enable, worst over start bands and 300 to 600 MHz (≤ 500 cycles) | model | 359 | 288 | 140 | met |
+| harmonic locks (0) | model | 0 | 0 | 0 | met |
+| deterministic jitter, 10 mV at 1 MHz (stretch, ≤ 15 ps) | model | 5.00 | 7.87 | 2.75 | met |
+| random jitter (≤ 1.5 ps, slow) | model | | not built | | open |
 | lock from enable, 600 MHz (≤ 500 cycles) | loop | 124 | 145 | 123 | met |
 | lock from enable, 300 MHz (≤ 500 cycles) | loop | 126 | 130 | 128 | met |
 | static phase error, 600 / 300 MHz (≤ 25 ps) | loop | 10.96 / 24.85 | 9.96 / 23.86 | 8.64 / 21.33 | met, thin at 300 MHz |
+| model against transistors on a phase step (≤ 20 %) | loop | | not built | | open |
 | lock at 600 MHz, ref duty 60 % (≤ 500 cycles) | loop60 | 124 | | | met |
-| power at 600 MHz, detector off (≤ 10 mW) | loop | 4.62 (3.04 at 300 MHz) | | | met |
+| power at 600 MHz, detector off (≤ 10 mW) | loop | 4.62 | | | met |
 | net pump charge at zero error (≤ 3 ps) | pfd | 2.00 | 1.09 | 0.48 | met |
 | pfd reset (≤ 150 ps) and dead zone (≤ 2 ps) | pfd | 117.0 / 0 | 162.0 / 0 | 83.7 / 0 | reset open at slow |
 | pump mismatch over the window (≤ 4 %) | cp | 0.13 | 0.50 | 0.22 | met |
 | first compared pair wrong (0) | startpfd | 0 | | | met |
-| false or missed harmonic flags (0) | lockdet, first CI | 0 / 0 | 0 / 0 | 0 / 0 | met |
+| false or missed harmonic flags (0) | lockdet | 0 / 0 | 0 / 0 | 0 / 0 | met |
 | comparator hysteresis (≤ 0.2 mV) | sacmp | 0.10 | 0.10 | 0.10 | met |
 | comparator offset after calibration (≤ 0.5 mV) | sacmp | 0.16 | 0.36 | 0.14 | met |
 | rail comparator errors (0) | railc | 0 | 0 | 0 | met |
+| ref_ok fall after clk8 stops (≤ 107 ns) | refok | 38.5 | 48.3 | 30.7 | met |
+| ref_ok dips while clk8 runs (0) | refok | 0 | 0 | 0 | met |
 | qed wrong signs at ± 1.5 and ± 5 ps (0) | qed | 0 of 64 at +5 ps, other cases not run | | | open |
 | logic bench failures (0) | logic | 0 | | | met |
-| spacing before and after trim, bandwidth, model lock, jitter, model agreement, flow slack | | | | | not built yet |
+| spacing before and after trim, flow slack | | | | | not built yet |
 
 At 300 MHz the static phase error sits within 0.2 ps of its limit at tt. Its cause is
 the one behind the stage 1 row: the pfd receiver on the pin sees the sharp edge of the pin's driver,
 while the one on tap 8 sees the slower edge of a restoring inverter fed by the slow starved ramp of
-the higher bands, so tap 8 settles early.
+the higher bands, so tap 8 settles early. The greatest loop bandwidth misses at tt and fast: it
+comes from lock points at the bottom of the vctrl window, where the starving devices' gm/I is
+highest (design review, R5), and at fast the loop's gain of 0.87 a cycle never falls 3 dB.
 
 ### CPU time of each bench
 
@@ -99,13 +110,17 @@ the corner of its run. A range with no corner comes from earlier runs at every c
 | startpfd (judged at tt) | 5.2 (tt), 5.1 (slow), 4.7 (fast) |
 | sacmp | 15.9 (tt), 16.9 (slow) |
 | railc | 0.2 (tt), 0.2 (fast) |
+| refok | 0.15 (tt, slow, fast) |
+| model | 4.5 (tt), 5.0 (slow), 4.8 (fast), whole CI run |
 | qed (tt, four cases, not in CI) | about 72 |
-| loop, 600 MHz, 240 cycles | 44.4 (tt, alone) to 65.4 (fast, in CI) |
-| loop, 300 MHz, 240 cycles | 63.6 (tt, alone) to 80.8 (tt, in CI) |
-| loop60 (tt), 240 cycles | 43.5 |
+| loop, 600 MHz, 190 cycles | 35.3 (tt), 30.7 (slow), 40.8 (fast), whole CI run |
+| loop, 300 MHz, 190 cycles | 50.0 (tt), 42.1 (slow), 58.5 (fast), whole CI run |
+| loop60 (tt), 190 cycles | 35.4, whole CI run |
+| loop, two-run form (side branch, hand runs) | 14.6 to 18.8 a corner and frequency |
 | logic | 0.1 |
 
-The loop and qed benches are above the 20 CPU-minutes that a CI bench may take (pending list).
+The loop, loop60 and qed benches are above the 20 CPU-minutes that a CI bench may take, and the
+whole CI run took 431 CPU-minutes against the 200 of the budget (pending list).
 
 ### Phase model
 
@@ -113,25 +128,13 @@ The `model` bench measures the loop's blocks at the corner (tap 8 delay of every
 vctrl window and at ± 20 mV of supply, the pump's net charge per cycle from −250 to 250 ps of error,
 the capacitance and preset conductance on vctrl, the rail ladder and the detector cells), fits them
 and runs `model/phase.py`. That is a cycle-by-cycle model of line, pfd, pump and filter under a
-mirror of the controller's sequence, which reads its constants and band thresholds from `rtl/`.
-The lock sweep runs from enable at 300 to 600 MHz in 10 MHz steps, from the band that the table
-picks and from each neighbour. The bench took 4.8 to 5.3 CPU-minutes a corner. The figures below
-are model figures fitted to schematic block runs of `signoff sim`:
-
-| figure (limit) | tt | slow | fast |
-|---|---|---|---|
-| least bandwidth (≥ 3 MHz) | 4.69 | 4.39 | 7.60 |
-| greatest bandwidth (≤ 30 MHz) | 36.79 | 25.59 | 150.00 |
-| lock from enable, worst case (≤ 500 cycles) | 359 | 288 | 140 |
-| harmonic locks (0) | 0 | 0 | 0 |
-| deterministic jitter, 10 mV amplitude at 1 MHz (≤ 15 ps) | 5.00 | 7.87 | 2.75 |
-
-The greatest bandwidth misses at tt and fast. It comes from lock points at the bottom of the
-window, where the starving devices' gm/I is highest (design review, R5), and 150 MHz is half the
-reference, because a gain of 0.87 a cycle never falls 3 dB. At tt and 600 MHz the model locks at
-cycle 125 with a gain of 0.14 a cycle, while the loop run on transistors locked at cycle 124 and
-settled at about the same rate. A 300 ↔ 600 MHz reference step relocks within 137 to 147 cycles,
-and a 50 mV, 100 ns supply dip at 600 MHz leaves the band unchanged at every corner.
+mirror of the controller's sequence, which reads its constants and band thresholds from `rtl/` and
+is checked against the RTL on seeded traces. The lock sweep runs from enable at 300 to 600 MHz in
+10 MHz steps, from the band that the table picks and from each neighbour. In the model runs of the
+helper branch at tt and 600 MHz the model locked at cycle 125 with a gain of 0.14 a cycle, where the
+loop run on transistors locks at cycle 124 and settles at about the same rate. A 300 ↔ 600 MHz
+reference step relocks within 137 to 147 cycles, and a 50 mV, 100 ns supply dip at 600 MHz leaves
+the band unchanged at every corner (printed lines of the bench, not rows).
 
 ## Use
 

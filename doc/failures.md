@@ -244,6 +244,13 @@ runs were built and run by hand at each corner and frequency. Five things went w
 
 ## Verification set-up
 
+**Detector bench cut to six cycles (whole CI run, slow).** The 600 MHz cases of the tdc bench were
+cut from eight to six cycles after enable to save CPU time, and checked at tt and fast only. At slow
+the detector's 9.2 ns span fills only after five and a half cycles, so no whole cycle was left for
+the power figure and the bench stopped, which failed the whole CI run. The 600 MHz cases run eight
+cycles again, and tdc passes at every corner.
+
+
 **Comparator ramps at the default tolerance (sacmp deck, tt).** The first ramp through the qed mux
 path gave trips 0.5 to 0.7 mV the wrong way round (a negative hysteresis) at ngspice's default
 `reltol` of 1e-3, which lets nodes near 0.9 V settle only to about 1 mV. The same ramp gave 0.05 mV
