@@ -35,8 +35,8 @@ First review
      - high
      - One ``start`` chain: ``run_line`` on ref falling, ``en_pfd`` from ``run_line`` on the next
        ref rising edge.
-     - ``startpfd`` bench at tt, 600 MHz, duty 40 and 60 %, delay from clk8 to run swept from 0 to
-       T (``pair_errors``). Other corners: pending.
+     - ``startpfd`` bench at every corner, 600 MHz, duty 40 and 60 %, delay from clk8 to run swept
+       from 0 to T (``pair_errors``).
    * - R3
      - A pfd built from kit flops has 0.45 to 0.6 ns of reset overlap at slow, which times 3 to 8 %
        pump mismatch gives 15 to 48 ps of static phase error.

@@ -72,7 +72,7 @@ The plots come from the line bench at tt (tuning curves of every band) and the l
 | net pump charge at zero error (≤ 3 ps) | pfd | 2.00 | 1.09 | 0.48 | met |
 | pfd reset (≤ 150 ps) and dead zone (≤ 2 ps) | pfd | 117.0 / 0 | 162.0 / 0 | 83.7 / 0 | reset open at slow |
 | pump mismatch over the window (≤ 4 %) | cp | 0.13 | 0.50 | 0.22 | met |
-| first compared pair wrong (0) | startpfd | 0 | | | met |
+| first compared pair wrong (0) | startpfd (slow and fast: `signoff sim` after the CI run) | 0 | 0 | 0 | met |
 | false or missed harmonic flags (0) | lockdet | 0 / 0 | 0 / 0 | 0 / 0 | met |
 | comparator hysteresis (≤ 0.2 mV) | sacmp | 0.10 | 0.10 | 0.10 | met |
 | comparator offset after calibration (≤ 0.5 mV) | sacmp | 0.16 | 0.36 | 0.14 | met |
@@ -107,7 +107,7 @@ the corner of its run. A range with no corner comes from earlier runs at every c
 | pfd | 2.1 (tt), 2.1 to 2.3 |
 | cp | 0.2 to 0.3 |
 | lockdet | 1.7 (tt), 1.6 (slow) |
-| startpfd (judged at tt) | 5.2 (tt), 5.1 (slow), 4.7 (fast) |
+| startpfd | 5.2 (tt), 5.1 (slow), 4.7 (fast) |
 | sacmp | 15.9 (tt), 16.9 (slow) |
 | railc | 0.2 (tt), 0.2 (fast) |
 | refok | 0.15 (tt, slow, fast) |
