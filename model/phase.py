@@ -8,6 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
+import measure
+
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl"
 
@@ -476,30 +478,11 @@ class Loop:
         return k > 0 and t - history[k - 1] < self.duty * self.period
 
 
-def pair_errors(ref_times, fb_times, period_s):
-    """Tap 8 minus reference for each reference edge, from the tap 8 edge nearest to it within
-    half a period; NaN where there is none."""
-    ref_times = np.asarray(ref_times, dtype=float)
-    fb = np.asarray(fb_times, dtype=float)
-    errors = np.full(ref_times.shape, np.nan)
-    if fb.size == 0:
-        return errors
-    pos = np.searchsorted(fb, ref_times)
-    for i, (r, p) in enumerate(zip(ref_times, pos)):
-        near = [fb[j] for j in (p - 1, p) if 0 <= j < fb.size]
-        best = min(near, key=lambda f: abs(f - r))
-        if abs(best - r) < period_s / 2:
-            errors[i] = best - r
-    return errors
-
-
 def lock_cycle(errors, window=LOCK_WINDOW_S):
-    """First cycle from which |error| stays within WINDOW to the end; None if never."""
-    inside = np.abs(np.nan_to_num(np.asarray(errors, dtype=float), nan=np.inf)) <= window
-    if inside.size == 0 or not inside[-1]:
+    """First cycle from which |error| stays within WINDOW to the end; None if never or empty."""
+    if len(errors) == 0:
         return None
-    outside = np.nonzero(~inside)[0]
-    return 0 if outside.size == 0 else int(outside[-1] + 1)
+    return measure.lock_cycle(errors, window)
 
 
 # ---- phase step at a fixed band
@@ -565,7 +548,7 @@ def phase_step(delay_of_v, charge_of_error, c_f, period_s, v_start, step_s, cycl
         loop.ref_rise(t)
         refs.append(t)
     loop.advance(refs[-1] + period_s)
-    errors = pair_errors(refs, loop.fb_times, period_s)[lead:lead + cycles]
+    errors = measure.pair_edges(refs, loop.fb_times, period_s)[lead:lead + cycles]
     if np.any(np.isnan(errors)):
         raise PhaseError("tap 8 lost the reference during the step")
     return errors
@@ -653,7 +636,7 @@ def lock_from_enable(line_delay, charge_of_error, capacitance_of, detector, ctrl
     loop.advance(t_rise + period_of(cycles))
 
     last_period = period_of(cycles - 1)
-    errors = pair_errors(refs, loop.fb_times, min(period_of(0), last_period))
+    errors = measure.pair_edges(refs, loop.fb_times, min(period_of(0), last_period))
     locked = lock_cycle(errors)
     d_final = float(line_delay(loop.v, loop.band))
     return LockRun(errors=errors, lock_cycle=locked, final_delay_s=d_final, final_band=loop.band,
