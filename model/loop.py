@@ -17,6 +17,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
 import loop_decks as decks  # noqa: E402
 import measure  # noqa: E402
+import model as blocks  # noqa: E402
+import phase  # noqa: E402
 import spice  # noqa: E402
 import tdc  # noqa: E402
 
@@ -37,14 +39,22 @@ FIT_SKIP = 2
 FIT_PASSES = 6
 FIT_MISS_S = 3e-12
 FIT_FIRST = 0.93
-LOCKED_TAIL = 32
+LOCKED_TAIL = 16
 T_RAMP_S = 2e-9
 T_ENABLE_S = 5e-9
 # settling run: bias and the preset settle from zero before the enable
 T_SETTLE_ENABLE_S = 2e-9
 PRESET_S = 120e-9
-SETTLING_CYCLES = 90
+SETTLING_CYCLES = 70
 TRANSISTOR_CYCLES = 10
+# the detector runs for the first cycles of the transistor run, and power is read after
+TD_CYCLES = 5
+# the run of every block on transistors is made at this frequency only
+TRANSISTOR_FREF_HZ = 600e6
+STEP_S = 100e-12
+STEP_LEAD = 8
+STEP_CYCLES = 40
+SETTLED_CYCLES = 16
 # the lock window, so that a static error up to the limit can't flip a case's expected sign
 OFFSET_S = 40e-12
 # nodes held by an ideal or bridge source, which KLU can't take an .ic on
@@ -254,6 +264,16 @@ def edges_before(events, times):
     return out
 
 
+def edges_after(events, times):
+    """For each time, the first event after it (NaN where there is none)."""
+    events = np.asarray(events, dtype=float)
+    idx = np.searchsorted(events, times)
+    out = np.full(len(times), np.nan)
+    ok = idx < events.size
+    out[ok] = events[idx[ok]]
+    return out
+
+
 def line_delays(t, ref, tap3, tap5, tap8, level, edge, t_from, t_to):
     """Delays ref -> tap 8 of every EDGE whose tap 8 crossing lies in (t_from, t_to), taken as
     ref -> tap 3 -> tap 5 -> tap 8, each part shorter than a period up to D = 2.6 T, so the
@@ -268,6 +288,24 @@ def line_delays(t, ref, tap3, tap5, tap8, level, edge, t_from, t_to):
     d = d[np.isfinite(d)]
     if d.size == 0:
         raise measure.MeasureError(f"no {edge} edge crossed the line between {t_from:.4g} and {t_to:.4g} s")
+    return d
+
+
+def receiver_delays(wave, level, edge, t_from, t_to):
+    """refd -> fb delays of every EDGE whose tap 8 crossing lies in (t_from, t_to): the line's
+    delay as the pfd sees it behind its two receivers."""
+    t = wave["time"]
+
+    def cross(name):
+        return measure.crossings(t, wave[f"v({name})"], level, edge)
+
+    tap8_e = cross("tap8")
+    tap8_e = tap8_e[(tap8_e > t_from) & (tap8_e < t_to)]
+    ref_e = edges_before(cross("ref"), edges_before(cross("tap3"), edges_before(cross("tap5"), tap8_e)))
+    d = edges_after(cross("fb"), tap8_e) - edges_after(cross("refd"), ref_e)
+    d = d[np.isfinite(d)]
+    if d.size == 0:
+        raise measure.MeasureError(f"no {edge} edge reached fb between {t_from:.4g} and {t_to:.4g} s")
     return d
 
 
@@ -326,18 +364,23 @@ def window_points(vdd, points=FIT_POINTS):
     return list(np.linspace(WINDOW[0] * vdd, WINDOW[1] * vdd, points))
 
 
-def stepped_delays(wave, vdd, period, points, hold, missing=None):
-    """Tap 8's rise and fall delay and 20-80 rise time at each vctrl step of a stepped run. A step
-    with no edge through the line raises, or with MISSING gets MISSING's delays instead."""
+def stepped_delays(wave, vdd, period, points, hold, missing=None, receivers=False):
+    """Tap 8's rise and fall delay and 20-80 rise time at each vctrl step of a stepped run, from the
+    pin or, with RECEIVERS, from refd to fb. A step with no edge through the line raises, or with
+    MISSING gets MISSING's delays instead."""
     t = wave["time"]
     rise, fall, edge = [], [], []
     for k in range(len(points)):
         t_from = 0.2e-9 + (k * hold + FIT_SKIP) * period
         t_to = 0.2e-9 + (k + 1) * hold * period
-        args = (t, wave["v(ref)"], wave["v(tap3)"], wave["v(tap5)"], wave["v(tap8)"], vdd / 2)
         try:
-            rise.append(float(np.mean(line_delays(*args, "rise", t_from, t_to))))
-            fall.append(float(np.mean(line_delays(*args, "fall", t_from, t_to))))
+            if receivers:
+                rise.append(float(np.mean(receiver_delays(wave, vdd / 2, "rise", t_from, t_to))))
+                fall.append(float(np.mean(receiver_delays(wave, vdd / 2, "fall", t_from, t_to))))
+            else:
+                args = (t, wave["v(ref)"], wave["v(tap3)"], wave["v(tap5)"], wave["v(tap8)"], vdd / 2)
+                rise.append(float(np.mean(line_delays(*args, "rise", t_from, t_to))))
+                fall.append(float(np.mean(line_delays(*args, "fall", t_from, t_to))))
         except measure.MeasureError:
             if missing is None:
                 raise
@@ -348,31 +391,43 @@ def stepped_delays(wave, vdd, period, points, hold, missing=None):
 
 
 def fit_line(band, fref_hz, duty, vdd, folder):
-    """Tap 8's delays against vctrl on transistors, and a behavioural line that matches them."""
+    """Tap 8's delays against vctrl on transistors, and a behavioural line that matches them as the
+    pfd sees them, behind its receivers."""
     period = 1.0 / fref_hz
     points = window_points(vdd)
-    spice.run(decks.line_fit(band, points, period, duty, vdd, FIT_HOLD), f"linefit_b{band}", folder)
+    # Hold the first point twice and drop the first hold: the taps start from an operating point
+    # that no edge has passed through, and the receivers miss that first short pulse.
+    stepped = [points[0]] + points
+    spice.run(decks.line_fit(band, stepped, period, duty, vdd, FIT_HOLD), f"linefit_b{band}", folder)
     wave = spice.read_wrdata(Path(folder) / "linefit.txt")
-    rise, fall, edge = stepped_delays(wave, vdd, period, points, FIT_HOLD)
-    fit = {"band": band, "vctrl": points, "rise_s": rise, "fall_s": fall, "edge_s": float(np.mean(edge))}
+    rise, fall, edge = (x[1:] for x in stepped_delays(wave, vdd, period, stepped, FIT_HOLD))
+    seen_rise, seen_fall, _ = (x[1:] for x in stepped_delays(wave, vdd, period, stepped, FIT_HOLD, receivers=True))
+    fit = {"band": band, "vctrl": points, "rise_s": rise, "fall_s": fall, "edge_s": float(np.mean(edge)),
+           "skew_s": seen_rise - rise}
+    print(f"band {band}: receivers add {np.min(fit['skew_s']) * 1e12:+.1f} to {np.max(fit['skew_s']) * 1e12:+.1f} ps "
+          "to the line's delay", flush=True)
     # a behavioural stage adds about its input's edge to the ramp, so start a little short
     fit["stage_rise_s"] = FIT_FIRST * rise / 8
     fit["stage_fall_s"] = FIT_FIRST * fall / 8
 
-    # trim the behavioural stages until they give the transistor line's delays
+    # Trim the behavioural stages until the receivers pass on the transistor line's delays. Its
+    # tap 8 edge is not the transistors', so matching the taps alone moved the lock point by up
+    # to 15 ps at slow, 300 MHz.
     for attempt in range(FIT_PASSES):
-        spice.run(decks.line_check(fit, points, period, duty, vdd, FIT_HOLD), f"linecheck_b{band}", folder)
+        spice.run(decks.line_check(fit, stepped, period, duty, vdd, FIT_HOLD), f"linecheck_b{band}", folder)
         check = spice.read_wrdata(Path(folder) / "linecheck.txt")
         # a step whose edge the behavioural line lost counts as a fifth too slow
-        b_rise, b_fall, _ = stepped_delays(check, vdd, period, points, FIT_HOLD, missing=(1.2 * rise, 1.2 * fall))
-        miss = max(np.max(np.abs(b_rise - rise)), np.max(np.abs(b_fall - fall)))
+        lost = (1.2 * np.r_[seen_rise[0], seen_rise], 1.2 * np.r_[seen_fall[0], seen_fall])
+        b_rise, b_fall, _ = (x[1:] for x in stepped_delays(check, vdd, period, stepped, FIT_HOLD,
+                                                            missing=lost, receivers=True))
+        miss = max(np.max(np.abs(b_rise - seen_rise)), np.max(np.abs(b_fall - seen_fall)))
         print(f"band {band}: behavioural line off by {miss * 1e12:.2f} ps after {attempt} trims", flush=True)
         fit["miss_s"] = miss
         if miss < FIT_MISS_S:
             break
         if attempt + 1 < FIT_PASSES:
-            fit["stage_rise_s"] = fit["stage_rise_s"] + (rise - b_rise) / 8
-            fit["stage_fall_s"] = fit["stage_fall_s"] + (fall - b_fall) / 8
+            fit["stage_rise_s"] = fit["stage_rise_s"] + (seen_rise - b_rise) / 8
+            fit["stage_fall_s"] = fit["stage_fall_s"] + (seen_fall - b_fall) / 8
     return fit
 
 
@@ -382,9 +437,12 @@ def band_code(wave, vdd, at):
     return bits[0] + 2 * bits[1] + 4 * bits[2]
 
 
-def settling_figures(wave, fref_hz, vdd, band):
+def settling_figures(wave, fref_hz, vdd, band, fit):
     """Cycles from the band choice (run rising) to lock, the band held, harmonic check, and the
-    loop path's power and vctrl over the last cycles."""
+    loop path's power and vctrl over the last cycles.
+
+    The pfd sees fb - refd. The transistor line at the same vctrl gives the same fb - refd with
+    its own receiver skew, so tap 8 - ref at the pin is fb - refd less the transistors' skew."""
     t = wave["time"]
     period = 1.0 / fref_hz
     level = vdd / 2
@@ -395,8 +453,12 @@ def settling_figures(wave, fref_hz, vdd, band):
     ref_edges = ref_edges[ref_edges > run[0]]
     if ref_edges.size < LOCKED_TAIL + 8:
         raise measure.MeasureError(f"only {ref_edges.size} reference edges after run")
-    fb_edges = measure.crossings(t, wave["v(tap8)"], level, "rise")
-    errors = measure.pair_edges(ref_edges, fb_edges, period)
+    refd_edges = measure.crossings(t, wave["v(refd)"], level, "rise")
+    refd_edges = refd_edges[refd_edges > run[0]]
+    fb_edges = measure.crossings(t, wave["v(fb)"], level, "rise")
+    seen = measure.pair_edges(refd_edges, fb_edges, period)
+    vctrl_at = np.interp(refd_edges, t, wave["v(vctrl)"])
+    errors = seen - np.interp(vctrl_at, fit["vctrl"], fit["skew_s"])
     after = np.nonzero(t > run[0])[0]
     bands = sorted(set(band_code(wave, vdd, after).tolist()))
     fig = {"errors": errors, "bands": bands, "settle_cycles": None, "no_lock": None}
@@ -509,7 +571,7 @@ def settling_run(fref_hz, duty, cycles, c):
     spice.run(decks.settling(fit, det, period, duty, vdd, cycles, T_SETTLE_ENABLE_S, start=preset),
               "settling", folder)
     wave = spice.read_wrdata(Path(folder) / "settling.txt")
-    fig = settling_figures(wave, fref_hz, vdd, band)
+    fig = settling_figures(wave, fref_hz, vdd, band, fit)
     fig["preset"] = preset
     return det, band, fit, fig
 
@@ -537,13 +599,13 @@ def run_loop(fref_hz, duty, cycles):
     print(f"spe_ps = {fig['spe_ps']:.2f}")
 
 
-def count_of(wave, fref_hz, vdd, cycles=3):
-    """The co-simulated encoder's count in the last CYCLES reference cycles."""
+def count_of(wave, fref_hz, vdd, first, last):
+    """The co-simulated encoder's count read half a period after reference edges FIRST to LAST-1."""
     t = wave["time"]
     period = 1.0 / fref_hz
     ref_edges = measure.crossings(t, wave["v(ref)"], vdd / 2, "rise")
     counts = []
-    for edge in ref_edges[-cycles - 1:-1]:
+    for edge in ref_edges[first:last]:
         at = np.searchsorted(t, edge + period / 2)
         bits = [int(wave[f"v(code{b})"][at] > vdd / 2) for b in range(7)]
         if not bits[6]:
@@ -552,22 +614,22 @@ def count_of(wave, fref_hz, vdd, cycles=3):
     return counts
 
 
-def transistor_case(name, band, td_en, v_start, fref_hz, duty, fit, c):
-    """One ten-cycle run on transistors; per-cycle rows, its mean error and correction, power."""
+def transistor_case(band, v_start, fref_hz, duty, fit, c):
+    """The ten-cycle run of every block on transistors: per-cycle rows, the detector's count while
+    it runs, and the power once it is off."""
     period = 1.0 / fref_hz
-    top = build_encoder(c["dir"]) if td_en else None
-    spice.run(decks.transistor(name, band, td_en, v_start, period, duty, c["vdd"], TRANSISTOR_CYCLES, top),
-              name, c["dir"])
-    wave = spice.read_wrdata(Path(c["dir"]) / f"{name}.txt")
+    top = build_encoder(c["dir"])
+    spice.run(decks.transistor("transistor", band, TD_CYCLES, v_start, period, duty, c["vdd"],
+                               TRANSISTOR_CYCLES, top), "transistor", c["dir"])
+    wave = spice.read_wrdata(Path(c["dir"]) / "transistor.txt")
     rows = transistor_figures(wave, fref_hz, c["vdd"], fit)
     t = wave["time"]
     ref_edges = measure.crossings(t, wave["v(ref)"], c["vdd"] / 2, "rise")
-    case = {"rows": rows, "error_s": float(np.mean(rows[:, 0])), "correction_s": float(np.mean(rows[:, 2])),
-            "sign_ok": bool(rows[0, 0] * rows[0, 2] < 0),
-            "power_mw": 1e3 * measure.average_power(t, -wave["i(vdd)"], c["vdd"], ref_edges[-5], ref_edges[-1])}
-    if td_en:
-        case["counts"] = count_of(wave, fref_hz, c["vdd"])
-    return case
+    if ref_edges.size < TRANSISTOR_CYCLES:
+        raise measure.MeasureError(f"the transistor run shows {ref_edges.size} reference edges")
+    return {"rows": rows, "sign_ok": bool(rows[0, 0] * rows[0, 2] < 0),
+            "counts": count_of(wave, fref_hz, c["vdd"], 2, TD_CYCLES),
+            "power_mw": 1e3 * measure.average_power(t, -wave["i(vdd)"], c["vdd"], ref_edges[-4], ref_edges[-1])}
 
 
 def build_encoder(folder):
@@ -581,24 +643,17 @@ def build_encoder(folder):
     return out.name
 
 
-def zero_crossing(cases):
-    """Error at which the line through the cases' mean (error, correction) crosses zero correction."""
-    (e1, c1), (e2, c2) = [(case["error_s"], case["correction_s"]) for case in cases]
-    if e1 == e2 or c1 == c2:
-        raise measure.MeasureError("the two transistor cases gave the same mean error or correction")
-    slope = (c2 - c1) / (e2 - e1)
-    if slope >= 0:
-        raise measure.MeasureError("the pump's correction grows with the error: wrong sign")
-    return e1 - c1 / slope
-
-
 def run_two(fref_hz, duty, settling_only):
-    """Settling run, then the two ten-cycle runs on transistors."""
+    """Settling run, the ten-cycle run on transistors, then the step run."""
     c = spice.corner()
     started = time.process_time()
     print(f"loop: {c['name']}, {fref_hz / 1e6:.0f} MHz, duty {duty:.2f}: settling run", flush=True)
     det, band, fit, fig = settling_run(fref_hz, duty, SETTLING_CYCLES, c)
     choice = band_choice_cycles(c["dir"])
+    if "offset_ps" not in fig:
+        print(f"loop: {fig['no_lock']}; lock_cycles, spe_ps, power_mw and step_err_pct are not given")
+        print(f"cpu_min = {(time.process_time() - started + children_cpu_s()) / 60:.1f}")
+        return
     print(f"settling run: band {band}, tap 8 minus reference over its last 16 cycles {fig['offset_ps']:+.1f} ps, "
           f"vctrl {fig['vctrl']:.4f} V, loop path {fig['power_mw']:.2f} mW")
     if fig["no_lock"]:
@@ -611,35 +666,78 @@ def run_two(fref_hz, duty, settling_only):
     if not settling_only:
         vctrl = np.array(fit["vctrl"])
         gain = float(np.interp(fig["vctrl"], vctrl, np.gradient(fit["rise_s"], vctrl)))
-        cases = []
-        # Aim tap 8 the offset away from the pin, past the static error, so that each case's
-        # correction must point back towards the pin. The first case is aimed from the settling
-        # run; the second from the first case's own first error, to the other side of the pin,
-        # because the behavioural line's lock point can be tens of ps off the transistors'.
-        v_start = fig["vctrl"] + (OFFSET_S - fig["offset_ps"] * 1e-12) / gain
-        for name, td_en in (("first", 1), ("second", 0)):
-            aim = OFFSET_S if not cases else -np.sign(cases[0]["rows"][0, 0]) * OFFSET_S
-            if cases:
-                v_start = cases[0]["v_start"] + (aim - cases[0]["rows"][0, 0]) / gain
-            print(f"transistor run, tap 8 aimed {aim * 1e12:+.0f} ps from the pin "
-                  f"(vctrl {v_start:.4f} V), detector {'on' if td_en else 'off'}", flush=True)
-            case = transistor_case(f"transistor_{name}", band, td_en, v_start, fref_hz, duty, fit, c)
-            case["v_start"] = v_start
+
+        # Every block on transistors, tap 8 aimed late past the static error so the correction must
+        # pull it in. It takes 5 CPU-minutes, so it runs where power is judged, at 600 MHz.
+        sign_ok = True
+        if fref_hz == TRANSISTOR_FREF_HZ:
+            v_start = fig["vctrl"] + (OFFSET_S - fig["offset_ps"] * 1e-12) / gain
+            print(f"transistor run, tap 8 aimed {OFFSET_S * 1e12:+.0f} ps from the pin (vctrl {v_start:.4f} V), "
+                  f"detector on for {TD_CYCLES} cycles", flush=True)
+            case = transistor_case(band, v_start, fref_hz, duty, fit, c)
             rows = case["rows"]
+            sign_ok = case["sign_ok"]
             print("  tap 8 - ref (ps):       " + " ".join(f"{e * 1e12:6.1f}" for e in rows[:, 0]))
             print("  correction (ps/cycle):  " + " ".join(f"{x * 1e12:6.2f}" for x in rows[:, 2]))
             print(f"  first cycle {rows[0, 0] * 1e12:+.1f} ps, correction {rows[0, 2] * 1e12:+.2f} ps: "
-                  f"sign {'right' if case['sign_ok'] else 'WRONG'}")
-            if td_en:
-                bands = sorted({band_of_count(n, band_thresholds()) for n in case["counts"]})
-                print(f"  detector count {case['counts']} (band {bands}, run at band {band})")
-            cases.append(case)
-        print(f"power_mw = {cases[1]['power_mw']:.3f}")
-        if all(case["sign_ok"] for case in cases):
-            print(f"spe_ps = {abs(zero_crossing(cases)) * 1e12:.2f}")
+                  f"sign {'right' if sign_ok else 'WRONG'}")
+            bands = sorted({band_of_count(n, band_thresholds()) for n in case["counts"]})
+            print(f"  detector count {case['counts']} (band {bands}, run at band {band})")
+            print(f"power_mw = {case['power_mw']:.3f}")
         else:
-            print("loop: a transistor case corrected the wrong way; spe_ps is not given")
+            print(f"transistor run: made at {TRANSISTOR_FREF_HZ / 1e6:.0f} MHz only, not here")
+
+        # loop path from lock through a reference step
+        v_lock = fig["vctrl"]
+        print(f"step run: {STEP_S * 1e12:.0f} ps reference step after {STEP_LEAD} cycles from vctrl "
+              f"{v_lock:.4f} V, {STEP_CYCLES} cycles", flush=True)
+        errors, settled, predicted, step_err = step_run(fref_hz, duty, band, fit, v_lock, c)
+        shown = range(0, STEP_CYCLES, max(1, STEP_CYCLES // 16))
+        print("  cycle:              " + " ".join(f"{n:6d}" for n in shown))
+        print("  transistors (ps):   " + " ".join(f"{errors[n] * 1e12:6.1f}" for n in shown))
+        print("  model (ps):         " + " ".join(f"{predicted[n] * 1e12:6.1f}" for n in shown))
+        print(f"  settled error over the last {SETTLED_CYCLES} cycles: mean {np.mean(settled) * 1e12:+.2f} ps, "
+              f"{np.min(settled) * 1e12:+.1f} to {np.max(settled) * 1e12:+.1f} ps")
+        if sign_ok:
+            print(f"spe_ps = {np.mean(np.abs(settled)) * 1e12:.2f}")
+        else:
+            print("loop: the transistor run corrected the wrong way; spe_ps is not given")
+        print(f"step_err_pct = {step_err:.1f}")
     print(f"cpu_min = {(time.process_time() - started + children_cpu_s()) / 60:.1f}")
+
+
+def step_run(fref_hz, duty, band, fit, v_lock, c):
+    """The loop path on transistors, line included, from lock through a reference step, against
+    the phase model built from the same corner's block runs. Returns (transistor errors, model
+    errors) at the pin from the step on, the settled errors of its last cycles, and step_err_pct."""
+    period = 1.0 / fref_hz
+    vdd, folder = c["vdd"], Path(c["dir"])
+    spice.run(decks.step(band, v_lock, period, duty, vdd, STEP_LEAD, STEP_CYCLES, STEP_S), "step", folder)
+    wave = spice.read_wrdata(folder / "step.txt")
+    t = wave["time"]
+    ref_edges = measure.crossings(t, wave["v(ref)"], vdd / 2, "rise")
+    if ref_edges.size < STEP_LEAD + STEP_CYCLES:
+        raise measure.MeasureError(f"the step run shows {ref_edges.size} reference edges")
+    fb_edges = measure.crossings(t, wave["v(tap8)"], vdd / 2, "rise")
+    errors = measure.pair_edges(ref_edges, fb_edges, period)[STEP_LEAD:STEP_LEAD + STEP_CYCLES]
+    settled = errors[-SETTLED_CYCLES:]
+    if np.any(np.isnan(errors)):
+        raise measure.MeasureError("tap 8 lost the reference in the step run")
+
+    # the model from the block runs: pump charge, the vctrl node, and the line as the pfd sees it
+    shares = (v_lock / vdd,)
+    node_rows, ladder = blocks.measure_vctrl_node(vdd, folder, shares)
+    node = blocks.NodeFit(node_rows)
+    pump = blocks.PumpFit(blocks.measure_pump(vdd, ladder["preset"], folder, shares))
+    seen = np.array(fit["rise_s"]) + np.array(fit["skew_s"])
+    skew = float(np.interp(v_lock, fit["vctrl"], fit["skew_s"]))
+    # the model starts four cycles before the step where the transistors were, lock or not
+    before = measure.pair_edges(ref_edges, fb_edges, period)[STEP_LEAD - 4] + skew
+    predicted = phase.phase_step(lambda v: float(np.interp(v, fit["vctrl"], seen)),
+                                 lambda e: pump(e, v_lock), node(v_lock), period, v_lock, STEP_S,
+                                 STEP_CYCLES, start_error_s=before) - skew
+    largest = float(np.max(np.abs(errors[1:])))
+    return errors, settled, predicted, 100 * float(np.max(np.abs(predicted - errors))) / largest
 
 
 def children_cpu_s():

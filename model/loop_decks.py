@@ -20,6 +20,8 @@ BH_INPUT_WIDTH = 0.25
 STEPS_BEHAVIOURAL = 100
 # steps a cycle of the ten-cycle runs on transistors
 STEPS_TRANSISTOR = 100
+# steps a cycle of the step run
+STEPS_STEP = 50
 
 # controller vectors, most significant bit first (d_cosim order), as rtl/flaquad_ctrl_cosim.sv maps them
 CTRL_IN = [f"q{i}" for i in range(63, -1, -1)] + ["qsign", "harm", "late", "early", "lo", "hi", "rst_n", "clk8"]
@@ -40,11 +42,13 @@ xtp3 t3 ph270 VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1 m=1
 xtn3 t3 ph270 VSS VSS sg13_lv_nmos w=1.35u l=0.13u ng=1 m=1"""
 
 
-def reference(period, duty, vdd, delay=0.2e-9, step_at=None, step_s=0.0, cycles=None):
+def reference(period, duty, vdd, delay=0.2e-9, step_at=None, step_s=0.0, cycles=None, held=False):
     """The reference source and the pin's stated driver. With STEP_AT, every edge from that
-    cycle on is STEP_S later (a PWL list of CYCLES cycles)."""
+    cycle on is STEP_S later (a PWL list of CYCLES cycles); with HELD, the source stays low."""
     high = duty * period - EDGE_S
-    if step_at is None:
+    if held:
+        source = "vsrc src 0 0"
+    elif step_at is None:
         source = f"vsrc src 0 pulse(0 {vdd} {delay:.5g} {EDGE_S} {EDGE_S} {high:.5g} {period:.5g})"
     else:
         points = ["0 0"]
@@ -108,7 +112,7 @@ def line_fit(band, points, period, duty, vdd, hold):
         start = t0 + k * hold * period
         pwl += [f"{start:.5e} {vc:.4f}", f"{start + hold * period - 20e-12:.5e} {vc:.4f}"]
     t_stop = t0 + len(points) * hold * period
-    saved = "v(ref) v(tap3) v(tap5) v(tap8)"
+    saved = "v(ref) v(tap3) v(tap5) v(tap8) v(refd) v(fb)"
     return f"""line at band {band}, vctrl stepped
 {spice.includes(["dline.sp"])}
 
@@ -169,14 +173,16 @@ def behavioural_line(fit, vdd):
 
 
 def line_check(fit, points, period, duty, vdd, hold, run_line=True):
-    """The behavioural line alone, stepped as in line_fit, to compare its delays."""
+    """The behavioural line with the pfd's receivers and the settling run's pin load, stepped as
+    in line_fit, to compare its delays."""
+    band = fit["band"]
     t0 = 0.2e-9
     pwl = []
     for k, vc in enumerate(points):
         start = t0 + k * hold * period
         pwl += [f"{start:.5e} {vc:.4f}", f"{start + hold * period - 20e-12:.5e} {vc:.4f}"]
     t_stop = t0 + len(points) * hold * period
-    saved = "v(ref) v(tap1) v(tap3) v(tap5) v(tap8)"
+    saved = "v(ref) v(tap1) v(tap3) v(tap5) v(tap8) v(refd) v(fb)"
     return f"""behavioural line check
 {spice.includes()}
 
@@ -184,8 +190,13 @@ vdd VDD 0 {vdd}
 vss VSS 0 0
 vrl run_line 0 {vdd}
 vctrl vctrl 0 pwl({" ".join(pwl)})
+{chr(10).join(f"vb{i} b{i}_o 0 {vdd * ((band >> i) & 1)}" for i in range(3))}
 {reference(period, duty, vdd)}
-cref ref 0 40f
+xctl VDD VSS vctrl vn vp dl_ctrl
+{BIAS_LOADS}
+{PIN_LOAD}
+xrefd VDD VSS ref refd ref_pfd
+xfb VDD VSS tap8 fb ref_pfd
 {behavioural_line(fit, vdd)}
 
 .control
@@ -250,6 +261,15 @@ BIAS_LOADS = """xwvn vn VSS cparasitic C=330f
 xwvp vp VSS cparasitic C=600f"""
 
 
+PIN_LOAD = """* the pin's load: stage 1 as transistors (its output loaded like a tap), the pin dummy and wire
+xs1 VDD VSS ref run_line s1 vn vp b0_o b1_o b2_o dl_stage
+xws1 s1 VSS cparasitic C=30f
+xrp ra ref VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+xrn ra ref VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+xwra ra VSS cparasitic C=2f
+xwr ref VSS cparasitic C=15f"""
+
+
 def settling(fit, det, period, duty, vdd, cycles, t_enable, ctrl_delay_s=1e-9, start=None):
     """Loop path on transistors around the behavioural line and divider, from the band choice:
     the controller (bench/cosim/ctrl_at_band.sv) takes its band on the enable edge.
@@ -259,7 +279,7 @@ def settling(fit, det, period, duty, vdd, cycles, t_enable, ctrl_delay_s=1e-9, s
     """
     preset_run = start is None
     t_stop = t_enable + cycles * period
-    saved = ["v(ref)", "v(tap3)", "v(tap8)", "v(vctrl)", "v(rst_n)", "v(run_o)", "v(preset_o)",
+    saved = ["v(ref)", "v(tap3)", "v(tap8)", "v(refd)", "v(fb)", "v(vctrl)", "v(rst_n)", "v(run_o)", "v(preset_o)",
              "v(b0_o)", "v(b1_o)", "v(b2_o)", "v(lock_a)", "v(hi)", "v(lo)", "v(harm)", "v(clk8)", "i(vdd)"]
     return f"""settling run, {1e-6 / period:.0f} MHz, duty {duty:.2f}
 {spice.includes(["railc.sp"])}
@@ -267,10 +287,10 @@ def settling(fit, det, period, duty, vdd, cycles, t_enable, ctrl_delay_s=1e-9, s
 
 * The whole loop path has no operating point that ngspice finds. A preset run starts it from zero
 * with the supply up and the rail ladder and vctrl at their divider values, and lets bias and the
-* preset settle with the line stopped; the settling run starts from where that one ended.
+* preset settle with the reference held low; the settling run starts from where that one ended.
 vdd VDD 0 {vdd}
 vss VSS 0 0
-{reference(period, duty, vdd, delay=2e-9)}
+{reference(period, duty, vdd, delay=2e-9, held=preset_run)}
 
 * converter enable, on which the controller takes its band
 ven rst_src 0 {"0" if preset_run else f"pwl(0 0 {t_enable} 0 {t_enable + 100e-12} {vdd})"}
@@ -292,13 +312,7 @@ xclkb clk8b clk8 VDD VSS sg13g2_inv_1
 xrail VDD VSS vctrl clk8b hi lo vpre railc
 xlock VDD VSS ref tap3 tap5 tap8 early late harm lockdet
 
-* the pin's load: stage 1 as transistors (its output loaded like a tap), the pin dummy and wire
-xs1 VDD VSS ref run_line s1 vn vp b0_o b1_o b2_o dl_stage
-xws1 s1 VSS cparasitic C=30f
-xrp ra ref VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
-xrn ra ref VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-xwra ra VSS cparasitic C=2f
-xwr ref VSS cparasitic C=15f
+{PIN_LOAD}
 
 {behavioural_line(fit, vdd)}
 
@@ -331,21 +345,23 @@ def core_ports(q_names):
            "vctrl", "tap3", "tap8", "refd"])
 
 
-def static_controls(band, td_en, vdd, t_run):
+def static_controls(band, vdd, t_run, t_td_off):
     """The controller's outputs as it holds them in lock (trims at mid-scale), through kit
-    buffers; run rises at T_RUN, as on a clk8 edge."""
-    held = {"bias_en": 1, "preset": 0, "td_en": td_en, "sel0": 0, "sel1": 0, "chop": 0,
+    buffers; run rises at T_RUN, as on a clk8 edge, and td_en falls at T_TD_OFF."""
+    held = {"bias_en": 1, "preset": 0, "sel0": 0, "sel1": 0, "chop": 0,
             "b0": band & 1, "b1": (band >> 1) & 1, "b2": (band >> 2) & 1}
     held.update({f"t{p}_{b}": int(b == 5) for p in range(4) for b in range(6)})
     lines = [f"v{name} {name}_a 0 {vdd * level}" for name, level in held.items()]
     lines.append(f"vrun run_a 0 pwl(0 0 {t_run:.5g} 0 {t_run + 50e-12:.5g} {vdd})")
-    lines += [f"xb_{name} {name}_o {name}_a VDD VSS sg13g2_buf_2" for name in list(held) + ["run"]]
+    lines.append(f"vtd_en td_en_a 0 pwl(0 {vdd} {t_td_off:.5g} {vdd} {t_td_off + 50e-12:.5g} 0)")
+    lines += [f"xb_{name} {name}_o {name}_a VDD VSS sg13g2_buf_2" for name in list(held) + ["run", "td_en"]]
     return "\n".join(lines)
 
 
-def transistor(name, band, td_en, v_start, period, duty, vdd, cycles, count_top=None):
+def transistor(name, band, td_cycles, v_start, period, duty, vdd, cycles, count_top):
     """Every block on transistors, started in lock: vctrl at V_START, run rising before the first
-    reference edge. With COUNT_TOP, the encoder is co-simulated on the detector's word."""
+    reference edge, the detector on for the first TD_CYCLES, and the encoder co-simulated on its
+    word (COUNT_TOP)."""
     q = [f"q{i}" for i in range(TAPS)]
     t_stop = 0.2e-9 + cycles * period
     saved = ["v(ref)", "v(tap8)", "v(vctrl)", "v(refd)", "i(vdd)"]
@@ -363,7 +379,7 @@ def transistor(name, band, td_en, v_start, period, duty, vdd, cycles, count_top=
             f".model bridge_out dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)",
         ] + [f"c{n} {n} 0 1f" for n in code])
         saved += [f"v({n})" for n in code]
-    return f"""transistor run, band {band}, detector {'on' if td_en else 'off'}
+    return f"""transistor run, band {band}, detector on for {td_cycles} cycles
 {spice.includes(["dline.sp", "td.sp", "railc.sp", "qed.sp", "flaquad_core.sp"])}
 .include {STDCELLS}
 
@@ -373,7 +389,7 @@ vss VSS 0 0
 vrst rst_n 0 {vdd}
 
 * controller outputs held as in lock
-{static_controls(band, td_en, vdd, t_run=0.2e-9 + 0.6 * period)}
+{static_controls(band, vdd, t_run=0.2e-9 + 0.6 * period, t_td_off=0.2e-9 + (td_cycles + 0.6) * period)}
 
 xcore {core_ports(q)} flaquad_core
 {chr(10).join(f"xload{p} out{p} VSS cap_cmim w=10u l=10u" for p in (0, 90, 180, 270))}
@@ -424,3 +440,55 @@ def settling_control(period, t_stop, saved):
 tran {period / STEPS_BEHAVIOURAL:.4g} {t_stop:.5g} uic
 rusage time
 wrdata settling.txt {" ".join(saved)}"""
+
+
+def step(band, v_start, period, duty, vdd, lead, cycles, step_s):
+    """The loop path on transistors, line included, started near lock at V_START with static
+    controls; the reference moves STEP_S later from cycle LEAD on."""
+    total = lead + cycles + 1
+    t_stop = 0.2e-9 + total * period
+    saved = ["v(ref)", "v(tap8)", "v(vctrl)", "v(refd)", "v(fb)"]
+    held = {"bias_en": 1, "preset": 0, "b0": band & 1, "b1": (band >> 1) & 1, "b2": (band >> 2) & 1}
+    controls = [f"v{name} {name}_a 0 {vdd * level}" for name, level in held.items()]
+    controls.append(f"vrun run_a 0 pwl(0 0 {0.2e-9 + 0.6 * period:.5g} 0 {0.2e-9 + 0.6 * period + 50e-12:.5g} {vdd})")
+    controls += [f"xb_{name} {name}_o {name}_a VDD VSS sg13g2_buf_2" for name in list(held) + ["run"]]
+    return f"""step run, band {band}, {step_s * 1e12:.0f} ps reference step
+{spice.includes(["dline.sp", "railc.sp"])}
+.include {STDCELLS}
+
+vdd VDD 0 {vdd}
+vss VSS 0 0
+{reference(period, duty, vdd, step_at=lead, step_s=step_s, cycles=total)}
+vrst rst_n 0 {vdd}
+
+* controller outputs held as in lock
+{chr(10).join(controls)}
+
+* loop path on transistors
+xbias VDD VSS bias_en_o ibcp ibamp bias
+xcamp ibamp VSS cparasitic C=2f
+xrefin VDD VSS ref ref_i ref_in
+xline VDD VSS ref run_o vctrl b0_o b1_o b2_o en_pfd refd fb tap3 tap5 tap8 ph0 ph90 ph180 ph270 dline
+xpfd VDD VSS refd fb en_pfd up upb dn dnb pfd
+xcp VDD VSS up upb dn dnb ibcp preset_o vpre vctrl cp
+xclkb clk8b clk8 VDD VSS sg13g2_inv_1
+xrail VDD VSS vctrl clk8b hi lo vpre railc
+xlock VDD VSS ref tap3 tap5 tap8 early late harm lockdet
+{TAP_LOADS}
+xdiv VDD VSS ref_i rst_n clk8 div8
+cclk8 clk8 0 5f
+
+* vctrl where the run starts; the rest from the operating point, run low
+.ic v(vctrl)={v_start:.5f}
+.option klu
+.control
+set xtrtol=7
+set wr_singlescale
+set wr_vecnames
+save {" ".join(saved)}
+tran {period / STEPS_STEP:.4g} {t_stop:.5g}
+rusage time
+wrdata step.txt {" ".join(saved)}
+.endc
+.end
+"""

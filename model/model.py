@@ -219,7 +219,7 @@ def pump_schedule():
     return refs, errors
 
 
-def pump_deck(vdd, vpre):
+def pump_deck(vdd, vpre, shares=PUMP_SHARES):
     refs, errors = pump_schedule()
     fbs = [r + e for r, e in zip(refs, errors)]
     stop = refs[-1] + PUMP_PERIOD_S
@@ -235,7 +235,7 @@ def pump_deck(vdd, vpre):
         f"vfb f0 0 pwl({clock_pwl(fbs, PUMP_PERIOD_S, vdd)})",
     ]
     currents = []
-    for k, share in enumerate(PUMP_SHARES):
+    for k, share in enumerate(shares):
         lines += [
             f"rr{k} r0 r{k}1 50", f"xkr{k} vdd r{k}1 ar{k} kinv",
             f"rf{k} f0 f{k}1 50", f"xkf{k} vdd f{k}1 af{k} kinv",
@@ -271,14 +271,14 @@ def cycle_charges(t, current, refs, period):
     return np.array(charges)
 
 
-def measure_pump(vdd, vpre, folder):
-    """{vctrl: (errors_s, charges_c)} at each held vctrl, zero error first. Each error's charge
-    takes in the cycle after it, less one zero-error charge."""
-    spice.run(pump_deck(vdd, vpre), "model_pump")
+def measure_pump(vdd, vpre, folder, shares=PUMP_SHARES):
+    """{vctrl: (errors_s, charges_c)} at each held vctrl (SHARES of the supply), zero error first.
+    Each error's charge takes in the cycle after it, less one zero-error charge."""
+    spice.run(pump_deck(vdd, vpre, shares), "model_pump")
     wave = spice.read_wrdata(folder / "model_pump.dat")
     refs, _ = pump_schedule()
     result = {}
-    for k, share in enumerate(PUMP_SHARES):
+    for k, share in enumerate(shares):
         charges = cycle_charges(wave["time"], wave[f"i(vh{k})"], refs, PUMP_PERIOD_S)
         zero = float(np.mean(charges[1:PUMP_WARMUP]))
         pairs = charges[PUMP_WARMUP:].reshape(-1, 2)
@@ -358,12 +358,12 @@ def read_ladder(path):
     return found
 
 
-def measure_vctrl_node(vdd, folder):
-    """[(vctrl, capacitance_f, preset_conductance_s)] at the pump's points, and the ladder."""
-    spice.run(vctrl_deck(vdd, PUMP_SHARES), "model_vctrl")
+def measure_vctrl_node(vdd, folder, shares=PUMP_SHARES):
+    """[(vctrl, capacitance_f, preset_conductance_s)] at SHARES of the supply, and the ladder."""
+    spice.run(vctrl_deck(vdd, shares), "model_vctrl")
     rows = []
     omega = 2 * np.pi * 1e6
-    for k, share in enumerate(PUMP_SHARES):
+    for k, share in enumerate(shares):
         _, imag_off = read_admittance(folder / f"model_vctrl_{k}_0.txt")
         real_on, _ = read_admittance(folder / f"model_vctrl_{k}_1.txt")
         rows.append((share * vdd, imag_off / omega, real_on))

@@ -511,12 +511,14 @@ def loop_gain(delay_of_v, charge_of_error, c_f, v, error_s, span_s=5e-12):
     return -slope_d * slope_q / c_f
 
 
-def phase_step(delay_of_v, charge_of_error, c_f, period_s, v_start, step_s, cycles):
+def phase_step(delay_of_v, charge_of_error, c_f, period_s, v_start, step_s, cycles, start_error_s=None):
     """Tap 8 minus reference (s) at reference cycles 0 to CYCLES-1, for a loop held in lock at
     vctrl = V_START whose reference moves later by STEP_S at cycle 0.
 
     In lock the error sits where the pump's net charge is zero, so the line's delay curve is moved
-    by the small gap between delay_of_v(v_start) and that lock point; a larger gap is an error."""
+    by the small gap between delay_of_v(v_start) and that lock point; a larger gap is an error.
+    With START_ERROR_S the loop starts four cycles before the step at the vctrl that gives that
+    error instead, as a measured loop may not have settled yet."""
     if not callable(delay_of_v) or not callable(charge_of_error):
         raise PhaseError("delay_of_v and charge_of_error must be functions")
     c_f = _finite("c_f", c_f, positive=True)
@@ -537,10 +539,15 @@ def phase_step(delay_of_v, charge_of_error, c_f, period_s, v_start, step_s, cycl
     if not math.isfinite(k) or k <= 0:
         raise PhaseError(f"loop gain {k:.3g} at v_start: a late tap 8 does not speed the line up")
 
-    # settle a few cycles in lock before the step
+    # settle a few cycles before the step, from lock or from the given error
     lead = 4
+    v_first = v_start
+    if start_error_s is not None:
+        span = 1e-3
+        slope = (delay_of_v(v_start + span) - delay_of_v(v_start - span)) / (2 * span)
+        v_first = v_start + (_finite("start_error_s", start_error_s) - e_lock) / slope
     loop = Loop(lambda v, band: delay_of_v(v) - gap, lambda e, v: charge_of_error(e), lambda v: c_f,
-                period_s, v_start)
+                period_s, v_first)
     loop.run_line = True
     refs = []
     for n in range(-lead, cycles + 1):

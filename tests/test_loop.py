@@ -130,23 +130,6 @@ def test_shipped_table_is_read_from_the_controller():
     assert len(table) == 7 and table == sorted(table)
 
 
-def test_zero_crossing_of_two_cases():
-    late = {"error_s": 20e-12, "correction_s": -3e-12}
-    early = {"error_s": -10e-12, "correction_s": 1.5e-12}
-    # correction = -0.15 * (error - 0)
-    assert loop.zero_crossing([late, early]) == pytest.approx(0.0, abs=1e-15)
-    assert loop.zero_crossing([early, late]) == pytest.approx(0.0, abs=1e-15)
-    shifted = [dict(late, correction_s=-1.5e-12), dict(early, correction_s=3e-12)]
-    assert loop.zero_crossing(shifted) == pytest.approx(10e-12, abs=1e-15)
-
-
-def test_zero_crossing_refuses_a_pump_of_the_wrong_sign():
-    late = {"error_s": 20e-12, "correction_s": 3e-12}
-    early = {"error_s": -10e-12, "correction_s": -1.5e-12}
-    with pytest.raises(measure.MeasureError):
-        loop.zero_crossing([late, early])
-
-
 def test_transistor_rows_give_the_correction_of_a_known_pump():
     # tap 8 late by 20 ps, then each cycle vctrl rises by 1 mV; the line loses 5 ps per mV
     cycles = 8

@@ -305,3 +305,12 @@ def test_harmonic_sample_from_taps_3_and_5(periods, harm):
     t = 6 * PERIOD
     loop.advance(t)
     assert (loop.tap_high(3, t) and not loop.tap_high(5, t)) == harm
+
+
+def test_phase_step_from_a_measured_error_settles_to_the_same_lock():
+    # k is 0.057 a cycle, so 200 cycles leave none of the 20 ps start
+    locked = phase.phase_step(linear_delay, linear_charge, C_NODE, PERIOD, V_LOCK, 100e-12, 200)
+    late = phase.phase_step(linear_delay, linear_charge, C_NODE, PERIOD, V_LOCK, 100e-12, 200,
+                            start_error_s=20e-12)
+    assert late[0] > locked[0]
+    assert late[-1] == pytest.approx(locked[-1], abs=0.2e-12)
