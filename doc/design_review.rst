@@ -213,9 +213,9 @@ by short runs of single blocks. Rows R26 to R32 come from later readings of the 
      - high
      - Two-run form in CI, every CI bench within 20 CPU-minutes, the run from enable as
        ``make startup``.
-     - The two-run form is built on a side branch and was run by hand at every corner and
-       frequency (``doc/failures.md``, Loop); CI still runs the whole loop from enable (pending).
-       The README records the CPU time of each bench.
+     - The ``loop`` bench is the two-run form with its step run, every corner and both
+       frequencies; the run from enable is ``make startup``. The README records the CPU time of
+       each bench.
    * - R24
      - The stock flow's reader rejects a function ``return``.
      - medium
@@ -236,24 +236,30 @@ by short runs of single blocks. Rows R26 to R32 come from later readings of the 
      - spe_ps from a run with a behavioural line can't see edge, receiver or loading errors.
      - high
      - spe_ps from the transistor run.
-     - The ``loop`` bench is all transistors today. The two-run study takes spe_ps from the
-       transistor runs (not in CI yet, pending).
+     - spe_ps comes from the step run: the loop path on transistors, line, receivers,
+       combiners and tap loads included, over its last 16 cycles. The settling run's
+       behavioural line is fitted behind the pfd's receivers, so its lock point agrees with
+       the transistors' (``doc/failures.md``, Loop).
    * - R28
      - A settling run with only the line and div8 behavioural does not fit CI.
      - high
      - The settling run starts at the band choice with td off.
-     - Built on a side branch, 14.6 to 18.8 CPU-minutes with both transistor runs (pending).
+     - ``loop`` bench: the settling run starts at the band choice from a preset run, td off
+       and the detector's word held, 70 cycles.
    * - R29
      - step_err_pct as a share of the step can't fail.
      - high
      - Share of the transistor run's largest error after the first cycle.
-     - The model's ``phase_step`` is built; the step run on transistors is not (pending).
+     - ``loop`` bench step run: 100 ps step, 40 cycles after it (80 would not fit the bench's
+       20 CPU-minutes), against ``phase_step`` started from the transistors' own error four
+       cycles before the step. The row misses (pending).
    * - R30
      - The ten-cycle run starts from the fitted line's vctrl and with td off.
      - medium
      - Offsets from the transistor line bench, signs against the first cycle's error.
-     - Built on a side branch: cases aimed 40 ps either side of the pin, the second from the
-       first's measured error, detector on in the first (pending).
+     - ``loop`` bench at 600 MHz: one run of every block aimed 40 ps late from the settling
+       run's offset and the line's delay gain, the sign judged on its first cycle, the detector
+       on from cycle 6 for its count, power before that.
    * - R31
      - An edge range at the pin does not make its edge match a restored tap's.
      - high

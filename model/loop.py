@@ -32,7 +32,7 @@ RTL = ["flaquad_ctrl_cosim.sv", "flaquad_ctrl.sv", "flaquad_sync.sv", "flaquad_v
 LOCK_WINDOW_S = 40e-12
 WINDOW = (0.45, 0.62)
 # the detector run holds one and a half clk8 periods at 300 MHz, for both of div8's edges
-DETECTOR_S = 40e-9
+DETECTOR_S = 15e-9
 FIT_POINTS = 7
 FIT_HOLD = 4
 FIT_SKIP = 2
@@ -45,10 +45,12 @@ T_ENABLE_S = 5e-9
 # settling run: bias and the preset settle from zero before the enable
 T_SETTLE_ENABLE_S = 2e-9
 PRESET_S = 120e-9
-SETTLING_CYCLES = 70
+SETTLING_CYCLES = 85
 TRANSISTOR_CYCLES = 10
-# the detector runs for the first cycles of the transistor run, and power is read after
-TD_CYCLES = 5
+# Power is read with the detector off, over cycles 3 to 6 of the transistor run; the detector
+# comes on before cycle 6 and its count is read in the last two cycles. Once off, the detector's
+# supply current takes more than three cycles to die away, so it starts off.
+TD_FROM = 6
 # the run of every block on transistors is made at this frequency only
 TRANSISTOR_FREF_HZ = 600e6
 STEP_S = 100e-12
@@ -615,11 +617,11 @@ def count_of(wave, fref_hz, vdd, first, last):
 
 
 def transistor_case(band, v_start, fref_hz, duty, fit, c):
-    """The ten-cycle run of every block on transistors: per-cycle rows, the detector's count while
-    it runs, and the power once it is off."""
+    """The ten-cycle run of every block on transistors: per-cycle rows, the power before the
+    detector comes on, and its count after."""
     period = 1.0 / fref_hz
     top = build_encoder(c["dir"])
-    spice.run(decks.transistor("transistor", band, TD_CYCLES, v_start, period, duty, c["vdd"],
+    spice.run(decks.transistor("transistor", band, TD_FROM, v_start, period, duty, c["vdd"],
                                TRANSISTOR_CYCLES, top), "transistor", c["dir"])
     wave = spice.read_wrdata(Path(c["dir"]) / "transistor.txt")
     rows = transistor_figures(wave, fref_hz, c["vdd"], fit)
@@ -628,8 +630,8 @@ def transistor_case(band, v_start, fref_hz, duty, fit, c):
     if ref_edges.size < TRANSISTOR_CYCLES:
         raise measure.MeasureError(f"the transistor run shows {ref_edges.size} reference edges")
     return {"rows": rows, "sign_ok": bool(rows[0, 0] * rows[0, 2] < 0),
-            "counts": count_of(wave, fref_hz, c["vdd"], 2, TD_CYCLES),
-            "power_mw": 1e3 * measure.average_power(t, -wave["i(vdd)"], c["vdd"], ref_edges[-4], ref_edges[-1])}
+            "counts": count_of(wave, fref_hz, c["vdd"], TRANSISTOR_CYCLES - 2, TRANSISTOR_CYCLES),
+            "power_mw": 1e3 * measure.average_power(t, -wave["i(vdd)"], c["vdd"], ref_edges[3], ref_edges[TD_FROM])}
 
 
 def build_encoder(folder):
@@ -673,7 +675,7 @@ def run_two(fref_hz, duty, settling_only):
         if fref_hz == TRANSISTOR_FREF_HZ:
             v_start = fig["vctrl"] + (OFFSET_S - fig["offset_ps"] * 1e-12) / gain
             print(f"transistor run, tap 8 aimed {OFFSET_S * 1e12:+.0f} ps from the pin (vctrl {v_start:.4f} V), "
-                  f"detector on for {TD_CYCLES} cycles", flush=True)
+                  f"detector on from cycle {TD_FROM}", flush=True)
             case = transistor_case(band, v_start, fref_hz, duty, fit, c)
             rows = case["rows"]
             sign_ok = case["sign_ok"]

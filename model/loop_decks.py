@@ -345,22 +345,22 @@ def core_ports(q_names):
            "vctrl", "tap3", "tap8", "refd"])
 
 
-def static_controls(band, vdd, t_run, t_td_off):
+def static_controls(band, vdd, t_run, t_td_on):
     """The controller's outputs as it holds them in lock (trims at mid-scale), through kit
-    buffers; run rises at T_RUN, as on a clk8 edge, and td_en falls at T_TD_OFF."""
+    buffers; run rises at T_RUN, as on a clk8 edge, and td_en rises at T_TD_ON."""
     held = {"bias_en": 1, "preset": 0, "sel0": 0, "sel1": 0, "chop": 0,
             "b0": band & 1, "b1": (band >> 1) & 1, "b2": (band >> 2) & 1}
     held.update({f"t{p}_{b}": int(b == 5) for p in range(4) for b in range(6)})
     lines = [f"v{name} {name}_a 0 {vdd * level}" for name, level in held.items()]
     lines.append(f"vrun run_a 0 pwl(0 0 {t_run:.5g} 0 {t_run + 50e-12:.5g} {vdd})")
-    lines.append(f"vtd_en td_en_a 0 pwl(0 {vdd} {t_td_off:.5g} {vdd} {t_td_off + 50e-12:.5g} 0)")
+    lines.append(f"vtd_en td_en_a 0 pwl(0 0 {t_td_on:.5g} 0 {t_td_on + 50e-12:.5g} {vdd})")
     lines += [f"xb_{name} {name}_o {name}_a VDD VSS sg13g2_buf_2" for name in list(held) + ["run", "td_en"]]
     return "\n".join(lines)
 
 
-def transistor(name, band, td_cycles, v_start, period, duty, vdd, cycles, count_top):
+def transistor(name, band, td_from, v_start, period, duty, vdd, cycles, count_top):
     """Every block on transistors, started in lock: vctrl at V_START, run rising before the first
-    reference edge, the detector on for the first TD_CYCLES, and the encoder co-simulated on its
+    reference edge, the detector off until cycle TD_FROM, and the encoder co-simulated on its
     word (COUNT_TOP)."""
     q = [f"q{i}" for i in range(TAPS)]
     t_stop = 0.2e-9 + cycles * period
@@ -379,7 +379,7 @@ def transistor(name, band, td_cycles, v_start, period, duty, vdd, cycles, count_
             f".model bridge_out dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)",
         ] + [f"c{n} {n} 0 1f" for n in code])
         saved += [f"v({n})" for n in code]
-    return f"""transistor run, band {band}, detector on for {td_cycles} cycles
+    return f"""transistor run, band {band}, detector on from cycle {td_from}
 {spice.includes(["dline.sp", "td.sp", "railc.sp", "qed.sp", "flaquad_core.sp"])}
 .include {STDCELLS}
 
@@ -389,7 +389,7 @@ vss VSS 0 0
 vrst rst_n 0 {vdd}
 
 * controller outputs held as in lock
-{static_controls(band, vdd, t_run=0.2e-9 + 0.6 * period, t_td_off=0.2e-9 + (td_cycles + 0.6) * period)}
+{static_controls(band, vdd, t_run=0.2e-9 + 0.6 * period, t_td_on=0.2e-9 + (td_from - 0.4) * period)}
 
 xcore {core_ports(q)} flaquad_core
 {chr(10).join(f"xload{p} out{p} VSS cap_cmim w=10u l=10u" for p in (0, 90, 180, 270))}

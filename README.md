@@ -33,10 +33,16 @@ tt (27 °C, 1.20 V), slow (ss, 125 °C, 1.14 V, passives worst) and fast (ff, �
 passives best). Open items stand on the pending list (`signoff/pending`), which CI prints. With
 every miss on that list a run ends `SIGNOFF OPEN`, which is not a sign-off.
 
-The loop runs are the whole transistor deck with the controller co-simulated in Icarus, from
-enable through measurement, band choice and settling, for 190 reference cycles (30.7 to 58.5
-CPU-minutes a run). The two-run form that would bring each loop run under 20 CPU-minutes was built
-on a side branch and run by hand at every corner (`doc/failures.md`, Loop), and is not in CI yet.
+The loop bench makes up to three runs at each corner and frequency. The settling run starts at the band
+choice that the detector's count gives, with the line and div8 behavioural (fitted to the transistor
+line behind the pfd's receivers) and the rest of the loop path on transistors, and gives the lock
+count from enable (116 cycles to the band choice, from the logic bench, plus its own). The step run
+is the loop path on transistors, line included, started near lock: a 100 ps reference step, then 40
+cycles. Its last 16 cycles give the static phase error, and its response is compared with the phase
+model's. At 600 MHz one ten-cycle run of every block on transistors gives the power and checks the
+detector's count and the sign of the first correction. The whole transistor run from enable is
+`make startup`.
+
 The model rows are model figures fitted to schematic block runs at the same corner.
 
 The plots come from the line bench at tt (tuning curves of every band) and the loop run at tt,
@@ -146,7 +152,8 @@ missing, and `.ci/run` also installs the Debian packages it uses.
 
 | command | what it does |
 |---|---|
-| `make` | netlists the xschem leaves, runs the line bench and the loop at 300 and 600 MHz at the typical corner (about 110 CPU-minutes) and draws the plots into `doc/` |
+| `make` | netlists the xschem leaves, runs the line bench and the loop at 300 and 600 MHz at the typical corner (about 40 CPU-minutes) and draws the plots into `doc/` |
+| `make startup` | runs the whole transistor loop from enable (190 cycles, 30 to 60 CPU-minutes a run) at three corners and both frequencies, one run a core, and prints each run's figures, failures too |
 | `make test` | netlists, runs the unit tests (`pytest`) and then `signoff run` on every configuration in `signoff/` (this is what `.ci/run` calls) |
 
 A single bench at one corner runs with `signoff sim signoff/flaquad.toml BENCH --corner tt`.

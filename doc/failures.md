@@ -208,39 +208,67 @@ gmin and source stepping. The loop run now starts from zero with `uic` and ramps
 truncation tolerance to 1 for XSPICE devices. Setting `xtrtol` back to 7 and saving only the measured
 vectors brought it to about 6 s a cycle.
 
-**Two-run loop check (side branch, not in CI).** The settling run and the ten-cycle transistor
-runs were built and run by hand at each corner and frequency. Five things went wrong.
+**Two-run loop check.** The settling run and the ten-cycle transistor runs were first built on a
+side branch and run by hand at each corner and frequency. Five things went wrong there.
 
 - Each behavioural stage was a slew-limited follower whose current the input's crossing of half
   supply switched on. At 50 steps a cycle the fitted line missed the transistor line by up to 40 ps
   from edge to edge, because the trapezoidal rule placed each ramp's start anywhere inside a step
   and the node's 10 fF charge sat below ngspice's charge tolerance, so no step was refused. A 1 pF
   node and a current that turns on over the whole input edge brought the miss under 4 ps at 100
-  steps a cycle.
+  steps a cycle. At 50 steps a cycle the fit still misses by 10 to 12 ps and does not converge
+  (tt, 600 MHz), so the behavioural runs stay at 100.
 - The loop path (448 transistors, 158 of them in railc) has no operating point that ngspice finds,
   and a start from zero with `.ic` on vctrl lost 90 mV at once, because every kit MOSFET's inner
   gate node starts at 0 V and takes its charge from the node it hangs on. A preset run of 120 ns
-  at T/10, whose last node values start the settling run, cured it.
+  at T/10, whose last node values start the settling run, cured it. The reference is held low in
+  the preset run, which cut it from 105 to about 30 CPU-seconds.
 - The whole core's ten-cycle run from zero picked up junk pulses from the line's uninitialised
   stages. From the operating point instead (it converges with the controller's outputs held by
-  sources) the run is clean: 3.1 to 3.2 CPU-minutes a case at T/100, 6.8 at T/200.
+  sources) the run is clean.
 - Cases aimed 20 ps either side of the settled point could not show the sign, because a static
-  error near the limit puts both on one side of the pin. Cases aimed 40 ps either side of the pin
-  fixed that, but the behavioural line's lock point sits up to 100 ps off the transistors' at fast,
-  300 MHz, so the second case must be aimed from the first case's measured error.
-- The behavioural line matches tap 8's crossings of half supply, not what the pfd's receivers
-  make of its edge. At slow, 300 MHz the settling run held tap 8 at −38.8 ps, so lock was never
-  held for 32 cycles, where the whole run settles at about −24 ps. Fitting refd to fb instead is
-  the next step.
+  error near the limit puts both on one side of the pin.
+- The behavioural line matched tap 8's crossings of half supply, not what the pfd's receivers
+  make of its edge. At slow, 300 MHz the settling run held tap 8 at −38.8 ps, where the whole run
+  settles at about −24 ps.
 
-| corner, MHz | lock (116 + settling) | spe from the two cases (ps) | power (mW) | CPU-minutes |
-|---|---|---|---|---|
-| tt, 600 | 146 | 1.3 | 4.63 | 15.8 |
-| tt, 300 | 134 | 21.0 | 3.03 | 17.0 |
-| slow, 600 | 169 | 2.8 | 3.98 | 14.6 |
-| slow, 300 | not held (−38.8 ps) | not run | | |
-| fast, 600 | 141 | 4.3 | 6.21 | 16.9 |
-| fast, 300 | 126 | 28.8 (both cases late) | 3.66 | 18.8 |
+**Receivers in the fit.** The receivers add 5 to 12 ps to the line's delay at tt, band 1, and 18 to
+53 ps at slow, band 3 (300 MHz), because tap 8's edge is slower than the pin's. The behavioural
+stages are now trimmed until refd to fb matches the transistor line, and the settling run reads the
+pin as fb − refd less the transistors' receiver skew at its vctrl. At slow, 300 MHz it then settles
+at −23.7 ps, against −24.1 ps from the step run on transistors. The first trims of that fit diverged
+(1.2 ns off), because the receivers missed the first short pulse of taps that start from an
+operating point, and that step was read a period off. The fit now holds its first vctrl point
+twice and drops the first hold.
+
+**Static error from the ten-cycle cases.** The zero crossing of the two cases' correction against
+their error gave 4.8 ps at tt, 600 MHz (through the two cases' means) or 0.5 to 5.2 ps (through
+every cycle), where the loop on transistors settles at −6 to −8 ps. A single cycle's correction
+scatters by several ps, because railc's comparator kicks vctrl once in eight cycles and the first
+cycles carry the start. The step run settles for 20 and more cycles, so spe_ps is now the mean of
+|tap 8 − ref| over its last 16 cycles, which is the row's own definition. One ten-cycle run of every
+block stays, at 600 MHz only, for power, the detector's count and the sign of the first correction.
+
+**Power after the detector turns off.** With the detector on for the first five cycles of the
+ten-cycle run, the supply current fell over more than three cycles once it was switched off
+(6.0, 5.2, 5.2, 5.0 mW a cycle at tt), so power read 5.10 mW against 4.62 mW from a run with the
+detector off throughout. The detector now comes on at cycle 6, after the power cycles 3 to 6, and
+its count is read in the last two cycles.
+
+**Step run length.** The step run on the loop path took 8.8 CPU-minutes for 80 cycles after the
+step at T/100 (tt, 600 MHz), and 6.0 at T/50, which moved the settled error by 0.2 ps. With the
+settling run and the ten-cycle run the bench would exceed 20 CPU-minutes, so the step run holds 40
+cycles after the step, at T/50. The response after the step has died away by cycle 20 at every
+corner run so far.
+
+**Model against transistors on the step.** The model started in lock, while the transistors had
+not settled after the run's start (+0.7 ps before the step, −7 ps settled, tt, 600 MHz), which made
+most of a 76 % gap. The model now starts four cycles before the step at the transistors' measured
+error. The gap left is in the cycles after the step, where the transistors' kick peaks a cycle late
+and higher (tt, 600 MHz: 18.8 ps against 10.1 ps, 46 % of the largest error after the first cycle).
+The line's bias nodes vn and vp follow vctrl through dl_ctrl with a lag that the model's static
+delay curve does not hold. At fast, 300 MHz the loop gain is near one a cycle, and railc's kicks
+show as 8-cycle errors of up to ±12 ps around the settled −23 ps.
 
 ## Verification set-up
 
