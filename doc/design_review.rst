@@ -160,7 +160,9 @@ by short runs of single blocks. Rows R26 to R32 come from later readings of the 
        slow.
      - high
      - Both switch pairs of the pump make before they break, with equal main-switch windows.
-     - ``pfd`` bench (``zero_charge_ps``), every corner.
+     - ``pfd`` bench (``zero_charge_ps``), every corner. The fault
+       ``tests/faults/up_break_before_make.patch`` breaks the up pair before it makes and must
+       fail it.
    * - R15
      - The range at slow rested on 2 fF of tap wire.
      - high
