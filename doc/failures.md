@@ -107,6 +107,13 @@ at slow with no dead zone, but moved the zero-error charge from 1.1 to 4.7 ps. W
 4.2 µm reset pull-ups the reset fell to 116 ps, with a 50 ps dead zone and 38 ps of zero-error
 charge. The reset sizes are unchanged.
 
+**Planted fault on the down pair (pump fault, tt, slow, fast).** The first planted break-before-make
+tied both inputs of the down NAND to `Dpg`. It failed pfd_zero_charge by a wide margin (73 ps at tt,
+102 at slow, 56 at fast), but timing runs showed that the down pair still made before it broke,
+because `dnb` had shrunk to an 18 ps pulse. The patch's own header would have been false, so it was
+dropped for one that drives the idle up switch's inverter from `Upg`, which turns the idle switch
+off 67 to 124 ps before the main one turns on.
+
 **Floating rppd body (tt).** The rppd body became a floating node inside the bias cell, and the
 operating point of a larger deck failed. The body is tied to VSS.
 
