@@ -24,7 +24,7 @@ C {lab_pin.sym} 520 -30 0 0 {name=l7 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 520 30 0 0 {name=l8 sig_type=std_logic lab=vp}
 C {lab_pin.sym} 480 0 0 0 {name=l9 sig_type=std_logic lab=vp}
 C {lab_pin.sym} 520 0 0 0 {name=l10 sig_type=std_logic lab=VDD}
-T {about half of a starving PMOS: pull-up of x within 11 % of pull-down over the window, every corner} 540 -60 0 0 0.2 0.2 {}
+T {about half of a starving PMOS: pull-up and pull-down currents of x within 10 % over the window} 540 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 750 0 0 0 {name=CWN model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 750 -30 0 0 {name=l11 sig_type=std_logic lab=vn}
 C {lab_pin.sym} 750 30 0 0 {name=l12 sig_type=std_logic lab=VSS}

@@ -14,7 +14,7 @@ C {ipin.sym} -400 -280 0 0 {name=p7 lab=vp}
 C {ipin.sym} -400 -260 0 0 {name=p8 lab=b0}
 C {ipin.sym} -400 -240 0 0 {name=p9 lab=b1}
 C {ipin.sym} -400 -220 0 0 {name=p10 lab=b2}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPS1 l=0.26u w=21.4u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPS1 l=0.26u w=20.4u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 30 0 0 {name=l2 sig_type=std_logic lab=p1}
 C {lab_pin.sym} -20 0 0 0 {name=l3 sig_type=std_logic lab=vp}
