@@ -16,7 +16,7 @@ module flaquad_ctrl #(
   parameter int unsigned     DecisiveMargin = 8,
   // Least count for bands 7 down to 1, fitted from the line and detector benches at tt, slow and
   // fast: every period from 300 to 600 MHz lands in a band whose control window holds it with
-  // 8.8 % or more to spare (tt, 568 to 600 MHz, band 1 is the closest). These are the reset values
+  // 8.9 % or more to spare (tt, 568 to 600 MHz, band 1 is the closest). These are the reset values
   // of the threshold registers.
   parameter logic [41:0]     BandThresholds = {6'd40, 6'd36, 6'd31, 6'd28, 6'd24, 6'd20, 6'd15}
 ) (

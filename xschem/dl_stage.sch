@@ -61,11 +61,11 @@ C {lab_pin.sym} 270 170 0 0 {name=l29 sig_type=std_logic lab=out}
 C {lab_pin.sym} 270 230 0 0 {name=l30 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 230 200 0 0 {name=l31 sig_type=std_logic lab=x}
 C {lab_pin.sym} 270 200 0 0 {name=l32 sig_type=std_logic lab=VSS}
-T {half of MPR: tap 8 keeps 34 % or more of T at 40 % duty, every band} 290 140 0 0 0.2 0.2 {}
+T {half of MPR: tap 8 keeps 35 % or more of T at 40 and 60 % duty, every band} 290 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 400 0 0 {name=CX0 model=cap_cmim w=3.41e-6 l=3.41e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 370 0 0 {name=l33 sig_type=std_logic lab=x}
 C {lab_pin.sym} 0 430 0 0 {name=l34 sig_type=std_logic lab=cx0}
-T {band cap 18 fF (b0): under the binary step, so bands 0 and 1 overlap as much as the rest} 40 340 0 0 0.2 0.2 {}
+T {band cap 18 fF (b0): under the binary step, so bands 0 and 1 overlap by 27 % or more} 40 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 250 400 0 0 {name=MX0 l=0.13u w=0.63u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 270 370 0 0 {name=l35 sig_type=std_logic lab=cx0}
 C {lab_pin.sym} 270 430 0 0 {name=l36 sig_type=std_logic lab=VSS}

@@ -60,7 +60,40 @@ PMOS, switches 5 and 10 µm) the stage tunes 1.6 to 2.2x, and binary capacitors 
 inverter from a sharp edge, while each tap's restoring inverter sees the slow ramp of its starved
 node, so the tap edges are slower than the pin's and slow down further in the higher bands. Stage 1
 is 0.7 ps faster than the others at band 0, window top, and 14.5 ps faster at band 7, window
-bottom (stages bench, tt). This is on the pending list.
+bottom (stages bench, tt). This is on the pending list. With the stage resized for band 0's
+range (below), whose band 7 is larger, stage 1 leads by up to 17.3 ps at tt, 25.1 ps at slow and
+11.4 ps at fast (band 7, window bottom), against 14.5, 21.2 and 10.0 ps before.
+
+### Band 0 at slow with placed tap wires
+
+With 15 fF of wire on each tap, band 0 reached only 652.2 MHz at slow at the window top, against
+the 720 MHz that leaves 600 MHz after extraction. Hand runs of band 0 at slow and band 7 at fast,
+one size changed at a time, showed where the range goes. Wider starving devices alone move both
+ends of the line together: 20 % wider gave 684 MHz at slow, and the same widening with wider
+NMOS switches lifted band 7's bottom at fast from 268 to 316 MHz. A wider input switch (MPA 15 µm,
+or 12 µm) slowed the line, because its gate loads the previous tap. The idle PMOS on `en` (MPB,
+10 µm) only loaded x, and 2 µm gave 692 MHz. The series NMOS on `en` (MNB) carries no tap load,
+and 15 µm gave 715 MHz, because the pull-down stack limits the current at the window top.
+
+The attempts below were run with `signoff sim` of the line bench at slow and fast, schematic.
+
+| attempt | change from the one before | band 0 top, slow | band 7 bottom, fast | least overlap, slow / fast | result |
+|---|---|---|---|---|---|
+| 1 | MPB 10 to 1 µm, MNB 5 to 15 µm, MPS1 18.5 to 20.4 µm, CX0 25 to 22 fF, CX2 115 to 136 fF | 759.7 MHz | 270.9 MHz | 21.4 / 20.7 % | range held, band choice thin |
+| 2 | CX0 to 18 fF | 761.3 MHz | 274.8 MHz | 24.4 / 21.8 % | range held, currents apart at the window top |
+| 3 | MNB 10 µm, MPS1 21.4 µm | 742.5 MHz | 267.6 MHz | 27.9 / 24.4 % | range held, tap 8's pulse thin at slow |
+| 4 | MPS1 20.4 µm | 742.1 MHz | 267.8 MHz | 28.0 / 24.4 % | kept |
+
+In attempt 1 bands 0 and 1 overlapped least, and at slow the periods from 529 to 571 MHz (count
+14) found no band with more than 7 % of its window to spare. A smaller CX0 fixed that. In
+attempts 1 and 2 the freed pull-down outran the pull-up, which MPA still limits at the window
+top: with x held at mid-supply, the pull-up was 12 % under the pull-down at tt and fast, and in a
+hand run of nearly the same sizes tap 8's falling edge trailed the rising one by 8.5 % of D at
+fast, band 7, window top. Attempt 3 gave back part of the pull-down, but its 21.4 µm starving PMOS
+pulled up 11 % harder than the pull-down at slow, window bottom, and tap 8's high time at 40 %
+duty fell to 31.4 % of T (stages bench, slow, band 7). At 20.4 µm the pull-up stays within 10 % of
+the pull-down over the window at every corner, and tap 8 keeps 34.8 % or more of T at the window
+bottom and top of band 7 at slow and fast (hand runs of the stages deck).
 
 ## Loop core
 
@@ -186,7 +219,12 @@ with `--top flaquad_ctrl`.
 
 **Band thresholds.** The first thresholds were spread evenly over counts 11 to 55. They were refitted
 from the line and detector benches at every corner, so that the chosen band holds the period near the
-middle of its window.
+middle of its window. When the stage was resized for band 0's range at slow, the old table left
+tt, 410 to 426 MHz with only 5.1 % of band 4's window to spare. The new table (15, 20, 24, 28, 31,
+36 and 40) leaves 8.9 % or more at every corner for the count the detector gives, and 3.2 % if the
+count is one off. It keeps the band that the duty bench and the controller's benches expect for
+each of their counts, which costs 0.3 % against the best table for the line alone (9.2 %, with
+count 19 in band 2).
 
 **Function return in the vote.** The flow's `read_verilog -sv` stopped at the `return` in the vote's
 counting function (Design review of the plan, R24). The function now assigns its result to its own name,
