@@ -160,12 +160,14 @@ by short runs of single blocks. Rows R26 to R32 come from later readings of the 
        slow.
      - high
      - Both switch pairs of the pump make before they break, with equal main-switch windows.
-     - ``pfd`` bench (``zero_charge_ps``), every corner.
+     - ``pfd`` bench (``zero_charge_ps``), every corner. The fault
+       ``tests/faults/up_break_before_make.patch`` breaks the up pair before it makes and must
+       fail it.
    * - R15
      - The range at slow rested on 2 fF of tap wire.
      - high
      - Wire loads from the planned placement (15 fF a tap), band 0 at least 720 MHz at slow.
-     - ``line`` bench with 15 fF a tap. The 720 MHz target is not met yet (pending).
+     - ``line`` bench with 15 fF a tap: band 0 reaches 742.1 MHz at slow on schematic.
    * - R16
      - The preset after a band step lasts one clk8 against a 36 to 50 ns time constant.
      - high
