@@ -2,6 +2,8 @@ line stages: each stage's delay from the ref pin, and tap 8's pulse at 40 and 60
 
 .include $ROOT/spice/dline.sp
 .param band=0 vfrac=0.45 per=40n low=1n
+* skip the plain op, which fails on this deck and falls back to gmin stepping anyway
+.option noopiter
 
 * supplies and controls
 vdd VDD 0 {vdd}
@@ -52,7 +54,6 @@ xt3n t3 ph270 VSS VSS sg13_lv_nmos w=1.35u l=0.13u ng=1 m=1
 .control
 set worst_stage = 0
 set least_pulse = 100
-set bottom_delay = 3e-9
 foreach b 0 1 2 3 4 5 6 7
   foreach v 0.45 0.62
     alterparam band = $b
@@ -64,18 +65,13 @@ foreach b 0 1 2 3 4 5 6 7
     alterparam low = 4n
     reset
 
-    * stop once the edge has left tap 8: D at the window bottom grows by less than 1.5 times
-    * from one band to the next, and the window top is faster than the bottom of its band
-    if $v < 0.5
-      let bound = 1.8 * $bottom_delay
-    else
-      let bound = $bottom_delay
-    end
-    let stop = 4.8e-9 + bound
-    if stop > 16e-9
-      let stop = 16e-9
-    end
-    tran 20p $&stop
+    * stop once the edge has left tap 8, after the low half, since the op leaves tap 8 high
+    stop when v(tap8) < v(half)
+    tran 20p 16n
+    delete all
+    stop when v(tap8) > v(half)
+    resume
+    delete all
     let h = v(half)[0]
     meas tran tr0 when v(ref)=$&h rise=1
     meas tran tr1 when v(xdut.tap1)=$&h rise=1
@@ -89,9 +85,6 @@ foreach b 0 1 2 3 4 5 6 7
       set worst_stage = $&err
     end
     set dval = $&d
-    if $v < 0.5
-      set bottom_delay = $&d
-    end
 
     * the same line run at T = D for reference duties of 40 and 60 %, at the window bottom,
     * where the two starving currents differ most
@@ -100,8 +93,8 @@ foreach b 0 1 2 3 4 5 6 7
     end
     foreach duty 0.4 0.6
       let lowtime = (1 - $duty) * $dval - 40e-12
-      * the measured pulse ends by 4.6 D
-      let tstop = 0.2e-9 + 5 * $dval
+      * the pulse measured from 2 D ends by 3.7 D
+      let tstop = 0.2e-9 + 3.8 * $dval
       let tstep = $dval / 100
       alterparam per = $dval
       alterparam low = $&lowtime
@@ -110,7 +103,7 @@ foreach b 0 1 2 3 4 5 6 7
 
       * values of the run before live in its own plot, so carry D over as a variable
       let h = v(half)[0]
-      let tfrom = 0.2e-9 + 3 * $dval
+      let tfrom = 0.2e-9 + 2 * $dval
       meas tran rise8 when v(tap8)=$&h rise=1 td=$&tfrom
       meas tran fall8 when v(tap8)=$&h fall=1 td=$&rise8
       meas tran next8 when v(tap8)=$&h rise=1 td=$&fall8

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Transition detector bench"""
 
+import math
 import re
 import subprocess
 import sys
@@ -18,9 +19,8 @@ STDCELLS = spice.PDK_ROOT / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_std
 TAPS = 64
 FIRST_INDEX = 8
 CASES = [(300, 40), (300, 60), (600, 40), (600, 60)]
-# At 600 MHz the run must also hold a whole cycle after the line's span has filled, for the
-# power figure: at slow the span is 9.2 ns, five and a half cycles.
-CYCLES_AFTER_EN = {300: 6, 600: 8}
+# one cycle past the five-cycle settling limit
+SETTLE_CYCLES = 6
 
 
 class BenchError(RuntimeError):
@@ -236,10 +236,17 @@ def power_mw(wave, vdd, t_from, t_to):
     return 1e3 * measure.average_power(wave["time"], -wave["i(Vdd)"], vdd, t_from, t_to)
 
 
-def run_case(label, vdd, mhz, duty_pct, subckt="td", extra=""):
+def power_cycles(span, period):
+    """Cycles after enable that leave two whole cycles for the power figure once a line of SPAN has
+    filled, and never fewer than the settling cycles."""
+    if span <= 0 or period <= 0:
+        raise BenchError("span and period must be positive")
+    return max(SETTLE_CYCLES, math.ceil(span / period + 1.2) + 1)
+
+
+def run_case(label, vdd, mhz, duty_pct, subckt="td", extra="", cycles=SETTLE_CYCLES):
     period = 1e-6 / mhz
     duty = duty_pct / 100
-    cycles = CYCLES_AFTER_EN[mhz]
     t_en = 500e-12 + duty * period + 0.5 * (1 - duty) * period
     t_stop = t_en + (cycles + 0.8) * period
     wave = simulate(label, vdd, period, duty, t_en, t_stop, subckt, extra)
@@ -275,10 +282,15 @@ def main():
     compile_encoder(corner["dir"])
     print(f"tdc at {corner['name']}: {vdd} V, {corner['temp']} C", flush=True)
 
-    # run the four reference cases
+    # run the four reference cases, 300 MHz first for the span
     results = []
     for mhz, duty_pct in CASES:
-        results.append(run_case(f"tdc_{mhz}_{duty_pct}", vdd, mhz, duty_pct))
+        cycles = SETTLE_CYCLES
+        if mhz == 600:
+            if not results:
+                raise BenchError("the 300 MHz cases must run first, for the span")
+            cycles = power_cycles(max(r["span"] for r in results), 1e-6 / mhz)
+        results.append(run_case(f"tdc_{mhz}_{duty_pct}", vdd, mhz, duty_pct, cycles=cycles))
 
     # report power at 600 MHz once the whole line toggles
     for r, (mhz, duty_pct) in zip(results, CASES):

@@ -99,9 +99,9 @@ the corner of its run. A range with no corner comes from earlier runs at every c
 | bench | CPU-minutes a corner |
 |---|---|
 | line | 3.3 (tt), 3.0 (slow), 2.8 (fast) |
-| stages | 6.5 (tt), 6.5 (slow) |
+| stages | 6.3 (tt), 6.7 (slow), 6.1 (fast) |
 | duty | 2.3 (tt), 2.8 (fast) |
-| tdc | 6.0 (tt), 7.0 (fast) |
+| tdc | 7.0 (tt), 6.6 (slow), 9.1 (fast) |
 | trim | 0.6 (tt), 0.5 (fast) |
 | trimlatch | 4.4 to 4.7 |
 | pfd | 2.1 (tt), 2.1 to 2.3 |

@@ -274,6 +274,46 @@ falling edge at time 0, so the controller's flops stayed unknown until clk8 ran 
 chose its band one edge early. Once the bench's div8 was reset by the enable, clk8 could not clear
 them either. The enable now starts high and is pulled low at time 0.
 
+**Coarser edge steps in the stages deck (tt).** With the step limited to 30 or 40 ps instead of
+20 ps, stage 1's error against the other stages read 15.64 and 14.50 ps instead of 14.45 ps at
+band 7 (window bottom), and 5.91 and 5.65 ps instead of 4.91 ps at band 0, because both delays are
+read from crossings of slow starved ramps. The edge runs keep 20 ps and now stop as soon as the
+edge has crossed tap 8, which leaves every delay as it was.
+
+**Shorter low half before the stages edge (tt).** With 2 ns of low reference before the measured
+edge instead of 4 ns, stage 1's error at band 7, window bottom, read 12.80 ps instead of 14.45 ps,
+because the falling edge had not yet cleared the line. The low half stays at 4 ns.
+
+**Coarser pulse steps in the stages deck (tt).** At D/75 instead of D/100, tap 8's high time at
+40 % duty moved by 0.06 % of T at band 0 and by 0.09 % at band 7. The pulse runs keep D/100 and
+measure the pulse one period earlier, from 2 D instead of 3 D, which moves it by at most 0.04 %
+at any band (tt) and the least pulse by 0.012 % (tt) and 0.008 % (slow).
+
+**Detector deck at 50 steps a cycle (fast).** With the step limited to T/50 (33 ps) instead of
+25 ps, the 600 MHz, 40 % case read cells of 64.5 to 69.5 ps instead of 64.7 to 69.4 ps, so the
+shortest cell moved by 0.2 ps. The deck keeps 25 ps. Its 600 MHz cases now run as many cycles as
+the span measured at 300 MHz needs for two whole cycles of power (six at tt and fast, eight at
+slow), and the clock-lag cases run six, since they give no power figure.
+
+**Shorter lock detector runs (slow).** Two warm-up cycles instead of three, and a 100 ps step at
+300 MHz instead of 50 ps, left every tt line as it was but changed two early flags at slow. In the
+600 MHz, 40 % case at D = T − 80 ps the early output rises over four cycles (0.12, 0.67, 0.99 and
+1.07 V at the samples), so the first sample after two warm-up cycles read low (4 of 5 set). In the
+300 MHz cases at D = T − 80 ps the early flop sits on its decision edge. Altering the sources in
+place of reloading the circuit for each case, with the same source values, turned 0 of 5 into 2 of
+5 at 40 % duty, and the run with the coarser step turned 0 of 5 into 5 of 5 at 60 % duty. Both cases
+already read "window wrong on early" at slow before any change. The harm counts stayed at 0 and 0.
+The bench is unchanged.
+
+**Trim register deck at coarser steps (every corner).** At a 25 ps step limit instead of 10 ps the
+deck took about 40 % less CPU time, but the glitch figure rose from 0.138 to 0.156 ps at tt, from
+0.200 to 0.206 ps at slow and from 0.062 to 0.109 ps at fast, and the printed code step read
+0.96 ps instead of 0.69 ps at fast and 1.27 ps instead of 1.37 ps at slow. The largest value sits
+at the falling edges two periods after `load` rises on a change from 31 to 32 (edges 26 and 74 at
+tt), where the bank switches while the phase is low, and its size follows the step (0.138, 0.172
+and 0.156 ps at 10, 20 and 25 ps, tt). At 25 ps the reference chains' own edges also spread over
+2.2 ps instead of 0.24 ps (tt). The deck keeps 10 ps.
+
 ## Phase model
 
 **Pump errors back to back (model bench, tt).** The first pump run gave each cycle a new phase
