@@ -12,9 +12,11 @@ import spice  # noqa: E402
 
 PERIOD_NS = 1 / 0.6
 DUTIES = (0.4, 0.6)
-DELAY_SHARES = (0.0, 0.2, 0.4, 0.6, 0.8, 1.0)
+# run delays over one period, since a delay of T repeats a delay of 0 one cycle later
+DELAY_SHARES = (0.0, 0.2, 0.4, 0.6, 0.8)
 EDGE_PS = 40
-FALL_INDEX = 2
+# run follows the first ref fall, since the ref edges before it already clear the start flops
+FALL_INDEX = 1
 LINE_STAGES = 14
 NAMES = ("ref", "refd", "gate", "fb", "up", "dn", "en_pfd", "run_line", "run")
 DLINE = Path(__file__).resolve().parent.parent / "spice" / "dline.sp"
@@ -58,17 +60,27 @@ def sources(vdd, duty, delta_ns):
     ]
 
 
-def control(probes, run_at):
+def control(probes, run_at, vdd):
     # long enough for fb n and refd n+1 with a line of up to two periods
     stop = run_at + 3 * PERIOD_NS + 1.0
+    half = f"{vdd / 2:.4g}"
+
+    # End the run once en_pfd has risen and both pump pulses have started. The op can leave
+    # en_pfd high, so wait for it to fall first.
+    halts = [f"v(en_pfd) < {half}", f"v(en_pfd) > {half}", f"v(dn) > {half}", f"v(up) > {half}"]
+    steps = []
+    for k, condition in enumerate(halts):
+        steps += [f"stop when {condition}", "run" if k == 0 else "resume", "delete all"]
+
+    # The plain op fails on these decks and falls back to gmin stepping, so skip it.
     return [
         f".tran {PERIOD_NS / 200 * 1e3:.2f}p {stop:.3f}n",
-        ".options method=trap",
+        ".options method=trap noopiter",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
-        "run",
+    ] + steps + [
         "wrdata startpfd.dat " + " ".join(f"v({p})" for p in probes),
         ".endc",
         ".end",
@@ -92,7 +104,7 @@ def deck_dline(vdd, duty, delta_ns):
         "ct3 tap3 0 3f", "ct5 tap5 0 3f",
     ]
     probes = ["ref", "refd", "xdl.tap1", "fb", "up", "dn", "en_pfd", "xdl.run_line", "run"]
-    return "\n".join(lines + control(probes, run_at)) + "\n"
+    return "\n".join(lines + control(probes, run_at, vdd)) + "\n"
 
 
 def deck_inverters(vdd, duty, delta_ns):
@@ -126,7 +138,7 @@ def deck_inverters(vdd, duty, delta_ns):
         "cup up 0 8f", "cupb upb 0 8f", "cdn dn 0 8f", "cdnb dnb 0 8f",
     ]
     probes = ["ref", "refd", "gate", "fb", "up", "dn", "en_pfd", "run_line", "run"]
-    return "\n".join(lines + control(probes, run_at)) + "\n"
+    return "\n".join(lines + control(probes, run_at, vdd)) + "\n"
 
 
 def main():

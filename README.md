@@ -107,7 +107,7 @@ the corner of its run. A range with no corner comes from earlier runs at every c
 | pfd | 2.1 (tt), 2.1 to 2.3 |
 | cp | 0.2 to 0.3 |
 | lockdet | 1.7 (tt), 1.6 (slow) |
-| startpfd | 5.2 (tt), 5.1 (slow), 4.7 (fast) |
+| startpfd | 3.5 (tt), 3.3 (slow), 3.0 (fast) |
 | sacmp | 15.9 (tt), 16.9 (slow) |
 | railc | 0.2 (tt), 0.2 (fast) |
 | refok | 0.15 (tt, slow, fast) |
