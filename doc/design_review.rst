@@ -81,7 +81,7 @@ First review
      - high
      - harm = tap3 and not tap5, on two samples in a row.
      - ``lockdet`` bench at 300 and 600 MHz, duty 40, 50 and 60 %, every corner (``harm_false``,
-       ``harm_missed``; 30 cycles a case, because the sources repeat exactly after warm-up), and the
+       ``harm_missed``; five cycles a case, because the sources repeat exactly after warm-up), and the
        ``loop60`` run at tt, 600 MHz and 60 % duty.
    * - R10
      - One sample of hi, lo or harm steps the band while locked, so a supply dip stops the clocks.

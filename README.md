@@ -105,15 +105,15 @@ the corner of its run. A range with no corner comes from earlier runs at every c
 | bench | CPU-minutes a corner |
 |---|---|
 | line | 3.8 (tt), 3.9 (slow), 4.2 (fast) |
-| stages | 6.5 (tt), 6.5 (slow) |
+| stages | 6.3 (tt), 6.7 (slow), 6.1 (fast) |
 | duty | 2.3 (tt), 2.8 (fast) |
-| tdc | 6.0 (tt), 7.0 (fast) |
+| tdc | 7.0 (tt), 6.6 (slow), 9.1 (fast) |
 | trim | 0.6 (tt), 0.5 (fast) |
 | trimlatch | 4.4 to 4.7 |
 | pfd | 2.1 (tt), 2.1 to 2.3 |
 | cp | 0.2 to 0.3 |
 | lockdet | 1.7 (tt), 1.6 (slow) |
-| startpfd | 5.2 (tt), 5.1 (slow), 4.7 (fast) |
+| startpfd | 3.5 (tt), 3.3 (slow), 3.0 (fast) |
 | sacmp | 15.9 (tt), 16.9 (slow) |
 | railc | 0.2 (tt), 0.2 (fast) |
 | refok | 0.15 (tt, slow, fast) |
