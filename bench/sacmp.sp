@@ -14,7 +14,10 @@ VDD VDD 0 {vdd}
 VSS VSS 0 0
 
 * averages: both ends of the rppd and cmim ride on the source, so the mux path sees the
-* average's impedance while the ramp reaches the comparator with no filter lag
+* average's impedance. The comparator's sampling and kickback still pull each average off its
+* source. In a hand run at tt (schematic, middle code) the comparator's input sat 60 uV below the
+* source before the up trip and within 3 uV of it before the down trip, so most of the spacing
+* of the trips comes from this memory rather than from the latch.
 Vramp srcp 0 pwl(0 {vcm-span} {t1} {vcm-span} {t2} {vcm+span} {t3} {vcm-span})
 
 * rises on the ramp's way down, for the stop condition below; it has the ramp's corners, so
@@ -90,22 +93,9 @@ let tmax = tclk_c / 50
 
 let hyst = 0
 let worst = 0
+let verdict = 0
 
-* ramp at the middle code with no added offset; each ramp stops once q has fallen on the
-* way down, because nothing after the down trip is measured
 let qlow = vdd_c / 5
-stop when v(down) > 0 when v(q) < $&qlow
-tran $&tmax $&t3_c
-meas tran tup when v(q)=$&half rise=1 td=$&t1_c
-meas tran tdn when v(q)=$&half fall=1 td=$&t2_c
-meas tran vup find v(srcp) at=$&tup
-meas tran vdn find v(srcp) at=$&tdn
-let h = (vup - vdn) * 1000
-let mid = ((vup + vdn) / 2 - vcm_c) * 1000
-echo "middle code: trips $&mid mV apart by $&h mV"
-let hyst = h
-destroy all
-delete all
 
 foreach offset 8m -8m
   alter vos dc = $offset
@@ -125,14 +115,37 @@ foreach offset 8m -8m
       let k = k + 1
     end
     let t_from = 7n + 2 * tclk_c
+    let t_nine = 7n + 11 * tclk_c
     let t_to = 7n + 18 * tclk_c
-    let stop = t_to + 0.1n
-    tran $&tmax $&stop
-    meas tran qavg avg v(q) from=$&t_from to=$&t_to
-    if qavg > half
-      let code = trial
+
+    * run nine decisions first, which settle the majority of sixteen when they agree
+    let t_end = t_nine + 0.1n
+    tran $&tmax $&t_end
+    meas tran qnine avg v(q) from=$&t_from to=$&t_nine
+    let verdict = -1
+    if qnine > vdd_c * 8 / 9
+      let verdict = 1
+    end
+    if qnine < vdd_c / 9
+      let verdict = 0
     end
     destroy all
+
+    * run all sixteen otherwise
+    if verdict < 0
+      echo "offset $offset V: trial $&trial split over nine decisions, running sixteen"
+      let t_end = t_to + 0.1n
+      tran $&tmax $&t_end
+      meas tran qavg avg v(q) from=$&t_from to=$&t_to
+      let verdict = 0
+      if qavg > half
+        let verdict = 1
+      end
+      destroy all
+    end
+    if verdict > 0
+      let code = trial
+    end
     let bit = floor(bit / 2)
   end
 
@@ -146,6 +159,8 @@ foreach offset 8m -8m
     let k = k + 1
   end
   alter vcal dc = 0
+
+  * stop once q has fallen on the way down, because nothing after the down trip is measured
   stop when v(down) > 0 when v(q) < $&qlow
   tran $&tmax $&t3_c
   meas tran tup when v(q)=$&half rise=1 td=$&t1_c

@@ -108,7 +108,7 @@ the corner of its run. A range with no corner comes from earlier runs at every c
 | cp | 0.2 to 0.3 |
 | lockdet | 1.7 (tt), 1.6 (slow) |
 | startpfd | 5.2 (tt), 5.1 (slow), 4.7 (fast) |
-| sacmp | 15.9 (tt), 16.9 (slow) |
+| sacmp | 13.0 (tt), 14.3 (slow), 13.2 (fast) |
 | railc | 0.2 (tt), 0.2 (fast) |
 | refok | 0.15 (tt, slow, fast) |
 | model | 4.5 (tt), 5.0 (slow), 4.8 (fast), whole CI run |

@@ -256,6 +256,27 @@ path gave trips 0.5 to 0.7 mV the wrong way round (a negative hysteresis) at ngs
 `reltol` of 1e-3, which lets nodes near 0.9 V settle only to about 1 mV. The same ramp gave 0.05 mV
 at `reltol=1e-5`, which the sacmp and qed decks now set.
 
+**Raised truncation tolerance in the comparator deck (sacmp, tt).** With `trtol=70` and `reltol`
+kept at 1e-5, a transient took about half as many steps, and the ramp at the middle code gave the
+same trips as at the usual 7. The search at −8 mV then ended at code 50, 0.41 mV from balance,
+instead of 51. Through the `cal` path at code 51 the comparator decided high sixteen times at a
+tolerance of 3 or 7, but alternated at 20 and 70, so a few microvolts of truncation error at the
+decision were enough to turn it. At 700 the first decisions at −1 mV came out high. The deck keeps
+the usual tolerance.
+
+**Longer step limit in the comparator deck (sacmp, slow).** A step limit of a tenth of a clk8 cycle
+instead of a fiftieth saved about a tenth of the steps and left the tt figures as they were. At
+slow the +8 mV search then split its nine decisions at trial 12 and kept that bit on all sixteen,
+so it ended at code 12 (residual 0.05 mV) instead of 11 (−0.36 mV). The deck keeps a fiftieth, so
+that every search trial steps exactly as before.
+
+**Timed stop in the calibration search (sacmp deck, tt and slow).** Each search trial was paused
+with `stop when time > ...` after nine decisions. From the second trial on, ngspice ignored the stop
+as a breakpoint in the past, because the paused transient had left the circuit's time beyond it.
+The verdict, set with `let` after the transient, lived in the trial's plot and was lost at
+`destroy all`, so every bit read low and both searches returned code 0. Each trial now runs its
+nine decisions as a transient of its own, and the verdict is declared before the search.
+
 **Negative values in `compose` (pfd deck).** ngspice read `2 -2` in a `compose ... values` list as
 the difference 0, so the list of phase steps came out 13 long instead of 21. Every negative value
 is now in parentheses.
