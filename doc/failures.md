@@ -380,27 +380,6 @@ tt), where the bank switches while the phase is low, and its size follows the st
 and 0.156 ps at 10, 20 and 25 ps, tt). At 25 ps the reference chains' own edges also spread over
 2.2 ps instead of 0.24 ps (tt). The deck keeps 10 ps.
 
-## Phase model
-
-**Pump errors back to back (model bench, tt).** The first pump run gave each cycle a new phase
-error and took the charge of that cycle alone. A pulse's tail runs into the next cycle (after a
-320 ps down pulse the next cycle still carried -0.39 fC, with no error of its own), so each charge
-was off by the tail of the error before it and the down side came out up to 1.8 times the up
-side. Each error is now followed by a cycle at zero error, and its charge is the sum of both
-cycles less one zero-error charge.
-
-**Whole detector for its cell delay (model bench, tt).** A transient of the whole td, 64 cells and
-64 flops for 12 ns, took 2.1 CPU-minutes of the bench's 8. The bench now cuts td after 24 cells
-with their flops and keeps clock branch 0 at its full sixteen flops. It gives the same cell delay
-(97.0 against 97.5 ps) in 16 CPU-seconds.
-
-**Pump gain from the pump current (model bench, every corner).** The small-signal loop gain is not
-the pump current times the error. Around zero error the net charge grows at about 40 uA at tt and
-70 uA at fast (the up and down switches do not open and close alike when their edges part by a few
-picoseconds), while long pulses give 21 and 29 uA. A loop gain worked out from the cp bench's
-current is therefore about half the real one. The model takes the charge from the measured curve
-at each error, so its gain near lock comes out right (tt, 600 MHz, band 1: 0.14 a cycle in the
-model against about 0.14 in the loop bench's transistor run).
 **Shortened comparator ramp (sacmp deck, tt).** A coarse ramp over ± 1 mV at 0.2 mV a decision,
 then the 0.025 mV ramp over only the 0.6 mV around the coarse trips, gave the same trip midpoint
 (0.038 mV) but a hysteresis of −0.002 mV, against 0.098 mV from the full ramp. The trip depends on
@@ -422,3 +401,25 @@ loop deck does, cut the detector bench from 6.0 to 4.6 CPU-minutes at tt but mov
 fast the shortest cell read 63.85 ps instead of 64.26 ps, the line 4.354 ns instead of 4.302 ns, and
 the cells spread over 63.9 to 71.4 ps instead of 64.3 to 70.1 ps. The detector deck keeps the
 tolerance of 1 that ngspice sets for its XSPICE devices.
+
+## Phase model
+
+**Pump errors back to back (model bench, tt).** The first pump run gave each cycle a new phase
+error and took the charge of that cycle alone. A pulse's tail runs into the next cycle (after a
+320 ps down pulse the next cycle still carried -0.39 fC, with no error of its own), so each charge
+was off by the tail of the error before it and the down side came out up to 1.8 times the up
+side. Each error is now followed by a cycle at zero error, and its charge is the sum of both
+cycles less one zero-error charge.
+
+**Whole detector for its cell delay (model bench, tt).** A transient of the whole td, 64 cells and
+64 flops for 12 ns, took 2.1 CPU-minutes of the bench's 8. The bench now cuts td after 24 cells
+with their flops and keeps clock branch 0 at its full sixteen flops. It gives the same cell delay
+(97.0 against 97.5 ps) in 16 CPU-seconds.
+
+**Pump gain from the pump current (model bench, every corner).** The small-signal loop gain is not
+the pump current times the error. Around zero error the net charge grows at about 40 uA at tt and
+70 uA at fast (the up and down switches do not open and close alike when their edges part by a few
+picoseconds), while long pulses give 21 and 29 uA. A loop gain worked out from the cp bench's
+current is therefore about half the real one. The model takes the charge from the measured curve
+at each error, so its gain near lock comes out right (tt, 600 MHz, band 1: 0.14 a cycle in the
+model against about 0.14 in the loop bench's transistor run).
