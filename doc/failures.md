@@ -329,6 +329,27 @@ path gave trips 0.5 to 0.7 mV the wrong way round (a negative hysteresis) at ngs
 `reltol` of 1e-3, which lets nodes near 0.9 V settle only to about 1 mV. The same ramp gave 0.05 mV
 at `reltol=1e-5`, which the sacmp and qed decks now set.
 
+**Raised truncation tolerance in the comparator deck (sacmp, tt).** With `trtol=70` and `reltol`
+kept at 1e-5, a transient took about half as many steps, and the ramp at the middle code gave the
+same trips as at the usual 7. The search at −8 mV then ended at code 50, 0.41 mV from balance,
+instead of 51. Through the `cal` path at code 51 the comparator decided high sixteen times at a
+tolerance of 3 or 7, but alternated at 20 and 70, so a few microvolts of truncation error at the
+decision were enough to turn it. At 700 the first decisions at −1 mV came out high. The deck keeps
+the usual tolerance.
+
+**Longer step limit in the comparator deck (sacmp, slow).** A step limit of a tenth of a clk8 cycle
+instead of a fiftieth saved about a tenth of the steps and left the tt figures as they were. At
+slow the +8 mV search then split its nine decisions at trial 12 and kept that bit on all sixteen,
+so it ended at code 12 (residual 0.05 mV) instead of 11 (−0.36 mV). The deck keeps a fiftieth, so
+that every search trial steps exactly as before.
+
+**Timed stop in the calibration search (sacmp deck, tt and slow).** Each search trial was paused
+with `stop when time > ...` after nine decisions. From the second trial on, ngspice ignored the stop
+as a breakpoint in the past, because the paused transient had left the circuit's time beyond it.
+The verdict, set with `let` after the transient, lived in the trial's plot and was lost at
+`destroy all`, so every bit read low and both searches returned code 0. Each trial now runs its
+nine decisions as a transient of its own, and the verdict is declared before the search.
+
 **Negative values in `compose` (pfd deck).** ngspice read `2 -2` in a `compose ... values` list as
 the difference 0, so the list of phase steps came out 13 long instead of 21. Every negative value
 is now in parentheses.
@@ -387,27 +408,6 @@ tt), where the bank switches while the phase is low, and its size follows the st
 and 0.156 ps at 10, 20 and 25 ps, tt). At 25 ps the reference chains' own edges also spread over
 2.2 ps instead of 0.24 ps (tt). The deck keeps 10 ps.
 
-## Phase model
-
-**Pump errors back to back (model bench, tt).** The first pump run gave each cycle a new phase
-error and took the charge of that cycle alone. A pulse's tail runs into the next cycle (after a
-320 ps down pulse the next cycle still carried -0.39 fC, with no error of its own), so each charge
-was off by the tail of the error before it and the down side came out up to 1.8 times the up
-side. Each error is now followed by a cycle at zero error, and its charge is the sum of both
-cycles less one zero-error charge.
-
-**Whole detector for its cell delay (model bench, tt).** A transient of the whole td, 64 cells and
-64 flops for 12 ns, took 2.1 CPU-minutes of the bench's 8. The bench now cuts td after 24 cells
-with their flops and keeps clock branch 0 at its full sixteen flops. It gives the same cell delay
-(97.0 against 97.5 ps) in 16 CPU-seconds.
-
-**Pump gain from the pump current (model bench, every corner).** The small-signal loop gain is not
-the pump current times the error. Around zero error the net charge grows at about 40 uA at tt and
-70 uA at fast (the up and down switches do not open and close alike when their edges part by a few
-picoseconds), while long pulses give 21 and 29 uA. A loop gain worked out from the cp bench's
-current is therefore about half the real one. The model takes the charge from the measured curve
-at each error, so its gain near lock comes out right (tt, 600 MHz, band 1: 0.14 a cycle in the
-model against about 0.14 in the loop bench's transistor run).
 **Shortened comparator ramp (sacmp deck, tt).** A coarse ramp over ± 1 mV at 0.2 mV a decision,
 then the 0.025 mV ramp over only the 0.6 mV around the coarse trips, gave the same trip midpoint
 (0.038 mV) but a hysteresis of −0.002 mV, against 0.098 mV from the full ramp. The trip depends on
@@ -429,3 +429,25 @@ loop deck does, cut the detector bench from 6.0 to 4.6 CPU-minutes at tt but mov
 fast the shortest cell read 63.85 ps instead of 64.26 ps, the line 4.354 ns instead of 4.302 ns, and
 the cells spread over 63.9 to 71.4 ps instead of 64.3 to 70.1 ps. The detector deck keeps the
 tolerance of 1 that ngspice sets for its XSPICE devices.
+
+## Phase model
+
+**Pump errors back to back (model bench, tt).** The first pump run gave each cycle a new phase
+error and took the charge of that cycle alone. A pulse's tail runs into the next cycle (after a
+320 ps down pulse the next cycle still carried -0.39 fC, with no error of its own), so each charge
+was off by the tail of the error before it and the down side came out up to 1.8 times the up
+side. Each error is now followed by a cycle at zero error, and its charge is the sum of both
+cycles less one zero-error charge.
+
+**Whole detector for its cell delay (model bench, tt).** A transient of the whole td, 64 cells and
+64 flops for 12 ns, took 2.1 CPU-minutes of the bench's 8. The bench now cuts td after 24 cells
+with their flops and keeps clock branch 0 at its full sixteen flops. It gives the same cell delay
+(97.0 against 97.5 ps) in 16 CPU-seconds.
+
+**Pump gain from the pump current (model bench, every corner).** The small-signal loop gain is not
+the pump current times the error. Around zero error the net charge grows at about 40 uA at tt and
+70 uA at fast (the up and down switches do not open and close alike when their edges part by a few
+picoseconds), while long pulses give 21 and 29 uA. A loop gain worked out from the cp bench's
+current is therefore about half the real one. The model takes the charge from the measured curve
+at each error, so its gain near lock comes out right (tt, 600 MHz, band 1: 0.14 a cycle in the
+model against about 0.14 in the loop bench's transistor run).
