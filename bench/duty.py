@@ -19,7 +19,7 @@ DUTIES = (0.4, 0.6)
 BAND = {"tt": 1, "slow": 0, "fast": 3}
 
 # vctrl at which that band has locked at 600 MHz in earlier runs (V); the search starts there
-START_VCTRL = {"tt": 0.6188, "slow": 0.585, "fast": 0.6291}
+START_VCTRL = {"tt": 0.6188, "slow": 0.6447, "fast": 0.6291}
 
 
 def output_duties(t, signals, level):

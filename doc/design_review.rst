@@ -167,7 +167,8 @@ by short runs of single blocks. Rows R26 to R32 come from later readings of the 
      - The range at slow rested on 2 fF of tap wire.
      - high
      - Wire loads from the planned placement (15 fF a tap), band 0 at least 720 MHz at slow.
-     - ``line`` bench with 15 fF a tap: band 0 reaches 742.1 MHz at slow on schematic.
+     - ``line`` bench with 15 fF a tap. The 720 MHz target is not met in the shipped stage (pending):
+       a stage that met it moved the static phase error at slow, 300 MHz past its limit.
    * - R16
      - The preset after a band step lasts one clk8 against a 36 to 50 ns time constant.
      - high

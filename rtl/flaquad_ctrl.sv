@@ -16,9 +16,9 @@ module flaquad_ctrl #(
   parameter int unsigned     DecisiveMargin = 8,
   // Least count for bands 7 down to 1, fitted from the line and detector benches at tt, slow and
   // fast: every period from 300 to 600 MHz lands in a band whose control window holds it with
-  // 8.9 % or more to spare (tt, 568 to 600 MHz, band 1 is the closest). These are the reset values
-  // of the threshold registers.
-  parameter logic [41:0]     BandThresholds = {6'd40, 6'd36, 6'd31, 6'd28, 6'd24, 6'd20, 6'd15}
+  // 8.7 % or more to spare (slow, 600 MHz, band 0 is the closest). These are the reset values of
+  // the threshold registers.
+  parameter logic [41:0]     BandThresholds = {6'd42, 6'd36, 6'd30, 6'd26, 6'd23, 6'd20, 6'd16}
 ) (
   input  logic        clk_i,
   input  logic        rst_ni,

@@ -397,7 +397,7 @@ module ctrl_tb;
   int band_choice_cycles = -1;
 
   // the shipped thresholds of bands 1 to 7
-  int shipped [7] = '{15, 20, 24, 28, 31, 36, 40};
+  int shipped [7] = '{16, 20, 23, 26, 30, 36, 42};
 
   // wait for run, check the band and the timing, then wait for lock
   task automatic clean_case(string name, real per, real dty, real tau, int want_band);
@@ -595,22 +595,22 @@ module ctrl_tb;
 
     $display("ctrl_tb: controller bench, %0d clk8 cycles from enable to run expected", RunCycles);
 
-    // the shipped thresholds 15, 20, 24, 28, 31, 36 and 40, each at t - 1 and t
+    // the shipped thresholds 16, 20, 23, 26, 30, 36 and 42, each at t - 1 and t
     $display("-- band table");
-    threshold_case(14, 0);
-    threshold_case(15, 1);
+    threshold_case(15, 0);
+    threshold_case(16, 1);
     threshold_case(19, 1);
     threshold_case(20, 2);
-    threshold_case(23, 2);
-    threshold_case(24, 3);
-    threshold_case(27, 3);
-    threshold_case(28, 4);
-    threshold_case(30, 4);
-    threshold_case(31, 5);
+    threshold_case(22, 2);
+    threshold_case(23, 3);
+    threshold_case(25, 3);
+    threshold_case(26, 4);
+    threshold_case(29, 4);
+    threshold_case(30, 5);
     threshold_case(35, 5);
     threshold_case(36, 6);
-    threshold_case(39, 6);
-    threshold_case(40, 7);
+    threshold_case(41, 6);
+    threshold_case(42, 7);
     threshold_case(9, 0);
     threshold_case(63, 7);
 
@@ -976,9 +976,9 @@ module ctrl_tb;
 
     // write and read back
     reg_write(AddrThreshSel, 8'd3);
-    reg_write(AddrThresh, 8'd23);
-    reg_expect(AddrThresh, 8'd23, "threshold of band 3 written");
     reg_write(AddrThresh, 8'd24);
+    reg_expect(AddrThresh, 8'd24, "threshold of band 3 written");
+    reg_write(AddrThresh, 8'd23);
     reg_write(AddrLockWin, 8'h64);
     reg_expect(AddrLockWin, 8'h64, "LOCKWIN written");
     reg_write(AddrLockWin, 8'h90);
@@ -1027,7 +1027,7 @@ module ctrl_tb;
     bad_write(AddrCount, 8'h01, 8'd25, "write to COUNT");
     bad_write(AddrBand, 8'd8, 8'd3, "band code 8");
     bad_write(AddrThreshSel, 8'd0, 8'd3, "threshold of band 0");
-    bad_write(AddrThresh, 8'd64, 8'd24, "threshold 64");
+    bad_write(AddrThresh, 8'd64, 8'd23, "threshold 64");
     bad_write(AddrTrim0, 8'd64, 8'd40, "trim code 64");
     bad_write(AddrCtrl, 8'h21, 8'h01, "CTRL bit 5");
     bad_write(AddrLockWin, 8'h80, 8'h90, "zero samples to lock");
@@ -1049,7 +1049,7 @@ module ctrl_tb;
     check(!run && td_en && !lock, "restart measures again", $sformatf("run %0b, td_en %0b", run, td_en));
     wait_run(40, low, no_preset);
     check(run && band == 4, "written threshold picks band 4", $sformatf("band %0d", band));
-    reg_write(AddrThresh, 8'd28);
+    reg_write(AddrThresh, 8'd26);
 
     // a forced band skips the table and never steps
     reg_write(AddrBand, 8'd6);

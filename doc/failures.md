@@ -84,6 +84,12 @@ The attempts below were run with `signoff sim` of the line bench at slow and fas
 | 3 | MNB 10 µm, MPS1 21.4 µm | 742.5 MHz | 267.6 MHz | 27.9 / 24.4 % | range held, tap 8's pulse thin at slow |
 | 4 | MPS1 20.4 µm | 742.1 MHz | 267.8 MHz | 28.0 / 24.4 % | kept |
 
+**Attempt 4 in the loop (slow, 300 MHz).** In the loop bench the resized stage locked at 0.6075 V,
+low in band 3's window, where tap 8's edge is slowest and the pfd's receivers add 44 ps to it
+(16 ps at the window top). The static phase error rose from 24.1 to 28.5 ps against 25 ps, while
+600 MHz moved little (slow 7.9 ps). The stage was put back to its earlier sizes and band table,
+and band 0's 720 MHz stays open until tap 8's edge no longer depends on the lock point.
+
 In attempt 1 bands 0 and 1 overlapped least, and at slow the periods from 529 to 571 MHz (count
 14) found no band with more than 7 % of its window to spare. A smaller CX0 fixed that. In
 attempts 1 and 2 the freed pull-down outran the pull-up, which MPA still limits at the window
