@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""flaquad loop bench: the whole transistor deck with the controller co-simulated."""
+"""flaquad loop bench: settling, step and transistor runs, and the run from enable."""
 
 import argparse
 import math
