@@ -512,24 +512,6 @@ def last_node_values(path):
     return values
 
 
-# settling deck's loop-path instances and nets, and where they sit in flaquad_core
-CORE_PATH = {"xbias.": "xcore.xbias.", "xcp.": "xcore.xcp.", "xrail.": "xcore.xrail.",
-             "xctl.": "xcore.xline.xctrl.", "vpre": "xcore.vpre", "ibcp": "xcore.ibcp",
-             "ibamp": "xcore.ibamp", "vn": "xcore.xline.vn", "vp": "xcore.xline.vp"}
-
-
-def core_start(preset, v_start):
-    """The preset state of the loop path, renamed into the core, with vctrl at V_START."""
-    start = {}
-    for node, value in preset.items():
-        for prefix, inside in CORE_PATH.items():
-            if node == prefix or (prefix.endswith(".") and node.startswith(prefix)):
-                start[inside + node[len(prefix):]] = value
-    start["vctrl"] = v_start
-    start["xcore.xcp.xcf.1"] = v_start
-    return start
-
-
 def transistor_figures(wave, fref_hz, vdd, fit):
     """Per compared cycle: tap 8 - ref, the change of vctrl that the pump made, and that change as
     the change of tap 8's delay it gives (the line's gain at that vctrl). vctrl is averaged over

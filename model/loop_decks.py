@@ -172,7 +172,7 @@ def behavioural_line(fit, vdd):
     return "\n".join(lines)
 
 
-def line_check(fit, points, period, duty, vdd, hold, run_line=True):
+def line_check(fit, points, period, duty, vdd, hold):
     """The behavioural line with the pfd's receivers and the settling run's pin load, stepped as
     in line_fit, to compare its delays."""
     band = fit["band"]
