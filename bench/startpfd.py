@@ -27,18 +27,25 @@ def first_pair(ref, refd, gate, fb, up, dn, en, period):
 
     All arguments are arrays of rising-edge times except EN (the time en_pfd rises) and
     PERIOD. Edge n is the reference edge that entered the line first (the first rise of
-    GATE). Returns (ok, n, details); raises when an edge is missing."""
+    GATE). Returns (ok, n, details); raises when an edge is missing. A wrong pair that shows
+    before edge n+1 exists gives details with a reason only."""
     ref, refd, gate, fb, up, dn = (np.asarray(x, dtype=float) for x in (ref, refd, gate, fb, up, dn))
     if gate.size == 0:
         raise ValueError("no reference edge entered the line")
-    before = np.nonzero(ref <= gate[0])[0]
-    if before.size == 0 or before[-1] + 1 >= ref.size:
-        raise ValueError("line entry is not bracketed by reference edges")
-    n = int(before[-1])
-    fb_n = fb[fb > gate[0]]
-    refd_next = refd[refd >= ref[n + 1] - period / 4]
     up_first = up[up > en]
     dn_first = dn[dn > en]
+    before = np.nonzero(ref <= gate[0])[0]
+    if before.size == 0:
+        return False, None, {"reason": "the line took an edge before the first reference edge"}
+    n = int(before[-1])
+    if n + 1 >= ref.size:
+        # The run stops once both pump pulses have started, so if they have, they started
+        # before reference edge n+1 could reach the pfd.
+        if up_first.size and dn_first.size:
+            return False, n, {"reason": f"both pump pulses started before reference edge {n + 1}"}
+        raise ValueError("line entry is not bracketed by reference edges")
+    fb_n = fb[fb > gate[0]]
+    refd_next = refd[refd >= ref[n + 1] - period / 4]
     if fb_n.size == 0 or refd_next.size == 0 or up_first.size == 0 or dn_first.size == 0:
         raise ValueError("an edge of the first pair is missing")
     lag_up = up_first[0] - refd_next[0]
@@ -169,6 +176,10 @@ def main():
             ok, n, info = first_pair(edges["ref"], edges["refd"], edges["gate"], edges["fb"],
                                      edges["up"], edges["dn"], en, PERIOD_NS * 1e-9)
             errors += 0 if ok else 1
+            if "reason" in info:
+                print(f"duty {duty:.0%}, run {delta:.3f} ns after ref fall: WRONG PAIR, {info['reason']}",
+                      flush=True)
+                continue
 
             # margins of the chain
             ref_fall = measure.crossings(t, w["v(ref)"], level, "fall")
@@ -183,10 +194,13 @@ def main():
                   f"up lag {info['lag_up'] * 1e12:.0f} ps, down lag {info['lag_dn'] * 1e12:.0f} ps, "
                   f"{'right pair' if ok else 'WRONG PAIR'}", flush=True)
 
-    print(f"least run setup to the falling-edge flop: {min(setup_ff1) * 1e12:.0f} ps", flush=True)
-    print(f"least run_line setup to the rising-edge flop: {min(setup_ff2) * 1e12:.0f} ps", flush=True)
-    print(f"en_pfd after refd n, least: {min(en_after) * 1e12:.0f} ps", flush=True)
-    print(f"en_pfd ahead of fb n and refd n+1, least: {min(en_before) * 1e12:.0f} ps", flush=True)
+    if setup_ff1:
+        print(f"least run setup to the falling-edge flop: {min(setup_ff1) * 1e12:.0f} ps", flush=True)
+        print(f"least run_line setup to the rising-edge flop: {min(setup_ff2) * 1e12:.0f} ps", flush=True)
+        print(f"en_pfd after refd n, least: {min(en_after) * 1e12:.0f} ps", flush=True)
+        print(f"en_pfd ahead of fb n and refd n+1, least: {min(en_before) * 1e12:.0f} ps", flush=True)
+    else:
+        print("no case reached edge n+1, so no margin of the chain is measured", flush=True)
     print(f"pair_errors = {errors}")
 
 

@@ -67,3 +67,16 @@ def test_first_pair_missing_edges():
     with pytest.raises(ValueError):
         startpfd.first_pair(case["ref"], case["refd"], case["gate"], case["fb"], [], [6.65e-9], case["en"],
                             case["period"])
+
+
+def test_first_pair_wrong_before_the_next_edge():
+    # the line takes edge 0, and both pump pulses start before edge 1 exists
+    ok, n, info = startpfd.first_pair([0.0], [0.1e-9], [0.05e-9], [1.0e-9], [1.2e-9], [1.1e-9], 0.5e-9,
+                                      1.667e-9)
+    assert not ok and n == 0 and "reason" in info
+
+
+def test_first_pair_line_before_any_reference_edge():
+    ok, n, info = startpfd.first_pair([1e-9, 2.667e-9], [1.1e-9], [0.5e-9], [1.5e-9], [2e-9], [2e-9],
+                                      0.8e-9, 1.667e-9)
+    assert not ok and n is None

@@ -436,6 +436,14 @@ fast the shortest cell read 63.85 ps instead of 64.26 ps, the line 4.354 ns inst
 the cells spread over 63.9 to 71.4 ps instead of 64.3 to 70.1 ps. The detector deck keeps the
 tolerance of 1 that ngspice sets for its XSPICE devices.
 
+**Pairing bench under the planted start fault (tt, fast).** Once each pairing run ended as soon as
+both pump pulses had started, the planted fault (start retiming run twice on opposite edges) made
+the pulses start before reference edge n+1 existed, and the bench stopped with "line entry is not
+bracketed by reference edges" at tt and fast, so the whole CI run of commit 7d18b71 did not count
+the fault as caught. A run that ends with both pulses started and no edge n+1 is now a wrong pair,
+and a line that takes an edge before the first reference edge is one too. `signoff sim` of the
+planted copy gave 5 pair errors at tt and at fast, and the clean tree 0 at tt.
+
 ## Phase model
 
 **Pump errors back to back (model bench, tt).** The first pump run gave each cycle a new phase
