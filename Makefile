@@ -61,7 +61,7 @@ build/startup_%.log: netlists
 # plots from the runs of `make line loop`: tuning curves, and the settling run's lock
 plots:
 	python3 model/plots.py tuning $(firstword $(shell find build/signoff/flaquad.sim.line -path '*tt*' -name line_bands.csv)) doc/tuning_tt.png
-	python3 model/plots.py lock $(firstword $(shell find build/signoff/flaquad.sim.loop -path '*tt*600*' -name settling.txt)) 600 doc/lock_tt_600.png --title "settling run (behavioural line), schematic, tt, 600 MHz, from the band choice"
+	python3 model/plots.py lock $(firstword $(shell find build/signoff/flaquad.sim.loop -path '*tt*600*' -name settling.txt)) 600 doc/lock_tt_600.png --title "settling run (behavioural line), schematic, tt, 600 MHz" --origin "the band choice"
 
 clean:
 	rm -rf build

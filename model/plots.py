@@ -37,8 +37,9 @@ def tuning(table, out, title):
     print(f"plots: wrote {out}")
 
 
-def lock(wave_file, fref_mhz, vdd, out, title):
-    """vctrl and tap 8 minus reference against reference cycles from enable."""
+def lock(wave_file, fref_mhz, vdd, out, title, origin="enable"):
+    """vctrl and tap 8 minus reference against reference cycles from enable (rst_n rising),
+    which ORIGIN names on the axis."""
     wave = spice.read_wrdata(wave_file)
     t = wave["time"]
     period = 1e-6 / fref_mhz
@@ -53,7 +54,7 @@ def lock(wave_file, fref_mhz, vdd, out, title):
     bottom.axhspan(-40, 40, color="0.9", zorder=0)
     bottom.set_ylim(-300, 300)
     bottom.set_ylabel("tap 8 - ref (ps)")
-    bottom.set_xlabel("reference cycles from enable")
+    bottom.set_xlabel(f"reference cycles from {origin}")
     top.set_title(title, fontsize=9)
     for ax in (top, bottom):
         ax.grid(alpha=0.3)
@@ -75,11 +76,12 @@ def main():
     p.add_argument("out")
     p.add_argument("--vdd", type=float, default=1.2)
     p.add_argument("--title", default="loop bench, schematic, tt")
+    p.add_argument("--origin", default="enable")
     args = parser.parse_args()
     if args.kind == "tuning":
         tuning(args.table, args.out, args.title)
     else:
-        lock(args.wave, args.fref_mhz, args.vdd, args.out, args.title)
+        lock(args.wave, args.fref_mhz, args.vdd, args.out, args.title, args.origin)
 
 
 if __name__ == "__main__":

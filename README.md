@@ -24,14 +24,14 @@ bias (beta multiplier) ──► cp, railc
 ## Results
 
 Every figure below is schematic (estimated wire loads, no layout yet) and comes from the whole CI
-run of commit 3ef6f70 (`.ci/run` in a fresh clone with an empty HOME, 71 minutes, 431 CPU-minutes),
-except the detector rows. That run stopped on the tdc bench at slow, whose 600 MHz cases had been
-cut to six cycles and no longer held a whole cycle for the power figure once the slow detector's
-9.2 ns span had filled; the cases run eight cycles again, and the detector rows come from
-`signoff sim` runs of tdc at each corner after that fix. The corners are the specification's:
-tt (27 °C, 1.20 V), slow (ss, 125 °C, 1.14 V, passives worst) and fast (ff, −40 °C, 1.26 V,
-passives best). Open items stand on the pending list (`signoff/pending`), which CI prints. With
-every miss on that list a run ends `SIGNOFF OPEN`, which is not a sign-off.
+run of commit 7d18b71 (`.ci/run` in a fresh clone with an empty HOME, 35 minutes, 216 CPU-minutes).
+That run ended `SIGNOFF FAIL` for one reason: the planted start fault stopped the pairing bench at
+tt and fast instead of failing its row. The bench now counts that case as a wrong pair (5 pair
+errors at tt and at fast from `signoff sim` of the planted copy, 0 on the clean tree at tt). The
+corners are the specification's: tt (27 °C, 1.20 V), slow (ss, 125 °C, 1.14 V, passives worst)
+and fast (ff, −40 °C, 1.26 V, passives best). Open items stand on the pending list
+(`signoff/pending`), which CI prints. With every miss on that list a run ends `SIGNOFF OPEN`,
+which is not a sign-off.
 
 The loop bench makes up to three runs at each corner and frequency. The settling run starts at the band
 choice that the detector's count gives, with the line and div8 behavioural (fitted to the transistor
@@ -45,8 +45,9 @@ detector's count and the sign of the first correction. The whole transistor run 
 
 The model rows are model figures fitted to schematic block runs at the same corner.
 
-The plots come from the line bench at tt (tuning curves of every band) and the loop run at tt,
-600 MHz (lock transient), made on an earlier tree with the same line and loop.
+The plots come from the CI run of commit 7d18b71: the line bench at tt (tuning curves of every
+band) and the settling run at tt, 600 MHz (vctrl, and tap 8 of the behavioural line against the
+pin, from the band choice).
 
 ![tuning curves](doc/tuning_tt.png) ![lock transient](doc/lock_tt_600.png)
 
@@ -60,25 +61,25 @@ The plots come from the line bench at tt (tuning curves of every band) and the l
 | output duty, ref duty 40 and 60 % (48 to 52 %) | duty | 50.26 to 50.64 | 50.02 to 50.21 | 49.86 to 50.32 | met |
 | trim reach (≥ 25 ps) | trim | 35.4 | 47.6 | 27.6 | met |
 | trim edge moved by a code change (≤ 1.6 ps) | trimlatch | 0.14 | 0.20 | 0.06 | met |
-| detector settling (≤ 5 cycles) | tdc, after the fix | 2 | 2 | 2 | met |
-| shortest detector cell (≥ 60 ps) | tdc, after the fix | 95.0 | 141.6 | 64.3 | met |
-| detector span (≥ 3.8 ns) | tdc, after the fix | 6.28 | 9.20 | 4.30 | met |
+| detector settling (≤ 5 cycles) | tdc | 2 | 2 | 2 | met |
+| shortest detector cell (≥ 60 ps) | tdc | 95.0 | 141.6 | 64.3 | met |
+| detector span (≥ 3.8 ns) | tdc | 6.28 | 9.20 | 4.30 | met |
 | least loop bandwidth (≥ 3 MHz) | model | 4.69 | 4.39 | 7.60 | met |
 | greatest loop bandwidth (≤ 30 MHz) | model | 36.79 | 25.59 | 150.00 | open |
 | lock from enable, worst over start bands and 300 to 600 MHz (≤ 500 cycles) | model | 359 | 288 | 140 | met |
 | harmonic locks (0) | model | 0 | 0 | 0 | met |
 | deterministic jitter, 10 mV at 1 MHz (stretch, ≤ 15 ps) | model | 5.00 | 7.87 | 2.75 | met |
 | random jitter (≤ 1.5 ps, slow) | model | | not built | | open |
-| lock from enable, 600 MHz (≤ 500 cycles) | loop | 124 | 145 | 123 | met |
-| lock from enable, 300 MHz (≤ 500 cycles) | loop | 126 | 130 | 128 | met |
-| static phase error, 600 / 300 MHz (≤ 25 ps) | loop | 10.96 / 24.85 | 9.96 / 23.86 | 8.64 / 21.33 | met, thin at 300 MHz |
-| model against transistors on a phase step (≤ 20 %) | loop | | not built | | open |
-| lock at 600 MHz, ref duty 60 % (≤ 500 cycles) | loop60 | 124 | | | met |
-| power at 600 MHz, detector off (≤ 10 mW) | loop | 4.62 | | | met |
+| lock from enable, 600 MHz (≤ 500 cycles) | loop, settling run | 152 | 172 | 142 | met |
+| lock from enable, 300 MHz (≤ 500 cycles) | loop, settling run | 134 | 142 | 126 | met |
+| static phase error, 600 / 300 MHz (≤ 25 ps) | loop, step run | 7.27 / 21.83 | 1.58 / 24.09 | 7.99 / 22.12 | met, thin at 300 MHz |
+| model against transistors on a phase step, 600 / 300 MHz (≤ 20 %) | loop, step run | 98.1 / 36.9 | 47.7 / 92.2 | 53.2 / 20.0 | open |
+| lock at 600 MHz, ref duty 60 % (≤ 500 cycles) | loop60, settling run | 146 | | | met |
+| power at 600 MHz, detector off (≤ 10 mW) | loop, ten-cycle run | 4.56 | | | met |
 | net pump charge at zero error (≤ 3 ps) | pfd | 2.00 | 1.09 | 0.48 | met |
 | pfd reset (≤ 150 ps) and dead zone (≤ 2 ps) | pfd | 117.0 / 0 | 162.0 / 0 | 83.7 / 0 | reset open at slow |
 | pump mismatch over the window (≤ 4 %) | cp | 0.13 | 0.50 | 0.22 | met |
-| first compared pair wrong (0) | startpfd (slow and fast: `signoff sim` after the CI run) | 0 | 0 | 0 | met |
+| first compared pair wrong (0) | startpfd | 0 | 0 | 0 | met |
 | false or missed harmonic flags (0) | lockdet | 0 / 0 | 0 / 0 | 0 / 0 | met |
 | comparator hysteresis (≤ 0.2 mV) | sacmp | 0.10 | 0.10 | 0.10 | met |
 | comparator offset after calibration (≤ 0.5 mV) | sacmp | 0.16 | 0.36 | 0.14 | met |
@@ -89,17 +90,27 @@ The plots come from the line bench at tt (tuning curves of every band) and the l
 | logic bench failures (0) | logic | 0 | | | met |
 | spacing before and after trim, flow slack | | | | | not built yet |
 
-At 300 MHz the static phase error sits within 0.2 ps of its limit at tt. Its cause is
-the one behind the stage 1 row: the pfd receiver on the pin sees the sharp edge of the pin's driver,
-while the one on tap 8 sees the slower edge of a restoring inverter fed by the slow starved ramp of
-the higher bands, so tap 8 settles early. The greatest loop bandwidth misses at tt and fast: it
-comes from lock points at the bottom of the vctrl window, where the starving devices' gm/I is
-highest (design review, R5), and at fast the loop's gain of 0.87 a cycle never falls 3 dB.
+At 300 MHz the static phase error sits within 0.9 ps of its limit at slow. Its cause is the one
+behind the stage 1 row: the pfd receiver on the pin sees the sharp edge of the pin's driver, while
+the one on tap 8 sees the slower edge of a restoring inverter fed by the slow starved ramp, and that
+ramp lasts about an eighth of the period. The receivers add 16 to 53 ps to the line's delay at
+300 MHz and 3 to 15 ps at 600 MHz (the loop bench's line fit), so tap 8 settles early. The greatest
+loop bandwidth misses at tt and fast: it comes from lock points at the bottom of the vctrl window,
+where the starving devices' gm/I is highest (design review, R5), and at fast the loop's gain of 0.87
+a cycle never falls 3 dB.
+
+The model follows the step run's settled error within 3 ps, but misses model_agreement. Because the
+line takes the reference step on its own input, the error after the step's first cycle is only the
+pump's kick (12 to 25 ps), which is the base of the share. The transistors' kick peaks a cycle
+later and higher than the model's, because the line's bias nodes follow vctrl through dl_ctrl with
+a lag that the model's static delay curve does not hold, and the step run's eight cycles before the
+step do not always let the transistors settle after the run's start.
 
 ### CPU time of each bench
 
-User CPU time of one `signoff sim` run at one corner, read with `/usr/bin/time`, with two such runs
-at a time on a machine that other work shares, so each figure is an upper bound. Each figure names
+The loop, loop60 and model figures are the CPU time that each bench printed in the whole CI run of
+commit 7d18b71. The others are user CPU time of one `signoff sim` run at one corner, read with
+`/usr/bin/time` while other runs shared the machine, so each is an upper bound. Each figure names
 the corner of its run. A range with no corner comes from earlier runs at every corner.
 
 | bench | CPU-minutes a corner |
@@ -109,24 +120,25 @@ the corner of its run. A range with no corner comes from earlier runs at every c
 | duty | 2.3 (tt), 2.8 (fast) |
 | tdc | 7.0 (tt), 6.6 (slow), 9.1 (fast) |
 | trim | 0.6 (tt), 0.5 (fast) |
-| trimlatch | 4.4 to 4.7 |
-| pfd | 2.1 (tt), 2.1 to 2.3 |
+| trimlatch | 5.2 (tt), 5.3 (slow), 5.3 (fast) |
+| pfd | 2.7 (tt), 2.8 (slow), 3.0 (fast) |
 | cp | 0.2 to 0.3 |
-| lockdet | 1.7 (tt), 1.6 (slow) |
+| lockdet | 2.2 (tt), 1.9 (slow), 2.0 (fast) |
 | startpfd | 3.5 (tt), 3.3 (slow), 3.0 (fast) |
 | sacmp | 13.0 (tt), 14.3 (slow), 13.2 (fast) |
 | railc | 0.2 (tt), 0.2 (fast) |
 | refok | 0.15 (tt, slow, fast) |
-| model | 4.5 (tt), 5.0 (slow), 4.8 (fast), whole CI run |
-| qed (tt, four cases, not in CI) | about 72 |
-| loop, 600 MHz, 190 cycles | 35.3 (tt), 30.7 (slow), 40.8 (fast), whole CI run |
-| loop, 300 MHz, 190 cycles | 50.0 (tt), 42.1 (slow), 58.5 (fast), whole CI run |
-| loop60 (tt), 190 cycles | 35.4, whole CI run |
-| loop, two-run form (side branch, hand runs) | 14.6 to 18.8 a corner and frequency |
+| model | 6.5 (tt), 6.4 (slow), 6.1 (fast) |
+| loop, 600 MHz | 13.9 (tt), 11.4 (slow), 13.0 (fast) |
+| loop, 300 MHz | 13.8 (tt), 10.8 (slow), 13.2 (fast) |
+| loop60 (tt, settling run only) | 6.4 |
 | logic | 0.1 |
+| qed (tt, four cases, not in CI) | about 72 |
+| `make startup`, one run from enable (not in CI) | 30.7 to 58.5 |
 
-The loop, loop60 and qed benches are above the 20 CPU-minutes that a CI bench may take, and the
-whole CI run took 431 CPU-minutes against the 200 of the budget (pending list).
+Every CI bench is within the 20 CPU-minutes it may take. The whole CI run took 216 CPU-minutes
+(35 minutes on 8 cores) against the budget of 200. The benches of the rows took 31 minutes of
+that and the planted faults 3.4 (pending list).
 
 ### Phase model
 
