@@ -248,7 +248,7 @@ by short runs of single blocks. Rows R26 to R32 come from later readings of the 
      - high
      - The settling run starts at the band choice with td off.
      - ``loop`` bench: the settling run starts at the band choice from a preset run, td off
-       and the detector's word held, 70 cycles.
+       and the detector's word held, 85 cycles.
    * - R29
      - step_err_pct as a share of the step can't fail.
      - high

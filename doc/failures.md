@@ -306,6 +306,10 @@ ten-cycle run, the supply current fell over more than three cycles once it was s
 detector off throughout. The detector now comes on at cycle 6, after the power cycles 3 to 6, and
 its count is read in the last two cycles.
 
+**Settling run of 70 cycles (slow, 600 MHz).** Cut from 90 to 70 cycles with 16 locked cycles to
+judge, the settling run at slow, 600 MHz locked at cycle 56 after run and gave no lock count. It
+runs 85 cycles, and locked 56 cycles after run in the CI run of commit 7d18b71 (172 from enable).
+
 **Step run length.** The step run on the loop path took 8.8 CPU-minutes for 80 cycles after the
 step at T/100 (tt, 600 MHz), and 6.0 at T/50, which moved the settled error by 0.2 ps. With the
 settling run and the ten-cycle run the bench would exceed 20 CPU-minutes, so the step run holds 40
