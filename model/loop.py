@@ -183,6 +183,19 @@ def harmonic_share(t, ref, tap3, period, level):
     return np.array(lags)
 
 
+def lock_verdict(errors, lag, tail):
+    """(lock cycle, None) or (None, why not): harmonic if tap 3 lags by more than 0.56 of a period,
+    and lock only with TAIL locked cycles after it to judge."""
+    locked = measure.lock_cycle(errors, LOCK_WINDOW_S)
+    if np.any(lag > 0.56):
+        return None, f"harmonic lock: tap 3 lags the reference by {np.max(lag):.2f} of a period"
+    if locked is None:
+        return None, f"no lock: errors of the last cycles {np.round(errors[-5:] * 1e12, 1)} ps"
+    if errors.size - locked < tail:
+        return None, f"lock at cycle {locked} leaves fewer than {tail} locked cycles to judge"
+    return locked, None
+
+
 def loop_figures(wave, fref_hz, vdd, t_enable=T_ENABLE_S):
     """Figures of a loop run. lock_cycles and spe_ps are None, with the reason in no_lock, when the
     run does not hold the fundamental within the window for its last 32 cycles or more."""
@@ -222,14 +235,8 @@ def loop_figures(wave, fref_hz, vdd, t_enable=T_ENABLE_S):
 
     # the lag of tap 3 tells the fundamental from a line that holds two periods
     lag = harmonic_share(t, wave["v(ref)"], wave["v(tap3)"], period, level)[-16:]
-    locked = measure.lock_cycle(errors, LOCK_WINDOW_S)
-    if np.any(lag > 0.56):
-        fig["no_lock"] = f"harmonic lock: tap 3 lags the reference by {np.max(lag):.2f} of a period"
-    elif locked is None:
-        fig["no_lock"] = f"no lock: errors of the last cycles {np.round(errors[-5:] * 1e12, 1)} ps"
-    elif errors.size - locked < 32:
-        fig["no_lock"] = f"lock at cycle {locked} leaves fewer than 32 locked cycles to judge"
-    else:
+    locked, fig["no_lock"] = lock_verdict(errors, lag, 32)
+    if locked is not None:
         fig["lock_cycles"] = locked
         fig["spe_ps"] = measure.static_phase_error(errors, locked) * 1e12
     return fig
@@ -245,15 +252,6 @@ def band_thresholds():
     if len(values) != 7:
         raise spice.SpiceError(f"BandThresholds holds {len(values)} entries, not 7")
     return values[::-1]
-
-
-def band_of_count(count, thresholds):
-    """Highest band whose threshold the count reaches, as flaquad_band picks it."""
-    band = 0
-    for b, least in enumerate(thresholds, start=1):
-        if count >= least:
-            band = b
-    return band
 
 
 def edges_before(events, times):
@@ -468,15 +466,7 @@ def settling_figures(wave, fref_hz, vdd, band, fit):
         fig["no_lock"] = f"the controller held bands {bands} after run; the line was fitted at band {band} only"
         return fig
     lag = harmonic_share(t, wave["v(ref)"], wave["v(tap3)"], period, level)[-16:]
-    locked = measure.lock_cycle(errors, LOCK_WINDOW_S)
-    if np.any(lag > 0.56):
-        fig["no_lock"] = f"harmonic lock: tap 3 lags the reference by {np.max(lag):.2f} of a period"
-    elif locked is None:
-        fig["no_lock"] = f"no lock: errors of the last cycles {np.round(errors[-5:] * 1e12, 1)} ps"
-    elif errors.size - locked < LOCKED_TAIL:
-        fig["no_lock"] = f"lock at cycle {locked} leaves fewer than {LOCKED_TAIL} locked cycles to judge"
-    else:
-        fig["settle_cycles"] = locked
+    fig["settle_cycles"], fig["no_lock"] = lock_verdict(errors, lag, LOCKED_TAIL)
     fig["power_mw"] = 1e3 * measure.average_power(t, -wave["i(vdd)"], vdd, ref_edges[-17], ref_edges[-1])
     fig["vctrl"] = float(np.mean(wave["v(vctrl)"][t > ref_edges[-9]]))
     fig["offset_ps"] = float(np.mean(errors[-16:])) * 1e12
@@ -544,7 +534,7 @@ def settling_run(fref_hz, duty, cycles, c):
     folder = c["dir"]
     vdd = c["vdd"]
     det = detector_word(fref_hz, duty, vdd, folder)
-    band = band_of_count(det["count"], band_thresholds())
+    band = phase.band_pick(det["count"], band_thresholds())
     print(f"detector count {det['count']} (last cycles {det['counts']}): band {band}; "
           f"div8 delay {det['div']['rise_s'] * 1e12:.0f} ps", flush=True)
     fit = fit_line(band, fref_hz, duty, vdd, folder)
@@ -665,7 +655,7 @@ def run_two(fref_hz, duty, settling_only):
             print("  correction (ps/cycle):  " + " ".join(f"{x * 1e12:6.2f}" for x in rows[:, 2]))
             print(f"  first cycle {rows[0, 0] * 1e12:+.1f} ps, correction {rows[0, 2] * 1e12:+.2f} ps: "
                   f"sign {'right' if sign_ok else 'WRONG'}")
-            bands = sorted({band_of_count(n, band_thresholds()) for n in case["counts"]})
+            bands = sorted({phase.band_pick(n, band_thresholds()) for n in case["counts"]})
             print(f"  detector count {case['counts']} (band {bands}, run at band {band})")
             print(f"power_mw = {case['power_mw']:.3f}")
         else:

@@ -396,7 +396,13 @@ xcore {core_ports(q)} flaquad_core
 {chr(10).join(f"cq{i} q{i} 0 2f" for i in range(TAPS))}
 {encoder}
 
-* vctrl where the run starts; the rest from the operating point, run low
+{from_operating_point(v_start, period / STEPS_TRANSISTOR, t_stop, saved, name)}
+"""
+
+
+def from_operating_point(v_start, step, t_stop, saved, name):
+    """Control of a transistor run that starts from the operating point with vctrl held at V_START."""
+    return f"""* vctrl where the run starts; the rest from the operating point, run low
 .ic v(vctrl)={v_start:.5f}
 .option klu
 .control
@@ -404,12 +410,11 @@ set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 save {" ".join(saved)}
-tran {period / STEPS_TRANSISTOR:.4g} {t_stop:.5g}
+tran {step:.4g} {t_stop:.5g}
 rusage time
 wrdata {name}.txt {" ".join(saved)}
 .endc
-.end
-"""
+.end"""
 
 
 def initial_conditions(vdd, start):
@@ -478,17 +483,5 @@ xlock VDD VSS ref tap3 tap5 tap8 early late harm lockdet
 xdiv VDD VSS ref_i rst_n clk8 div8
 cclk8 clk8 0 5f
 
-* vctrl where the run starts; the rest from the operating point, run low
-.ic v(vctrl)={v_start:.5f}
-.option klu
-.control
-set xtrtol=7
-set wr_singlescale
-set wr_vecnames
-save {" ".join(saved)}
-tran {period / STEPS_STEP:.4g} {t_stop:.5g}
-rusage time
-wrdata step.txt {" ".join(saved)}
-.endc
-.end
+{from_operating_point(v_start, period / STEPS_STEP, t_stop, saved, "step")}
 """

@@ -118,11 +118,11 @@ def test_line_delay_without_edges_fails():
 
 def test_band_follows_the_table_at_each_threshold():
     table = [16, 20, 23, 26, 30, 36, 42]
-    assert loop.band_of_count(15, table) == 0
-    assert loop.band_of_count(16, table) == 1
-    assert loop.band_of_count(35, table) == 5
-    assert loop.band_of_count(36, table) == 6
-    assert loop.band_of_count(63, table) == 7
+    assert loop.phase.band_pick(15, table) == 0
+    assert loop.phase.band_pick(16, table) == 1
+    assert loop.phase.band_pick(35, table) == 5
+    assert loop.phase.band_pick(36, table) == 6
+    assert loop.phase.band_pick(63, table) == 7
 
 
 def test_shipped_table_is_read_from_the_controller():
