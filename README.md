@@ -24,14 +24,12 @@ bias (beta multiplier) ──► cp, railc
 ## Results
 
 Every figure below is schematic (estimated wire loads, no layout yet) and comes from the whole CI
-run of commit 7d18b71 (`.ci/run` in a fresh clone with an empty HOME, 35 minutes, 216 CPU-minutes).
-That run ended `SIGNOFF FAIL` for one reason: the planted start fault stopped the pairing bench at
-tt and fast instead of failing its row. The bench now counts that case as a wrong pair (5 pair
-errors at tt and at fast from `signoff sim` of the planted copy, 0 on the clean tree at tt). The
-corners are the specification's: tt (27 °C, 1.20 V), slow (ss, 125 °C, 1.14 V, passives worst)
-and fast (ff, −40 °C, 1.26 V, passives best). Open items stand on the pending list
-(`signoff/pending`), which CI prints. With every miss on that list a run ends `SIGNOFF OPEN`,
-which is not a sign-off.
+run of commit 3eddba4 (`.ci/run` in a fresh clone with an empty HOME, 35 minutes, 207
+CPU-minutes), which ended `SIGNOFF OPEN` with every miss on the pending list and each of the three
+planted faults caught. The corners are the specification's: tt (27 °C, 1.20 V), slow (ss, 125 °C,
+1.14 V, passives worst) and fast (ff, −40 °C, 1.26 V, passives best). Open items stand on the
+pending list (`signoff/pending`), which CI prints. A run that ends `SIGNOFF OPEN` is not a
+sign-off.
 
 The loop bench makes up to three runs at each corner and frequency. The settling run starts at the band
 choice that the detector's count gives, with the line and div8 behavioural (fitted to the transistor
@@ -45,9 +43,9 @@ detector's count and the sign of the first correction. The whole transistor run 
 
 The model rows are model figures fitted to schematic block runs at the same corner.
 
-The plots come from the CI run of commit 7d18b71: the line bench at tt (tuning curves of every
-band) and the settling run at tt, 600 MHz (vctrl, and tap 8 of the behavioural line against the
-pin, from the band choice).
+The plots come from the CI run of commit 7d18b71, whose figures are the same as those of 3eddba4:
+the line bench at tt (tuning curves of every band) and the settling run at tt, 600 MHz (vctrl, and
+tap 8 of the behavioural line against the pin, from the band choice).
 
 ![tuning curves](doc/tuning_tt.png) ![lock transient](doc/lock_tt_600.png)
 
@@ -109,7 +107,7 @@ step do not always let the transistors settle after the run's start.
 ### CPU time of each bench
 
 The loop, loop60 and model figures are the CPU time that each bench printed in the whole CI run of
-commit 7d18b71. The others are user CPU time of one `signoff sim` run at one corner, read with
+commit 3eddba4. The others are user CPU time of one `signoff sim` run at one corner, read with
 `/usr/bin/time` while other runs shared the machine, so each is an upper bound. Each figure names
 the corner of its run. A range with no corner comes from earlier runs at every corner.
 
@@ -128,17 +126,17 @@ the corner of its run. A range with no corner comes from earlier runs at every c
 | sacmp | 13.0 (tt), 14.3 (slow), 13.2 (fast) |
 | railc | 0.2 (tt), 0.2 (fast) |
 | refok | 0.15 (tt, slow, fast) |
-| model | 6.5 (tt), 6.4 (slow), 6.1 (fast) |
-| loop, 600 MHz | 13.9 (tt), 11.4 (slow), 13.0 (fast) |
-| loop, 300 MHz | 13.8 (tt), 10.8 (slow), 13.2 (fast) |
-| loop60 (tt, settling run only) | 6.4 |
+| model | 4.6 (tt), 4.5 (slow), 4.1 (fast) |
+| loop, 600 MHz | 10.7 (tt), 10.4 (slow), 12.5 (fast) |
+| loop, 300 MHz | 10.2 (tt), 9.2 (slow), 12.2 (fast) |
+| loop60 (tt, settling run only) | 5.7 |
 | logic | 0.1 |
 | qed (tt, four cases, not in CI) | about 72 |
 | `make startup`, one run from enable (not in CI) | 30.7 to 58.5 |
 
-Every CI bench is within the 20 CPU-minutes it may take. The whole CI run took 216 CPU-minutes
-(35 minutes on 8 cores) against the budget of 200. The benches of the rows took 31 minutes of
-that and the planted faults 3.4 (pending list).
+Every CI bench is within the 20 CPU-minutes it may take. The whole CI run took 207 CPU-minutes
+(35 minutes on 8 cores) against the budget of 200. The benches of the rows took 30 minutes of that
+and the planted faults 4.8 (pending list).
 
 ### Phase model
 
