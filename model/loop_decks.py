@@ -102,16 +102,20 @@ wrdata detector.txt {saved}
 """
 
 
-def line_fit(band, points, period, duty, vdd, hold):
-    """The transistor line at one band, the pin driven as stated, vctrl stepped over POINTS,
-    HOLD reference cycles at each."""
-    bits = [(band >> i) & 1 for i in range(3)]
-    t0 = 0.2e-9
+def stepped_vctrl(points, period, hold, t0=0.2e-9):
+    """PWL points of vctrl held HOLD reference cycles at each of POINTS, and the run's end."""
     pwl = []
     for k, vc in enumerate(points):
         start = t0 + k * hold * period
         pwl += [f"{start:.5e} {vc:.4f}", f"{start + hold * period - 20e-12:.5e} {vc:.4f}"]
-    t_stop = t0 + len(points) * hold * period
+    return pwl, t0 + len(points) * hold * period
+
+
+def line_fit(band, points, period, duty, vdd, hold):
+    """The transistor line at one band, the pin driven as stated, vctrl stepped over POINTS,
+    HOLD reference cycles at each."""
+    bits = [(band >> i) & 1 for i in range(3)]
+    pwl, t_stop = stepped_vctrl(points, period, hold)
     saved = "v(ref) v(tap3) v(tap5) v(tap8) v(refd) v(fb)"
     return f"""line at band {band}, vctrl stepped
 {spice.includes(["dline.sp"])}
@@ -176,12 +180,7 @@ def line_check(fit, points, period, duty, vdd, hold):
     """The behavioural line with the pfd's receivers and the settling run's pin load, stepped as
     in line_fit, to compare its delays."""
     band = fit["band"]
-    t0 = 0.2e-9
-    pwl = []
-    for k, vc in enumerate(points):
-        start = t0 + k * hold * period
-        pwl += [f"{start:.5e} {vc:.4f}", f"{start + hold * period - 20e-12:.5e} {vc:.4f}"]
-    t_stop = t0 + len(points) * hold * period
+    pwl, t_stop = stepped_vctrl(points, period, hold)
     saved = "v(ref) v(tap1) v(tap3) v(tap5) v(tap8) v(refd) v(fb)"
     return f"""behavioural line check
 {spice.includes()}
