@@ -146,11 +146,13 @@ the capacitance and preset conductance on vctrl, the rail ladder and the detecto
 and runs `model/phase.py`. That is a cycle-by-cycle model of line, pfd, pump and filter under a
 mirror of the controller's sequence, which reads its constants and band thresholds from `rtl/` and
 is checked against the RTL on seeded traces. The lock sweep runs from enable at 300 to 600 MHz in
-10 MHz steps, from the band that the table picks and from each neighbour. In the model runs of the
-helper branch at tt and 600 MHz the model locked at cycle 125 with a gain of 0.14 a cycle, where the
-loop run on transistors locks at cycle 124 and settles at about the same rate. A 300 ↔ 600 MHz
+10 MHz steps, from the band that the table picks and from each neighbour. In a model run at tt and
+600 MHz the model locked at cycle 125 with a gain of 0.14 a cycle, where the whole transistor run
+from enable locks at cycle 124 and settles at about the same rate. A 300 ↔ 600 MHz
 reference step relocks within 137 to 147 cycles, and a 50 mV, 100 ns supply dip at 600 MHz leaves
-the band unchanged at every corner (printed lines of the bench, not rows).
+the band unchanged at every corner (printed lines of the bench, not rows). The loop bench builds
+the same model at its own lock point, from the pump, the vctrl node and the line as the pfd's
+receivers pass it on, and compares its response to the step run's (model_agreement).
 
 ## Use
 
