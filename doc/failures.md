@@ -322,7 +322,15 @@ most of a 76 % gap. The model now starts four cycles before the step at the tran
 error. The gap left is in the cycles after the step, where the transistors' kick peaks a cycle late
 and higher (tt, 600 MHz: 18.8 ps against 10.1 ps, 46 % of the largest error after the first cycle).
 The line's bias nodes vn and vp follow vctrl through dl_ctrl with a lag that the model's static
-delay curve does not hold. At fast, 300 MHz the loop gain is near one a cycle, and railc's kicks
+delay curve does not hold. A reading of the step run of the CI run of commit 3eddba4 (tt, 600 MHz) shows where the gap
+comes from. The run's start kicks vctrl by +10 mV in its first cycle, so tap 8 starts 66 ps early
+and is still 23 ps early when the step comes, eight cycles later. In those cycles vctrl falls by 2.0
+to 2.7 mV a cycle at errors of −66 to −45 ps, which on the 1.77 pF node is 30 to 55 % more charge
+than the model's pump run gives for the same error behind the receivers, while the step's own
+−123 ps cycle agrees within 10 %. The error also trails vctrl: the first 2.7 mV fall (15 ps of delay
+at the line's gain) moved tap 8 by 9 ps, and the rest came a cycle later. So the model converges
+more slowly from the start than the transistors, and its gap at the step (−34.9 against −23.2 ps)
+carries into the cycles after it. At fast, 300 MHz the loop gain is near one a cycle, and railc's kicks
 show as 8-cycle errors of up to ±12 ps around the settled −23 ps.
 
 ## Verification set-up
