@@ -244,14 +244,7 @@ def loop_figures(wave, fref_hz, vdd, t_enable=T_ENABLE_S):
 
 def band_thresholds():
     """Least count of bands 1 to 7, read from the controller's shipped table."""
-    text = (ROOT / "rtl" / "flaquad_ctrl.sv").read_text()
-    found = re.search(r"BandThresholds\s*=\s*\{([^}]*)\}", text)
-    if not found:
-        raise spice.SpiceError("no BandThresholds table in rtl/flaquad_ctrl.sv")
-    values = [int(v) for v in re.findall(r"\d+'d(\d+)", found.group(1))]
-    if len(values) != 7:
-        raise spice.SpiceError(f"BandThresholds holds {len(values)} entries, not 7")
-    return values[::-1]
+    return list(phase.band_thresholds((ROOT / "rtl" / "flaquad_ctrl.sv").read_text()))
 
 
 def edges_before(events, times):
@@ -413,11 +406,11 @@ def fit_line(band, fref_hz, duty, vdd, folder):
     # Trim the behavioural stages until the receivers pass on the transistor line's delays. Its
     # tap 8 edge is not the transistors', so matching the taps alone moved the lock point by up
     # to 15 ps at slow, 300 MHz.
+    # a step whose edge the behavioural line lost counts as a fifth too slow
+    lost = (1.2 * np.r_[seen_rise[0], seen_rise], 1.2 * np.r_[seen_fall[0], seen_fall])
     for attempt in range(FIT_PASSES):
         spice.run(decks.line_check(fit, stepped, period, duty, vdd, FIT_HOLD), f"linecheck_b{band}", folder)
         check = spice.read_wrdata(Path(folder) / "linecheck.txt")
-        # a step whose edge the behavioural line lost counts as a fifth too slow
-        lost = (1.2 * np.r_[seen_rise[0], seen_rise], 1.2 * np.r_[seen_fall[0], seen_fall])
         b_rise, b_fall, _ = (x[1:] for x in stepped_delays(check, vdd, period, stepped, FIT_HOLD,
                                                             missing=lost, receivers=True))
         miss = max(np.max(np.abs(b_rise - seen_rise)), np.max(np.abs(b_fall - seen_fall)))
@@ -734,7 +727,7 @@ def main():
             run_loop(float(fref) * 1e6, args.duty, args.cycles)
         else:
             run_two(float(fref) * 1e6, args.duty, args.settling_only)
-    except (spice.SpiceError, measure.MeasureError) as err:
+    except (spice.SpiceError, measure.MeasureError, phase.PhaseError) as err:
         sys.exit(f"loop: {err}")
 
 
