@@ -8,6 +8,7 @@ sacmp through the qed mux path: hysteresis and offset calibration
 .csparam t2_c={t2}
 .csparam t3_c={t3}
 .csparam vcm_c={vcm}
+.csparam span_c={span}
 
 * supplies
 VDD VDD 0 {vdd}
@@ -91,7 +92,8 @@ let half = vdd_c / 2
 * keep each step within a fiftieth of a clk8 cycle
 let tmax = tclk_c / 50
 
-let hyst = 0
+let hmax = -1e9
+let hmin = 1e9
 let worst = 0
 let verdict = 0
 
@@ -150,6 +152,8 @@ foreach offset 8m -8m
   end
 
   * ramp at the code found
+  * Keep the whole ramp and its step. The averages hold the kickback of about 30 decisions, so a
+  * shorter ramp or a turn at the up trip reads less hysteresis from the same comparator.
   let rest = code
   let k = 0
   while k < 6
@@ -163,15 +167,49 @@ foreach offset 8m -8m
   * stop once q has fallen on the way down, because nothing after the down trip is measured
   stop when v(down) > 0 when v(q) < $&qlow
   tran $&tmax $&t3_c
-  meas tran tup when v(q)=$&half rise=1 td=$&t1_c
-  meas tran tdn when v(q)=$&half fall=1 td=$&t2_c
-  meas tran vup find v(srcp) at=$&tup
-  meas tran vdn find v(srcp) at=$&tdn
-  let h = (vup - vdn) * 1000
-  let mid = ((vup + vdn) / 2 - vcm_c) * 1000
-  echo "offset $offset V: code $&code, residual $&mid mV, trips apart by $&h mV"
-  if h > hyst
-    let hyst = h
+
+  * check that both trips lie on the ramp
+  meas tran qstart find v(q) at=$&t1_c
+  meas tran qtop find v(q) at=$&t2_c
+  meas tran qrise max v(q) from=$&t1_c to=$&t2_c
+  meas tran qfall min v(q) from=$&t2_c
+  let inside = 1
+  if qstart > half
+    echo "offset $offset V: code $&code, q already high at the ramp's start"
+    let inside = 0
+  end
+  if qrise < half
+    echo "offset $offset V: code $&code, no up trip below the ramp's top"
+    let inside = 0
+  end
+  if qtop < half
+    echo "offset $offset V: code $&code, q low at the ramp's top"
+    let inside = 0
+  end
+  if qfall > half
+    echo "offset $offset V: code $&code, no down trip above the ramp's end"
+    let inside = 0
+  end
+
+  * read the trips, or fail both figures with the ramp's span when a trip is off the ramp
+  let h = 2000 * span_c
+  let mid = 2000 * span_c
+  if inside > 0
+    meas tran tup when v(q)=$&half rise=1 td=$&t1_c
+    meas tran tdn when v(q)=$&half fall=1 td=$&t2_c
+    meas tran vup find v(srcp) at=$&tup
+    meas tran vdn find v(srcp) at=$&tdn
+    let h = (vup - vdn) * 1000
+    let mid = ((vup + vdn) / 2 - vcm_c) * 1000
+    echo "offset $offset V: code $&code, residual $&mid mV, trips apart by $&h mV"
+  else
+    echo "offset $offset V: both figures set to the ramp's span, $&h mV, to fail"
+  end
+  if h > hmax
+    let hmax = h
+  end
+  if h < hmin
+    let hmin = h
   end
   if abs(mid) > worst
     let worst = abs(mid)
@@ -180,6 +218,11 @@ foreach offset 8m -8m
   delete all
 end
 
+* keep the sign, so that trips the wrong way round fail
+let hyst = hmax
+if hmin < 0
+  let hyst = hmin
+end
 echo "hysteresis_mv = $&hyst"
 echo "cal_offset_mv = $&worst"
 .endc

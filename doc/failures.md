@@ -434,6 +434,27 @@ kickback charge that the averages hold from one decision to the next (their time
 400 ns, or 30 decisions). Each ramp therefore keeps its whole ± 1 mV sweep and stops only once the
 down trip is past.
 
+**Ramp turned at the up trip (sacmp deck, tt).** A ramp over ± 0.7 mV that turned down as soon as q
+rose took a fifth to a quarter of the steps of the full ramp. Its trips came 0.025 mV apart at both
+offsets, against 0.098 mV, and the residuals read −0.151 and 0.049 mV against −0.162 and 0.013 mV.
+With the full ramp moved into a source in series with the comparator's input, and both averages on a
+fixed source, the trips at +8 mV came 0.073 mV apart. So about a quarter of the figure is the
+averages' lag behind the ramp, and the rest is kickback charge that they hold, which builds over
+about 30 decisions of one sign. A turn at the up trip gives both trips the same history, so neither
+part shows. The bench keeps the full ramp.
+
+**Looser Newton tolerance in the comparator deck (sacmp, tt).** At `reltol=1e-4` the bench took
+about two thirds of the CPU time, but the −8 mV search split its nine decisions at trial 51 and
+ended at code 50, so the offset after calibration read 0.41 mV instead of 0.16 mV. The deck keeps
+1e-5.
+
+**Looser steps on the ramps alone (sacmp deck, every corner).** With the search left as it was,
+the two ramps were stepped within a twentieth of a clk8 cycle at `trtol=20`, which took about 35 %
+fewer steps. Five of the six ramps read as before, but at fast the −8 mV down trip moved by one
+decision, so its trips came 0.122 mV apart instead of 0.097 mV. At `trtol=40` the −8 mV ramp at tt
+(0.073 against 0.098 mV) and the +8 mV ramp at fast moved as well. A trip that sits within about a
+microvolt of a decision turns on any change of step, so the ramps keep the search's settings.
+
 **Trim bench at 50 steps a period (tt).** With the step limited to T/50 instead of 1 ps, the
 buffer's rise into 150 fF read 44.6 ps instead of 38.4 ps and the reach 34.94 ps instead of 35.40 ps.
 The bench now steps at T/200, which gives 39.7 ps and 35.37 ps.
