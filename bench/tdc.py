@@ -21,6 +21,8 @@ FIRST_INDEX = 8
 CASES = [(300, 40), (300, 60), (600, 40), (600, 60)]
 # one cycle past the five-cycle settling limit
 SETTLE_CYCLES = 6
+# the logic reads the encoder this long after each reference fall
+READ_AFTER = 50e-12
 
 
 class BenchError(RuntimeError):
@@ -211,7 +213,7 @@ def analyse(wave, vdd, t_en, cycles):
         after = ref_falls[ref_falls > r]
         if after.size == 0:
             raise BenchError("run ends before a reference fall")
-        k = int(np.searchsorted(t, after[0] + 50e-12))
+        k = int(np.searchsorted(t, after[0] + READ_AFTER))
         if k >= t.size:
             raise BenchError("run ends before the encoder was read")
         found.append(wave["v(found)"][k] > level)
@@ -244,11 +246,19 @@ def power_cycles(span, period):
     return max(SETTLE_CYCLES, math.ceil(span / period + 1.2) + 1)
 
 
-def run_case(label, vdd, mhz, duty_pct, subckt="td", extra="", cycles=SETTLE_CYCLES):
+def run_case(label, vdd, mhz, duty_pct, subckt="td", extra="", cycles=SETTLE_CYCLES, power=False, span=0.0):
     period = 1e-6 / mhz
     duty = duty_pct / 100
     t_en = 500e-12 + duty * period + 0.5 * (1 - duty) * period
     t_stop = t_en + (cycles + 0.8) * period
+
+    # End a run without a power figure 200 ps after the later of its last read (at the fall of
+    # the last counted cycle) and the first counted pulse's fall leaving a line of SPAN, with a
+    # tenth to spare. The steps before that point do not depend on the stop time.
+    if not power:
+        last_read = 520e-12 + (cycles + duty) * period + READ_AFTER
+        line_clear = 520e-12 + (1 + duty) * period + 1.1 * span
+        t_stop = min(t_stop, max(last_read, line_clear) + 200e-12)
     wave = simulate(label, vdd, period, duty, t_en, t_stop, subckt, extra)
     result = analyse(wave, vdd, t_en, cycles)
     counts = " ".join(f"{c}" if f else "-" for f, c in zip(result["found"], result["counts"]))
@@ -290,7 +300,7 @@ def main():
             if not results:
                 raise BenchError("the 300 MHz cases must run first, for the span")
             cycles = power_cycles(max(r["span"] for r in results), 1e-6 / mhz)
-        results.append(run_case(f"tdc_{mhz}_{duty_pct}", vdd, mhz, duty_pct, cycles=cycles))
+        results.append(run_case(f"tdc_{mhz}_{duty_pct}", vdd, mhz, duty_pct, cycles=cycles, power=mhz == 600))
 
     # report power at 600 MHz once the whole line toggles
     for r, (mhz, duty_pct) in zip(results, CASES):
@@ -305,7 +315,7 @@ def main():
     # delay the flop clock by one and two more cells
     for cells in (1, 2):
         name, text = lagged_td(cells)
-        run_case(f"tdc_lag{cells}", vdd, 600, 60, subckt=name, extra=text)
+        run_case(f"tdc_lag{cells}", vdd, 600, 60, subckt=name, extra=text, span=max(r["span"] for r in results))
 
     check_held(vdd)
 

@@ -116,7 +116,7 @@ the corner of its run. A range with no corner comes from earlier runs at every c
 | line | 3.8 (tt), 3.9 (slow), 4.2 (fast) |
 | stages | 6.3 (tt), 6.7 (slow), 6.1 (fast) |
 | duty | 2.3 (tt), 2.8 (fast) |
-| tdc | 7.0 (tt), 6.6 (slow), 9.1 (fast) |
+| tdc | 4.7 (tt), 4.8 (slow), 6.4 (fast) |
 | trim | 0.6 (tt), 0.5 (fast) |
 | trimlatch | 5.2 (tt), 5.3 (slow), 5.3 (fast) |
 | pfd | 2.7 (tt), 2.8 (slow), 3.0 (fast) |

@@ -456,6 +456,18 @@ the fault as caught. A run that ends with both pulses started and no edge n+1 is
 and a line that takes an edge before the first reference edge is one too. `signoff sim` of the
 planted copy gave 5 pair errors at tt and at fast, and the clean tree 0 at tt.
 
+**Detector runs ended at the last read (slow).** Ending each detector run that gives no power
+figure 200 ps after its last read of the encoder cut the 300 MHz and clock-lag runs by about a
+period each. At slow the clock-lag runs then stopped before the first counted pulse's fall had
+crossed the 9.2 ns line, and the bench stopped with "the fall edge ... never reached tap 58". Those
+runs now also wait until that fall has crossed a line of the longest 300 MHz span and a tenth
+more, and never run longer than before, so at slow they keep their old length.
+
+**Detector runs from an operating point (tt).** Solving the op in place of starting a clocked run
+from zero (uic) took 52.2 CPU-seconds instead of 47.7 in the 600 MHz, 60 % case, and moved the
+shortest cell from 95.04 to 94.94 ps and the line from 6.2794 to 6.2808 ns. The clocked runs keep
+uic.
+
 ## Phase model
 
 **Pump errors back to back (model bench, tt).** The first pump run gave each cycle a new phase
