@@ -1,7 +1,8 @@
 line stages: each stage's delay from the ref pin, and tap 8's pulse at 40 and 60 % duty
 
 .include $ROOT/spice/dline.sp
-.param band=0 vfrac=0.45 per=40n low=1n
+* the first edge run: band 0, window bottom, a 4 ns low half
+.param band=0 vfrac=0.45 per=40n low=4n
 * skip the plain op, which fails on this deck and falls back to gmin stepping anyway
 .option noopiter
 
@@ -54,18 +55,27 @@ xt3n t3 ph270 VSS VSS sg13_lv_nmos w=1.35u l=0.13u ng=1 m=1
 .control
 set worst_stage = 0
 set least_pulse = 100
+set vdd_run = 0
 foreach b 0 1 2 3 4 5 6 7
   foreach v 0.45 0.62
-    alterparam band = $b
-    alterparam vfrac = $v
 
-    * one isolated rising edge through the line: the stage delays and D. The 4 ns low half
-    * first clears whatever state the operating point left in the line.
-    alterparam per = 40n
-    alterparam low = 4n
-    reset
+    * Set the band, vctrl and a 4 ns low half in place, from the supply of the run before. A reset
+    * would re-read the whole netlist before each run. The first run takes them from the netlist.
+    if $vdd_run > 0
+      let level = $vdd_run * ($b - 2 * floor($b / 2))
+      alter vb0 = $&level
+      let level = $vdd_run * (floor($b / 2) - 2 * floor($b / 4))
+      alter vb1 = $&level
+      let level = $vdd_run * floor($b / 4)
+      alter vb2 = $&level
+      let level = $vdd_run * $v
+      alter vctrl = $&level
+      alter @vsrc[pulse] = [ $vdd_run 0 0.2n 40p 40p 4n 40n ]
+    end
 
-    * stop once the edge has left tap 8, after the low half, since the op leaves tap 8 high
+    * One isolated rising edge through the line: the stage delays and D. The 4 ns low half
+    * first clears whatever state the operating point left in the line. Stop once the edge has
+    * left tap 8, after the low half, since the op leaves tap 8 high.
     stop when v(tap8) < v(half)
     tran 20p 16n
     delete all
@@ -73,6 +83,8 @@ foreach b 0 1 2 3 4 5 6 7
     resume
     delete all
     let h = v(half)[0]
+    let vdd_now = v(vdd)[0]
+    set vdd_run = $&vdd_now
     meas tran tr0 when v(ref)=$&h rise=1
     meas tran tr1 when v(xdut.tap1)=$&h rise=1
     meas tran tr8 when v(tap8)=$&h rise=1
@@ -96,9 +108,7 @@ foreach b 0 1 2 3 4 5 6 7
       * the pulse measured from 2 D ends by 3.7 D
       let tstop = 0.2e-9 + 3.8 * $dval
       let tstep = $dval / 100
-      alterparam per = $dval
-      alterparam low = $&lowtime
-      reset
+      alter @vsrc[pulse] = [ $vdd_run 0 0.2n 40p 40p $&lowtime $dval ]
       tran $&tstep $&tstop
 
       * values of the run before live in its own plot, so carry D over as a variable

@@ -109,12 +109,15 @@ step do not always let the transistors settle after the run's start.
 The loop, loop60 and model figures are the CPU time that each bench printed in the whole CI run of
 commit 3eddba4. The others are user CPU time of one `signoff sim` run at one corner, read with
 `/usr/bin/time` while other runs shared the machine, so each is an upper bound. Each figure names
-the corner of its run. A range with no corner comes from earlier runs at every corner.
+the corner of its run. A range with no corner comes from earlier runs at every corner. The same run
+can take 15 % more or less CPU time with the machine's load, so compare decks side by side: two
+ngspice runs of the fast stages deck next to each other took 4.3 CPU-minutes with its sources
+altered in place and 4.9 with a reset before each run.
 
 | bench | CPU-minutes a corner |
 |---|---|
 | line | 3.8 (tt), 3.9 (slow), 4.2 (fast) |
-| stages | 6.3 (tt), 6.7 (slow), 6.1 (fast) |
+| stages | 3.8 (tt), 4.4 (slow), 3.7 (fast) |
 | duty | 2.3 (tt), 2.8 (fast) |
 | tdc | 4.7 (tt), 4.8 (slow), 6.4 (fast) |
 | trim | 0.6 (tt), 0.5 (fast) |

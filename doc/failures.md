@@ -468,6 +468,10 @@ from zero (uic) took 52.2 CPU-seconds instead of 47.7 in the 600 MHz, 60 % case,
 shortest cell from 95.04 to 94.94 ps and the line from 6.2794 to 6.2808 ns. The clocked runs keep
 uic.
 
+**KLU in the stages deck (fast).** With `.options klu` the stages deck took 276 CPU-seconds
+instead of 256, in runs at different times, and the least tap 8 pulse read 37.3726 % instead of
+37.3722 %. The deck keeps ngspice's default solver.
+
 ## Phase model
 
 **Pump errors back to back (model bench, tt).** The first pump run gave each cycle a new phase
