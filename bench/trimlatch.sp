@@ -1,8 +1,9 @@
 trim code register under a skewed 31 <-> 32 code change
 
 .param period={1/600e6} clk8={8*period} edge=40p bitedge=50p
-* code changes, each at its own point of the phase period
-.param change1={2*clk8} change2={5*clk8+0.25*period} change3={8*clk8+0.5*period} change4={11*clk8+0.75*period}
+* code changes, each at its own point of the phase period. Each load fall comes about four periods
+* after the load rise before it, by which time every output edge has settled.
+.param change1={2*clk8} change2={4.5*clk8+0.25*period} change3={7*clk8+0.5*period} change4={9.5*clk8+0.75*period}
 * fixed bit skew: the low bits move 40 to 200 ps before bit 5, so the code passes through 0 on the way up and 63 on the way down
 .param skew0=-100p skew1=-60p skew2=-20p skew3=20p skew4=60p skew5=100p
 
@@ -63,14 +64,14 @@ Xloadx qx VSS cap_cmim w=9.9u l=9.9u m=1
 .option method=trap
 .control
 save v(vdd) v(in) v(q31) v(q32) v(qx)
-tran 5p 173.6n 0 10p
+tran 5p 153.6n 0 10p
 let half = v(vdd)[0] / 2
 let worst_rise = 0
 let worst_fall = 0
 
 * compare the delay of each edge from the sixth on with the same edge of both reference chains
 let n = 6
-while n <= 103
+while n <= 91
   meas tran r31 trig v(in) val=half rise=n targ v(q31) val=half rise=n
   meas tran r32 trig v(in) val=half rise=n targ v(q32) val=half rise=n
   meas tran rx trig v(in) val=half rise=n targ v(qx) val=half rise=n
@@ -97,8 +98,8 @@ while n <= 103
 end
 
 * report the worst edge
-meas tran step_rise trig v(q31) val=half rise=100 targ v(q32) val=half rise=100
-meas tran step_fall trig v(q31) val=half fall=100 targ v(q32) val=half fall=100
+meas tran step_rise trig v(q31) val=half rise=88 targ v(q32) val=half rise=88
+meas tran step_fall trig v(q31) val=half fall=88 targ v(q32) val=half fall=88
 let worst = worst_rise
 if worst_fall > worst
   let worst = worst_fall

@@ -121,7 +121,7 @@ altered in place and 4.9 with a reset before each run.
 | duty | 2.3 (tt), 2.8 (fast) |
 | tdc | 4.7 (tt), 4.8 (slow), 6.4 (fast) |
 | trim | 0.6 (tt), 0.5 (fast) |
-| trimlatch | 5.2 (tt), 5.3 (slow), 5.3 (fast) |
+| trimlatch | 4.2 (tt), 4.2 (slow), 4.0 (fast) |
 | pfd | 2.7 (tt), 2.8 (slow), 3.0 (fast) |
 | cp | 0.2 to 0.3 |
 | lockdet | 2.2 (tt), 1.9 (slow), 2.0 (fast) |
