@@ -472,6 +472,18 @@ uic.
 instead of 256, in runs at different times, and the least tap 8 pulse read 37.3726 % instead of
 37.3722 %. The deck keeps ngspice's default solver.
 
+**Pfd deck at a 20 ps step (tt).** With the step limited to 20 ps instead of 10 ps, the pfd deck
+took 100 CPU-seconds instead of 126, but the reset overlap read 118.53 ps instead of 116.97 ps and
+the zero-error charge 3.34 ps instead of 2.00 ps, over its 3 ps limit. That charge integrates the
+pump currents across every edge of twelve cycles. The deck keeps 10 ps. Its run already ends 0.7 ns
+after the last measured edge at slow, and every cycle of it is measured.
+
+**Pairing runs in one ngspice session (tt, slow).** With the ten pairing cases in one session, each
+case after the first altering its sources in place, every printed line at tt and the nine cases
+compared at slow stayed as they were, and the last case's waveform file was byte for byte the same
+at tt. Side by side at tt the bench took 156 CPU-seconds instead of 165. The bench keeps a session for each case, because the gain is within
+the spread between runs on the shared machine and the planted start fault was not rerun on it.
+
 ## Phase model
 
 **Pump errors back to back (model bench, tt).** The first pump run gave each cycle a new phase
