@@ -110,9 +110,10 @@ The loop, loop60 and model figures are the CPU time that each bench printed in t
 commit 3eddba4. The others are user CPU time of one `signoff sim` run at one corner, read with
 `/usr/bin/time` while other runs shared the machine, so each is an upper bound. Each figure names
 the corner of its run. A range with no corner comes from earlier runs at every corner. The same run
-can take 15 % more or less CPU time with the machine's load, so compare decks side by side: two
-ngspice runs of the fast stages deck next to each other took 4.3 CPU-minutes with its sources
-altered in place and 4.9 with a reset before each run.
+can take 15 % more or less CPU time with the machine's load, so compare two versions of a bench
+side by side. Run next to each other, the shortened benches took 13 % less than before (stages at
+fast, 4.3 against 4.9 CPU-minutes, and trimlatch at tt, 3.9 against 4.5) and tdc 9 % less (tt, 5.6
+against 6.1).
 
 | bench | CPU-minutes a corner |
 |---|---|
