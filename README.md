@@ -109,16 +109,20 @@ step do not always let the transistors settle after the run's start.
 The loop, loop60 and model figures are the CPU time that each bench printed in the whole CI run of
 commit 3eddba4. The others are user CPU time of one `signoff sim` run at one corner, read with
 `/usr/bin/time` while other runs shared the machine, so each is an upper bound. Each figure names
-the corner of its run. A range with no corner comes from earlier runs at every corner.
+the corner of its run. A range with no corner comes from earlier runs at every corner. The same run
+can take 15 % more or less CPU time with the machine's load, so compare two versions of a bench
+side by side. Run next to each other, the shortened benches took 13 % less than before (stages at
+fast, 4.3 against 4.9 CPU-minutes, and trimlatch at tt, 3.9 against 4.5) and tdc 9 % less (tt, 5.6
+against 6.1).
 
 | bench | CPU-minutes a corner |
 |---|---|
 | line | 3.8 (tt), 3.9 (slow), 4.2 (fast) |
-| stages | 6.3 (tt), 6.7 (slow), 6.1 (fast) |
+| stages | 3.8 (tt), 4.4 (slow), 3.7 (fast) |
 | duty | 2.3 (tt), 2.8 (fast) |
-| tdc | 7.0 (tt), 6.6 (slow), 9.1 (fast) |
+| tdc | 4.7 (tt), 4.8 (slow), 6.4 (fast) |
 | trim | 0.6 (tt), 0.5 (fast) |
-| trimlatch | 5.2 (tt), 5.3 (slow), 5.3 (fast) |
+| trimlatch | 4.2 (tt), 4.2 (slow), 4.0 (fast) |
 | pfd | 2.7 (tt), 2.8 (slow), 3.0 (fast) |
 | cp | 0.2 to 0.3 |
 | lockdet | 2.2 (tt), 1.9 (slow), 2.0 (fast) |

@@ -477,6 +477,34 @@ the fault as caught. A run that ends with both pulses started and no edge n+1 is
 and a line that takes an edge before the first reference edge is one too. `signoff sim` of the
 planted copy gave 5 pair errors at tt and at fast, and the clean tree 0 at tt.
 
+**Detector runs ended at the last read (slow).** Ending each detector run that gives no power
+figure 200 ps after its last read of the encoder cut the 300 MHz and clock-lag runs by about a
+period each. At slow the clock-lag runs then stopped before the first counted pulse's fall had
+crossed the 9.2 ns line, and the bench stopped with "the fall edge ... never reached tap 58". Those
+runs now also wait until that fall has crossed a line of the longest 300 MHz span and a tenth
+more, and never run longer than before, so at slow they keep their old length.
+
+**Detector runs from an operating point (tt).** Solving the op in place of starting a clocked run
+from zero (uic) took 52.2 CPU-seconds instead of 47.7 in the 600 MHz, 60 % case, and moved the
+shortest cell from 95.04 to 94.94 ps and the line from 6.2794 to 6.2808 ns. The clocked runs keep
+uic.
+
+**KLU in the stages deck (fast).** With `.options klu` the stages deck took 276 CPU-seconds
+instead of 256, in runs at different times, and the least tap 8 pulse read 37.3726 % instead of
+37.3722 %. The deck keeps ngspice's default solver.
+
+**Pfd deck at a 20 ps step (tt).** With the step limited to 20 ps instead of 10 ps, the pfd deck
+took 100 CPU-seconds instead of 126, but the reset overlap read 118.53 ps instead of 116.97 ps and
+the zero-error charge 3.34 ps instead of 2.00 ps, over its 3 ps limit. That charge integrates the
+pump currents across every edge of twelve cycles. The deck keeps 10 ps. Its run already ends 0.7 ns
+after the last measured edge at slow, and every cycle of it is measured.
+
+**Pairing runs in one ngspice session (tt, slow).** With the ten pairing cases in one session, each
+case after the first altering its sources in place, every printed line at tt and the nine cases
+compared at slow stayed as they were, and the last case's waveform file was byte for byte the same
+at tt. Side by side at tt the bench took 156 CPU-seconds instead of 165. The bench keeps a session for each case, because the gain is within
+the spread between runs on the shared machine and the planted start fault was not rerun on it.
+
 ## Phase model
 
 **Pump errors back to back (model bench, tt).** The first pump run gave each cycle a new phase
