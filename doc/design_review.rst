@@ -135,7 +135,7 @@ Review of the first loop
 ------------------------
 
 The first transistor loop was reviewed after it landed, by reading its netlists, RTL and benches and
-by short runs of single blocks. Rows R26 to R32 come from later readings of the revised plan.
+by short runs of single blocks. Rows R26 and later come from later readings of the revised plan.
 
 .. list-table::
    :header-rows: 1
@@ -273,3 +273,19 @@ by short runs of single blocks. Rows R26 to R32 come from later readings of the 
      - high
      - One starved NAND and one restoring inverter a stage, with matched starving currents.
      - ``line`` bench (range, overlap) and ``stages`` bench (``pulse_min_pct``), every corner.
+   * - R34
+     - The pfd receivers' delay depends on their input edge, so tap 8's slower edge reads late
+       and makes most of the static phase error at slow, 300 MHz.
+     - high
+     - A receiver that compares its input with half supply at high gain, within 12 ps between a
+       70 ps and a 300 ps edge at every corner.
+     - ``receivers`` bench (``edge_skew_ps``, row ``receiver_edge``), every corner, and the
+       ``loop`` bench's static phase error. The shipped inverter receiver gives 88.8 ps at tt,
+       79.8 ps at slow and 88.0 ps at fast, and no attempt has yet met the row with a fall delay
+       and a current that the loop can take (pending, ``doc/failures.md``, Loop core).
+   * - R49
+     - The receiver budget had no design behind it.
+     - high
+     - A 12 ps budget that keeps the 20 % margin with the measured other terms, and a bench that
+       holds the receiver to it.
+     - ``receivers`` bench, row ``receiver_edge`` (at most 12 ps), every corner.

@@ -158,6 +158,30 @@ operating point of a larger deck failed. The body is tied to VSS.
 
 **Bias current three times high (tt).** A 9 µm rppd gave 30 µA. It is now 24 µm long.
 
+### pfd receivers
+
+The receiver must add the same delay to the pin's edge (the stated driver, 65 to 90 ps from 20 to
+80 %) as to tap 8's slower edge (300 ps). The present ref_pfd, a 0.6/0.3 µm inverter into 2/1 µm,
+adds 88.8 ps more to the 300 ps edge at tt, 79.8 ps at slow and 88.0 ps at fast (receivers bench,
+schematic), and the receiver_edge row stays open. The attempts below were hand runs with the
+bench's pin driver, tap ramp and tap load, schematic. None replaced the cell.
+
+| attempt | rising-edge skew, tt / slow / fast | cause |
+|---|---|---|
+| first inverter skewed low, 0.3/0.6 or 0.15/0.6 µm into 2/1 µm | 68 / 69 / 59 ps (0.15/1.0 µm: 44 ps at fast) | the pull-down current still grows with the input's overdrive, so a slow edge waits for it whatever the threshold |
+| NMOS pair against a VDD/2 rhigh divider, mirror load, tail gate on the reference | 45 / 39 / 46 ps (output on the input side: 55 / 53 / 54 ps) | the tail sits in triode, so the pair is pseudo-differential and trips near 0.85 V at tt |
+| as above with the tail mirrored from a resistor-fed diode, output on the input side, three inverters | 58 to 65 ps at slow, 32 to 45 µA | at slow, half supply (0.57 V) leaves the pair's common source about 30 mV above ground, so the tail never saturates |
+| self-biased complementary pair (both pairs on the input and on VDD/2) | 70 / 71 / 61 ps | its bias node moves by about 140 mV during the edge and drags the threshold with it |
+| CMOS Schmitt trigger | 94 ps at slow | the trip point depends on the device ratios, and the run aborted on its regeneration |
+| diode-loaded pair with 10 kΩ across its outputs, then a mirror-loaded pair and inverters | 20 / 17 ps, fast not run (fall −13 / −10 ps), 36 to 46 µA | its static threshold is within 11 mV of half supply at every corner (DC sweep), yet it acts as if it tripped about 50 mV high during an edge, so rise and fall skews take opposite signs |
+| as above with the reference at 0.455 VDD | 0.0 / 1.5 / 4.6 ps, 29 to 46 µA | meets the rising-edge limit, but the output falls 0.76 to 1.27 ns after the input against a 0.30 to 0.57 ns rise, so at 600 MHz and 60 % duty the output would stay high through tap 8's 667 ps low time; the lower reference also hides rather than removes the dynamic offset |
+
+A receiver that holds the limit must keep the first stage's swing small and fast (the off side of
+a diode-loaded pair drifts toward VDD and takes a charge that depends on the input's slope to
+recover), find and remove the dynamic offset instead of trimming the reference, and keep its fall
+delay within about 100 ps of its rise. The two-stage form above needs about 40 µA a receiver for
+delays of 0.4 to 0.6 ns, which is more than nine receivers should draw.
+
 ## Transition detector
 
 **End cells ran fast (tt).** Cell 1, driven straight from the enable gate, was about 12 ps faster
