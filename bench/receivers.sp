@@ -1,11 +1,11 @@
 pfd receivers: delay from the pin's driven edge against a tap-like 300 ps edge
 
-.param tramp=1.6n
+.param tramp=2.4n
 
-* load a tap like the line: the next NAND's input, two combiner inputs, a lockdet dummy and 15 fF of wire
-.subckt tapload VDD VSS tap
-xnp na tap VDD VDD sg13_lv_pmos w=10u l=0.13u ng=2 m=1
-xnn na tap VSS VSS sg13_lv_nmos w=5u l=0.13u ng=2 m=1
+* load a tap like the line: the next stage (band 7), two combiner inputs, a lockdet dummy and
+* 15 fF of wire
+.subckt tapload VDD VSS tap vn vp
+xnext VDD VSS tap VDD na vn vp VDD VDD VDD dl_stage
 xcp ca tap VDD VDD sg13_lv_pmos w=2.4u l=0.13u ng=1 m=1
 xcn ca tap VSS VSS sg13_lv_nmos w=2.4u l=0.13u ng=1 m=1
 xlp la tap VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
@@ -26,24 +26,26 @@ xw pa VSS cparasitic C=2f
 vdd VDD 0 {vdd}
 vss VSS 0 0
 vhalf half 0 {vdd/2}
+vctrl vctrl 0 {0.535*vdd}
+xctrl VDD VSS vctrl vn vp dl_ctrl
 
 * drive the pin as the condition of use states: a copy of the restoring inverter (6/3 um), fed
-* from a 40 ps source through 50 ohm and a kit-size inverter
-vsrc src 0 pulse(0 {vdd} 1n 40p 40p 1.627n 3.333n)
+* from a 40 ps source through 50 ohm and a kit-size inverter, high and low as long as the tap
+vsrc src 0 pulse(0 {vdd} 1n 40p 40p {tramp+1.46n} {2*tramp+3n})
 rsrc src srcr 50
 xbp1 pinb srcr VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 m=1
 xbn1 pinb srcr VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 xbp2 pin pinb VDD VDD sg13_lv_pmos w=6u l=0.13u ng=1 m=1
 xbn2 pin pinb VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 m=1
-xlpin VDD VSS pin tapload
+xlpin VDD VSS pin vn vp tapload
 xrpin VDD VSS pin opin ref_pfd
 xopin VDD VSS opin pfdload
 
 * drive the tap from a linear ramp through a restoring inverter, as the starved node does in band 7
-vramp ramp 0 pulse({vdd} 0 1n {tramp} {tramp} {tramp+1.7n} {2*tramp+3.4n})
+vramp ramp 0 pulse({vdd} 0 1n {tramp} {tramp} 1.5n {2*tramp+3n})
 xtp tap ramp VDD VDD sg13_lv_pmos w=6u l=0.13u ng=1 m=1
 xtn tap ramp VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 m=1
-xltap VDD VSS tap tapload
+xltap VDD VSS tap vn vp tapload
 vrx VDDR 0 {vdd}
 xrtap VDDR VSS tap otap ref_pfd
 xotap VDD VSS otap pfdload
@@ -52,7 +54,7 @@ xotap VDD VSS otap pfdload
 set num_threads=1
 
 * fit the ramp so that the tap edge is 300 ps (20 to 80 %), a fixed four steps
-let ramp_s = 1.6e-9
+let ramp_s = 2.4e-9
 let step = 0
 while step < 4
   alterparam tramp = $&ramp_s
@@ -72,7 +74,7 @@ alterparam tramp = $&ramp_s
 reset
 
 * run two edges of each kind and time the second
-let stop_s = 3e-9 + 2*(2*ramp_s + 3.4e-9)
+let stop_s = 3e-9 + 2*(2*ramp_s + 3e-9)
 tran 1p $&stop_s
 let vh = v(half)[0]
 let v20 = 0.4*vh

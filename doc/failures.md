@@ -160,27 +160,42 @@ operating point of a larger deck failed. The body is tied to VSS.
 
 ### pfd receivers
 
-The receiver must add the same delay to the pin's edge (the stated driver, 65 to 90 ps from 20 to
-80 %) as to tap 8's slower edge (300 ps). The present ref_pfd, a 0.6/0.3 µm inverter into 2/1 µm,
-adds 88.8 ps more to the 300 ps edge at tt, 79.8 ps at slow and 88.0 ps at fast (receivers bench,
-schematic), and the receiver_edge row stays open. The attempts below were hand runs with the
-bench's pin driver, tap ramp and tap load, schematic. None replaced the cell.
+The receiver must add the same delay to the pin's edge (the stated driver, 73 ps from 20 to 80 %
+at slow) as to tap 8's slower edge (300 ps). The present ref_pfd, a 0.6/0.3 µm inverter into
+2/1 µm, adds 82.3 ps more to the 300 ps edge at tt, 77.5 ps at slow and 78.1 ps at fast (receivers
+bench, schematic), and the receiver_edge row stays open.
 
-| attempt | rising-edge skew, tt / slow / fast | cause |
-|---|---|---|
-| first inverter skewed low, 0.3/0.6 or 0.15/0.6 µm into 2/1 µm | 68 / 69 / 59 ps (0.15/1.0 µm: 44 ps at fast) | the pull-down current still grows with the input's overdrive, so a slow edge waits for it whatever the threshold |
-| NMOS pair against a VDD/2 rhigh divider, mirror load, tail gate on the reference | 45 / 39 / 46 ps (output on the input side: 55 / 53 / 54 ps) | the tail sits in triode, so the pair is pseudo-differential and trips near 0.85 V at tt |
-| as above with the tail mirrored from a resistor-fed diode, output on the input side, three inverters | 58 to 65 ps at slow, 32 to 45 µA | at slow, half supply (0.57 V) leaves the pair's common source about 30 mV above ground, so the tail never saturates |
-| self-biased complementary pair (both pairs on the input and on VDD/2) | 70 / 71 / 61 ps | its bias node moves by about 140 mV during the edge and drags the threshold with it |
-| CMOS Schmitt trigger | 94 ps at slow | the trip point depends on the device ratios, and the run aborted on its regeneration |
-| diode-loaded pair with 10 kΩ across its outputs, then a mirror-loaded pair and inverters | 20 / 17 ps, fast not run (fall −13 / −10 ps), 36 to 46 µA | its static threshold is within 11 mV of half supply at every corner (DC sweep), yet it acts as if it tripped about 50 mV high during an edge, so rise and fall skews take opposite signs |
-| as above with the reference at 0.455 VDD | 0.0 / 1.5 / 4.6 ps, 29 to 46 µA | meets the rising-edge limit, but the output falls 0.76 to 1.27 ns after the input against a 0.30 to 0.57 ns rise, so at 600 MHz and 60 % duty the output would stay high through tap 8's 667 ps low time; the lower reference also hides rather than removes the dynamic offset |
+**Bench load.** The first cut of the receivers bench loaded each input with a free 10/5 µm
+inverter for the next stage. Its output swung fast, and its Miller charge stalled the tap edge just
+above half supply, which added 2 to 10 ps to the shipped receiver's skew. The bench now loads each
+input with a real dl_stage at band 7 and the window middle, which gives the pin the 73 ps edge of
+the review runs at slow. Its first cut also ran the pin at a shorter period than the tap, so a receiver with
+slow internal nodes started each edge from a different state. Both edges now have the same period
+and duty.
 
-A receiver that holds the limit must keep the first stage's swing small and fast (the off side of
-a diode-loaded pair drifts toward VDD and takes a charge that depends on the input's slope to
-recover), find and remove the dynamic offset instead of trimming the reference, and keep its fall
-delay within about 100 ps of its rise. The two-stage form above needs about 40 µA a receiver for
-delays of 0.4 to 0.6 ns, which is more than nine receivers should draw.
+**Receiver circuits.** None of the circuits below replaced the cell. They were hand runs with the
+bench's drivers and loads (tap edge 255 to 299 ps, no pfd input on the outputs), schematic.
+
+| attempt | rising-edge skew, tt / slow / fast | static current | cause |
+|---|---|---|---|
+| first inverter skewed low, 0.3/0.6 µm into 2/1 µm | 59.5 / 62.1 / 51.8 ps | none | the pull-down current still grows with the input's overdrive, so a slow edge waits for it whatever the threshold |
+| the same, 0.15/1.0 µm | 46.0 / 48.6 / 38.3 ps | none | as above |
+| NMOS pair against a VDD/2 rhigh divider, mirror load, tail gate on the reference | 33.9 / 30.6 / 36.4 ps (output on the input side: 44.4 / 44.2 / 44.6 ps) | 1 to 61 µA | the tail sits in triode, so the pair is pseudo-differential and trips well above half supply |
+| tail mirrored from a resistor-fed diode, output on the input side, three inverters | 49.9 / 51.7 / 46.1 ps | 32 to 81 µA | at slow, half supply (0.57 V) leaves the pair's common source about 30 mV above ground, so the tail never saturates |
+| self-biased complementary pair on the input and on VDD/2 | 60.5 / 63.2 / 53.6 ps | 5 to 12 µA | its bias node moves by about 140 mV during the edge and drags the threshold with it |
+| CMOS Schmitt trigger | 95.2 / 92.4 / 93.9 ps | none | its rising trip point sits above half supply, set by device ratios |
+| diode-loaded pair with 10 kΩ across its outputs, then a mirror-loaded pair and inverters | 15.7 / 13.1 / 23.4 ps (falling −26.8 / −22.0 / −23.8 ps) | 36 to 74 µA | its static threshold is within 11 mV of half supply (DC sweep), yet it trips as if about 50 mV high during an edge, so rise and fall skews take opposite signs |
+| the same with twice the bias current | 21.9 / 15.7 / 28.1 ps | 48 to 118 µA | current does not buy the offset back |
+| the same with NMOS cascodes and rppd loads | 24.2 / 26.7 / 22.4 ps | 43 to 78 µA | the off side's cascode node rises toward VDD − Vth, and the input must first discharge it |
+| the same with a self-biased complementary second stage | 13.7 / 12.8 / 20.8 ps | 29 to 59 µA | the same offset; a reference at 0.467 VDD gave 10.4 / 10.3 / 17.1 ps |
+| the same first stage with PMOS inputs | −46.9 / −44.0 / −38.1 ps (falling +4.2 / +6.0 / +8.8 ps) | 28 to 57 µA | the error moves to the rising edge with the opposite sign |
+| the mirror-loaded form with its reference at 0.455 VDD | −1.7 / −4.0 / +4.2 ps | 29 to 54 µA | meets the rising-edge limit, but the output falls 0.75 to 1.28 ns after the input against a 0.30 to 0.59 ns rise, so at 600 MHz and 60 % duty it would stay high through tap 8's 667 ps low time; the lower reference hides the offset rather than removing it |
+
+A receiver that holds the limit must not let its first stage saturate (the off side drifts far
+from the balance point and takes a slope-dependent charge to recover), must remove the dynamic
+offset at its source rather than trim the reference, and must keep its fall delay within about
+100 ps of its rise. The two-stage forms above need 30 µA or more a receiver for delays of 0.3 to
+0.6 ns, which is more than nine receivers should draw.
 
 ## Transition detector
 
