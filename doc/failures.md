@@ -190,6 +190,11 @@ bench's drivers and loads (tap edge 255 to 299 ps, no pfd input on the outputs),
 | the same with a self-biased complementary second stage | 13.7 / 12.8 / 20.8 ps | 29 to 59 µA | the same offset; a reference at 0.467 VDD gave 10.4 / 10.3 / 17.1 ps |
 | the same first stage with PMOS inputs | −46.9 / −44.0 / −38.1 ps (falling +4.2 / +6.0 / +8.8 ps) | 28 to 57 µA | the error moves to the rising edge with the opposite sign |
 | the mirror-loaded form with its reference at 0.455 VDD | −1.7 / −4.0 / +4.2 ps | 29 to 54 µA | meets the rising-edge limit, but the output falls 0.75 to 1.28 ns after the input against a 0.30 to 0.59 ns rise, so at 600 MHz and 60 % duty it would stay high through tap 8's 667 ps low time; the lower reference hides the offset rather than removing it |
+| the NMOS form and its PMOS copy in parallel, both second stages into one output node | +2.0 / −1.5 / +11.6 ps (falling −11.5 / −11.3 / −4.4 ps); with 1 µm inputs +2.6 / −0.7 / +12.5 ps | 69 to 124 µA | meets the limit with rise and fall delays within 0.13 ns of each other, but at 60 % of the current the skew moves to −28 / −24 / −16 ps, so it rests on the bias; nine receivers would draw about 0.8 mA at tt, and 4 µm of input gate (2 µm with 1 µm inputs) against today's 0.9 µm costs line range |
+
+The complementary form is the best lead. It still needs its current cut by a factor of four or
+more, its input gate brought back toward 1 µm and its skew made to hold over the bias before it can
+replace the cell, and then the line, stages, pfd and loop benches rerun.
 
 A receiver that holds the limit must not let its first stage saturate (the off side drifts far
 from the balance point and takes a slope-dependent charge to recover), must remove the dynamic
