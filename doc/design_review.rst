@@ -281,8 +281,8 @@ by short runs of single blocks. Rows R26 and later come from later readings of t
        70 ps and a 300 ps edge at every corner.
      - ``receivers`` bench (``edge_skew_ps``, row ``receiver_edge``), every corner, and the
        ``loop`` bench's static phase error. The shipped inverter receiver gives 82.3 ps at tt,
-       77.5 ps at slow and 78.1 ps at fast, and no attempt has yet met the row with a fall delay
-       and a current that the loop can take (pending, ``doc/failures.md``, Loop core).
+       77.5 ps at slow and 78.1 ps at fast, and no attempt has yet met the row with a delay, a
+       fall delay and a current that the loop can take (pending, ``doc/failures.md``, Loop core).
    * - R49
      - The receiver budget had no design behind it.
      - high

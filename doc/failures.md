@@ -191,16 +191,18 @@ bench's drivers and loads (tap edge 255 to 299 ps, no pfd input on the outputs),
 | the same first stage with PMOS inputs | −46.9 / −44.0 / −38.1 ps (falling +4.2 / +6.0 / +8.8 ps) | 28 to 57 µA | the error moves to the rising edge with the opposite sign |
 | the mirror-loaded form with its reference at 0.455 VDD | −1.7 / −4.0 / +4.2 ps | 29 to 54 µA | meets the rising-edge limit, but the output falls 0.75 to 1.28 ns after the input against a 0.30 to 0.59 ns rise, so at 600 MHz and 60 % duty it would stay high through tap 8's 667 ps low time; the lower reference hides the offset rather than removing it |
 | the NMOS form and its PMOS copy in parallel, both second stages into one output node | +2.0 / −1.5 / +11.6 ps (falling −11.5 / −11.3 / −4.4 ps); with 1 µm inputs +2.6 / −0.7 / +12.5 ps | 69 to 124 µA | meets the limit with rise and fall delays within 0.13 ns of each other, but at 60 % of the current the skew moves to −28 / −24 / −16 ps, so it rests on the bias; nine receivers would draw about 0.8 mA at tt, and 4 µm of input gate (2 µm with 1 µm inputs) against today's 0.9 µm costs line range |
+| the same at half the widths and current (bias resistors 34 and 40 µm, 1 µm inputs) | receivers bench: 0.47 ps at tt, 5.3 ps at slow; hand run at fast +6.1 ps | 36 to 68 µA | its rise delay grew to 0.54 ns at tt and 0.80 ns at slow, because z slews slowly from its rail; in the startpfd bench at slow the first 0.67 ns reference pulse reached refd only after ref had fallen, and the run ended early after a convergence failure, leaving start_pairing without a value, so the cell was put back |
 
-The complementary form is the best lead. It still needs its current cut by a factor of four or
-more, its input gate brought back toward 1 µm and its skew made to hold over the bias before it can
-replace the cell, and then the line, stages, pfd and loop benches rerun.
+The complementary form is the best lead. Its second stage must slew z within about 150 ps at slow
+(so it passes tap 8's shortest pulses and keeps the start pairing), at well under its present
+36 µA, and its skew must hold over the bias, before it can replace the cell and the line, stages,
+startpfd, pfd and loop benches are rerun.
 
 A receiver that holds the limit must not let its first stage saturate (the off side drifts far
 from the balance point and takes a slope-dependent charge to recover), must remove the dynamic
 offset at its source rather than trim the reference, and must keep its fall delay within about
 100 ps of its rise. The two-stage forms above need 30 µA or more a receiver for delays of 0.3 to
-0.6 ns, which is more than nine receivers should draw.
+0.8 ns, which is more than nine receivers should draw.
 
 ## Transition detector
 
