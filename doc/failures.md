@@ -207,7 +207,7 @@ differential zero crossings after the first stage, at slow.
 | a dummy pair (gate on the input, drain on the reference side, tail three times longer) to make the common source's charge common mode | DC sweep only | – | 35 to 58 µA | – | at slow the main tail, in triode, carried about what the dummy tail carried, so the first-stage outputs stayed within 4 mV of each other; with a longer dummy tail they were 32 to 41 mV apart before the switch and 81 to 98 mV after it, and 0.5 and 1 µm main tails still left twice the swing after the switch |
 | NMOS source followers on the input and the reference into a PMOS pair (0.49 V across its tail at slow), loads to ground, PMOS second pair with NMOS mirror, two inverters | – / 32.3 / – ps (34.8 with 4 µm inputs, 31.0 with 4 µm inputs and 5 fF more per load) | 18.5 ps | 48 to 75 µA | 621 against 867 ps | the reference follower sits about 60 mV above ground at slow, so the pair never switches fully before the crossing, and it switches fully only 250 mV after it, which the tap takes 150 ps to cover |
 | three stages: NMOS pair (8/0.5 µm tail, about 9 kΩ loads), NMOS pair at about 0.95 V common mode, mirror-loaded converter, two inverters | 19.7 / 21.6 / 19.5 ps | 9.9 ps (12.7 at tt, 13.8 at fast) | 64 to 259 µA | 431 against 317 ps | each stage adds 5 to 10 ps, and the current that makes the first stage fast is four times the budget |
-| the same with a third of the bias current and about 27 kΩ and 45 kΩ loads | – / 18.1 / – ps | 25.1 ps | 39 to 89 µA | 567 against 419 ps | the later stages take back 7 ps of the first stage's 25, but the first stage's window problem stays |
+| the same with a third of the bias current and about 27 kΩ and 45 kΩ loads | 22.4 / 18.1 / 24.5 ps | 25.1 ps (29.9 at tt, 31.9 at fast) | 39 to 126 µA | 567 against 419 ps | the later stages take back 7 ps of the first stage's 25, but the first stage's window problem stays |
 
 At slow an NMOS input at half supply needs about 0.50 V of gate-source voltage for 10 µA in 2 µm
 (PMOS 0.54 V), so a pair on the input left 34 to 127 mV for its tail at slow and the tail is in
