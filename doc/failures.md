@@ -203,7 +203,7 @@ differential zero crossings after the first stage, at slow.
 | 1 µm inputs, 4/0.5 µm tail, 18 kΩ loads | 39.5 / 35.4 / 40.3 ps (slow 34.7 at twice the current and half the load, first stage 8.1 ps, 40 to 103 µA) | 16.9 ps (22.0 at tt, 24.4 at fast) | 30 to 64 µA | 846 against 333 ps | the first stage's time constant (about 50 to 80 ps) lies between the pin's passage through the pair's linear range (about 10 ps) and the tap's (about 45 ps), so the pin sees a step response and the tap a ramp response |
 | the same with 2 µm inputs and an 8/0.26 µm tail (common source 85 mV at slow) | – / 37.6 / – ps (36.6 with half the load) | 19.7 ps | 37 to 71 µA | 707 against 298 ps | as above; the wider pair only adds input capacitance |
 | the same with 6 fF more on each first-stage output | – / 51.7 / – ps | – | 37 to 65 µA | 885 against 331 ps | a slower first stage integrates more of the tail current that grows by 2 to 3 times as the common source rises |
-| a 16/0.26 µm tail in four fingers and 8 fF on each load, so that the first stage integrates | – / 56.0 / – ps (64.2 with a 10 µA tail and 40 kΩ loads) | 44.7 ps | 33 to 79 µA | 960 against 381 ps | the tail sits at 21 to 67 mV, the input side's current grows by half after the switch, and the reference side recovers with the loads' 240 ps time constant |
+| a 16/0.26 µm tail in four fingers and 8 fF on each load, so that the first stage integrates | – / 56.0 / – ps (58.8 with a 10 µA tail and 40 kΩ loads) | 44.7 ps | 33 to 79 µA | 960 against 381 ps | the tail sits at 21 to 113 mV, the input side's current grows by about half after the switch, and the reference side recovers with the loads' time constant of about 240 ps |
 | 0.35 fF from the input to the reference-side output, to cancel the input's gate-drain charge | – / 41.5 / – ps | – | 30 to 47 µA | 836 against 322 ps | the cancelled charge had delayed the pin's edge more than the tap's; 0.5 fF to the input-side output also added 1.6 ps to the first stage |
 | a dummy pair (gate on the input, drain on the reference side, tail three times longer) to make the common source's charge common mode | DC sweep only | – | 35 to 58 µA | – | at slow the main tail, in triode, carried about what the dummy tail carried, so the first-stage outputs stayed within 4 mV of each other; with a longer dummy tail they were 32 to 41 mV apart before the switch and 81 to 98 mV after it, and 0.5 and 1 µm main tails still left twice the swing after the switch |
 | NMOS source followers on the input and the reference into a PMOS pair (0.49 V across its tail at slow), loads to ground, PMOS second pair with NMOS mirror, two inverters | – / 32.3 / – ps (34.8 with 4 µm inputs, 31.0 with 4 µm inputs and 5 fF more per load, 49.1 at twice the current) | 18.5 ps | 48 to 75 µA | 621 against 867 ps | the reference follower sits about 60 mV above ground at slow, so the pair never switches fully before the crossing, and it switches fully only 250 mV after it, which the tap takes 150 ps to cover |
