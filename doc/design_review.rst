@@ -167,8 +167,7 @@ by short runs of single blocks. Rows R26 and later come from later readings of t
      - The range at slow rested on 2 fF of tap wire.
      - high
      - Wire loads from the planned placement (15 fF a tap), band 0 at least 720 MHz at slow.
-     - ``line`` bench with 15 fF a tap. The 720 MHz target is not met in the shipped stage (pending):
-       a stage that met it moved the static phase error at slow, 300 MHz past its limit.
+     - ``line`` bench with 15 fF a tap, row ``range_high_margin`` (R35, pending).
    * - R16
      - The preset after a band step lasts one clk8 against a 36 to 50 ns time constant.
      - high
@@ -273,6 +272,15 @@ by short runs of single blocks. Rows R26 and later come from later readings of t
      - high
      - One starved NAND and one restoring inverter a stage, with matched starving currents.
      - ``line`` bench (range, overlap) and ``stages`` bench (``pulse_min_pct``), every corner.
+   * - R33
+     - The starved NAND waits for the top of its input edge, so stage 1, fed by the sharp pin,
+       is faster than the stages fed by slow taps.
+     - high
+     - Input devices sized where the range allows, and the trim takes the rest. A wider MNA cut
+       the gap at slow from 25.1 to 15.8 ps on the stage with the freed pull-down, but made tap 8's
+       falling edge lag, so none of the three attempts was kept (design failures).
+     - ``stages`` bench (``stage1_err_ps``), every corner: 14.5 ps at tt, 21.2 ps at slow and
+       10.0 ps at fast on schematic, against 3 ps (pending).
    * - R34
      - The pfd receivers' delay depends on their input edge, so tap 8's slower edge reads late
        and makes most of the static phase error at slow, 300 MHz.
@@ -283,6 +291,16 @@ by short runs of single blocks. Rows R26 and later come from later readings of t
        ``loop`` bench's static phase error. The shipped inverter receiver gives 82.3 ps at tt,
        77.5 ps at slow and 78.1 ps at fast, and no attempt has yet met the row with a delay, a
        fall delay and a current that the loop can take (pending, ``doc/failures.md``, Loop core).
+   * - R35
+     - Band 0 at slow stops at 652 MHz with 15 fF of wire on each tap, against the 720 MHz that
+       leaves 600 MHz after extraction.
+     - high
+     - The stage with the freed pull-down (MNB 10 µm, MPB 1 µm, MPS1 20.4 µm, CX0 18 fF, CX2
+       136 fF) and its band table reached 742.1 MHz, and comes back once a receiver meets R34,
+       because with the present receivers it moves the static phase error at slow, 300 MHz to
+       28.5 ps.
+     - ``line`` bench, row ``range_high_margin`` (band 0 at least 720 MHz at slow): 652.2 MHz at
+       slow on schematic (pending).
    * - R49
      - The receiver budget had no design behind it.
      - high

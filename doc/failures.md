@@ -64,6 +64,32 @@ bottom (stages bench, tt). This is on the pending list. With the stage resized f
 range (below), whose band 7 is larger, stage 1 leads by up to 17.3 ps at tt, 25.1 ps at slow and
 11.4 ps at fast (band 7, window bottom), against 14.5, 21.2 and 10.0 ps before.
 
+**Input devices against stage 1's lead (slow, fast, open).** The NAND waits for its input to reach
+the level at which MNA can sink the starved current, so a slow tap edge starts x later than the
+pin's sharp one (Design review of the plan, R33). In hand runs of one stage fed by a linear ramp of
+70 or 350 ps (slow, band 7, window bottom), the slower ramp added 24.4 ps to the rising delay with
+MNA at 5 µm, about 12 ps at 8 µm and 3.7 ps at 12 µm, while MPA from 6 to 14 µm moved it by less
+than 3 ps. At the window top the same ramps added 52 ps at 5 µm and 31 ps at 12 µm. A wider MNA
+lowers the NAND's threshold, so it also holds x low further down a falling input, and tap 8's
+falling edge lags its rising one. The attempts below start from the stage of range attempt 4 (next
+section), which holds band 0's range at slow, and were run with `signoff sim` of the stages and line benches, schematic.
+
+| attempt | change | stage 1 gap, slow / fast | band 0 top, slow | band 7 bottom, fast | least overlap, slow / fast | tap 8's pulse, slow / fast | result |
+|---|---|---|---|---|---|---|---|
+| 1 | MPA 10 to 6 µm | 27.6 ps / not run | 823.8 MHz | not run | 23.7 % / not run | 34.3 % / not run | gap grew |
+| 2 | MPA 7 µm, MNA 5 to 12 µm | 15.8 / 7.7 ps | 771.1 MHz | 275.7 MHz | 42.5 / 41.8 % | 29.8 / 23.8 % | pulse lost |
+| 3 | MPA 9 µm, MNA 8 µm, MPS1 21.4 µm | 19.0 / 8.6 ps | 768.3 MHz | 273.3 MHz | 36.1 / 34.1 % | 36.5 / 33.7 % | pulse lost at the window top |
+
+Attempt 1 freed range, because MPA's gate loads the previous tap, but left the wait as it was.
+Attempt 2 brought the gap at the window bottom to 2 to 5 ps at slow, and 15.8 ps remained at the
+window top, where the starved current is larger. Its falling delays grew so much that tap 8 was low
+for only 23.8 % of T at fast, band 0, 60 % duty. Attempt 3 took a smaller step and a 5 % wider
+starving PMOS to pull x up sooner, and the stages bench, which times tap 8's pulse at the window
+bottom only, passed it. Hand runs of the stages deck at the window top (0.62 VDD) then gave tap 8 a
+low time of 29.6 % of T at slow, band 3, and 16.7 % at fast, band 7 (603 MHz), against 34.8 % or
+more for the stage of range attempt 4 at the same points. None of the three was kept, and a
+restoring stage that gives the taps the pin's edge remains the fix.
+
 ### Band 0 at slow with placed tap wires
 
 With 15 fF of wire on each tap, band 0 reached only 652.2 MHz at slow at the window top, against
