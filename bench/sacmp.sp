@@ -164,9 +164,18 @@ foreach offset 8m -8m
   end
   alter vcal dc = 0
 
+  * step the ramp within a twentieth of a clk8 cycle at trtol=20
+  * The search keeps a fiftieth and the usual 7, because its near-even trials turn on any change
+  * of step. On the ramps a trip moved by at most one decision (0.025 mV, fast, schematic).
+  option trtol=20
+  let tramp = tclk_c / 20
+
   * stop once q has fallen on the way down, because nothing after the down trip is measured
   stop when v(down) > 0 when v(q) < $&qlow
-  tran $&tmax $&t3_c
+  tran $&tramp $&t3_c
+  let points = length(time)
+  echo "offset $offset V: ramp in $&points time points"
+  option trtol=7
 
   * check that both trips lie on the ramp
   meas tran qstart find v(q) at=$&t1_c

@@ -113,7 +113,8 @@ the corner of its run. A range with no corner comes from earlier runs at every c
 can take 15 % more or less CPU time with the machine's load, so compare two versions of a bench
 side by side. Run next to each other, the shortened benches took 13 % less than before (stages at
 fast, 4.3 against 4.9 CPU-minutes, and trimlatch at tt, 3.9 against 4.5) and tdc 9 % less (tt, 5.6
-against 6.1).
+against 6.1). With its ramps stepped more coarsely, sacmp took 16 % less at fast (8.7 against
+10.4).
 
 | bench | CPU-minutes a corner |
 |---|---|
@@ -127,7 +128,7 @@ against 6.1).
 | cp | 0.2 to 0.3 |
 | lockdet | 2.2 (tt), 1.9 (slow), 2.0 (fast) |
 | startpfd | 3.5 (tt), 3.3 (slow), 3.0 (fast) |
-| sacmp | 13.0 (tt), 14.3 (slow), 13.2 (fast) |
+| sacmp | 9.1 (tt), 9.7 (slow), 8.7 (fast) |
 | railc | 0.2 (tt), 0.2 (fast) |
 | refok | 0.15 (tt, slow, fast) |
 | model | 4.6 (tt), 4.5 (slow), 4.1 (fast) |

@@ -494,12 +494,15 @@ about two thirds of the CPU time, but the −8 mV search split its nine decision
 ended at code 50, so the offset after calibration read 0.41 mV instead of 0.16 mV. The deck keeps
 1e-5.
 
-**Looser steps on the ramps alone (sacmp deck, every corner).** With the search left as it was,
-the two ramps were stepped within a twentieth of a clk8 cycle at `trtol=20`, which took about 35 %
-fewer steps. Five of the six ramps read as before, but at fast the −8 mV down trip moved by one
-decision, so its trips came 0.122 mV apart instead of 0.097 mV. At `trtol=40` the −8 mV ramp at tt
-(0.073 against 0.098 mV) and the +8 mV ramp at fast moved as well. A trip that sits within about a
-microvolt of a decision turns on any change of step, so the ramps keep the search's settings.
+**Looser steps on the ramps alone (sacmp deck, every corner).** The two ramps are now stepped
+within a twentieth of a clk8 cycle at `trtol=20`, and the search keeps a fiftieth at the usual 7.
+Run alone at tt (+8 mV, code 13), the ramp took 19,294 time points instead of 29,744 and 152 instead
+of 211 CPU-seconds. In `signoff sim` at every corner (schematic), five of the six ramps read as
+before. At fast the −8 mV up trip came one decision
+(0.025 mV) later, so the hysteresis there reads 0.122 mV instead of 0.097 mV and the residual
+−0.025 mV instead of −0.037 mV. At `trtol=40` the −8 mV ramp at tt (0.073 against 0.098 mV) and the
++8 mV ramp at fast moved as well, so the ramps stay at 20. A trip that sits within about a
+microvolt of a decision turns on any change of step, which is why the search keeps its settings.
 
 **Trim bench at 50 steps a period (tt).** With the step limited to T/50 instead of 1 ps, the
 buffer's rise into 150 fF read 44.6 ps instead of 38.4 ps and the reach 34.94 ps instead of 35.40 ps.
