@@ -470,7 +470,14 @@ deck took about 40 % less CPU time, but the glitch figure rose from 0.138 to 0.1
 at the falling edges two periods after `load` rises on a change from 31 to 32 (edges 26 and 74 at
 tt), where the bank switches while the phase is low, and its size follows the step (0.138, 0.172
 and 0.156 ps at 10, 20 and 25 ps, tt). At 25 ps the reference chains' own edges also spread over
-2.2 ps instead of 0.24 ps (tt). The deck keeps 10 ps.
+2.2 ps instead of 0.24 ps (tt). At 15 ps (`signoff sim`, schematic) the deck took 17 to 34 % less
+CPU time than at 10 ps, run side by side, and the glitch figure read 0.1373 against 0.1384 ps at
+tt, 0.2007 against 0.2003 ps at slow and 0.0766 against 0.0618 ps at fast. The code step held at tt
+(0.970 against 0.954 ps) and slow (1.362 against 1.370 ps) but read 0.825 instead of 0.689 ps at
+fast, where the reference chains' edges spread over 1.6 ps instead of 0.8 ps. At 12 ps the code
+step read 0.841 ps at fast and 1.399 ps at slow, and the run took no less CPU time. The code step is
+read from a single edge of each chain, so it does not follow the step size smoothly. The deck keeps
+10 ps.
 
 **Shortened comparator ramp (sacmp deck, tt).** A coarse ramp over ± 1 mV at 0.2 mV a decision,
 then the 0.025 mV ramp over only the 0.6 mV around the coarse trips, gave the same trip midpoint
