@@ -522,7 +522,14 @@ deck took about 40 % less CPU time, but the glitch figure rose from 0.138 to 0.1
 at the falling edges two periods after `load` rises on a change from 31 to 32 (edges 26 and 74 at
 tt), where the bank switches while the phase is low, and its size follows the step (0.138, 0.172
 and 0.156 ps at 10, 20 and 25 ps, tt). At 25 ps the reference chains' own edges also spread over
-2.2 ps instead of 0.24 ps (tt). The deck keeps 10 ps.
+2.2 ps instead of 0.24 ps (tt). At 15 ps (`signoff sim`, schematic) the deck took 17 to 34 % less
+CPU time than at 10 ps, run side by side, and the glitch figure read 0.1373 against 0.1384 ps at
+tt, 0.2007 against 0.2003 ps at slow and 0.0766 against 0.0618 ps at fast. The code step held at tt
+(0.970 against 0.954 ps) and slow (1.362 against 1.370 ps) but read 0.825 instead of 0.689 ps at
+fast, where the reference chains' edges spread over 1.6 ps instead of 0.8 ps. At 12 ps the code
+step read 0.841 ps at fast and 1.399 ps at slow, and the run took no less CPU time. The code step is
+read from a single edge of each chain, so it does not follow the step size smoothly. The deck keeps
+10 ps.
 
 **Shortened comparator ramp (sacmp deck, tt).** A coarse ramp over ± 1 mV at 0.2 mV a decision,
 then the 0.025 mV ramp over only the 0.6 mV around the coarse trips, gave the same trip midpoint
@@ -546,12 +553,15 @@ about two thirds of the CPU time, but the −8 mV search split its nine decision
 ended at code 50, so the offset after calibration read 0.41 mV instead of 0.16 mV. The deck keeps
 1e-5.
 
-**Looser steps on the ramps alone (sacmp deck, every corner).** With the search left as it was,
-the two ramps were stepped within a twentieth of a clk8 cycle at `trtol=20`, which took about 35 %
-fewer steps. Five of the six ramps read as before, but at fast the −8 mV down trip moved by one
-decision, so its trips came 0.122 mV apart instead of 0.097 mV. At `trtol=40` the −8 mV ramp at tt
-(0.073 against 0.098 mV) and the +8 mV ramp at fast moved as well. A trip that sits within about a
-microvolt of a decision turns on any change of step, so the ramps keep the search's settings.
+**Looser steps on the ramps alone (sacmp deck, every corner).** The two ramps are now stepped
+within a twentieth of a clk8 cycle at `trtol=20`, and the search keeps a fiftieth at the usual 7.
+Run alone at tt (+8 mV, code 13), the ramp took 19,294 time points instead of 29,744 and 152 instead
+of 211 CPU-seconds. In `signoff sim` at every corner (schematic), five of the six ramps read as
+before. At fast the −8 mV up trip came one decision
+(0.025 mV) later, so the hysteresis there reads 0.122 mV instead of 0.097 mV and the residual
+−0.025 mV instead of −0.037 mV. At `trtol=40` the −8 mV ramp at tt (0.073 against 0.098 mV) and the
++8 mV ramp at fast moved as well, so the ramps stay at 20. A trip that sits within about a
+microvolt of a decision turns on any change of step, which is why the search keeps its settings.
 
 **Trim bench at 50 steps a period (tt).** With the step limited to T/50 instead of 1 ps, the
 buffer's rise into 150 fF read 44.6 ps instead of 38.4 ps and the reach 34.94 ps instead of 35.40 ps.
