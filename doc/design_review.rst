@@ -283,6 +283,8 @@ by short runs of single blocks. Rows R26 and later come from later readings of t
        ``loop`` bench's static phase error. The shipped inverter receiver gives 82.3 ps at tt,
        77.5 ps at slow and 78.1 ps at fast, and no attempt has yet met the row with a delay, a
        fall delay and a current that the loop can take (pending, ``doc/failures.md``, Loop core).
+       The closest hand runs, a complementary two-stage comparator at 90 to 135 µA, give +1.9 ps
+       at tt, −1.2 ps at slow and +6.5 ps at fast, with a rise delay of 0.64 ns at slow.
    * - R49
      - The receiver budget had no design behind it.
      - high

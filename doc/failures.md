@@ -192,17 +192,27 @@ bench's drivers and loads (tap edge 255 to 299 ps, no pfd input on the outputs),
 | the mirror-loaded form with its reference at 0.455 VDD | −1.7 / −4.0 / +4.2 ps | 29 to 54 µA | meets the rising-edge limit, but the output falls 0.75 to 1.28 ns after the input against a 0.30 to 0.59 ns rise, so at 600 MHz and 60 % duty it would stay high through tap 8's 667 ps low time; the lower reference hides the offset rather than removing it |
 | the NMOS form and its PMOS copy in parallel, both second stages into one output node | +2.0 / −1.5 / +11.6 ps (falling −11.5 / −11.3 / −4.4 ps); with 1 µm inputs +2.6 / −0.7 / +12.5 ps | 69 to 124 µA | meets the limit with rise and fall delays within 0.13 ns of each other, but at 60 % of the current the skew moves to −28 / −24 / −16 ps, so it rests on the bias; nine receivers would draw about 0.8 mA at tt, and 4 µm of input gate (2 µm with 1 µm inputs) against today's 0.9 µm costs line range |
 | the same at half the widths and current (bias resistors 34 and 40 µm, 1 µm inputs) | receivers bench: 0.47 ps at tt, 5.3 ps at slow; hand run at fast +6.1 ps | 36 to 68 µA | its rise delay grew to 0.54 ns at tt and 0.80 ns at slow, because z slews slowly from its rail; in the startpfd bench at slow the first 0.67 ns reference pulse reached refd only after ref had fallen, and the run ended early after a convergence failure, leaving start_pairing without a value, so the cell was put back |
+| an NMOS and a PMOS pair (0.5 µm inputs) with mirror loads into one node z, then two inverters | 67.9 ps at tt, 61.4 ps at slow (falling 57.0 / 50.3 ps) | 116 to 159 µA | z swings from rail to rail, so it integrates the pairs' current, and a slow input takes longer to steer them |
+| two complementary pairs in series against VDD/2, each into shorted-inverter loads (0.15/0.3 µm, L 0.5 µm), then two inverters | 23.4 ps at tt, 25.6 ps at slow (falling 46.8 / 44.1 ps), rise delay 0.33 / 0.40 ns, fall 70 ps shorter | 72 to 98 µA | with the input at either rail, the pair whose input device is off has its tail in triode (common source about 20 mV from the rail, slow), so the pairs are pseudo-differential; the second stage swings only 0.31 to 0.76 V, which leaves the first inverter slow. Loads at L 0.13 µm gave 31.5 ps at slow, and two thirds of the bias 24.6 ps at 0.51 ns |
+| the NMOS form and its PMOS copy rebuilt from the rows above (0.5 µm inputs, PMOS and NMOS diode loads with 10 kΩ across, mirror-loaded second pairs into z, tails mirrored from a 31 kΩ rppd-fed diode) | −15.2 ps at tt, −13.0 ps at slow (falling −8.7 / −12.4 ps), rise delay 0.50 / 0.61 ns | 93 to 112 µA | at slow a 0.5/0.13 µm device at half supply can't carry a 30 µA tail alone, so with the input at either rail one of the two tails sits in triode (18 mV above ground, 16 mV below VDD) and z slews between 0.33 and 0.89 V only |
+| the same with the bias rppd at 0.5 by 120 µm, first-stage tails at one and second-stage tails at four times the bias diode, and 2 µm second pairs | +1.9 / −1.2 / +6.5 ps (falling −15.0 / −18.7 / −8.0 ps), rise delay 0.51 / 0.64 / 0.39 ns, fall 44 to 57 ps later; bias resistors of 100 and 150 µm (about ±20 % current) give +2.6 and −6.7 ps at slow, +10.0 and +1.6 ps at fast | 106 / 90 / 135 µA | the first stage now gives only 40 mV across its outputs, so z crawls from 0.40 to 0.80 V and the delay stays far above 0.4 ns; 20 kΩ across and half-width diodes (−3.8 ps, 0.60 ns), twice the first-stage tails (−10.3 ps, 0.60 ns) or 1 µm inputs (−12.9 ps, 0.76 ns) did not shorten it |
+| the same with its first inverter skewed to trip lower (0.3/0.6 and 0.3/1.0 µm) | +1.1 and +1.3 ps at slow (falling −20.0 / −20.2 ps), rise delay 0.46 and 0.40 ns, fall delay 1.05 and 1.21 ns | 90 µA at slow | the rise gains what the fall loses, because z still needs about 450 ps to cross from 0.40 to 0.80 V at slow |
 
-The complementary form is the best lead. Its second stage must slew z within about 150 ps at slow
-(so it passes tap 8's shortest pulses and keeps the start pairing), at well under its present
-36 µA, and its skew must hold over the bias, before it can replace the cell and the line, stages,
-startpfd, pfd and loop benches are rerun.
+The complementary form is the best lead (its netlist is kept in doc/attempts/ref_pfd_complementary.spice),
+and its skew stays within 12 ps over ±20 % of the bias. Its
+second stage must still slew z within about 150 ps at slow (so it passes tap 8's shortest pulses and
+keeps the start pairing) before it can replace the cell and the line, stages, startpfd, pfd and loop
+benches are rerun. The current is affordable: the DLL draws 4.56 mW at tt, 600 MHz (loop bench)
+against 10 mW, so nine receivers can take about 1 mW, or 90 µA each at tt.
+
+At slow, the 0.57 V half supply leaves a 0.5/0.13 µm input pair so little overdrive that either its
+tail current stays small, which starves the stage that drives z, or the tail falls into triode.
+Wider input devices would restore the headroom but load every tap.
 
 A receiver that holds the limit must not let its first stage saturate (the off side drifts far
 from the balance point and takes a slope-dependent charge to recover), must remove the dynamic
 offset at its source rather than trim the reference, and must keep its fall delay within about
-100 ps of its rise. The two-stage forms above need 30 µA or more a receiver for delays of 0.3 to
-0.8 ns, which is more than nine receivers should draw.
+100 ps of its rise.
 
 ## Transition detector
 
