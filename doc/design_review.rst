@@ -290,7 +290,9 @@ by short runs of single blocks. Rows R26 and later come from later readings of t
      - ``receivers`` bench (``edge_skew_ps``, row ``receiver_edge``), every corner, and the
        ``loop`` bench's static phase error. The shipped inverter receiver gives 82.3 ps at tt,
        77.5 ps at slow and 78.1 ps at fast, and no attempt has yet met the row with a delay, a
-       fall delay and a current that the loop can take (pending, ``doc/failures.md``, Loop core).
+       fall delay and a current that the loop can take (pending, design failures, Loop core).
+       The closest hand runs, a complementary two-stage comparator at 90 to 135 µA, give +1.9 ps
+       at tt, −1.2 ps at slow and +6.5 ps at fast, with a rise delay of 0.64 ns at slow.
    * - R35
      - Band 0 at slow stops at 652 MHz with 15 fF of wire on each tap, against the 720 MHz that
        leaves 600 MHz after extraction.
