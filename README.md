@@ -24,7 +24,7 @@ bias (beta multiplier) ──► cp, railc
 ## Results
 
 Every figure below is schematic (estimated wire loads, no layout yet) and comes from the whole CI
-run of commit 3eddba4 (`.ci/run` in a fresh clone with an empty HOME, 35 minutes, 207
+run of commit a8d21ee (`.ci/run` in a fresh clone with an empty HOME, 31 minutes, 204.7
 CPU-minutes), which ended `SIGNOFF OPEN` with every miss on the pending list and each of the three
 planted faults caught. The corners are the specification's: tt (27 °C, 1.20 V), slow (ss, 125 °C,
 1.14 V, passives worst) and fast (ff, −40 °C, 1.26 V, passives best). Open items stand on the
@@ -43,7 +43,7 @@ detector's count and the sign of the first correction. The whole transistor run 
 
 The model rows are model figures fitted to schematic block runs at the same corner.
 
-The plots come from the CI run of commit 7d18b71, whose figures are the same as those of 3eddba4:
+The plots come from the CI run of commit 7d18b71, whose figures are the same as those of a8d21ee:
 the line bench at tt (tuning curves of every band) and the settling run at tt, 600 MHz (vctrl, and
 tap 8 of the behavioural line against the pin, from the band choice).
 
@@ -53,6 +53,7 @@ tap 8 of the behavioural line against the pin, from the band choice).
 |---|---|---|---|---|---|
 | lowest frequency (≤ 300 MHz) | line | 152.1 | 95.9 | 267.9 | met |
 | highest frequency (≥ 600 MHz) | line | 963.9 | 652.2 | 1372.4 | met |
+| band 0 top at slow, room for extraction (≥ 720 MHz) | line | | 652.2 | | open |
 | band overlap (≥ 15 %) | line | 32.6 | 27.9 | 24.5 | met |
 | stage 1 against stages 2 to 8 (≤ 3 ps) | stages | 14.5 | 21.2 | 10.0 | open |
 | tap 8 high or low time, duty 40 and 60 % (≥ 30 % of T) | stages | 36.2 | 34.0 | 37.4 | met |
@@ -76,10 +77,11 @@ tap 8 of the behavioural line against the pin, from the band choice).
 | power at 600 MHz, detector off (≤ 10 mW) | loop, ten-cycle run | 4.56 | | | met |
 | net pump charge at zero error (≤ 3 ps) | pfd | 2.00 | 1.09 | 0.48 | met |
 | pfd reset (≤ 150 ps) and dead zone (≤ 2 ps) | pfd | 117.0 / 0 | 162.0 / 0 | 83.7 / 0 | reset open at slow |
+| pfd receiver, 300 ps against 70 ps edge (≤ 12 ps) | receivers | 82.3 | 77.5 | 78.1 | open |
 | pump mismatch over the window (≤ 4 %) | cp | 0.13 | 0.50 | 0.22 | met |
 | first compared pair wrong (0) | startpfd | 0 | 0 | 0 | met |
 | false or missed harmonic flags (0) | lockdet | 0 / 0 | 0 / 0 | 0 / 0 | met |
-| comparator hysteresis (≤ 0.2 mV) | sacmp | 0.10 | 0.10 | 0.10 | met |
+| comparator hysteresis (≤ 0.2 mV) | sacmp | 0.10 | 0.10 | 0.12 | met |
 | comparator offset after calibration (≤ 0.5 mV) | sacmp | 0.16 | 0.36 | 0.14 | met |
 | rail comparator errors (0) | railc | 0 | 0 | 0 | met |
 | ref_ok fall after clk8 stops (≤ 107 ns) | refok | 38.5 | 48.3 | 30.7 | met |
@@ -92,7 +94,12 @@ At 300 MHz the static phase error sits within 0.9 ps of its limit at slow. Its c
 behind the stage 1 row: the pfd receiver on the pin sees the sharp edge of the pin's driver, while
 the one on tap 8 sees the slower edge of a restoring inverter fed by the slow starved ramp, and that
 ramp lasts about an eighth of the period. The receivers add 16 to 53 ps to the line's delay at
-300 MHz and 3 to 15 ps at 600 MHz (the loop bench's line fit), so tap 8 settles early. The greatest
+300 MHz and 3 to 15 ps at 600 MHz (the loop bench's line fit), so tap 8 settles early. The
+receivers bench measures that term on one receiver: a 300 ps tap-like edge comes out 77.5 to
+82.3 ps later than the pin's edge, against the 12 ps that the static error budget allows. None of
+the receivers tried so far holds 12 ps with a delay, a fall time and a current that the loop can
+take (design failures, pfd receivers), and band 0's 720 MHz at slow waits on that receiver,
+because the stage that reaches it locks lower in band 3 at slow, 300 MHz. The greatest
 loop bandwidth misses at tt and fast: it comes from lock points at the bottom of the vctrl window,
 where the starving devices' gm/I is highest (design review, R5), and at fast the loop's gain of 0.87
 a cycle never falls 3 dB.
@@ -106,42 +113,41 @@ step do not always let the transistors settle after the run's start.
 
 ### CPU time of each bench
 
-The loop, loop60 and model figures are the CPU time that each bench printed in the whole CI run of
-commit 3eddba4. The others are user CPU time of one `signoff sim` run at one corner, read with
-`/usr/bin/time` while other runs shared the machine, so each is an upper bound. Each figure names
-the corner of its run. A range with no corner comes from earlier runs at every corner. The same run
-can take 15 % more or less CPU time with the machine's load, so compare two versions of a bench
-side by side. Run next to each other, the shortened benches took 13 % less than before (stages at
-fast, 4.3 against 4.9 CPU-minutes, and trimlatch at tt, 3.9 against 4.5) and tdc 9 % less (tt, 5.6
-against 6.1). With its ramps stepped more coarsely, sacmp took 16 % less at fast (8.7 against
-10.4).
+The figures come from the whole CI run of commit a8d21ee on 8 cores. The loop, loop60 and model
+benches print their own CPU time. For the others, each run's time is the span of the files in its
+run folder, which is an upper bound on its CPU time because every run is one thread and the run
+had one core to itself. The same run can take 15 % more or less CPU time with the machine's load,
+so compare two versions of a bench side by side.
 
-| bench | CPU-minutes a corner |
+| bench | CPU-minutes, tt / slow / fast |
 |---|---|
-| line | 3.8 (tt), 3.9 (slow), 4.2 (fast) |
-| stages | 3.8 (tt), 4.4 (slow), 3.7 (fast) |
-| duty | 2.3 (tt), 2.8 (fast) |
-| tdc | 4.7 (tt), 4.8 (slow), 6.4 (fast) |
-| trim | 0.6 (tt), 0.5 (fast) |
-| trimlatch | 4.2 (tt), 4.2 (slow), 4.0 (fast) |
-| pfd | 2.7 (tt), 2.8 (slow), 3.0 (fast) |
-| cp | 0.2 to 0.3 |
-| lockdet | 2.2 (tt), 1.9 (slow), 2.0 (fast) |
-| startpfd | 3.5 (tt), 3.3 (slow), 3.0 (fast) |
-| sacmp | 9.1 (tt), 9.7 (slow), 8.7 (fast) |
-| railc | 0.2 (tt), 0.2 (fast) |
-| refok | 0.15 (tt, slow, fast) |
-| model | 4.6 (tt), 4.5 (slow), 4.1 (fast) |
-| loop, 600 MHz | 10.7 (tt), 10.4 (slow), 12.5 (fast) |
-| loop, 300 MHz | 10.2 (tt), 9.2 (slow), 12.2 (fast) |
-| loop60 (tt, settling run only) | 5.7 |
-| logic | 0.1 |
+| line | 3.4 / 3.4 / 3.4 |
+| stages | 4.1 / 4.4 / 3.6 |
+| duty | 2.7 / 2.4 / 3.2 |
+| tdc | 5.3 / 4.6 / 6.3 |
+| trim | 0.7 / 0.7 / 0.6 |
+| trimlatch | 3.4 / 3.2 / 3.1 |
+| pfd | 2.0 / 2.1 / 2.2 |
+| receivers | 0.9 / 0.9 / 0.9 |
+| cp | 0.2 / 0.2 / 0.3 |
+| lockdet | 1.5 / 1.4 / 1.4 |
+| startpfd | 2.4 / 2.3 / 2.2 |
+| sacmp | 6.7 / 7.6 / 7.3 |
+| railc | 0.2 / 0.2 / 0.2 |
+| refok | 0.2 / 0.1 / 0.1 |
+| model | 4.7 / 4.7 / 4.4 |
+| loop, 600 MHz | 11.6 / 10.6 / 13.2 |
+| loop, 300 MHz | 11.2 / 9.6 / 12.7 |
+| loop60 (tt, settling run only) | 5.9 |
+| logic | under 0.3 |
 | qed (tt, four cases, not in CI) | about 72 |
 | `make startup`, one run from enable (not in CI) | 30.7 to 58.5 |
 
-Every CI bench is within the 20 CPU-minutes it may take. The whole CI run took 207 CPU-minutes
-(35 minutes on 8 cores) against the budget of 200. The benches of the rows took 30 minutes of that
-and the planted faults 4.8 (pending list).
+Every CI bench is within the 20 CPU-minutes it may take. The whole CI run took 204.7 CPU-minutes
+(`/usr/bin/time` of `.ci/run`, 31 minutes on 8 cores) against the budget of 200 and 30 minutes.
+The rows' runs took 25 minutes of that and the three planted faults 5.2 (pending list,
+`loop-runtime`). The own rows are listed longest bench first, because signoff starts the runs in
+the order of the rows, and the comparator bench had run last.
 
 ### Phase model
 

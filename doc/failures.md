@@ -443,6 +443,14 @@ show as 8-cycle errors of up to ±12 ps around the settled −23 ps.
 
 ## Verification set-up
 
+**CI over its budget (whole CI run, commit a8d21ee).** The bench cuts that kept every figure
+(tdc, stages, trimlatch, the sacmp ramps) and the own rows put longest bench first brought the
+whole run from 35 to 31 minutes, but only from 207 to 204.7 CPU-minutes, because the new
+receivers bench adds 2.7. Two more cuts were run at every corner and dropped: a 40 ps step limit
+in the stages deck saved about 10 % but moved stage1_err_ps by 0.37 ps at fast, and a 15 ps step
+limit in the trimlatch deck saved 0.6 CPU-minutes a corner but moved the code step at fast by
+0.14 ps.
+
 **Detector bench cut to six cycles (whole CI run, slow).** The 600 MHz cases of the tdc bench were
 cut from eight to six cycles after enable to save CPU time, and checked at tt and fast only. At slow
 the detector's 9.2 ns span fills only after five and a half cycles, so no whole cycle was left for
