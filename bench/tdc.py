@@ -23,6 +23,11 @@ CASES = [(300, 40), (300, 60), (600, 40), (600, 60)]
 SETTLE_CYCLES = 6
 # the logic reads the encoder this long after each reference fall
 READ_AFTER = 50e-12
+# the reference source's delay and edge
+REF_DELAY = 500e-12
+REF_EDGE = 40e-12
+# first reference rise at half supply
+REF_FIRST = REF_DELAY + REF_EDGE / 2
 
 
 class BenchError(RuntimeError):
@@ -128,8 +133,8 @@ def deck(title, vdd, period, duty, t_en, t_stop, subckt="td", extra="", start="u
     if period is None:
         ref_source = "Vref src 0 0"
     else:
-        high = duty * period - 40e-12
-        ref_source = f"Vref src 0 pulse(0 {vdd} 500p 40p 40p {high:.6g} {period:.6g})"
+        high = duty * period - REF_EDGE
+        ref_source = f"Vref src 0 pulse(0 {vdd} {REF_DELAY:.6g} {REF_EDGE:.6g} {REF_EDGE:.6g} {high:.6g} {period:.6g})"
     taps = " ".join(f"v(xtd.tap{i})" for i in range(TAPS + 1))
     clocks = " ".join(f"v(xtd.ck{b})" for b in range(4))
     outputs = "v(found) " + " ".join(f"v(count{b})" for b in range(5, -1, -1))
@@ -249,15 +254,15 @@ def power_cycles(span, period):
 def run_case(label, vdd, mhz, duty_pct, subckt="td", extra="", cycles=SETTLE_CYCLES, power=False, span=0.0):
     period = 1e-6 / mhz
     duty = duty_pct / 100
-    t_en = 500e-12 + duty * period + 0.5 * (1 - duty) * period
+    t_en = REF_DELAY + duty * period + 0.5 * (1 - duty) * period
     t_stop = t_en + (cycles + 0.8) * period
 
     # End a run without a power figure 200 ps after the later of its last read (at the fall of
     # the last counted cycle) and the first counted pulse's fall leaving a line of SPAN, with a
     # tenth to spare. The steps before that point do not depend on the stop time.
     if not power:
-        last_read = 520e-12 + (cycles + duty) * period + READ_AFTER
-        line_clear = 520e-12 + (1 + duty) * period + 1.1 * span
+        last_read = REF_FIRST + (cycles + duty) * period + READ_AFTER
+        line_clear = REF_FIRST + (1 + duty) * period + 1.1 * span
         t_stop = min(t_stop, max(last_read, line_clear) + 200e-12)
     wave = simulate(label, vdd, period, duty, t_en, t_stop, subckt, extra)
     result = analyse(wave, vdd, t_en, cycles)
