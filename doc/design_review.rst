@@ -160,7 +160,7 @@ by short runs of single blocks. Rows R26 and later come from later readings of t
        slow.
      - high
      - Both switch pairs of the pump make before they break, with equal main-switch windows.
-     - ``pfd`` bench (``zero_charge_ps``), every corner. The fault
+     - ``pfdzero`` bench (``zero_charge_ps``), every corner. The fault
        ``tests/faults/up_break_before_make.patch`` breaks the up pair before it makes and must
        fail it.
    * - R15
