@@ -266,6 +266,23 @@ from the balance point and takes a slope-dependent charge to recover), must remo
 offset at its source rather than trim the reference, and must keep its fall delay within about
 100 ps of its rise.
 
+**Inverter chains, taken apart stage by stage.** Two more hand runs of the receivers deck at slow
+timed each stage's output. A taper of four inverters (0.6/0.3, 0.3/0.15, 1/0.5 and 2/1 µm) gave
+58.1 ps (fall 44.7 ps), of which the first inverter alone gave 45.7 ps; with the first inverter at
+0.45/0.45 µm it gave 46.5 ps (first inverter 32.8 ps), and at 0.3/0.6 µm 36.0 ps with the fall at
+67.9 ps. Moving the threshold trades rise against fall, and about 50 ps common to both stays: it is
+the time a slow input needs to drive the first output through half supply. Two inverters each
+loaded by a gate-drain-shorted inverter (0.3/0.15 µm), then 0.6/0.3 and 2/1 µm inverters, cut the
+first stage's share to 18.4 ps at 59 µA, but the whole chain still gave 52.5 ps (fall 47.2 ps),
+because a gain of about 2 a stage passes the slope ratio on to the first full-swing inverter. With
+about 3.5 fF on each node, a loaded stage's time constant is 40 ps or more at slow, and each such
+stage adds up to a third of it between a step and a ramp.
+
+These runs point away from the receiver: if every restored tap edge were as sharp as the pin's, both
+receivers would see one edge shape, and stage 1 would time like the others. The present restoring
+inverter (6/3 µm into about 60 fF) follows node x, whose slope the band capacitors set, so a sharper
+tap needs gain after x, which costs range at slow and changes the stage's polarity.
+
 ## Transition detector
 
 **End cells ran fast (tt).** Cell 1, driven straight from the enable gate, was about 12 ps faster
