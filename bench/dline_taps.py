@@ -85,8 +85,8 @@ def deck(band, vctrl, period, duty, vdd, cycles=CYCLES, outputs=False):
     return "\n".join(lines)
 
 
-def simulate(band, vctrl, period, duty, vdd, cycles=CYCLES, outputs=False):
-    log = spice.run(deck(band, vctrl, period, duty, vdd, cycles, outputs), "dline_taps")
+def simulate(band, vctrl, period, duty, vdd, cycles=CYCLES, outputs=False, start=None):
+    log = spice.run(deck(band, vctrl, period, duty, vdd, cycles, outputs), "dline_taps", start=start)
     wave = spice.read_wrdata(spice.corner()["dir"] / "dline_taps.dat")
     names = list(wave)
     t = wave[names[0]]
@@ -136,13 +136,13 @@ def line_delay(t, signals, level):
     return float(line.edge_delays(t, signals["ref"], signals["tap1"], signals["tap8"], level)[-1])
 
 
-def find_lock(band, period, duty, vdd, start_vctrl):
-    """vctrl where D = T, by secant steps on the line frequency."""
+def find_lock(band, period, duty, vdd, start_vctrl, start=None):
+    """vctrl where D = T, by secant steps on the line frequency. START as in spice.run."""
     low, high = line.window_points(vdd, 2)
     points = []
     vctrl = start_vctrl
     for step in range(SEARCH_STEPS):
-        t, signals, _ = simulate(band, vctrl, period, duty, vdd, cycles=5)
+        t, signals, _ = simulate(band, vctrl, period, duty, vdd, cycles=5, start=start)
         delay = line_delay(t, signals, vdd / 2)
         points.append((vctrl, 1.0 / delay))
         print(f"search {step}: vctrl {vctrl:.4f} V gives D {delay * 1e12:.1f} ps", flush=True)

@@ -34,10 +34,13 @@ def main():
     period = 1.0 / FREQ
     everything = []
     vctrl = START_VCTRL.get(corner["name"], 0.535 * vdd)
+
+    # operating points of the first search run and the first output run, reused by the later ones
+    search, outputs = {}, {}
     for ref_duty in DUTIES:
         print(f"duty: reference duty {100 * ref_duty:.0f} %, band {band}, corner {corner['name']}", flush=True)
-        vctrl = dline_taps.find_lock(band, period, ref_duty, vdd, vctrl)
-        t, signals, _ = dline_taps.simulate(band, vctrl, period, ref_duty, vdd, outputs=True)
+        vctrl = dline_taps.find_lock(band, period, ref_duty, vdd, vctrl, search)
+        t, signals, _ = dline_taps.simulate(band, vctrl, period, ref_duty, vdd, outputs=True, start=outputs)
         found = output_duties(t, signals, vdd / 2)
         print("  out0, out90, out180, out270 duty (%): " + ", ".join(f"{100 * d:.2f}" for d in found), flush=True)
         everything += found

@@ -198,11 +198,11 @@ def deck(band, points, vdd):
     return "\n".join(lines)
 
 
-def run_band(band, vdd, folder, period_for):
-    """Run one band; return [(vctrl, delay_s, idd_a)] over the window."""
+def run_band(band, vdd, folder, period_for, start=None):
+    """Run one band; return [(vctrl, delay_s, idd_a)] over the window. START as in spice.run."""
     vctrls = window_points(vdd)
     points = [(vc, period_for(k)) for k, vc in enumerate(vctrls)]
-    log = spice.run(deck(band, points, vdd), f"line_b{band}")
+    log = spice.run(deck(band, points, vdd), f"line_b{band}", start=start)
     rows = []
     for k, (vc, period) in enumerate(points):
         wave = spice.read_wrdata(folder / f"line_b{band}_p{k}.dat")
@@ -219,15 +219,15 @@ def settled(rows):
     return all(edges >= 2 and 0.9 < period / delay < 2.0 for _, delay, _, period, edges in rows)
 
 
-def measure_band(band, vdd, folder, guess):
+def measure_band(band, vdd, folder, guess, start=None):
     """Rows over the window for one band; GUESS holds D for each vctrl point (s)."""
-    rows = run_band(band, vdd, folder, lambda k: PERIOD_MARGIN * guess[k])
+    rows = run_band(band, vdd, folder, lambda k: PERIOD_MARGIN * guess[k], start)
 
     # rerun at the measured delays if the guess was far off
     if not settled(rows):
         print(f"band {band}: reference period off the lock point, running again", flush=True)
         measured = [row[1] for row in rows]
-        rows = run_band(band, vdd, folder, lambda k: PERIOD_MARGIN * measured[k])
+        rows = run_band(band, vdd, folder, lambda k: PERIOD_MARGIN * measured[k], start)
         if not settled(rows):
             raise LineError(f"band {band}: no steady edge pair at the measured delays")
     return rows
@@ -242,8 +242,11 @@ def main():
     table = []
     scale = CORNER_SCALE.get(corner["name"], 1.0)
     guess = [D_GUESS_NS[0] * 1e-9 * scale * shape for shape in SHAPE_GUESS]
+
+    # band 0's first operating point starts every later one
+    start = {}
     for band in BANDS:
-        rows = measure_band(band, vdd, folder, guess)
+        rows = measure_band(band, vdd, folder, guess, start)
         if band + 1 in BANDS:
             step = D_GUESS_NS[band + 1] / D_GUESS_NS[band]
             guess = [row[1] * step for row in rows]

@@ -67,7 +67,7 @@ def sources(vdd, duty, delta_ns):
     ]
 
 
-def control(probes, run_at, vdd):
+def control(probes, run_at, vdd, first=True):
     # long enough for fb n and refd n+1 with a line of up to two periods
     stop = run_at + 3 * PERIOD_NS + 1.0
     half = f"{vdd / 2:.4g}"
@@ -79,10 +79,11 @@ def control(probes, run_at, vdd):
     for k, condition in enumerate(halts):
         steps += [f"stop when {condition}", "run" if k == 0 else "resume", "delete all"]
 
-    # The plain op fails on these decks and falls back to gmin stepping, so skip it.
+    # The plain op fails on these decks and falls back to gmin stepping, so the first case skips
+    # it. The later ones start from the first one's operating point, which every case shares.
     return [
         f".tran {PERIOD_NS / 200 * 1e3:.2f}p {stop:.3f}n",
-        ".options method=trap noopiter",
+        ".options method=trap noopiter" if first else ".options method=trap",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
@@ -94,7 +95,7 @@ def control(probes, run_at, vdd):
     ]
 
 
-def deck_dline(vdd, duty, delta_ns):
+def deck_dline(vdd, duty, delta_ns, first=True):
     """dline (start, stages, ref_pfd) with pfd, pump and bias; band 0, vctrl preset to vpre."""
     run_at, lines = sources(vdd, duty, delta_ns)
     release = run_at - 1.0
@@ -111,10 +112,10 @@ def deck_dline(vdd, duty, delta_ns):
         "ct3 tap3 0 3f", "ct5 tap5 0 3f",
     ]
     probes = ["ref", "refd", "xdl.tap1", "fb", "up", "dn", "en_pfd", "xdl.run_line", "run"]
-    return "\n".join(lines + control(probes, run_at, vdd)) + "\n"
+    return "\n".join(lines + control(probes, run_at, vdd, first)) + "\n"
 
 
-def deck_inverters(vdd, duty, delta_ns):
+def deck_inverters(vdd, duty, delta_ns, first=True):
     """Stand-in line of kit inverters, used while dline is absent."""
     run_at, lines = sources(vdd, duty, delta_ns)
     lines = ["start and pfd first pair", spice.includes()] + lines + [
@@ -145,7 +146,7 @@ def deck_inverters(vdd, duty, delta_ns):
         "cup up 0 8f", "cupb upb 0 8f", "cdn dn 0 8f", "cdnb dnb 0 8f",
     ]
     probes = ["ref", "refd", "gate", "fb", "up", "dn", "en_pfd", "run_line", "run"]
-    return "\n".join(lines + control(probes, run_at, vdd)) + "\n"
+    return "\n".join(lines + control(probes, run_at, vdd, first)) + "\n"
 
 
 def main():
@@ -162,10 +163,11 @@ def main():
         probes = list(NAMES)
         print(f"startpfd: corner {c['name']}, line: {LINE_STAGES} kit inverters", flush=True)
     setup_ff1, setup_ff2, en_after, en_before = [], [], [], []
+    start = {}
     for duty in DUTIES:
         for share in DELAY_SHARES:
             delta = share * PERIOD_NS
-            spice.run(deck(vdd, duty, delta), "startpfd")
+            spice.run(deck(vdd, duty, delta, first=not start), "startpfd", start=start)
             w = spice.read_wrdata(Path(c["dir"]) / "startpfd.dat")
             t = w["time"]
             edges = {name: measure.crossings(t, w[f"v({probe})"], level, "rise")

@@ -124,12 +124,12 @@ def line_deck(band, period, points, vdd):
     return "\n".join(lines)
 
 
-def run_line_band(band, period, vdd, folder):
+def run_line_band(band, period, vdd, folder, start=None):
     """Delays of the rising edges that carry each vctrl point, [(vctrl, delay_s)], and the tap 8
-    delay's share per volt of supply at the middle point."""
+    delay's share per volt of supply at the middle point. START as in spice.run."""
     points = [(share, 0.0) for share in LINE_SHARES]
     points += [(LINE_SHARES[SUPPLY_POINT], -SUPPLY_STEP_V), (LINE_SHARES[SUPPLY_POINT], SUPPLY_STEP_V)]
-    spice.run(line_deck(band, period, points, vdd), f"model_line_b{band}")
+    spice.run(line_deck(band, period, points, vdd), f"model_line_b{band}", start=start)
     wave = spice.read_wrdata(folder / f"model_line_b{band}.dat")
     names = list(wave)
     delays = line.edge_delays(wave[names[0]], wave[names[1]], wave[names[2]], wave[names[3]], vdd / 2)
@@ -146,9 +146,12 @@ def measure_line(corner, folder):
     vdd = corner["vdd"]
     slowest = BAND0_GUESS_S.get(corner["name"], BAND0_GUESS_S["slow"])
     table, supply_gains = {}, {}
+
+    # band 0's operating point starts every later one
+    start = {}
     for band in BANDS:
         period = PERIOD_MARGIN * slowest
-        points, gain = run_line_band(band, period, vdd, folder)
+        points, gain = run_line_band(band, period, vdd, folder, start)
         longest = max(d for _, d in points)
 
         # rerun a band whose edges overlapped the next step or came far too early
@@ -156,7 +159,7 @@ def measure_line(corner, folder):
             print(f"band {band}: delay {longest * 1e12:.0f} ps in a {period * 1e12:.0f} ps period, "
                   "running again", flush=True)
             period = PERIOD_MARGIN * longest
-            points, gain = run_line_band(band, period, vdd, folder)
+            points, gain = run_line_band(band, period, vdd, folder, start)
             longest = max(d for _, d in points)
             if longest >= 0.85 * period:
                 raise ModelBenchError(f"band {band}: the edges overlap at the measured delay")

@@ -41,13 +41,17 @@ def includes(extra=()):
     return "\n".join(lines)
 
 
-def run(deck, name, folder=None, timeout_s=None):
+def run(deck, name, folder=None, timeout_s=None, start=None):
     """Write DECK as NAME.sp in FOLDER (default: the run folder), run ngspice on one thread.
 
-    Returns the log text. Raises SpiceError on a failed run.
+    START, a dict, is for runs of one circuit: an empty one takes this run's operating point, and
+    a filled one is given to the deck as nodesets. Returns the log text. Raises SpiceError on a
+    failed run.
     """
     folder = Path(folder or corner()["dir"])
     folder.mkdir(parents=True, exist_ok=True)
+    if start:
+        deck = with_nodesets(deck, start)
 
     # one thread, the kit's device models
     init = KIT_SPICEINIT.read_text() + "\nset num_threads=1\n"
@@ -67,7 +71,34 @@ def run(deck, name, folder=None, timeout_s=None):
     if proc.returncode != 0 or re.search(r"^\s*(Error|ERROR)\b|simulation\(s\) aborted|Timestep too small", log, re.M):
         tail = "\n".join(log.splitlines()[-15:])
         raise SpiceError(f"ngspice {name} failed (exit {proc.returncode}):\n{tail}")
+    if start is not None and not start:
+        start.update(operating_point(log))
     return log
+
+
+def operating_point(log):
+    """Node voltages of the first initial transient solution that a log lists."""
+    found = re.search(r"^Initial Transient Solution\n-+\n\s*Node\s+Voltage\n\s*-+\s+-+\n(.*?)\n\s*\n",
+                      log, re.M | re.S)
+    if not found:
+        raise SpiceError("the log lists no initial transient solution")
+    values = {}
+    for line in found.group(1).splitlines():
+        node, value = line.split()
+        if "#" not in node:
+            values[node] = float(value)
+    return values
+
+
+def with_nodesets(deck, values):
+    """DECK with .nodeset lines for VALUES ahead of its control block, so that its operating
+    point starts from an earlier run's and needs no gmin stepping."""
+    items = [f"v({node})={value:.6g}" for node, value in values.items()]
+    lines = [".nodeset " + " ".join(items[k:k + 8]) for k in range(0, len(items), 8)]
+    found = re.search(r"^\.(control|end)\b", deck, re.M | re.I)
+    if not found:
+        raise SpiceError("the deck has no .control or .end line to put nodesets before")
+    return deck[:found.start()] + "\n".join(lines) + "\n" + deck[found.start():]
 
 
 def read_wrdata(path):

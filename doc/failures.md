@@ -631,6 +631,15 @@ compared at slow stayed as they were, and the last case's waveform file was byte
 at tt. Side by side at tt the bench took 156 CPU-seconds instead of 165. The bench keeps a session for each case, because the gain is within
 the spread between runs on the shared machine and the planted start fault was not rerun on it.
 
+**Vctrl node analyses from a found operating point (model bench, tt and fast).** Each AC analysis
+in the model bench's vctrl deck finds its operating point from scratch by gmin stepping. A short
+transient of the same circuit was run first and its operating point given to the deck as nodesets.
+The analyses with the preset on still needed gmin stepping (two of seven at tt, three at fast), so
+the node's runs took 11.6 CPU-seconds instead of 16.8 at tt (hand runs at different times). At
+fast the node capacitance at 0.567 V moved in its seventh digit, and band 4's printed bandwidth at
+371 MHz went from 78.74 to 78.75 MHz (78.7449 to 78.7451). The deck keeps one ngspice run without
+nodesets.
+
 ## Phase model
 
 **Pump errors back to back (model bench, tt).** The first pump run gave each cycle a new phase
