@@ -303,6 +303,36 @@ by short runs of single blocks. Rows R26 and later come from later readings of t
        28.5 ps.
      - ``line`` bench, row ``range_high_margin`` (band 0 at least 720 MHz at slow): 652.2 MHz at
        slow on schematic (pending).
+   * - R38
+     - The lock sweep started only from the table's band and its neighbours. At slow, 600 MHz
+       starts in bands 5 to 7 settle at three periods with lock high, and starts three or more
+       bands off take 501 to 861 cycles.
+     - high
+     - The sweep starts in every band at vpre and at both ends of the window, 300 to 600 MHz, and
+       a delay that settles at a whole number of periods other than one counts as a harmonic lock
+       with or without the lock flag. The harmonic flag's own part is lockdet's.
+     - ``model`` bench, rows ``lock_time`` and ``harmonic_lock``, every corner. The sweep steps
+       25 MHz and adds a frequency 0.1 % past each end of each band's window: 336, 345 and 303
+       cycles at tt, slow and fast on schematic, no harmonic lock. With the earlier controller the
+       same sweep gave 15, 67 and 0 harmonic locks and 17, 59 and 24 starts without lock.
+   * - R47
+     - The harmonic flag from the taps can't see D = 4T. At slow, 600 MHz a start in band 7 near
+       its slow end settles at 4T with every tap edge on a reference edge.
+     - high
+     - lockdet counts the reference edges between the admitted edge and tap 8's first edge after
+       each start, and more than one sets harm until run falls. The phase model's detector does
+       the same.
+     - ``model`` bench, row ``harmonic_lock``, every corner, from every start band. Without the
+       period check the model settles 14 starts at tt and 59 at slow at three periods.
+   * - R48
+     - The lock budget from a far start band does not close. Each step holds the preset for 12
+       clk8 cycles and waits for a flag, about 120 cycles, and seven steps need 687.
+     - high
+     - The first flag after a band choice re-picks the count's band, which costs one preset and
+       needs no second preset level. Later flags step one band, and a forced band never steps.
+     - ``logic`` bench: starts upset to bands 7 and 3 at 600 MHz and to band 1 at 300 MHz re-pick
+       and lock within 500 reference cycles (372 to 404), and bands 7 and 3 forced at 600 MHz keep
+       their band through every flag. ``model`` bench, row ``lock_time``, every corner.
    * - R49
      - The receiver budget had no design behind it.
      - high

@@ -2,6 +2,7 @@
 """Model bench"""
 
 import argparse
+import math
 import re
 import resource
 import sys
@@ -43,6 +44,13 @@ PUMP_SHARES = (0.45, 0.535, 0.62)
 LOCK_FREQUENCIES_HZ = np.linspace(300e6, 600e6, 31)
 BANDWIDTH_POINTS = 12
 SWEEP_CYCLES = 800
+
+# The lock sweep starts in every band at vpre and at each end of the window. Its reference steps
+# 25 MHz apart, and it adds one frequency just past each band's window end, where a start in that
+# band trips its rail comparator last.
+SWEEP_STEP_HZ = 25e6
+SWEEP_PAST_END = 0.001
+START_POINTS = ("preset", "low", "high")
 
 # supply ripple for the deterministic jitter, taken as 10 mV amplitude (20 mV peak to peak)
 RIPPLE_V = 0.010
@@ -603,22 +611,62 @@ def bandwidth_sweep(line_fit, pump, node, frequencies, points=BANDWIDTH_POINTS):
     return rows
 
 
+def float_line(line_fit):
+    """LineFit's delay in plain floats, which the lock sweep calls once a cycle of every run. It is
+    checked against the fit across and beyond each band's window."""
+    parts = {band: ([float(a) for a in coeffs], [float(a) for a in np.polyder(coeffs)], *line_fit.ends[band])
+             for band, coeffs in line_fit.coeffs.items()}
+
+    def delay(v, band):
+        coeffs, slope, low, high = parts[band]
+        edge = min(max(v, low), high)
+        log_d = 0.0
+        for a in coeffs:
+            log_d = log_d * edge + a
+        gain = 0.0
+        for a in slope:
+            gain = gain * edge + a
+        return math.exp(log_d + gain * (v - edge))
+
+    for band, (_, _, low, high) in parts.items():
+        for v in np.linspace(low - 0.2, high + 0.2, 41):
+            if abs(delay(v, band) / line_fit(v, band) - 1) > 1e-9:
+                raise ModelBenchError(f"band {band}: the float line misses the fit at {v:.3f} V")
+    return delay
+
+
+def sweep_frequencies(line_fit, pump, ladder, low, high):
+    """Reference frequencies of the lock sweep from LOW to HIGH: a grid SWEEP_STEP_HZ apart, and
+    for each band the frequency whose lock point lies just past V_lo or V_hi."""
+    grid = list(np.arange(low, high + 1.0, SWEEP_STEP_HZ))
+    for band in BANDS:
+        for end, beyond in ((ladder["low"], 1 - SWEEP_PAST_END), (ladder["high"], 1 + SWEEP_PAST_END)):
+            delay = line_fit(end, band)
+            period = delay - phase.static_error(lambda e: pump(e, end), delay)
+            f = beyond / period
+            if low <= f <= high:
+                grid.append(f)
+    return sorted(grid)
+
+
 def lock_sweep(line_fit, pump, node, detector, ctrl, ladder, vdd, frequencies, cycles=SWEEP_CYCLES):
-    """Every frequency from enable, with the band that the table picks and each neighbour as the
-    band handed to acquisition."""
+    """[(f, count, table band, start band, start point, LockRun)] from enable over the range of
+    FREQUENCIES, started in every band with vctrl at each START_POINTS of the ladder."""
     window = (ladder["low"], ladder["high"])
     tau = node.preset_tau()
+    delay = float_line(line_fit)
     runs = []
-    for f in frequencies:
+    for f in sweep_frequencies(line_fit, pump, ladder, frequencies[0], frequencies[-1]):
         period = 1 / f
         found, count = detector.count(period, ctrl.first_index)
         if not found:
-            raise ModelBenchError(f"the detector finds no transition at {f / 1e6:.0f} MHz")
+            raise ModelBenchError(f"the detector finds no transition at {f / 1e6:.1f} MHz")
         pick = phase.band_pick(count, ctrl.thresholds)
-        for start in sorted({max(pick - 1, 0), pick, min(pick + 1, 7)}):
-            run = phase.lock_from_enable(line_fit, pump, node, detector, ctrl, period, ladder["preset"],
-                                         window, tau, vdd, cycles, forced_band=start)
-            runs.append((f, count, pick, start, run))
+        for start in BANDS:
+            for point in START_POINTS:
+                run = phase.lock_from_enable(delay, pump, node, detector, ctrl, period, ladder["preset"], window,
+                                             tau, vdd, cycles, start_band=start, v_start=ladder[point])
+                runs.append((f, count, pick, start, point, run))
     return runs
 
 
@@ -710,22 +758,33 @@ def main():
           f"{worst_jitter[2] * 1e12:.2f} ps peak to peak at worst (band {worst_jitter[0]}, "
           f"{worst_jitter[1] / 1e6:.0f} MHz)", flush=True)
 
-    # run the lock sweep from enable
+    # run the lock sweep from enable, every start band
+    sweep_started = time.process_time()
     runs = lock_sweep(line_fit, pump, node, detector, ctrl, ladder, vdd, frequencies)
     failed, harmonic, worst = [], 0, None
-    for f, count, pick, start, run in runs:
-        note = ""
-        if run.harmonic:
-            harmonic += 1
-            note = f", harmonic: the line holds {run.final_delay_s * f:.2f} periods"
-        if run.lock_cycle is None or run.lock_cycle > SWEEP_CYCLES - 100 or not run.flags["lock"]:
-            failed.append((f, start, run))
-        elif worst is None or run.lock_cycle > worst[0]:
-            worst = (run.lock_cycle, f, start)
-        steps = [now for before, now in zip(run.states, run.states[1:]) if now[1] == "step" != before[1]]
-        print(f"{f / 1e6:.0f} MHz, count {count}, table band {pick}, start band {start}: lock at cycle "
-              f"{run.lock_cycle}, band {run.final_band}, band steps {len(steps)}, vctrl {run.final_v:.3f} V, "
-              f"flags {', '.join(k for k, v in run.flags.items() if v) or 'none'}{note}", flush=True)
+    for f in sorted({r[0] for r in runs}):
+        mine = [r for r in runs if r[0] == f]
+        slowest = None
+        for _, count, pick, start, point, run in mine:
+            flags = ", ".join(k for k, v in run.flags.items() if v) or "none"
+            steps = sum(1 for before, now in zip(run.states, run.states[1:]) if now[1] == "step" != before[1])
+            about = (f"{f / 1e6:.1f} MHz from band {start} at {point}: lock at cycle {run.lock_cycle}, band "
+                     f"{run.final_band}, {steps} band steps, vctrl {run.final_v:.3f} V, flags {flags}")
+            if run.harmonic:
+                harmonic += 1
+                print(f"{about}, harmonic: the line holds {run.final_delay_s * f:.2f} periods", flush=True)
+            if run.lock_cycle is None or run.lock_cycle > SWEEP_CYCLES - 100 or not run.flags["lock"]:
+                failed.append((f, start, point, run))
+                print(f"{about}, no lock", flush=True)
+                continue
+            if slowest is None or run.lock_cycle > slowest[0]:
+                slowest = (run.lock_cycle, start, point, steps, run.final_band)
+            if worst is None or run.lock_cycle > worst[0]:
+                worst = (run.lock_cycle, f, start, point)
+        print(f"{f / 1e6:.1f} MHz, count {mine[0][1]}, table band {mine[0][2]}: {len(mine)} starts, slowest lock "
+              + (f"at cycle {slowest[0]} from band {slowest[1]} at {slowest[2]} ({slowest[3]} band steps, band "
+                 f"{slowest[4]})" if slowest else "none"), flush=True)
+    print(f"lock sweep: {len(runs)} runs in {time.process_time() - sweep_started:.1f} CPU-s", flush=True)
 
     # step the reference and dip the supply once locked (design-review R10)
     parts = sequence_parts(line_fit, pump, node, detector, ctrl, ladder, vdd)
@@ -747,11 +806,11 @@ def main():
     print(f"dj_pp_ps = {worst_jitter[2] * 1e12:.2f}")
     print(f"harmonic_locks = {harmonic}")
     if failed:
-        for f, start, run in failed:
-            print(f"no lock at {f / 1e6:.0f} MHz from band {start} within {SWEEP_CYCLES} cycles "
+        for f, start, point, run in failed:
+            print(f"no lock at {f / 1e6:.1f} MHz from band {start} at {point} within {SWEEP_CYCLES} cycles "
                   f"(flags {run.flags}); lock_cycles is not given")
     else:
-        print(f"worst lock: {worst[1] / 1e6:.0f} MHz from band {worst[2]}")
+        print(f"worst lock: {worst[1] / 1e6:.1f} MHz from band {worst[2]} at {worst[3]}")
         print(f"lock_cycles = {worst[0]}")
     print(f"cpu_min = {cpu_min:.1f}")
 

@@ -15,6 +15,8 @@ RTL = ROOT / "rtl"
 
 TAPS = 64
 LOCK_WINDOW_S = 40e-12
+# cycles over which tap 8 must stay on a reference edge for a lock at the wrong delay to count
+SETTLED_CYCLES = 64
 # lockdet's early and late window, trimmed to 40 ps at tt
 LOCKDET_WINDOW_S = 40e-12
 # div8 toggles on every fourth falling edge of ref_i once rst_n is high, so clk8 first rises on
@@ -180,10 +182,14 @@ def clean_bits(bits):
 class Sequencer:
     """flaquad_ctrl's start-up and acquisition path with the register port at its reset values
     and the reference present: synchroniser, input flops, bubble filter, encoder, vote, band table
-    and flaquad_seq, with every register updated at once on each clk8 edge. forced_band replaces
-    the table's pick, as if the count had landed on that band, and leaves band stepping on."""
+    and flaquad_seq, with every register updated at once on each clk8 edge.
+
+    forced_band acts as CTRL.force with that band: the table is skipped and the band never steps.
+    start_band replaces the band at the first choice, as an upset of the band register would, while
+    the table's pick is kept for the re-pick after the first flag."""
     ctrl: Controller
     forced_band: int = None
+    start_band: int = None
 
     sync: int = 0
     state: str = "off"
@@ -195,6 +201,8 @@ class Sequencer:
     stepped: bool = False
     step_up: bool = False
     reversed: bool = False
+    pick: int = 0
+    repick_armed: bool = False
     blank: bool = False
     preset_age: int = 0
     history: list = field(default_factory=list)
@@ -250,16 +258,19 @@ class Sequencer:
         want_up = not faster
         at_rail = self.band == 7 if want_up else self.band == 0
         second_reversal = self.stepped and want_up != self.step_up and self.reversed
+        repick = self.repick_armed and self.band != self.pick
+        forced = self.forced_band is not None
         preset_done = self.preset_age >= c.preset_cycles - 1
         sample = td_sample(*encode(clean_bits(i["bits"]), c.first_index))
         valid, found, code = self.vote()
-        pick = band_pick(code, c.thresholds) if self.forced_band is None else self.forced_band
+        table_band = band_pick(code, c.thresholds)
         push = self.state == "measure" and i["fresh"]
         clear = self.state != "measure"
 
         # work out the next state as flaquad_seq's always_comb does
         state, band, wait, good, bad = self.state, self.band, self.wait, self.good, self.bad
         harm_last, stepped, step_up, reversed_ = self.harm_last, self.stepped, self.step_up, self.reversed
+        pick, repick_armed = self.pick, self.repick_armed
         events = set()
         if self.state == "off":
             band, state = 0, "bias"
@@ -270,10 +281,13 @@ class Sequencer:
         elif self.state == "measure":
             if valid and not found:
                 events.add("no_transition")
-            if valid and found:
-                band, state = pick, "band"
+            if valid and (found or forced):
+                band = self.forced_band if forced else table_band
+                if self.start_band is not None and not forced:
+                    band, self.start_band = self.start_band, None
+                pick, state = table_band, "band"
         elif self.state == "band":
-            stepped, reversed_ = False, False
+            stepped, reversed_, repick_armed = False, False, True
             if preset_done:
                 state = "acquire"
         elif self.state == "acquire":
@@ -281,9 +295,15 @@ class Sequencer:
                 harm_last = i["harm"]
                 if i["harm"] and self.harm_last:
                     events.add("harm")
-                if want_step:
+                if want_step and forced:
                     good = 0
-                    if at_rail:
+                    repick_armed = False
+                elif want_step:
+                    good = 0
+                    repick_armed = False
+                    if repick:
+                        band, stepped, reversed_, state = self.pick, False, False, "step"
+                    elif at_rail:
                         events.add("rail")
                         state = "stop"
                     elif second_reversal:
@@ -328,6 +348,7 @@ class Sequencer:
         self.blank = state == "acquire" and self.state != "acquire"
         self.state, self.band, self.wait, self.good, self.bad = state, band, wait, good, bad
         self.harm_last, self.stepped, self.step_up, self.reversed = harm_last, stepped, step_up, reversed_
+        self.pick, self.repick_armed = pick, repick_armed
         self.run = state in ("acquire", "track", "stop")
         self.preset = not self.run
         self.td_en = state == "measure"
@@ -370,13 +391,18 @@ class Pfd:
 class Edge:
     progress: float = 0.0
     passed: dict = field(default_factory=dict)
+    admitted: bool = False
 
 
 class Loop:
     """Line, pfd, pump and filter, with the controller mirror or a fixed band.
 
     vctrl is constant between pump pulses, except while preset pulls it toward vpre; each pulse's
-    whole charge lands when the pfd resets, at the later of its two edges."""
+    whole charge lands when the pfd resets, at the later of its two edges.
+
+    lockdet's period check counts the reference rising edges after the first edge admitted by a
+    start until that edge leaves tap 8. More than one sets harm_since, which holds until run_line
+    falls."""
 
     # taps whose passages are kept, as shares of the line
     MARKS = {3: 3 / 8, 5: 5 / 8, 8: 1.0}
@@ -402,11 +428,19 @@ class Loop:
         self.fb_times = []
         self.tap_history = {tap: [] for tap in self.MARKS}
         self.stretch = None
+        self.admit_next = True
+        self.edges_counted = None
+        self.harm_since = None
+        self.cached = None
 
     def delay(self):
-        d = float(self.delay_of(self.v, self.band))
         if self.stretch is not None:
-            d *= self.stretch(self.t)
+            d = float(self.delay_of(self.v, self.band)) * self.stretch(self.t)
+        elif self.cached is not None and self.cached[:2] == (self.v, self.band):
+            return self.cached[2]
+        else:
+            d = float(self.delay_of(self.v, self.band))
+            self.cached = (self.v, self.band, d)
         if not math.isfinite(d) or d <= 0:
             raise PhaseError(f"line delay {d} s at vctrl {self.v} V, band {self.band}")
         return d
@@ -432,7 +466,12 @@ class Loop:
                     edge.passed[tap] = when
                     self.tap_history[tap].append(when)
         while self.edges and self.edges[0].progress >= 1.0 - 1e-12:
-            exits.append(self.edges.pop(0).passed[8])
+            edge = self.edges.pop(0)
+            exits.append(edge.passed[8])
+            if edge.admitted and self.edges_counted is not None:
+                if self.edges_counted > 1:
+                    self.harm_since = edge.passed[8]
+                self.edges_counted = None
         return exits
 
     def advance(self, t_target):
@@ -441,11 +480,12 @@ class Loop:
             stop = t_target
             if self.preset and self.preset_tau:
                 stop = min(stop, self.t + self.period / 8)
-            d = self.delay()
+            exits = []
             if self.edges:
+                d = self.delay()
                 first_exit = self.t + (1.0 - self.edges[0].progress) * d
                 stop = min(stop, max(first_exit, self.t))
-            exits = self._move(stop - self.t, d)
+                exits = self._move(stop - self.t, d)
             if self.preset and self.preset_tau:
                 self.v = self.v_preset + (self.v - self.v_preset) * math.exp(-(stop - self.t) / self.preset_tau)
             self.t = stop
@@ -464,7 +504,14 @@ class Loop:
             error = self.pfd.ref_edge(t)
             if error is not None:
                 self.pump(error)
-        if self.run_line:
+        if self.edges_counted is not None:
+            self.edges_counted += 1
+        if not self.run_line:
+            self.admit_next, self.edges_counted, self.harm_since = True, None, None
+        elif self.admit_next:
+            self.edges.append(Edge(admitted=True))
+            self.admit_next, self.edges_counted = False, 0
+        else:
             self.edges.append(Edge())
         if self.pfd_enabled != self.run_line:
             self.pfd_enabled = self.run_line
@@ -476,6 +523,12 @@ class Loop:
         history = self.tap_history[tap]
         k = bisect.bisect_right(history, t)
         return k > 0 and t - history[k - 1] < self.duty * self.period
+
+    def harm(self, t):
+        """lockdet's harm at a reference rising edge T: tap 3 high and tap 5 low, or the period
+        check set before T."""
+        period_check = self.harm_since is not None and self.harm_since < t
+        return period_check or (self.tap_high(3, t) and not self.tap_high(5, t))
 
 
 def lock_cycle(errors, window=LOCK_WINDOW_S):
@@ -593,10 +646,13 @@ class LockRun:
 
 def lock_from_enable(line_delay, charge_of_error, capacitance_of, detector, ctrl, period_s, v_preset,
                      window, preset_tau_s, vdd, cycles, forced_band=None, duty=0.5, period_of=None,
-                     supply_of=None, supply_gain=0.0):
+                     supply_of=None, supply_gain=0.0, start_band=None, v_start=None):
     """Run the loop from enable for CYCLES reference cycles. Reference edge 0 rises a quarter
     period after enable; clk8 rises just after falling edges 3, 11, 19 and so on, where run_line
     has already taken the value run had before that clk8 edge.
+
+    start_band and forced_band go to the Sequencer. v_start puts vctrl there on the clk8 edge on
+    which run first rises, in place of whatever the preset left.
 
     period_of(n) gives the period that starts at edge n (default PERIOD_S). supply_of(t) gives a
     supply offset (V), which stretches the line's delay by supply_gain (share per volt) and moves
@@ -606,7 +662,7 @@ def lock_from_enable(line_delay, charge_of_error, capacitance_of, detector, ctrl
                 v_preset=v_preset, preset_tau_s=preset_tau_s, vdd=vdd)
     if supply_of is not None:
         loop.stretch = lambda t: 1.0 + supply_gain * supply_of(t)
-    seq = Sequencer(ctrl, forced_band=forced_band)
+    seq = Sequencer(ctrl, forced_band=forced_band, start_band=start_band)
     loop.band = seq.band
     loop.preset = seq.preset
     hi = lo = False
@@ -624,7 +680,7 @@ def lock_from_enable(line_delay, charge_of_error, capacitance_of, detector, ctrl
         t_fall = t_rise + duty * period
         loop.advance(t_fall)
         late = not loop.tap_high(8, t_rise + LOCKDET_WINDOW_S)
-        harm = loop.tap_high(3, t_rise) and not loop.tap_high(5, t_rise)
+        harm = loop.harm(t_rise)
 
         # let start take run on the falling edge
         loop.run_line = run_held
@@ -635,6 +691,8 @@ def lock_from_enable(line_delay, charge_of_error, capacitance_of, detector, ctrl
         if fall_index >= CLK8_FIRST_FALL and (fall_index - CLK8_FIRST_FALL) % CLK8_RATIO == 0:
             bits = detector.bits(period, duty) if seq.td_en else [0] * TAPS
             seq.clock(bits, hi, lo, early, late, harm)
+            if v_start is not None and seq.run and not run_held:
+                loop.v, v_start = v_start, None
             run_held = seq.run
             loop.band = seq.band
             loop.preset = seq.preset
@@ -647,5 +705,15 @@ def lock_from_enable(line_delay, charge_of_error, capacitance_of, detector, ctrl
     locked = lock_cycle(errors)
     d_final = float(line_delay(loop.v, loop.band))
     return LockRun(errors=errors, lock_cycle=locked, final_delay_s=d_final, final_band=loop.band,
-                   final_v=loop.v, states=states, harmonic=d_final > 1.5 * last_period,
+                   final_v=loop.v, states=states, harmonic=settled_off_period(errors, d_final, last_period),
                    flags=dict(seq.flags, lock=seq.lock))
+
+
+def settled_off_period(errors, delay_s, period_s, cycles=SETTLED_CYCLES):
+    """A harmonic lock, lock flag or not: tap 8 sits on a reference edge for the last CYCLES
+    cycles while the line holds a delay that is not the nearest whole period to T."""
+    tail = np.asarray(errors, dtype=float)[-cycles:]
+    if tail.size < cycles:
+        raise PhaseError(f"{tail.size} cycles are too few to judge a harmonic lock")
+    settled = bool(np.all(np.abs(np.nan_to_num(tail, nan=np.inf)) <= LOCK_WINDOW_S))
+    return settled and abs(delay_s - period_s) > period_s / 2

@@ -70,6 +70,8 @@ module flaquad_seq #(
   logic       stepped_q, stepped_d;
   logic       step_up_q, step_up_d;
   logic       reversed_q, reversed_d;
+  logic [2:0] pick_q, pick_d;
+  logic       repick_q, repick_d;
   logic       blank_q;
 
   // classify one sample
@@ -89,6 +91,12 @@ module flaquad_seq #(
   assign want_up         = !faster;
   assign at_rail         = want_up ? band_q == 3'd7 : band_q == 3'd0;
   assign second_reversal = stepped_q && want_up != step_up_q && reversed_q;
+
+  // The first flag after a band choice goes back to the count's band instead of stepping, so a
+  // band left by an upset costs one preset and not one per band in between.
+  logic repick;
+
+  assign repick = repick_q && band_q != pick_q;
 
   // The preset must settle vctrl for PresetCycles before the line runs, both after a band step
   // and before the first run, so its age is counted while bias is on.
@@ -116,6 +124,8 @@ module flaquad_seq #(
     stepped_d       = stepped_q;
     step_up_d       = step_up_q;
     reversed_d      = reversed_q;
+    pick_d          = pick_q;
+    repick_d        = repick_q;
     no_transition_o = 1'b0;
     rail_o          = 1'b0;
     band_gap_o      = 1'b0;
@@ -143,6 +153,7 @@ module flaquad_seq #(
         end
         if (vote_valid_i && (vote_found_i || force_i)) begin
           band_d  = force_i ? force_band_i : band_pick_i;
+          pick_d  = band_pick_i;
           state_d = StBand;
         end
       end
@@ -150,6 +161,7 @@ module flaquad_seq #(
       StBand: begin
         stepped_d  = 1'b0;
         reversed_d = 1'b0;
+        repick_d   = 1'b1;
         if (preset_done) begin
           state_d = StAcquire;
         end
@@ -162,8 +174,14 @@ module flaquad_seq #(
           harm_o      = harm_i & harm_last_q;
           // a forced band never steps
           if (want_step) begin
-            good_d = '0;
-            if (!force_i && at_rail) begin
+            good_d   = '0;
+            repick_d = 1'b0;
+            if (!force_i && repick) begin
+              band_d     = pick_q;
+              stepped_d  = 1'b0;
+              reversed_d = 1'b0;
+              state_d    = StStep;
+            end else if (!force_i && at_rail) begin
               rail_o  = 1'b1;
               state_d = StStop;
             end else if (!force_i && second_reversal) begin
@@ -248,6 +266,8 @@ module flaquad_seq #(
       stepped_q   <= 1'b0;
       step_up_q   <= 1'b0;
       reversed_q  <= 1'b0;
+      pick_q      <= '0;
+      repick_q    <= 1'b0;
       blank_q     <= 1'b0;
     end else begin
       state_q     <= state_d;
@@ -259,6 +279,8 @@ module flaquad_seq #(
       stepped_q   <= stepped_d;
       step_up_q   <= step_up_d;
       reversed_q  <= reversed_d;
+      pick_q      <= pick_d;
+      repick_q    <= repick_d;
       blank_q     <= state_d == StAcquire && state_q != StAcquire;
     end
   end

@@ -160,6 +160,7 @@ module ctrl_tb;
   real delay_ns = 0.0;
   int  pairing  = 1;
   bit  running  = 1'b0;
+  bit  long_start = 1'b0;
   int  captures = 0;
 
   // Each band spans a factor of two in delay and the next band is 16 % slower, so that with
@@ -202,12 +203,16 @@ module ctrl_tb;
 
     if (preset) u = 0.5;
 
+    // lockdet's period check: more than one reference edge between the admitted edge and tap 8's
+    // first edge sets harm until run falls
     if (!run) begin
-      running = 1'b0;
+      running    = 1'b0;
+      long_start = 1'b0;
     end else if (!running) begin
-      running  = 1'b1;
-      delay_ns = line_delay(band, u);
-      pairing  = (delay_ns >= 2.0 * period) ? int'($floor(delay_ns / period)) : 1;
+      running    = 1'b1;
+      delay_ns   = line_delay(band, u);
+      long_start = delay_ns > 2.0 * period;
+      pairing    = (delay_ns >= 2.0 * period) ? int'($floor(delay_ns / period)) : 1;
       if (first_pairing_two) pairing = 2;
       first_pairing_two = 1'b0;
     end
@@ -222,7 +227,7 @@ module ctrl_tb;
       error    = delay_ns - period * $floor(delay_ns / period + 0.5);
       m_late   = error > window_ns;
       m_early  = error < -window_ns;
-      m_harm   = ref_before(3.0 * delay_ns / 8.0) && !ref_before(5.0 * delay_ns / 8.0);
+      m_harm   = long_start || (ref_before(3.0 * delay_ns / 8.0) && !ref_before(5.0 * delay_ns / 8.0));
     end else begin
       m_late  = 1'b1;
       m_early = 1'b0;
@@ -357,6 +362,7 @@ module ctrl_tb;
     {d_hi, d_lo, d_early, d_late, d_harm} = 5'b00010;
     u                 = 0.5;
     running           = 1'b0;
+    long_start        = 1'b0;
     for (int c = 0; c < TraceDepth; c++) begin
       {tr_run[c], tr_preset[c], tr_td_en[c], tr_bias[c], tr_lock[c], tr_hi[c]} = '0;
       tr_band[c] = '0;
@@ -578,6 +584,58 @@ module ctrl_tb;
     reg_write(AddrCtrl, 8'h01);
   endtask
 
+  // Upset the band register to start_band between the band choice and run, as a particle strike
+  // could. The first flag must re-pick the count's band, and the loop lock there within the lock
+  // budget of 500 reference cycles from enable.
+  localparam int LockBudget = 500;
+
+  task automatic upset_case(string name, real per, real tau, int start_band, int want_band);
+    int run_at, lock_at, steps, longest, bad_preset, moves;
+    start(per, 0.5, tau, 1.0);
+    ticks(RunCycles - 1);
+    @(negedge clk8);
+    dut.u_seq.band_q = 3'(start_band);
+    ticks(LockBudget / 8 + 10);
+    run_at  = first_high(tr_run, 1, cycle);
+    lock_at = first_high(tr_lock, 1, cycle);
+    count_steps(run_at, cycle, steps, longest, bad_preset, moves);
+    check(run_at == RunCycles && tr_band[run_at] == start_band, {name, " start"},
+          $sformatf("run at cycle %0d in band %0d (expected %0d in band %0d)", run_at,
+                    run_at > 0 ? tr_band[run_at] : -1, RunCycles, start_band));
+    check(band == want_band && steps == 1 && longest == PresetCycles && bad_preset == 0 && !rail
+          && !band_gap, {name, " re-pick"},
+          $sformatf("band %0d to %0d (expected %0d) in %0d steps, longest run-low %0d, rail %0b, band_gap %0b",
+                    start_band, band, want_band, steps, longest, rail, band_gap));
+    check(lock && lock_at > 0 && tr_refs[lock_at] <= LockBudget, {name, " lock within budget"},
+          $sformatf("lock on clk8 edge %0d, %0d reference cycles after enable (at most %0d), tap 8 error %0.1f ps",
+                    lock_at, lock_at > 0 ? tr_refs[lock_at] : -1, LockBudget, (delay_ns - period) * 1000.0));
+  endtask
+
+  // A band forced through the register port keeps its band and runs on through every flag.
+  task automatic forced_case(string name, real per, real tau, int forced_band);
+    int run_at, steps, longest, bad_preset, moves, flagged;
+    logic [7:0] status;
+    start(per, 0.5, tau, 1.0);
+    ticks(RunCycles + 2);
+    reg_write(AddrBand, 8'(forced_band));
+    reg_write(AddrCtrl, 8'h19);
+    tick();
+    flagged = 0;
+    for (int i = 0; i < 40 && !run; i++) tick();
+    run_at = cycle;
+    repeat (60) begin
+      tick();
+      if (dut.hi_q || dut.lo_q || dut.harm_q) flagged = flagged + 1;
+    end
+    count_steps(run_at, cycle, steps, longest, bad_preset, moves);
+    reg_read(AddrStatus, status);
+    check(run && band == forced_band && steps == 0 && moves == 0 && flagged > 50 && !rail && !band_gap
+          && !lock, {name, " holds its band"},
+          $sformatf("band %0d (forced %0d), %0d flagged samples of 60, %0d steps, STATUS %02h", band,
+                    forced_band, flagged, steps, status));
+    reg_write(AddrCtrl, 8'h01);
+  endtask
+
   // directed start from a clean detector word
   task automatic directed_start(real per, real tau);
     start(per, 0.5, tau, 1.0);
@@ -787,6 +845,14 @@ module ctrl_tb;
     reg_write(AddrCtrl, 8'h11);
     tick();
     reg_expect(AddrState, 8'd2, "restart leaves the stop for measure");
+
+    // bands left by an upset, far from the count's band on both sides
+    $display("-- start bands off the count");
+    upset_case("600 MHz from band 7", 1.6667, 0.12, 7, 0);
+    upset_case("600 MHz from band 3", 1.6667, 0.12, 3, 0);
+    upset_case("300 MHz from band 1", 3.3333, 0.094, 1, 6);
+    forced_case("forced band 7 at 600 MHz", 1.6667, 0.12, 7);
+    forced_case("forced band 3 at 600 MHz", 1.6667, 0.12, 3);
 
     // one harm sample is ignored
     start(2.2222, 0.5, 0.09, 1.0);

@@ -164,7 +164,7 @@ module mirror_tb;
   logic [3:0] load;
   logic [1:0] sel;
   logic [7:0] rdata;
-  logic [69:0] stimulus [0:CYCLES-1];
+  logic [73:0] stimulus [0:CYCLES-1];
   flaquad_ctrl dut (.clk_i(clk), .rst_ni(rst_n), .ref_ok_i(1'b1), .td_q_i(td_q), .hi_i(hi), .lo_i(lo),
     .early_i(early), .late_i(late), .harm_i(harm), .qsign_i(1'b0), .band_o(band), .run_o(run),
     .preset_o(preset), .td_en_o(td_en), .bias_en_o(bias_en), .trim0_o(trim0), .trim1_o(trim1),
@@ -174,7 +174,8 @@ module mirror_tb;
   initial begin
     $readmemh("STIMULUS", stimulus);
     for (int i = 0; i < CYCLES; i++) begin
-      {rst_n, harm, late, early, lo, hi, td_q} = stimulus[i];
+      {rst_n, harm, late, early, lo, hi, td_q} = stimulus[i][69:0];
+      if (stimulus[i][73]) dut.u_seq.band_q = stimulus[i][72:70];
       #5 clk = 1;
       #1 $display("%0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d", i, band, run, preset, td_en, bias_en,
                   lock, rail, band_gap, lost, no_transition);
@@ -188,12 +189,15 @@ MIRROR_SOURCES = ["flaquad_ctrl.sv", "flaquad_sync.sv", "flaquad_vote.sv", "flaq
                   "flaquad_seq.sv", "flaquad_encoder.sv"]
 
 
-def mirror_stimulus(seed, cycles):
-    """Rows of (rst_n, harm, late, early, lo, hi, td bits q0 first): quiet stretches that let the
-    sequence lock, noisy ones that step bands and lose lock, and detector words for several periods,
-    with and without a transition or a stray bit."""
+def mirror_stimulus(seed, cycles, upsets):
+    """Rows of (band upset or None, rst_n, harm, late, early, lo, hi, td bits q0 first): quiet
+    stretches that let the sequence lock, noisy ones that step bands and lose lock, and detector
+    words for several periods, with and without a transition or a stray bit. With UPSETS the band
+    register is also upset now and then, and a shadow sequencer puts most upsets just after a band
+    choice, where they lead to a re-pick."""
     rng = np.random.default_rng(seed)
     timing = phase.DetectorTiming(150e-12, 100e-12, 150e-12, 100e-12, 250e-12)
+    shadow = phase.Sequencer(phase.Controller.from_rtl())
     rows = []
     period, noisy = PERIOD, False
     for n in range(cycles):
@@ -206,18 +210,25 @@ def mirror_stimulus(seed, cycles):
         elif rng.random() < 0.2:
             bits[int(rng.integers(64))] ^= 1
         flags = rng.random(5) < (0.15 if noisy else 0.0)
-        rows.append((int(n >= 3), *map(int, flags[::-1]), bits))
+        upset = None
+        if upsets and n > 10 and rng.random() < (0.5 if shadow.state == "band" else 0.01):
+            upset = int(rng.integers(8))
+            shadow.band = upset
+        row = (upset, int(n >= 3), *map(int, flags[::-1]), bits)
+        if row[1]:
+            shadow.clock(bits, *map(bool, row[-2:1:-1]))
+        rows.append(row)
     return rows
 
 
-@pytest.mark.parametrize("seed", [1, 2, 3])
-def test_sequence_mirror_matches_the_rtl(tmp_path, seed):
+@pytest.mark.parametrize("seed, upsets", [(1, False), (2, False), (3, False), (5, True), (6, True), (7, True)])
+def test_sequence_mirror_matches_the_rtl(tmp_path, seed, upsets):
     import subprocess
     cycles = 600
-    rows = mirror_stimulus(seed, cycles)
+    rows = mirror_stimulus(seed, cycles, upsets)
     with open(tmp_path / "stimulus.hex", "w") as f:
-        for rst_n, harm, late, early, lo, hi, bits in rows:
-            word = (rst_n << 69) | (harm << 68) | (late << 67) | (early << 66) | (lo << 65) | (hi << 64)
+        for upset, rst_n, harm, late, early, lo, hi, bits in rows:
+            word = (0 if upset is None else (8 | upset) << 70) | (rst_n << 69) | (harm << 68) | (late << 67) | (early << 66) | (lo << 65) | (hi << 64)
             word |= sum(b << i for i, b in enumerate(bits))
             f.write(f"{word:018x}\n")
     bench = MIRROR_BENCH.replace("CYCLES", str(cycles)).replace("STIMULUS", str(tmp_path / "stimulus.hex"))
@@ -233,15 +244,21 @@ def test_sequence_mirror_matches_the_rtl(tmp_path, seed):
     ctrl = phase.Controller.from_rtl()
     seq = phase.Sequencer(ctrl)
     visited = set()
-    for (rst_n, harm, late, early, lo, hi, bits), line in zip(rows, lines):
+    repicks = 0
+    for (upset, rst_n, harm, late, early, lo, hi, bits), line in zip(rows, lines):
+        if upset is not None:
+            seq.band = upset
+        armed = seq.repick_armed and seq.band != seq.pick and seq.state == "acquire"
         if rst_n:
             seq.clock(bits, bool(hi), bool(lo), bool(early), bool(late), bool(harm))
         visited.add(seq.state)
+        repicks += armed and seq.state == "step"
         mine = [seq.band, seq.run, seq.preset, seq.td_en, seq.bias_en, seq.lock, seq.rail, seq.band_gap,
                 seq.lost, seq.no_transition]
         assert [int(x) for x in mine] == [int(x) for x in line[1:]], f"cycle {line[0]}"
-    print(f"seed {seed}: {cycles} clk8 cycles agree, states {sorted(visited)}")
+    print(f"seed {seed}: {cycles} clk8 cycles agree, states {sorted(visited)}, {repicks} re-picks")
     assert {"measure", "acquire", "step", "track"} <= visited
+    assert repicks > 0 or not upsets
 
 
 def test_fits_refuse_curves_of_the_wrong_slope():
@@ -314,3 +331,109 @@ def test_phase_step_from_a_measured_error_settles_to_the_same_lock():
                             start_error_s=20e-12)
     assert late[0] > locked[0]
     assert late[-1] == pytest.approx(locked[-1], abs=0.2e-12)
+
+
+@pytest.mark.parametrize("periods, flagged", [(1.0, False), (1.5, False), (1.95, False), (2.05, True),
+                                              (3.0, True), (4.0, True)])
+def test_period_check_counts_reference_edges_before_the_first_tap_8_edge(periods, flagged):
+    loop = phase.Loop(lambda v, band: periods * PERIOD, lambda e, v: 0.0, lambda v: C_NODE, PERIOD, V_LOCK)
+    for n in range(12):
+        loop.run_line = n >= 2
+        loop.ref_rise(n * PERIOD)
+    t = 12 * PERIOD
+    loop.advance(t)
+    print(f"D = {periods} T: period check set at {loop.harm_since}")
+    assert (loop.harm_since is not None) == flagged
+    assert loop.harm(t) or not flagged
+
+    # the flag holds while run_line is high and clears when it falls
+    loop.ref_rise(t)
+    assert (loop.harm_since is not None) == flagged
+    loop.run_line = False
+    loop.ref_rise(t + PERIOD)
+    assert loop.harm_since is None
+
+
+def test_four_periods_are_seen_only_by_the_period_check():
+    """At D = 4T and 50 % duty every tap edge sits on a reference edge, so tap 3 and tap 5 read
+    alike, and only the period check flags the start."""
+    loop = phase.Loop(lambda v, band: 4 * PERIOD, lambda e, v: 0.0, lambda v: C_NODE, PERIOD, V_LOCK)
+    for n in range(12):
+        loop.run_line = n >= 2
+        loop.ref_rise(n * PERIOD)
+    t = 12 * PERIOD
+    loop.advance(t)
+    assert not (loop.tap_high(3, t) and not loop.tap_high(5, t))
+    assert loop.harm(t)
+
+
+def test_settled_delay_off_the_period_is_a_harmonic():
+    cycles = phase.SETTLED_CYCLES
+    assert phase.settled_off_period(np.zeros(cycles), 2 * PERIOD, PERIOD)
+    assert not phase.settled_off_period(np.zeros(cycles), PERIOD + 20e-12, PERIOD)
+    assert not phase.settled_off_period(np.full(cycles, 100e-12), 2 * PERIOD, PERIOD)
+    assert not phase.settled_off_period(np.r_[np.zeros(cycles - 1), np.nan], 3 * PERIOD, PERIOD)
+    with pytest.raises(phase.PhaseError):
+        phase.settled_off_period(np.zeros(cycles - 1), 2 * PERIOD, PERIOD)
+
+
+# eight bands 1.35x apart, band 1 one period long at vpre, each spanning 20 % each way over the window
+V_PRE = 0.642
+WINDOW = (0.540, 0.744)
+BAND_SLOPE = math.log(1.2) / (WINDOW[1] - V_PRE)
+
+
+def banded_delay(v, band):
+    return PERIOD * 1.35 ** (band - 1) * math.exp(-BAND_SLOPE * (v - V_PRE))
+
+
+def banded_run(**options):
+    ctrl = phase.Controller.from_rtl()
+    timing = phase.DetectorTiming(100e-12, 100e-12, 100e-12, 100e-12, 250e-12)
+    return phase.lock_from_enable(banded_delay, lambda e, v: linear_charge(e), lambda v: C_NODE, timing,
+                                  ctrl, PERIOD, V_PRE, WINDOW, 30e-9, 1.2, 800, **options)
+
+
+@pytest.mark.parametrize("start_band, v_start", [(7, V_PRE), (7, WINDOW[0]), (4, WINDOW[1]), (0, V_PRE),
+                                                 (0, WINDOW[1]), (1, WINDOW[0])])
+def test_far_start_band_repicks_the_count_band(start_band, v_start):
+    run = banded_run(start_band=start_band, v_start=v_start)
+    steps = [n for (n, state, _), (_, before, _) in zip(run.states[1:], run.states) if state == "step" != before]
+    print(f"start band {start_band} at {v_start} V: lock at cycle {run.lock_cycle}, band {run.final_band}, "
+          f"steps at cycles {steps}, flags {run.flags}")
+    assert run.final_band == 1 and run.flags["lock"] and not run.harmonic
+    assert len(steps) == (start_band != 1)
+    assert run.lock_cycle is not None and run.lock_cycle <= 500
+
+
+def test_forced_band_never_steps():
+    run = banded_run(forced_band=4)
+    bands = {band for _, _, band in run.states if band is not None}
+    print(f"forced band 4: bands {bands}, states {sorted({s for _, s, _ in run.states})}, flags {run.flags}")
+    assert not any(state == "step" for _, state, _ in run.states)
+    assert run.final_band == 4 and not run.flags["lock"]
+    assert not run.flags["rail"] and not run.flags["band_gap"]
+
+
+def test_lock_sweep_frequencies_and_float_line():
+    import model
+    table = {band: [(v, d * 1.5 ** band) for v, d in
+                    [(0.54, 1.7e-9), (0.57, 1.5e-9), (0.61, 1.3e-9), (0.67, 1.13e-9), (0.74, 1.04e-9)]]
+             for band in model.BANDS}
+    fit = model.LineFit(table)
+    fast = model.float_line(fit)
+    for band in model.BANDS:
+        for v in (0.3, 0.54, 0.6, 0.74, 0.9):
+            assert fast(v, band) == pytest.approx(fit(v, band), rel=1e-12)
+
+    errors = np.array([-100e-12, 0.0, 100e-12])
+    pump = model.PumpFit({0.54: (errors, I_PUMP * errors), 0.74: (errors, I_PUMP * errors)})
+    ladder = {"low": 0.54, "preset": 0.64, "high": 0.74}
+    grid = model.sweep_frequencies(fit, pump, ladder, 300e6, 600e6)
+    ends = [f for f in grid if abs(f / 25e6 - round(f / 25e6)) > 1e-9]
+    expected = [f for band in model.BANDS
+                for f in ((1 - model.SWEEP_PAST_END) / fit(0.54, band), (1 + model.SWEEP_PAST_END) / fit(0.74, band))
+                if 300e6 <= f <= 600e6]
+    print(f"sweep: {len(grid)} frequencies, past the window ends {[round(f / 1e6, 1) for f in ends]} MHz")
+    assert grid[0] == 300e6 and grid[-1] == 600e6 and len(grid) == 13 + len(expected)
+    assert ends == pytest.approx(sorted(expected), rel=1e-9)

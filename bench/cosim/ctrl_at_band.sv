@@ -5,8 +5,9 @@
 // measurement and vote are not simulated on transistors. The registers are first cleared (the
 // enable starts low, so Icarus sees no reset edge), and until the enable rises the controller
 // holds bias on and the preset closed, as it does from its bias state on. On the enable edge the
-// sequencer is put in its band state with the band that the detector's word gave, the reset
-// and ref_ok synchronisers released and the preset counted out; every register then runs freely.
+// sequencer is put in its band state with the band that the detector's word gave, both as the
+// band in use and as the count's pick for a re-pick, the reset and ref_ok synchronisers released
+// and the preset counted out; every register then runs freely.
 module ctrl_at_band #(
   parameter logic [2:0] Band = 3'd0
 ) (
@@ -41,12 +42,14 @@ module ctrl_at_band #(
     force u_cosim.u_ctrl.u_ref_ok_sync.sync_q = 2'b11;
     force u_cosim.u_ctrl.u_seq.state_q = u_cosim.u_ctrl.u_seq.StBand;
     force u_cosim.u_ctrl.u_seq.band_q = Band;
+    force u_cosim.u_ctrl.u_seq.pick_q = Band;
     force u_cosim.u_ctrl.u_seq.preset_age_q = 4'd15;
     #1;
     release u_cosim.u_ctrl.u_sync.sync_q;
     release u_cosim.u_ctrl.u_ref_ok_sync.sync_q;
     release u_cosim.u_ctrl.u_seq.state_q;
     release u_cosim.u_ctrl.u_seq.band_q;
+    release u_cosim.u_ctrl.u_seq.pick_q;
     release u_cosim.u_ctrl.u_seq.preset_age_q;
     release u_cosim.u_ctrl.u_seq.bias_en_o;
     release u_cosim.u_ctrl.u_seq.preset_o;

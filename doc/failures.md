@@ -357,6 +357,15 @@ and the case showed nothing. A pair of wrong flops next to the rising edge only 
 which the encoder does not count. The bench's control case forces q20 and q21 low instead, which cuts
 the run and gives count 20.
 
+**One band a step from a far start band (phase model, slow, 600 MHz).** Each flag stepped the band
+by one, and every step held the preset for 12 clk8 cycles before the next flag could trip, about
+120 reference cycles a step. Started in every band at vpre and at both window ends, the model took
+623 cycles to lock from band 4 at vpre, did not lock within 800 cycles from band 5 at V_hi, and
+settled ten starts in bands 3 to 7 at three or four periods with lock high, where taps 3 and 5
+read alike. The first flag after a band choice now re-picks the count's band, which costs one
+preset and needs no second preset level, and lockdet's period check flags a start whose first
+tap 8 edge comes more than one reference edge after the admitted edge.
+
 ## Loop
 
 **Operating point of the whole deck (tt).** The operating point of the whole loop failed after
@@ -652,3 +661,15 @@ picoseconds), while long pulses give 21 and 29 uA. A loop gain worked out from t
 current is therefore about half the real one. The model takes the charge from the measured curve
 at each error, so its gain near lock comes out right (tt, 600 MHz, band 1: 0.14 a cycle in the
 model against about 0.14 in the loop bench's transistor run).
+
+**Upset start band repeated after a loss (phase model, tt).** The first mirror of a start in a band
+left by an upset replaced the band at every band choice, so a lock lost at a window end measured
+again and went back to the upset band (529.85 MHz from band 3: lock at cycle 747, in band 3 both
+times). Only the first band choice is replaced now.
+
+**Lock sweep from every band on the 31-frequency grid (phase model, tt).** The 744 runs took 90
+CPU-seconds, where 48 were allowed (the old sweep's 18 and half a CPU-minute), and two thirds of it
+went to numpy's polyval inside the line fit. The sweep now evaluates the fit in plain floats,
+checked against it at 41 points a band (0.06 CPU-seconds a run against 0.11), and steps 25 MHz
+with one more frequency 0.1 % past each end of each band's window, where the slowest locks came
+from (359 cycles at 530 MHz from band 3, just past its fast end).
