@@ -332,7 +332,12 @@ by short runs of single blocks. Rows R26 and later come from later readings of t
        needs no second preset level. Later flags step one band, and a forced band never steps.
      - ``logic`` bench: starts upset to bands 7 and 3 at 600 MHz and to band 1 at 300 MHz re-pick
        and lock within 500 reference cycles (372 to 404), and bands 7 and 3 forced at 600 MHz keep
-       their band through every flag. ``model`` bench, row ``lock_time``, every corner.
+       their band through every flag. ``model`` bench, row ``lock_time``, every corner. A start
+       in a band that holds the period only at the very end of its window can lock there and lose
+       lock later as vctrl creeps past the rail comparator's threshold. In the phase model on the tt
+       block runs, 529.8353 MHz from band 3 raises lock at cycle 283, loses it at 419 and settles
+       in band 2 at 527. This window is about 0.2 kHz wide at each band end, and the sweep's grid
+       does not hit it (pending).
    * - R49
      - The receiver budget had no design behind it.
      - high

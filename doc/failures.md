@@ -668,7 +668,7 @@ again and went back to the upset band (529.85 MHz from band 3: lock at cycle 747
 times). Only the first band choice is replaced now.
 
 **Lock sweep from every band on the 31-frequency grid (phase model, tt).** The 744 runs took 90
-CPU-seconds, where 48 were allowed (the old sweep's 18 and half a CPU-minute), and two thirds of it
+CPU-seconds, where 48 were allowed (the old sweep's 18 and half a CPU-minute), and about half of it
 went to numpy's polyval inside the line fit. The sweep now evaluates the fit in plain floats,
 checked against it at 41 points a band (0.06 CPU-seconds a run against 0.11), and steps 25 MHz
 with one more frequency 0.1 % past each end of each band's window, where the slowest locks came
