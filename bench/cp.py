@@ -10,6 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 import spice  # noqa: E402
 
 WINDOW = (0.45, 0.49, 0.535, 0.58, 0.62)
+PRESET = 2
 SETTLE_NS = 300
 
 
@@ -53,9 +54,13 @@ def deck(vdd, points):
         f"vdnb dnb0 0 pwl(0 {vdd} {2 * seg}n {vdd} {2 * seg + edge}n 0)",
         "rup up0 up 50", "rupb upb0 upb 50", "rdn dn0 dn 50", "rdnb dnb0 dnb 50",
         "vpr preset 0 0",
-        f"vpre vpre 0 {0.535 * vdd:.4f}",
+        f"vpre vpre 0 {WINDOW[PRESET] * vdd:.4f}",
         "xcp vdd 0 up upb dn dnb ibcp preset vpre vctrl cp",
         f"vc vctrl 0 dc {points[0]:.4f}",
+        "",
+        "* the line's control branch on its own supply, for the current that the pump follows",
+        f"vdl vdl 0 {vdd}",
+        "xdl vdl 0 vctrl vn vp dl_ctrl",
         f".tran 0.5n {stop}n",
         ".control",
         "set num_threads=1",
@@ -68,6 +73,7 @@ def deck(vdd, points):
             f"meas tran idn{k} avg i(vc) from={3 * seg - 100}n to={3 * seg}n",
             f"meas tran iidle{k} avg i(vc) from={seg - 100}n to={seg}n",
             f"meas tran isup{k} avg i(vdd) from={seg - 100}n to={seg}n",
+            f"meas tran iline{k} avg i(vdl) from={seg - 100}n to={seg}n",
         ]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -83,8 +89,14 @@ def main():
     # i(vc) is positive into the source, so up current shows as positive
     i_up = [spice.meas(log, f"iup{k}") for k in range(len(points))]
     i_dn = [-spice.meas(log, f"idn{k}") for k in range(len(points))]
-    for v, up, dn in zip(points, i_up, i_dn):
-        print(f"vctrl {v:.3f} V: up {up * 1e6:.3f} uA, down {dn * 1e6:.3f} uA", flush=True)
+    i_line = [-spice.meas(log, f"iline{k}") for k in range(len(points))]
+    pump = (np.array(i_up) + np.array(i_dn)) / 2
+
+    # each current against its value at vpre
+    for v, up, dn, i, line in zip(points, i_up, i_dn, pump, i_line):
+        print(f"vctrl {v:.3f} V: up {up * 1e6:.3f} uA, down {dn * 1e6:.3f} uA, pump {i * 1e6:.2f} uA, "
+              f"{i / pump[PRESET]:.2f} of its value at vpre against {line / i_line[PRESET]:.2f} for the line's "
+              "control branch", flush=True)
     supply = -spice.meas(log, "isup0")
     print(f"bias and pump supply current, idle: {supply * 1e6:.1f} uA", flush=True)
 

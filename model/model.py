@@ -2,6 +2,7 @@
 """Model bench"""
 
 import argparse
+import bisect
 import re
 import resource
 import sys
@@ -518,10 +519,12 @@ class LineFit:
 
 class PumpFit:
     """Net charge per cycle against phase error: straight lines between the measured errors and
-    along the end segments beyond them, and straight between the held vctrl points."""
+    along the end segments beyond them, and a parabola through the nearest three held vctrl
+    points (straight between two), held flat beyond the end points."""
 
     def __init__(self, curves):
         self.v = np.array(sorted(curves))
+        self.held = [float(v) for v in self.v]
         self.curves = [curves[v] for v in self.v]
         for errors, charges in self.curves:
             if np.any(np.diff(errors) <= 0) or np.any(np.diff(charges) <= 0):
@@ -540,7 +543,19 @@ class PumpFit:
 
     def __call__(self, e, v):
         values = [self._one(errors, charges, e) for errors, charges in self.curves]
-        return float(np.interp(v, self.v, values))
+        if len(self.v) < 3:
+            return float(np.interp(v, self.v, values))
+
+        # The pump current follows the line and bends with vctrl, so a straight line between
+        # the held points would read it up to 8 % high in between (fast).
+        held = self.held
+        v = min(max(v, held[0]), held[-1])
+        i = min(max(bisect.bisect_left(held, v) - 2, 0), len(held) - 3)
+        x0, x1, x2 = held[i:i + 3]
+        y0, y1, y2 = values[i:i + 3]
+        return float(y0 * (v - x1) * (v - x2) / ((x0 - x1) * (x0 - x2))
+                     + y1 * (v - x0) * (v - x2) / ((x1 - x0) * (x1 - x2))
+                     + y2 * (v - x0) * (v - x1) / ((x2 - x0) * (x2 - x1)))
 
     def at(self, v):
         return lambda e: self(e, v)
@@ -549,10 +564,10 @@ class PumpFit:
         return self(0.0, v)
 
     def current(self, v):
-        """Mean of the up and down pump currents from the largest errors (A)."""
-        errors, charges = self.curves[int(np.argmin(np.abs(self.v - v)))]
-        up = (charges[-1] - charges[-2]) / (errors[-1] - errors[-2])
-        down = (charges[1] - charges[0]) / (errors[1] - errors[0])
+        """Mean of the up and down pump currents from the largest errors at V (A)."""
+        errors = self.curves[0][0]
+        up = (self(errors[-1], v) - self(errors[-2], v)) / (errors[-1] - errors[-2])
+        down = (self(errors[1], v) - self(errors[0], v)) / (errors[1] - errors[0])
         return (up + down) / 2
 
 
@@ -700,8 +715,9 @@ def main():
         mine = [r for r in rows if r[0] == band]
         low, high = min(mine, key=lambda r: r[4]), max(mine, key=lambda r: r[4])
         print(f"band {band}: {mine[0][1] / 1e6:.0f} to {mine[-1][1] / 1e6:.0f} MHz locks, k {low[3]:.3f} to "
-              f"{high[3]:.3f}, bandwidth {low[4] / 1e6:.2f} MHz at {low[1] / 1e6:.0f} MHz to "
-              f"{high[4] / 1e6:.2f} MHz at {high[1] / 1e6:.0f} MHz", flush=True)
+              f"{high[3]:.3f}, bandwidth {low[4] / 1e6:.2f} MHz at {low[1] / 1e6:.0f} MHz "
+              f"({pump.current(low[2]) * 1e6:.1f} uA) to {high[4] / 1e6:.2f} MHz at {high[1] / 1e6:.0f} MHz "
+              f"({pump.current(high[2]) * 1e6:.1f} uA)", flush=True)
 
     # estimate the deterministic jitter from supply ripple
     jitter = ripple_jitter(rows, supply_gains)
