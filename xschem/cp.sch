@@ -22,22 +22,22 @@ C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=VDD}
 T {pmos unit 8/1: 10 uA at about 0.2 V overdrive} 50 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=MP1 l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 30 0 1 {name=l5 sig_type=std_logic lab=nb}
-C {lab_pin.sym} 380 0 0 0 {name=l6 sig_type=std_logic lab=ib}
+C {lab_pin.sym} 380 0 0 0 {name=l6 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 420 -30 0 1 {name=l7 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 420 0 0 1 {name=l8 sig_type=std_logic lab=VDD}
-T {pmos unit: 10 uA to the nmos diode} 450 -60 0 0 0.2 0.2 {}
+T {copies the pump's unit current to the nmos diode} 450 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=MN0 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 1 {name=l9 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 780 0 0 0 {name=l10 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 820 30 0 1 {name=l11 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 820 0 0 1 {name=l12 sig_type=std_logic lab=VSS}
-T {nmos unit 2/1: 10 uA} 850 -60 0 0 0.2 0.2 {}
+T {nmos unit 2/1: the pump's unit current, so the amplifiers scale with Icp} 850 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MPup l=1u w=8u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 30 0 1 {name=l13 sig_type=std_logic lab=su}
 C {lab_pin.sym} 1180 0 0 0 {name=l14 sig_type=std_logic lab=gup}
 C {lab_pin.sym} 1220 -30 0 1 {name=l15 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1220 0 0 1 {name=l16 sig_type=std_logic lab=VDD}
-T {Icp: m sets it, 2 pmos units = 20 uA} 1250 -60 0 0 0.2 0.2 {}
+T {Icp: 16 to 29 uA over the window (cp bench, tt, schematic)} 1250 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=MSu1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 30 0 1 {name=l17 sig_type=std_logic lab=vctrl}
 C {lab_pin.sym} 1580 0 0 0 {name=l18 sig_type=std_logic lab=upb}
@@ -70,7 +70,7 @@ C {lab_pin.sym} 20 300 0 1 {name=l36 sig_type=std_logic lab=VSS}
 T {idle branch, same as MSd1} 50 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 300 0 0 {name=MPrp l=1u w=8u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 330 0 1 {name=l37 sig_type=std_logic lab=sur}
-C {lab_pin.sym} 380 300 0 0 {name=l38 sig_type=std_logic lab=ib}
+C {lab_pin.sym} 380 300 0 0 {name=l38 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 420 270 0 1 {name=l39 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 420 300 0 1 {name=l40 sig_type=std_logic lab=VDD}
 T {replica of MPup} 450 240 0 0 0.2 0.2 {}
@@ -113,7 +113,7 @@ C {lab_pin.sym} 20 570 0 1 {name=l63 sig_type=std_logic lab=ta}
 C {lab_pin.sym} -20 600 0 0 {name=l64 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 20 630 0 1 {name=l65 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 600 0 1 {name=l66 sig_type=std_logic lab=VSS}
-T {tail 20 uA, own mirror} 50 540 0 0 0.2 0.2 {}
+T {tail equal to Icp, so the pair stays balanced across the window} 50 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 600 0 0 {name=MA3 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 630 0 1 {name=l67 sig_type=std_logic lab=a1}
 C {lab_pin.sym} 380 600 0 0 {name=l68 sig_type=std_logic lab=a1}
@@ -143,7 +143,7 @@ C {lab_pin.sym} 2020 570 0 1 {name=l83 sig_type=std_logic lab=b1}
 C {lab_pin.sym} 1980 600 0 0 {name=l84 sig_type=std_logic lab=vx}
 C {lab_pin.sym} 2020 630 0 1 {name=l85 sig_type=std_logic lab=tb}
 C {lab_pin.sym} 2020 600 0 1 {name=l86 sig_type=std_logic lab=VSS}
-T {buffer first stage, fed back from vx; tail 40 uA} 2050 540 0 0 0.2 0.2 {}
+T {buffer first stage, fed back from vx; tail twice Icp} 2050 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 600 0 0 {name=MB2 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 570 0 1 {name=l87 sig_type=std_logic lab=o1}
 C {lab_pin.sym} 2380 600 0 0 {name=l88 sig_type=std_logic lab=vctrl}
@@ -179,7 +179,7 @@ C {lab_pin.sym} 1220 870 0 1 {name=l107 sig_type=std_logic lab=vx}
 C {lab_pin.sym} 1180 900 0 0 {name=l108 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 1220 930 0 1 {name=l109 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1220 900 0 1 {name=l110 sig_type=std_logic lab=VSS}
-T {4 nmos units, 40 uA: sinks a whole idle current} 1250 840 0 0 0.2 0.2 {}
+T {4 nmos units, twice Icp: sinks a whole idle current} 1250 840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 900 0 0 {name=MB6b l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 870 0 1 {name=l111 sig_type=std_logic lab=vx}
 C {lab_pin.sym} 1580 900 0 0 {name=l112 sig_type=std_logic lab=nb}
@@ -228,13 +228,13 @@ C {lab_pin.sym} 1620 1200 0 1 {name=l142 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1200 0 0 {name=MT2n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 1170 0 1 {name=l143 sig_type=std_logic lab=gup}
 C {lab_pin.sym} 1980 1200 0 0 {name=l144 sig_type=std_logic lab=presetb}
-C {lab_pin.sym} 2020 1230 0 1 {name=l145 sig_type=std_logic lab=ib}
+C {lab_pin.sym} 2020 1230 0 1 {name=l145 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 2020 1200 0 1 {name=l146 sig_type=std_logic lab=VSS}
 T {gate pass: no dc current, small} 2050 1140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 1200 0 0 {name=MT2p l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 1230 0 1 {name=l147 sig_type=std_logic lab=gup}
 C {lab_pin.sym} 2380 1200 0 0 {name=l148 sig_type=std_logic lab=preset}
-C {lab_pin.sym} 2420 1170 0 1 {name=l149 sig_type=std_logic lab=ib}
+C {lab_pin.sym} 2420 1170 0 1 {name=l149 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 2420 1200 0 1 {name=l150 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2800 1200 0 0 {name=MT3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2820 1230 0 1 {name=l151 sig_type=std_logic lab=gup}
@@ -287,3 +287,39 @@ C {sg13g2_pr/cap_cpara.sym} 400 1800 0 0 {name=Cgdn model=cparasitic C=2f spicep
 C {lab_pin.sym} 400 1770 0 1 {name=l179 sig_type=std_logic lab=gdn}
 C {lab_pin.sym} 400 1830 0 1 {name=l180 sig_type=std_logic lab=VSS}
 T {wire} 450 1740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2100 0 0 {name=MPt l=1u w=5.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2070 0 1 {name=l300 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -20 2100 0 0 {name=l301 sig_type=std_logic lab=ib}
+C {lab_pin.sym} 20 2130 0 1 {name=l302 sig_type=std_logic lab=db}
+C {lab_pin.sym} 20 2100 0 1 {name=l303 sig_type=std_logic lab=VDD}
+T {0.7 of a bias unit into the vpre replica} 50 2040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 2100 0 0 {name=MRb l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 2070 0 1 {name=l304 sig_type=std_logic lab=db}
+C {lab_pin.sym} 380 2100 0 0 {name=l305 sig_type=std_logic lab=vpre}
+C {lab_pin.sym} 420 2130 0 1 {name=l306 sig_type=std_logic lab=vs}
+C {lab_pin.sym} 420 2100 0 1 {name=l307 sig_type=std_logic lab=VSS}
+T {replica at vpre: MRs moves vs until it carries MPt's current} 450 2040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 2100 0 0 {name=MRa l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 2070 0 1 {name=l308 sig_type=std_logic lab=gp}
+C {lab_pin.sym} 780 2100 0 0 {name=l309 sig_type=std_logic lab=vctrl}
+C {lab_pin.sym} 820 2130 0 1 {name=l310 sig_type=std_logic lab=vs}
+C {lab_pin.sym} 820 2100 0 1 {name=l311 sig_type=std_logic lab=VSS}
+T {replica at vctrl: with MRf, Icp runs 0.76 to 1.36 times its vpre value across the window (cp bench, tt, schematic)} 850 2040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2100 0 0 {name=MRs l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 2070 0 1 {name=l312 sig_type=std_logic lab=vs}
+C {lab_pin.sym} 1180 2100 0 0 {name=l313 sig_type=std_logic lab=db}
+C {lab_pin.sym} 1220 2130 0 1 {name=l314 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1220 2100 0 1 {name=l315 sig_type=std_logic lab=VSS}
+T {sinks all three replicas} 1250 2040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 2100 0 0 {name=MPg l=1u w=14.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 2070 0 1 {name=l316 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1580 2100 0 0 {name=l317 sig_type=std_logic lab=gp}
+C {lab_pin.sym} 1620 2130 0 1 {name=l318 sig_type=std_logic lab=gp}
+C {lab_pin.sym} 1620 2100 0 1 {name=l319 sig_type=std_logic lab=VDD}
+T {gp diode of MRa and MRf, 1.8 pump units wide: Icp at vpre is 21 uA (cp bench, tt, schematic)} 1650 2040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 2100 0 0 {name=MRf l=1u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 2070 0 1 {name=l320 sig_type=std_logic lab=gp}
+C {lab_pin.sym} 1980 2100 0 0 {name=l321 sig_type=std_logic lab=vpre}
+C {lab_pin.sym} 2020 2130 0 1 {name=l322 sig_type=std_logic lab=vs}
+C {lab_pin.sym} 2020 2100 0 1 {name=l323 sig_type=std_logic lab=VSS}
+T {floor: 1.5 times MRb's current at any vctrl, so Icp stays at 16 uA or more (cp bench, tt and slow)} 2050 2040 0 0 0.2 0.2 {}

@@ -184,6 +184,35 @@ operating point of a larger deck failed. The body is tied to VSS.
 
 **Bias current three times high (tt).** A 9 µm rppd gave 30 µA. It is now 24 µm long.
 
+**Pump current that follows the line, no floor (fast, slow).** The pump's unit came from a 1/1 µm
+NMOS replica at vctrl whose source is held where a second replica at vpre carries 0.7 of a bias
+unit. The pump ran 8.1 to 47.3 µA at fast and 7.4 to 22.9 µA at slow across the window (cp
+bench), and the model bench gave 11.94 to 19.60 MHz at fast, against 7.60 to 150 MHz before.
+The pump's net charge at zero error does not scale with its current, though. It went from −36 aC
+at 7.3 µA to +53 aC at 22.8 µA at slow, so pfd_zero_charge read 4.96 ps (pfdzero bench, slow),
+and from −52 aC at 5.7 µA to +4 aC at 30 µA at tt, −9.1 ps at the window bottom (pfdzero's rigs
+at 0.45 and 0.62 of vdd, hand run). Holding vx at vctrl with an ideal source, or driving MPup and
+MNdn without their pass gates, moved the charge by 10 aC at most (hand runs, tt). Read as phase, the
+charge is about A − B/Icp with B of 45 to 80 aC and A of 1.7 ps (fast) to 6 ps (slow), so the row
+needs about 14 µA or more at the bottom at tt and at most about 27 µA at the top at slow. The
+bandwidth row at 300 MHz asks for at most about 16 µA at the bottom at tt and 15 µA at fast,
+while a current taken from the bias unit is 1.5 times higher at fast than at tt. The present pfd
+and pump switching therefore leave no current law that meets both rows at every corner, and the
+net zero-error charge has to become flat in the pump current first.
+
+**Fixed bias for the pump's amplifiers (slow).** With that pump, the replica amplifier's tail and
+the idle buffer stayed on the fixed bias unit. The replica pair then ran far off balance at the
+window ends, and the zero-error charge grew to −74 and +212 aC (−9.9 and +9.5 ps, hand run).
+Both now run from the pump's own unit, so their currents follow Icp.
+
+**Floor of one replica (tt).** A third replica at vpre into the pump's diode, as wide as the
+vpre replica, with 0.6 µm replicas, set a floor of half the vpre current. The pump then ran
+13.3 µA at the bottom at tt and the zero-error charge read −3.36 ps there (hand run). The floor
+is now 1.5 times the vpre replica and the diode 1.8 pump units wide, which gives 16.2 to 28.9 µA
+at tt and 16.1 to 23.5 µA at slow (cp bench) and 2.23 ps at tt and 2.50 ps at slow (pfdzero
+bench). With that floor the bandwidth reads 11.53 to 83.15 MHz at fast and 5.88 to 22.01 MHz at
+slow (model bench), so bandwidth_high still misses at fast.
+
 ### pfd receivers
 
 The receiver must add the same delay to the pin's edge (the stated driver, 73 ps from 20 to 80 %
