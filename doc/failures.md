@@ -210,8 +210,8 @@ vpre replica, with 0.6 µm replicas, set a floor of half the vpre current. The p
 13.3 µA at the bottom at tt and the zero-error charge read −3.36 ps there (hand run). The floor
 is now 1.5 times the vpre replica and the diode 1.8 pump units wide, which gives 16.2 to 28.9 µA
 at tt and 16.1 to 23.5 µA at slow (cp bench) and 2.23 ps at tt and 2.50 ps at slow (pfdzero
-bench). With that floor the bandwidth reads 11.53 to 83.15 MHz at fast and 5.88 to 22.01 MHz at
-slow (model bench), so bandwidth_high still misses at fast.
+bench). With that floor the bandwidth reads 7.21 to 29.42 MHz at tt, 5.88 to 22.01 MHz at slow and
+11.53 to 83.15 MHz at fast (model bench), so bandwidth_high still misses at fast.
 
 ### pfd receivers
 
