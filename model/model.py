@@ -546,8 +546,8 @@ class PumpFit:
         if len(self.v) < 3:
             return float(np.interp(v, self.v, values))
 
-        # The pump current follows the line and bends with vctrl, so a straight line between
-        # the held points would read it up to 8 % high in between (fast).
+        # The pump current bends with vctrl, so a straight line between the held points would
+        # read it up to 2 % high in between (cp bench, fast).
         held = self.held
         v = min(max(v, held[0]), held[-1])
         i = min(max(bisect.bisect_left(held, v) - 2, 0), len(held) - 3)
