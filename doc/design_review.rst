@@ -80,8 +80,8 @@ First review
        true lock reads as harmonic.
      - high
      - harm = tap3 and not tap5, on two samples in a row.
-     - ``lockdet`` bench at 300 and 600 MHz, duty 40, 50 and 60 %, every corner (``harm_false``,
-       ``harm_missed``; five cycles a case, because the sources repeat exactly after warm-up), and the
+     - ``lockdet`` bench at 600 MHz, 60 % duty and 300 MHz, 40 % duty, every corner: D from 1.5T
+       down to 0.5T after a start (``harm_false``) and a start at 2T (``harm_missed``), and the
        ``loop60`` run at tt, 600 MHz and 60 % duty.
    * - R10
      - One sample of hi, lo or harm steps the band while locked, so a supply dip stops the clocks.
@@ -303,9 +303,39 @@ by short runs of single blocks. Rows R26 and later come from later readings of t
        28.5 ps.
      - ``line`` bench, row ``range_high_margin`` (band 0 at least 720 MHz at slow): 652.2 MHz at
        slow on schematic (pending).
+   * - R38
+     - The harmonic flag tap3 and not tap5 can't see D = 3T, where taps 3 and 5 read as at the
+       fundamental, so at slow and 600 MHz starts in bands 5 to 7 settle at 3T with lock high.
+     - high
+     - Harmonic part: the flag is also raised by a period check after each start (R47). The band
+       steps and the start bands are the model's.
+     - ``lockdet`` bench at 2T, 3T and 4T (``harm_missed``), every corner.
+   * - R42
+     - The lock detector's window is lopsided: at slow and 600 MHz early sets at T − 90 ps and late
+       at T + 50 ps, because the two flags use different delay chains and setup paths.
+     - high
+     - Two flops of one form with the roles of refd and fb swapped: each is clocked by a buffer
+       pair on its own receiver and samples the other receiver through an rppd and a cap.
+     - ``lockdet`` bench, rows ``lockdet_early`` and ``lockdet_late`` (25 to 55 ps), every corner,
+       D stepped 5 ps a cycle at 600 MHz, 40 % duty and 300 MHz, 60 % duty.
+   * - R47
+     - The tap terms can't see D = 4T, where every tap edge sits on a reference edge at 50 % duty.
+     - high
+     - Harmonic part: after each start, a second refd edge between en_pfd and fb's first edge is a
+       harmonic, and the flag holds until en_pfd falls. The fast-end preset is the controller's.
+     - ``lockdet`` bench: a start at 2T, 3T and 4T (``harm_missed``), and a start at 1.5T with D
+       moved down to 0.5T (``harm_false``), every corner.
    * - R49
      - The receiver budget had no design behind it.
      - high
      - A 12 ps budget that keeps the 20 % margin with the measured other terms, and a bench that
        holds the receiver to it.
      - ``receivers`` bench, row ``receiver_edge`` (at most 12 ps), every corner.
+   * - R52
+     - Swapping the window flops' roles does not centre them when tap 8's edge is slow: about
+       −63/+17 ps at 300 MHz with the first cut's own input inverters.
+     - medium
+     - The window flops take the two pfd receivers' outputs.
+     - ``lockdet`` bench with tap 8's edge at 300 ps (20 to 80 %) into one ref_pfd and the pin's
+       stated driver into the other. The window is measured from where fb and refd rise together,
+       which is where the pfd sees zero error.
