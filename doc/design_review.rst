@@ -317,7 +317,8 @@ by short runs of single blocks. Rows R26 and later come from later readings of t
      - Two flops of one form with the roles of refd and fb swapped: each is clocked by a buffer
        pair on its own receiver and samples the other receiver through an rppd and a cap.
      - ``lockdet`` bench, rows ``lockdet_early`` and ``lockdet_late`` (25 to 55 ps), every corner,
-       D stepped 5 ps a cycle at 600 MHz, 40 % duty and 300 MHz, 60 % duty.
+       D stepped 5 ps a cycle at 600 MHz, 40 % duty and 300 MHz, 60 % duty: early 42 to 46, 33 to
+       40 and 38 ps, late 48 to 49, 47 to 50 and 42 ps at tt, slow and fast on schematic.
    * - R47
      - The tap terms can't see D = 4T, where every tap edge sits on a reference edge at 50 % duty.
      - high
