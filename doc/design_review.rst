@@ -304,27 +304,38 @@ by short runs of single blocks. Rows R26 and later come from later readings of t
      - ``line`` bench, row ``range_high_margin`` (band 0 at least 720 MHz at slow): 652.2 MHz at
        slow on schematic (pending).
    * - R38
-<<<<<<< HEAD
-     - The lock sweep started only from the table's band and its neighbours. At slow, 600 MHz
-       starts in bands 5 to 7 settle at three periods with lock high, and starts three or more
-       bands off take 501 to 861 cycles.
+     - The lock sweep started only from the table's band and its neighbours, and the harmonic
+       flag tap3 and not tap5 can't see D = 3T. At slow, 600 MHz starts in bands 5 to 7 settle at
+       three periods with lock high, and starts three or more bands off take 501 to 861 cycles.
      - high
      - The sweep starts in every band at vpre and at both ends of the window, 300 to 600 MHz, and
        a delay that settles at a whole number of periods other than one counts as a harmonic lock
-       with or without the lock flag. The harmonic flag's own part is lockdet's.
+       with or without the lock flag. The harmonic flag is also raised by a period check after
+       each start (R47).
      - ``model`` bench, rows ``lock_time`` and ``harmonic_lock``, every corner. The sweep steps
        25 MHz and adds a frequency 0.1 % past each end of each band's window: 336, 345 and 303
        cycles at tt, slow and fast on schematic, no harmonic lock. With the earlier controller the
        same sweep gave 15, 67 and 0 harmonic locks and 17, 59 and 24 starts without lock.
-   * - R47
-     - The harmonic flag from the taps can't see D = 4T. At slow, 600 MHz a start in band 7 near
-       its slow end settles at 4T with every tap edge on a reference edge.
+       ``lockdet`` bench at 2T, 3T and 4T (``harm_missed``), every corner.
+   * - R42
+     - The lock detector's window is lopsided: at slow and 600 MHz early sets at T − 90 ps and late
+       at T + 50 ps, because the two flags use different delay chains and setup paths.
      - high
-     - lockdet counts the reference edges between the admitted edge and tap 8's first edge after
-       each start, and more than one sets harm until run falls. The phase model's detector does
-       the same.
-     - ``model`` bench, row ``harmonic_lock``, every corner, from every start band. Without the
-       period check the model settles 14 starts at tt and 59 at slow at three periods.
+     - Two flops of one form with the roles of refd and fb swapped: each is clocked by a buffer
+       pair on its own receiver and samples the other receiver through an rppd and a cap.
+     - ``lockdet`` bench, rows ``lockdet_early`` and ``lockdet_late`` (25 to 55 ps), every corner,
+       D stepped 5 ps a cycle at 600 MHz, 40 % duty and 300 MHz, 60 % duty: early 42 to 46, 33 to
+       40 and 38 ps, late 48 to 49, 47 to 50 and 42 ps at tt, slow and fast on schematic.
+   * - R47
+     - The tap terms can't see D = 4T. At slow, 600 MHz a start in band 7 near its slow end settles
+       at 4T with every tap edge on a reference edge at 50 % duty.
+     - high
+     - After each start, a second refd edge between en_pfd and fb's first edge is a harmonic, and
+       the flag holds until en_pfd falls. The phase model's detector does the same.
+     - ``lockdet`` bench: a start at 2T, 3T and 4T (``harm_missed``), and a start at 1.5T with D
+       moved down to 0.5T (``harm_false``), every corner. ``model`` bench, row ``harmonic_lock``,
+       every corner, from every start band: without the period check the model settles 14 starts
+       at tt and 59 at slow at three periods.
    * - R48
      - The lock budget from a far start band does not close. Each step holds the preset for 12
        clk8 cycles and waits for a flag, about 120 cycles, and seven steps need 687.
@@ -339,30 +350,6 @@ by short runs of single blocks. Rows R26 and later come from later readings of t
        block runs, 529.8353 MHz from band 3 raises lock at cycle 283, loses it at 419 and settles
        in band 2 at 527. This window is about 0.2 kHz wide at each band end, and the sweep's grid
        does not hit it (pending).
-=======
-     - The harmonic flag tap3 and not tap5 can't see D = 3T, where taps 3 and 5 read as at the
-       fundamental, so at slow and 600 MHz starts in bands 5 to 7 settle at 3T with lock high.
-     - high
-     - Harmonic part: the flag is also raised by a period check after each start (R47). The band
-       steps and the start bands are the model's.
-     - ``lockdet`` bench at 2T, 3T and 4T (``harm_missed``), every corner.
-   * - R42
-     - The lock detector's window is lopsided: at slow and 600 MHz early sets at T − 90 ps and late
-       at T + 50 ps, because the two flags use different delay chains and setup paths.
-     - high
-     - Two flops of one form with the roles of refd and fb swapped: each is clocked by a buffer
-       pair on its own receiver and samples the other receiver through an rppd and a cap.
-     - ``lockdet`` bench, rows ``lockdet_early`` and ``lockdet_late`` (25 to 55 ps), every corner,
-       D stepped 5 ps a cycle at 600 MHz, 40 % duty and 300 MHz, 60 % duty: early 42 to 46, 33 to
-       40 and 38 ps, late 48 to 49, 47 to 50 and 42 ps at tt, slow and fast on schematic.
-   * - R47
-     - The tap terms can't see D = 4T, where every tap edge sits on a reference edge at 50 % duty.
-     - high
-     - Harmonic part: after each start, a second refd edge between en_pfd and fb's first edge is a
-       harmonic, and the flag holds until en_pfd falls. The fast-end preset is the controller's.
-     - ``lockdet`` bench: a start at 2T, 3T and 4T (``harm_missed``), and a start at 1.5T with D
-       moved down to 0.5T (``harm_false``), every corner.
->>>>>>> h-lockdet
    * - R49
      - The receiver budget had no design behind it.
      - high

@@ -295,7 +295,6 @@ from the balance point and takes a slope-dependent charge to recover), must remo
 offset at its source rather than trim the reference, and must keep its fall delay within about
 100 ps of its rise.
 
-<<<<<<< HEAD
 **Inverter chains, taken apart stage by stage.** Two more hand runs of the receivers deck at slow
 timed each stage's output. A taper of four inverters (0.6/0.3, 0.3/0.15, 1/0.5 and 2/1 µm) gave
 58.1 ps (fall 44.7 ps), of which the first inverter alone gave 45.7 ps; with the first inverter at
@@ -312,7 +311,7 @@ These runs point away from the receiver: if every restored tap edge were as shar
 receivers would see one edge shape, and stage 1 would time like the others. The present restoring
 inverter (6/3 µm into about 60 fF) follows node x, whose slope the band capacitors set, so a sharper
 tap needs gain after x, which costs range at slow and changes the stage's polarity.
-=======
+
 ### Lock detector
 
 The window flops take the two pfd receivers' outputs and must set at 25 to 55 ps from the point
@@ -347,7 +346,6 @@ pin's own buffer, it counted edge n+2 at D = 1.5T, because tap 8 reaches fb thro
 about 0.25 ns later than the pin reaches the counter, so harm rose from cycle 2 at 600 MHz, 60 %
 duty (lockdet bench, harm_false = 1). The counter is now clocked from refd's buffer, so both sides
 of the count pass through a pfd receiver.
->>>>>>> h-lockdet
 
 ## Transition detector
 
@@ -723,7 +721,6 @@ compared at slow stayed as they were, and the last case's waveform file was byte
 at tt. Side by side at tt the bench took 156 CPU-seconds instead of 165. The bench keeps a session for each case, because the gain is within
 the spread between runs on the shared machine and the planted start fault was not rerun on it.
 
-<<<<<<< HEAD
 **Vctrl node analyses from a found operating point (model bench, tt and fast).** Each AC analysis
 in the model bench's vctrl deck finds its operating point from scratch by gmin stepping. A short
 transient of the same circuit was run first and its operating point given to the deck as nodesets.
@@ -732,7 +729,7 @@ the node's runs took 11.6 CPU-seconds instead of 16.8 at tt (hand runs at differ
 fast the node capacitance at 0.567 V moved in its seventh digit, and band 4's printed bandwidth at
 371 MHz went from 78.74 to 78.75 MHz (78.7449 to 78.7451). The deck keeps one ngspice run without
 nodesets.
-=======
+
 **The lockdet deck's full case set (tt).** With start, the stage loads and all three duties at
 both frequencies for the window and the flag, the deck simulated about 1 CPU-second a reference
 cycle, so its 400 or so cycles would take 4 to 6 CPU-minutes a corner against the 1.5 of the bench
@@ -742,7 +739,6 @@ only, start is replaced by an en_pfd source, taps 3 and 5 are held low in the wi
 window runs at 600 MHz, 40 % and 300 MHz, 60 %, the flag at the other two, and 3T at 600 MHz only.
 The staircase of D comes from a tap period 5 ps longer than the reference's, so no run needs a
 reset.
->>>>>>> h-lockdet
 
 ## Phase model
 
