@@ -32,8 +32,9 @@ $(NETDIR)/%.spice: xschem/%.sch xschem/%.sym
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; cat $(NETDIR)/$*.log; exit 1; }
 	@! grep -q '^\*\*\.subckt' $@ || { echo "$* netlisted without its subcircuit line"; exit 1; }
 
-# unit tests, then signoff on every configuration
-test: deps netlists pytest signoff
+# unit tests beside signoff on every configuration, since the tests need one core for half a minute
+test: deps netlists
+	@$(MAKE) --no-print-directory -j2 pytest signoff
 
 pytest:
 	python3 -m pytest -q tests
