@@ -21,6 +21,9 @@ import measure  # noqa: E402
 import phase  # noqa: E402
 import spice  # noqa: E402
 
+# the lock detector's circuit has no period check yet, so the model leaves it out too
+LOCKDET_PERIOD_CHECK = False
+
 STDCELLS = spice.PDK_ROOT / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 BANDS = range(8)
 
@@ -683,7 +686,8 @@ def lock_sweep(line_fit, pump, node, detector, ctrl, ladder, vdd, frequencies, c
         for start in BANDS:
             for point in START_POINTS:
                 run = phase.lock_from_enable(delay, pump, node, detector, ctrl, period, ladder["preset"], window,
-                                             tau, vdd, cycles, start_band=start, v_start=ladder[point])
+                                             tau, vdd, cycles, start_band=start, v_start=ladder[point],
+                                             period_check=LOCKDET_PERIOD_CHECK)
                 runs.append((f, count, pick, start, point, run))
     return runs
 
@@ -704,7 +708,7 @@ def ripple_jitter(rows, supply_gains, ripple_v=RIPPLE_V, ripple_hz=RIPPLE_HZ):
 def sequence_parts(line_fit, pump, node, detector, ctrl, ladder, vdd):
     return dict(line_delay=line_fit, charge_of_error=pump, capacitance_of=node, detector=detector,
                 ctrl=ctrl, v_preset=ladder["preset"], window=(ladder["low"], ladder["high"]),
-                preset_tau_s=node.preset_tau(), vdd=vdd)
+                preset_tau_s=node.preset_tau(), vdd=vdd, period_check=LOCKDET_PERIOD_CHECK)
 
 
 def reference_steps(parts):

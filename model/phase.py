@@ -408,8 +408,9 @@ class Loop:
     MARKS = {3: 3 / 8, 5: 5 / 8, 8: 1.0}
 
     def __init__(self, delay_of, charge_of_error, capacitance_of, period_s, v_start, duty=0.5,
-                 band=0, v_preset=None, preset_tau_s=None, vdd=None):
+                 band=0, v_preset=None, preset_tau_s=None, vdd=None, period_check=True):
         self.delay_of = delay_of
+        self.period_check = period_check
         self.charge_of_error = charge_of_error
         self.capacitance_of = capacitance_of
         self.period = period_s
@@ -527,7 +528,7 @@ class Loop:
     def harm(self, t):
         """lockdet's harm at a reference rising edge T: tap 3 high and tap 5 low, or the period
         check set before T."""
-        period_check = self.harm_since is not None and self.harm_since < t
+        period_check = self.period_check and self.harm_since is not None and self.harm_since < t
         return period_check or (self.tap_high(3, t) and not self.tap_high(5, t))
 
 
@@ -646,7 +647,7 @@ class LockRun:
 
 def lock_from_enable(line_delay, charge_of_error, capacitance_of, detector, ctrl, period_s, v_preset,
                      window, preset_tau_s, vdd, cycles, forced_band=None, duty=0.5, period_of=None,
-                     supply_of=None, supply_gain=0.0, start_band=None, v_start=None):
+                     supply_of=None, supply_gain=0.0, start_band=None, v_start=None, period_check=True):
     """Run the loop from enable for CYCLES reference cycles. Reference edge 0 rises a quarter
     period after enable; clk8 rises just after falling edges 3, 11, 19 and so on, where run_line
     has already taken the value run had before that clk8 edge.
@@ -659,7 +660,7 @@ def lock_from_enable(line_delay, charge_of_error, capacitance_of, detector, ctrl
     the rail thresholds, which the ladder takes from the supply."""
     period_of = period_of or (lambda n: period_s)
     loop = Loop(line_delay, charge_of_error, capacitance_of, period_of(0), v_preset, duty=duty,
-                v_preset=v_preset, preset_tau_s=preset_tau_s, vdd=vdd)
+                v_preset=v_preset, preset_tau_s=preset_tau_s, vdd=vdd, period_check=period_check)
     if supply_of is not None:
         loop.stretch = lambda t: 1.0 + supply_gain * supply_of(t)
     seq = Sequencer(ctrl, forced_band=forced_band, start_band=start_band)
