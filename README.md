@@ -24,7 +24,7 @@ bias (beta multiplier) ──► cp, railc
 ## Results
 
 Every figure below is schematic (estimated wire loads, no layout yet) and comes from the whole CI
-run of commit a8d21ee (`.ci/run` in a fresh clone with an empty HOME, 31 minutes, 204.7
+run of commit ca87166 (`.ci/run` in a fresh clone with an empty HOME, 29 minutes, 196.4
 CPU-minutes), which ended `SIGNOFF OPEN` with every miss on the pending list and each of the three
 planted faults caught. The corners are the specification's: tt (27 °C, 1.20 V), slow (ss, 125 °C,
 1.14 V, passives worst) and fast (ff, −40 °C, 1.26 V, passives best). Open items stand on the
@@ -43,8 +43,8 @@ detector's count and the sign of the first correction. The whole transistor run 
 
 The model rows are model figures fitted to schematic block runs at the same corner.
 
-The plots come from the CI run of commit 7d18b71, whose figures are the same as those of a8d21ee:
-the line bench at tt (tuning curves of every band) and the settling run at tt, 600 MHz (vctrl, and
+The plots come from the CI run of commit 7d18b71, whose line figures are the same as those of
+ca87166 (its loop ran before the pump's current followed the line): the line bench at tt (tuning curves of every band) and the settling run at tt, 600 MHz (vctrl, and
 tap 8 of the behavioural line against the pin, from the band choice).
 
 ![tuning curves](doc/tuning_tt.png) ![lock transient](doc/lock_tt_600.png)
@@ -63,22 +63,22 @@ tap 8 of the behavioural line against the pin, from the band choice).
 | detector settling (≤ 5 cycles) | tdc | 2 | 2 | 2 | met |
 | shortest detector cell (≥ 60 ps) | tdc | 95.0 | 141.6 | 64.3 | met |
 | detector span (≥ 3.8 ns) | tdc | 6.28 | 9.20 | 4.30 | met |
-| least loop bandwidth (≥ 3 MHz) | model | 4.69 | 4.39 | 7.60 | met |
-| greatest loop bandwidth (≤ 30 MHz) | model | 36.79 | 25.59 | 150.00 | open |
-| lock from enable, worst over start bands and 300 to 600 MHz (≤ 500 cycles) | model | 359 | 288 | 140 | met |
-| harmonic locks (0) | model | 0 | 0 | 0 | met |
-| deterministic jitter, 10 mV at 1 MHz (stretch, ≤ 15 ps) | model | 5.00 | 7.87 | 2.75 | met |
+| least loop bandwidth (≥ 3 MHz) | model | 7.21 | 5.88 | 11.53 | met |
+| greatest loop bandwidth (≤ 30 MHz) | model | 29.42 | 22.01 | 83.15 | open at fast |
+| lock from enable, worst over every start band and point, 300 to 600 MHz (≤ 500 cycles) | model | 302 | 329 | 287 | met |
+| harmonic locks over the same sweep (0) | model | 14 | 60 | 0 | open |
+| deterministic jitter, 10 mV at 1 MHz (stretch, ≤ 15 ps) | model | 3.32 | 5.98 | 1.86 | met |
 | random jitter (≤ 1.5 ps, slow) | model | | not built | | open |
-| lock from enable, 600 MHz (≤ 500 cycles) | loop, settling run | 152 | 172 | 142 | met |
-| lock from enable, 300 MHz (≤ 500 cycles) | loop, settling run | 134 | 142 | 126 | met |
-| static phase error, 600 / 300 MHz (≤ 25 ps) | loop, step run | 7.27 / 21.83 | 1.58 / 24.09 | 7.99 / 22.12 | met, thin at 300 MHz |
-| model against transistors on a phase step, 600 / 300 MHz (≤ 20 %) | loop, step run | 98.1 / 36.9 | 47.7 / 92.2 | 53.2 / 20.0 | open |
-| lock at 600 MHz, ref duty 60 % (≤ 500 cycles) | loop60, settling run | 146 | | | met |
-| power at 600 MHz, detector off (≤ 10 mW) | loop, ten-cycle run | 4.56 | | | met |
-| net pump charge at zero error (≤ 3 ps) | pfd | 2.00 | 1.09 | 0.48 | met |
+| lock from enable, 600 MHz (≤ 500 cycles) | loop, settling run | 153 | 175 | 137 | met |
+| lock from enable, 300 MHz (≤ 500 cycles) | loop, settling run | 131 | 140 | 122 | met |
+| static phase error, 600 / 300 MHz (≤ 25 ps) | loop, step run | 6.86 / 21.60 | 6.75 / 24.25 | 9.27 / 23.15 | met, thin at 300 MHz |
+| model against transistors on a phase step, 600 / 300 MHz (≤ 20 %) | loop, step run | 37.5 / 66.9 | 34.0 / 108.9 | 70.6 / 23.2 | open |
+| lock at 600 MHz, ref duty 60 % (≤ 500 cycles) | loop60, settling run | 143 | | | met |
+| power at 600 MHz, detector off (≤ 10 mW) | loop, ten-cycle run | 4.59 | | | met |
+| net pump charge at zero error (≤ 3 ps) | pfdzero | 2.23 | 2.50 | 0.57 | met |
 | pfd reset (≤ 150 ps) and dead zone (≤ 2 ps) | pfd | 117.0 / 0 | 162.0 / 0 | 83.7 / 0 | reset open at slow |
 | pfd receiver, 300 ps against 70 ps edge (≤ 12 ps) | receivers | 82.3 | 77.5 | 78.1 | open |
-| pump mismatch over the window (≤ 4 %) | cp | 0.13 | 0.50 | 0.22 | met |
+| pump mismatch over the window (≤ 4 %) | cp | 0.10 | 0.60 | 0.09 | met |
 | first compared pair wrong (0) | startpfd | 0 | 0 | 0 | met |
 | false or missed harmonic flags (0) | lockdet | 0 / 0 | 0 / 0 | 0 / 0 | met |
 | comparator hysteresis (≤ 0.2 mV) | sacmp | 0.10 | 0.10 | 0.12 | met |
@@ -99,10 +99,19 @@ receivers bench measures that term on one receiver: a 300 ps tap-like edge comes
 82.3 ps later than the pin's edge, against the 12 ps that the static error budget allows. None of
 the receivers tried so far holds 12 ps with a delay, a fall time and a current that the loop can
 take (design failures, pfd receivers), and band 0's 720 MHz at slow waits on that receiver,
-because the stage that reaches it locks lower in band 3 at slow, 300 MHz. The greatest
-loop bandwidth misses at tt and fast: it comes from lock points at the bottom of the vctrl window,
-where the starving devices' gm/I is highest (design review, R5), and at fast the loop's gain of 0.87
-a cycle never falls 3 dB.
+because the stage that reaches it locks lower in band 3 at slow, 300 MHz. The pump's current now
+follows the line's current through two replicas of the starving device, one at vctrl and one at
+vpre, above a floor, which brought the greatest loop bandwidth from 36.8 to 29.4 MHz at tt and from
+150 to 83 MHz at fast. The pure follower would meet both bandwidth rows, but the pump's net charge at
+zero error does not shrink with its current, so at the window bottom it breaks the 3 ps row
+(design failures, Loop core).
+
+The lock sweep now starts in every band at vpre and at both window ends. A start two or more bands
+above the count's band (a band register upset after the choice) settles at three periods with lock
+high at tt and slow, because the tap-based harmonic flag reads 3T as the fundamental. A period check
+in the lock detector removes every such lock in the model, but the detector that carries it stepped
+the band in the loop bench's settling run, so it is not in the core yet (pending list,
+`lockdet-period`).
 
 The model follows the step run's settled error within 3 ps, but misses model_agreement. Because the
 line takes the reference step on its own input, the error after the step's first cycle is only the
@@ -113,7 +122,7 @@ step do not always let the transistors settle after the run's start.
 
 ### CPU time of each bench
 
-The figures come from the whole CI run of commit a8d21ee on 8 cores. The loop, loop60 and model
+The figures come from the whole CI run of commit ca87166 on 8 cores. The loop, loop60 and model
 benches print their own CPU time. For the others, each run's time is the span of the files in its
 run folder, which is an upper bound on its CPU time because every run is one thread and the run
 had one core to itself. The same run can take 15 % more or less CPU time with the machine's load,
@@ -121,33 +130,35 @@ so compare two versions of a bench side by side.
 
 | bench | CPU-minutes, tt / slow / fast |
 |---|---|
-| line | 3.4 / 3.4 / 3.4 |
-| stages | 4.1 / 4.4 / 3.6 |
-| duty | 2.7 / 2.4 / 3.2 |
-| tdc | 5.3 / 4.6 / 6.3 |
-| trim | 0.7 / 0.7 / 0.6 |
-| trimlatch | 3.4 / 3.2 / 3.1 |
-| pfd | 2.0 / 2.1 / 2.2 |
-| receivers | 0.9 / 0.9 / 0.9 |
+| line | 2.5 / 2.5 / 2.5 |
+| stages | 3.6 / 3.9 / 3.1 |
+| duty | 2.2 / 1.9 / 2.6 |
+| tdc | 5.1 / 5.1 / 6.4 |
+| trim | 0.5 / 0.6 / 0.5 |
+| trimlatch | 3.1 / 3.0 / 3.1 |
+| pfd | 0.2 / 0.2 / 0.2 |
+| pfdzero | 1.1 / 1.1 / 1.2 |
+| receivers | 1.0 / 0.7 / 0.8 |
 | cp | 0.2 / 0.2 / 0.3 |
 | lockdet | 1.5 / 1.4 / 1.4 |
-| startpfd | 2.4 / 2.3 / 2.2 |
-| sacmp | 6.7 / 7.6 / 7.3 |
+| startpfd | 2.0 / 2.0 / 1.9 |
+| sacmp | 7.4 / 7.7 / 6.5 |
 | railc | 0.2 / 0.2 / 0.2 |
-| refok | 0.2 / 0.1 / 0.1 |
-| model | 4.7 / 4.7 / 4.4 |
-| loop, 600 MHz | 11.6 / 10.6 / 13.2 |
-| loop, 300 MHz | 11.2 / 9.6 / 12.7 |
-| loop60 (tt, settling run only) | 5.9 |
+| refok | 0.1 / 0.1 / 0.1 |
+| model | 5.1 / 5.1 / 4.8 |
+| loop, 600 MHz | 13.1 / 11.5 / 13.5 |
+| loop, 300 MHz | 12.6 / 10.3 / 12.8 |
+| loop60 (tt, settling run only) | 5.8 |
 | logic | under 0.3 |
 | qed (tt, four cases, not in CI) | about 72 |
 | `make startup`, one run from enable (not in CI) | 30.7 to 58.5 |
 
-Every CI bench is within the 20 CPU-minutes it may take. The whole CI run took 204.7 CPU-minutes
-(`/usr/bin/time` of `.ci/run`, 31 minutes on 8 cores) against the budget of 200 and 30 minutes.
-The rows' runs took 25 minutes of that and the three planted faults 5.2 (pending list,
-`loop-runtime`). The own rows are listed longest bench first, because signoff starts the runs in
-the order of the rows, and the comparator bench had run last.
+Every CI bench is within the 20 CPU-minutes it may take. The whole CI run took 196.4 CPU-minutes
+(`/usr/bin/time` of `.ci/run`, 29 minutes on 8 cores) against the budget of 200 and 30 minutes.
+The rows' runs took 24.9 minutes of that and the three planted faults 3.9. Repeated runs of one
+circuit start from the first run's operating point as nodesets, which skips gmin stepping, and the
+unit tests run beside signoff. The own rows are listed longest bench first, because signoff starts
+the runs in the order of the rows.
 
 ### Phase model
 
@@ -157,7 +168,8 @@ the capacitance and preset conductance on vctrl, the rail ladder and the detecto
 and runs `model/phase.py`. That is a cycle-by-cycle model of line, pfd, pump and filter under a
 mirror of the controller's sequence, which reads its constants and band thresholds from `rtl/` and
 is checked against the RTL on seeded traces. The lock sweep runs from enable at 300 to 600 MHz in
-10 MHz steps, from the band that the table picks and from each neighbour. In a model run at tt and
+25 MHz steps, plus one frequency 0.1 % past each end of each band's window, from every band with
+vctrl at vpre and at both window ends. In an earlier model run at tt and
 600 MHz the model locked at cycle 125 with a gain of 0.14 a cycle, where the whole transistor run
 from enable locks at cycle 124 and settles at about the same rate. A 300 ↔ 600 MHz
 reference step relocks within 137 to 147 cycles, and a 50 mV, 100 ns supply dip at 600 MHz leaves
@@ -177,7 +189,7 @@ missing, and `.ci/run` also installs the Debian packages it uses.
 |---|---|
 | `make` | netlists the xschem leaves, runs the line bench and the loop at 300 and 600 MHz at the typical corner (about 35 CPU-minutes) and draws the plots into `doc/` |
 | `make startup` | runs the whole transistor loop from enable (190 cycles, 30 to 60 CPU-minutes a run) at three corners and both frequencies, one run a core, and prints each run's figures, failures too |
-| `make test` | netlists, runs the unit tests (`pytest`) and then `signoff run` on every configuration in `signoff/` (this is what `.ci/run` calls) |
+| `make test` | netlists, then runs the unit tests (`pytest`) beside `signoff run` on every configuration in `signoff/` (this is what `.ci/run` calls) |
 
 A single bench at one corner runs with `signoff sim signoff/flaquad.toml BENCH --corner tt`.
 While designing, `eval $(tclsh bench/hand_env.tcl tt build/dev/NAME)` sets up the same environment
