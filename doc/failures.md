@@ -695,6 +695,15 @@ fast the node capacitance at 0.567 V moved in its seventh digit, and band 4's pr
 371 MHz went from 78.74 to 78.75 MHz (78.7449 to 78.7451). The deck keeps one ngspice run without
 nodesets.
 
+**Settling run started with railc's hold caps empty (tt, slow).** The preset run holds the
+reference, so clk8 never clocks railc there, and its comparators' 0.2 pF hold caps stay at 0 V. The
+settling run's first clk8 edge, 1 ns before run rises, shares them with vctrl and the ladder and
+pulls vctrl from 0.631 to 0.496 V, below the window. The line then loses its first two edges. The
+tap-based harmonic flag shrugs this off, but a lock detector with a period check set harm and the
+controller stepped the band (loop bench, tt 600 MHz and slow 300 MHz, hand runs). Starting the hold
+caps at their inputs, as clk8 leaves them through the preset, removed the kick in hand runs, and
+waits for the lock detector that needs it (pending list).
+
 ## Phase model
 
 **Pump errors back to back (model bench, tt).** The first pump run gave each cycle a new phase
