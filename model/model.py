@@ -486,7 +486,7 @@ class LineFit:
     log D beyond it."""
 
     def __init__(self, table):
-        self.coeffs, self.ends = {}, {}
+        self.coeffs, self.ends, self.terms = {}, {}, {}
         for band, points in table.items():
             v = np.array([p[0] for p in points])
             d = np.array([p[1] for p in points])
@@ -500,6 +500,7 @@ class LineFit:
                 raise ModelBenchError(f"band {band}: the delay fit misses a point by {100 * worst:.2f} %")
             self.coeffs[band] = coeffs
             self.ends[band] = (float(v[0]), float(v[-1]))
+            self.terms[band] = ([float(a) for a in coeffs], [float(a) for a in np.polyder(coeffs)])
         print("line fit: worst miss " + ", ".join(
             f"band {b} {self.miss(b, table[b]) * 1e12:.1f} ps" for b in sorted(table)), flush=True)
 
@@ -507,11 +508,16 @@ class LineFit:
         return max(abs(self(v, band) - d) for v, d in points)
 
     def __call__(self, v, band):
-        coeffs = self.coeffs[band]
+        # plain floats, because the lock sweep calls this once a cycle of every run
+        coeffs, slope = self.terms[band]
         low, high = self.ends[band]
         edge = min(max(v, low), high)
-        log_d = np.polyval(coeffs, edge) + np.polyval(np.polyder(coeffs), edge) * (v - edge)
-        return float(np.exp(log_d))
+        log_d = gain = 0.0
+        for a in coeffs:
+            log_d = log_d * edge + a
+        for a in slope:
+            gain = gain * edge + a
+        return math.exp(log_d + gain * (v - edge))
 
     def window_range(self, band):
         low, high = self.ends[band]
@@ -632,30 +638,6 @@ def bandwidth_sweep(line_fit, pump, node, frequencies, points=BANDWIDTH_POINTS):
     return rows
 
 
-def float_line(line_fit):
-    """LineFit's delay in plain floats, which the lock sweep calls once a cycle of every run. It is
-    checked against the fit across and beyond each band's window."""
-    parts = {band: ([float(a) for a in coeffs], [float(a) for a in np.polyder(coeffs)], *line_fit.ends[band])
-             for band, coeffs in line_fit.coeffs.items()}
-
-    def delay(v, band):
-        coeffs, slope, low, high = parts[band]
-        edge = min(max(v, low), high)
-        log_d = 0.0
-        for a in coeffs:
-            log_d = log_d * edge + a
-        gain = 0.0
-        for a in slope:
-            gain = gain * edge + a
-        return math.exp(log_d + gain * (v - edge))
-
-    for band, (_, _, low, high) in parts.items():
-        for v in np.linspace(low - 0.2, high + 0.2, 41):
-            if abs(delay(v, band) / line_fit(v, band) - 1) > 1e-9:
-                raise ModelBenchError(f"band {band}: the float line misses the fit at {v:.3f} V")
-    return delay
-
-
 def sweep_frequencies(line_fit, pump, ladder, low, high):
     """Reference frequencies of the lock sweep from LOW to HIGH: a grid SWEEP_STEP_HZ apart, and
     for each band the frequency whose lock point lies just past V_lo or V_hi."""
@@ -675,7 +657,6 @@ def lock_sweep(line_fit, pump, node, detector, ctrl, ladder, vdd, frequencies, c
     FREQUENCIES, started in every band with vctrl at each START_POINTS of the ladder."""
     window = (ladder["low"], ladder["high"])
     tau = node.preset_tau()
-    delay = float_line(line_fit)
     runs = []
     for f in sweep_frequencies(line_fit, pump, ladder, frequencies[0], frequencies[-1]):
         period = 1 / f
@@ -685,7 +666,7 @@ def lock_sweep(line_fit, pump, node, detector, ctrl, ladder, vdd, frequencies, c
         pick = phase.band_pick(count, ctrl.thresholds)
         for start in BANDS:
             for point in START_POINTS:
-                run = phase.lock_from_enable(delay, pump, node, detector, ctrl, period, ladder["preset"], window,
+                run = phase.lock_from_enable(line_fit, pump, node, detector, ctrl, period, ladder["preset"], window,
                                              tau, vdd, cycles, start_band=start, v_start=ladder[point],
                                              period_check=LOCKDET_PERIOD_CHECK)
                 runs.append((f, count, pick, start, point, run))

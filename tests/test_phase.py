@@ -415,16 +415,18 @@ def test_forced_band_never_steps():
     assert not run.flags["rail"] and not run.flags["band_gap"]
 
 
-def test_lock_sweep_frequencies_and_float_line():
+def test_lock_sweep_frequencies_and_line_fit():
     import model
     table = {band: [(v, d * 1.5 ** band) for v, d in
                     [(0.54, 1.7e-9), (0.57, 1.5e-9), (0.61, 1.3e-9), (0.67, 1.13e-9), (0.74, 1.04e-9)]]
              for band in model.BANDS}
     fit = model.LineFit(table)
-    fast = model.float_line(fit)
     for band in model.BANDS:
+        coeffs = fit.coeffs[band]
         for v in (0.3, 0.54, 0.6, 0.74, 0.9):
-            assert fast(v, band) == pytest.approx(fit(v, band), rel=1e-12)
+            edge = min(max(v, 0.54), 0.74)
+            numpy_fit = np.exp(np.polyval(coeffs, edge) + np.polyval(np.polyder(coeffs), edge) * (v - edge))
+            assert fit(v, band) == pytest.approx(numpy_fit, rel=1e-12)
 
     errors = np.array([-100e-12, 0.0, 100e-12])
     pump = model.PumpFit({0.54: (errors, I_PUMP * errors), 0.74: (errors, I_PUMP * errors)})

@@ -733,7 +733,7 @@ times). Only the first band choice is replaced now.
 
 **Lock sweep from every band on the 31-frequency grid (phase model, tt).** The 744 runs took 90
 CPU-seconds, where 48 were allowed (the old sweep's 18 and half a CPU-minute), and about half of it
-went to numpy's polyval inside the line fit. The sweep now evaluates the fit in plain floats,
-checked against it at 41 points a band (0.06 CPU-seconds a run against 0.11), and steps 25 MHz
+went to numpy's polyval inside the line fit. The line fit now evaluates itself in plain floats
+(0.06 CPU-seconds a run against 0.11; a unit test holds it to numpy's result), and the sweep steps 25 MHz
 with one more frequency 0.1 % past each end of each band's window, where the slowest locks came
 from (359 cycles at 530 MHz from band 3, just past its fast end).
