@@ -80,8 +80,8 @@ First review
        true lock reads as harmonic.
      - high
      - harm = tap3 and not tap5, on two samples in a row.
-     - ``lockdet`` bench at 300 and 600 MHz, duty 40, 50 and 60 %, every corner (``harm_false``,
-       ``harm_missed``; five cycles a case, because the sources repeat exactly after warm-up), and the
+     - ``lockdet`` bench at 600 MHz, 60 % duty and 300 MHz, 40 % duty, every corner: D from 1.5T
+       down to 0.5T after a start (``harm_false``) and a start at 2T (``harm_missed``), and the
        ``loop60`` run at tt, 600 MHz and 60 % duty.
    * - R10
      - One sample of hi, lo or harm steps the band while locked, so a supply dip stops the clocks.
@@ -304,27 +304,38 @@ by short runs of single blocks. Rows R26 and later come from later readings of t
      - ``line`` bench, row ``range_high_margin`` (band 0 at least 720 MHz at slow): 652.2 MHz at
        slow on schematic (pending).
    * - R38
-     - The lock sweep started only from the table's band and its neighbours. At slow, 600 MHz
-       starts in bands 5 to 7 settle at three periods with lock high, and starts three or more
-       bands off take 501 to 861 cycles.
+     - The lock sweep started only from the table's band and its neighbours, and the harmonic
+       flag tap3 and not tap5 can't see D = 3T. At slow, 600 MHz starts in bands 5 to 7 settle at
+       three periods with lock high, and starts three or more bands off take 501 to 861 cycles.
      - high
      - The sweep starts in every band at vpre and at both ends of the window, 300 to 600 MHz, and
        a delay that settles at a whole number of periods other than one counts as a harmonic lock
-       with or without the lock flag. The harmonic flag's own part is lockdet's (R47).
+       with or without the lock flag. The harmonic flag is also raised by a period check after
+       each start (R47).
      - ``model`` bench, rows ``lock_time`` and ``harmonic_lock``, every corner. The sweep steps
        25 MHz and adds a frequency 0.1 % past each end of each band's window: 336, 345 and 303
        cycles at tt, slow and fast on schematic, no harmonic lock. With the earlier controller the
        same sweep gave 15, 67 and 0 harmonic locks and 17, 59 and 24 starts without lock.
-   * - R47
-     - The harmonic flag from the taps can't see D = 4T. At slow, 600 MHz a start in band 7 near
-       its slow end settles at 4T with every tap edge on a reference edge.
+       ``lockdet`` bench at 2T, 3T and 4T (``harm_missed``), every corner.
+   * - R42
+     - The lock detector's window is lopsided: at slow and 600 MHz early sets at T − 90 ps and late
+       at T + 50 ps, because the two flags use different delay chains and setup paths.
      - high
-     - lockdet counts the reference edges between the admitted edge and tap 8's first edge after
-       each start, and more than one sets harm until run falls. The phase model's detector does
-       the same.
-     - ``model`` bench, row ``harmonic_lock``, every corner, from every start band. Without the
-       period check the model settles 14 starts at tt and 59 at slow at three periods. The
-       circuit's period check is not in lockdet yet (pending).
+     - Two flops of one form with the roles of refd and fb swapped: each is clocked by a buffer
+       pair on its own receiver and samples the other receiver through an rppd and a cap.
+     - ``lockdet`` bench, rows ``lockdet_early`` and ``lockdet_late`` (25 to 55 ps), every corner,
+       D stepped 5 ps a cycle at 600 MHz, 40 % duty and 300 MHz, 60 % duty: early 42 to 46, 33 to
+       40 and 38 ps, late 48 to 49, 47 to 50 and 42 ps at tt, slow and fast on schematic.
+   * - R47
+     - The tap terms can't see D = 4T. At slow, 600 MHz a start in band 7 near its slow end settles
+       at 4T with every tap edge on a reference edge at 50 % duty.
+     - high
+     - After each start, a second refd edge between en_pfd and fb's first edge is a harmonic, and
+       the flag holds until en_pfd falls. The phase model's detector does the same.
+     - ``lockdet`` bench: a start at 2T, 3T and 4T (``harm_missed``), and a start at 1.5T with D
+       moved down to 0.5T (``harm_false``), every corner. ``model`` bench, row ``harmonic_lock``,
+       every corner, from every start band: without the period check the model settles 14 starts
+       at tt and 59 at slow at three periods.
    * - R48
      - The lock budget from a far start band does not close. Each step holds the preset for 12
        clk8 cycles and waits for a flag, about 120 cycles, and seven steps need 687.
@@ -345,3 +356,11 @@ by short runs of single blocks. Rows R26 and later come from later readings of t
      - A 12 ps budget that keeps the 20 % margin with the measured other terms, and a bench that
        holds the receiver to it.
      - ``receivers`` bench, row ``receiver_edge`` (at most 12 ps), every corner.
+   * - R52
+     - Swapping the window flops' roles does not centre them when tap 8's edge is slow: about
+       −63/+17 ps at 300 MHz with the first cut's own input inverters.
+     - medium
+     - The window flops take the two pfd receivers' outputs.
+     - ``lockdet`` bench with tap 8's edge at 300 ps (20 to 80 %) into one ref_pfd and the pin's
+       stated driver into the other. The window is measured from where fb and refd rise together,
+       which is where the pfd sees zero error.

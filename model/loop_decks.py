@@ -128,7 +128,7 @@ vctrl vctrl 0 pwl({" ".join(pwl)})
 {reference(period, duty, vdd)}
 
 xdut VDD VSS ref run vctrl b0 b1 b2 en_pfd refd fb tap3 tap5 tap8 ph0 ph90 ph180 ph270 dline
-xlock VDD VSS ref tap3 tap5 tap8 early late harm lockdet
+xlock VDD VSS ref refd fb en_pfd tap3 tap5 early late harm lockdet
 {TAP_LOADS}
 xrip ri ref VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1
 xrin ri ref VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
@@ -309,7 +309,7 @@ xpfd VDD VSS refd fb en_pfd up upb dn dnb pfd
 xcp VDD VSS up upb dn dnb ibcp preset_o vpre vctrl cp
 xclkb clk8b clk8 VDD VSS sg13g2_inv_1
 xrail VDD VSS vctrl clk8b hi lo vpre railc
-xlock VDD VSS ref tap3 tap5 tap8 early late harm lockdet
+xlock VDD VSS ref refd fb en_pfd tap3 tap5 early late harm lockdet
 
 {PIN_LOAD}
 
@@ -477,7 +477,7 @@ xpfd VDD VSS refd fb en_pfd up upb dn dnb pfd
 xcp VDD VSS up upb dn dnb ibcp preset_o vpre vctrl cp
 xclkb clk8b clk8 VDD VSS sg13g2_inv_1
 xrail VDD VSS vctrl clk8b hi lo vpre railc
-xlock VDD VSS ref tap3 tap5 tap8 early late harm lockdet
+xlock VDD VSS ref refd fb en_pfd tap3 tap5 early late harm lockdet
 {TAP_LOADS}
 xdiv VDD VSS ref_i rst_n clk8 div8
 cclk8 clk8 0 5f

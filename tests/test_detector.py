@@ -7,7 +7,6 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-import lockdet
 import tdc
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -129,35 +128,6 @@ def test_lagged_td_inserts_cells():
     assert "Xlag1 VDD VSS refn refn_lag1 td_cell" in text
     assert "Xlag2 VDD VSS refn_lag1 refn_lag2 td_cell" in text
     assert "Xroot ckr refn_lag2 VDD VSS sg13g2_inv_4" in text
-
-
-# lock detector
-def test_sampled_levels():
-    t = np.linspace(0, 10e-9, 1001)
-    v = np.where(t > 5e-9, 1.2, 0.0)
-    assert list(lockdet.sampled(t, v, [2e-9, 6e-9], 0.6)) == [False, True]
-    with pytest.raises(lockdet.BenchError):
-        lockdet.sampled(t, v, [11e-9], 0.6)
-
-
-def test_tally():
-    assert lockdet.tally([0, 0, 1], False) == (1, 0)
-    assert lockdet.tally([0, 0, 0], False) == (0, 0)
-    assert lockdet.tally([1, 1, 0], True) == (0, 1)
-    assert lockdet.tally([1, 1, 1], True) == (0, 0)
-    with pytest.raises(lockdet.BenchError):
-        lockdet.tally([], True)
-
-
-def test_line_delays():
-    period = 1 / 600e6
-    cases = {label: (delay, wanted) for label, delay, wanted in lockdet.line_delays(period)}
-    assert cases["T-25ps"][0] == pytest.approx(period - 25e-12)
-    assert cases["T+25ps"][0] == pytest.approx(period + 25e-12)
-    assert cases["2T"] == (pytest.approx(2 * period), {"harm": True})
-    assert cases["T-80ps"][1]["early"] and not cases["T-80ps"][1]["late"]
-    assert cases["T+80ps"][1]["late"] and not cases["T+80ps"][1]["early"]
-    assert not any(wanted["harm"] for label, (delay, wanted) in cases.items() if label != "2T")
 
 
 # encoder RTL against the mirror

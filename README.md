@@ -15,7 +15,7 @@ ref ─┬──► 8 × dl_stage (starved NAND + band caps + restoring inverter
      │                                      tap8 ─► ref_pfd ─► fb ─────────────────────────────┘
      │   taps ──► 4 × edge_comb ──► 4 × trim (code + load) ──► 4 × obuf ──► out0 out90 out180 out270 (150 fF each)
      │                                                                          └──► qed ──► qsign
-     ├──► lockdet (taps 3, 5, 8) ──► early, late, harm             vctrl ──► railc (hi, lo)
+     ├──► lockdet (refd, fb, taps 3, 5) ──► early, late, harm     vctrl ──► railc (hi, lo)
      └──► ref_in ─► ref_i ─┬──► td: 64 × td_cell, 64 × tspc on ref_i ↑ ──► q[63:0]
                            └──► div8 ──► clk8 ──► flaquad_ctrl (SystemVerilog): count, vote, band, run, preset, lock
 bias (beta multiplier) ──► cp, railc

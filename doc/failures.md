@@ -312,6 +312,41 @@ receivers would see one edge shape, and stage 1 would time like the others. The 
 inverter (6/3 µm into about 60 fF) follows node x, whose slope the band capacitors set, so a sharper
 tap needs gain after x, which costs range at slow and changes the stage's polarity.
 
+### Lock detector
+
+The window flops take the two pfd receivers' outputs and must set at 25 to 55 ps from the point
+where fb and refd rise together, at every corner. All runs below are hand runs of the lockdet deck
+on schematic, 600 MHz unless stated.
+
+**TSPC window flops (tt).** Two flops of the tspc leaf, clocked by one receiver and sampling the
+other through two inverters, gave a symmetric window of ±20 ps with no delay caps and ±95 ps with
+4 fF. A TSPC flop does not regenerate, so within about 15 ps of its edge the output sat between
+the rails for the whole cycle and the flag flickered from step to step. The window flops are now
+master-slave transmission-gate flops with keepers.
+
+**Transmission-gate flops on the data buffers (tt).** Clocked from the same buffer pair that
+drives the other flop's data, the flops gave a window of ±75 ps, because the master's gate closes
+early in the rising clock edge. Two more stages in the clock path gave −25 ps, so both flags were
+set together near zero. Each flop now has its own clock buffer pair on its receiver, slowed by
+caps.
+
+**Window set by gate delays alone (slow, fast).** With the clock caps alone setting it, the window
+followed the gate delay: 37 ps at tt, 50 ps at slow and 26 ps at fast, a spread that 25 to 55 ps
+can't hold. A 6.5 µm rppd and 4 fF on each flop's data input now set most of the window, and the
+clock caps take up the flop's own setup, which gave 33 to 50 ps at every corner (lockdet bench).
+
+**Separate master clock and stronger keepers (slow).** At slow the window's centre moves by about
+10 ps between 40 and 60 % duty (early 26 against 37 ps with an earlier sizing). A master clock two
+stages behind the slave's, keepers of 0.3/0.6 µm and 0.6/1.2 µm, and two inverters after the RC
+did not remove the move, and the stronger keepers made the late flag flicker. They were dropped.
+The move is not understood; the window is centred so that both duties stay inside the limits.
+
+**Edge count clocked from the pin (slow).** With the period check's counter clocked from the
+pin's own buffer, it counted edge n+2 at D = 1.5T, because tap 8 reaches fb through its receiver
+about 0.25 ns later than the pin reaches the counter, so harm rose from cycle 2 at 600 MHz, 60 %
+duty (lockdet bench, harm_false = 1). The counter is now clocked from refd's buffer, so both sides
+of the count pass through a pfd receiver.
+
 ## Transition detector
 
 **End cells ran fast (tt).** Cell 1, driven straight from the enable gate, was about 12 ps faster
@@ -703,6 +738,16 @@ tap-based harmonic flag shrugs this off, but a lock detector with a period check
 controller stepped the band (loop bench, tt 600 MHz and slow 300 MHz, hand runs). Starting the hold
 caps at their inputs, as clk8 leaves them through the preset, removed the kick in hand runs, and
 waits for the lock detector that needs it (pending list).
+
+**The lockdet deck's full case set (tt).** With start, the stage loads and all three duties at
+both frequencies for the window and the flag, the deck simulated about 1 CPU-second a reference
+cycle, so its 400 or so cycles would take 4 to 6 CPU-minutes a corner against the 1.5 of the bench
+it replaces. Every
+extra device in the deck costs time at every step, so the stage loads are their input devices
+only, start is replaced by an en_pfd source, taps 3 and 5 are held low in the window sweep, the
+window runs at 600 MHz, 40 % and 300 MHz, 60 %, the flag at the other two, and 3T at 600 MHz only.
+The staircase of D comes from a tap period 5 ps longer than the reference's, so no run needs a
+reset.
 
 ## Phase model
 
