@@ -423,6 +423,13 @@ def initial_conditions(vdd, start):
         values = {"xrail.vhi": LADDER["hi"], "xrail.xchi.1": LADDER["hi"], "xrail.vlo": LADDER["lo"],
                   "xrail.xclo.1": LADDER["lo"], "vpre": LADDER["pre"], "vctrl": LADDER["pre"],
                   "xcp.xcf.1": LADDER["pre"]}
+
+        # Start railc's hold caps at their inputs, where clk8 keeps them through the preset. The
+        # preset run holds the reference, so clk8 never tracks them there, and 0.2 pF caps left
+        # at 0 V pulled vctrl 135 mV low at the settling run's first clk8 edge.
+        for comparator, plus, minus in (("xhi", "pre", "hi"), ("xlo", "lo", "pre")):
+            for node, tap in (("hp", plus), ("xchp.1", plus), ("hn", minus), ("xchn.1", minus)):
+                values[f"xrail.{comparator}.{node}"] = LADDER[tap]
         values = {node: share * vdd for node, share in values.items()}
     else:
         values = start

@@ -21,8 +21,8 @@ import measure  # noqa: E402
 import phase  # noqa: E402
 import spice  # noqa: E402
 
-# the lock detector's circuit has no period check yet, so the model leaves it out too
-LOCKDET_PERIOD_CHECK = False
+# lockdet's period check, as the circuit has it
+LOCKDET_PERIOD_CHECK = True
 
 STDCELLS = spice.PDK_ROOT / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 BANDS = range(8)

@@ -731,13 +731,12 @@ fast the node capacitance at 0.567 V moved in its seventh digit, and band 4's pr
 nodesets.
 
 **Settling run started with railc's hold caps empty (tt, slow).** The preset run holds the
-reference, so clk8 never clocks railc there, and its comparators' 0.2 pF hold caps stay at 0 V. The
-settling run's first clk8 edge, 1 ns before run rises, shares them with vctrl and the ladder and
-pulls vctrl from 0.631 to 0.496 V, below the window. The line then loses its first two edges. The
-tap-based harmonic flag shrugs this off, but a lock detector with a period check set harm and the
-controller stepped the band (loop bench, tt 600 MHz and slow 300 MHz, hand runs). Starting the hold
-caps at their inputs, as clk8 leaves them through the preset, removed the kick in hand runs, and
-waits for the lock detector that needs it (pending list).
+reference, so clk8 never clocks railc there, and its comparators' 0.2 pF hold caps stayed at 0 V.
+The settling run's first clk8 edge, 1 ns before run rises, shared them with vctrl and the ladder and
+pulled vctrl from 0.631 to 0.496 V, below the window. The line then lost its first two edges, and
+the lock detector's period check, which counts the reference edges before tap 8's first edge, set
+harm, so the controller stepped the band (loop bench, tt 600 MHz and slow 300 MHz). In the chip
+clk8 runs through the preset, so the hold caps now start at their inputs' ladder values.
 
 **The lockdet deck's full case set (tt).** With start, the stage loads and all three duties at
 both frequencies for the window and the flag, the deck simulated about 1 CPU-second a reference
