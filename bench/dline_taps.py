@@ -48,17 +48,14 @@ def deck(band, vctrl, period, duty, vdd, cycles=CYCLES, outputs=False):
         line.REF_LOADS,
         "xdut VDDL VSS ref run vctrl b0 b1 b2 en_pfd refd fb tap3 tap5 tap8 ph0 ph90 ph180 ph270 dline",
     ]
-    for tap in ("tap3", "tap5"):
+    for tap in ("tap3", "tap5", "tap8"):
         lines += [f"xlp_{tap} l_{tap} {tap} VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1",
                   f"xln_{tap} l_{tap} {tap} VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1",
                   f"xwl_{tap} l_{tap} VSS cparasitic C=2f"]
     for node in ("refd", "fb"):
         lines += [f"xpp_{node} p_{node} {node} VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1",
                   f"xpn_{node} p_{node} {node} VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 m=1",
-                  f"xwp_{node} p_{node} VSS cparasitic C=2f",
-                  f"xkp_{node} k_{node} {node} VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1",
-                  f"xkn_{node} k_{node} {node} VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1",
-                  f"xwk_{node} k_{node} VSS cparasitic C=2f"]
+                  f"xwp_{node} p_{node} VSS cparasitic C=2f"]
     for node in PHASES:
         if outputs:
             code = " ".join(["VSS"] * 5 + ["VDD"])

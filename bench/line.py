@@ -38,9 +38,12 @@ xbn1 refb srcr VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 xbp2 ref refb VDD VDD sg13_lv_pmos w=6u l=0.13u ng=1 m=1
 xbn2 ref refb VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 m=1"""
 
-# What the analog top hangs on the pin besides dline: lockdet's and ref_in's input inverters
+# What the analog top hangs on the pin besides dline: lockdet's two inputs and ref_in's
 REF_LOADS = """xlrp lr ref VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
 xlrn lr ref VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+xlcp lc ref VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+xlcn lc ref VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+xwlc lc VSS cparasitic C=2f
 xrip ri ref VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1
 xrin ri ref VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
 xwlr lr VSS cparasitic C=2f
@@ -166,20 +169,17 @@ def deck(band, points, vdd):
         "",
         "xdut VDDL VSS ref run vctrl b0 b1 b2 en_pfd refd fb tap3 tap5 tap8 ph0 ph90 ph180 ph270 dline",
         "",
-        "* lockdet inputs on taps 3 and 5, pfd and lockdet inputs on refd and fb, trim inputs on the phases",
+        "* lockdet inputs on taps 3, 5, 8; pfd inputs on refd, fb; trim inputs on the phases",
         REF_LOADS,
     ]
-    for tap in ("tap3", "tap5"):
+    for tap in ("tap3", "tap5", "tap8"):
         lines += [f"xlp_{tap} l_{tap} {tap} VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1",
                   f"xln_{tap} l_{tap} {tap} VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1",
                   f"xwl_{tap} l_{tap} VSS cparasitic C=2f"]
     for node in ("refd", "fb"):
         lines += [f"xpp_{node} p_{node} {node} VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1",
                   f"xpn_{node} p_{node} {node} VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 m=1",
-                  f"xwp_{node} p_{node} VSS cparasitic C=2f",
-                  f"xkp_{node} k_{node} {node} VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1",
-                  f"xkn_{node} k_{node} {node} VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1",
-                  f"xwk_{node} k_{node} VSS cparasitic C=2f"]
+                  f"xwp_{node} p_{node} VSS cparasitic C=2f"]
     for node in ("ph0", "ph90", "ph180", "ph270"):
         lines += [f"xtp_{node} t_{node} {node} VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1 m=1",
                   f"xtn_{node} t_{node} {node} VSS VSS sg13_lv_nmos w=1.35u l=0.13u ng=1 m=1",

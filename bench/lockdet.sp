@@ -7,25 +7,22 @@ xsp sa pin VDD VDD sg13_lv_pmos w=10u l=0.13u ng=2 m=1
 xsn sa pin VSS VSS sg13_lv_nmos w=5u l=0.13u ng=2 m=1
 xrip ri pin VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1
 xrin ri pin VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
-xdp da pin VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
-xdn da pin VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+xdp da pin VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 m=1
+xdn da pin VSS VSS sg13_lv_nmos w=0.2u l=0.13u ng=1 m=1
 xwsa sa VSS cparasitic C=20f
 xwri ri VSS cparasitic C=2f
 xwda da VSS cparasitic C=2f
 xwp pin VSS cparasitic C=15f
 .ends
 
-* tap 8's load besides its receiver: stage 9's input, two combiner inputs, the lockdet dummy and wire
+* tap 8's load besides its receiver and lockdet: stage 9's input, two combiner inputs and wire
 .subckt tapload VDD VSS tap
 xsp sa tap VDD VDD sg13_lv_pmos w=10u l=0.13u ng=2 m=1
 xsn sa tap VSS VSS sg13_lv_nmos w=5u l=0.13u ng=2 m=1
 xcp ca tap VDD VDD sg13_lv_pmos w=2.4u l=0.13u ng=1 m=1
 xcn ca tap VSS VSS sg13_lv_nmos w=2.4u l=0.13u ng=1 m=1
-xlp la tap VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-xln la tap VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 xwsa sa VSS cparasitic C=20f
 xwc ca VSS cparasitic C=2f
-xwl la VSS cparasitic C=2f
 xwt tap VSS cparasitic C=15f
 .ends
 
@@ -78,7 +75,7 @@ xpr VDD VSS refd pfdload
 xpf VDD VSS fb pfdload
 
 * detector, outputs wired to the controller
-xdut VDD VSS ref refd fb en_pfd tap3 tap5 early late harm lockdet
+xdut VDD VSS ref tap8 en_pfd tap3 tap5 early late harm lockdet
 xwe early VSS cparasitic C=5f
 xwl late VSS cparasitic C=5f
 xwh harm VSS cparasitic C=5f

@@ -16,18 +16,11 @@ xwl la VSS cparasitic C=2f
 xwt tap VSS cparasitic C=15f
 .ends
 
-* load each receiver with a pfd input and the lock detector's two inputs
+* load each receiver with a pfd input
 .subckt pfdload VDD VSS in
 xp pa in VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
 xn pa in VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 m=1
 xw pa VSS cparasitic C=2f
-* lockdet's two input inverters on each receiver output
-xlp1 la in VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-xln1 la in VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-xlp2 lb in VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-xln2 lb in VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-xwa la VSS cparasitic C=2f
-xwb lb VSS cparasitic C=2f
 .ends
 
 vdd VDD 0 {vdd}

@@ -27,24 +27,24 @@ xbn2 ref refb VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 m=1
 
 xdut VDD VSS ref run vctrl b0 b1 b2 en_pfd refd fb tap3 tap5 tap8 ph0 ph90 ph180 ph270 dline
 
-* loads of the analog top: lockdet and ref_in on the pin, lockdet on taps 3 and 5,
-* the pfd and lockdet on refd and fb, the trims on the phases
+* loads of the analog top: lockdet and ref_in on the pin, lockdet on taps 3, 5, 8,
+* the pfd on refd and fb, the trims on the phases
 xlrp lr ref VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
 xlrn lr ref VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+xlcp lc ref VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+xlcn lc ref VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 xrip ri ref VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1
 xrin ri ref VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
 xl3p l3 tap3 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
 xl3n l3 tap3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 xl5p l5 tap5 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
 xl5n l5 tap5 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+xl8p l8 tap8 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+xl8n l8 tap8 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 xprp pr refd VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
 xprn pr refd VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 m=1
 xpfp pf fb VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
 xpfn pf fb VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 m=1
-xkrp kr refd VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1
-xkrn kr refd VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
-xkfp kf fb VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1
-xkfn kf fb VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
 xt0p t0 ph0 VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1 m=1
 xt0n t0 ph0 VSS VSS sg13_lv_nmos w=1.35u l=0.13u ng=1 m=1
 xt1p t1 ph90 VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1 m=1

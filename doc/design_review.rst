@@ -303,6 +303,19 @@ by short runs of single blocks. Rows R26 and later come from later readings of t
        28.5 ps.
      - ``line`` bench, row ``range_high_margin`` (band 0 at least 720 MHz at slow): 652.2 MHz at
        slow on schematic (pending).
+   * - R36
+     - The loop gain spreads 10 times across the vctrl window (bandwidth 4.4 to 150 MHz, 0.87 a
+       cycle at fast), because the line's delay gain falls where the NAND's stack takes over.
+     - high
+     - The pump's unit follows the line's current relative to its value at vpre: two replicas of
+       the starving NMOS, one at vctrl and one at vpre, scale the bias, above a floor of 1.5 times
+       the vpre replica that keeps pfd_zero_charge at fast. The cp bench prints the pump current
+       across the window.
+     - ``model`` bench, rows ``bandwidth_low`` and ``bandwidth_high`` over every band and lock
+       point: 7.21 to 29.42, 5.88 to 22.01 and 11.53 to 83.15 MHz at tt, slow and fast on
+       schematic (CI run of commit ca87166). ``bandwidth_high`` misses at fast and stays pending
+       after three recorded attempts, because the net charge at zero error does not scale with the
+       pump current.
    * - R38
      - The lock sweep started only from the table's band and its neighbours, and the harmonic
        flag tap3 and not tap5 can't see D = 3T. At slow, 600 MHz starts in bands 5 to 7 settle at
@@ -360,7 +373,9 @@ by short runs of single blocks. Rows R26 and later come from later readings of t
      - Swapping the window flops' roles does not centre them when tap 8's edge is slow: about
        −63/+17 ps at 300 MHz with the first cut's own input inverters.
      - medium
-     - The window flops take the two pfd receivers' outputs.
+     - The window flops take the outputs of copies of the two pfd receivers, on the pin and on
+       tap 8. On the pfd's own receivers the detector's inputs moved the pfd's zero by 12.6 ps at
+       slow, 300 MHz, because the fb receiver slows more under load.
      - ``lockdet`` bench with tap 8's edge at 300 ps (20 to 80 %) into one ref_pfd and the pin's
        stated driver into the other. The window is measured from where fb and refd rise together,
        which is where the pfd sees zero error.

@@ -128,7 +128,7 @@ vctrl vctrl 0 pwl({" ".join(pwl)})
 {reference(period, duty, vdd)}
 
 xdut VDD VSS ref run vctrl b0 b1 b2 en_pfd refd fb tap3 tap5 tap8 ph0 ph90 ph180 ph270 dline
-xlock VDD VSS ref refd fb en_pfd tap3 tap5 early late harm lockdet
+xlock VDD VSS ref tap8 en_pfd tap3 tap5 early late harm lockdet
 {TAP_LOADS}
 xrip ri ref VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1
 xrin ri ref VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
@@ -263,8 +263,8 @@ xwvp vp VSS cparasitic C=600f"""
 PIN_LOAD = """* the pin's load: stage 1 as transistors (its output loaded like a tap), the pin dummy and wire
 xs1 VDD VSS ref run_line s1 vn vp b0_o b1_o b2_o dl_stage
 xws1 s1 VSS cparasitic C=30f
-xrp ra ref VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
-xrn ra ref VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+xrp ra ref VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 m=1
+xrn ra ref VSS VSS sg13_lv_nmos w=0.2u l=0.13u ng=1 m=1
 xwra ra VSS cparasitic C=2f
 xwr ref VSS cparasitic C=15f"""
 
@@ -309,7 +309,7 @@ xpfd VDD VSS refd fb en_pfd up upb dn dnb pfd
 xcp VDD VSS up upb dn dnb ibcp preset_o vpre vctrl cp
 xclkb clk8b clk8 VDD VSS sg13g2_inv_1
 xrail VDD VSS vctrl clk8b hi lo vpre railc
-xlock VDD VSS ref refd fb en_pfd tap3 tap5 early late harm lockdet
+xlock VDD VSS ref tap8 en_pfd tap3 tap5 early late harm lockdet
 
 {PIN_LOAD}
 
@@ -484,7 +484,7 @@ xpfd VDD VSS refd fb en_pfd up upb dn dnb pfd
 xcp VDD VSS up upb dn dnb ibcp preset_o vpre vctrl cp
 xclkb clk8b clk8 VDD VSS sg13g2_inv_1
 xrail VDD VSS vctrl clk8b hi lo vpre railc
-xlock VDD VSS ref refd fb en_pfd tap3 tap5 early late harm lockdet
+xlock VDD VSS ref tap8 en_pfd tap3 tap5 early late harm lockdet
 {TAP_LOADS}
 xdiv VDD VSS ref_i rst_n clk8 div8
 cclk8 clk8 0 5f

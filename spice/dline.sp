@@ -38,8 +38,7 @@ xd5 VDD VSS tap5 d5 ref_pfd
 xd6 VDD VSS tap6 d6 ref_pfd
 xd7 VDD VSS tap7 d7 ref_pfd
 
-* lockdet input dummies on the taps it does not see, like its 0.6u/0.3u input inverter on taps 3
-* and 5; lockdet takes tap 8 through its pfd receiver (fb)
+* lockdet input dummies on the taps it does not see, like its 0.6u/0.3u inputs on taps 3, 5 and 8
 xlp1 l1 tap1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
 xln1 l1 tap1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 xlp2 l2 tap2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
@@ -50,20 +49,17 @@ xlp6 l6 tap6 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
 xln6 l6 tap6 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 xlp7 l7 tap7 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
 xln7 l7 tap7 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-xlp8 l8 tap8 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-xln8 l8 tap8 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 xwl1 l1 VSS cparasitic C=2f
 xwl2 l2 VSS cparasitic C=2f
 xwl4 l4 VSS cparasitic C=2f
 xwl6 l6 VSS cparasitic C=2f
 xwl7 l7 VSS cparasitic C=2f
-xwl8 l8 VSS cparasitic C=2f
 
-* The pin also carries start, lockdet and ref_in (1.0/0.5, 0.6/0.3 and 1.2/0.6 um inputs), where
-* tap 8 carries two combiner inputs (2 x 1.2/1.2 um) and its lockdet dummy. This dummy makes up
-* the difference, so both pfd receivers see the same edge.
-xrp ra ref VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
-xrn ra ref VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+* The pin also carries start, lockdet's two inputs and ref_in (1.0/0.5, 2 x 0.6/0.3 and 1.2/0.6 um),
+* where tap 8 carries two combiner inputs (2 x 1.2/1.2 um) and lockdet's receiver copy. This
+* dummy makes up the difference, so both pfd receivers see the same edge.
+xrp ra ref VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 m=1
+xrn ra ref VSS VSS sg13_lv_nmos w=0.2u l=0.13u ng=1 m=1
 xwra ra VSS cparasitic C=2f
 
 * tap wires from the placement: each tap reaches a combiner up to half the line away

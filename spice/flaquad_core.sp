@@ -35,7 +35,7 @@ Xtd VDD VSS ref_i td_en
 + q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31
 + q32 q33 q34 q35 q36 q37 q38 q39 q40 q41 q42 q43 q44 q45 q46 q47
 + q48 q49 q50 q51 q52 q53 q54 q55 q56 q57 q58 q59 q60 q61 q62 q63 td
-Xlock VDD VSS ref refd fb en_pfd tap3 tap5 early late harm lockdet
+Xlock VDD VSS ref tap8 en_pfd tap3 tap5 early late harm lockdet
 
 * logic clock
 Xdiv VDD VSS ref_i rst_n clk8 div8

@@ -7,15 +7,25 @@ E {}
 C {iopin.sym} -400 -400 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -380 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -400 -360 0 0 {name=p3 lab=ref}
-C {ipin.sym} -400 -340 0 0 {name=p4 lab=refd}
-C {ipin.sym} -400 -320 0 0 {name=p5 lab=fb}
+C {ipin.sym} -400 -340 0 0 {name=p4 lab=tap8}
 C {ipin.sym} -400 -300 0 0 {name=p6 lab=en_pfd}
 C {ipin.sym} -400 -280 0 0 {name=p7 lab=tap3}
 C {ipin.sym} -400 -260 0 0 {name=p8 lab=tap5}
 C {opin.sym} -400 -240 0 0 {name=p9 lab=early}
 C {opin.sym} -400 -220 0 0 {name=p10 lab=late}
 C {opin.sym} -400 -200 0 0 {name=p11 lab=harm}
-T {window inputs from the pfd receivers} 0 0 0 0 0.2 0.2 {}
+T {copies of the pfd receivers on the pin and tap 8: the window sees the edges the pfd sees, while a load on the pfd's own receivers moved its zero by 12.6 ps (loop bench step run, slow, 300 MHz)} 0 -180 0 0 0.2 0.2 {}
+C {ref_pfd.sym} 200 -100 0 0 {name=Xrr}
+C {lab_pin.sym} 100 -100 0 0 {name=lrr1 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 100 -80 0 0 {name=lrr2 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 100 -60 0 0 {name=lrr3 sig_type=std_logic lab=ref}
+C {lab_pin.sym} 300 -100 0 1 {name=lrr4 sig_type=std_logic lab=refd}
+C {ref_pfd.sym} 600 -100 0 0 {name=Xrf}
+C {lab_pin.sym} 500 -100 0 0 {name=lrf1 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 500 -80 0 0 {name=lrf2 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 500 -60 0 0 {name=lrf3 sig_type=std_logic lab=tap8}
+C {lab_pin.sym} 700 -100 0 1 {name=lrf4 sig_type=std_logic lab=fb}
+T {window inputs} 0 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=Mp_rn l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 0 0 0 {name=l1 sig_type=std_logic lab=refd}
 C {lab_pin.sym} 320 0 0 0 {name=l2 sig_type=std_logic lab=VDD}

@@ -314,9 +314,18 @@ tap needs gain after x, which costs range at slow and changes the stage's polari
 
 ### Lock detector
 
-The window flops take the two pfd receivers' outputs and must set at 25 to 55 ps from the point
-where fb and refd rise together, at every corner. All runs below are hand runs of the lockdet deck
-on schematic, 600 MHz unless stated.
+The window flops take the outputs of two copies of the pfd receivers, on the pin and tap 8, and
+must set at 25 to 55 ps from the point where the pfd's fb and refd rise together, at every corner.
+The runs below are hand runs of the lockdet deck on schematic, 600 MHz unless stated.
+
+**Detector on the pfd receivers' own outputs (loop bench step run, slow, 300 MHz).** With the
+detector's four input inverters (0.6/0.3 µm) on refd and fb, the static error grew from 24.25 to
+36.61 ps, because the pfd then settled with fb 12.6 ps ahead of refd. The fb receiver follows tap
+8's slow edge, so its output slows more under the same load than refd's does. One buffer of a
+minimum inverter into 1.2/0.6 µm on each output still gave 25.38 ps (fb 1.35 ps ahead), and
+0.15/0.15 µm into 0.8/0.4 µm gave 25.12 ps (1.09 ps ahead). The detector now has its own copies of
+the receivers on the pin and tap 8, and the pin dummy is 0.6/0.3 µm smaller to keep the pin's load,
+which gave 24.92 ps in the same run (the deck without a detector gave 25.47 ps).
 
 **TSPC window flops (tt).** Two flops of the tspc leaf, clocked by one receiver and sampling the
 other through two inverters, gave a symmetric window of ±20 ps with no delay caps and ±95 ps with
