@@ -15,10 +15,10 @@ ref ─┬──► 8 × dl_stage (starved NAND + band caps + restoring inverter
      │                                      tap8 ─► ref_pfd ─► fb ─────────────────────────────┘
      │   taps ──► 4 × edge_comb ──► 4 × trim (code + load) ──► 4 × obuf ──► out0 out90 out180 out270 (150 fF each)
      │                                                                          └──► qed ──► qsign
-     ├──► lockdet (refd, fb, taps 3, 5) ──► early, late, harm     vctrl ──► railc (hi, lo)
+     ├──► lockdet (own ref_pfd copies on ref and tap8, taps 3, 5) ──► early, late, harm
      └──► ref_in ─► ref_i ─┬──► td: 64 × td_cell, 64 × tspc on ref_i ↑ ──► q[63:0]
                            └──► div8 ──► clk8 ──► flaquad_ctrl (SystemVerilog): count, vote, band, run, preset, lock
-bias (beta multiplier) ──► cp, railc
+bias (beta multiplier) ──► cp, railc                           vctrl ──► railc (hi, lo)
 ```
 
 ## Results
@@ -108,10 +108,11 @@ zero error does not shrink with its current, so at the window bottom it breaks t
 
 The lock sweep now starts in every band at vpre and at both window ends. A start two or more bands
 above the count's band (a band register upset after the choice) settles at three periods with lock
-high at tt and slow, because the tap-based harmonic flag reads 3T as the fundamental. A period check
-in the lock detector removes every such lock in the model, but the detector that carries it stepped
-the band in the loop bench's settling run, so it is not in the core yet (pending list,
-`lockdet-period`).
+high at tt and slow if the tap-based harmonic flag alone guards it, because it reads 3T as the
+fundamental. The lock detector now also counts the reference edges between the admitted edge and
+tap 8's first edge after every start, and more than one raises harm, which removes every such lock
+in the model. Its window flops take copies of the two pfd receivers on the pin and tap 8, so the
+window is centred where the pfd sees zero error while the pfd's own receivers carry no load of it.
 
 The model follows the step run's settled error within 3 ps, but misses model_agreement. Because the
 line takes the reference step on its own input, the error after the step's first cycle is only the
