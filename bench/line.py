@@ -19,17 +19,18 @@ BANDS = range(8)
 POINTS = 3
 
 # Typical-corner guess of D at the window bottom, band 0 to 7 (ns), and of D across the window
-# relative to it. Only the reference period comes from them; each band after the first starts
-# from what the band before it measured.
+# relative to it. Only band 0's first reference period comes from them; every later run is sized
+# from what the run before it measured, so any corner header runs without a guess of its own.
 D_GUESS_NS = (1.71, 2.36, 3.07, 3.74, 4.50, 5.10, 5.80, 6.40)
 SHAPE_GUESS = (1.0, 0.71, 0.60)
 
-# The slow corner's band 0 is about 1.47 times the typical D, which the typical guess misses by
-# more than the settle check allows; scale its first guess to save a rerun.
-CORNER_SCALE = {"slow": 1.47}
-
 # Drive the line a little slower than its lock frequency so that every period holds one edge pair.
 PERIOD_MARGIN = 1.25
+
+# A point whose edge never reached tap 8 is run again at this many times its period, because
+# its delay exceeds the 2.1 periods that a run holds after the first edge enters.
+LOST_STRETCH = 3.0
+RERUNS = 4
 
 # The pin's driver as the condition of use states it: a copy of the stage's restoring inverter
 # (6/3 um) on flaquad's supply, here fed from a kit-size inverter.
@@ -201,18 +202,22 @@ def deck(band, points, vdd):
     return "\n".join(lines)
 
 
-def run_band(band, vdd, folder, period_for, start=None):
-    """Run one band; return [(vctrl, delay_s, idd_a)] over the window. START as in spice.run."""
-    vctrls = window_points(vdd)
-    points = [(vc, period_for(k)) for k, vc in enumerate(vctrls)]
+def run_band(band, vdd, folder, periods, start=None):
+    """Run one band at the reference PERIODS (s), one per vctrl point; return rows (vctrl, delay_s,
+    idd_a, period_s, edges) over the window. A point whose edge never crossed the line gets a NaN
+    delay and no edges. START as in spice.run."""
+    points = list(zip(window_points(vdd), periods))
     log = spice.run(deck(band, points, vdd), f"line_b{band}", start=start)
     rows = []
     for k, (vc, period) in enumerate(points):
         wave = spice.read_wrdata(folder / f"line_b{band}_p{k}.dat")
         names = list(wave)
         t = wave[names[0]]
-        delays = edge_delays(t, wave[names[1]], wave[names[2]], wave[names[3]], vdd / 2)
         idd = -spice.meas(log, f"idd_{k}")
+        if measure.crossings(t, wave[names[3]], vdd / 2, "rise").size == 0:
+            rows.append((vc, np.nan, idd, period, 0))
+            continue
+        delays = edge_delays(t, wave[names[1]], wave[names[2]], wave[names[3]], vdd / 2)
         rows.append((vc, float(delays[-1]), idd, period, delays.size))
     return rows
 
@@ -222,17 +227,27 @@ def settled(rows):
     return all(edges >= 2 and 0.9 < period / delay < 2.0 for _, delay, _, period, edges in rows)
 
 
+def next_periods(rows):
+    """Reference periods for a rerun: each point's measured delay with the margin, or a lost
+    point's period stretched."""
+    return [LOST_STRETCH * period if edges == 0 else PERIOD_MARGIN * delay
+            for _, delay, _, period, edges in rows]
+
+
 def measure_band(band, vdd, folder, guess, start=None):
     """Rows over the window for one band; GUESS holds D for each vctrl point (s)."""
-    rows = run_band(band, vdd, folder, lambda k: PERIOD_MARGIN * guess[k], start)
+    rows = run_band(band, vdd, folder, [PERIOD_MARGIN * d for d in guess], start)
 
-    # rerun at the measured delays if the guess was far off
+    # rerun at the measured delays until every point holds a steady edge pair
+    for _ in range(RERUNS):
+        if settled(rows):
+            return rows
+        lost = sum(1 for row in rows if row[4] == 0)
+        print(f"band {band}: reference period off the lock point"
+              + (f", {lost} points lost their edge" if lost else "") + ", running again", flush=True)
+        rows = run_band(band, vdd, folder, next_periods(rows), start)
     if not settled(rows):
-        print(f"band {band}: reference period off the lock point, running again", flush=True)
-        measured = [row[1] for row in rows]
-        rows = run_band(band, vdd, folder, lambda k: PERIOD_MARGIN * measured[k], start)
-        if not settled(rows):
-            raise LineError(f"band {band}: no steady edge pair at the measured delays")
+        raise LineError(f"band {band}: no steady edge pair after {RERUNS} reruns")
     return rows
 
 
@@ -243,8 +258,7 @@ def main():
     print(f"line bench at {corner['name']}: {vdd} V, {corner['temp']} C", flush=True)
 
     table = []
-    scale = CORNER_SCALE.get(corner["name"], 1.0)
-    guess = [D_GUESS_NS[0] * 1e-9 * scale * shape for shape in SHAPE_GUESS]
+    guess = [D_GUESS_NS[0] * 1e-9 * shape for shape in SHAPE_GUESS]
 
     # band 0's first operating point starts every later one
     start = {}

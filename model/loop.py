@@ -15,6 +15,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
+import figures  # noqa: E402
 import loop_decks as decks  # noqa: E402
 import measure  # noqa: E402
 import model as blocks  # noqa: E402
@@ -183,19 +184,6 @@ def harmonic_share(t, ref, tap3, period, level):
     return np.array(lags)
 
 
-def lock_verdict(errors, lag, tail):
-    """(lock cycle, None) or (None, why not): harmonic if tap 3 lags by more than 0.56 of a period,
-    and lock only with TAIL locked cycles after it to judge."""
-    locked = measure.lock_cycle(errors, LOCK_WINDOW_S)
-    if np.any(lag > 0.56):
-        return None, f"harmonic lock: tap 3 lags the reference by {np.max(lag):.2f} of a period"
-    if locked is None:
-        return None, f"no lock: errors of the last cycles {np.round(errors[-5:] * 1e12, 1)} ps"
-    if errors.size - locked < tail:
-        return None, f"lock at cycle {locked} leaves fewer than {tail} locked cycles to judge"
-    return locked, None
-
-
 def loop_figures(wave, fref_hz, vdd, t_enable=T_ENABLE_S):
     """Figures of a loop run. lock_cycles and spe_ps are None, with the reason in no_lock, when the
     run does not hold the fundamental within the window for its last 32 cycles or more."""
@@ -235,7 +223,7 @@ def loop_figures(wave, fref_hz, vdd, t_enable=T_ENABLE_S):
 
     # the lag of tap 3 tells the fundamental from a line that holds two periods
     lag = harmonic_share(t, wave["v(ref)"], wave["v(tap3)"], period, level)[-16:]
-    locked, fig["no_lock"] = lock_verdict(errors, lag, 32)
+    locked, fig["no_lock"] = figures.lock_verdict(errors, lag, 32, LOCK_WINDOW_S)
     if locked is not None:
         fig["lock_cycles"] = locked
         fig["spe_ps"] = measure.static_phase_error(errors, locked) * 1e12
@@ -449,9 +437,8 @@ def settling_figures(wave, fref_hz, vdd, band, fit):
     refd_edges = measure.crossings(t, wave["v(refd)"], level, "rise")
     refd_edges = refd_edges[refd_edges > run[0]]
     fb_edges = measure.crossings(t, wave["v(fb)"], level, "rise")
-    seen = measure.pair_edges(refd_edges, fb_edges, period)
     vctrl_at = np.interp(refd_edges, t, wave["v(vctrl)"])
-    errors = seen - np.interp(vctrl_at, fit["vctrl"], fit["skew_s"])
+    errors = figures.pin_errors(refd_edges, fb_edges, vctrl_at, fit["vctrl"], fit["skew_s"], period)
     after = np.nonzero(t > run[0])[0]
     bands = sorted(set(band_code(wave, vdd, after).tolist()))
     fig = {"errors": errors, "bands": bands, "settle_cycles": None, "no_lock": None}
@@ -459,7 +446,7 @@ def settling_figures(wave, fref_hz, vdd, band, fit):
         fig["no_lock"] = f"the controller held bands {bands} after run; the line was fitted at band {band} only"
         return fig
     lag = harmonic_share(t, wave["v(ref)"], wave["v(tap3)"], period, level)[-16:]
-    fig["settle_cycles"], fig["no_lock"] = lock_verdict(errors, lag, LOCKED_TAIL)
+    fig["settle_cycles"], fig["no_lock"] = figures.lock_verdict(errors, lag, LOCKED_TAIL, LOCK_WINDOW_S)
     fig["power_mw"] = 1e3 * measure.average_power(t, -wave["i(vdd)"], vdd, ref_edges[-17], ref_edges[-1])
     fig["vctrl"] = float(np.mean(wave["v(vctrl)"][t > ref_edges[-9]]))
     fig["offset_ps"] = float(np.mean(errors[-16:])) * 1e12
@@ -666,7 +653,7 @@ def run_two(fref_hz, duty, settling_only):
         print(f"  settled error over the last {SETTLED_CYCLES} cycles: mean {np.mean(settled) * 1e12:+.2f} ps, "
               f"{np.min(settled) * 1e12:+.1f} to {np.max(settled) * 1e12:+.1f} ps")
         if sign_ok:
-            print(f"spe_ps = {np.mean(np.abs(settled)) * 1e12:.2f}")
+            print(f"spe_ps = {figures.spe_ps(errors, SETTLED_CYCLES):.2f}")
         else:
             print("loop: the transistor run corrected the wrong way; spe_ps is not given")
         print(f"step_err_pct = {step_err:.1f}")
@@ -699,12 +686,13 @@ def step_run(fref_hz, duty, band, fit, v_lock, c):
     seen = np.array(fit["rise_s"]) + np.array(fit["skew_s"])
     skew = float(np.interp(v_lock, fit["vctrl"], fit["skew_s"]))
     # the model starts four cycles before the step where the transistors were, lock or not
-    before = measure.pair_edges(ref_edges, fb_edges, period)[STEP_LEAD - 4] + skew
-    predicted = phase.phase_step(lambda v: float(np.interp(v, fit["vctrl"], seen)),
-                                 lambda e: pump(e, v_lock), node(v_lock), period, v_lock, STEP_S,
-                                 STEP_CYCLES, start_error_s=before) - skew
-    largest = float(np.max(np.abs(errors[1:])))
-    return errors, settled, predicted, 100 * float(np.max(np.abs(predicted - errors))) / largest
+    before = measure.pair_edges(ref_edges, fb_edges, period)[STEP_LEAD - 4]
+    predicted = figures.step_at_pin(
+        lambda start: phase.phase_step(lambda v: float(np.interp(v, fit["vctrl"], seen)),
+                                       lambda e: pump(e, v_lock), node(v_lock), period, v_lock, STEP_S,
+                                       STEP_CYCLES, start_error_s=start),
+        before, skew)
+    return errors, settled, predicted, figures.step_error_pct(errors, predicted)
 
 
 def children_cpu_s():

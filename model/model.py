@@ -16,6 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "bench"))
 
+import figures  # noqa: E402
 import line  # noqa: E402
 import measure  # noqa: E402
 import phase  # noqa: E402
@@ -44,6 +45,9 @@ PUMP_PERIOD_S = 1 / 600e6
 PUMP_WARMUP = 4
 PUMP_ERRORS_PS = (5, -5, 15, -15, 40, -40, 100, -100, 250, -250)
 PUMP_SHARES = (0.45, 0.535, 0.62)
+
+# the single frequency of the vctrl deck's ac runs (1meg)
+NODE_HZ = 1e6
 
 LOCK_FREQUENCIES_HZ = np.linspace(300e6, 600e6, 31)
 BANDWIDTH_POINTS = 12
@@ -273,19 +277,6 @@ def pump_deck(vdd, vpre, shares=PUMP_SHARES):
     return "\n".join(lines)
 
 
-def cycle_charges(t, current, refs, period):
-    """Charge into the held node in each cycle, from a quarter period before each reference edge.
-    ngspice gives a source's current into its + pin, so charge pushed into vctrl comes out positive."""
-    charges = []
-    for r in refs:
-        start, stop = r - period / 4, r + 3 * period / 4
-        keep = (t >= start) & (t <= stop)
-        if keep.sum() < 10 or t[0] > start or t[-1] < stop:
-            raise ModelBenchError(f"pump run does not cover the cycle at {r:.4g} s")
-        charges.append(float(np.trapezoid(current[keep], t[keep])))
-    return np.array(charges)
-
-
 def measure_pump(vdd, vpre, folder, shares=PUMP_SHARES):
     """{vctrl: (errors_s, charges_c)} at each held vctrl (SHARES of the supply), zero error first.
     Each error's charge takes in the cycle after it, less one zero-error charge."""
@@ -294,15 +285,11 @@ def measure_pump(vdd, vpre, folder, shares=PUMP_SHARES):
     refs, _ = pump_schedule()
     result = {}
     for k, share in enumerate(shares):
-        charges = cycle_charges(wave["time"], wave[f"i(vh{k})"], refs, PUMP_PERIOD_S)
-        zero = float(np.mean(charges[1:PUMP_WARMUP]))
-        pairs = charges[PUMP_WARMUP:].reshape(-1, 2)
-        errors = np.array([0.0] + [e * 1e-12 for e in PUMP_ERRORS_PS])
-        totals = np.array([zero] + list(pairs.sum(axis=1) - zero))
-        order = np.argsort(errors)
-        result[share * vdd] = (errors[order], totals[order])
+        charges = figures.cycle_charges(wave["time"], wave[f"i(vh{k})"], refs, PUMP_PERIOD_S)
+        errors, totals = figures.error_charges(charges, PUMP_WARMUP, [e * 1e-12 for e in PUMP_ERRORS_PS])
+        result[share * vdd] = (errors, totals)
         print(f"pump at vctrl {share * vdd:.3f} V: " + ", ".join(
-            f"{e * 1e12:+.0f} ps {q * 1e15:+.3f} fC" for e, q in zip(errors[order], totals[order])), flush=True)
+            f"{e * 1e12:+.0f} ps {q * 1e15:+.3f} fC" for e, q in zip(errors, totals)), flush=True)
     return result
 
 
@@ -347,27 +334,36 @@ def vctrl_deck(vdd, shares):
     return "\n".join(lines)
 
 
+def printed_value(text, name, path):
+    """The number after 'NAME =' at the start of a line of an ngspice print."""
+    hit = re.search(rf"^{re.escape(name)}\s*=\s*(\S+)", text, re.M)
+    if not hit:
+        raise ModelBenchError(f"no {name} in {path}")
+    try:
+        value = float(hit.group(1))
+    except ValueError:
+        raise ModelBenchError(f"{name} in {path} reads {hit.group(1)!r}, not a number") from None
+    if not math.isfinite(value):
+        raise ModelBenchError(f"{name} in {path} is {value}")
+    return value
+
+
 def read_admittance(path):
     """Real and imaginary part of the admittance that one single-frequency print wrote."""
-    text = Path(path).read_text() if Path(path).exists() else ""
-    found = {}
-    for part in ("real", "imag"):
-        hit = re.search(rf"^{part}\(y\)\s*=\s*([-+0-9.eE]+)", text, re.M)
-        if not hit:
-            raise ModelBenchError(f"no {part} part of the admittance in {path}")
-        found[part] = float(hit.group(1))
-    return found["real"], found["imag"]
+    if not Path(path).exists():
+        raise ModelBenchError(f"no admittance file {path}")
+    text = Path(path).read_text()
+    return printed_value(text, "real(y)", path), printed_value(text, "imag(y)", path)
 
 
 def read_ladder(path):
     """vpre and the rail comparators' thresholds V_lo and V_hi (V) from the ladder's operating point."""
-    text = Path(path).read_text() if Path(path).exists() else ""
+    if not Path(path).exists():
+        raise ModelBenchError(f"no ladder file {path}")
+    text = Path(path).read_text()
     found = {}
     for name, key in (("v(vpre)", "preset"), ("v(xrail.vlo)", "low"), ("v(xrail.vhi)", "high")):
-        hit = re.search(rf"^{re.escape(name)}\s*=\s*([-+0-9.eE]+)", text, re.M)
-        if not hit:
-            raise ModelBenchError(f"no {name} in {path}")
-        found[key] = float(hit.group(1))
+        found[key] = printed_value(text, name, path)
     if not found["low"] < found["preset"] < found["high"]:
         raise ModelBenchError(f"ladder taps out of order: {found}")
     return found
@@ -377,13 +373,12 @@ def measure_vctrl_node(vdd, folder, shares=PUMP_SHARES):
     """[(vctrl, capacitance_f, preset_conductance_s)] at SHARES of the supply, and the ladder."""
     spice.run(vctrl_deck(vdd, shares), "model_vctrl")
     rows = []
-    omega = 2 * np.pi * 1e6
     for k, share in enumerate(shares):
-        _, imag_off = read_admittance(folder / f"model_vctrl_{k}_0.txt")
-        real_on, _ = read_admittance(folder / f"model_vctrl_{k}_1.txt")
-        rows.append((share * vdd, imag_off / omega, real_on))
-        print(f"vctrl {share * vdd:.3f} V: {imag_off / omega * 1e12:.3f} pF on the node, "
-              f"preset conductance {real_on * 1e6:.2f} uS", flush=True)
+        off = read_admittance(folder / f"model_vctrl_{k}_0.txt")
+        on = read_admittance(folder / f"model_vctrl_{k}_1.txt")
+        rows.append(figures.node_row(share * vdd, off, on, NODE_HZ))
+        print(f"vctrl {share * vdd:.3f} V: {rows[-1][1] * 1e12:.3f} pF on the node, "
+              f"preset conductance {rows[-1][2] * 1e6:.2f} uS", flush=True)
     ladder = read_ladder(folder / "model_ladder.txt")
     print(f"ladder: V_lo {ladder['low']:.4f} V, vpre {ladder['preset']:.4f} V, V_hi {ladder['high']:.4f} V",
           flush=True)
@@ -627,11 +622,10 @@ def bandwidth_sweep(line_fit, pump, node, frequencies, points=BANDWIDTH_POINTS):
             v_guess = line_fit.lock_point(band, period) or nearest_end
             e_lock = phase.static_error(pump.at(v_guess), period)
             v = line_fit.lock_point(band, period + e_lock) or nearest_end
-            gains = []
-            for step in (5e-12, -5e-12):
-                errors = phase.phase_step(lambda x: line_fit(x, band), pump.at(v), node(v), period, v, step, 3)
-                gains.append((errors[1] - e_lock) / step)
-            k = float(np.mean(gains))
+            steps = (5e-12, -5e-12)
+            after = [phase.phase_step(lambda x: line_fit(x, band), pump.at(v), node(v), period, v, step, 3)[1]
+                     for step in steps]
+            k = figures.loop_gain(after, steps, e_lock)
             rows.append((band, f, v, k, phase.bandwidth_hz(k, period)))
     if not rows:
         raise ModelBenchError("no band holds a lock point between 300 and 600 MHz")

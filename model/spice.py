@@ -120,7 +120,10 @@ def read_wrdata(path):
 
 def meas(log, name):
     """A 'name = value' line from an ngspice log; raises if missing."""
-    found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)", log, re.M)
+    found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)", log, re.M)
     if not found:
         raise SpiceError(f"no measurement {name} in the log")
-    return float(found[-1])
+    try:
+        return float(found[-1])
+    except ValueError:
+        raise SpiceError(f"measurement {name} reads {found[-1]!r}, not a number") from None

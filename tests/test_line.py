@@ -175,3 +175,46 @@ def test_lock_search_steps_by_the_delay_gain(monkeypatch):
     tried.clear()
     dline_taps.find_lock(1, period, 0.4, 1.2, 0.70)
     assert tried[1] == pytest.approx(0.70 - dline_taps.FIRST_STEP_MAX)
+
+
+# ---- run lengths sized from the last measurement
+
+def fake_line(delays, runs):
+    """run_band stand-in for a line of DELAYS (s) at the three vctrl points. The edge entering at
+    0.5, 1.5 and 2.5 periods counts if it leaves tap 8 before the run stops at 2.6 periods."""
+    def run_band(band, vdd, folder, periods, start=None):
+        runs.append(list(periods))
+        rows = []
+        for vc, d, p in zip(line.window_points(vdd), delays, periods):
+            edges = sum(1 for enters in (0.5, 1.5, 2.5) if enters * p + d < 2.6 * p)
+            rows.append((vc, d if edges else float("nan"), 1e-4, p, edges))
+        return rows
+    return run_band
+
+
+def test_rerun_periods_from_the_measured_and_the_lost_points():
+    rows = [(0.513, 2.0e-9, 0, 1.6e-9, 1), (0.61, float("nan"), 0, 1.5e-9, 0), (0.707, 1.0e-9, 0, 2.5e-9, 2)]
+    assert line.next_periods(rows) == pytest.approx([2.5e-9, 4.5e-9, 1.25e-9])
+
+
+@pytest.mark.parametrize("scale, runs_expected", [(1.0, 1), (0.5, 2), (1.47, 2), (3.0, 2), (9.0, 3)])
+def test_band_settles_from_the_typical_guess_at_any_corner(monkeypatch, scale, runs_expected):
+    # scale 3: the first run at 2.14 ns loses the 5.13 ns edge, the second at 6.41 ns holds two
+    guess = [1.71e-9, 1.21e-9, 1.03e-9]
+    delays = [scale * d for d in guess]
+    runs = []
+    monkeypatch.setattr(line, "run_band", fake_line(delays, runs))
+    rows = line.measure_band(0, 1.14, None, guess)
+    print(f"line {scale} times the typical delay: periods of each run (ns) "
+          + "; ".join(", ".join(f"{p * 1e9:.2f}" for p in run) for run in runs))
+    assert [row[1] for row in rows] == pytest.approx(delays)
+    assert len(runs) == runs_expected
+    assert line.settled(rows)
+
+
+def test_band_that_never_settles_fails(monkeypatch):
+    runs = []
+    monkeypatch.setattr(line, "run_band", fake_line([1e-3] * 3, runs))
+    with pytest.raises(line.LineError, match="no steady edge pair"):
+        line.measure_band(0, 1.14, None, [1.71e-9, 1.21e-9, 1.03e-9])
+    assert len(runs) == line.RERUNS + 1

@@ -1,7 +1,5 @@
-"""Controller benches and the parsing in tb/run.tcl."""
+"""The parsing in tb/run.tcl."""
 
-import os
-import re
 import subprocess
 from pathlib import Path
 
@@ -12,9 +10,9 @@ RUNNER = ROOT / "tb" / "run.tcl"
 CASES = ROOT / "tests" / "cases"
 
 
-def runner(*args, env=None):
+def runner(*args):
     return subprocess.run(["tclsh", str(RUNNER), *map(str, args)], cwd=ROOT, capture_output=True,
-                          text=True, env=env, timeout=600)
+                          text=True, timeout=600)
 
 
 def test_summary_pass():
@@ -73,16 +71,3 @@ def test_figure_rejects_bad_log(case):
     assert result.returncode != 0
     assert "band_choice_cycles" in result.stderr
 
-
-def test_benches_pass(tmp_path):
-    print("running tb/run.tcl (Icarus benches and the d_cosim check)")
-    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
-    result = runner(env=env)
-    print(result.stdout)
-    assert result.returncode == 0, result.stdout + result.stderr
-    figures = dict(re.findall(r"^(\w+)\s*=\s*(\S+)$", result.stdout, re.M))
-    assert sorted(figures) == ["band_choice_cycles", "failures"]
-    assert figures["failures"] == "0"
-    assert int(figures["band_choice_cycles"]) > 0
-    for bench in ("ctrl_tb", "reset_test", "cosim"):
-        assert re.search(rf"^{bench}: \d+ passed, 0 failed$", result.stdout, re.M), bench

@@ -204,9 +204,9 @@ for a hand run of any `bench/*.py` script.
 | `rtl/` | the controller, one module a file |
 | `tb/` | the controller's Icarus benches and their runner |
 | `bench/` | ngspice benches, plain decks or one Python script each, and the encoder wrapper for co-simulation (`bench/cosim/`) |
-| `model/` | ngspice runner, waveform measurements, the phase model and its bench (`phase.py`, `model.py`), the loop bench and plots |
+| `model/` | ngspice runner, waveform measurements, the loop and model figures (`figures.py`), the phase model and its bench (`phase.py`, `model.py`), the loop bench and plots |
 | `signoff/` | the locked limits, the configuration and the pending list |
-| `tests/` | unit tests of the measurement code, with their inputs in `tests/cases/` |
+| `tests/` | unit tests of the measurement code, with their inputs in `tests/cases/`, and the planted bugs in `tests/mutations/` that the figure tests must catch |
 | `doc/` | design review, design failures, plots |
 
 ## Interface

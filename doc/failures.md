@@ -757,6 +757,20 @@ window runs at 600 MHz, 40 % and 300 MHz, 60 %, the flag at the other two, and 3
 The staircase of D comes from a tap period 5 ps longer than the reference's, so no run needs a
 reset.
 
+**Loop and model figures without a test that could fail (loop and model benches).** A flipped
+receiver-skew sign in the settling run, a doubled spe_ps or step_err_pct, a doubled pump charge or
+node capacitance and a halved loop gain all left every unit test passing, because each was worked
+out inline in the bench scripts. Each is now a small function on edge, error or charge arrays with
+known-answer tests in both signs, and three of the bugs are planted in a copy of the model code by
+the unit tests, which must then fail.
+
+**Line bench scaled for the slow corner (line bench).** The first reference period of band 0 came
+from the typical delay times a factor for the slow corner, so a corner header it was not tuned for
+could leave the window bottom with no edge through the line within the run, and the bench stopped.
+Every rerun is now sized from the last measurement, and a point that lost its edge runs again at
+three times its period. At slow band 0 now runs twice, which costs about 0.6 CPU-minutes (line bench,
+slow, schematic).
+
 ## Phase model
 
 **Pump errors back to back (model bench, tt).** The first pump run gave each cycle a new phase
