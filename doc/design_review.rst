@@ -339,6 +339,27 @@ by short runs of single blocks. Rows R26 and later come from later readings of t
      - ``lockdet`` bench, rows ``lockdet_early`` and ``lockdet_late`` (25 to 55 ps), every corner,
        D stepped 5 ps a cycle at 600 MHz, 40 % duty and 300 MHz, 60 % duty: early 42 to 46, 33 to
        40 and 38 ps, late 48 to 49, 47 to 50 and 42 ps at tt, slow and fast on schematic.
+   * - R44
+     - The loop and model figures were worked out inline in the bench scripts, so a flipped
+       receiver-skew sign, a doubled spe_ps or pump charge and a halved loop gain left every unit
+       test passing.
+     - high
+     - Each calculation is a small function on edge, error or charge arrays, with known-answer
+       tests in both signs.
+     - Unit tests of the settling run's pin error and lock count, spe_ps, step_err_pct, the pump's
+       charge per cycle, the vctrl node's capacitance, the loop gain and the readers of the files
+       that ngspice writes. A flipped skew sign, a doubled spe_ps and a doubled pump charge are
+       planted in a copy of the model code, and their tests must fail there.
+   * - R46
+     - The line bench can't run at a corner it was not tuned for: the typical guess of the run
+       length lost the edge at the window bottom.
+     - medium
+     - Each run is sized from the previous measurement, and a point that lost its edge runs again
+       at three times its period.
+     - ``line`` bench at slow without a corner factor: band 0 runs twice, and fmin_mhz (95.86),
+       fmax_mhz (652.16 against 652.30) and overlap_pct (27.93 against 27.89) stay within the
+       transient's step control of the corner-scaled run (schematic). Unit tests size a band from
+       the typical guess at 0.5 to 9 times its delay.
    * - R47
      - The tap terms can't see D = 4T. At slow, 600 MHz a start in band 7 near its slow end settles
        at 4T with every tap edge on a reference edge at 50 % duty.

@@ -768,8 +768,8 @@ the unit tests, which must then fail.
 from the typical delay times a factor for the slow corner, so a corner header it was not tuned for
 could leave the window bottom with no edge through the line within the run, and the bench stopped.
 Every rerun is now sized from the last measurement, and a point that lost its edge runs again at
-three times its period. At slow band 0 now runs twice, which costs about 0.6 CPU-minutes (line bench,
-slow, schematic).
+three times its period. At slow band 0 now runs twice, which costs 0.1 CPU-minutes (line bench, slow,
+schematic: 3.1 against 3.0 CPU-minutes).
 
 ## Phase model
 
