@@ -1,6 +1,7 @@
 """Planted bugs in the loop and model figures, each caught by its known-answer tests."""
 
 import hashlib
+import re
 import shutil
 import subprocess
 import sys
@@ -32,6 +33,35 @@ def copy_project(folder):
     shutil.copy(ROOT / "tests" / "cases" / "loop_step_slow_300.txt", folder / "tests" / "cases")
 
 
+def apply_patch(text, folder):
+    """Apply a unified diff to the files under FOLDER; every hunk must match exactly where it says."""
+    lines = text.splitlines(keepends=True)
+    i = 0
+    while i < len(lines):
+        if not (lines[i].startswith("--- ") and i + 1 < len(lines) and lines[i + 1].startswith("+++ ")):
+            i += 1
+            continue
+        target = folder / lines[i + 1][4:].split("\t")[0].strip().split("/", 1)[1]
+        source = target.read_text().splitlines(keepends=True)
+        i += 2
+        shift = 0
+        while i < len(lines) and lines[i].startswith("@@"):
+            start = int(re.match(r"@@ -(\d+)", lines[i]).group(1)) - 1 + shift
+            i += 1
+            old, new = [], []
+            while i < len(lines) and lines[i][:1] in (" ", "-", "+", "\n"):
+                kind, body = lines[i][:1], lines[i][1:] or "\n"
+                if kind in (" ", "-", "\n"):
+                    old.append(body)
+                if kind in (" ", "+", "\n"):
+                    new.append(body)
+                i += 1
+            assert source[start:start + len(old)] == old, f"hunk at line {start + 1} of {target} does not match"
+            source[start:start + len(old)] = new
+            shift += len(new) - len(old)
+        target.write_text("".join(source))
+
+
 def run_tests(folder, selection):
     return subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", "--rootdir", str(folder),
                            str(folder / "tests" / "test_figures.py"), "-k", selection],
@@ -55,9 +85,10 @@ def test_planted_bug_is_caught(tmp_path, patch, selection):
     assert clean.returncode == 0, clean.stdout + clean.stderr
 
     # plant the bug in the copy only
-    applied = subprocess.run(["patch", "-p1", "--batch", "--no-backup-if-mismatch", "-d", str(tmp_path),
-                              "-i", str(PATCHES / patch)], capture_output=True, text=True)
-    assert applied.returncode == 0, applied.stdout + applied.stderr
+    planted_file = tmp_path / "model" / "figures.py"
+    clean_text = planted_file.read_text()
+    apply_patch((PATCHES / patch).read_text(), tmp_path)
+    assert planted_file.read_text() != clean_text
     assert model_digest() == before, "the patch reached the product's model/"
 
     # the same tests must now fail, not error out

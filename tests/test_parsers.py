@@ -35,6 +35,7 @@ def test_wrdata_missing_file_fails(tmp_path):
         spice.read_wrdata(tmp_path / "absent.txt")
 
 
+@pytest.mark.filterwarnings("ignore:loadtxt")
 @pytest.mark.parametrize("text", [
     WRDATA.replace("0.6", "0.6x"),
     WRDATA + " 3e-12 1.2\n",
