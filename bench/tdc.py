@@ -28,6 +28,8 @@ REF_DELAY = 500e-12
 REF_EDGE = 40e-12
 # first reference rise at half supply
 REF_FIRST = REF_DELAY + REF_EDGE / 2
+# flops that the clock-lag runs keep, those of clock branches 0 and 1
+LAG_FLOPS = 32
 
 
 class BenchError(RuntimeError):
@@ -62,13 +64,13 @@ def follow_edge(t, taps, level, t_start, edge="rise"):
     return np.array(times)
 
 
-def implied_count(tap_delays, clock_delays, period):
+def implied_count(tap_delays, clock_delays, period, flops=TAPS):
     """Count that the measured delays imply: the first tap i >= 8 that the previous rising edge
     has not reached when flop i is clocked. tap_delays and clock_delays are from ref rising."""
     tap_delays = np.asarray(tap_delays, dtype=float)
     clock_delays = np.asarray(clock_delays, dtype=float)
-    if tap_delays.shape != clock_delays.shape or tap_delays.size != TAPS:
-        raise BenchError(f"need {TAPS} tap and clock delays")
+    if tap_delays.shape != clock_delays.shape or tap_delays.size != flops:
+        raise BenchError(f"need {flops} tap and clock delays")
     if period <= 0 or np.any(np.diff(tap_delays) <= 0):
         raise BenchError("period must be positive and tap delays must grow along the line")
     late = np.nonzero(tap_delays[FIRST_INDEX:] > period + clock_delays[FIRST_INDEX:])[0]
@@ -113,6 +115,34 @@ def lagged_td(cells):
     return name, text
 
 
+def cut_td(text, flops=LAG_FLOPS):
+    """The subcircuit in TEXT cut after flop FLOPS - 1, a whole number of clock branches, for
+    runs that only count.
+
+    Every kept tap keeps its next cell, flop and wire, so taps 0 to FLOPS - 1 load as in the
+    whole td, and two more cells end the line. An emptied branch keeps its buffer and wire and
+    gets the 40 fF of gate of its flops as a capacitor, so the clock root sees about the same
+    load. Without it the kept branches ran 1 ps early. The dropped flops' outputs are tied low."""
+    per_branch = TAPS // 4
+    if flops % per_branch or not 0 < flops < TAPS:
+        raise BenchError(f"a cut detector keeps whole clock branches of {per_branch} flops")
+    kept = []
+    for line in text.splitlines():
+        number = re.match(r"^X(cell|wtap|flop)(\d+) ", line)
+        if number and int(number.group(2)) >= flops + (2 if number.group(1) != "flop" else 0):
+            continue
+        if line.startswith(("Xcell65 ", "Xwtail ", "Xspare ", "Xwspare ")):
+            continue
+        if line.startswith(".ends"):
+            kept += [f"Xwgate{b} ck{b} VSS cparasitic C=40f" for b in range(flops // per_branch, 4)]
+            kept += [f"Rlow{i} q{i} VSS 1k" for i in range(flops, TAPS)]
+        kept.append(line)
+    body = "\n".join(kept)
+    if body.count("tspc") != flops or f"Xcell{flops + 1} " not in body:
+        raise BenchError("spice/td.sp no longer has the form that the cut detector is taken from")
+    return body
+
+
 def compile_encoder(folder):
     vvp = folder / "encoder.vvp"
     sources = [ROOT / "bench/cosim/tdc_encoder_top.sv", ROOT / "rtl/flaquad_encoder.sv"]
@@ -123,8 +153,10 @@ def compile_encoder(folder):
     return vvp
 
 
-def deck(title, vdd, period, duty, t_en, t_stop, subckt="td", extra="", start="uic"):
-    """Deck of td and the co-simulated encoder. period=None holds the reference low.
+def deck(title, vdd, period, duty, t_en, t_stop, subckt="td", extra="", start="uic", saved_taps=TAPS + 1,
+         max_step="25p"):
+    """Deck of td and the co-simulated encoder, saving taps 0 to SAVED_TAPS - 1. period=None holds
+    the reference low.
 
     The clocked runs start from zero (uic) because the operating point of 65 parked flops costs
     half as much again as the run. The held run solves it, so its flops start where leakage leaves
@@ -135,7 +167,7 @@ def deck(title, vdd, period, duty, t_en, t_stop, subckt="td", extra="", start="u
     else:
         high = duty * period - REF_EDGE
         ref_source = f"Vref src 0 pulse(0 {vdd} {REF_DELAY:.6g} {REF_EDGE:.6g} {REF_EDGE:.6g} {high:.6g} {period:.6g})"
-    taps = " ".join(f"v(xtd.tap{i})" for i in range(TAPS + 1))
+    taps = " ".join(f"v(xtd.tap{i})" for i in range(saved_taps))
     clocks = " ".join(f"v(xtd.ck{b})" for b in range(4))
     outputs = "v(found) " + " ".join(f"v(count{b})" for b in range(5, -1, -1))
     return f"""{title}
@@ -165,7 +197,7 @@ adac [dfound {" ".join(f"dc{b}" for b in range(5, -1, -1))}] [found {" ".join(f"
 .model dacb dac_bridge(out_low=0 out_high={vdd} t_rise=20p t_fall=20p)
 
 .save v(ref) v(en) i(Vdd) {taps} {clocks} {outputs}
-.tran 2p {t_stop:.6g} 0 25p {start}
+.tran 2p {t_stop:.6g} 0 {max_step} {start}
 
 .control
 set wr_singlescale
@@ -177,14 +209,16 @@ wrdata {title.split()[0]}.txt v(ref) v(en) i(Vdd) {taps} {clocks} {outputs}
 """
 
 
-def simulate(name, vdd, period, duty, t_en, t_stop, subckt="td", extra="", start="uic"):
+def simulate(name, vdd, period, duty, t_en, t_stop, **kwargs):
+    """Wave and log of one detector run."""
     folder = spice.corner()["dir"]
-    spice.run(deck(f"{name} detector run", vdd, period, duty, t_en, t_stop, subckt, extra, start), name)
-    return spice.read_wrdata(folder / f"{name}.txt")
+    log = spice.run(deck(f"{name} detector run", vdd, period, duty, t_en, t_stop, **kwargs), name)
+    return spice.read_wrdata(folder / f"{name}.txt"), log
 
 
-def analyse(wave, vdd, t_en, cycles):
-    """Cycle-by-cycle encoder output and the delays measured in one run."""
+def analyse(wave, vdd, t_en, cycles, flops=TAPS):
+    """Cycle-by-cycle encoder output and the delays measured in one run. A detector cut after
+    FLOPS flops gives the cells up to tap FLOPS - 1 and no line."""
     t = wave["time"]
     level = vdd / 2
     ref_rises = measure.crossings(t, wave["v(ref)"], level, "rise")
@@ -195,22 +229,23 @@ def analyse(wave, vdd, t_en, cycles):
     period = float(np.mean(np.diff(ref_rises)))
 
     # follow the first whole pulse after enable down the line
-    taps = [wave[f"v(xtd.tap{i})"] for i in range(TAPS + 1)]
+    whole = flops == TAPS
+    taps = [wave[f"v(xtd.tap{i})"] for i in range(TAPS + 1 if whole else flops)]
     up = follow_edge(t, taps, level, rises[0] - 0.2 * period, "rise")
     down = follow_edge(t, taps, level, up[0], "fall")
     cells = np.concatenate([np.diff(up), np.diff(down)])
-    span = min(up[-1] - up[0], down[-1] - down[0])
+    span = min(up[-1] - up[0], down[-1] - down[0]) if whole else None
 
-    # time the clock at each branch
+    # time the clock at each branch that clocks a kept flop
     clock = []
-    for b in range(4):
+    for b in range(math.ceil(4 * flops / TAPS)):
         edges = measure.crossings(t, wave[f"v(xtd.ck{b})"], level, "rise")
         edges = edges[edges > rises[1]]
         if edges.size == 0:
             raise BenchError(f"clock branch {b} never rose")
         clock.append(edges[0] - rises[1])
-    clock_delays = np.repeat(clock, TAPS // 4)
-    expected = implied_count(up[:TAPS] - rises[0], clock_delays, period)
+    clock_delays = np.repeat(clock, TAPS // 4)[:flops]
+    expected = implied_count(up[:flops] - rises[0], clock_delays, period, flops)
 
     # read the encoder just after each reference fall, where the logic samples it
     found, counts = [], []
@@ -245,33 +280,47 @@ def power_mw(wave, vdd, t_from, t_to):
 
 def power_cycles(span, period):
     """Cycles after enable that leave two whole cycles for the power figure once a line of SPAN has
-    filled, and never fewer than the settling cycles."""
+    filled."""
     if span <= 0 or period <= 0:
         raise BenchError("span and period must be positive")
-    return max(SETTLE_CYCLES, math.ceil(span / period + 1.2) + 1)
+    return math.ceil(span / period + 1.2) + 1
 
 
-def run_case(label, vdd, mhz, duty_pct, subckt="td", extra="", cycles=SETTLE_CYCLES, power=False, span=0.0):
+def run_case(label, vdd, mhz, duty_pct, subckt="td", extra="", power_span=None, flops=TAPS):
+    """One reference case. POWER_SPAN, the line's span, runs on until two whole cycles of power
+    follow its filling, and every cycle up to there is read. FLOPS below 64 cuts the detector."""
     period = 1e-6 / mhz
     duty = duty_pct / 100
     t_en = REF_DELAY + duty * period + 0.5 * (1 - duty) * period
-    t_stop = t_en + (cycles + 0.8) * period
+    cycles = SETTLE_CYCLES
+    if power_span is not None:
+        cycles = max(SETTLE_CYCLES, power_cycles(power_span, period))
 
-    # End a run without a power figure 200 ps after the later of its last read (at the fall of
-    # the last counted cycle) and the first counted pulse's fall leaving a line of SPAN, with a
-    # tenth to spare. The steps before that point do not depend on the stop time.
-    if not power:
-        last_read = REF_FIRST + (cycles + duty) * period + READ_AFTER
-        line_clear = REF_FIRST + (1 + duty) * period + 1.1 * span
-        t_stop = min(t_stop, max(last_read, line_clear) + 200e-12)
-    wave = simulate(label, vdd, period, duty, t_en, t_stop, subckt, extra)
-    result = analyse(wave, vdd, t_en, cycles)
+    # End 200 ps after the last read (at the fall of the last counted cycle), by when the first
+    # counted pulse has left the line, unless the power needs longer. The steps before that point
+    # do not depend on the stop time.
+    last_read = REF_FIRST + (cycles + duty) * period + READ_AFTER
+    t_stop = min(t_en + (cycles + 0.8) * period, last_read + 200e-12)
+    if power_span is not None:
+        t_stop = max(t_stop, t_en + (power_cycles(power_span, period) + 0.8) * period)
+
+    wave, _ = simulate(label, vdd, period, duty, t_en, t_stop, subckt=subckt, extra=extra,
+                       saved_taps=TAPS + 1 if flops == TAPS else flops)
+    result = analyse(wave, vdd, t_en, cycles, flops)
+
+    # a cut detector can only count short of its last flops
+    if flops < TAPS:
+        top = max([result["expected"]] + [c for f, c in zip(result["found"], result["counts"]) if f])
+        if top > flops - 3:
+            raise BenchError(f"{label}: count {top} too near the cut detector's last flop {flops - 1}")
+
     counts = " ".join(f"{c}" if f else "-" for f, c in zip(result["found"], result["counts"]))
     print(f"{label}: counts per cycle {counts}, expected {result['expected']}, "
           f"settled at cycle {result['settle']}", flush=True)
+    line = f"line {1e9 * result['span']:.3f} ns" if flops == TAPS else f"taps 0 to {flops - 1}"
     print(f"{label}: clock lags ref by {1e12 * min(result['clock']):.0f} to "
           f"{1e12 * max(result['clock']):.0f} ps, cells {1e12 * result['cells'].min():.1f} to "
-          f"{1e12 * result['cells'].max():.1f} ps, line {1e9 * result['span']:.3f} ns", flush=True)
+          f"{1e12 * result['cells'].max():.1f} ps, {line}", flush=True)
     result["wave"] = wave
     result["t_en"] = t_en
     return result
@@ -280,7 +329,7 @@ def run_case(label, vdd, mhz, duty_pct, subckt="td", extra="", cycles=SETTLE_CYC
 def check_held(vdd):
     """Reference held low with the detector enabled: the encoder must not report a transition."""
     t_en = 1e-9
-    wave = simulate("tdc_held", vdd, None, 0.5, t_en, 6e-9, start="")
+    wave, _ = simulate("tdc_held", vdd, None, 0.5, t_en, 6e-9, start="", max_step="100p")
     t = wave["time"]
     leak = power_mw(wave, vdd, 0.1e-9, t_en - 0.1e-9)
     print(f"td power with en low and the reference held: {1e6 * leak:.2f} nW", flush=True)
@@ -300,12 +349,12 @@ def main():
     # run the four reference cases, 300 MHz first for the span
     results = []
     for mhz, duty_pct in CASES:
-        cycles = SETTLE_CYCLES
+        power_span = None
         if mhz == 600:
             if not results:
                 raise BenchError("the 300 MHz cases must run first, for the span")
-            cycles = power_cycles(max(r["span"] for r in results), 1e-6 / mhz)
-        results.append(run_case(f"tdc_{mhz}_{duty_pct}", vdd, mhz, duty_pct, cycles=cycles, power=mhz == 600))
+            power_span = max(r["span"] for r in results)
+        results.append(run_case(f"tdc_{mhz}_{duty_pct}", vdd, mhz, duty_pct, power_span=power_span))
 
     # report power at 600 MHz once the whole line toggles
     for r, (mhz, duty_pct) in zip(results, CASES):
@@ -317,10 +366,10 @@ def main():
             on = power_mw(r["wave"], vdd, start, start + periods * r["period"])
             print(f"td power at 600 MHz duty {duty_pct} %: {on:.2f} mW over {periods} cycles", flush=True)
 
-    # delay the flop clock by one and two more cells
+    # delay the flop clock by one and two more cells, on a detector cut after branch 1
     for cells in (1, 2):
         name, text = lagged_td(cells)
-        run_case(f"tdc_lag{cells}", vdd, 600, 60, subckt=name, extra=text, span=max(r["span"] for r in results))
+        run_case(f"tdc_lag{cells}", vdd, 600, 60, subckt=name, extra=cut_td(text), flops=LAG_FLOPS)
 
     check_held(vdd)
 

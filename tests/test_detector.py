@@ -83,6 +83,15 @@ def test_implied_count():
     assert tdc.implied_count(delays, clocks, 8e-9) is None
 
 
+def test_implied_count_on_a_cut_line():
+    delays = 100e-12 * np.arange(32) + 50e-12
+    clocks = np.full(32, 250e-12)
+    assert tdc.implied_count(delays, clocks, 1667e-12, flops=32) == 19
+    assert tdc.implied_count(delays, clocks, 3333e-12, flops=32) is None
+    with pytest.raises(tdc.BenchError):
+        tdc.implied_count(delays, clocks, 1667e-12)
+
+
 def test_implied_count_rejects_bad_input():
     delays = 100e-12 * np.arange(64)
     with pytest.raises(tdc.BenchError):
@@ -129,6 +138,20 @@ def test_lagged_td_inserts_cells():
     assert "Xlag1 VDD VSS refn refn_lag1 td_cell" in text
     assert "Xlag2 VDD VSS refn_lag1 refn_lag2 td_cell" in text
     assert "Xroot ckr refn_lag2 VDD VSS sg13g2_inv_4" in text
+
+
+def test_cut_td_keeps_branches_0_and_1():
+    name, text = tdc.lagged_td(1)
+    cut = tdc.cut_td(text)
+    assert cut.count(" tspc") == 32
+    assert "Xwgate2 ck2 VSS cparasitic C=40f" in cut and "Xwgate1 " not in cut
+    assert "Xflop31 VDD VSS ck1 tap31 q31 tspc" in cut and "Xflop32 " not in cut
+    assert "Xcell33 VDD VSS tap32 tap33 td_cell" in cut and "Xcell34 " not in cut
+    assert "Xwtap33 " in cut and "Xwtap34 " not in cut
+    assert all(f"Xbranch{b} ck{b} ckr" in cut for b in range(4))
+    assert "Rlow32 q32 VSS" in cut and "Rlow63 q63 VSS" in cut
+    assert "Xspare " not in cut and "Xcell65 " not in cut
+    assert f".subckt {name} " in cut and f".ends {name}" in cut
 
 
 # lock detector

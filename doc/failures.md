@@ -670,6 +670,23 @@ from zero (uic) took 52.2 CPU-seconds instead of 47.7 in the 600 MHz, 60 % case,
 shortest cell from 95.04 to 94.94 ps and the line from 6.2794 to 6.2808 ns. The clocked runs keep
 uic.
 
+**Looser steps once the detector's first pulse is out (tdc, fast).** Each whole-detector run was
+stopped as the first pulse after enable left tap 64 and resumed at `trtol=7`, so every cell and the
+line came out as before. The tail took only 13 to 26 % fewer time points, because the 25 ps step
+limit then sets the step, and at fast both 600 MHz cases read 26 instead of 27 in cycles 5 and 6.
+The whole-detector runs keep `trtol=1` throughout.
+
+**Clock-lag runs on the cut detector at the usual tolerance (tdc, fast).** At `xtrtol=7` the two
+cut runs took 21 instead of 31 CPU-seconds each, but lag2 read 28 instead of 29 in cycle 2 and
+lag1's expected count came out 27 instead of 28. They keep the tolerance of 1. With the flops of
+branches 2 and 3 dropped and nothing in their place, branches 0 and 1 ran about 1 ps early. A
+40 fF capacitor on each emptied branch brings them within 0.4 ps of the whole detector.
+
+**Detector cases in one ngspice session (tdc, tt).** A second transient in the same session, with
+the reference and enable sources altered and with or without `reset`, left the co-simulated
+encoder without its ports ("mismatched XSPICE/co-simulator input counts: 64/0"). Each case keeps
+its own ngspice run and its 5 s of netlist expansion.
+
 **KLU in the stages deck (fast).** With `.options klu` the stages deck took 276 CPU-seconds
 instead of 256, in runs at different times, and the least tap 8 pulse read 37.3726 % instead of
 37.3722 %. The deck keeps ngspice's default solver.
