@@ -120,7 +120,7 @@ def cut_td(text, flops=LAG_FLOPS):
     runs that only count.
 
     Every kept tap keeps its next cell, flop and wire, so taps 0 to FLOPS - 1 load as in the
-    whole td, and two more cells end the line. An emptied branch keeps its buffer and wire and
+    whole td, and one more cell ends the line. An emptied branch keeps its buffer and wire and
     gets the 40 fF of gate of its flops as a capacitor, so the clock root sees about the same
     load. Without it the kept branches ran 1 ps early. The dropped flops' outputs are tied low."""
     per_branch = TAPS // 4
