@@ -685,7 +685,18 @@ branches 2 and 3 dropped and nothing in their place, branches 0 and 1 ran about 
 **Detector cases in one ngspice session (tdc, tt).** A second transient in the same session, with
 the reference and enable sources altered and with or without `reset`, left the co-simulated
 encoder without its ports ("mismatched XSPICE/co-simulator input counts: 64/0"). Each case keeps
-its own ngspice run and its 5 s of netlist expansion.
+its own ngspice run and its 5 s of netlist expansion. Including only the four kit cells that td
+uses, in place of the whole cell library, did not shorten the expansion, which is spent on the
+kit's per-instance models of about 1,000 transistors.
+
+**tdc bench within 3.5 CPU-minutes a corner (every corner).** The clock-lag cases now run on a
+detector cut after clock branch 1, the held run steps at up to 100 ps, and at fast the 600 MHz
+cases end once two power cycles are in. Run side by side with the old bench on the shared machine,
+the bench took 288 instead of 363 CPU-seconds at tt, 277 instead of 307 at slow and 368 instead
+of 443 at fast, with every count, settle cycle, cell and line as before. The four whole-detector
+cases alone took 3.5, 3.5 and 4.5 CPU-minutes (tt, slow, fast) in the whole CI run of commit
+ca87166, and they still step exactly as there, so the bench cannot reach 3.5 CPU-minutes a corner
+without a change to their steps, cycles or cases.
 
 **KLU in the stages deck (fast).** With `.options klu` the stages deck took 276 CPU-seconds
 instead of 256, in runs at different times, and the least tap 8 pulse read 37.3726 % instead of
