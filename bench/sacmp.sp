@@ -89,8 +89,13 @@ XLqb qb VSS cparasitic C=3f
 .control
 let half = vdd_c / 2
 
-* keep each step within a fiftieth of a clk8 cycle
+* keep each step of a full trial within a fiftieth of a clk8 cycle
 let tmax = tclk_c / 50
+
+* step the probes and ramps within a twentieth at trtol=20
+* Full trials keep a fiftieth and the usual 7, because a trial next to balance turns on any change
+* of step. On the ramps a trip moved by at most one decision (0.025 mV, fast, schematic).
+let tramp = tclk_c / 20
 
 let hmax = -1e9
 let hmin = 1e9
@@ -99,57 +104,126 @@ let verdict = 0
 
 let qlow = vdd_c / 5
 
+* trial windows
+let t_probe = 7n + tclk_c
+let t_from = 7n + 2 * tclk_c
+let t_nine = 7n + 11 * tclk_c
+let t_to = 7n + 18 * tclk_c
+
+* verdicts by trim code, -1 while unknown
+let probe = vector(64)
+let full = vector(64)
+let force = vector(64)
+let used = vector(64)
+
 foreach offset 8m -8m
   alter vos dc = $offset
 
   * binary search with one average on both inputs, 16 decisions a bit
+  * A trial far from balance is decided on a probe of its second decision. Only a trial next to
+  * balance can be turned by kickback memory, so a probed trial that ends next to the code found
+  * is run in full and the search repeated.
   alter vcal dc = $&vdd_c
-  let code = 0
-  let bit = 32
-  while bit >= 1
-    let trial = code + bit
-    let rest = trial
-    let k = 0
-    while k < 6
-      let level = (rest - 2 * floor(rest / 2)) * vdd_c
-      alter vt$&k dc = $&level
-      let rest = floor(rest / 2)
+  let probe = vector(64) * 0 - 1
+  let full = vector(64) * 0 - 1
+  let force = vector(64) * 0
+  let again = 1
+  while again > 0
+    let again = 0
+    let used = vector(64) * 0
+    let code = 0
+    let bit = 32
+    while bit >= 1
+      let trial = code + bit
+
+      * reuse any verdict already found for this code
+      let quick = 0
+      if bit > 1 & force[trial] < 1
+        let quick = 1
+      end
+      let verdict = full[trial]
+      if verdict < 0 & quick > 0
+        let verdict = probe[trial]
+      end
+
+      if verdict < 0
+        let rest = trial
+        let k = 0
+        while k < 6
+          let level = (rest - 2 * floor(rest / 2)) * vdd_c
+          alter vt$&k dc = $&level
+          let rest = floor(rest / 2)
+          let k = k + 1
+        end
+      end
+
+      * probe the second decision, with the first 2 ns of the third in its window
+      * Probes step like the ramps, because a trial far from balance does not turn on a microvolt.
+      if verdict < 0 & quick > 0
+        option trtol=20
+        let t_end = t_from + 0.1n
+        tran $&tramp $&t_end
+        option trtol=7
+        meas tran qone avg v(q) from=$&t_probe to=$&t_from
+        if qone > vdd_c * 8 / 9
+          let verdict = 1
+        end
+        if qone < vdd_c / 9
+          let verdict = 0
+        end
+        destroy all
+        let probe[$&trial] = verdict
+      end
+
+      * run nine decisions, which settle the majority of sixteen when they agree
+      if verdict < 0
+        let t_end = t_nine + 0.1n
+        tran $&tmax $&t_end
+        meas tran qnine avg v(q) from=$&t_from to=$&t_nine
+        if qnine > vdd_c * 8 / 9
+          let verdict = 1
+        end
+        if qnine < vdd_c / 9
+          let verdict = 0
+        end
+        destroy all
+
+        * run all sixteen otherwise
+        if verdict < 0
+          echo "offset $offset V: trial $&trial split over nine decisions, running sixteen"
+          let t_end = t_to + 0.1n
+          tran $&tmax $&t_end
+          meas tran qavg avg v(q) from=$&t_from to=$&t_to
+          let verdict = 0
+          if qavg > half
+            let verdict = 1
+          end
+          destroy all
+        end
+        let full[$&trial] = verdict
+      end
+
+      if full[trial] < 0
+        let used[$&trial] = 1
+      end
+      if verdict > 0
+        let code = trial
+      end
+      let bit = floor(bit / 2)
+    end
+
+    * run in full any probed trial next to the code found
+    let k = code
+    while k <= code + 1 & k < 64
+      if used[k] > 0
+        echo "offset $offset V: probed trial $&k lies next to code $&code, running it in full"
+        let force[$&k] = 1
+        let again = 1
+      end
       let k = k + 1
     end
-    let t_from = 7n + 2 * tclk_c
-    let t_nine = 7n + 11 * tclk_c
-    let t_to = 7n + 18 * tclk_c
-
-    * run nine decisions first, which settle the majority of sixteen when they agree
-    let t_end = t_nine + 0.1n
-    tran $&tmax $&t_end
-    meas tran qnine avg v(q) from=$&t_from to=$&t_nine
-    let verdict = -1
-    if qnine > vdd_c * 8 / 9
-      let verdict = 1
-    end
-    if qnine < vdd_c / 9
-      let verdict = 0
-    end
-    destroy all
-
-    * run all sixteen otherwise
-    if verdict < 0
-      echo "offset $offset V: trial $&trial split over nine decisions, running sixteen"
-      let t_end = t_to + 0.1n
-      tran $&tmax $&t_end
-      meas tran qavg avg v(q) from=$&t_from to=$&t_to
-      let verdict = 0
-      if qavg > half
-        let verdict = 1
-      end
-      destroy all
-    end
-    if verdict > 0
-      let code = trial
-    end
-    let bit = floor(bit / 2)
   end
+  echo "offset $offset V: code $&code found"
 
   * ramp at the code found
   * Keep the whole ramp and its step. The averages hold the kickback of about 30 decisions, so a
@@ -164,11 +238,8 @@ foreach offset 8m -8m
   end
   alter vcal dc = 0
 
-  * step the ramp within a twentieth of a clk8 cycle at trtol=20
-  * The search keeps a fiftieth and the usual 7, because its near-even trials turn on any change
-  * of step. On the ramps a trip moved by at most one decision (0.025 mV, fast, schematic).
+  * ramp at trtol=20
   option trtol=20
-  let tramp = tclk_c / 20
 
   * stop once q has fallen on the way down, because nothing after the down trip is measured
   stop when v(down) > 0 when v(q) < $&qlow
