@@ -636,6 +636,19 @@ before. At fast the −8 mV up trip came one decision
 +8 mV ramp at fast moved as well, so the ramps stay at 20. A trip that sits within about a
 microvolt of a decision turns on any change of step, which is why the search keeps its settings.
 
+**Cheaper comparator ramps (sacmp deck, tt and slow).** Run alone (schematic), the +8 mV ramp at tt
+reads a residual of −0.162 mV and trips 0.098 mV apart. A ramp over ± 0.75 mV at the same 0.025 mV
+a decision took 23 % fewer time points, but its up trip came one decision lower (0.073 mV apart).
+A ramp that turned at +0.6 mV instead of +1 mV took 25 % fewer, but its down trip came one decision
+higher (residual −0.150 mV, 0.073 mV apart), because each trip depends on how many decisions of one
+sign the averages have held. Gear integration took a third more time points and read 0.073 mV.
+With `reltol=1e-4` on the ramps alone a ramp took half the time points, but both +8 mV trips at
+tt came one decision higher (residual −0.137 mV), the −8 mV ramp at tt read 0.073 mV and a residual
+of 0.000 mV instead of 0.098 and 0.013 mV, and at slow a glitch of q stopped the +8 mV ramp before
+its down trip. `itl4=40` left every step as it was, because the rejected steps are all truncation
+rejections. The ramps keep their span, turn, method and tolerances, and they now take about three
+quarters of the bench's CPU time.
+
 **Trim bench at 50 steps a period (tt).** With the step limited to T/50 instead of 1 ps, the
 buffer's rise into 150 fF read 44.6 ps instead of 38.4 ps and the reach 34.94 ps instead of 35.40 ps.
 The bench now steps at T/200, which gives 39.7 ps and 35.37 ps.
