@@ -49,13 +49,15 @@ PRESET_S = 120e-9
 SETTLING_CYCLES = 85
 TRANSISTOR_CYCLES = 10
 # Power is read with the detector off, over cycles 3 to 6 of the transistor run; the detector
-# comes on before cycle 6 and its count is read in the last two cycles. Once off, the detector's
-# supply current takes more than three cycles to die away, so it starts off.
+# comes on before cycle 6 and its count is read at the first clk8 edge after cycle 5. Once off,
+# the detector's supply current takes more than three cycles to die away, so it starts off.
 TD_FROM = 6
-# the run of every block on transistors is made at this frequency only
-TRANSISTOR_FREF_HZ = 600e6
+COUNT_AFTER = 5
+# power is judged at this frequency
+POWER_FREF_HZ = 600e6
 STEP_S = 100e-12
-STEP_LEAD = 8
+# the run's start settles before the step
+STEP_LEAD = 16
 STEP_CYCLES = 40
 SETTLED_CYCLES = 16
 # the lock window, so that a static error up to the limit can't flip a case's expected sign
@@ -409,6 +411,9 @@ def fit_line(band, fref_hz, duty, vdd, folder):
         if attempt + 1 < FIT_PASSES:
             fit["stage_rise_s"] = fit["stage_rise_s"] + (seen_rise - b_rise) / 8
             fit["stage_fall_s"] = fit["stage_fall_s"] + (seen_fall - b_fall) / 8
+    if fit["miss_s"] >= FIT_MISS_S:
+        raise measure.MeasureError(f"band {band}: the behavioural line is still {fit['miss_s'] * 1e12:.2f} ps off "
+                                   f"after {FIT_PASSES - 1} trims, so no figure of the settling run can rest on it")
     return fit
 
 
@@ -553,19 +558,18 @@ def run_loop(fref_hz, duty, cycles):
     print(f"spe_ps = {fig['spe_ps']:.2f}")
 
 
-def count_of(wave, fref_hz, vdd, first, last):
-    """The co-simulated encoder's count read half a period after reference edges FIRST to LAST-1."""
+def registered_count(wave, vdd, after_s):
+    """The co-simulated encoder's count at the first clk8 rising edge after AFTER_S."""
     t = wave["time"]
-    period = 1.0 / fref_hz
-    ref_edges = measure.crossings(t, wave["v(ref)"], vdd / 2, "rise")
-    counts = []
-    for edge in ref_edges[first:last]:
-        at = np.searchsorted(t, edge + period / 2)
-        bits = [int(wave[f"v(code{b})"][at] > vdd / 2) for b in range(7)]
-        if not bits[6]:
-            raise measure.MeasureError("the encoder found no transition in the transistor run")
-        counts.append(sum(bit << b for b, bit in enumerate(bits[:6])))
-    return counts
+    clk8 = measure.crossings(t, wave["v(clk8)"], vdd / 2, "rise")
+    clk8 = clk8[clk8 > after_s]
+    if clk8.size == 0:
+        raise measure.MeasureError("no clk8 edge after the detector came on in the transistor run")
+    at = min(np.searchsorted(t, clk8[0]), t.size - 1)
+    bits = [int(wave[f"v(code{b})"][at] > vdd / 2) for b in range(7)]
+    if not bits[6]:
+        raise measure.MeasureError("the encoder found no transition at the first clk8 edge after cycle 5")
+    return sum(bit << b for b, bit in enumerate(bits[:6])), float(clk8[0])
 
 
 def transistor_case(band, v_start, fref_hz, duty, fit, c):
@@ -581,8 +585,8 @@ def transistor_case(band, v_start, fref_hz, duty, fit, c):
     ref_edges = measure.crossings(t, wave["v(ref)"], c["vdd"] / 2, "rise")
     if ref_edges.size < TRANSISTOR_CYCLES:
         raise measure.MeasureError(f"the transistor run shows {ref_edges.size} reference edges")
-    return {"rows": rows, "sign_ok": bool(rows[0, 0] * rows[0, 2] < 0),
-            "counts": count_of(wave, fref_hz, c["vdd"], TRANSISTOR_CYCLES - 2, TRANSISTOR_CYCLES),
+    count, count_at = registered_count(wave, c["vdd"], ref_edges[COUNT_AFTER])
+    return {"rows": rows, "count": count, "count_at_cycle": float((count_at - ref_edges[0]) * fref_hz),
             "power_mw": 1e3 * measure.average_power(t, -wave["i(vdd)"], c["vdd"], ref_edges[3], ref_edges[TD_FROM])}
 
 
@@ -622,48 +626,81 @@ def run_two(fref_hz, duty, settling_only):
         gain = float(np.interp(fig["vctrl"], vctrl, np.gradient(fit["rise_s"], vctrl)))
 
         # Every block on transistors, tap 8 aimed late past the static error so the correction must
-        # pull it in. It takes 5 CPU-minutes, so it runs where power is judged, at 600 MHz.
-        sign_ok = True
-        if fref_hz == TRANSISTOR_FREF_HZ:
-            v_start = fig["vctrl"] + (OFFSET_S - fig["offset_ps"] * 1e-12) / gain
-            print(f"transistor run, tap 8 aimed {OFFSET_S * 1e12:+.0f} ps from the pin (vctrl {v_start:.4f} V), "
-                  f"detector on from cycle {TD_FROM}", flush=True)
-            case = transistor_case(band, v_start, fref_hz, duty, fit, c)
-            rows = case["rows"]
-            sign_ok = case["sign_ok"]
-            print("  tap 8 - ref (ps):       " + " ".join(f"{e * 1e12:6.1f}" for e in rows[:, 0]))
-            print("  correction (ps/cycle):  " + " ".join(f"{x * 1e12:6.2f}" for x in rows[:, 2]))
-            print(f"  first cycle {rows[0, 0] * 1e12:+.1f} ps, correction {rows[0, 2] * 1e12:+.2f} ps: "
-                  f"sign {'right' if sign_ok else 'WRONG'}")
-            bands = sorted({phase.band_pick(n, band_thresholds()) for n in case["counts"]})
-            print(f"  detector count {case['counts']} (band {bands}, run at band {band})")
+        # pull it in.
+        v_start = fig["vctrl"] + (OFFSET_S - fig["offset_ps"] * 1e-12) / gain
+        print(f"transistor run, tap 8 aimed {OFFSET_S * 1e12:+.0f} ps from the pin (vctrl {v_start:.4f} V), "
+              f"detector on from cycle {TD_FROM}", flush=True)
+        case = transistor_case(band, v_start, fref_hz, duty, fit, c)
+        rows = case["rows"]
+        print("  tap 8 - ref (ps):       " + " ".join(f"{e * 1e12:6.1f}" for e in rows[:, 0]))
+        print("  correction (ps/cycle):  " + " ".join(f"{x * 1e12:6.2f}" for x in rows[:, 2]))
+        if fref_hz == POWER_FREF_HZ:
             print(f"power_mw = {case['power_mw']:.3f}")
-        else:
-            print(f"transistor run: made at {TRANSISTOR_FREF_HZ / 1e6:.0f} MHz only, not here")
+
+        # the count the controller would register, against this bench's detector run and its band
+        count_band = phase.band_pick(case["count"], band_thresholds())
+        count_errors = int(abs(case["count"] - det["count"]) > 1) + int(count_band != band)
+        print(f"  count {case['count']} at the clk8 edge of cycle {case['count_at_cycle']:.1f} (band {count_band}), "
+              f"detector run {det['count']} (band {band})")
+        print(f"count_errors = {count_errors}")
 
         # loop path from lock through a reference step
         v_lock = fig["vctrl"]
         print(f"step run: {STEP_S * 1e12:.0f} ps reference step after {STEP_LEAD} cycles from vctrl "
               f"{v_lock:.4f} V, {STEP_CYCLES} cycles", flush=True)
-        errors, settled, predicted, step_err = step_run(fref_hz, duty, band, fit, v_lock, c)
+        step = step_run(fref_hz, duty, band, fit, v_lock, c)
+        errors, settled, predicted = step["errors"], step["settled"], step["predicted"]
         shown = range(0, STEP_CYCLES, max(1, STEP_CYCLES // 16))
         print("  cycle:              " + " ".join(f"{n:6d}" for n in shown))
         print("  transistors (ps):   " + " ".join(f"{errors[n] * 1e12:6.1f}" for n in shown))
         print("  model (ps):         " + " ".join(f"{predicted[n] * 1e12:6.1f}" for n in shown))
-        print(f"  settled error over the last {SETTLED_CYCLES} cycles: mean {np.mean(settled) * 1e12:+.2f} ps, "
+        rest = float(np.mean(settled))
+        print(f"  settled error over the last {SETTLED_CYCLES} cycles: mean {rest * 1e12:+.2f} ps, "
               f"{np.min(settled) * 1e12:+.1f} to {np.max(settled) * 1e12:+.1f} ps")
-        if sign_ok:
-            print(f"spe_ps = {figures.spe_ps(errors, SETTLED_CYCLES):.2f}")
-        else:
-            print("loop: the transistor run corrected the wrong way; spe_ps is not given")
-        print(f"step_err_pct = {step_err:.1f}")
+        print("  rising-edge spacing less T/4 over the last 16 cycles, worst (ps): "
+              + ", ".join(f"{x:+.1f}" for x in step["spacing_ps"]) + " (0-90, 90-180, 180-270, 270-0)")
+        print("  duty of ph0, ph90, ph180, ph270 (%): " + ", ".join(f"{d:.2f}" for d in step["duty_pct"]))
+        print(f"spacing_err_ps = {np.max(np.abs(step['spacing_ps'])):.2f}")
+        print(f"spe_ps = {figures.spe_ps(errors, SETTLED_CYCLES):.2f}")
+        print(f"step_err_pct = {step['step_err_pct']:.1f}")
+
+        # the transistor run's first correction, judged against the loop's own rest point
+        first = rows[0, 0] - rest
+        sign_errors = int(not first * rows[0, 2] < 0)
+        print(f"  first cycle {rows[0, 0] * 1e12:+.1f} ps, {first * 1e12:+.1f} ps from the rest point, "
+              f"correction {rows[0, 2] * 1e12:+.2f} ps: sign {'right' if not sign_errors else 'WRONG'}")
+        print(f"sign_errors = {sign_errors}")
     print(f"cpu_min = {(time.process_time() - started + children_cpu_s()) / 60:.1f}")
+
+
+def output_spacing(wave, vdd, period, ref_edges, cycles=16):
+    """Worst rising-edge spacing less T/4 of ph0 to ph90, ph90 to ph180, ph180 to ph270 and ph270 to
+    the next ph0 over the last CYCLES reference cycles, and each phase's mean duty (%)."""
+    t = wave["time"]
+    level = vdd / 2
+    start = ref_edges[-cycles - 1]
+    names = ("ph0", "ph90", "ph180", "ph270")
+    rises = [measure.crossings(t, wave[f"v({n})"], level, "rise") for n in names]
+    rises = [r[r > start] for r in rises]
+    spacing = []
+    for r0 in rises[0][:-1]:
+        later = [r[r > r0] for r in rises[1:]] + [rises[0][rises[0] > r0]]
+        if any(x.size == 0 for x in later):
+            break
+        spacing.append(np.diff([r0] + [x[0] for x in later]) - period / 4)
+    if len(spacing) < cycles // 2:
+        raise measure.MeasureError(f"only {len(spacing)} cycles of all four phases in the step run's last {cycles}")
+    spacing = np.array(spacing)
+    worst = spacing[np.argmax(np.abs(spacing), axis=0), np.arange(4)]
+    duty = [100 * float(np.mean(measure.duty(t[t > start], wave[f"v({n})"][t > start], level))) for n in names]
+    return worst * 1e12, duty
 
 
 def step_run(fref_hz, duty, band, fit, v_lock, c):
     """The loop path on transistors, line included, from lock through a reference step, against
-    the phase model built from the same corner's block runs. Returns (transistor errors, model
-    errors) at the pin from the step on, the settled errors of its last cycles, and step_err_pct."""
+    the phase model built from the same corner's block runs: the transistors' and the model's
+    errors at the pin from the step on, the settled errors of the last cycles, step_err_pct, and
+    the phases' spacing and duty over the last cycles."""
     period = 1.0 / fref_hz
     vdd, folder = c["vdd"], Path(c["dir"])
     spice.run(decks.step(band, v_lock, period, duty, vdd, STEP_LEAD, STEP_CYCLES, STEP_S), "step", folder)
@@ -692,7 +729,10 @@ def step_run(fref_hz, duty, band, fit, v_lock, c):
                                        lambda e: pump(e, v_lock), node(v_lock), period, v_lock, STEP_S,
                                        STEP_CYCLES, start_error_s=start),
         before, skew)
-    return errors, settled, predicted, figures.step_error_pct(errors, predicted)
+    spacing, duty = output_spacing(wave, vdd, period, ref_edges[:STEP_LEAD + STEP_CYCLES])
+    return {"errors": errors, "settled": settled, "predicted": predicted,
+            "step_err_pct": figures.step_error_pct(errors, predicted),
+            "spacing_ps": spacing, "duty_pct": duty}
 
 
 def children_cpu_s():

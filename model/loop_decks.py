@@ -363,7 +363,7 @@ def transistor(name, band, td_from, v_start, period, duty, vdd, cycles, count_to
     word (COUNT_TOP)."""
     q = [f"q{i}" for i in range(TAPS)]
     t_stop = 0.2e-9 + cycles * period
-    saved = ["v(ref)", "v(tap8)", "v(vctrl)", "v(refd)", "i(vdd)"]
+    saved = ["v(ref)", "v(tap8)", "v(vctrl)", "v(refd)", "v(clk8)", "i(vdd)"]
     encoder = ""
     if count_top:
         half = vdd / 2
@@ -458,7 +458,7 @@ def step(band, v_start, period, duty, vdd, lead, cycles, step_s):
     controls; the reference moves STEP_S later from cycle LEAD on."""
     total = lead + cycles + 1
     t_stop = 0.2e-9 + total * period
-    saved = ["v(ref)", "v(tap8)", "v(vctrl)", "v(refd)", "v(fb)"]
+    saved = ["v(ref)", "v(tap8)", "v(vctrl)", "v(refd)", "v(fb)", "v(ph0)", "v(ph90)", "v(ph180)", "v(ph270)"]
     held = {"bias_en": 1, "preset": 0, "b0": band & 1, "b1": (band >> 1) & 1, "b2": (band >> 2) & 1}
     controls = [f"v{name} {name}_a 0 {vdd * level}" for name, level in held.items()]
     controls.append(f"vrun run_a 0 pwl(0 0 {0.2e-9 + 0.6 * period:.5g} 0 {0.2e-9 + 0.6 * period + 50e-12:.5g} {vdd})")
@@ -482,8 +482,10 @@ xrefin VDD VSS ref ref_i ref_in
 xline VDD VSS ref run_o vctrl b0_o b1_o b2_o en_pfd refd fb tap3 tap5 tap8 ph0 ph90 ph180 ph270 dline
 xpfd VDD VSS refd fb en_pfd up upb dn dnb pfd
 xcp VDD VSS up upb dn dnb ibcp preset_o vpre vctrl cp
-xclkb clk8b clk8 VDD VSS sg13g2_inv_1
-xrail VDD VSS vctrl clk8b hi lo vpre railc
+
+* railc's clock held high, so its track-and-hold stays in hold and never kicks vctrl; the phase
+* model holds no railc
+xrail VDD VSS vctrl VDD hi lo vpre railc
 xlock VDD VSS ref tap8 en_pfd tap3 tap5 early late harm lockdet
 {TAP_LOADS}
 xdiv VDD VSS ref_i rst_n clk8 div8
