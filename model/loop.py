@@ -48,10 +48,11 @@ T_SETTLE_ENABLE_S = 2e-9
 PRESET_S = 120e-9
 SETTLING_CYCLES = 85
 TRANSISTOR_CYCLES = 10
-# Power is read with the detector off, over cycles 3 to 6 of the transistor run; the detector
-# comes on before cycle 6 and its count is read at the first clk8 edge after cycle 5. Once off,
-# the detector's supply current takes more than three cycles to die away, so it starts off.
-TD_FROM = 6
+# Power is read with the detector off, over cycles 3 to 5 of the transistor run; the detector
+# comes on before cycle 5 and its count is read at the first clk8 edge after cycle 5, which comes
+# after cycle 7. The detector's word is whole two captures after it comes on (tt, 600 MHz), and once
+# off, its supply current takes more than three cycles to die away, so it starts off.
+TD_FROM = 5
 COUNT_AFTER = 5
 # power is judged at this frequency
 POWER_FREF_HZ = 600e6

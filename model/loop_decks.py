@@ -42,6 +42,11 @@ xtp3 t3 ph270 VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1 m=1
 xtn3 t3 ph270 VSS VSS sg13_lv_nmos w=1.35u l=0.13u ng=1 m=1"""
 
 
+LOCKDET_TAP_INPUTS = "\n".join(
+    f"xl{n}p l{n} {tap} VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1\n"
+    f"xl{n}n l{n} {tap} VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1\n"
+    f"xwl{n} l{n} VSS cparasitic C=2f" for n, tap in ((3, "tap3"), (5, "tap5"), (8, "tap8")))
+
 def reference(period, duty, vdd, delay=0.2e-9, step_at=None, step_s=0.0, cycles=None, held=False):
     """The reference source and the pin's stated driver. With STEP_AT, every edge from that
     cycle on is STEP_S later (a PWL list of CYCLES cycles); with HELD, the source stays low."""
@@ -486,7 +491,13 @@ xcp VDD VSS up upb dn dnb ibcp preset_o vpre vctrl cp
 * railc's clock held high, so its track-and-hold stays in hold and never kicks vctrl; the phase
 * model holds no railc
 xrail VDD VSS vctrl VDD hi lo vpre railc
-xlock VDD VSS ref tap8 en_pfd tap3 tap5 early late harm lockdet
+* lockdet's inputs alone, as the held controller reads none of its flags: two on the pin, one on
+* tap 8 through its receiver copy, one each on taps 3 and 5
+xlrp lr ref VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+xlrn lr ref VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+xlcp lc ref VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+xlcn lc ref VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+{LOCKDET_TAP_INPUTS}
 {TAP_LOADS}
 xdiv VDD VSS ref_i rst_n clk8 div8
 cclk8 clk8 0 5f
