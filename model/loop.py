@@ -640,7 +640,7 @@ def run_two(fref_hz, duty, settling_only):
 
         # the count the controller would register, against this bench's detector run and its band
         count_band = phase.band_pick(case["count"], band_thresholds())
-        count_errors = int(abs(case["count"] - det["count"]) > 1) + int(count_band != band)
+        count_errors = figures.count_errors(case["count"], det["count"], count_band, band)
         print(f"  count {case['count']} at the clk8 edge of cycle {case['count_at_cycle']:.1f} (band {count_band}), "
               f"detector run {det['count']} (band {band})")
         print(f"count_errors = {count_errors}")
@@ -667,7 +667,7 @@ def run_two(fref_hz, duty, settling_only):
 
         # the transistor run's first correction, judged against the loop's own rest point
         first = rows[0, 0] - rest
-        sign_errors = int(not first * rows[0, 2] < 0)
+        sign_errors = figures.sign_errors(rows[0, 0], rest, rows[0, 2])
         print(f"  first cycle {rows[0, 0] * 1e12:+.1f} ps, {first * 1e12:+.1f} ps from the rest point, "
               f"correction {rows[0, 2] * 1e12:+.2f} ps: sign {'right' if not sign_errors else 'WRONG'}")
         print(f"sign_errors = {sign_errors}")
@@ -683,16 +683,9 @@ def output_spacing(wave, vdd, period, ref_edges, cycles=16):
     names = ("ph0", "ph90", "ph180", "ph270")
     rises = [measure.crossings(t, wave[f"v({n})"], level, "rise") for n in names]
     rises = [r[r > start] for r in rises]
-    spacing = []
-    for r0 in rises[0][:-1]:
-        later = [r[r > r0] for r in rises[1:]] + [rises[0][rises[0] > r0]]
-        if any(x.size == 0 for x in later):
-            break
-        spacing.append(np.diff([r0] + [x[0] for x in later]) - period / 4)
-    if len(spacing) < cycles // 2:
-        raise measure.MeasureError(f"only {len(spacing)} cycles of all four phases in the step run's last {cycles}")
-    spacing = np.array(spacing)
-    worst = spacing[np.argmax(np.abs(spacing), axis=0), np.arange(4)]
+    if rises[0].size < cycles // 2:
+        raise measure.MeasureError(f"only {rises[0].size} ph0 edges in the step run's last {cycles} cycles")
+    worst = figures.phase_spacing(rises, period)
     duty = [100 * float(np.mean(measure.duty(t[t > start], wave[f"v({n})"][t > start], level))) for n in names]
     return worst * 1e12, duty
 

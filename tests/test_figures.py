@@ -245,3 +245,43 @@ def test_loop_gain_of_a_single_step_and_bad_steps():
         figures.loop_gain([1 * PS], [0.0], 0.0)
     with pytest.raises(measure.MeasureError):
         figures.loop_gain([1 * PS, 2 * PS], [5 * PS], 0.0)
+
+
+# ---- ten-cycle run and phases
+
+def test_count_errors_both_ways():
+    assert figures.count_errors(24, 24, 3, 3) == 0
+    assert figures.count_errors(25, 24, 3, 3) == 0
+    assert figures.count_errors(23, 24, 3, 3) == 0
+    assert figures.count_errors(26, 24, 3, 3) == 1
+    assert figures.count_errors(22, 24, 3, 3) == 1
+    assert figures.count_errors(25, 24, 4, 3) == 1
+    assert figures.count_errors(30, 24, 4, 3) == 2
+
+
+def test_sign_errors_against_the_rest_point():
+    # rest point 24 ps early: a first cycle at -10 ps sits 14 ps late of it, so a pull in is right
+    assert figures.sign_errors(-10 * PS, -24 * PS, -3 * PS) == 0
+    assert figures.sign_errors(-10 * PS, -24 * PS, +3 * PS) == 1
+    # the same first cycle against a rest point at 0 sits early, so the right pull is out
+    assert figures.sign_errors(-10 * PS, 0.0, +3 * PS) == 0
+    assert figures.sign_errors(-10 * PS, 0.0, -3 * PS) == 1
+    with pytest.raises(measure.MeasureError):
+        figures.sign_errors(-24 * PS, -24 * PS, 1 * PS)
+
+
+def test_phase_spacing_worst_with_sign():
+    period = 1.6e-9
+    quarter = period / 4
+    base = np.arange(5) * period
+    # ph90 10 ps late on the second cycle, ph270 6 ps early on every cycle
+    ph0 = base
+    ph90 = base + quarter + np.array([0, 10, 0, 0, 0]) * PS
+    ph180 = base + 2 * quarter
+    ph270 = base + 3 * quarter - 6 * PS
+    worst = figures.phase_spacing([ph0, ph90, ph180, ph270], period)
+    assert worst / PS == pytest.approx([10, -10, -6, 6])
+    with pytest.raises(measure.MeasureError):
+        figures.phase_spacing([ph0, ph90, ph180], period)
+    with pytest.raises(measure.MeasureError):
+        figures.phase_spacing([ph0[:1], ph90, ph180, ph270], period)
