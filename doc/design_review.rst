@@ -27,8 +27,9 @@ First review
      - high
      - Every stage starts with the same NAND. Stage 1 takes ``run_line`` and stages 2 to 8 tie it
        high. ``ref_pfd`` replicates the tap 8 to pfd path.
-     - ``loop`` bench, every corner at 300 and 600 MHz: prints the four rising-edge spacings and
-       each duty of the buffered outputs over the last 16 cycles. ``duty`` bench at every corner.
+     - ``loop`` bench, every corner at 300 and 600 MHz: the step run's four rising-edge spacings of
+       the phases and each phase's duty over its last 16 cycles, with row ``spacing_nominal`` (at
+       most 20 ps at 600 MHz, printed at 300 MHz). ``duty`` bench at every corner.
    * - R2
      - At slow, 600 MHz and 60 % duty, retiming ``run`` on opposite edges lets the pfd pair fb n
        with ref n+2 and pump toward D = 2T.
@@ -316,6 +317,18 @@ by short runs of single blocks. Rows R26 and later come from later readings of t
        schematic (CI run of commit ca87166). ``bandwidth_high`` misses at fast and stays pending
        after three recorded attempts, because the net charge at zero error does not scale with the
        pump current.
+   * - R37
+     - The two-run check printed the count instead of judging it, ran the ten-cycle run at 600 MHz
+       only, and went on when its line fit failed.
+     - high
+     - The ten-cycle run on every block at both frequencies. The count that the co-simulated
+       encoder gives at the first clk8 edge after cycle 5 is judged against the bench's own
+       detector run (within one) and mapped to the run's band, and the first correction's sign
+       against tap 8 − ref − spe_ps. A behavioural line still 3 ps or more off after its trims
+       fails the bench.
+     - ``loop`` bench, rows ``count_errors`` and ``sign_errors`` (each at most 0), every corner and
+       both frequencies. Hand runs: count 19 against 19 at tt, 600 MHz and 25 against 24 at slow,
+       300 MHz, sign right in both.
    * - R38
      - The lock sweep started only from the table's band and its neighbours, and the harmonic
        flag tap3 and not tap5 can't see D = 3T. At slow, 600 MHz starts in bands 5 to 7 settle at
@@ -330,6 +343,15 @@ by short runs of single blocks. Rows R26 and later come from later readings of t
        cycles at tt, slow and fast on schematic, no harmonic lock. With the earlier controller the
        same sweep gave 15, 67 and 0 harmonic locks and 17, 59 and 24 starts without lock.
        ``lockdet`` bench at 2T, 3T and 4T (``harm_missed``), every corner.
+   * - R39
+     - model_agreement failed mostly from its bench: the start kicked vctrl, the model started off
+       the transistors' error, and railc's kicks showed as 8-cycle bumps.
+     - high
+     - Sixteen cycles before the step, the model started from the transistors' error four cycles
+       before it, and railc's clock held in the step run.
+     - ``loop`` bench, row ``model_agreement``, every corner and both frequencies. Hand runs: 18.7 %
+       at slow, 300 MHz and 44.3 % at tt, 600 MHz, where the transistors' kick still peaks a cycle
+       after the model's (pending).
    * - R42
      - The lock detector's window is lopsided: at slow and 600 MHz early sets at T − 90 ps and late
        at T + 50 ps, because the two flags use different delay chains and setup paths.
@@ -350,6 +372,15 @@ by short runs of single blocks. Rows R26 and later come from later readings of t
        charge per cycle, the vctrl node's capacitance, the loop gain and the readers of the files
        that ngspice writes. A flipped skew sign, a doubled spe_ps and a doubled pump charge are
        planted in a copy of the model code, and their tests must fail there.
+   * - R45
+     - Checks that could not fail: a unit test reran the logic bench, R1's spacings were printed
+       by ``make startup`` only, and the sacmp hysteresis, the delayed-clock tdc runs, the supply dip
+       and the reference steps are printed but judged nowhere.
+     - medium
+     - The logic test is gone (the ``logic_bench`` row judges the bench), and the spacings are a
+       row of the loop bench (R1).
+     - Unit tests and the ``loop`` bench. The sacmp hysteresis, the delayed-clock tdc runs, the
+       supply dip and the reference steps are printed only (pending).
    * - R46
      - The line bench can't run at a corner it was not tuned for: the typical guess of the run
        length lost the edge at the window bottom.
@@ -390,6 +421,21 @@ by short runs of single blocks. Rows R26 and later come from later readings of t
      - A 12 ps budget that keeps the 20 % margin with the measured other terms, and a bench that
        holds the receiver to it.
      - ``receivers`` bench, row ``receiver_edge`` (at most 12 ps), every corner.
+   * - R50
+     - Ten cycles give one clk8 sample, and a rest point 24 ps early makes a right pull read as a
+       wrong sign.
+     - high
+     - The count at the first clk8 edge after cycle 5 against the bench's detector run, and the
+       sign against tap 8 − ref − spe_ps. The detector comes on before cycle 5, so its word is whole
+       at that edge.
+     - ``loop`` bench, rows ``count_errors`` and ``sign_errors``.
+   * - R51
+     - Two ten-cycle runs and a long step run at both frequencies would pass the bench's 20
+       CPU-minutes.
+     - high
+     - One bench entry a frequency, one ten-cycle run each, and a step run of 56 cycles (40 after
+       the step) in which lockdet is its input load alone.
+     - The README records each entry's CPU time.
    * - R52
      - Swapping the window flops' roles does not centre them when tap 8's edge is slow: about
        −63/+17 ps at 300 MHz with the first cut's own input inverters.
@@ -400,3 +446,9 @@ by short runs of single blocks. Rows R26 and later come from later readings of t
      - ``lockdet`` bench with tap 8's edge at 300 ps (20 to 80 %) into one ref_pfd and the pin's
        stated driver into the other. The window is measured from where fb and refd rise together,
        which is where the pfd sees zero error.
+   * - R55
+     - The step metric is half as sensitive as first stated.
+     - low
+     - A model with half the loop gain misses by about 28 %, and one with a quarter too little by
+       about 12 %.
+     - ``loop`` bench, row ``model_agreement`` (stated as it is).

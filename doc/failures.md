@@ -540,6 +540,22 @@ more slowly from the start than the transistors, and its gap at the step (−34.
 carries into the cycles after it. At fast, 300 MHz the loop gain is near one a cycle, and railc's kicks
 show as 8-cycle errors of up to ±12 ps around the settled −23 ps.
 
+**Step run with sixteen lead cycles and railc idle (tt, 600 MHz and slow, 300 MHz).** The step now
+comes after sixteen cycles instead of eight, railc's clock is held so that its track-and-hold never
+kicks vctrl (the model holds no railc), and the model starts from the transistors' error four
+cycles before the step. The model then meets the transistors at the step's own cycle (−104.3
+against −105.7 ps at tt, −122.5 against −122.0 ps at slow) and the settled error comes out
+smooth, with no 8-cycle bumps. At slow, 300 MHz step_err_pct fell from 108.9 to 18.7 %. At tt,
+600 MHz it rose from 37.5 to 44.3 %, because the largest error after the first cycle is now only
+the pump's kick (14.6 ps), and the transistors' kick still peaks a cycle after the model's (14.6
+against 8.1 ps at cycle 2). The model's static delay curve does not hold that lag (hand runs of the
+loop bench's fit, ten-cycle and step runs).
+
+**Detector word at the first clk8 edge (tt, 600 MHz).** With the detector on from cycle 6 of the
+ten-cycle run, its word was whole only after the capture at cycle 8, while the one clk8 edge of the
+run comes after cycle 7, so the encoder read no transition there. The detector now comes on a cycle
+earlier, and power is read over cycles 3 to 5 (4.72 against 4.70 mW over cycles 3 to 6).
+
 ## Verification set-up
 
 **CI over its budget (whole CI run, commit a8d21ee).** The bench cuts that kept every figure
