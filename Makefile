@@ -14,8 +14,23 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all deps netlists test pytest signoff line loop startup plots clean
 
-# netlists, the line and the loop at the typical corner, and the plots
-all: deps netlists line loop plots
+# netlists, the line and the loop at the typical corner, and the plots. A missed row fails the job
+# only after every run and plot is made, and the missed rows are listed at the end.
+MAIN_RUNS := line loop
+
+all: deps netlists
+	@mkdir -p build/main
+	@status=0; \
+	for bench in $(MAIN_RUNS); do \
+	  echo "signoff sim signoff/flaquad.toml $$bench --corner tt"; \
+	  signoff sim signoff/flaquad.toml $$bench --corner tt > build/main/$$bench.txt 2>&1 || status=1; \
+	  cat build/main/$$bench.txt; \
+	done; \
+	$(MAKE) --no-print-directory plots || status=1; \
+	echo; echo "rows missed at tt:"; \
+	grep -h '^row [a-z0-9_]*, missed' $(addprefix build/main/,$(addsuffix .txt,$(MAIN_RUNS))) || echo "none"; \
+	if [ $$status -ne 0 ]; then echo "make: a run or a plot above did not pass (see build/main/)"; fi; \
+	exit $$status
 
 # Python packages that the benches, tests and plots import
 deps:
