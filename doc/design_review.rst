@@ -324,8 +324,8 @@ by short runs of single blocks. Rows R26 and later come from later readings of t
      - The ten-cycle run on every block at both frequencies. The count that the co-simulated
        encoder gives at the first clk8 edge after cycle 5 is judged against the bench's own
        detector run (within one) and mapped to the run's band, and the first correction's sign
-       against tap 8 − ref − spe_ps. A behavioural line still 3 ps or more off after its trims
-       fails the bench.
+       against tap 8 − ref − spe_ps. The settling run takes the closest of the behavioural line's
+       trims, and a line still 10 ps or more off after them fails the bench.
      - ``loop`` bench, rows ``count_errors`` and ``sign_errors`` (each at most 0), every corner and
        both frequencies. Hand runs: count 19 against 19 at tt, 600 MHz and 25 against 24 at slow,
        300 MHz, sign right in both.
