@@ -50,7 +50,11 @@ T_ENABLE_S = 5e-9
 # settling run: bias and the preset settle from zero before the enable
 T_SETTLE_ENABLE_S = 2e-9
 PRESET_S = 120e-9
-SETTLING_CYCLES = 85
+# The settling run lasts about as long in time at both frequencies: 85 cycles at 600 MHz, where
+# slow locked 59 cycles after run, and 60 at 300 MHz, where the longest took 24 (CI run of commit
+# ca87166), each with the 16 locked cycles that the verdict needs.
+SETTLING_S = 141.5e-9
+SETTLING_MIN_CYCLES = 60
 TRANSISTOR_CYCLES = 10
 # Power is read with the detector off, over cycles 3 to 5 of the transistor run; the detector
 # comes on before cycle 5 and its count is read at the first clk8 edge after cycle 5, which comes
@@ -617,7 +621,7 @@ def run_two(fref_hz, duty, settling_only):
     c = spice.corner()
     started = time.process_time()
     print(f"loop: {c['name']}, {fref_hz / 1e6:.0f} MHz, duty {duty:.2f}: settling run", flush=True)
-    det, band, fit, fig = settling_run(fref_hz, duty, SETTLING_CYCLES, c)
+    det, band, fit, fig = settling_run(fref_hz, duty, max(SETTLING_MIN_CYCLES, math.ceil(SETTLING_S * fref_hz)), c)
     choice = band_choice_cycles(c["dir"])
     if "offset_ps" not in fig:
         print(f"loop: {fig['no_lock']}; lock_cycles, spe_ps, power_mw and step_err_pct are not given")
