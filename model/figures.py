@@ -44,40 +44,6 @@ def lock_verdict(errors, lag, tail, window):
     return locked, None
 
 
-# ---- ten-cycle run
-
-def count_errors(count, detector_count, count_band, band):
-    """Failed checks of the count the controller registers: more than one off the bench's own
-    detector run, and a band other than the run's."""
-    return int(abs(count - detector_count) > 1) + int(count_band != band)
-
-
-def sign_errors(first_error_s, rest_s, correction_s):
-    """1 when the first correction does not pull tap 8 - ref back toward the loop's rest point."""
-    away = first_error_s - rest_s
-    if away == 0:
-        raise measure.MeasureError("the ten-cycle run starts at the rest point, so no sign can be judged")
-    return int(not away * correction_s < 0)
-
-
-def phase_spacing(rises, period):
-    """Worst rising-edge spacing less T/4 of ph0 to ph90, ph90 to ph180, ph180 to ph270 and ph270
-    to the next ph0, from the four phases' rising edges (s), taken from each ph0 edge on."""
-    rises = [np.asarray(r, dtype=float) for r in rises]
-    if len(rises) != 4:
-        raise measure.MeasureError(f"{len(rises)} phases given, four needed")
-    spacing = []
-    for r0 in rises[0][:-1]:
-        later = [r[r > r0] for r in rises[1:]] + [rises[0][rises[0] > r0]]
-        if any(x.size == 0 for x in later):
-            break
-        spacing.append(np.diff([r0] + [x[0] for x in later]) - period / 4)
-    if not spacing:
-        raise measure.MeasureError("no cycle holds all four phases")
-    spacing = np.array(spacing)
-    return spacing[np.argmax(np.abs(spacing), axis=0), np.arange(4)]
-
-
 # ---- step run
 
 def spe_ps(errors, cycles):
@@ -169,3 +135,37 @@ def loop_gain(next_errors, steps, e_lock):
     if next_errors.shape != steps.shape or steps.size == 0 or np.any(steps == 0):
         raise measure.MeasureError("loop gain needs one error for each nonzero step")
     return float(np.mean((next_errors - e_lock) / steps))
+
+
+# ---- ten-cycle run
+
+def count_errors(count, detector_count, count_band, band):
+    """Failed checks of the count the controller registers: more than one off the bench's own
+    detector run, and a band other than the run's."""
+    return int(abs(count - detector_count) > 1) + int(count_band != band)
+
+
+def sign_errors(first_error_s, rest_s, correction_s):
+    """1 when the first correction does not pull tap 8 - ref back toward the loop's rest point."""
+    away = first_error_s - rest_s
+    if away == 0:
+        raise measure.MeasureError("the ten-cycle run starts at the rest point, so no sign can be judged")
+    return int(not away * correction_s < 0)
+
+
+def phase_spacing(rises, period):
+    """Worst rising-edge spacing less T/4 of ph0 to ph90, ph90 to ph180, ph180 to ph270 and ph270
+    to the next ph0, from the four phases' rising edges (s), taken from each ph0 edge on."""
+    rises = [np.asarray(r, dtype=float) for r in rises]
+    if len(rises) != 4:
+        raise measure.MeasureError(f"{len(rises)} phases given, four needed")
+    spacing = []
+    for r0 in rises[0][:-1]:
+        later = [r[r > r0] for r in rises[1:]] + [rises[0][rises[0] > r0]]
+        if any(x.size == 0 for x in later):
+            break
+        spacing.append(np.diff([r0] + [x[0] for x in later]) - period / 4)
+    if not spacing:
+        raise measure.MeasureError("no cycle holds all four phases")
+    spacing = np.array(spacing)
+    return spacing[np.argmax(np.abs(spacing), axis=0), np.arange(4)]
