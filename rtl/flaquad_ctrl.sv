@@ -184,6 +184,13 @@ module flaquad_ctrl #(
   logic [5:0] ones_next;
   logic       last_decision;
   logic [5:0] phase_code;
+  logic       trim_want;
+  logic       trim_want_up;
+  logic       trim_refused;
+
+  // Step history of each phase. reversed marks a last step that turned back on the one before
+  // it, and held a last two steps that both did, so both went between the same two codes.
+  logic [3:0] stepped_q, step_up_q, reversed_q, held_q;
 
   // encode, vote, pick the band
   logic [5:0] count;
@@ -517,21 +524,17 @@ module flaquad_ctrl #(
       end
 
       // A late phase gets a smaller code, which switches in less capacitance. A code at an end
-      // that must go further is flagged and stays.
+      // that must go further is flagged and stays. A skew between two codes reads decisive at
+      // both, so the code would turn back on every visit. The second turn between the same pair
+      // is still taken, because it rests on the latest readings of the neighbours, and the phase
+      // then holds until a decisive step away from the pair or a restart of the loop.
       TrDecide: begin
-        if (ones_q >= 6'(Decisions + DecisiveMargin)) begin
-          if (phase_code == 6'd0) begin
+        if (trim_want && !trim_refused) begin
+          if (trim_want_up ? phase_code == 6'd63 : phase_code == 6'd0) begin
             trim_end_event = 1'b1;
           end else begin
             trim_step      = 1'b1;
-            trim_step_code = phase_code - 6'd1;
-          end
-        end else if (ones_q <= 6'(Decisions - DecisiveMargin)) begin
-          if (phase_code == 6'd63) begin
-            trim_end_event = 1'b1;
-          end else begin
-            trim_step      = 1'b1;
-            trim_step_code = phase_code + 6'd1;
+            trim_step_code = trim_want_up ? phase_code + 6'd1 : phase_code - 6'd1;
           end
         end
         ones_d       = '0;
@@ -554,6 +557,34 @@ module flaquad_ctrl #(
       taken_d      = '0;
       ones_d       = '0;
       trim_step    = 1'b0;
+    end
+  end
+
+  // a decisive count of decisions and its direction
+  assign trim_want_up = ones_q <= 6'(Decisions - DecisiveMargin);
+  assign trim_want    = trim_want_up || ones_q >= 6'(Decisions + DecisiveMargin);
+  assign trim_refused = held_q[trim_phase_q] && trim_want_up != step_up_q[trim_phase_q];
+
+  // forget the history on a restart of the loop, and for a phase whose code is written
+  always_ff @(posedge clk_i or negedge rst_n) begin
+    if (!rst_n) begin
+      stepped_q  <= '0;
+      step_up_q  <= '0;
+      reversed_q <= '0;
+      held_q     <= '0;
+    end else begin
+      for (int unsigned i = 0; i < 4; i++) begin
+        if (trim_state_q == TrIdle || (we_i && write_ok && !hold_q && addr_i == AddrTrim0 + 4'(i))) begin
+          stepped_q[i]  <= 1'b0;
+          reversed_q[i] <= 1'b0;
+          held_q[i]     <= 1'b0;
+        end else if (trim_step && trim_phase_q == 2'(i)) begin
+          stepped_q[i]  <= 1'b1;
+          step_up_q[i]  <= trim_want_up;
+          reversed_q[i] <= stepped_q[i] && trim_want_up != step_up_q[i];
+          held_q[i]     <= reversed_q[i] && trim_want_up != step_up_q[i];
+        end
+      end
     end
   end
 

@@ -239,8 +239,10 @@ module ctrl_tb;
     no_edge = 1'b0;
     if (captures < 31 && glitch_mask[captures + 1]) tau = tau_td * glitch_factor;
     if (captures < 31 && no_edge_mask[captures + 1]) no_edge = 1'b1;
-    for (int i = 0; i < 64; i++) begin
-      td_q[i] = td_en && !no_edge && ref_before(i * tau);
+    // skip the cells while the detector is off, which is most of a trim walk
+    td_q = '0;
+    if (td_en && !no_edge) begin
+      for (int i = 0; i < 64; i++) td_q[i] = ref_before(i * tau);
     end
     if (td_en && word_count > 0) td_q = ((64'd1 << word_count) - 64'd1) & ~64'hf;
     td_q = td_en ? (td_q & ~stuck_low) | stuck_high : td_q;
@@ -254,6 +256,16 @@ module ctrl_tb;
   real offset_ps      = 0.0;
   real spacing_avg [4] = '{0.0, 0.0, 0.0, 0.0};
 
+  // A gate offset adds to one gate's average ahead of the chopper, so chopping can't remove it.
+  real gate_offset [4] = '{0.0, 0.0, 0.0, 0.0};
+
+  // Comparator flips land on chop decisions that the controller will count, picked by index
+  // from a seeded draw. The index runs from the first such decision after the draw.
+  localparam int FlipSpan = 1024;
+  logic [FlipSpan-1:0] flip_mask = '0;
+  int                  chop_decisions = 0;
+  int                  flips_done     = 0;
+
   function automatic real phase_error(int k);
     logic [5:0] code;
     code = k == 0 ? trim0 : k == 1 ? trim1 : k == 2 ? trim2 : trim3;
@@ -262,17 +274,29 @@ module ctrl_tb;
 
   always @(negedge clk8) begin
     real share, leading, trailing, residual;
+    bit  decision;
     share = 1.0 - $exp(-8.0 * period / 400.0);
     for (int k = 0; k < 4; k++) begin
       spacing_avg[k] = spacing_avg[k]
                        + (phase_error((k + 1) % 4) - phase_error(k) - spacing_avg[k]) * share;
     end
-    leading  = spacing_avg[(sel + 3) % 4];
-    trailing = spacing_avg[sel];
+    leading  = spacing_avg[(sel + 3) % 4] + gate_offset[(sel + 3) % 4];
+    trailing = spacing_avg[sel] + gate_offset[sel];
     residual = offset_ps - (real'(otrim) - 32.0) * 0.5;
-    if (cal) qsign <= residual > 0.0;
-    else if (!chop) qsign <= leading - trailing + residual > 0.0;
-    else qsign <= !(trailing - leading + residual > 0.0);
+    if (cal) decision = residual > 0.0;
+    else if (!chop) decision = leading - trailing + residual > 0.0;
+    else decision = !(trailing - leading + residual > 0.0);
+
+    // the controller takes this decision on its second clk8 edge from now, in the state it
+    // enters on the first
+    if (dut.trim_state_d == 3'd3 || dut.trim_state_d == 3'd5) begin
+      if (chop_decisions < FlipSpan && flip_mask[chop_decisions]) begin
+        decision   = !decision;
+        flips_done = flips_done + 1;
+      end
+      chop_decisions = chop_decisions + 1;
+    end
+    qsign <= decision;
   end
 
   // rail comparators decide on clk8 falling
@@ -359,6 +383,10 @@ module ctrl_tb;
     skew              = '{0.0, 0.0, 0.0, 0.0};
     offset_ps         = 0.0;
     spacing_avg       = '{0.0, 0.0, 0.0, 0.0};
+    gate_offset       = '{0.0, 0.0, 0.0, 0.0};
+    flip_mask         = '0;
+    chop_decisions    = 0;
+    flips_done        = 0;
     {d_hi, d_lo, d_early, d_late, d_harm} = 5'b00010;
     u                 = 0.5;
     running           = 1'b0;
@@ -404,6 +432,8 @@ module ctrl_tb;
 
   // the shipped thresholds of bands 1 to 7
   int shipped [7] = '{16, 20, 23, 26, 30, 36, 42};
+
+  int flip_seeds [3] = '{1, 2, 3};
 
   // wait for run, check the band and the timing, then wait for lock
   task automatic clean_case(string name, real per, real dty, real tau, int want_band);
@@ -525,14 +555,14 @@ module ctrl_tb;
   // Lock at 600 MHz, set the skews and the comparator offset, write TRIM1, turn auto-trim on and
   // let it run. The otrim found and, where want_end is clear, the final codes are checked, and the
   // sel and chop windows are timed.
-  task automatic trim_case(string name, real skew1, real skew2, real skew3, real offset,
-                           logic [7:0] trim1_start, logic [5:0] want_otrim, int cycles,
+  task automatic trim_case(string name, real per, real tau, real skew1, real skew2, real skew3,
+                           real offset, logic [7:0] trim1_start, logic [5:0] want_otrim, int cycles,
                            int want1, int want2, int want3, bit want_end);
     int sel_run, chop_run, sel_shortest, sel_longest, chop_shortest, chop_longest, windows;
     logic [1:0] sel_last;
     logic       chop_last;
     logic [7:0] status;
-    start(1.6667, 0.5, 0.12, 1.0);
+    start(per, 0.5, tau, 1.0);
     skew      = '{0.0, skew1, skew2, skew3};
     offset_ps = offset;
     ticks(RunCycles + 40);
@@ -582,6 +612,86 @@ module ctrl_tb;
             $sformatf("trim1 %0d (expected %0d) after %0d phase windows", trim1, want1, windows));
     end
     reg_write(AddrCtrl, 8'h01);
+  endtask
+
+  // codes of phases 1 to 3 through a walk: how often each changed, and on which edge last
+  int walk_changes [4];
+  int walk_last [4];
+  int walk_cal_edges;
+
+  function automatic logic [5:0] trim_code(int k);
+    return k == 0 ? trim0 : k == 1 ? trim1 : k == 2 ? trim2 : trim3;
+  endfunction
+
+  task automatic walk_clear();
+    walk_changes   = '{0, 0, 0, 0};
+    walk_last      = '{0, 0, 0, 0};
+    walk_cal_edges = 0;
+  endtask
+
+  task automatic walk(int cycles);
+    logic [5:0] previous [4];
+    repeat (cycles) begin
+      for (int k = 1; k < 4; k++) previous[k] = trim_code(k);
+      tick();
+      if (cal) walk_cal_edges = walk_cal_edges + 1;
+      for (int k = 1; k < 4; k++) begin
+        if (trim_code(k) != previous[k]) begin
+          walk_changes[k] = walk_changes[k] + 1;
+          walk_last[k]    = cycle;
+        end
+      end
+    end
+  endtask
+
+  // edges since the last code change of any phase
+  function automatic int walk_quiet();
+    int last;
+    last = walk_last[1] > walk_last[2] ? walk_last[1] : walk_last[2];
+    last = walk_last[3] > last ? walk_last[3] : last;
+    return cycle - last;
+  endfunction
+
+  // Lock at the given reference, set the skews and the comparator offset, and start auto-trim.
+  // Every phase is visited once in 639 clk8 cycles.
+  localparam int RoundCycles = 3 * 213;
+
+  task automatic walk_start(real per, real tau, real skew1, real skew2, real skew3, real offset);
+    start(per, 0.5, tau, 1.0);
+    skew      = '{0.0, skew1, skew2, skew3};
+    offset_ps = offset;
+    ticks(RunCycles + 60);
+    reg_write(AddrCtrl, 8'h03);
+    walk_clear();
+  endtask
+
+  // The walk must end on the given codes, with no phase's code moving for the last quiet_rounds
+  // visits of each phase.
+  task automatic walk_expect(string name, int want1, int want2, int want3, int quiet_rounds);
+    check(lock && trim1 == want1 && trim2 == want2 && trim3 == want3, {name, " codes"},
+          $sformatf("trim1..3 %0d %0d %0d (expected %0d %0d %0d) after %0d %0d %0d changes, phase errors %0.1f %0.1f %0.1f ps, lock %0b",
+                    trim1, trim2, trim3, want1, want2, want3, walk_changes[1], walk_changes[2],
+                    walk_changes[3], phase_error(1), phase_error(2), phase_error(3), lock));
+    check(walk_quiet() >= quiet_rounds * RoundCycles, {name, " holds"},
+          $sformatf("no code moved for the last %0d clk8 cycles (at least %0d), last changes on edges %0d %0d %0d",
+                    walk_quiet(), quiet_rounds * RoundCycles, walk_last[1], walk_last[2], walk_last[3]));
+  endtask
+
+  // pick exactly count chop decisions out of the first FlipSpan with a seeded draw
+  task automatic draw_flips(int seed, int count);
+    int state, index, picked;
+    state     = seed;
+    flip_mask = '0;
+    picked    = 0;
+    while (picked < count) begin
+      index = {$random(state)} % FlipSpan;
+      if (!flip_mask[index]) begin
+        flip_mask[index] = 1'b1;
+        picked = picked + 1;
+      end
+    end
+    chop_decisions = 0;
+    flips_done     = 0;
   endtask
 
   // Upset the band register to start_band between the band choice and run, as a particle strike
@@ -1162,15 +1272,138 @@ module ctrl_tb;
     // ref_ok reaches the sequencer on the third, five samples fill the vote by the eighth, the
     // band is set on the ninth, and the preset raised on the first lasts until the 13th.
     $display("-- trim loop");
-    trim_case("skews +5, -3, +2 ps", 5.0, -3.0, 2.0, 3.0, 8'd32, 6'd37, 6000, 27, 35, 30, 1'b0);
+    trim_case("skews +5, -3, +2 ps", 1.6667, 0.12, 5.0, -3.0, 2.0, 3.0, 8'd32, 6'd37, 6000, 27, 35, 30, 1'b0);
 
     // an offset beyond otrim's reach leaves otrim at 63 and stops the loop
-    trim_case("offset out of reach", 5.0, -3.0, 2.0, 20.0, 8'd32, 6'd63, 400, 32, 32, 32, 1'b1);
+    trim_case("offset out of reach", 1.6667, 0.12, 5.0, -3.0, 2.0, 20.0, 8'd32, 6'd63, 400, 32, 32, 32, 1'b1);
     check(!cal && sel == 2'd0 && !chop, "trim loop stopped after the failed calibration",
           $sformatf("cal %0b, sel %0d, chop %0b", cal, sel, chop));
 
     // phase 1 written to code 1 is still 9 ps late, so it reaches code 0 and wants to go further
-    trim_case("phase 1 beyond reach", 40.0, 0.0, 0.0, 0.0, 8'd1, 6'd31, 1500, 0, 0, 0, 1'b1);
+    trim_case("phase 1 beyond reach", 1.6667, 0.12, 40.0, 0.0, 0.0, 0.0, 8'd1, 6'd31, 1500, 0, 0, 0, 1'b1);
+
+    // Phase 1 sits 5.5 ps late at code 32, half-way between codes 26 and 27, so it reads
+    // decisive at both. It steps down to 26, back to 27 and down to 26 again, and then holds.
+    $display("-- trim between two codes");
+    walk_start(1.6667, 0.12, 5.5, 0.0, 0.0, 3.0);
+    walk(18 * RoundCycles);
+    check(otrim == 6'd37, "between codes calibration", $sformatf("otrim %0d (expected 37)", otrim));
+    walk_expect("between codes", 26, 32, 32, 8);
+    check(walk_changes[1] == 8, "between codes steps",
+          $sformatf("phase 1 changed %0d times (expected 8: six steps down to 26, back to 27 and down again)",
+                    walk_changes[1]));
+
+    // A skew step of +3 ps asks for a decisive step away from the pair, which re-arms phase 1.
+    // It walks on to hold between 23 and 24, and the others stay within a code of 32.
+    skew[1] = 8.5;
+    walk_clear();
+    walk(14 * RoundCycles);
+    check((trim1 == 6'd23 || trim1 == 6'd24) && trim2 >= 6'd31 && trim2 <= 6'd33 && trim3 >= 6'd31
+          && trim3 <= 6'd33 && walk_quiet() >= 4 * RoundCycles, "skew step away from the pair",
+          $sformatf("trim1..3 %0d %0d %0d after %0d %0d %0d changes, quiet for the last %0d clk8 cycles",
+                    trim1, trim2, trim3, walk_changes[1], walk_changes[2], walk_changes[3], walk_quiet()));
+
+    // A skew step of -3 ps asks phase 1 to go back through the pair. The hold refuses the
+    // first step of it, and only a restart of the loop lets the phase follow.
+    walk_start(1.6667, 0.12, 5.5, 0.0, 0.0, 3.0);
+    walk(18 * RoundCycles);
+    skew[1] = 2.5;
+    walk_clear();
+    walk(14 * RoundCycles);
+    check((trim1 == 6'd29 || trim1 == 6'd30) && trim2 >= 6'd31 && trim2 <= 6'd33 && trim3 >= 6'd31
+          && trim3 <= 6'd33 && walk_quiet() >= 4 * RoundCycles, "skew step back through the pair",
+          $sformatf("trim1..3 %0d %0d %0d after %0d %0d %0d changes, quiet for the last %0d clk8 cycles",
+                    trim1, trim2, trim3, walk_changes[1], walk_changes[2], walk_changes[3], walk_quiet()));
+
+    // The first case at 300 MHz, where clk8 is twice as long and every settling wait twice tau.
+    walk_start(3.3333, 0.094, 5.5, 0.0, 0.0, 3.0);
+    walk(18 * RoundCycles);
+    walk_expect("between codes at 300 MHz", 26, 32, 32, 8);
+
+    // The 0-90 gate reads 4 ps short ahead of the chopper. Each phase then settles where every
+    // gate reads alike, 1 ps short: spacings +3, -1, -1 and -1 ps, codes 35, 34 and 33.
+    $display("-- gate offset ahead of the chopper");
+    start(1.6667, 0.5, 0.12, 1.0);
+    gate_offset[0] = -4.0;
+    offset_ps      = 3.0;
+    ticks(RunCycles + 60);
+    reg_write(AddrCtrl, 8'h03);
+    walk_clear();
+    walk(16 * RoundCycles);
+    check(otrim == 6'd37, "gate offset calibration", $sformatf("otrim %0d (expected 37)", otrim));
+    walk_expect("gate offset", 35, 34, 33, 6);
+
+    // Hold and a lock loss part-way through the walk of the +5, -3, +2 ps case. Neither may move
+    // a code, and the walk must restart with a calibration and end where it ends undisturbed.
+    $display("-- hold and lock loss during the walk");
+    walk_start(1.6667, 0.12, 5.0, -3.0, 2.0, 3.0);
+    walk(2 * RoundCycles);
+    begin
+      logic [5:0] held [4];
+      bit         moved, loaded, lock_fell;
+      int         recal;
+      for (int k = 1; k < 4; k++) held[k] = trim_code(k);
+      check(held[1] != 6'd32 && held[1] != 6'd27, "walk under way before the hold",
+            $sformatf("trim1..3 %0d %0d %0d", held[1], held[2], held[3]));
+      reg_write(AddrCtrl, 8'h07);
+      moved  = 1'b0;
+      loaded = 1'b1;
+      repeat (2 * RoundCycles) begin
+        tick();
+        for (int k = 1; k < 4; k++) if (trim_code(k) != held[k]) moved = 1'b1;
+        if (load != 4'hf || sel != 2'd0 || chop || cal) loaded = 1'b0;
+      end
+      check(!moved && loaded && lock, "hold freezes the walk",
+            $sformatf("trim1..3 %0d %0d %0d (held %0d %0d %0d), qed controls idle %0b, lock %0b", trim1,
+                      trim2, trim3, held[1], held[2], held[3], loaded, lock));
+      reg_write(AddrCtrl, 8'h03);
+      walk_clear();
+      walk(RoundCycles);
+      check(walk_cal_edges > 0 && otrim == 6'd37, "walk restarts after the hold",
+            $sformatf("cal high on %0d edges, otrim %0d", walk_cal_edges, otrim));
+
+      // four harm samples in lock make the controller measure again
+      for (int k = 1; k < 4; k++) held[k] = trim_code(k);
+      harm_force = 1'b1;
+      lock_fell  = 1'b0;
+      moved      = 1'b0;
+      for (int i = 0; i < 20 && !lock_fell; i++) begin
+        tick();
+        lock_fell = !lock;
+      end
+      harm_force = 1'b0;
+      recal      = 0;
+      for (int i = 0; i < 200 && !lock; i++) begin
+        tick();
+        for (int k = 1; k < 4; k++) if (trim_code(k) != held[k]) moved = 1'b1;
+        if (cal || sel != 2'd0) recal = recal + 1;
+      end
+      check(lock_fell && lost && !moved && recal == 0 && lock, "lock loss during the walk",
+            $sformatf("lock fell %0b, lost %0b, codes moved while unlocked %0b, qed controls active on %0d edges, lock again %0b",
+                      lock_fell, lost, moved, recal, lock));
+      walk_clear();
+      walk(14 * RoundCycles);
+      check(walk_cal_edges > 0, "calibration after the relock",
+            $sformatf("cal high on %0d edges", walk_cal_edges));
+      walk_expect("walk after the lock loss", 27, 35, 30, 4);
+    end
+
+    // Seeded comparator flips, 96 of the first 1024 chop decisions of the walk (about 32
+    // visits), three seeds. A flip costs at most one decision of a visit, so the codes must end
+    // as without flips.
+    $display("-- comparator flips");
+    foreach (flip_seeds[i]) begin
+      walk_start(1.6667, 0.12, 5.0, -3.0, 2.0, 3.0);
+      draw_flips(flip_seeds[i], 96);
+      walk(14 * RoundCycles);
+      check(flips_done == 96, $sformatf("seed %0d flips", flip_seeds[i]),
+            $sformatf("%0d flips made of 96 drawn, %0d chop decisions", flips_done, chop_decisions));
+      walk_expect($sformatf("seed %0d", flip_seeds[i]), 27, 35, 30, 4);
+    end
+
+    // the clean walk at 300 MHz
+    trim_case("300 MHz skews +5, -3, +2 ps", 3.3333, 0.094, 5.0, -3.0, 2.0, 3.0, 8'd32, 6'd37, 6000, 27, 35,
+              30, 1'b0);
 
     $display("-- reference stop");
     start(1.6667, 0.5, 0.12, 1.0);
@@ -1226,7 +1459,7 @@ module ctrl_tb;
 
   // stop a hung run
   initial begin
-    #1000000;
+    #20000000;
     $display("%0d passed, %0d failed", passed, failed + 1);
     $fatal(1, "ctrl_tb: timed out");
   end
