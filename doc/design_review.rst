@@ -361,6 +361,14 @@ by short runs of single blocks. Rows R26 and later come from later readings of t
      - ``lockdet`` bench, rows ``lockdet_early`` and ``lockdet_late`` (25 to 55 ps), every corner,
        D stepped 5 ps a cycle at 600 MHz, 40 % duty and 300 MHz, 60 % duty: early 42 to 46, 33 to
        40 and 38 ps, late 48 to 49, 47 to 50 and 42 ps at tt, slow and fast on schematic.
+   * - R43
+     - The trim loop dithers between two codes. With phase 1 5.5 ps late, trim 1 read 27, 26, 27,
+       26, one visit every 639 clk8 cycles, a 1-LSB square wave at about 59 kHz.
+     - medium
+     - The first fix, a turn back only after two decisive visits in a row, still dithers at half
+       the rate (R54), so R54's hold replaces it.
+     - ``logic`` bench, as R54. The controller before the hold changed trim 1 18 times in 18
+       visits of that case and was still changing it 315 clk8 cycles before the end.
    * - R44
      - The loop and model figures were worked out inline in the bench scripts, so a flipped
        receiver-skew sign, a doubled spe_ps or pump charge and a halved loop gain left every unit
@@ -446,6 +454,23 @@ by short runs of single blocks. Rows R26 and later come from later readings of t
      - ``lockdet`` bench with tap 8's edge at 300 ps (20 to 80 %) into one ref_pfd and the pin's
        stated driver into the other. The window is measured from where fb and refd rise together,
        which is where the pfd sees zero error.
+   * - R54
+     - "Turn back after two decisive visits" still dithers. With a skew between codes 26 and 27 the
+       code turns every second visit, a 1-LSB square wave at about 29 kHz.
+     - medium
+     - Each phase keeps the direction of its last step and whether its last one or two steps
+       turned back. The second turn between the same pair is taken, since it rests on the
+       neighbours' latest codes, and the phase then refuses every step back into the pair. A
+       decisive step away from the pair, a write of its TRIM register or a restart of the trim
+       loop (lock loss, hold, auto-trim off) re-arms it.
+     - ``logic`` bench, row ``logic_bench``. Phase 1 5.5 ps late steps from 32 down to 26, back
+       to 27 and down to 26, then holds with no code change in the last 8 visits of every phase,
+       at 600 and 300 MHz. The walk with skews +5, −3 and +2 ps ends at 27, 35 and 30 undisturbed,
+       after a hold and after a lock loss part-way through, and with 96 comparator flips among
+       its first 1,024 chop decisions (seeds 1, 2 and 3). A gate 4 ps short ahead of the chopper
+       settles the codes at 35, 34 and 33, where every gate reads alike. A skew step of +3 ps
+       after the hold re-arms phase 1, which settles at 24. A step of −3 ps asks it to go back
+       through the pair and is refused until the loop restarts (pending).
    * - R55
      - The step metric is half as sensitive as first stated.
      - low

@@ -189,6 +189,148 @@ module ctrl_tb;
     return r >= (1.0 - duty) * period;
   endfunction
 
+  // The phase model's fitted line, pump, vctrl node, rail ladder and detector, read from the
+  // table that model/logic_table.py writes from the tt block runs. With model_line set, the
+  // bench's line, pump, rails and detector are these in place of the behavioural ones.
+  localparam int MaxPoints = 512;
+
+  bit  model_line    = 1'b0;
+  bit  model_pending = 1'b0;
+  bit  model_ready   = 1'b0;
+  real v_ctrl        = 0.0;
+  real ml_ladder [4];
+  real ml_node [2];
+  real ml_detector [5];
+  int  ml_line_points, ml_pump_points, ml_pump_errors;
+  real ml_line_first, ml_line_step, ml_pump_first, ml_pump_step, ml_error_first, ml_error_step;
+  real ml_line [8 * MaxPoints];
+  real ml_pump [16 * MaxPoints];
+
+  // read one labelled group of the table, or fail
+  function automatic bit table_label(int fd, string want);
+    string label;
+    int    n;
+    n = $fscanf(fd, "%s", label);
+    if (n != 1 || label != want) $display("model table: %s expected, %s found", want, label);
+    return n == 1 && label == want;
+  endfunction
+
+  real table_values [16 * MaxPoints];
+
+  function automatic bit table_numbers(int fd, int count);
+    for (int k = 0; k < count; k++) begin
+      if ($fscanf(fd, "%f", table_values[k]) != 1) return 1'b0;
+    end
+    return 1'b1;
+  endfunction
+
+  task automatic load_model(string path);
+    int  fd, c, n;
+    bit  ok;
+    model_ready = 1'b0;
+    fd = $fopen(path, "r");
+    if (fd == 0) begin
+      $display("model table: can't open %s", path);
+      return;
+    end
+
+    // skip the comment lines
+    c = $fgetc(fd);
+    while (c == "#") begin
+      while (c != "\n" && c != -1) c = $fgetc(fd);
+      c = $fgetc(fd);
+    end
+    n = $ungetc(c, fd);
+
+    ok = table_label(fd, "ladder") && table_numbers(fd, 4);
+    for (int k = 0; k < 4; k++) ml_ladder[k] = table_values[k];
+    ok = ok && table_label(fd, "node") && table_numbers(fd, 2);
+    for (int k = 0; k < 2; k++) ml_node[k] = table_values[k];
+    ok = ok && table_label(fd, "detector") && table_numbers(fd, 5);
+    for (int k = 0; k < 5; k++) ml_detector[k] = table_values[k];
+    ok = ok && table_label(fd, "line") && table_numbers(fd, 3);
+    ml_line_points = int'(table_values[0]);
+    ml_line_first  = table_values[1];
+    ml_line_step   = table_values[2];
+    ok = ok && ml_line_points > 1 && ml_line_points <= MaxPoints && ml_line_step > 0.0;
+    for (int b = 0; b < 8 && ok; b++) begin
+      ok = table_numbers(fd, ml_line_points);
+      for (int k = 0; k < ml_line_points; k++) ml_line[b * ml_line_points + k] = table_values[k];
+    end
+    ok = ok && table_label(fd, "pump") && table_numbers(fd, 6);
+    ml_pump_points = int'(table_values[0]);
+    ml_pump_first  = table_values[1];
+    ml_pump_step   = table_values[2];
+    ml_pump_errors = int'(table_values[3]);
+    ml_error_first = table_values[4];
+    ml_error_step  = table_values[5];
+    ok = ok && ml_pump_points > 1 && ml_pump_errors > 1 && ml_pump_points * ml_pump_errors <= 16 * MaxPoints
+         && ml_pump_step > 0.0 && ml_error_step > 0.0;
+    if (ok) begin
+      ok = table_numbers(fd, ml_pump_points * ml_pump_errors);
+      for (int k = 0; k < ml_pump_points * ml_pump_errors; k++) ml_pump[k] = table_values[k];
+    end
+    ok = ok && table_label(fd, "end") && ml_node[0] > 0.0 && ml_node[1] > 0.0;
+    $fclose(fd);
+    model_ready = ok;
+    $display("model table %s: %s", path, ok ? "read" : "unreadable");
+  endtask
+
+  // where x falls on a grid of points, held at its ends, and the lower point of its step
+  function automatic real grid_at(real x, real first, real step, int points);
+    real at;
+    at = (x - first) / step;
+    if (at < 0.0) at = 0.0;
+    if (at > points - 1) at = points - 1;
+    return at;
+  endfunction
+
+  function automatic int grid_low(real at, int points);
+    int k;
+    k = int'($floor(at));
+    return k > points - 2 ? points - 2 : k;
+  endfunction
+
+  function automatic real model_delay(int b, real v);
+    real at, share;
+    int  k;
+    at    = grid_at(v, ml_line_first, ml_line_step, ml_line_points);
+    k     = grid_low(at, ml_line_points);
+    share = at - k;
+    return ml_line[b * ml_line_points + k] * (1.0 - share) + ml_line[b * ml_line_points + k + 1] * share;
+  endfunction
+
+  // pump charge (fC) for a tap 8 error (ns) at vctrl v
+  function automatic real model_charge(real error_ns, real v);
+    real at_v, at_e, share_v, share_e, low, high;
+    int  i, k;
+    at_v    = grid_at(v, ml_pump_first, ml_pump_step, ml_pump_points);
+    at_e    = grid_at(error_ns, ml_error_first, ml_error_step, ml_pump_errors);
+    i       = grid_low(at_v, ml_pump_points);
+    k       = grid_low(at_e, ml_pump_errors);
+    share_v = at_v - i;
+    share_e = at_e - k;
+    low  = ml_pump[i * ml_pump_errors + k] * (1.0 - share_e) + ml_pump[i * ml_pump_errors + k + 1] * share_e;
+    high = ml_pump[(i + 1) * ml_pump_errors + k] * (1.0 - share_e)
+           + ml_pump[(i + 1) * ml_pump_errors + k + 1] * share_e;
+    return low * (1.0 - share_v) + high * share_v;
+  endfunction
+
+  // detector flop i in steady state: high when the last edge to pass its cell was a rising one
+  function automatic bit model_tap(int i);
+    real sample, rise, fall, last_rise, last_fall;
+    sample    = period + ml_detector[4];
+    rise      = ml_detector[0] + i * ml_detector[1];
+    fall      = duty * period + ml_detector[2] + i * ml_detector[3];
+    last_rise = rise + $floor((sample - rise) / period) * period;
+    last_fall = fall + $floor((sample - fall) / period) * period;
+    return last_rise > last_fall;
+  endfunction
+
+  function automatic real tap8_delay(int b);
+    return model_line ? model_delay(b, v_ctrl) : line_delay(b, u);
+  endfunction
+
   // count the detector samples that the controller has taken since td_en rose
   always @(posedge clk8) begin
     if (td_en) captures = captures + 1;
@@ -201,7 +343,8 @@ module ctrl_tb;
     real tau;
     bit  no_edge;
 
-    if (preset) u = 0.5;
+    if (preset && model_line) v_ctrl = ml_ladder[1] + (v_ctrl - ml_ladder[1]) * $exp(-period / ml_node[1]);
+    else if (preset) u = 0.5;
 
     // lockdet's period check: more than one reference edge between the admitted edge and tap 8's
     // first edge sets harm until run falls
@@ -210,7 +353,7 @@ module ctrl_tb;
       long_start = 1'b0;
     end else if (!running) begin
       running    = 1'b1;
-      delay_ns   = line_delay(band, u);
+      delay_ns   = tap8_delay(band);
       long_start = delay_ns > 2.0 * period;
       pairing    = (delay_ns >= 2.0 * period) ? int'($floor(delay_ns / period)) : 1;
       if (first_pairing_two) pairing = 2;
@@ -218,12 +361,20 @@ module ctrl_tb;
     end
 
     // UP (tap 8 late) raises vctrl and shortens the line
-    if (running) begin
+    if (running && model_line) begin
+      delay_ns = model_delay(band, v_ctrl);
+      v_ctrl   = v_ctrl + model_charge(delay_ns - pairing * period, v_ctrl) / ml_node[0] * 1e-3;
+      if (v_ctrl > ml_ladder[3]) v_ctrl = ml_ladder[3];
+      if (v_ctrl < 0.0) v_ctrl = 0.0;
+      delay_ns = model_delay(band, v_ctrl);
+    end else if (running) begin
       delay_ns = line_delay(band, u);
       u = u + loop_gain * (delay_ns - pairing * period) / (line_delay(band, 0.0) - line_delay(band, 1.0));
       if (u > 1.3) u = 1.3;
       if (u < -0.3) u = -0.3;
       delay_ns = line_delay(band, u);
+    end
+    if (running) begin
       error    = delay_ns - period * $floor(delay_ns / period + 0.5);
       m_late   = error > window_ns;
       m_early  = error < -window_ns;
@@ -242,7 +393,7 @@ module ctrl_tb;
     // skip the cells while the detector is off, which is most of a trim walk
     td_q = '0;
     if (td_en && !no_edge) begin
-      for (int i = 0; i < 64; i++) td_q[i] = ref_before(i * tau);
+      for (int i = 0; i < 64; i++) td_q[i] = model_line ? model_tap(i) : ref_before(i * tau);
     end
     if (td_en && word_count > 0) td_q = ((64'd1 << word_count) - 64'd1) & ~64'hf;
     td_q = td_en ? (td_q & ~stuck_low) | stuck_high : td_q;
@@ -301,8 +452,8 @@ module ctrl_tb;
 
   // rail comparators decide on clk8 falling
   always @(negedge clk8) begin
-    m_hi = u > 1.0;
-    m_lo = u < 0.0;
+    m_hi = model_line ? v_ctrl > ml_ladder[2] : u > 1.0;
+    m_lo = model_line ? v_ctrl < ml_ladder[0] : u < 0.0;
   end
 
   // trace, one entry per clk8 edge after the enable
@@ -389,6 +540,9 @@ module ctrl_tb;
     flips_done        = 0;
     {d_hi, d_lo, d_early, d_late, d_harm} = 5'b00010;
     u                 = 0.5;
+    model_line        = model_pending;
+    model_pending     = 1'b0;
+    v_ctrl            = ml_ladder[1];
     running           = 1'b0;
     long_start        = 1'b0;
     for (int c = 0; c < TraceDepth; c++) begin
@@ -746,6 +900,29 @@ module ctrl_tb;
     reg_write(AddrCtrl, 8'h01);
   endtask
 
+  // A start on the phase model's line: the band from the model's detector and the shipped
+  // table, no band step, and lock with vctrl within 5 mV of the model's lock point.
+  task automatic model_case(string name, real per, int want_count, int want_band, real want_v);
+    int run_at, lock_at, steps, longest, bad_preset, moves;
+    logic [7:0] count;
+    model_pending = 1'b1;
+    start(per, 0.5, 0.1, 1.0);
+    ticks(RunCycles + 70);
+    run_at  = first_high(tr_run, 1, cycle);
+    lock_at = first_high(tr_lock, 1, cycle);
+    count_steps(run_at, cycle, steps, longest, bad_preset, moves);
+    reg_read(AddrCount, count);
+    check(run_at == RunCycles && count == want_count && tr_band[run_at] == want_band, {name, " band"},
+          $sformatf("count %0d, band %0d at run on edge %0d (expected %0d, band %0d, edge %0d)", count,
+                    run_at > 0 ? tr_band[run_at] : -1, run_at, want_count, want_band, RunCycles));
+    check(lock_at > run_at && steps == 0 && lock && band == want_band && v_ctrl > want_v - 0.005
+          && v_ctrl < want_v + 0.005 && (delay_ns - period) * 1000.0 < 40.0
+          && (delay_ns - period) * 1000.0 > -40.0, {name, " lock"},
+          $sformatf("lock on edge %0d (%0d reference cycles), %0d band steps, vctrl %0.4f V (expected %0.4f), tap 8 error %0.1f ps",
+                    lock_at, lock_at > 0 ? tr_refs[lock_at] : -1, steps, v_ctrl, want_v,
+                    (delay_ns - period) * 1000.0));
+  endtask
+
   // directed start from a clean detector word
   task automatic directed_start(real per, real tau);
     start(per, 0.5, tau, 1.0);
@@ -758,6 +935,7 @@ module ctrl_tb;
   initial begin
     int run_at, steps, longest, bad_preset, moves, first_hi, step_at, low, no_preset;
     real stop_at;
+    string table_path;
     logic [7:0] value;
     logic [2:0] band_before;
 
@@ -1315,6 +1493,16 @@ module ctrl_tb;
           $sformatf("trim1..3 %0d %0d %0d after %0d %0d %0d changes, quiet for the last %0d clk8 cycles",
                     trim1, trim2, trim3, walk_changes[1], walk_changes[2], walk_changes[3], walk_quiet()));
 
+    // auto-trim off and on again restarts the loop, which must then follow the step
+    reg_write(AddrCtrl, 8'h01);
+    reg_write(AddrCtrl, 8'h03);
+    walk_clear();
+    walk(14 * RoundCycles);
+    check((trim1 == 6'd29 || trim1 == 6'd30) && trim2 >= 6'd31 && trim2 <= 6'd33 && trim3 >= 6'd31
+          && trim3 <= 6'd33 && walk_quiet() >= 4 * RoundCycles, "restart after the skew step",
+          $sformatf("trim1..3 %0d %0d %0d after %0d %0d %0d changes, quiet for the last %0d clk8 cycles",
+                    trim1, trim2, trim3, walk_changes[1], walk_changes[2], walk_changes[3], walk_quiet()));
+
     // The first case at 300 MHz, where clk8 is twice as long and every settling wait twice tau.
     walk_start(3.3333, 0.094, 5.5, 0.0, 0.0, 3.0);
     walk(18 * RoundCycles);
@@ -1451,6 +1639,25 @@ module ctrl_tb;
     enable();
     ticks(RunCycles);
     check(run && band == 3, "restart after reset", $sformatf("run at cycle %0d with band %0d", cycle, band));
+
+    // The band and trim loops closed around the phase model's fitted line, pump, rails and
+    // detector at tt. Counts, bands and lock points are the model's own for these periods.
+    $display("-- phase model's line");
+    if (!$value$plusargs("model_table=%s", table_path)) table_path = "";
+    load_model(table_path);
+    if (model_ready) begin
+      model_case("model 600 MHz", 1.6667, 19, 1, 0.6193);
+      model_case("model 450 MHz", 2.2222, 24, 3, 0.6595);
+      model_case("model 300 MHz", 3.3333, 36, 6, 0.6632);
+      model_pending = 1'b1;
+      upset_case("model upset to band 7", 1.6667, 0.1, 7, 1);
+      model_pending = 1'b1;
+      trim_case("model line skews +5, -3, +2 ps", 1.6667, 0.1, 5.0, -3.0, 2.0, 3.0, 8'd32, 6'd37, 6000, 27,
+                35, 30, 1'b0);
+      check(model_line, "model line in use", $sformatf("model_line %0b at the end", model_line));
+    end else begin
+      check(1'b0, "model table", $sformatf("the phase model's table %s could not be read", table_path));
+    end
 
     $display("%0d passed, %0d failed", passed, failed);
     if (failed != 0) $fatal(1, "ctrl_tb: %0d checks failed", failed);

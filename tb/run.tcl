@@ -74,11 +74,11 @@ proc compile {root folder top sources output} {
 }
 
 # run one Icarus bench and return its counts
-proc icarus_bench {root folder name} {
+proc icarus_bench {root folder name {plusargs {}}} {
     puts "compile $name"
     compile $root $folder $name [list $root/tb/$name.sv] $name.vvp
     puts "run $name"
-    catch {exec vvp -n $folder/$name.vvp 2>@1} log
+    catch {exec vvp -n $folder/$name.vvp {*}$plusargs 2>@1} log
     set channel [open $folder/$name.log w]
     puts $channel $log
     close $channel
@@ -203,6 +203,10 @@ set failures 0
 foreach step {ctrl_tb reset_test cosim} {
     if {$step eq "cosim"} {
         set status [catch {cosim_check $root $folder} counts]
+    } elseif {$step eq "ctrl_tb"} {
+        # the phase model's fitted blocks at tt, written by model/logic_table.py
+        set plusargs [list +model_table=$root/tb/model_tt.txt]
+        set status [catch {icarus_bench $root $folder $step $plusargs} counts]
     } else {
         set status [catch {icarus_bench $root $folder $step} counts]
     }

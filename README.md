@@ -87,7 +87,7 @@ tap 8 of the behavioural line against the pin, from the band choice).
 | ref_ok fall after clk8 stops (≤ 107 ns) | refok | 38.5 | 48.3 | 30.7 | met |
 | ref_ok dips while clk8 runs (0) | refok | 0 | 0 | 0 | met |
 | qed wrong signs at ± 1.5 and ± 5 ps (0) | qed | 0 of 64 at +5 ps, other cases not run | | | open |
-| logic bench failures (0) | logic | 0 | | | met |
+| logic bench failures (0) | logic | 1 (signoff sim, not the CI run) | | | open |
 | spacing before and after trim, flow slack | | | | | not built yet |
 
 At 300 MHz the static phase error sits within 0.9 ps of its limit at slow. Its cause is the one
@@ -150,7 +150,7 @@ so compare two versions of a bench side by side.
 | loop, 600 MHz | 13.1 / 11.5 / 13.5 |
 | loop, 300 MHz | 12.6 / 10.3 / 12.8 |
 | loop60 (tt, settling run only) | 5.8 |
-| logic | under 0.3 |
+| logic | 1.3 (signoff sim, not the CI run) |
 | qed (tt, four cases, not in CI) | about 72 |
 | `make startup`, one run from enable (not in CI) | 30.7 to 58.5 |
 
@@ -240,7 +240,19 @@ both. Sixteen in-window samples in a row give `lock`. When `ref_ok` falls (clk8 
 `lock` drops at once and the sequence measures again when clk8 returns. Once locked, the
 sign-driven trim loop (auto-trim) first calibrates the comparator's offset, then walks each trim
 code on decisions summed over both chop states, waiting 150 clk8 cycles after a sel or trim
-change and 30 after a chop change.
+change and 30 after a chop change. A skew between two codes reads decisive at both, so after a
+phase's second turn between the same pair it holds its code. A decisive step away from the pair,
+a write of its TRIM register or a restart of the trim loop (lock loss, hold, auto-trim off) lets it
+move again. A skew that drifts back through the held pair is therefore followed only after such a
+restart.
+
+The logic bench runs the band and trim loops around its own behavioural line and also around the
+phase model's fitted line, pump, vctrl node, rail ladder and detector at tt. These are read from
+`tb/model_tt.txt`, which `model/logic_table.py` writes from the tt block runs (schematic, about
+5 CPU-minutes). To write it again after a change to the line, pump or detector, run
+`eval $(tclsh bench/hand_env.tcl tt build/logic_table)` and then `python3 model/logic_table.py`,
+which prints the count, band and lock point for 600, 450 and 300 MHz that the bench's cases expect
+(19, band 1, 0.6193 V; 24, band 3, 0.6595 V; 36, band 6, 0.6632 V in the table committed now).
 
 The register port (`addr_i[3:0]`, `wdata_i[7:0]`, `we_i`, `rdata_o[7:0]`) is synchronous to clk8;
 a read returns the register addressed on the clk8 edge before. STATUS flags are sticky and cleared

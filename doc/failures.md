@@ -456,6 +456,20 @@ read alike. The first flag after a band choice now re-picks the count's band, wh
 preset and needs no second preset level, and lockdet's period check flags a start whose first
 tap 8 edge comes more than one reference edge after the admitted edge.
 
+**Trim hold that refused the second turn (logic bench).** The first hold refused the second turn
+between a pair of codes and kept the code the phase had. In the walk with skews +5, −3 and +2 ps,
+phase 3 stepped from 32 to 30, turned back to 31 while phase 2 overshot to 36, and was then held at
+31, 1 ps late, with every later visit decisive. The second turn is now taken and the phase holds
+after it, because that turn rests on the neighbours' later codes. The walk ends at 27, 35 and 30
+again, and a skew between codes holds on the lower code of the pair.
+
+**A skew step back through a held pair (logic bench, open).** Phase 1 held at 26 after a skew of
+5.5 ps, and the skew then moved to 2.5 ps. Phase 1 must go up through 27, which is the turn the
+hold refuses, so it stays 3.5 ps early and phases 2 and 3 walk to 29 and 30 instead. At the held
+code a sign-only decision reads the same for a skew between the two codes and for a drift past the
+other one, so the phase follows only after a restart of the trim loop. The case stays in the bench
+as a miss.
+
 ## Loop
 
 **Operating point of the whole deck (tt).** The operating point of the whole loop failed after
