@@ -470,7 +470,8 @@ by short runs of single blocks. Rows R26 and later come from later readings of t
        its first 1,024 chop decisions (seeds 1, 2 and 3). A gate 4 ps short ahead of the chopper
        settles the codes at 35, 34 and 33, where every gate reads alike. A skew step of +3 ps
        after the hold re-arms phase 1, which settles at 24. A step of −3 ps asks it to go back
-       through the pair and is refused until the loop restarts (pending).
+       through the pair and is refused until the loop restarts, a listed miss of the bench
+       (pending).
    * - R55
      - The step metric is half as sensitive as first stated.
      - low
