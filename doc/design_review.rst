@@ -326,9 +326,10 @@ by short runs of single blocks. Rows R26 and later come from later readings of t
        detector run (within one) and mapped to the run's band, and the first correction's sign
        against tap 8 − ref − spe_ps. The settling run takes the closest of the behavioural line's
        trims, and a line still 10 ps or more off after them fails the bench.
-     - ``loop`` bench, rows ``count_errors`` and ``sign_errors`` (each at most 0), every corner and
-       both frequencies. Hand runs: count 19 against 19 at tt, 600 MHz and 25 against 24 at slow,
-       300 MHz, sign right in both.
+     - ``loop`` bench, rows ``count_errors`` and ``sign_errors`` (each at most 0), every corner at
+       600 MHz; at 300 MHz by hand only, as CI's budget does not hold the run (pending). Hand runs:
+       count 19 against 19 at tt, 600 MHz, 25 against 24 at slow, 300 MHz and 50 against 50 at fast,
+       300 MHz once the detector run stepped at 33 ps, sign right in each.
    * - R38
      - The lock sweep started only from the table's band and its neighbours, and the harmonic
        flag tap3 and not tap5 can't see D = 3T. At slow, 600 MHz starts in bands 5 to 7 settle at
@@ -441,8 +442,9 @@ by short runs of single blocks. Rows R26 and later come from later readings of t
      - Two ten-cycle runs and a long step run at both frequencies would pass the bench's 20
        CPU-minutes.
      - high
-     - One bench entry a frequency, one ten-cycle run each, and a step run of 56 cycles (40 after
-       the step) in which lockdet is its input load alone.
+     - One bench entry a frequency, the ten-cycle run at 600 MHz only, a settling run of 60 cycles
+       at 300 MHz, and a step run of 56 cycles (40 after the step) in which lockdet is its input
+       load alone.
      - The README records each entry's CPU time.
    * - R52
      - Swapping the window flops' roles does not centre them when tap 8's edge is slow: about

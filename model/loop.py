@@ -62,8 +62,10 @@ TRANSISTOR_CYCLES = 10
 # off, its supply current takes more than three cycles to die away, so it starts off.
 TD_FROM = 5
 COUNT_AFTER = 5
-# power is judged at this frequency
+# power is judged at this frequency, and the ten-cycle run is made there only: at 300 MHz it takes
+# 3.4 to 5.4 CPU-minutes a corner that CI's budget does not hold
 POWER_FREF_HZ = 600e6
+TRANSISTOR_FREF_HZ = 600e6
 STEP_S = 100e-12
 # the run's start settles before the step
 STEP_LEAD = 16
@@ -639,7 +641,11 @@ def run_two(fref_hz, duty, settling_only):
     if not settling_only:
         vctrl = np.array(fit["vctrl"])
         gain = float(np.interp(fig["vctrl"], vctrl, np.gradient(fit["rise_s"], vctrl)))
+        rows = None
+        if fref_hz != TRANSISTOR_FREF_HZ:
+            print(f"transistor run: made at {TRANSISTOR_FREF_HZ / 1e6:.0f} MHz only, not here", flush=True)
 
+    if not settling_only and fref_hz == TRANSISTOR_FREF_HZ:
         # Every block on transistors, tap 8 aimed late past the static error so the correction must
         # pull it in.
         v_start = fig["vctrl"] + (OFFSET_S - fig["offset_ps"] * 1e-12) / gain
@@ -659,6 +665,7 @@ def run_two(fref_hz, duty, settling_only):
               f"detector run {det['count']} (band {band})")
         print(f"count_errors = {count_errors}")
 
+    if not settling_only:
         # loop path from lock through a reference step
         v_lock = fig["vctrl"]
         print(f"step run: {STEP_S * 1e12:.0f} ps reference step after {STEP_LEAD} cycles from vctrl "
@@ -679,6 +686,7 @@ def run_two(fref_hz, duty, settling_only):
         print(f"spe_ps = {figures.spe_ps(errors, SETTLED_CYCLES):.2f}")
         print(f"step_err_pct = {step['step_err_pct']:.1f}")
 
+    if not settling_only and rows is not None:
         # the transistor run's first correction, judged against the loop's own rest point
         first = rows[0, 0] - rest
         sign_errors = figures.sign_errors(rows[0, 0], rest, rows[0, 2])

@@ -22,6 +22,9 @@ STEPS_BEHAVIOURAL = 100
 STEPS_TRANSISTOR = 100
 # steps a cycle of the step run
 STEPS_STEP = 50
+# The detector's cells are 64 ps at fast, so its run steps no longer than half a cell: at 300 MHz a
+# step of T/50 (67 ps) read 46 where the cells give 50.
+DETECTOR_STEP_S = 33.3e-12
 
 # controller vectors, most significant bit first (d_cosim order), as rtl/flaquad_ctrl_cosim.sv maps them
 CTRL_IN = [f"q{i}" for i in range(63, -1, -1)] + ["qsign", "harm", "late", "early", "lo", "hi", "rst_n", "clk8"]
@@ -100,7 +103,7 @@ set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 save {saved}
-tran {period / 50:.4g} {t_stop:.5g}
+tran {min(period / 50, DETECTOR_STEP_S):.4g} {t_stop:.5g}
 wrdata detector.txt {saved}
 .endc
 .end

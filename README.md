@@ -34,12 +34,12 @@ sign-off.
 The loop bench makes up to three runs at each corner and frequency. The settling run starts at the band
 choice that the detector's count gives, with the line and div8 behavioural (fitted to the transistor
 line behind the pfd's receivers) and the rest of the loop path on transistors, and gives the lock
-count from enable (116 cycles to the band choice, from the logic bench, plus its own). At both
-frequencies a ten-cycle run of every block on transistors, started with tap 8 40 ps late of the
-settled point, judges the count that the co-simulated encoder gives at the first clk8 edge after
-cycle 5 against the bench's own detector run and its band (`count_errors`), and the sign of the
-first correction against the loop's rest point (`sign_errors`); at 600 MHz it also gives the
-power. The step run is the loop path on transistors, line included, started near lock with
+count from enable (116 cycles to the band choice, from the logic bench, plus its own). At 600 MHz
+a ten-cycle run of every block on transistors, started with tap 8 40 ps late of the settled point,
+judges the count that the co-simulated encoder gives at the first clk8 edge after cycle 5 against
+the bench's own detector run and its band (`count_errors`), and the sign of the first correction
+against the loop's rest point (`sign_errors`), and gives the power. At 300 MHz the same run was
+made by hand only (pending list). The step run is the loop path on transistors, line included, started near lock with
 railc's clock held: a 100 ps reference step after 16 cycles, then 40 cycles. Its last 16 cycles
 give the static phase error and the phases' spacing and duty (`spacing_nominal`), and its response
 is compared with the phase model's. The whole transistor run from enable is `make startup`.

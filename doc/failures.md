@@ -572,6 +572,13 @@ and 6.75 ps after one to five trims). The CI run of commit ca87166 shows the sam
 measured delay by a few picoseconds. The settling run now takes the closest trim, and only a line
 still 10 ps or more off fails the bench.
 
+**Detector run at T/50 (fast, 300 MHz).** The ten-cycle run's encoder read 50 at the first clk8
+edge after cycle 5, where the bench's detector run had read 46, so count_errors was 1. The
+detector run stepped at T/50, 67 ps at 300 MHz, longer than a cell (64 ps at fast), and at 33 ps
+it reads 50 as well (the tdc bench reads 51 there). It now steps at 33 ps or less at any
+frequency. The ten-cycle run at 300 MHz then took 5.4 CPU-minutes at fast, which CI's budget
+does not hold, so it is made at 600 MHz only (pending list).
+
 **Detector word at the first clk8 edge (tt, 600 MHz).** With the detector on from cycle 6 of the
 ten-cycle run, its word was whole only after the capture at cycle 8, while the one clk8 edge of the
 run comes after cycle 7, so the encoder read no transition there. The detector now comes on a cycle
