@@ -483,7 +483,8 @@ def band_choice_cycles(folder):
                           capture_output=True, text=True)
     if proc.returncode != 0:
         raise spice.SpiceError(f"iverilog failed on the controller's bench:\n{proc.stdout}{proc.stderr}")
-    proc = subprocess.run(["vvp", "-n", str(out)], capture_output=True, text=True, cwd=folder)
+    table = ROOT / "tb" / "model_tt.txt"
+    proc = subprocess.run(["vvp", "-n", str(out), f"+model_table={table}"], capture_output=True, text=True, cwd=folder)
     found = re.findall(r"^band_choice_cycles = (\d+)\s*$", proc.stdout, re.M)
     if proc.returncode != 0 or len(found) != 1:
         raise spice.SpiceError("the controller's bench gave no band_choice_cycles line")
