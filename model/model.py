@@ -54,9 +54,9 @@ BANDWIDTH_POINTS = 12
 SWEEP_CYCLES = 800
 
 # The lock sweep starts in every band at vpre and at each end of the window. Its reference steps
-# 25 MHz apart, and it adds one frequency just past each band's window end, where a start in that
-# band trips its rail comparator last.
-SWEEP_STEP_HZ = 25e6
+# 50 MHz apart, and it adds one frequency just past each band's window end, where a start in that
+# band trips its rail comparator last. Those added frequencies gave the slowest lock at every corner.
+SWEEP_STEP_HZ = 50e6
 SWEEP_PAST_END = 0.001
 START_POINTS = ("preset", "low", "high")
 
@@ -94,6 +94,8 @@ def line_deck(band, period, points, vdd):
         for wave, value in ((control, lambda p: p[0] * vdd), (supply, lambda p: vdd + p[1])):
             wave += [f"{step:.5g} {value(points[k - 1]):.4f}", f"{step + 20e-12:.5g} {value(points[k]):.4f}"]
     stop = first_rise + (len(points) + 1) * period
+    if points[-1][1] <= 0 or any(p[1] > 0 for p in points[:-1]):
+        raise ModelBenchError("the line run must end on its only raised supply point")
     lines = [
         f"model bench line, band {band}",
         spice.includes(["dline.sp"]),
@@ -130,8 +132,15 @@ def line_deck(band, period, points, vdd):
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
-        "save v(ref) v(xdut.tap1) v(tap8)",
+        "save v(ref) v(xdut.tap1) v(tap8) v(vdd)",
+        "",
+        "* End the run on the last edge's tap 8 rise: wait for tap 8 low at the last supply point,",
+        "* then for its rise. A stop on time would set a breakpoint and move every step after it.",
+        f"stop when v(vdd) > {vdd + points[-1][1] / 2:.4f} when v(tap8) < {vdd / 2 - 0.01:.4f}",
         f"tran {period / 100:.4g} {stop:.5g}",
+        "delete all",
+        f"stop when v(tap8) > {vdd / 2 + 0.01:.4f}",
+        "resume",
         f"wrdata model_line_b{band}.dat v(ref) v(xdut.tap1) v(tap8)",
         ".endc",
         ".end",
@@ -434,7 +443,13 @@ Xtd VDD 0 ref en {q} td_short
 set wr_singlescale
 set wr_vecnames
 save v(ref) {taps} {clocks}
+
+* end the run once the pulse's fall has left the last tap
+stop when v(xtd.tap{cells}) > {vdd / 2 + 0.01:.4f}
 tran 5p {stop_s:.5g} 0 5p uic
+delete all
+stop when v(xtd.tap{cells}) < {vdd / 2 - 0.01:.4f}
+resume
 wrdata model_td.dat v(ref) {taps} {clocks}
 .endc
 .end
@@ -475,6 +490,20 @@ def measure_detector(vdd, folder, corner_name):
 
 
 # ---- fits
+
+def interpolate(x, xs, ys):
+    """np.interp(x, xs, ys) for one point, in plain floats and with numpy's own arithmetic, so
+    that the lock sweep reads exactly the same values."""
+    if x != x:
+        return x
+    if x < xs[0]:
+        return ys[0]
+    j = bisect.bisect_right(xs, x) - 1
+    if j >= len(xs) - 1 or xs[j] == x:
+        return ys[j]
+    slope = (ys[j + 1] - ys[j]) / (xs[j + 1] - xs[j])
+    return slope * (x - xs[j]) + ys[j]
+
 
 class LineFit:
     """Tap 8 delay against vctrl for each band: a cubic in log D through the window, straight in
@@ -545,6 +574,7 @@ class PumpFit:
             if np.any(np.diff(errors) <= 0) or np.any(np.diff(charges) <= 0):
                 raise ModelBenchError("pump charge does not rise with phase error: "
                                       + ", ".join(f"{q * 1e15:+.3f}" for q in charges) + " fC")
+        self.lists = [([float(x) for x in errors], [float(q) for q in charges]) for errors, charges in self.curves]
 
     @staticmethod
     def _one(errors, charges, e):
@@ -554,12 +584,13 @@ class PumpFit:
         if e >= errors[-1]:
             slope = (charges[-1] - charges[-2]) / (errors[-1] - errors[-2])
             return charges[-1] + slope * (e - errors[-1])
-        return float(np.interp(e, errors, charges))
+        return interpolate(e, errors, charges)
 
     def __call__(self, e, v):
-        values = [self._one(errors, charges, e) for errors, charges in self.curves]
+        # plain floats, because the lock sweep calls this once a cycle of every run
+        values = [self._one(errors, charges, e) for errors, charges in self.lists]
         if len(self.v) < 3:
-            return float(np.interp(v, self.v, values))
+            return interpolate(v, self.held, values)
 
         # The pump current bends with vctrl, so a straight line between the held points would
         # read it up to 2 % high in between (cp bench, fast).
@@ -593,9 +624,11 @@ class NodeFit:
         self.g = np.array([r[2] for r in rows])
         if np.any(self.c <= 0) or np.any(self.g <= 0):
             raise ModelBenchError("capacitance or preset conductance on vctrl is not positive")
+        self.held = [float(v) for v in self.v]
+        self.listed = [float(c) for c in self.c]
 
     def __call__(self, v):
-        return float(np.interp(v, self.v, self.c))
+        return interpolate(v, self.held, self.listed)
 
     def preset_tau(self):
         middle = len(self.v) // 2

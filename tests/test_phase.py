@@ -281,6 +281,34 @@ def test_fits_refuse_curves_of_the_wrong_slope():
         model.PumpFit({0.6: (errors, -charges)})
 
 
+def test_fits_read_exactly_what_numpy_reads():
+    import model
+    rng = np.random.default_rng(7)
+    for _ in range(200):
+        xs = np.sort(rng.uniform(-300e-12, 300e-12, 11))
+        ys = np.sort(rng.uniform(-10e-15, 10e-15, 11))
+        points = np.concatenate([rng.uniform(-400e-12, 400e-12, 50), xs, [0.0]])
+        for x in points:
+            assert model.interpolate(float(x), list(xs), list(ys)) == float(np.interp(x, xs, ys))
+    print("interpolate matches np.interp bit for bit at 12,400 points")
+
+    errors = np.array([-100e-12, -5e-12, 0.0, 5e-12, 100e-12])
+    curves = {v: (errors, (1 + v) * I_PUMP * errors - 0.03e-15 * v) for v in (0.54, 0.64, 0.74)}
+    pump = model.PumpFit(curves)
+    node = model.NodeFit([(0.54, 1.76e-12, 6e-5), (0.64, 1.78e-12, 5.9e-5), (0.74, 1.79e-12, 6.4e-5)])
+    for v in np.linspace(0.5, 0.8, 31):
+        assert node(v) == float(np.interp(v, node.v, node.c))
+        for e in (-150e-12, -5e-12, -1e-12, 0.0, 3e-12, 100e-12, 150e-12):
+            values = [float(np.interp(e, *curves[held])) if errors[0] < e < errors[-1] else pump._one(*curves[held], e)
+                      for held in (0.54, 0.64, 0.74)]
+            x0, x1, x2 = 0.54, 0.64, 0.74
+            w = min(max(v, x0), x2)
+            expected = (values[0] * (w - x1) * (w - x2) / ((x0 - x1) * (x0 - x2))
+                        + values[1] * (w - x0) * (w - x2) / ((x1 - x0) * (x1 - x2))
+                        + values[2] * (w - x0) * (w - x1) / ((x2 - x0) * (x2 - x1)))
+            assert pump(e, v) == expected
+
+
 def test_ripple_jitter_follows_the_loop_transfer():
     import model
     k, f_ref, gain = 0.1, 600e6, -0.8
@@ -432,10 +460,10 @@ def test_lock_sweep_frequencies_and_line_fit():
     pump = model.PumpFit({0.54: (errors, I_PUMP * errors), 0.74: (errors, I_PUMP * errors)})
     ladder = {"low": 0.54, "preset": 0.64, "high": 0.74}
     grid = model.sweep_frequencies(fit, pump, ladder, 300e6, 600e6)
-    ends = [f for f in grid if abs(f / 25e6 - round(f / 25e6)) > 1e-9]
+    ends = [f for f in grid if abs(f / 50e6 - round(f / 50e6)) > 1e-9]
     expected = [f for band in model.BANDS
                 for f in ((1 - model.SWEEP_PAST_END) / fit(0.54, band), (1 + model.SWEEP_PAST_END) / fit(0.74, band))
                 if 300e6 <= f <= 600e6]
     print(f"sweep: {len(grid)} frequencies, past the window ends {[round(f / 1e6, 1) for f in ends]} MHz")
-    assert grid[0] == 300e6 and grid[-1] == 600e6 and len(grid) == 13 + len(expected)
+    assert grid[0] == 300e6 and grid[-1] == 600e6 and len(grid) == 7 + len(expected)
     assert ends == pytest.approx(sorted(expected), rel=1e-9)

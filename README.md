@@ -169,7 +169,7 @@ the capacitance and preset conductance on vctrl, the rail ladder and the detecto
 and runs `model/phase.py`. That is a cycle-by-cycle model of line, pfd, pump and filter under a
 mirror of the controller's sequence, which reads its constants and band thresholds from `rtl/` and
 is checked against the RTL on seeded traces. The lock sweep runs from enable at 300 to 600 MHz in
-25 MHz steps, plus one frequency 0.1 % past each end of each band's window, from every band with
+50 MHz steps, plus one frequency 0.1 % past each end of each band's window, from every band with
 vctrl at vpre and at both window ends. In an earlier model run at tt and
 600 MHz the model locked at cycle 125 with a gain of 0.14 a cycle, where the whole transistor run
 from enable locks at cycle 124 and settles at about the same rate. A 300 ↔ 600 MHz

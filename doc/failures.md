@@ -780,6 +780,33 @@ fast the node capacitance at 0.567 V moved in its seventh digit, and band 4's pr
 371 MHz went from 78.74 to 78.75 MHz (78.7449 to 78.7451). The deck keeps one ngspice run without
 nodesets.
 
+**Longer step limit in the model bench's line runs (tt).** Each tap 8 delay is read from a slow edge
+sampled at steps of up to 85 ps (T/100), so the delays follow the step sequence closely. In hand
+runs of the bench's line decks (schematic), a limit of T/99 moved single delays by up to 8.5 ps
+(band 7), the supply gains by up to 2.8 % a volt, bw_max from 29.44 to 29.73 MHz and dj_pp from 3.39
+to 3.30 ps. At T/67 band 0 took 721 instead of 1,015 time points, but bands 3 to 7 took about as
+long as at T/100, because the truncation error then sets most steps, and the delays moved by 2 to
+15 ps. The runs keep T/100.
+
+**Line runs without the warm-up edge (model bench, tt).** Measuring the first vctrl point on the
+first edge after start, one period earlier, took 11 % fewer time points. That point's delay moved
+by 1.1 to 2.0 ps in bands 2 to 7, band 7's other points by up to 4.3 ps, and three supply gains by
+0.2 to 0.5 % a volt (hand runs, schematic). The runs keep the warm-up edge.
+
+**Line runs ended on time (model bench, tt).** A `stop when time > ...` just before the last edge
+set a breakpoint at that time, so every later step moved and the last delay changed in five of the
+eight bands. The line and detector runs now stop on node voltages alone, which leaves every time
+point before the stop as it was.
+
+**Model bench within three quarters of its CPU time (tt, slow, fast).** The cuts that keep every
+figure took the bench from 321 to 305 CPU-seconds at tt and from 335 to 322 at slow (`signoff sim`,
+schematic, runs at different times on the shared machine). The line runs now end on the last edge's
+tap 8 rise (5 % fewer time points), the detector run on the fall's exit from its last tap (12 %
+fewer at tt), the lock sweep steps 50 MHz instead of 25 MHz between the added window-end frequencies
+(18.4 instead of 26.8 CPU-seconds at tt), and the pump and node fits read their tables in plain
+floats. The rest is the line, pump, vctrl and detector transients, whose steps and stimuli cannot
+change without moving the figures, so the bench cannot reach three quarters of its time this way.
+
 **Settling run started with railc's hold caps empty (tt, slow).** The preset run holds the
 reference, so clk8 never clocks railc there, and its comparators' 0.2 pF hold caps stayed at 0 V.
 The settling run's first clk8 edge, 1 ns before run rises, shared them with vctrl and the ladder and
