@@ -798,14 +798,23 @@ set a breakpoint at that time, so every later step moved and the last delay chan
 eight bands. The line and detector runs now stop on node voltages alone, which leaves every time
 point before the stop as it was.
 
-**Model bench within three quarters of its CPU time (tt, slow, fast).** The cuts that keep every
-figure took the bench from 321 to 305 CPU-seconds at tt and from 335 to 322 at slow (`signoff sim`,
-schematic, runs at different times on the shared machine). The line runs now end on the last edge's
-tap 8 rise (5 % fewer time points), the detector run on the fall's exit from its last tap (12 %
-fewer at tt), the lock sweep steps 50 MHz instead of 25 MHz between the added window-end frequencies
-(18.4 instead of 26.8 CPU-seconds at tt), and the pump and node fits read their tables in plain
-floats. The rest is the line, pump, vctrl and detector transients, whose steps and stimuli cannot
-change without moving the figures, so the bench cannot reach three quarters of its time this way.
+**Operating points without the first Newton attempt (model bench, every corner).** Every analysis of
+the vctrl deck, the pump run and band 0's line run fail their first Newton attempt and go on to gmin
+stepping. With `.options noopiter` the vctrl deck took 12.0 instead of 14.3 CPU-seconds at tt (hand
+runs, schematic) and printed the same admittances at tt and slow, but at fast the real part at
+0.567 V with the preset off moved in its seventh digit, and the pump's and band 0's waveforms were
+no longer the same. The failed attempt leaves its state to the gmin stepping, so the decks keep it.
+
+**Model bench within three quarters of its CPU time (tt, slow, fast).** Run side by side with the
+old bench at tt (`signoff sim`, schematic), the cuts that keep every figure took the bench from 322
+to 287 CPU-seconds. The line runs now end on the last edge's tap 8 rise (5 % fewer time points),
+the detector run on the fall's exit from its last tap (12 % fewer), the lock sweep steps 50 MHz
+instead of 25 MHz between the added window-end frequencies (17.1 instead of 29.8 CPU-seconds), and
+the pump and node fits read their tables in plain floats. Every printed figure and block line was
+the same at tt, slow and fast. The line runs already start from band 0's operating point. The rest
+is spent in the line, pump, vctrl and detector runs, whose steps, stimuli and operating points cannot
+change without moving the figures (the notes above), so the bench stays above three quarters of its
+old time.
 
 **Settling run started with railc's hold caps empty (tt, slow).** The preset run holds the
 reference, so clk8 never clocks railc there, and its comparators' 0.2 pF hold caps stayed at 0 V.
