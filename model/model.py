@@ -134,9 +134,10 @@ def line_deck(band, period, points, vdd):
         "set wr_vecnames",
         "save v(ref) v(xdut.tap1) v(tap8) v(vdd)",
         "",
-        "* End the run on the last edge's tap 8 rise: wait for tap 8 low at the last supply point,",
-        "* then for its rise. A stop on time would set a breakpoint and move every step after it.",
-        f"stop when v(vdd) > {vdd + points[-1][1] / 2:.4f} when v(tap8) < {vdd / 2 - 0.01:.4f}",
+        "* End the run on the last edge's tap 8 rise: wait for that edge at tap 1 with tap 8 low, then",
+        "* for its rise. A stop on time would set a breakpoint and move every step after it.",
+        f"stop when v(vdd) > {vdd + points[-1][1] / 2:.4f} when v(xdut.tap1) > {vdd / 2:.4f} "
+        f"when v(tap8) < {vdd / 2 - 0.01:.4f}",
         f"tran {period / 100:.4g} {stop:.5g}",
         "delete all",
         f"stop when v(tap8) > {vdd / 2 + 0.01:.4f}",
