@@ -806,11 +806,13 @@ runs, schematic) and printed the same admittances at tt and slow, but at fast th
 no longer the same. The failed attempt leaves its state to the gmin stepping, so the decks keep it.
 
 **Model bench within three quarters of its CPU time (tt, slow, fast).** Run side by side with the
-old bench at tt (`signoff sim`, schematic), the cuts that keep every figure took the bench from 322
-to 287 CPU-seconds. The line runs now end on the last edge's tap 8 rise (5 % fewer time points),
-the detector run on the fall's exit from its last tap (12 % fewer), the lock sweep steps 50 MHz
-instead of 25 MHz between the added window-end frequencies (17.1 instead of 29.8 CPU-seconds), and
-the pump and node fits read their tables in plain floats. Every printed figure and block line was
+old bench (`signoff sim`, schematic), the cuts that keep every figure took the bench from 322 to
+287 CPU-seconds at tt and from 250 to 245 at fast, where the ngspice runs of both took up to 15 %
+longer or shorter than their own earlier runs on the shared machine. The line runs now end on the
+last edge's tap 8 rise (5 % fewer time points), the detector run on the fall's exit from its last
+tap (12 % fewer at tt), the lock sweep steps 50 MHz instead of 25 MHz between the added window-end
+frequencies (17.1 instead of 29.8 CPU-seconds at tt, 18.0 instead of 31.1 at fast), and the pump
+and node fits read their tables in plain floats. Every printed figure and block line was
 the same at tt, slow and fast. The line runs already start from band 0's operating point. The rest
 is spent in the line, pump, vctrl and detector runs, whose steps, stimuli and operating points cannot
 change without moving the figures (the notes above), so the bench stays above three quarters of its
