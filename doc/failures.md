@@ -807,8 +807,8 @@ no longer the same. The failed attempt leaves its state to the gmin stepping, so
 
 **Model bench within three quarters of its CPU time (tt, slow, fast).** Run side by side with the
 old bench (`signoff sim`, schematic), the cuts that keep every figure took the bench from 322 to
-287 CPU-seconds at tt and from 250 to 245 at fast, where the ngspice runs of both took up to 15 %
-longer or shorter than their own earlier runs on the shared machine. The line runs now end on the
+287 CPU-seconds at tt and from 250 to 245 at fast. The same old bench had taken 304 CPU-seconds at
+fast in an earlier run on the shared machine, so a few percent are within the spread between runs. The line runs now end on the
 last edge's tap 8 rise (5 % fewer time points), the detector run on the fall's exit from its last
 tap (12 % fewer at tt), the lock sweep steps 50 MHz instead of 25 MHz between the added window-end
 frequencies (17.1 instead of 29.8 CPU-seconds at tt, 18.0 instead of 31.1 at fast), and the pump
