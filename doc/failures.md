@@ -824,6 +824,44 @@ fast the node capacitance at 0.567 V moved in its seventh digit, and band 4's pr
 371 MHz went from 78.74 to 78.75 MHz (78.7449 to 78.7451). The deck keeps one ngspice run without
 nodesets.
 
+**Longer step limit in the model bench's line runs (tt).** Each tap 8 delay is read from a slow edge
+sampled at steps of up to 85 ps (T/100), so the delays follow the step sequence closely. In hand
+runs of the bench's line decks (schematic), a limit of T/99 moved single delays by up to 8.5 ps
+(band 7), the supply gains by up to 2.8 % a volt, bw_max from 29.44 to 29.73 MHz and dj_pp from 3.39
+to 3.30 ps. At T/67 band 0 took 721 instead of 1,015 time points, but bands 3 to 7 took about as
+long as at T/100, because the truncation error then sets most steps, and the delays moved by 2 to
+15 ps. The runs keep T/100.
+
+**Line runs without the warm-up edge (model bench, tt).** Measuring the first vctrl point on the
+first edge after start, one period earlier, took 11 % fewer time points. That point's delay moved
+by 1.1 to 2.0 ps in bands 2 to 7, band 7's other points by up to 4.3 ps, and three supply gains by
+0.2 to 0.5 % a volt (hand runs, schematic). The runs keep the warm-up edge.
+
+**Line runs ended on time (model bench, tt).** A `stop when time > ...` just before the last edge
+set a breakpoint at that time, so every later step moved and the last delay changed in five of the
+eight bands. The line and detector runs now stop on node voltages alone, which leaves every time
+point before the stop as it was.
+
+**Operating points without the first Newton attempt (model bench, every corner).** Every analysis of
+the vctrl deck, the pump run and band 0's line run fail their first Newton attempt and go on to gmin
+stepping. With `.options noopiter` the vctrl deck took 12.0 instead of 14.3 CPU-seconds at tt (hand
+runs, schematic) and printed the same admittances at tt and slow, but at fast the real part at
+0.567 V with the preset off moved in its seventh digit, and the pump's and band 0's waveforms were
+no longer the same. The failed attempt leaves its state to the gmin stepping, so the decks keep it.
+
+**Model bench within three quarters of its CPU time (tt, slow, fast).** Run side by side with the
+old bench (`signoff sim`, schematic), the cuts that keep every figure took the bench from 322 to
+287 CPU-seconds at tt and from 250 to 245 at fast. The same old bench had taken 304 CPU-seconds at
+fast in an earlier run on the shared machine, so a few percent are within the spread between runs. The line runs now end on the
+last edge's tap 8 rise (5 % fewer time points), the detector run on the fall's exit from its last
+tap (12 % fewer at tt), the lock sweep steps 50 MHz instead of 25 MHz between the added window-end
+frequencies (17.1 instead of 29.8 CPU-seconds at tt, 18.0 instead of 31.1 at fast), and the pump
+and node fits read their tables in plain floats. Every printed figure and block line was
+the same at tt, slow and fast. The line runs already start from band 0's operating point. The rest
+is spent in the line, pump, vctrl and detector runs, whose steps, stimuli and operating points cannot
+change without moving the figures (the notes above), so the bench stays above three quarters of its
+old time.
+
 **Settling run started with railc's hold caps empty (tt, slow).** The preset run holds the
 reference, so clk8 never clocks railc there, and its comparators' 0.2 pF hold caps stayed at 0 V.
 The settling run's first clk8 edge, 1 ns before run rises, shared them with vctrl and the ladder and
