@@ -64,18 +64,15 @@ SETTLED_CYCLES = 16
 # the lock window, so that a static error up to the limit can't flip a case's expected sign
 OFFSET_S = 40e-12
 # nodes held by an ideal or bridge source, which KLU can't take an .ic on
-SOURCE_DRIVEN = re.compile(r"^(q\d+|qsign|vdd|vss|src|rst_src|rst_n|clk8|tap\d|.*_a)$")
+SOURCE_DRIVEN = re.compile(r"^(q\d+|qsign|ref_ok|we|wdata\d|addr\d|vdd|vss|src|rst_src|rst_n|clk8|tap\d|.*_a)$")
 
-# controller vectors, most significant bit first (d_cosim order), as rtl/flaquad_ctrl_cosim.sv maps them
-CTRL_IN = [f"q{i}" for i in range(63, -1, -1)] + ["qsign", "harm", "late", "early", "lo", "hi", "rst_n", "clk8"]
-CTRL_OUT = ([f"t{p}_{b}" for p in range(3, -1, -1) for b in range(5, -1, -1)]
-            + ["lost", "rail", "no_transition", "chop", "sel1", "sel0", "lock",
-               "bias_en", "td_en", "preset", "run", "b2", "b1", "b0"])
-STATUS_ONLY = {"lost", "rail", "no_transition", "lock"}
+CTRL_IN = decks.CTRL_IN
+CTRL_OUT = decks.CTRL_OUT
+STATUS_ONLY = decks.STATUS_ONLY
 SAVED = ["v(ref)", "v(tap3)", "v(tap8)", "v(vctrl)", "v(out0)", "v(out90)", "v(out180)", "v(out270)",
          "v(rst_n)", "v(td_en_a)", "v(run_a)", "v(preset_a)", "v(b0_a)", "v(b1_a)", "v(b2_a)",
          "v(lock_o)", "v(no_transition_o)", "v(hi)", "v(lo)", "v(harm)", "v(clk8)", "v(bias_en_a)",
-         "v(xcore.vpre)", "i(VDD)"]
+         "v(xcore.vpre)", "v(ref_ok)", "i(VDD)"]
 
 
 def build_ctrl(folder, band=None):
@@ -102,14 +99,7 @@ def startup_deck(fref_hz, duty, cycles, vdd, ctrl_delay_s):
     t_stop = T_ENABLE_S + cycles * period
     edge = 40e-12
     high = duty * period - edge
-    core_ports = " ".join(
-        ["VDD", "0", "ref", "rst_n", "bias_en_a", "b0_a", "b1_a", "b2_a", "run_a", "preset_a", "td_en_a"]
-        + [f"t{p}_{b}_a" for p in range(4) for b in range(6)]
-        + ["VDD"] * 4
-        + ["sel0_a", "sel1_a", "chop_a"]
-        + [f"q{i}" for i in range(64)]
-        + ["clk8", "hi", "lo", "early", "late", "harm", "qsign", "out0", "out90", "out180", "out270",
-           "vctrl", "tap3", "tap8", "refd"])
+    core_ports = decks.core_ports([f"q{i}" for i in range(64)], suffix="_a")
     # logic outputs through real kit buffers into the core
     buffers = "\n".join(f"Xb_{name} {name}_a {name}_o VDD 0 sg13g2_buf_2"
                         for name in CTRL_OUT if name not in STATUS_ONLY)
@@ -129,6 +119,7 @@ def startup_deck(fref_hz, duty, cycles, vdd, ctrl_delay_s):
 
 * supply ramp from zero, so the run starts as the chip powers up
 VDD VDD 0 pwl(0 0 {T_RAMP_S} {{vdd}})
+Vss VSS 0 0
 
 * reference with real edges and source impedance; the pin is driven by a copy of the line's
 * restoring inverter on flaquad's supply, as its condition of use says
@@ -147,7 +138,8 @@ Cen rst_n 0 5f
 Xcore {core_ports} flaquad_core
 {loads}
 
-* controller, co-simulated, with the delay of routed logic
+* controller, co-simulated, with the delay of routed logic; ref_ok comes from the core's one-shot
+{decks.register_idle()}
 aadc [{" ".join(CTRL_IN)}] [{" ".join("d_" + n for n in CTRL_IN)}] bridge_in
 .model bridge_in adc_bridge(in_low={half} in_high={half} rise_delay=1p fall_delay=1p)
 actrl [{" ".join("d_" + n for n in CTRL_IN)}] [{" ".join("d_" + n for n in CTRL_OUT)}] ctrl_model

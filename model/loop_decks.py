@@ -24,11 +24,16 @@ STEPS_TRANSISTOR = 100
 STEPS_STEP = 50
 
 # controller vectors, most significant bit first (d_cosim order), as rtl/flaquad_ctrl_cosim.sv maps them
-CTRL_IN = [f"q{i}" for i in range(63, -1, -1)] + ["qsign", "harm", "late", "early", "lo", "hi", "rst_n", "clk8"]
+REGISTER_IN = ["we"] + [f"wdata{i}" for i in range(7, -1, -1)] + [f"addr{i}" for i in range(3, -1, -1)]
+READ_OUT = [f"rdata{i}" for i in range(7, -1, -1)]
+CTRL_IN = ([f"q{i}" for i in range(63, -1, -1)] + ["qsign", "harm", "late", "early", "lo", "hi", "rst_n", "clk8"]
+           + REGISTER_IN + ["ref_ok"])
 CTRL_OUT = ([f"t{p}_{b}" for p in range(3, -1, -1) for b in range(5, -1, -1)]
             + ["lost", "rail", "no_transition", "chop", "sel1", "sel0", "lock",
-               "bias_en", "td_en", "preset", "run", "b2", "b1", "b0"])
-STATUS_ONLY = {"lost", "rail", "no_transition", "lock"}
+               "bias_en", "td_en", "preset", "run", "b2", "b1", "b0"]
+            + READ_OUT + ["band_gap"] + [f"ot{b}" for b in range(5, -1, -1)] + ["cal"]
+            + [f"load{p}" for p in range(3, -1, -1)])
+STATUS_ONLY = {"lost", "rail", "no_transition", "lock", "band_gap"} | set(READ_OUT)
 
 # what the analog top hangs on the taps and phases outside the loop path, as gate loads
 TAP_LOADS = """* lockdet input dummies, combiner and receiver inputs are in dline; trim inputs on the phases
@@ -245,6 +250,9 @@ def controller(vdd, word, ctrl_delay_s, used=None):
         lines += [f"vq{i} q{i} 0 {vdd if bit else 0}" for i, bit in enumerate(word)]
     lines += [
         "vqsign qsign 0 0",
+        "* The run starts at the band choice, long after clk8 began, so ref_ok is held high.",
+        f"vref_ok ref_ok 0 {vdd}",
+        register_idle(),
         f"aadc [{' '.join(CTRL_IN)}] [{' '.join('d_' + n for n in CTRL_IN)}] bridge_in",
         f".model bridge_in adc_bridge(in_low={half} in_high={half} rise_delay=1p fall_delay=1p)",
         f"actrl [{' '.join('d_' + n for n in CTRL_IN)}] [{' '.join('d_' + n for n in CTRL_OUT)}] ctrl_model",
@@ -255,6 +263,11 @@ def controller(vdd, word, ctrl_delay_s, used=None):
         status,
     ]
     return "\n".join(lines)
+
+
+def register_idle():
+    """The register port with no access: address, data and write enable held low."""
+    return "\n".join(["* register port idle"] + [f"v{name} {name} 0 0" for name in REGISTER_IN])
 
 
 # railc's ladder (87.9, 19.46, 19.46 and 104.2 um of rppd from VDD down) as shares of VDD
@@ -337,29 +350,49 @@ set wr_vecnames
 """
 
 
-def core_ports(q_names):
-    """flaquad_core's ports, controls taken from the buffered nodes NAME_o."""
+def core_ports(q_names, suffix="_o"):
+    """flaquad_core's ports, controls taken from the buffered nodes NAME + SUFFIX."""
+    controls = (["bias_en", "b0", "b1", "b2", "run", "preset", "td_en"]
+                + [f"t{p}_{b}" for p in range(4) for b in range(6)] + [f"load{p}" for p in range(4)]
+                + ["sel0", "sel1", "chop", "cal"] + [f"ot{b}" for b in range(6)])
     return " ".join(
-        ["VDD", "VSS", "ref", "rst_n", "bias_en_o", "b0_o", "b1_o", "b2_o", "run_o", "preset_o", "td_en_o"]
-        + [f"t{p}_{b}_o" for p in range(4) for b in range(6)]
-        + ["VDD"] * 4
-        + ["sel0_o", "sel1_o", "chop_o"]
+        ["VDD", "VSS", "ref", "rst_n"]
+        + [name + suffix for name in controls]
         + q_names
-        + ["clk8", "hi", "lo", "early", "late", "harm", "qsign", "out0", "out90", "out180", "out270",
+        + ["clk8", "ref_ok", "hi", "lo", "early", "late", "harm", "qsign", "out0", "out90", "out180", "out270",
            "vctrl", "tap3", "tap8", "refd"])
 
 
 def static_controls(band, vdd, t_run, t_td_on):
-    """The controller's outputs as it holds them in lock (trims at mid-scale), through kit
-    buffers; run rises at T_RUN, as on a clk8 edge, and td_en rises at T_TD_ON."""
-    held = {"bias_en": 1, "preset": 0, "sel0": 0, "sel1": 0, "chop": 0,
+    """The controller's outputs as it holds them in lock (trims and the offset trim at mid-scale,
+    loads high, cal low), through kit buffers; run rises at T_RUN, as on a clk8 edge, and td_en
+    rises at T_TD_ON."""
+    held = {"bias_en": 1, "preset": 0, "sel0": 0, "sel1": 0, "chop": 0, "cal": 0,
             "b0": band & 1, "b1": (band >> 1) & 1, "b2": (band >> 2) & 1}
     held.update({f"t{p}_{b}": int(b == 5) for p in range(4) for b in range(6)})
+    held.update({f"load{p}": 1 for p in range(4)})
+    held.update({f"ot{b}": int(b == 5) for b in range(6)})
     lines = [f"v{name} {name}_a 0 {vdd * level}" for name, level in held.items()]
     lines.append(f"vrun run_a 0 pwl(0 0 {t_run:.5g} 0 {t_run + 50e-12:.5g} {vdd})")
     lines.append(f"vtd_en td_en_a 0 pwl(0 0 {t_td_on:.5g} 0 {t_td_on + 50e-12:.5g} {vdd})")
     lines += [f"xb_{name} {name}_o {name}_a VDD VSS sg13g2_buf_2" for name in list(held) + ["run", "td_en"]]
     return "\n".join(lines)
+
+
+def trim_start(vdd, code=32):
+    """.ic lines that hold each trim's load synchroniser high and its code register at CODE while
+    the operating point is found."""
+    values = {}
+    for phase in (0, 90, 180, 270):
+        cell = f"xcore.xtrim{phase}"
+        held = {"s1_m": 1, "s1_mb": 0, "s1_mf": 1, "s1_s": 0, "s1_sf": 0, "load1": 1,
+                "s2_l": 1, "s2_lb": 0, "load2": 1}
+        for bit in range(6):
+            level = (code >> bit) & 1
+            held.update({f"l{bit}": level, f"xb{bit}": 1 - level, f"x{bit}": level})
+        values.update({f"{cell}.{node}": level * vdd for node, level in held.items()})
+    items = [f"v({node})={value:g}" for node, value in values.items()]
+    return "\n".join(".ic " + " ".join(items[k:k + 6]) for k in range(0, len(items), 6))
 
 
 def transistor(name, band, td_from, v_start, period, duty, vdd, cycles, count_top):
@@ -399,6 +432,12 @@ xcore {core_ports(q)} flaquad_core
 {chr(10).join(f"xload{p} out{p} VSS cap_cmim w=10u l=10u" for p in (0, 90, 180, 270))}
 {chr(10).join(f"cq{i} q{i} 0 2f" for i in range(TAPS))}
 {encoder}
+
+* The trims' load synchronisers and code registers are latches that the idle phases leave closed
+* at the operating point, so they are held at the held load and code while it is found. Left free,
+* they settled with load low and code 0, and a .nodeset is lost in the gmin stepping that this
+* operating point needs.
+{trim_start(vdd)}
 
 {from_operating_point(v_start, period / STEPS_TRANSISTOR, t_stop, saved, name)}
 """

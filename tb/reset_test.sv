@@ -22,7 +22,7 @@ module reset_test;
   logic [7:0]  rdata;
   logic [5:0]  trim0, trim1, trim2, trim3;
   logic [1:0]  sel;
-  logic [37:0] cosim_out;
+  logic [57:0] cosim_out;
 
   always #6.667 if (clock_on) clk8 = ~clk8;
 
@@ -64,14 +64,16 @@ module reset_test;
 
   // the co-simulation wrapper sees the same pins
   flaquad_ctrl_cosim wrapper (
-    .td_hi_v (td_q[63:32]),
-    .td_lo_v (td_q[31:0]),
-    .in_v    ({qsign, harm, late, early, lo, hi, rst_n, clk8}),
-    .trim_v  (cosim_out[37:14]),
-    .out_v   (cosim_out[13:0])
+    .td_hi_v   (td_q[63:32]),
+    .td_lo_v   (td_q[31:0]),
+    .in_v      ({qsign, harm, late, early, lo, hi, rst_n, clk8}),
+    .aux_in_v  ({we, wdata, addr, ref_ok}),
+    .trim_v    (cosim_out[57:34]),
+    .out_v     (cosim_out[33:20]),
+    .aux_out_v (cosim_out[19:0])
   );
 
-  logic [96:0] outputs;
+  logic [116:0] outputs;
   assign outputs = {cal, otrim, load, rdata, band, run, preset, td_en, bias_en, lock, no_transition, rail, band_gap, lost, chop,
                     trim0, trim1, trim2, trim3, sel, cosim_out};
 
@@ -79,10 +81,10 @@ module reset_test;
   int failed = 0;
   int unknown_cycles = 0;
   int map_errors = 0;
-  logic [37:0] direct_map;
+  logic [57:0] direct_map;
 
   assign direct_map = {trim3, trim2, trim1, trim0, lost, rail, no_transition, chop, sel, lock,
-                       bias_en, td_en, preset, run, band};
+                       bias_en, td_en, preset, run, band, rdata, band_gap, otrim, cal, load};
   int seed = Seed;
   int cal_seen;
 
@@ -108,7 +110,7 @@ module reset_test;
           {name, " wrapper bit map"}, $sformatf("out_v %b", cosim_out));
   endtask
 
-  // random known pins, with those that the wrapper ties kept at its values unless free is set
+  // random known pins, with ref_ok high and the register port idle unless free is set
   task automatic random_pins(bit free);
     td_q  = {$random(seed), $random(seed)};
     {hi, lo, early, late, harm, qsign} = 6'($random(seed));
@@ -147,7 +149,7 @@ module reset_test;
     #1;
     check_reset_values("reset, clocked, unknown pins");
 
-    // release between edges and run on random pins, those tied in the wrapper at its values
+    // release between edges and run on random pins, ref_ok high and the register port idle
     @(negedge clk8);
     random_pins(1'b0);
     rst_n = 1'b1;

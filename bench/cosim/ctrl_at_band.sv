@@ -14,16 +14,20 @@ module ctrl_at_band #(
   input  logic [31:0] td_hi_v,
   input  logic [31:0] td_lo_v,
   input  logic [7:0]  in_v,
+  input  logic [13:0] aux_in_v,
   output logic [23:0] trim_v,
-  output logic [13:0] out_v
+  output logic [13:0] out_v,
+  output logic [19:0] aux_out_v
 );
 
   flaquad_ctrl_cosim u_cosim (
     .td_hi_v,
     .td_lo_v,
     .in_v,
+    .aux_in_v,
     .trim_v,
-    .out_v
+    .out_v,
+    .aux_out_v
   );
 
   initial begin
