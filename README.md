@@ -218,6 +218,8 @@ for a hand run of any `bench/*.py` script.
 | `rst_n` | in | enable from the converter; the controller releases it through a synchroniser |
 | `out0`, `out90`, `out180`, `out270` | out | quadrature phases, each into a 150 fF sampling switch |
 | `clk8` | out | reference divided by eight, the controller's clock |
+| `addr[3:0]`, `wdata[7:0]`, `we` | in | register port, synchronous to clk8 |
+| `rdata[7:0]` | out | register read data |
 
 The `ref` pin drives stage 1 and one pfd receiver directly, and tap 8 drives the other receiver
 with the same load, so tap 8 is judged against the pin itself. The condition of use is a driver:
@@ -259,9 +261,14 @@ by writing one.
 | B | LOCKWIN | read/write | [4:0] samples to lock (16), [7:5] samples to lose lock (4) |
 
 A write to addresses C to F, to STATE or COUNT, or of a value outside its field is ignored and
-sets STATUS bad write. The register port, `ref_ok`, the trim loads and the comparator's `cal` and
-offset trim are not wired into the analog top yet (`signoff/pending`, row `ctrl-wiring`); the
-`refok` one-shot that will drive `ref_ok` is built and has its own bench.
+sets STATUS bad write.
+
+The analog top `flaquad_core` takes each trim's `load` and the comparator's `cal` and offset trim
+from the controller, and its `refok` one-shot on clk8 drives `ref_ok`. `band_gap` is a STATUS flag
+and drives no block. In co-simulation the wrapper `rtl/flaquad_ctrl_cosim.sv` carries `ref_ok`
+and the register port in `aux_in_v`, and the loads, `cal`, the offset trim, `band_gap` and the read
+data in `aux_out_v`. Both ports are declared after the first five, so every earlier position in the
+d_cosim lists is where it was.
 
 ## Design notes
 

@@ -828,6 +828,20 @@ Every rerun is now sized from the last measurement, and a point that lost its ed
 three times its period. At slow band 0 now runs twice, which costs 0.1 CPU-minutes (line bench, slow,
 schematic: 3.1 against 3.0 CPU-minutes).
 
+**Held controller inputs in the settling run's start (loop bench, tt, 600 MHz).** The first loop
+run after the controller's new ports were wired stopped at the settling run. Its start takes every
+node of the preset run as an `.ic`, and the list now held `ref_ok` and the register port, which
+sources drive in that deck, so KLU refused the `.ic` and no transient ran. Those nodes are left out
+of the start, as the other source-driven nodes are.
+
+**Nodesets on the trims' latches (loop bench, ten-cycle run, tt, 600 MHz).** At the operating point
+of the ten-cycle run the idle phases keep each trim's load synchroniser and code register closed,
+and where both settled low the trim started at code 0 with load low: all four trims with load tied
+high, three of four with load from the controller's held outputs. A `.nodeset` at load high and
+code 32 was lost, because this operating point needs dynamic gmin stepping, which does not keep the
+nodesets. The deck now holds those nodes with `.ic` while the operating point is found, and they
+start at load high and code 32.
+
 ## Phase model
 
 **Pump errors back to back (model bench, tt).** The first pump run gave each cycle a new phase
