@@ -842,6 +842,13 @@ code 32 was lost, because this operating point needs dynamic gmin stepping, whic
 nodesets. The deck now holds those nodes with `.ic` while the operating point is found, and they
 start at load high and code 32.
 
+**Refok's supply apart in the ten-cycle run (hand run, tt, 600 MHz).** To read the one-shot's share
+of the power, its supply was taken through a 0 V source inside the core. The operating point then
+came out different (427 against 461 uA at the start), vctrl fell 60 mV near 7 ns and tap 8 ran 440
+to 580 ps late from cycle 5 on, so the run's figures were not used. Its one-shot drew 0.024 mW over
+cycles 3 to 5. The run's start still rests on latches that gmin stepping places freely, such as the
+combiners, and a small change to the netlist can move it.
+
 ## Phase model
 
 **Pump errors back to back (model bench, tt).** The first pump run gave each cycle a new phase
