@@ -1,9 +1,15 @@
 trim code register under a skewed 31 <-> 32 code change
 
 .param period={1/600e6} clk8={8*period} edge=40p bitedge=50p
+* Load is held low for four periods, half a clk8, on each side of a change. Every output edge has
+* settled within three edges of a load or code edge, so a longer hold would only repeat settled edges.
+.param hold={4*period}
 * code changes, each at its own point of the phase period. Each load fall comes about four periods
 * after the load rise before it, by which time every output edge has settled.
-.param change1={2*clk8} change2={4.5*clk8+0.25*period} change3={7*clk8+0.5*period} change4={9.5*clk8+0.75*period}
+.param change1={clk8+hold}
+.param change2={change1+2*hold+4.25*period}
+.param change3={change2+2*hold+4.25*period}
+.param change4={change3+2*hold+4.25*period}
 * fixed bit skew: the low bits move 40 to 200 ps before bit 5, so the code passes through 0 on the way up and 63 on the way down
 .param skew0=-100p skew1=-60p skew2=-20p skew3=20p skew4=60p skew5=100p
 
@@ -48,12 +54,12 @@ Rb3 b3_src b3 200
 Rb4 b4_src b4 200
 Rb5 b5_src b5 200
 
-* load falls one clk8 before each change and rises one clk8 after it
+* load falls one hold before each change and rises one hold after it
 Vload load_src 0 pwl(0 {vdd}
-+ {change1-clk8} {vdd} {change1-clk8+bitedge} 0 {change1+clk8} 0 {change1+clk8+bitedge} {vdd}
-+ {change2-clk8} {vdd} {change2-clk8+bitedge} 0 {change2+clk8} 0 {change2+clk8+bitedge} {vdd}
-+ {change3-clk8} {vdd} {change3-clk8+bitedge} 0 {change3+clk8} 0 {change3+clk8+bitedge} {vdd}
-+ {change4-clk8} {vdd} {change4-clk8+bitedge} 0 {change4+clk8} 0 {change4+clk8+bitedge} {vdd})
++ {change1-hold} {vdd} {change1-hold+bitedge} 0 {change1+hold} 0 {change1+hold+bitedge} {vdd}
++ {change2-hold} {vdd} {change2-hold+bitedge} 0 {change2+hold} 0 {change2+hold+bitedge} {vdd}
++ {change3-hold} {vdd} {change3-hold+bitedge} 0 {change3+hold} 0 {change3+hold+bitedge} {vdd}
++ {change4-hold} {vdd} {change4-hold+bitedge} 0 {change4+hold} 0 {change4+hold+bitedge} {vdd})
 Rload load_src load 200
 
 * toggling chain
@@ -64,14 +70,14 @@ Xloadx qx VSS cap_cmim w=9.9u l=9.9u m=1
 .option method=trap
 .control
 save v(vdd) v(in) v(q31) v(q32) v(qx)
-tran 5p 153.6n 0 10p
+tran 5p 100.2667n 0 10p
 let half = v(vdd)[0] / 2
 let worst_rise = 0
 let worst_fall = 0
 
 * compare the delay of each edge from the sixth on with the same edge of both reference chains
 let n = 6
-while n <= 91
+while n <= 59
   meas tran r31 trig v(in) val=half rise=n targ v(q31) val=half rise=n
   meas tran r32 trig v(in) val=half rise=n targ v(q32) val=half rise=n
   meas tran rx trig v(in) val=half rise=n targ v(qx) val=half rise=n
@@ -98,8 +104,8 @@ while n <= 91
 end
 
 * report the worst edge
-meas tran step_rise trig v(q31) val=half rise=88 targ v(q32) val=half rise=88
-meas tran step_fall trig v(q31) val=half fall=88 targ v(q32) val=half fall=88
+meas tran step_rise trig v(q31) val=half rise=56 targ v(q32) val=half rise=56
+meas tran step_fall trig v(q31) val=half fall=56 targ v(q32) val=half fall=56
 let worst = worst_rise
 if worst_fall > worst
   let worst = worst_fall

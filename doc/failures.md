@@ -759,6 +759,23 @@ without a change to their steps, cycles or cases.
 instead of 256, in runs at different times, and the least tap 8 pulse read 37.3726 % instead of
 37.3722 %. The deck keeps ngspice's default solver.
 
+**Nodesets on part of the stages deck (tt).** With nodesets on the start block alone, on the start
+block and the combiners' latches, or on the top-level nets alone, plain Newton still failed at every
+band, and the op fell back to gmin stepping after 100 iterations (hand runs of the deck's 16 ops,
+schematic). The deck now sets all 195 nodes that sit at a rail in every op, at every band and corner.
+Each op then takes 12 iterations instead of about 280, and every node lies within 35 µV of the
+gmin-stepped op.
+
+**Continue in a nested if (stages deck, tt).** A `continue` inside an `if` in the `else` branch of
+another `if` ended the pass of the band loop in ngspice, so the first run with the pulse screen
+skipped every pulse run and every window-top edge. The screen's runs are now guarded by a flag.
+
+**Cheaper pulse screens (stages deck, tt).** Screens at D/50 steps that read the second pulse took
+82 to 96 % of a D/100 run's iterations from band 1 up, because truncation error, not the step limit,
+sets the step there. With `trtol=40` as well, the screen read the lesser share up to 0.58 % of T
+above the D/100 run's, and at D/25 with `trtol=40` up to 3.1 % (hand runs, schematic). The screen
+now reads the first pulse at D/50 and the usual tolerance, which ends its run near 2 D.
+
 **Pfd deck at a 20 ps step (tt).** With the step limited to 20 ps instead of 10 ps, the pfd deck
 took 100 CPU-seconds instead of 126, but the reset overlap read 118.53 ps instead of 116.97 ps and
 the zero-error charge 3.34 ps instead of 2.00 ps, over its 3 ps limit. That charge integrates the
