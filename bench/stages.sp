@@ -53,8 +53,8 @@ xt3p t3 ph270 VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1 m=1
 xt3n t3 ph270 VSS VSS sg13_lv_nmos w=1.35u l=0.13u ng=1 m=1
 
 * Start each op from the rail level that every node but the bias, combiner stack and source nodes
-* takes at every band and corner. Plain Newton then converges in about a dozen iterations, where
-* without these it fails and gmin stepping takes about 280.
+* takes at every band and corner. Plain Newton then converges in 12 iterations, where without these
+* it fails and gmin stepping takes about 280 (stages bench, tt, schematic).
 .nodeset v(srcr)={vdd} v(refb)=0 v(ref)={vdd} v(xdut.xstart.ck1)=0 v(xdut.xstart.ck2)={vdd}
 .nodeset v(xdut.xstart.f1m1)={vdd} v(xdut.xstart.f1m2)=0 v(xdut.xstart.f1m3)={vdd}
 .nodeset v(xdut.xstart.f1s1)=0 v(xdut.xstart.q1)={vdd} v(xdut.xstart.f1s2)=0 v(xdut.xstart.q1b)=0
@@ -157,8 +157,9 @@ foreach b 0 1 2 3 4 5 6 7
 
       * Screen each pulse first, and read it at D/100 steps only if the screen comes within 1 % of T
       * of the least share so far, so the least share always comes from a D/100 run. The screen
-      * reads the first pulse at D/50 steps against T = D, which costs half a D/100 run and came
-      * within 0.5 % of T of every D/100 pulse (tt). The first pulse of the bench is not screened.
+      * reads the first pulse at D/50 steps against T = D, which costs about half a D/100 run. It
+      * came within 0.56 % of T of every D/100 share and at most 0.46 % above it (stages bench, tt,
+      * slow and fast, schematic). The first pulse of the bench is not screened.
       set screen = 100
       foreach steps 50 100
         set needed = 1
