@@ -776,6 +776,14 @@ sets the step there. With `trtol=40` as well, the screen read the lesser share u
 above the D/100 run's, and at D/25 with `trtol=40` up to 3.1 % (hand runs, schematic). The screen
 now reads the first pulse at D/50 and the usual tolerance, which ends its run near 2 D.
 
+**Pulse screen at the fast corner (stages deck).** Run side by side with the deck before the screen
+and the nodesets, the bench took 131 instead of 211 CPU-seconds at tt but 189 instead of 222 at fast
+(hand runs of the signoff decks, schematic). At fast the low shares at 60 % duty fall from 38.9 to
+37.4 % of T over bands 3 to 7, each within 1 % of the least before it, so seven of the sixteen
+pulses (with band 1 at 40 % duty) still run at D/100. Another band order does not help, because
+those shares lie within the margin of each other. Only a screen closer to the D/100 figure, with a
+smaller margin, would.
+
 **Pfd deck at a 20 ps step (tt).** With the step limited to 20 ps instead of 10 ps, the pfd deck
 took 100 CPU-seconds instead of 126, but the reset overlap read 118.53 ps instead of 116.97 ps and
 the zero-error charge 3.34 ps instead of 2.00 ps, over its 3 ps limit. That charge integrates the
