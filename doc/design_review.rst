@@ -313,8 +313,8 @@ by short runs of single blocks. Rows R26 and later come from later readings of t
        the vpre replica that keeps pfd_zero_charge at fast. The cp bench prints the pump current
        across the window.
      - ``model`` bench, rows ``bandwidth_low`` and ``bandwidth_high`` over every band and lock
-       point: 7.21 to 29.42, 5.88 to 22.01 and 11.53 to 83.15 MHz at tt, slow and fast on
-       schematic (CI run of commit ca87166). ``bandwidth_high`` misses at fast and stays pending
+       point: 7.20 to 29.44, 5.89 to 22.02 and 11.55 to 83.84 MHz at tt, slow and fast on
+       schematic (CI run of commit 559f9f5). ``bandwidth_high`` misses at fast and stays pending
        after three recorded attempts, because the net charge at zero error does not scale with the
        pump current.
    * - R37
@@ -340,9 +340,10 @@ by short runs of single blocks. Rows R26 and later come from later readings of t
        with or without the lock flag. The harmonic flag is also raised by a period check after
        each start (R47).
      - ``model`` bench, rows ``lock_time`` and ``harmonic_lock``, every corner. The sweep steps
-       25 MHz and adds a frequency 0.1 % past each end of each band's window: 336, 345 and 303
-       cycles at tt, slow and fast on schematic, no harmonic lock. With the earlier controller the
-       same sweep gave 15, 67 and 0 harmonic locks and 17, 59 and 24 starts without lock.
+       50 MHz and adds a frequency 0.1 % past each end of each band's window, where the slowest
+       locks come from: 302, 329 and 287 cycles at tt, slow and fast on schematic, no harmonic lock
+       (CI run of commit 559f9f5). With the earlier controller the same sweep gave 15, 67 and 0
+       harmonic locks and 17, 59 and 24 starts without lock.
        ``lockdet`` bench at 2T, 3T and 4T (``harm_missed``), every corner.
    * - R39
      - model_agreement failed mostly from its bench: the start kicked vctrl, the model started off
@@ -360,8 +361,9 @@ by short runs of single blocks. Rows R26 and later come from later readings of t
      - Two flops of one form with the roles of refd and fb swapped: each is clocked by a buffer
        pair on its own receiver and samples the other receiver through an rppd and a cap.
      - ``lockdet`` bench, rows ``lockdet_early`` and ``lockdet_late`` (25 to 55 ps), every corner,
-       D stepped 5 ps a cycle at 600 MHz, 40 % duty and 300 MHz, 60 % duty: early 42 to 46, 33 to
-       40 and 38 ps, late 48 to 49, 47 to 50 and 42 ps at tt, slow and fast on schematic.
+       D stepped 5 ps a cycle at 600 MHz, 40 % duty and 300 MHz, 60 % duty: early 37.2 to 40.9,
+       30.2 to 41.2 and 37.6 to 38.0 ps, late 47.8 to 49.1, 43.8 to 49.8 and 42.0 to 42.4 ps at tt,
+       slow and fast on schematic (CI run of commit 559f9f5).
    * - R43
      - The trim loop dithers between two codes. With phase 1 5.5 ps late, trim 1 read 27, 26, 27,
        26, one visit every 639 clk8 cycles, a 1-LSB square wave at about 59 kHz.
@@ -408,8 +410,9 @@ by short runs of single blocks. Rows R26 and later come from later readings of t
        the flag holds until en_pfd falls. The phase model's detector does the same.
      - ``lockdet`` bench: a start at 2T, 3T and 4T (``harm_missed``), and a start at 1.5T with D
        moved down to 0.5T (``harm_false``), every corner. ``model`` bench, row ``harmonic_lock``,
-       every corner, from every start band: without the period check the model settles 14 starts
-       at tt and 59 at slow at three periods.
+       every corner, from every start band: 0 at every corner with the period check (CI run of
+       commit 559f9f5), where without it the model settled 14 starts at tt and 59 at slow at three
+       periods.
    * - R48
      - The lock budget from a far start band does not close. Each step holds the preset for 12
        clk8 cycles and waits for a flag, about 120 cycles, and seven steps need 687.

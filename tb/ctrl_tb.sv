@@ -844,6 +844,18 @@ module ctrl_tb;
                     walk_quiet(), quiet_rounds * RoundCycles, walk_last[1], walk_last[2], walk_last[3]));
   endtask
 
+  // phase 1 at one of two codes after a skew step, the others within a code of 32, and quiet
+  task automatic pair_expect(string name, int code_a, int code_b, bit listed);
+    bit    ok;
+    string detail;
+    ok = (trim1 == code_a || trim1 == code_b) && trim2 >= 6'd31 && trim2 <= 6'd33 && trim3 >= 6'd31
+         && trim3 <= 6'd33 && walk_quiet() >= 4 * RoundCycles;
+    detail = $sformatf("trim1..3 %0d %0d %0d after %0d %0d %0d changes, quiet for the last %0d clk8 cycles",
+                       trim1, trim2, trim3, walk_changes[1], walk_changes[2], walk_changes[3], walk_quiet());
+    if (listed) check_listed(ok, name, detail);
+    else check(ok, name, detail);
+  endtask
+
   // pick exactly count chop decisions out of the first FlipSpan with a seeded draw
   task automatic draw_flips(int seed, int count);
     int state, index, picked;
@@ -1489,10 +1501,7 @@ module ctrl_tb;
     skew[1] = 8.5;
     walk_clear();
     walk(14 * RoundCycles);
-    check((trim1 == 6'd23 || trim1 == 6'd24) && trim2 >= 6'd31 && trim2 <= 6'd33 && trim3 >= 6'd31
-          && trim3 <= 6'd33 && walk_quiet() >= 4 * RoundCycles, "skew step away from the pair",
-          $sformatf("trim1..3 %0d %0d %0d after %0d %0d %0d changes, quiet for the last %0d clk8 cycles",
-                    trim1, trim2, trim3, walk_changes[1], walk_changes[2], walk_changes[3], walk_quiet()));
+    pair_expect("skew step away from the pair", 23, 24, 1'b0);
 
     // A skew step of -3 ps asks phase 1 to go back through the pair. The hold refuses the
     // first step of it, and only a restart of the loop lets the phase follow, so this case asks
@@ -1502,20 +1511,14 @@ module ctrl_tb;
     skew[1] = 2.5;
     walk_clear();
     walk(14 * RoundCycles);
-    check_listed((trim1 == 6'd29 || trim1 == 6'd30) && trim2 >= 6'd31 && trim2 <= 6'd33 && trim3 >= 6'd31
-          && trim3 <= 6'd33 && walk_quiet() >= 4 * RoundCycles, "skew step back through the pair",
-          $sformatf("trim1..3 %0d %0d %0d after %0d %0d %0d changes, quiet for the last %0d clk8 cycles",
-                    trim1, trim2, trim3, walk_changes[1], walk_changes[2], walk_changes[3], walk_quiet()));
+    pair_expect("skew step back through the pair", 29, 30, 1'b1);
 
     // auto-trim off and on again restarts the loop, which must then follow the step
     reg_write(AddrCtrl, 8'h01);
     reg_write(AddrCtrl, 8'h03);
     walk_clear();
     walk(14 * RoundCycles);
-    check((trim1 == 6'd29 || trim1 == 6'd30) && trim2 >= 6'd31 && trim2 <= 6'd33 && trim3 >= 6'd31
-          && trim3 <= 6'd33 && walk_quiet() >= 4 * RoundCycles, "restart after the skew step",
-          $sformatf("trim1..3 %0d %0d %0d after %0d %0d %0d changes, quiet for the last %0d clk8 cycles",
-                    trim1, trim2, trim3, walk_changes[1], walk_changes[2], walk_changes[3], walk_quiet()));
+    pair_expect("restart after the skew step", 29, 30, 1'b0);
 
     // The first case at 300 MHz, where clk8 is twice as long and every settling wait twice tau.
     walk_start(3.3333, 0.094, 5.5, 0.0, 0.0, 3.0);

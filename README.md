@@ -24,7 +24,7 @@ bias (beta multiplier) ──► cp, railc                           vctrl ─�
 ## Results
 
 Every figure below is schematic (estimated wire loads, no layout yet) and comes from the whole CI
-run of commit ca87166 (`.ci/run` in a fresh clone with an empty HOME, 29 minutes, 196.4
+run of commit 559f9f5 (`.ci/run` in a fresh clone with an empty HOME, 29.5 minutes, 193.6
 CPU-minutes), which ended `SIGNOFF OPEN` with every miss on the pending list and each of the three
 planted faults caught. The corners are the specification's: tt (27 °C, 1.20 V), slow (ss, 125 °C,
 1.14 V, passives worst) and fast (ff, −40 °C, 1.26 V, passives best). Open items stand on the
@@ -46,19 +46,19 @@ is compared with the phase model's. The whole transistor run from enable is `mak
 
 The model rows are model figures fitted to schematic block runs at the same corner.
 
-The plots come from the CI run of commit 7d18b71, whose line figures are the same as those of
-ca87166 (its loop ran before the pump's current followed the line): the line bench at tt (tuning curves of every band) and the settling run at tt, 600 MHz (vctrl, and
-tap 8 of the behavioural line against the pin, from the band choice).
+The plots come from the same CI run: the line bench at tt (tuning curves of every band) and the
+settling run at tt, 600 MHz (vctrl, and tap 8 of the behavioural line against the pin, from the
+band choice). `make plots` draws them from a run's folders.
 
 ![tuning curves](doc/tuning_tt.png) ![lock transient](doc/lock_tt_600.png)
 
 | row (limit) | bench | tt | slow | fast | status |
 |---|---|---|---|---|---|
-| lowest frequency (≤ 300 MHz) | line | 152.1 | 95.9 | 267.9 | met |
-| highest frequency (≥ 600 MHz) | line | 963.9 | 652.2 | 1372.4 | met |
+| lowest frequency (≤ 300 MHz) | line | 152.2 | 95.9 | 267.8 | met |
+| highest frequency (≥ 600 MHz) | line | 964.0 | 652.2 | 1372.5 | met |
 | band 0 top at slow, room for extraction (≥ 720 MHz) | line | | 652.2 | | open |
 | band overlap (≥ 15 %) | line | 32.6 | 27.9 | 24.5 | met |
-| stage 1 against stages 2 to 8 (≤ 3 ps) | stages | 14.5 | 21.2 | 10.0 | open |
+| stage 1 against stages 2 to 8 (≤ 3 ps) | stages | 14.4 | 21.2 | 9.9 | open |
 | tap 8 high or low time, duty 40 and 60 % (≥ 30 % of T) | stages | 36.2 | 34.0 | 37.4 | met |
 | output duty, ref duty 40 and 60 % (48 to 52 %) | duty | 50.26 to 50.64 | 50.02 to 50.21 | 49.86 to 50.32 | met |
 | trim reach (≥ 25 ps) | trim | 35.4 | 47.6 | 27.6 | met |
@@ -66,23 +66,26 @@ tap 8 of the behavioural line against the pin, from the band choice).
 | detector settling (≤ 5 cycles) | tdc | 2 | 2 | 2 | met |
 | shortest detector cell (≥ 60 ps) | tdc | 95.0 | 141.6 | 64.3 | met |
 | detector span (≥ 3.8 ns) | tdc | 6.28 | 9.20 | 4.30 | met |
-| least loop bandwidth (≥ 3 MHz) | model | 7.21 | 5.88 | 11.53 | met |
-| greatest loop bandwidth (≤ 30 MHz) | model | 29.42 | 22.01 | 83.15 | open at fast |
+| least loop bandwidth (≥ 3 MHz) | model | 7.20 | 5.89 | 11.55 | met |
+| greatest loop bandwidth (≤ 30 MHz) | model | 29.44 | 22.02 | 83.84 | open at fast |
 | lock from enable, worst over every start band and point, 300 to 600 MHz (≤ 500 cycles) | model | 302 | 329 | 287 | met |
-| harmonic locks over the same sweep (0) | model | 14 | 60 | 0 | open |
-| deterministic jitter, 10 mV at 1 MHz (stretch, ≤ 15 ps) | model | 3.32 | 5.98 | 1.86 | met |
+| harmonic locks over the same sweep (0) | model | 0 | 0 | 0 | met |
+| deterministic jitter, 10 mV at 1 MHz (stretch, ≤ 15 ps) | model | 3.39 | 5.97 | 1.87 | met |
 | random jitter (≤ 1.5 ps, slow) | model | | not built | | open |
-| lock from enable, 600 MHz (≤ 500 cycles) | loop, settling run | 153 | 175 | 137 | met |
-| lock from enable, 300 MHz (≤ 500 cycles) | loop, settling run | 131 | 140 | 122 | met |
-| static phase error, 600 / 300 MHz (≤ 25 ps) | loop, step run | 6.86 / 21.60 | 6.75 / 24.25 | 9.27 / 23.15 | met, thin at 300 MHz |
-| model against transistors on a phase step, 600 / 300 MHz (≤ 20 %) | loop, step run | 37.5 / 66.9 | 34.0 / 108.9 | 70.6 / 23.2 | open |
-| lock at 600 MHz, ref duty 60 % (≤ 500 cycles) | loop60, settling run | 143 | | | met |
-| power at 600 MHz, detector off (≤ 10 mW) | loop, ten-cycle run | 4.59 | | | met |
+| lock from enable, 600 MHz (≤ 500 cycles) | loop, settling run | 119 | 147 | 127 | met |
+| lock from enable, 300 MHz (≤ 500 cycles) | loop, settling run | 118 | 134 | 127 | met |
+| static phase error, 600 / 300 MHz (≤ 25 ps) | loop, step run | 7.30 / 21.88 | 5.33 / 23.33 | 7.61 / 22.83 | met, thin at 300 MHz |
+| model against transistors on a phase step, 600 / 300 MHz (≤ 20 %) | loop, step run | 44.6 / 40.9 | 48.6 / 18.7 | 39.9 / 38.8 | open |
+| phase spacing less T/4, 600 MHz (≤ 20 ps; 300 MHz printed) | loop, step run | 1.30 (18.71) | 6.06 (12.35) | 7.70 (18.62) | met |
+| count and sign errors of the ten-cycle run, 600 MHz (0) | loop, ten-cycle run | 0 / 0 | 0 / 0 | 0 / 0 | met; 300 MHz open |
+| lock at 600 MHz, ref duty 60 % (≤ 500 cycles) | loop60, settling run | 119 | | | met |
+| power at 600 MHz, detector off (≤ 10 mW) | loop, ten-cycle run | 4.77 | | | met |
 | net pump charge at zero error (≤ 3 ps) | pfdzero | 2.23 | 2.50 | 0.57 | met |
 | pfd reset (≤ 150 ps) and dead zone (≤ 2 ps) | pfd | 117.0 / 0 | 162.0 / 0 | 83.7 / 0 | reset open at slow |
 | pfd receiver, 300 ps against 70 ps edge (≤ 12 ps) | receivers | 82.3 | 77.5 | 78.1 | open |
 | pump mismatch over the window (≤ 4 %) | cp | 0.10 | 0.60 | 0.09 | met |
 | first compared pair wrong (0) | startpfd | 0 | 0 | 0 | met |
+| lock detector window from the pfd's zero, early / late (25 to 55 ps) | lockdet | 37.2 to 40.9 / 47.8 to 49.1 | 30.2 to 41.2 / 43.8 to 49.8 | 37.6 to 38.0 / 42.0 to 42.4 | met |
 | false or missed harmonic flags (0) | lockdet | 0 / 0 | 0 / 0 | 0 / 0 | met |
 | comparator hysteresis (≤ 0.2 mV) | sacmp | 0.10 | 0.10 | 0.12 | met |
 | comparator offset after calibration (≤ 0.5 mV) | sacmp | 0.16 | 0.36 | 0.14 | met |
@@ -90,10 +93,10 @@ tap 8 of the behavioural line against the pin, from the band choice).
 | ref_ok fall after clk8 stops (≤ 107 ns) | refok | 38.5 | 48.3 | 30.7 | met |
 | ref_ok dips while clk8 runs (0) | refok | 0 | 0 | 0 | met |
 | qed wrong signs at ± 1.5 and ± 5 ps (0) | qed | 0 of 64 at +5 ps, other cases not run | | | open |
-| logic bench failures (0) | logic | 0, one listed miss (signoff sim, not the CI run) | | | met |
+| logic bench failures (0) | logic | 0, one listed miss | | | met |
 | spacing before and after trim, flow slack | | | | | not built yet |
 
-At 300 MHz the static phase error sits within 0.9 ps of its limit at slow. Its cause is the one
+At 300 MHz the static phase error sits within 1.7 ps of its limit at slow. Its cause is the one
 behind the stage 1 row: the pfd receiver on the pin sees the sharp edge of the pin's driver, while
 the one on tap 8 sees the slower edge of a restoring inverter fed by the slow starved ramp, and that
 ramp lasts about an eighth of the period. The receivers add 16 to 53 ps to the line's delay at
@@ -117,52 +120,54 @@ tap 8's first edge after every start, and more than one raises harm, which remov
 in the model. Its window flops take copies of the two pfd receivers on the pin and tap 8, so the
 window is centred where the pfd sees zero error while the pfd's own receivers carry no load of it.
 
-The model follows the step run's settled error within 3 ps, but misses model_agreement. Because the
-line takes the reference step on its own input, the error after the step's first cycle is only the
-pump's kick (12 to 25 ps), which is the base of the share. The transistors' kick peaks a cycle
-later and higher than the model's, because the line's bias nodes follow vctrl through dl_ctrl with
-a lag that the model's static delay curve does not hold, and the step run's eight cycles before the
-step do not always let the transistors settle after the run's start.
+The model follows the step run's settled error within 3 ps, and since the step run holds railc's
+clock and leads the step by sixteen cycles it meets the transistors at the step's own cycle within
+2 ps. It meets model_agreement at slow, 300 MHz (18.7 %) and misses it elsewhere (38.8 to 48.6 %).
+Because the line takes the reference step on its own input, the error after the step's first cycle
+is only the pump's kick (12 to 25 ps), which is the base of the share, and the transistors' kick
+peaks a cycle later and higher than the model's. The line's delay trails vctrl by about a cycle,
+which the model's static delay curve does not hold.
 
 ### CPU time of each bench
 
-The figures come from the whole CI run of commit ca87166 on 8 cores. The loop, loop60 and model
+The figures come from the whole CI run of commit 559f9f5 on 8 cores. The loop, loop60 and model
 benches print their own CPU time. For the others, each run's time is the span of the files in its
 run folder, which is an upper bound on its CPU time because every run is one thread and the run
-had one core to itself. The same run can take 15 % more or less CPU time with the machine's load,
+had one core to itself. The same run can take 20 % more or less CPU time with the machine's load,
 so compare two versions of a bench side by side.
 
 | bench | CPU-minutes, tt / slow / fast |
 |---|---|
-| line | 2.5 / 2.5 / 2.5 |
-| stages | 3.6 / 3.9 / 3.1 |
-| duty | 2.2 / 1.9 / 2.6 |
-| tdc | 5.1 / 5.1 / 6.4 |
-| trim | 0.5 / 0.6 / 0.5 |
-| trimlatch | 3.1 / 3.0 / 3.1 |
+| line | 2.3 / 2.5 / 2.1 |
+| stages | 2.7 / 3.0 / 3.2 |
+| duty | 2.0 / 1.9 / 2.2 |
+| tdc | 3.8 / 3.5 / 4.5 |
+| trim | 0.5 / 0.5 / 0.4 |
+| trimlatch | 2.4 / 2.3 / 2.3 |
 | pfd | 0.2 / 0.2 / 0.2 |
-| pfdzero | 1.1 / 1.1 / 1.2 |
-| receivers | 1.0 / 0.7 / 0.8 |
-| cp | 0.2 / 0.2 / 0.3 |
-| lockdet | 1.5 / 1.4 / 1.4 |
-| startpfd | 2.0 / 2.0 / 1.9 |
-| sacmp | 7.4 / 7.7 / 6.5 |
-| railc | 0.2 / 0.2 / 0.2 |
+| pfdzero | 1.5 / 1.4 / 1.4 |
+| receivers | 0.8 / 0.8 / 0.8 |
+| cp | 0.3 / 0.2 / 0.2 |
+| lockdet | 1.6 / 1.4 / 1.5 |
+| startpfd | 2.4 / 2.6 / 2.4 |
+| sacmp | 5.5 / 6.6 / 6.4 |
+| railc | 0.1 / 0.1 / 0.1 |
 | refok | 0.1 / 0.1 / 0.1 |
-| model | 5.1 / 5.1 / 4.8 |
-| loop, 600 MHz | 13.1 / 11.5 / 13.5 |
-| loop, 300 MHz | 12.6 / 10.3 / 12.8 |
-| loop60 (tt, settling run only) | 5.8 |
-| logic | 1.3 (signoff sim, not the CI run) |
+| model | 3.8 / 3.8 / 3.7 |
+| loop, 600 MHz | 15.2 / 14.2 / 16.8 |
+| loop, 300 MHz | 11.9 / 11.2 / 14.7 |
+| loop60 (tt, settling run only) | 7.9 |
+| logic | 0.9 |
 | qed (tt, four cases, not in CI) | about 72 |
 | `make startup`, one run from enable (not in CI) | 30.7 to 58.5 |
 
-Every CI bench is within the 20 CPU-minutes it may take. The whole CI run took 196.4 CPU-minutes
-(`/usr/bin/time` of `.ci/run`, 29 minutes on 8 cores) against the budget of 200 and 30 minutes.
-The rows' runs took 24.9 minutes of that and the three planted faults 3.9. Repeated runs of one
-circuit start from the first run's operating point as nodesets, which skips gmin stepping, and the
-unit tests run beside signoff. The own rows are listed longest bench first, because signoff starts
-the runs in the order of the rows.
+Every CI bench is within the 20 CPU-minutes it may take. The whole CI run took 193.6 CPU-minutes
+(`/usr/bin/time` of `.ci/run`, 29.5 minutes on 8 cores) against the budget of 200 and 30 minutes,
+and the three planted faults took 3.1 minutes of it. Repeated runs of one circuit start from the
+first run's operating point as nodesets, which skips gmin stepping, and the unit tests run beside
+signoff. The own rows are listed longest bench first, because signoff starts the runs in the order
+of the rows. The ten-cycle run at 300 MHz (3.4 to 5.4 CPU-minutes a corner) and the qed deck do not
+fit in the budget and stand on the pending list.
 
 ### Phase model
 
