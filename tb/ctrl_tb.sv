@@ -495,26 +495,23 @@ module ctrl_tb;
   int failed = 0;
   int missed = 0;
 
-  task automatic check(bit ok, string name, string detail);
+  // A LISTED case asks more than the controller's rule gives: its miss is printed and listed, and
+  // it does not count as a failed check.
+  task automatic report(bit ok, bit listed, string name, string detail);
     if (ok) begin
       passed = passed + 1;
       $display("PASS %s: %s", name, detail);
+    end else if (listed) begin
+      missed = missed + 1;
+      $display("-- listed miss %s: %s", name, detail);
     end else begin
       failed = failed + 1;
       $display("FAIL %s: %s", name, detail);
     end
   endtask
 
-  // A case that asks more than the controller's rule gives: its miss is printed and listed, and
-  // it does not count as a failed check.
-  task automatic check_listed(bit ok, string name, string detail);
-    if (ok) begin
-      passed = passed + 1;
-      $display("PASS %s: %s", name, detail);
-    end else begin
-      missed = missed + 1;
-      $display("-- listed miss %s: %s", name, detail);
-    end
+  task automatic check(bit ok, string name, string detail);
+    report(ok, 1'b0, name, detail);
   endtask
 
   // release the enable a third of a period after a rising edge of ref
@@ -852,8 +849,7 @@ module ctrl_tb;
          && trim3 <= 6'd33 && walk_quiet() >= 4 * RoundCycles;
     detail = $sformatf("trim1..3 %0d %0d %0d after %0d %0d %0d changes, quiet for the last %0d clk8 cycles",
                        trim1, trim2, trim3, walk_changes[1], walk_changes[2], walk_changes[3], walk_quiet());
-    if (listed) check_listed(ok, name, detail);
-    else check(ok, name, detail);
+    report(ok, listed, name, detail);
   endtask
 
   // pick exactly count chop decisions out of the first FlipSpan with a seeded draw
