@@ -196,7 +196,7 @@ missing, and `.ci/run` also installs the Debian packages it uses.
 
 | command | what it does |
 |---|---|
-| `make` | netlists the xschem leaves, runs the line bench and the loop at 300 and 600 MHz at the typical corner (about 35 CPU-minutes), draws the plots into `doc/`, lists every row missed at tt, and only then ends non-zero if a run or plot did not pass (logs in `build/main/`) |
+| `make` | netlists the xschem leaves, runs the line bench and the loop at 300 and 600 MHz at the typical corner (22.4 CPU-minutes and 14 minutes in a fresh clone of commit 1a01aee), draws the plots into `doc/`, lists every row missed at tt, and only then ends non-zero if a run or plot did not pass (logs in `build/main/`) |
 | `make startup` | runs the whole transistor loop from enable (190 cycles, 30 to 60 CPU-minutes a run) at three corners and both frequencies, one run a core, and prints each run's figures, failures too |
 | `make test` | netlists, then runs the unit tests (`pytest`) beside `signoff run` on every configuration in `signoff/` (this is what `.ci/run` calls) |
 
