@@ -62,9 +62,8 @@ TRANSISTOR_CYCLES = 10
 # off, its supply current takes more than three cycles to die away, so it starts off.
 TD_FROM = 5
 COUNT_AFTER = 5
-# power is judged at this frequency, and the ten-cycle run is made there only: at 300 MHz it takes
-# 3.4 to 5.4 CPU-minutes a corner that CI's budget does not hold
-POWER_FREF_HZ = 600e6
+# The ten-cycle run is made where power is judged, at 600 MHz only: at 300 MHz it takes 3.4 to 5.4
+# CPU-minutes a corner that CI's budget does not hold.
 TRANSISTOR_FREF_HZ = 600e6
 STEP_S = 100e-12
 # the run's start settles before the step
@@ -211,10 +210,7 @@ def loop_figures(wave, fref_hz, vdd, t_enable=T_ENABLE_S):
     rises = [measure.crossings(t, wave[f"v(out{p})"], level, "rise") for p in (0, 90, 180, 270)]
     start = ref_edges[-17]
     rises = [r[r > start] for r in rises]
-    spacing = []
-    for r0 in rises[0][:-1]:
-        seq = [r0] + [r[r > r0][0] for r in rises[1:]] + [rises[0][rises[0] > r0][0]]
-        spacing.append(np.diff(seq) - period / 4)
+    spacing = figures.phase_spacing(rises, period)
     duty = [measure.duty(t[t > start], wave[f"v(out{p})"][t > start], level) for p in (0, 90, 180, 270)]
     fig = {
         "lock_cycles": None,
@@ -222,7 +218,7 @@ def loop_figures(wave, fref_hz, vdd, t_enable=T_ENABLE_S):
         "no_lock": None,
         "offset_ps": None if offset is None else offset * 1e12,
         "power_mw": power * 1e3,
-        "spacing_ps": np.max(np.abs(spacing), axis=0) * 1e12,
+        "spacing_ps": np.abs(spacing) * 1e12,
         "duty_pct": [100 * float(np.mean(d)) for d in duty],
     }
 
@@ -631,16 +627,16 @@ def run_two(fref_hz, duty, settling_only):
               "(controller's bench)")
         print(f"lock_cycles = {choice + fig['settle_cycles']}")
 
-    if not settling_only:
-        vctrl = np.array(fit["vctrl"])
-        gain = float(np.interp(fig["vctrl"], vctrl, np.gradient(fit["rise_s"], vctrl)))
-        rows = None
-        if fref_hz != TRANSISTOR_FREF_HZ:
-            print(f"transistor run: made at {TRANSISTOR_FREF_HZ / 1e6:.0f} MHz only, not here", flush=True)
+    if settling_only:
+        print(f"cpu_min = {(time.process_time() - started + children_cpu_s()) / 60:.1f}")
+        return
 
-    if not settling_only and fref_hz == TRANSISTOR_FREF_HZ:
+    rows = None
+    if fref_hz == TRANSISTOR_FREF_HZ:
         # Every block on transistors, tap 8 aimed late past the static error so the correction must
         # pull it in.
+        vctrl = np.array(fit["vctrl"])
+        gain = float(np.interp(fig["vctrl"], vctrl, np.gradient(fit["rise_s"], vctrl)))
         v_start = fig["vctrl"] + (OFFSET_S - fig["offset_ps"] * 1e-12) / gain
         print(f"transistor run, tap 8 aimed {OFFSET_S * 1e12:+.0f} ps from the pin (vctrl {v_start:.4f} V), "
               f"detector on from cycle {TD_FROM}", flush=True)
@@ -648,8 +644,7 @@ def run_two(fref_hz, duty, settling_only):
         rows = case["rows"]
         print("  tap 8 - ref (ps):       " + " ".join(f"{e * 1e12:6.1f}" for e in rows[:, 0]))
         print("  correction (ps/cycle):  " + " ".join(f"{x * 1e12:6.2f}" for x in rows[:, 2]))
-        if fref_hz == POWER_FREF_HZ:
-            print(f"power_mw = {case['power_mw']:.3f}")
+        print(f"power_mw = {case['power_mw']:.3f}")
 
         # the count the controller would register, against this bench's detector run and its band
         count_band = phase.band_pick(case["count"], band_thresholds())
@@ -657,29 +652,30 @@ def run_two(fref_hz, duty, settling_only):
         print(f"  count {case['count']} at the clk8 edge of cycle {case['count_at_cycle']:.1f} (band {count_band}), "
               f"detector run {det['count']} (band {band})")
         print(f"count_errors = {count_errors}")
+    else:
+        print(f"transistor run: made at {TRANSISTOR_FREF_HZ / 1e6:.0f} MHz only, not here", flush=True)
 
-    if not settling_only:
-        # loop path from lock through a reference step
-        v_lock = fig["vctrl"]
-        print(f"step run: {STEP_S * 1e12:.0f} ps reference step after {STEP_LEAD} cycles from vctrl "
-              f"{v_lock:.4f} V, {STEP_CYCLES} cycles", flush=True)
-        step = step_run(fref_hz, duty, band, fit, v_lock, c)
-        errors, settled, predicted = step["errors"], step["settled"], step["predicted"]
-        shown = range(0, STEP_CYCLES, max(1, STEP_CYCLES // 16))
-        print("  cycle:              " + " ".join(f"{n:6d}" for n in shown))
-        print("  transistors (ps):   " + " ".join(f"{errors[n] * 1e12:6.1f}" for n in shown))
-        print("  model (ps):         " + " ".join(f"{predicted[n] * 1e12:6.1f}" for n in shown))
-        rest = float(np.mean(settled))
-        print(f"  settled error over the last {SETTLED_CYCLES} cycles: mean {rest * 1e12:+.2f} ps, "
-              f"{np.min(settled) * 1e12:+.1f} to {np.max(settled) * 1e12:+.1f} ps")
-        print("  rising-edge spacing less T/4 over the last 16 cycles, worst (ps): "
-              + ", ".join(f"{x:+.1f}" for x in step["spacing_ps"]) + " (0-90, 90-180, 180-270, 270-0)")
-        print("  duty of ph0, ph90, ph180, ph270 (%): " + ", ".join(f"{d:.2f}" for d in step["duty_pct"]))
-        print(f"spacing_err_ps = {np.max(np.abs(step['spacing_ps'])):.2f}")
-        print(f"spe_ps = {figures.spe_ps(errors, SETTLED_CYCLES):.2f}")
-        print(f"step_err_pct = {step['step_err_pct']:.1f}")
+    # loop path from lock through a reference step
+    v_lock = fig["vctrl"]
+    print(f"step run: {STEP_S * 1e12:.0f} ps reference step after {STEP_LEAD} cycles from vctrl "
+          f"{v_lock:.4f} V, {STEP_CYCLES} cycles", flush=True)
+    step = step_run(fref_hz, duty, band, fit, v_lock, c)
+    errors, settled, predicted = step["errors"], step["settled"], step["predicted"]
+    shown = range(0, STEP_CYCLES, max(1, STEP_CYCLES // 16))
+    print("  cycle:              " + " ".join(f"{n:6d}" for n in shown))
+    print("  transistors (ps):   " + " ".join(f"{errors[n] * 1e12:6.1f}" for n in shown))
+    print("  model (ps):         " + " ".join(f"{predicted[n] * 1e12:6.1f}" for n in shown))
+    rest = float(np.mean(settled))
+    print(f"  settled error over the last {SETTLED_CYCLES} cycles: mean {rest * 1e12:+.2f} ps, "
+          f"{np.min(settled) * 1e12:+.1f} to {np.max(settled) * 1e12:+.1f} ps")
+    print("  rising-edge spacing less T/4 over the last 16 cycles, worst (ps): "
+          + ", ".join(f"{x:+.1f}" for x in step["spacing_ps"]) + " (0-90, 90-180, 180-270, 270-0)")
+    print("  duty of ph0, ph90, ph180, ph270 (%): " + ", ".join(f"{d:.2f}" for d in step["duty_pct"]))
+    print(f"spacing_err_ps = {np.max(np.abs(step['spacing_ps'])):.2f}")
+    print(f"spe_ps = {figures.spe_ps(errors, SETTLED_CYCLES):.2f}")
+    print(f"step_err_pct = {step['step_err_pct']:.1f}")
 
-    if not settling_only and rows is not None:
+    if rows is not None:
         # the transistor run's first correction, judged against the loop's own rest point
         first = rows[0, 0] - rest
         sign_errors = figures.sign_errors(rows[0, 0], rest, rows[0, 2])
