@@ -55,6 +55,7 @@ LOCKDET_TAP_INPUTS = "\n".join(
     f"xl{n}n l{n} {tap} VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1\n"
     f"xwl{n} l{n} VSS cparasitic C=2f" for n, tap in ((3, "tap3"), (5, "tap5"), (8, "tap8")))
 
+
 def reference(period, duty, vdd, delay=0.2e-9, step_at=None, step_s=0.0, cycles=None, held=False):
     """The reference source and the pin's stated driver. With STEP_AT, every edge from that
     cycle on is STEP_S later (a PWL list of CYCLES cycles); with HELD, the source stays low."""
