@@ -10,12 +10,15 @@ set corners {
     fast {process ff vdd 1.26 temp -40 res bcs cap bcs hbt bcs dio ff}
 }
 
-lassign $argv corner dir
+# a crossing takes the corner's process and passives at another temperature or supply
+lassign $argv corner dir temp vdd
 if {$corner eq "" || $dir eq "" || ![dict exists $corners $corner]} {
-    puts stderr "usage: tclsh bench/hand_env.tcl tt|slow|fast RUN_FOLDER"
+    puts stderr "usage: tclsh bench/hand_env.tcl tt|slow|fast RUN_FOLDER ?TEMP? ?VDD?"
     exit 2
 }
 set c [dict get $corners $corner]
+if {$temp ne ""} {dict set c temp $temp}
+if {$vdd ne ""} {dict set c vdd $vdd}
 set models $env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
 file mkdir $dir
 

@@ -70,6 +70,10 @@ STEP_S = 100e-12
 STEP_LEAD = 16
 STEP_CYCLES = 40
 SETTLED_CYCLES = 16
+# the rail hold run: from vpre the loop settles within about 12 cycles at 300 MHz (settling run),
+# then six clk8 samples
+HOLD_SETTLE = 24
+HOLD_CYCLES = 48
 # the lock window, so that a static error up to the limit can't flip a case's expected sign
 OFFSET_S = 40e-12
 # nodes held by an ideal or bridge source, which KLU can't take an .ic on
@@ -740,6 +744,46 @@ def step_run(fref_hz, duty, band, fit, v_lock, c):
             "spacing_ps": spacing, "duty_pct": duty}
 
 
+def rail_hold(fref_hz, duty):
+    """The loop path on transistors, line included, at the band that the detector's count picks,
+    from vpre with railc clocked as in the analog top: the rail flags that railc sets once the loop
+    has settled, which in acquisition would step the band."""
+    c = spice.corner()
+    started = time.process_time()
+    vdd, folder, period = c["vdd"], Path(c["dir"]), 1.0 / fref_hz
+    print(f"rail hold: {c['name']}, {c['vdd']} V, {c['temp']} C, {fref_hz / 1e6:.0f} MHz, duty {duty:.2f}", flush=True)
+    det = detector_word(fref_hz, duty, vdd, folder)
+    band = phase.band_pick(det["count"], band_thresholds())
+    v_start = decks.LADDER["pre"] * vdd
+    print(f"detector count {det['count']}: band {band}; loop from vpre ({v_start:.4f} V), "
+          f"{HOLD_SETTLE} cycles to settle, then {HOLD_CYCLES}", flush=True)
+    spice.run(decks.step(band, v_start, period, duty, vdd, HOLD_SETTLE, HOLD_CYCLES, 0.0, rail_clocked=True,
+                         name="hold"), "hold", folder)
+    wave = spice.read_wrdata(folder / "hold.txt")
+    t = wave["time"]
+    level = vdd / 2
+    ref_edges = measure.crossings(t, wave["v(ref)"], level, "rise")
+    if ref_edges.size < HOLD_SETTLE + HOLD_CYCLES:
+        raise measure.MeasureError(f"the hold run shows {ref_edges.size} reference edges")
+    errors = measure.pair_edges(ref_edges, measure.crossings(t, wave["v(tap8)"], level, "rise"), period)
+    clk8 = measure.crossings(t, wave["v(clk8)"], level, "rise")
+    samples = clk8[clk8 > ref_edges[HOLD_SETTLE]]
+    if samples.size < HOLD_CYCLES // 8 - 1:
+        raise measure.MeasureError(f"only {samples.size} clk8 samples after the hold run settled")
+    at = np.minimum(np.searchsorted(t, samples), t.size - 1)
+    hi = wave["v(hi)"][at] > level
+    lo = wave["v(lo)"][at] > level
+    tail = errors[-SETTLED_CYCLES:]
+    print(f"  tap 8 minus reference over the last {SETTLED_CYCLES} cycles: mean {np.nanmean(tail) * 1e12:+.1f} ps, "
+          f"{np.nanmin(tail) * 1e12:+.1f} to {np.nanmax(tail) * 1e12:+.1f} ps; vctrl "
+          f"{float(np.mean(wave['v(vctrl)'][t > ref_edges[-SETTLED_CYCLES]])):.4f} V")
+    print(f"  vctrl {1e3 * (float(np.mean(wave['v(vctrl)'][t > ref_edges[-SETTLED_CYCLES]])) - decks.LADDER['lo'] * vdd):+.1f} mV "
+          "from railc's V_lo (ladder share)")
+    print("  clk8 samples after settling, hi / lo: " + " ".join(f"{int(h)}/{int(l)}" for h, l in zip(hi, lo)))
+    print(f"rail_flags = {int(np.count_nonzero(hi | lo))}")
+    print(f"cpu_min = {(time.process_time() - started + children_cpu_s()) / 60:.1f}")
+
+
 def children_cpu_s():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
@@ -751,12 +795,15 @@ def main():
     parser.add_argument("--duty", type=float, default=0.5)
     parser.add_argument("--cycles", type=int, default=190)
     parser.add_argument("--settling-only", action="store_true")
+    parser.add_argument("--rail-hold", action="store_true")
     args = parser.parse_args()
     fref = os.environ.get("SIGNOFF_FREF_MHZ")
     if not fref:
         sys.exit("loop: SIGNOFF_FREF_MHZ is not set")
     try:
-        if args.bench == "startup":
+        if args.rail_hold:
+            rail_hold(float(fref) * 1e6, args.duty)
+        elif args.bench == "startup":
             run_loop(float(fref) * 1e6, args.duty, args.cycles)
         else:
             run_two(float(fref) * 1e6, args.duty, args.settling_only)

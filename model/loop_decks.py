@@ -501,17 +501,27 @@ rusage time
 wrdata settling.txt {" ".join(saved)}"""
 
 
-def step(band, v_start, period, duty, vdd, lead, cycles, step_s):
+def step(band, v_start, period, duty, vdd, lead, cycles, step_s, rail_clocked=False, name="step"):
     """The loop path on transistors, line included, started near lock at V_START with static
-    controls; the reference moves STEP_S later from cycle LEAD on."""
+    controls; the reference moves STEP_S later from cycle LEAD on. With RAIL_CLOCKED, railc
+    decides on every clk8 falling edge, as in the analog top."""
     total = lead + cycles + 1
     t_stop = 0.2e-9 + total * period
     saved = ["v(ref)", "v(tap8)", "v(vctrl)", "v(refd)", "v(fb)", "v(ph0)", "v(ph90)", "v(ph180)", "v(ph270)"]
+    if rail_clocked:
+        saved += ["v(clk8)", "v(hi)", "v(lo)"]
+        rail = """* railc decided on clk8 falling, as in the analog top
+xclkb clk8b clk8 VDD VSS sg13g2_inv_1
+xrail VDD VSS vctrl clk8b hi lo vpre railc"""
+    else:
+        rail = """* railc's clock held high, so its track-and-hold stays in hold and never kicks vctrl; the phase
+* model holds no railc
+xrail VDD VSS vctrl VDD hi lo vpre railc"""
     held = {"bias_en": 1, "preset": 0, "b0": band & 1, "b1": (band >> 1) & 1, "b2": (band >> 2) & 1}
     controls = [f"v{name} {name}_a 0 {vdd * level}" for name, level in held.items()]
     controls.append(f"vrun run_a 0 pwl(0 0 {0.2e-9 + 0.6 * period:.5g} 0 {0.2e-9 + 0.6 * period + 50e-12:.5g} {vdd})")
     controls += [f"xb_{name} {name}_o {name}_a VDD VSS sg13g2_buf_2" for name in list(held) + ["run"]]
-    return f"""step run, band {band}, {step_s * 1e12:.0f} ps reference step
+    return f"""{name} run, band {band}, {step_s * 1e12:.0f} ps reference step
 {spice.includes(["dline.sp", "railc.sp"])}
 .include {STDCELLS}
 
@@ -531,9 +541,7 @@ xline VDD VSS ref run_o vctrl b0_o b1_o b2_o en_pfd refd fb tap3 tap5 tap8 ph0 p
 xpfd VDD VSS refd fb en_pfd up upb dn dnb pfd
 xcp VDD VSS up upb dn dnb ibcp preset_o vpre vctrl cp
 
-* railc's clock held high, so its track-and-hold stays in hold and never kicks vctrl; the phase
-* model holds no railc
-xrail VDD VSS vctrl VDD hi lo vpre railc
+{rail}
 * lockdet's inputs alone, as the held controller reads none of its flags: two on the pin, one on
 * tap 8 through its receiver copy, one each on taps 3 and 5
 xlrp lr ref VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
@@ -545,5 +553,5 @@ xlcn lc ref VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 xdiv VDD VSS ref_i rst_n clk8 div8
 cclk8 clk8 0 5f
 
-{from_operating_point(v_start, period / STEPS_STEP, t_stop, saved, "step")}
+{from_operating_point(v_start, period / STEPS_STEP, t_stop, saved, name)}
 """
