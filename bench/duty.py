@@ -16,10 +16,10 @@ FREQ = 600e6
 DUTIES = (0.4, 0.6)
 
 # Band that the controller's threshold table picks at 600 MHz from the detector count at each corner
-BAND = {"tt": 1, "slow": 0, "fast": 3}
+BAND = {"tt": 2, "slow": 0, "fast": 4}
 
-# vctrl at which that band has locked at 600 MHz in earlier runs (V); the search starts there
-START_VCTRL = {"tt": 0.6188, "slow": 0.6447, "fast": 0.6291}
+# vctrl at which that band holds 600 MHz in the line bench (V); the search starts there
+START_VCTRL = {"tt": 0.623, "slow": 0.661, "fast": 0.624}
 
 
 def output_duties(t, signals, level):

@@ -5,7 +5,7 @@ pfd receivers: delay from the pin's driven edge against a tap-like 300 ps edge
 * load a tap like the line: the next stage (band 7), two combiner inputs, a lockdet dummy and
 * 15 fF of wire
 .subckt tapload VDD VSS tap vn vp
-xnext VDD VSS tap VDD na vn vp VDD VDD VDD dl_stage
+xnext VDD VSS tap VDD na vn vp VDD VDD VDD VDD VDD VDD VDD dl_stage
 xcp ca tap VDD VDD sg13_lv_pmos w=2.4u l=0.13u ng=1 m=1
 xcn ca tap VSS VSS sg13_lv_nmos w=2.4u l=0.13u ng=1 m=1
 xlp la tap VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
@@ -49,6 +49,11 @@ xltap VDD VSS tap vn vp tapload
 vrx VDDR 0 {vdd}
 xrtap VDDR VSS tap otap ref_pfd
 xotap VDD VSS otap pfdload
+
+* Trapezoidal steps stopped at fast with a time step too small near the second pin edge, with the
+* tap loaded by a band 7 stage; gear gave 78.0 ps where trap gave 78.1 ps on a band 6 load
+* (hand runs, schematic).
+.option method=gear
 
 .control
 set num_threads=1

@@ -62,28 +62,55 @@ xt3n t3 ph270 VSS VSS sg13_lv_nmos w=1.35u l=0.13u ng=1 m=1
 .nodeset v(xdut.xstart.f2m3)=0 v(xdut.xstart.f2s1)={vdd} v(xdut.xstart.q2)=0
 .nodeset v(xdut.xstart.f2s2)={vdd} v(xdut.xstart.d1)={vdd} v(xdut.xstart.d2)=0
 .nodeset v(xdut.xstart.d3)={vdd} v(en_pfd)=0 v(xdut.xctrl.xr1.dt)=0 v(xdut.xs1.p1)={vdd}
-.nodeset v(xdut.xs1.x)=0 v(xdut.xs1.na)=0 v(xdut.xs1.n1)=0 v(xdut.tap1)={vdd} v(xdut.xs1.xcx0.1)=0
-.nodeset v(xdut.xs1.cx0)=0 v(xdut.xs1.xcx1.1)=0 v(xdut.xs1.cx1)=0 v(xdut.xs1.xcx2.1)=0
-.nodeset v(xdut.xs1.cx2)=0 v(xdut.xs2.p1)={vdd} v(xdut.xs2.x)=0 v(xdut.xs2.na)=0 v(xdut.xs2.n1)=0
-.nodeset v(xdut.tap2)={vdd} v(xdut.xs2.xcx0.1)=0 v(xdut.xs2.cx0)=0 v(xdut.xs2.xcx1.1)=0
-.nodeset v(xdut.xs2.cx1)=0 v(xdut.xs2.xcx2.1)=0 v(xdut.xs2.cx2)=0 v(xdut.xs3.p1)={vdd}
-.nodeset v(xdut.xs3.x)=0 v(xdut.xs3.na)=0 v(xdut.xs3.n1)=0 v(tap3)={vdd} v(xdut.xs3.xcx0.1)=0
-.nodeset v(xdut.xs3.cx0)=0 v(xdut.xs3.xcx1.1)=0 v(xdut.xs3.cx1)=0 v(xdut.xs3.xcx2.1)=0
-.nodeset v(xdut.xs3.cx2)=0 v(xdut.xs4.p1)={vdd} v(xdut.xs4.x)=0 v(xdut.xs4.na)=0 v(xdut.xs4.n1)=0
-.nodeset v(xdut.tap4)={vdd} v(xdut.xs4.xcx0.1)=0 v(xdut.xs4.cx0)=0 v(xdut.xs4.xcx1.1)=0
-.nodeset v(xdut.xs4.cx1)=0 v(xdut.xs4.xcx2.1)=0 v(xdut.xs4.cx2)=0 v(xdut.xs5.p1)={vdd}
-.nodeset v(xdut.xs5.x)=0 v(xdut.xs5.na)=0 v(xdut.xs5.n1)=0 v(tap5)={vdd} v(xdut.xs5.xcx0.1)=0
-.nodeset v(xdut.xs5.cx0)=0 v(xdut.xs5.xcx1.1)=0 v(xdut.xs5.cx1)=0 v(xdut.xs5.xcx2.1)=0
-.nodeset v(xdut.xs5.cx2)=0 v(xdut.xs6.p1)={vdd} v(xdut.xs6.x)=0 v(xdut.xs6.na)=0 v(xdut.xs6.n1)=0
-.nodeset v(xdut.tap6)={vdd} v(xdut.xs6.xcx0.1)=0 v(xdut.xs6.cx0)=0 v(xdut.xs6.xcx1.1)=0
-.nodeset v(xdut.xs6.cx1)=0 v(xdut.xs6.xcx2.1)=0 v(xdut.xs6.cx2)=0 v(xdut.xs7.p1)={vdd}
-.nodeset v(xdut.xs7.x)=0 v(xdut.xs7.na)=0 v(xdut.xs7.n1)=0 v(xdut.tap7)={vdd} v(xdut.xs7.xcx0.1)=0
-.nodeset v(xdut.xs7.cx0)=0 v(xdut.xs7.xcx1.1)=0 v(xdut.xs7.cx1)=0 v(xdut.xs7.xcx2.1)=0
-.nodeset v(xdut.xs7.cx2)=0 v(xdut.xs8.p1)={vdd} v(xdut.xs8.x)=0 v(xdut.xs8.na)=0 v(xdut.xs8.n1)=0
-.nodeset v(tap8)={vdd} v(xdut.xs8.xcx0.1)=0 v(xdut.xs8.cx0)=0 v(xdut.xs8.xcx1.1)=0 v(xdut.xs8.cx1)=0
-.nodeset v(xdut.xs8.xcx2.1)=0 v(xdut.xs8.cx2)=0 v(xdut.xs9.p1)={vdd} v(xdut.xs9.x)=0
-.nodeset v(xdut.xs9.na)=0 v(xdut.xs9.n1)=0 v(xdut.tap9)={vdd} v(xdut.xs9.xcx0.1)=0 v(xdut.xs9.cx0)=0
+.nodeset v(xdut.xs1.x)=0 v(xdut.xs1.na)=0 v(xdut.xs1.n1)=0 v(xdut.tap1)={vdd}
+.nodeset v(xdut.xs2.p1)={vdd} v(xdut.xs2.x)=0 v(xdut.xs2.na)=0 v(xdut.xs2.n1)=0
+.nodeset v(xdut.tap2)={vdd}
+.nodeset v(xdut.xs3.p1)={vdd}
+.nodeset v(xdut.xs3.x)=0 v(xdut.xs3.na)=0 v(xdut.xs3.n1)=0 v(tap3)={vdd}
+.nodeset v(xdut.xs4.p1)={vdd} v(xdut.xs4.x)=0 v(xdut.xs4.na)=0 v(xdut.xs4.n1)=0
+.nodeset v(xdut.tap4)={vdd}
+.nodeset v(xdut.xs5.p1)={vdd}
+.nodeset v(xdut.xs5.x)=0 v(xdut.xs5.na)=0 v(xdut.xs5.n1)=0 v(tap5)={vdd}
+.nodeset v(xdut.xs6.p1)={vdd} v(xdut.xs6.x)=0 v(xdut.xs6.na)=0 v(xdut.xs6.n1)=0
+.nodeset v(xdut.tap6)={vdd}
+.nodeset v(xdut.xs7.p1)={vdd}
+.nodeset v(xdut.xs7.x)=0 v(xdut.xs7.na)=0 v(xdut.xs7.n1)=0 v(xdut.tap7)={vdd}
+.nodeset v(xdut.xs8.p1)={vdd} v(xdut.xs8.x)=0 v(xdut.xs8.na)=0 v(xdut.xs8.n1)=0
+.nodeset v(tap8)={vdd}
+.nodeset v(xdut.xs9.p1)={vdd} v(xdut.xs9.x)=0
+.nodeset v(xdut.xs9.na)=0 v(xdut.xs9.n1)=0 v(xdut.tap9)={vdd}
+.nodeset v(xdut.xs1.xcx1.1)=0 v(xdut.xs1.cx1)=0 v(xdut.xs1.xcx2.1)=0 v(xdut.xs1.cx2)=0
+.nodeset v(xdut.xs1.xcx3.1)=0 v(xdut.xs1.cx3)=0 v(xdut.xs1.xcx4.1)=0 v(xdut.xs1.cx4)=0
+.nodeset v(xdut.xs1.xcx5.1)=0 v(xdut.xs1.cx5)=0 v(xdut.xs1.xcx6.1)=0 v(xdut.xs1.cx6)=0
+.nodeset v(xdut.xs1.xcx7.1)=0 v(xdut.xs1.cx7)=0 v(xdut.xs2.xcx1.1)=0 v(xdut.xs2.cx1)=0
+.nodeset v(xdut.xs2.xcx2.1)=0 v(xdut.xs2.cx2)=0 v(xdut.xs2.xcx3.1)=0 v(xdut.xs2.cx3)=0
+.nodeset v(xdut.xs2.xcx4.1)=0 v(xdut.xs2.cx4)=0 v(xdut.xs2.xcx5.1)=0 v(xdut.xs2.cx5)=0
+.nodeset v(xdut.xs2.xcx6.1)=0 v(xdut.xs2.cx6)=0 v(xdut.xs2.xcx7.1)=0 v(xdut.xs2.cx7)=0
+.nodeset v(xdut.xs3.xcx1.1)=0 v(xdut.xs3.cx1)=0 v(xdut.xs3.xcx2.1)=0 v(xdut.xs3.cx2)=0
+.nodeset v(xdut.xs3.xcx3.1)=0 v(xdut.xs3.cx3)=0 v(xdut.xs3.xcx4.1)=0 v(xdut.xs3.cx4)=0
+.nodeset v(xdut.xs3.xcx5.1)=0 v(xdut.xs3.cx5)=0 v(xdut.xs3.xcx6.1)=0 v(xdut.xs3.cx6)=0
+.nodeset v(xdut.xs3.xcx7.1)=0 v(xdut.xs3.cx7)=0 v(xdut.xs4.xcx1.1)=0 v(xdut.xs4.cx1)=0
+.nodeset v(xdut.xs4.xcx2.1)=0 v(xdut.xs4.cx2)=0 v(xdut.xs4.xcx3.1)=0 v(xdut.xs4.cx3)=0
+.nodeset v(xdut.xs4.xcx4.1)=0 v(xdut.xs4.cx4)=0 v(xdut.xs4.xcx5.1)=0 v(xdut.xs4.cx5)=0
+.nodeset v(xdut.xs4.xcx6.1)=0 v(xdut.xs4.cx6)=0 v(xdut.xs4.xcx7.1)=0 v(xdut.xs4.cx7)=0
+.nodeset v(xdut.xs5.xcx1.1)=0 v(xdut.xs5.cx1)=0 v(xdut.xs5.xcx2.1)=0 v(xdut.xs5.cx2)=0
+.nodeset v(xdut.xs5.xcx3.1)=0 v(xdut.xs5.cx3)=0 v(xdut.xs5.xcx4.1)=0 v(xdut.xs5.cx4)=0
+.nodeset v(xdut.xs5.xcx5.1)=0 v(xdut.xs5.cx5)=0 v(xdut.xs5.xcx6.1)=0 v(xdut.xs5.cx6)=0
+.nodeset v(xdut.xs5.xcx7.1)=0 v(xdut.xs5.cx7)=0 v(xdut.xs6.xcx1.1)=0 v(xdut.xs6.cx1)=0
+.nodeset v(xdut.xs6.xcx2.1)=0 v(xdut.xs6.cx2)=0 v(xdut.xs6.xcx3.1)=0 v(xdut.xs6.cx3)=0
+.nodeset v(xdut.xs6.xcx4.1)=0 v(xdut.xs6.cx4)=0 v(xdut.xs6.xcx5.1)=0 v(xdut.xs6.cx5)=0
+.nodeset v(xdut.xs6.xcx6.1)=0 v(xdut.xs6.cx6)=0 v(xdut.xs6.xcx7.1)=0 v(xdut.xs6.cx7)=0
+.nodeset v(xdut.xs7.xcx1.1)=0 v(xdut.xs7.cx1)=0 v(xdut.xs7.xcx2.1)=0 v(xdut.xs7.cx2)=0
+.nodeset v(xdut.xs7.xcx3.1)=0 v(xdut.xs7.cx3)=0 v(xdut.xs7.xcx4.1)=0 v(xdut.xs7.cx4)=0
+.nodeset v(xdut.xs7.xcx5.1)=0 v(xdut.xs7.cx5)=0 v(xdut.xs7.xcx6.1)=0 v(xdut.xs7.cx6)=0
+.nodeset v(xdut.xs7.xcx7.1)=0 v(xdut.xs7.cx7)=0 v(xdut.xs8.xcx1.1)=0 v(xdut.xs8.cx1)=0
+.nodeset v(xdut.xs8.xcx2.1)=0 v(xdut.xs8.cx2)=0 v(xdut.xs8.xcx3.1)=0 v(xdut.xs8.cx3)=0
+.nodeset v(xdut.xs8.xcx4.1)=0 v(xdut.xs8.cx4)=0 v(xdut.xs8.xcx5.1)=0 v(xdut.xs8.cx5)=0
+.nodeset v(xdut.xs8.xcx6.1)=0 v(xdut.xs8.cx6)=0 v(xdut.xs8.xcx7.1)=0 v(xdut.xs8.cx7)=0
 .nodeset v(xdut.xs9.xcx1.1)=0 v(xdut.xs9.cx1)=0 v(xdut.xs9.xcx2.1)=0 v(xdut.xs9.cx2)=0
+.nodeset v(xdut.xs9.xcx3.1)=0 v(xdut.xs9.cx3)=0 v(xdut.xs9.xcx4.1)=0 v(xdut.xs9.cx4)=0
+.nodeset v(xdut.xs9.xcx5.1)=0 v(xdut.xs9.cx5)=0 v(xdut.xs9.xcx6.1)=0 v(xdut.xs9.cx6)=0
+.nodeset v(xdut.xs9.xcx7.1)=0 v(xdut.xs9.cx7)=0
 .nodeset v(xdut.xc0.sxb)=0 v(xdut.xc0.rxb)=0 v(xdut.xc0.setb)={vdd} v(xdut.xc0.rstb)={vdd}
 .nodeset v(xdut.xc0.rst)=0 v(xdut.xc0.setd)=0 v(xdut.xc0.q)=0 v(xdut.xc0.qn)={vdd} v(ph0)=0
 .nodeset v(xdut.xc90.sxb)=0 v(xdut.xc90.rxb)=0 v(xdut.xc90.setb)={vdd} v(xdut.xc90.rstb)={vdd}
@@ -125,7 +152,7 @@ foreach b 0 1 2 3 4 5 6 7
     * first clears whatever state the operating point left in the line. Stop once the edge has
     * left tap 8, after the low half, since the op leaves tap 8 high.
     stop when v(tap8) < v(half)
-    tran 20p 16n
+    tran 20p 24n
     delete all
     stop when v(tap8) > v(half)
     resume

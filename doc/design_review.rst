@@ -483,3 +483,9 @@ by short runs of single blocks. Rows R26 and later come from later readings of t
      - A model with half the loop gain misses by about 28 %, and one with a quarter too little by
        about 12 %.
      - ``loop`` bench, row ``model_agreement`` (stated as it is).
+   * - R56
+     - Fast transistors at 125 °C shrink the line's tuning: bands 0 to 2 overlap 5 % and band 7
+       misses 300 MHz.
+     - high
+     - Seven thermometer-decoded band steps, each 1.39 times the last, and refitted thresholds.
+     - ``line``, rows ``range_low_hot`` and ``band_overlap_hot``. ``railhold``, row ``rail_hold_hot``.

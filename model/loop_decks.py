@@ -283,7 +283,8 @@ xwvp vp VSS cparasitic C=600f"""
 
 
 PIN_LOAD = """* the pin's load: stage 1 as transistors (its output loaded like a tap), the pin dummy and wire
-xs1 VDD VSS ref run_line s1 vn vp b0_o b1_o b2_o dl_stage
+xband VDD VSS b0_o b1_o b2_o t1 t2 t3 t4 t5 t6 t7 dl_band
+xs1 VDD VSS ref run_line s1 vn vp t1 t2 t3 t4 t5 t6 t7 dl_stage
 xws1 s1 VSS cparasitic C=30f
 xrp ra ref VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 m=1
 xrn ra ref VSS VSS sg13_lv_nmos w=0.2u l=0.13u ng=1 m=1

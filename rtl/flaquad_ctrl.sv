@@ -14,11 +14,13 @@ module flaquad_ctrl #(
   // a trim step needs at least 16 + DecisiveMargin late (or at most 16 - DecisiveMargin) of
   // 32 decisions, 16 in each chop state
   parameter int unsigned     DecisiveMargin = 8,
-  // Least count for bands 7 down to 1, fitted from the line and detector benches at tt, slow and
-  // fast: every period from 300 to 600 MHz lands in a band whose control window holds it with
-  // 8.7 % or more to spare (slow, 600 MHz, band 0 is the closest). These are the reset values of
-  // the threshold registers.
-  parameter logic [41:0]     BandThresholds = {6'd42, 6'd36, 6'd30, 6'd26, 6'd23, 6'd20, 6'd16}
+  // Least count for bands 7 down to 1, fitted from the line and detector benches at every
+  // crossing of 1.14 and 1.26 V with -40 and 125 C for tt, ss and ff, and at tt: every period from
+  // 300 to 600 MHz lands in a band whose control window holds it with 3.3 % or more to spare
+  // (ff, 125 C, 1.26 V, 538.5 MHz in band 4), and with 5.0 % or more at tt, slow and fast if the
+  // count is one off. Counts 26 and 27 share band 4, because 600 MHz at fast reads either. These
+  // are the reset values of the threshold registers.
+  parameter logic [41:0]     BandThresholds = {6'd40, 6'd33, 6'd28, 6'd24, 6'd20, 6'd18, 6'd16}
 ) (
   input  logic        clk_i,
   input  logic        rst_ni,

@@ -2,21 +2,22 @@
 
 .subckt dline VDD VSS ref run vctrl b0 b1 b2 en_pfd refd fb tap3 tap5 tap8 ph0 ph90 ph180 ph270
 
-* start and line bias
+* start, line bias and the band decoder
 xstart VDD VSS ref run run_line en_pfd start
 xctrl VDD VSS vctrl vn vp dl_ctrl
+xband VDD VSS b0 b1 b2 t1 t2 t3 t4 t5 t6 t7 dl_band
 
 * eight stages from the ref pin to tap 8, with no gate between the pin and stage 1
-xs1 VDD VSS ref run_line tap1 vn vp b0 b1 b2 dl_stage
-xs2 VDD VSS tap1 VDD tap2 vn vp b0 b1 b2 dl_stage
-xs3 VDD VSS tap2 VDD tap3 vn vp b0 b1 b2 dl_stage
-xs4 VDD VSS tap3 VDD tap4 vn vp b0 b1 b2 dl_stage
-xs5 VDD VSS tap4 VDD tap5 vn vp b0 b1 b2 dl_stage
-xs6 VDD VSS tap5 VDD tap6 vn vp b0 b1 b2 dl_stage
-xs7 VDD VSS tap6 VDD tap7 vn vp b0 b1 b2 dl_stage
-xs8 VDD VSS tap7 VDD tap8 vn vp b0 b1 b2 dl_stage
+xs1 VDD VSS ref run_line tap1 vn vp t1 t2 t3 t4 t5 t6 t7 dl_stage
+xs2 VDD VSS tap1 VDD tap2 vn vp t1 t2 t3 t4 t5 t6 t7 dl_stage
+xs3 VDD VSS tap2 VDD tap3 vn vp t1 t2 t3 t4 t5 t6 t7 dl_stage
+xs4 VDD VSS tap3 VDD tap4 vn vp t1 t2 t3 t4 t5 t6 t7 dl_stage
+xs5 VDD VSS tap4 VDD tap5 vn vp t1 t2 t3 t4 t5 t6 t7 dl_stage
+xs6 VDD VSS tap5 VDD tap6 vn vp t1 t2 t3 t4 t5 t6 t7 dl_stage
+xs7 VDD VSS tap6 VDD tap7 vn vp t1 t2 t3 t4 t5 t6 t7 dl_stage
+xs8 VDD VSS tap7 VDD tap8 vn vp t1 t2 t3 t4 t5 t6 t7 dl_stage
 * Dummy stage 9 gives tap 8 the load of a next stage, as every other tap has.
-xs9 VDD VSS tap8 VDD tap9 vn vp b0 b1 b2 dl_stage
+xs9 VDD VSS tap8 VDD tap9 vn vp t1 t2 t3 t4 t5 t6 t7 dl_stage
 xw9 tap9 VSS cparasitic C=2f
 
 * combiners: set on tap k, reset on tap k+4
@@ -73,5 +74,14 @@ xw6 tap6 VSS cparasitic C=15f
 xw7 tap7 VSS cparasitic C=15f
 xw8 tap8 VSS cparasitic C=15f
 xwrl run_line VSS cparasitic C=2f
+
+* band lines along the nine stages
+xwt1 t1 VSS cparasitic C=10f
+xwt2 t2 VSS cparasitic C=10f
+xwt3 t3 VSS cparasitic C=10f
+xwt4 t4 VSS cparasitic C=10f
+xwt5 t5 VSS cparasitic C=10f
+xwt6 t6 VSS cparasitic C=10f
+xwt7 t7 VSS cparasitic C=10f
 
 .ends dline

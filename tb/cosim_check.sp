@@ -4,7 +4,7 @@ flaquad_ctrl co-simulation check
 vclk clk8 0 pulse(0 1.2 5n 50p 50p 6.617n 13.333n)
 vrst rst_n 0 pwl(0 0 20n 0 20.05n 1.2)
 
-* detector pattern: q20 to q32 high across both td ports, so the count is 33 (band 5)
+* detector pattern: q20 to q29 high, so the count is 30 (band 5)
 vhigh vh 0 1.2
 vlow vl 0 0
 
@@ -20,7 +20,7 @@ vqsign qsign 0 0
 * register port is idle (we, wdata, addr low) and ref_ok is high
 aadc [
 + vl vl vl vl vl vl vl vl vl vl vl vl vl vl vl vl vl vl vl vl vl vl vl vl vl vl vl vl vl vl vl
-+ vh vh vh vh vh vh vh vh vh vh vh vh vh vl vl vl vl vl vl vl vl vl vl vl vl vl vl vl vl vl vl
++ vl vl vl vh vh vh vh vh vh vh vh vh vh vl vl vl vl vl vl vl vl vl vl vl vl vl vl vl vl vl vl
 + vl vl qsign harm late early lo hi rst_n clk8
 + vl vl vl vl vl vl vl vl vl vl vl vl vl vh ]
 + [

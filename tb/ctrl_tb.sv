@@ -595,7 +595,7 @@ module ctrl_tb;
   int band_choice_cycles = -1;
 
   // the shipped thresholds of bands 1 to 7
-  int shipped [7] = '{16, 20, 23, 26, 30, 36, 42};
+  int shipped [7] = '{16, 18, 20, 24, 28, 33, 40};
 
   int flip_seeds [3] = '{1, 2, 3};
 
@@ -962,22 +962,22 @@ module ctrl_tb;
 
     $display("ctrl_tb: controller bench, %0d clk8 cycles from enable to run expected", RunCycles);
 
-    // the shipped thresholds 16, 20, 23, 26, 30, 36 and 42, each at t - 1 and t
+    // the shipped thresholds 16, 18, 20, 24, 28, 33 and 40, each at t - 1 and t
     $display("-- band table");
     threshold_case(15, 0);
     threshold_case(16, 1);
-    threshold_case(19, 1);
-    threshold_case(20, 2);
-    threshold_case(22, 2);
+    threshold_case(17, 1);
+    threshold_case(18, 2);
+    threshold_case(19, 2);
+    threshold_case(20, 3);
     threshold_case(23, 3);
-    threshold_case(25, 3);
-    threshold_case(26, 4);
-    threshold_case(29, 4);
-    threshold_case(30, 5);
-    threshold_case(35, 5);
-    threshold_case(36, 6);
-    threshold_case(41, 6);
-    threshold_case(42, 7);
+    threshold_case(24, 4);
+    threshold_case(27, 4);
+    threshold_case(28, 5);
+    threshold_case(32, 5);
+    threshold_case(33, 6);
+    threshold_case(39, 6);
+    threshold_case(40, 7);
     threshold_case(9, 0);
     threshold_case(63, 7);
 
@@ -986,7 +986,7 @@ module ctrl_tb;
     clean_case("600 MHz duty 50", 1.6667, 0.5, 0.12, 0);
     clean_case("600 MHz duty 40", 1.6667, 0.4, 0.12, 0);
     clean_case("600 MHz duty 60", 1.6667, 0.6, 0.12, 0);
-    clean_case("450 MHz duty 50", 2.2222, 0.5, 0.09, 3);
+    clean_case("450 MHz duty 50", 2.2222, 0.5, 0.09, 4);
     clean_case("300 MHz duty 50", 3.3333, 0.5, 0.094, 6);
     clean_case("300 MHz fast cells", 3.3333, 0.5, 0.07, 7);
     $display("band_choice_cycles = %0d", band_choice_cycles);
@@ -997,28 +997,28 @@ module ctrl_tb;
     glitch_mask = 32'b1 << 3;
     ticks(RunCycles + 2);
     run_at = first_high(tr_run, 1, cycle);
-    check(run_at == RunCycles && tr_band[run_at] == 3, "glitch on sample 3",
+    check(run_at == RunCycles && tr_band[run_at] == 4, "glitch on sample 3",
           $sformatf("band %0d at cycle %0d, as without the glitch", band, run_at));
 
     start(2.2222, 0.5, 0.09, 1.0);
     glitch_mask = (32'b1 << 2) | (32'b1 << 4);
     ticks(RunCycles + 2);
     run_at = first_high(tr_run, 1, cycle);
-    check(run_at == RunCycles && tr_band[run_at] == 3, "glitch on samples 2 and 4",
+    check(run_at == RunCycles && tr_band[run_at] == 4, "glitch on samples 2 and 4",
           $sformatf("band %0d at cycle %0d", band, run_at));
 
     start(2.2222, 0.5, 0.09, 1.0);
     no_edge_mask = 32'b1 << 1;
     ticks(RunCycles + 2);
     run_at = first_high(tr_run, 1, cycle);
-    check(run_at == RunCycles && tr_band[run_at] == 3 && !no_transition, "lost edge on sample 1",
+    check(run_at == RunCycles && tr_band[run_at] == 4 && !no_transition, "lost edge on sample 1",
           $sformatf("band %0d at cycle %0d", band, run_at));
 
     start(2.2222, 0.5, 0.09, 1.0);
     glitch_mask = (32'b1 << 1) | (32'b1 << 2);
     ticks(RunCycles + 2);
     run_at = first_high(tr_run, 1, cycle);
-    check(run_at == RunCycles && tr_band[run_at] == 3, "glitch on samples 1 and 2",
+    check(run_at == RunCycles && tr_band[run_at] == 4, "glitch on samples 1 and 2",
           $sformatf("band %0d at cycle %0d", band, run_at));
 
     // two glitched, one empty and two clean samples give no majority, so the vote waits
@@ -1027,7 +1027,7 @@ module ctrl_tb;
     no_edge_mask = 32'b1 << 3;
     ticks(RunCycles + 3);
     run_at = first_high(tr_run, 1, cycle);
-    check(run_at == RunCycles + 1 && tr_band[run_at] == 3, "split window waits one sample",
+    check(run_at == RunCycles + 1 && tr_band[run_at] == 4, "split window waits one sample",
           $sformatf("band %0d at cycle %0d", band, run_at));
 
     // the same glitch on three samples must win, which shows that the injection bites
@@ -1035,24 +1035,24 @@ module ctrl_tb;
     glitch_mask = (32'b1 << 1) | (32'b1 << 2) | (32'b1 << 3);
     ticks(RunCycles + 2);
     run_at = first_high(tr_run, 1, cycle);
-    check(run_at > 0 && tr_band[run_at] != 3, "glitch on samples 1 to 3 (control)",
+    check(run_at > 0 && tr_band[run_at] != 4, "glitch on samples 1 to 3 (control)",
           $sformatf("band %0d taken from the glitched code", band));
 
     // One detector flop that is always wrong, with the edge rising at q14 and falling at q28
-    // (count 28, band 4). Without the neighbour vote q15 low gives count 15 and q10 high gives 11.
+    // (count 28, band 5). Without the neighbour vote q15 low gives count 15 and q10 high gives 11.
     $display("-- one wrong detector flop");
     start(2.75, 0.5, 0.1, 1.0);
     ticks(RunCycles + 2);
     run_at = first_high(tr_run, 1, cycle);
-    check(run_at == RunCycles && tr_band[run_at] == 4, "clean word rise 14 fall 28",
-          $sformatf("band %0d at cycle %0d (expected 4 at %0d)", tr_band[run_at], run_at, RunCycles));
+    check(run_at == RunCycles && tr_band[run_at] == 5, "clean word rise 14 fall 28",
+          $sformatf("band %0d at cycle %0d (expected 5 at %0d)", tr_band[run_at], run_at, RunCycles));
 
     start(2.75, 0.5, 0.1, 1.0);
     stuck_low = 64'b1 << 15;
     ticks(RunCycles + 2);
     run_at = first_high(tr_run, 1, cycle);
-    check(run_at == RunCycles && tr_band[run_at] == 4, "q15 stuck low",
-          $sformatf("band %0d at cycle %0d (expected 4 at %0d)", tr_band[run_at], run_at, RunCycles));
+    check(run_at == RunCycles && tr_band[run_at] == 5, "q15 stuck low",
+          $sformatf("band %0d at cycle %0d (expected 5 at %0d)", tr_band[run_at], run_at, RunCycles));
     reg_read(AddrCount, value);
     check(value == 8'd28, "q15 stuck low count", $sformatf("COUNT %0d (expected 28)", value));
 
@@ -1060,8 +1060,8 @@ module ctrl_tb;
     stuck_high = 64'b1 << 10;
     ticks(RunCycles + 2);
     run_at = first_high(tr_run, 1, cycle);
-    check(run_at == RunCycles && tr_band[run_at] == 4, "q10 stuck high",
-          $sformatf("band %0d at cycle %0d (expected 4 at %0d)", tr_band[run_at], run_at, RunCycles));
+    check(run_at == RunCycles && tr_band[run_at] == 5, "q10 stuck high",
+          $sformatf("band %0d at cycle %0d (expected 5 at %0d)", tr_band[run_at], run_at, RunCycles));
     reg_read(AddrCount, value);
     check(value == 8'd28, "q10 stuck high count", $sformatf("COUNT %0d (expected 28)", value));
 
@@ -1070,8 +1070,8 @@ module ctrl_tb;
     stuck_low = 64'b11 << 20;
     ticks(RunCycles + 2);
     run_at = first_high(tr_run, 1, cycle);
-    check(run_at == RunCycles && tr_band[run_at] == 2, "q20 and q21 stuck low (control)",
-          $sformatf("band %0d from count 20 (expected 2)", tr_band[run_at]));
+    check(run_at == RunCycles && tr_band[run_at] == 3, "q20 and q21 stuck low (control)",
+          $sformatf("band %0d from count 20 (expected 3)", tr_band[run_at]));
 
     // no transition in the detector line must hold measure with the flag up
     $display("-- no transition");
@@ -1115,8 +1115,9 @@ module ctrl_tb;
           $sformatf("longest run-low %0d cycles, %0d low cycles without preset, %0d band moves while running",
                     longest, bad_preset, moves));
 
-    // a start that pairs tap 8 with the second reference edge locks at two periods
-    start(1.93, 0.5, 0.1, 1.6);
+    // A start that pairs tap 8 with the second reference edge locks at two periods. Count 19
+    // picks band 2, whose window at this line scale starts above the period and holds twice it.
+    start(1.88, 0.5, 0.1, 1.6);
     first_pairing_two = 1'b1;
     ticks(RunCycles + 80);
     run_at   = first_high(tr_run, 1, cycle);
@@ -1137,17 +1138,17 @@ module ctrl_tb;
           $sformatf("tap 8 at %0.3f ns for a %0.3f ns period", delay_ns, period));
     reg_expect(AddrStatus, 8'h11, "STATUS locked, harmonic seen");
 
-    // Narrowed windows leave 2.373 to 2.494 ns between bands 3 and 4. Count 25 picks band 3, lo
-    // steps to 4, hi steps back to 3, and the next lo would be the second reversal.
+    // Narrowed windows leave 2.373 to 2.494 ns between bands 3 and 4. Count 25 picks band 4, hi
+    // steps to 3, lo steps back to 4, and the next hi would be the second reversal.
     start(2.43, 0.5, 0.1, 1.0);
     fast_scale = 1.45;
     slow_scale = 0.8;
     ticks(RunCycles + 150);
     run_at = first_high(tr_run, 1, cycle);
     count_steps(run_at, cycle, steps, longest, bad_preset, moves);
-    check(tr_band[run_at] == 3 && band == 3 && steps == 2 && band_gap && !rail && run
+    check(tr_band[run_at] == 4 && band == 4 && steps == 2 && band_gap && !rail && run
           && first_high(tr_lock, 1, cycle) < 0, "period between bands 3 and 4 stops stepping",
-          $sformatf("band 3 to %0d, %0d steps, band_gap %0b, rail %0b, run %0b, never locked", band,
+          $sformatf("band 4 to %0d, %0d steps, band_gap %0b, rail %0b, run %0b, never locked", band,
                     steps, band_gap, rail, run));
     reg_expect(AddrStatus, 8'h08, "STATUS band gap");
     reg_expect(AddrState, 8'd7, "STATE stopped");
@@ -1172,7 +1173,7 @@ module ctrl_tb;
     harm_force = 1'b0;
     ticks(40);
     count_steps(RunCycles, cycle, steps, longest, bad_preset, moves);
-    check(steps == 0 && band == 3 && lock, "single harm sample ignored",
+    check(steps == 0 && band == 4 && lock, "single harm sample ignored",
           $sformatf("%0d steps, band %0d, lock %0b", steps, band, lock));
 
     // rails, with no band left in the wanted direction
@@ -1200,29 +1201,29 @@ module ctrl_tb;
     direct = 1'b1;
     {d_hi, d_lo, d_early, d_late, d_harm} = 5'b10000;
     for (int i = 0; i < 40 && !run; i++) tick();
-    check(run && band == 3, "directed start", $sformatf("run with band %0d", band));
+    check(run && band == 4, "directed start", $sformatf("run with band %0d", band));
 
     // the sample taken as run rose saw the stopped line, so its hi must not step
     present(0, 0, 1, 0, 0);
     tick();
-    check(run && band == 3, "sample from before run skipped", $sformatf("band %0d, run %0b", band, run));
+    check(run && band == 4, "sample from before run skipped", $sformatf("band %0d, run %0b", band, run));
 
     present(0, 0, 0, 0, 1);
     present_good(2);
-    check(run && band == 3, "harm once does not step", $sformatf("band %0d, run %0b", band, run));
+    check(run && band == 4, "harm once does not step", $sformatf("band %0d, run %0b", band, run));
 
     present(0, 1, 0, 0, 1);
     present_good(2);
-    check(run && band == 3, "harm wins over lo", $sformatf("band %0d, run %0b", band, run));
+    check(run && band == 4, "harm wins over lo", $sformatf("band %0d, run %0b", band, run));
 
     present(0, 0, 0, 0, 1);
     present(0, 0, 0, 0, 1);
     tick();
-    check(!run && preset && band == 2, "harm twice steps down",
+    check(!run && preset && band == 3, "harm twice steps down",
           $sformatf("band %0d, run %0b, preset %0b", band, run, preset));
     d_harm = 1'b0;
     wait_run(40, low, no_preset);
-    check(run && !preset && band == 2 && low == PresetCycles && no_preset == 0,
+    check(run && !preset && band == 3 && low == PresetCycles && no_preset == 0,
           "preset holds twelve cycles after a step",
           $sformatf("run low for %0d cycles (expected %0d), %0d of them without preset", low,
                     PresetCycles, no_preset));
@@ -1230,20 +1231,20 @@ module ctrl_tb;
     present(1, 0, 0, 0, 0);
     d_hi = 1'b0;
     tick();
-    check(!run && band == 1, "hi steps down", $sformatf("band %0d", band));
+    check(!run && band == 2, "hi steps down", $sformatf("band %0d", band));
     wait_run(40, low, no_preset);
 
-    // band 2 was left going down, so going back up is the one reversal allowed
+    // band 3 was left going down, so going back up is the one reversal allowed
     present(0, 1, 0, 0, 0);
     d_lo = 1'b0;
     tick();
-    check(!run && band == 2, "lo steps back up", $sformatf("band %0d", band));
+    check(!run && band == 3, "lo steps back up", $sformatf("band %0d", band));
     wait_run(40, low, no_preset);
 
     present(0, 1, 0, 0, 0);
     d_lo = 1'b0;
     tick();
-    check(!run && band == 3, "lo steps up again", $sformatf("band %0d", band));
+    check(!run && band == 4, "lo steps up again", $sformatf("band %0d", band));
     wait_run(40, low, no_preset);
     check(!rail && !band_gap, "no rail or band gap flag yet", $sformatf("rail %0b, band_gap %0b", rail, band_gap));
 
@@ -1256,7 +1257,7 @@ module ctrl_tb;
     tick();
     check(!lock, "late sample restarts the count", $sformatf("lock %0b after 15 more", lock));
     tick();
-    check(lock && run && band == 3, "lock after sixteen", $sformatf("lock %0b, band %0d", lock, band));
+    check(lock && run && band == 4, "lock after sixteen", $sformatf("lock %0b, band %0d", lock, band));
 
     // loss of lock needs four bad samples in a row
     present(0, 0, 0, 1, 0);
@@ -1264,7 +1265,7 @@ module ctrl_tb;
     present(0, 0, 0, 0, 1);
     present_good(1);
     tick();
-    check(lock && band == 3, "three bad samples keep lock", $sformatf("lock %0b", lock));
+    check(lock && band == 4, "three bad samples keep lock", $sformatf("lock %0b", lock));
     present(0, 0, 0, 0, 1);
     present_good(2);
     check(lock && run, "harm once in lock ignored", $sformatf("lock %0b", lock));
@@ -1273,19 +1274,19 @@ module ctrl_tb;
     present(0, 0, 1, 0, 0);
     present(0, 0, 0, 1, 0);
     tick();
-    check(!lock && lost && !run && preset && td_en && band == 3, "four bad samples restart measure",
+    check(!lock && lost && !run && preset && td_en && band == 4, "four bad samples restart measure",
           $sformatf("lock %0b, lost %0b, run %0b, preset %0b, td_en %0b", lock, lost, run, preset, td_en));
     present_good(1);
     wait_run(40, low, no_preset);
     // the inputs are registered, so the loss took effect on the tick before present_good
-    check(run && band == 3 && low + 1 == PresetCycles && no_preset == 0, "measure again after loss",
+    check(run && band == 4 && low + 1 == PresetCycles && no_preset == 0, "measure again after loss",
           $sformatf("band %0d, run low for %0d cycles with preset (expected %0d)", band, low + 1,
                     PresetCycles));
     present_good(18);
     check(lock, "lock again", $sformatf("lock %0b", lock));
     present(1, 0, 0, 0, 0);
     ticks(4);
-    check(!lock && !run && band == 3, "hi for four samples in lock restarts measure",
+    check(!lock && !run && band == 4, "hi for four samples in lock restarts measure",
           $sformatf("lock %0b, run %0b, band %0d", lock, run, band));
 
     // the restart forgets the steps: down, back up, then down again is the second reversal
@@ -1294,23 +1295,23 @@ module ctrl_tb;
     present(1, 0, 0, 0, 0);
     d_hi = 1'b0;
     tick();
-    check(!run && band == 2 && !band_gap, "hi steps down after the restart", $sformatf("band %0d", band));
+    check(!run && band == 3 && !band_gap, "hi steps down after the restart", $sformatf("band %0d", band));
     wait_run(40, low, no_preset);
     present(0, 1, 0, 0, 0);
     d_lo = 1'b0;
     tick();
-    check(!run && band == 3 && !band_gap, "lo steps back up once", $sformatf("band %0d", band));
+    check(!run && band == 4 && !band_gap, "lo steps back up once", $sformatf("band %0d", band));
     wait_run(40, low, no_preset);
     present(1, 0, 0, 0, 0);
     d_hi = 1'b0;
     tick();
-    check(run && !preset && band == 3 && band_gap && !rail && !lock, "second reversal stops stepping",
+    check(run && !preset && band == 4 && band_gap && !rail && !lock, "second reversal stops stepping",
           $sformatf("band %0d, run %0b, band_gap %0b, rail %0b, lock %0b", band, run, band_gap, rail, lock));
     present_good(20);
     present(0, 1, 0, 0, 0);
     present(0, 1, 0, 0, 0);
     tick();
-    check(run && band == 3 && !lock, "no lock or step once stopped",
+    check(run && band == 4 && !lock, "no lock or step once stopped",
           $sformatf("band %0d, run %0b, lock %0b after 20 good and 2 lo samples", band, run, lock));
 
     // band 0 with hi flags the rail and stops
@@ -1335,12 +1336,12 @@ module ctrl_tb;
     $display("-- register port");
     start(2.2222, 0.5, 0.09, 1.0);
     ticks(RunCycles + 40);
-    check(lock && band == 3, "locked for the register checks", $sformatf("lock %0b, band %0d", lock, band));
+    check(lock && band == 4, "locked for the register checks", $sformatf("lock %0b, band %0d", lock, band));
     reg_expect(AddrCtrl, 8'h01, "CTRL reset value");
     reg_expect(AddrStatus, 8'h01, "STATUS locked, no flags");
     reg_expect(AddrState, 8'd6, "STATE track");
     reg_expect(AddrCount, 8'd25, "COUNT 25 at 450 MHz");
-    reg_expect(AddrBand, 8'd3, "BAND 3");
+    reg_expect(AddrBand, 8'd4, "BAND 4");
     for (int i = 0; i < 4; i++) reg_expect(AddrTrim0 + 4'(i), 8'd32, $sformatf("TRIM%0d reset value", i));
     reg_expect(AddrThreshSel, 8'd1, "THRESH_SEL reset value");
     reg_expect(AddrLockWin, 8'h90, "LOCKWIN 16 to lock, 4 to lose");
@@ -1351,14 +1352,14 @@ module ctrl_tb;
 
     // write and read back
     reg_write(AddrThreshSel, 8'd3);
-    reg_write(AddrThresh, 8'd24);
-    reg_expect(AddrThresh, 8'd24, "threshold of band 3 written");
-    reg_write(AddrThresh, 8'd23);
+    reg_write(AddrThresh, 8'd21);
+    reg_expect(AddrThresh, 8'd21, "threshold of band 3 written");
+    reg_write(AddrThresh, 8'd20);
     reg_write(AddrLockWin, 8'h64);
     reg_expect(AddrLockWin, 8'h64, "LOCKWIN written");
     reg_write(AddrLockWin, 8'h90);
     reg_write(AddrBand, 8'd5);
-    reg_expect(AddrBand, 8'd3, "BAND reads the band in use after a write");
+    reg_expect(AddrBand, 8'd4, "BAND reads the band in use after a write");
     reg_write(AddrCtrl, 8'h0f);
     reg_expect(AddrCtrl, 8'h0f, "CTRL written");
     reg_write(AddrCtrl, 8'h01);
@@ -1400,14 +1401,14 @@ module ctrl_tb;
     bad_write(4'hf, 8'h01, 8'h00, "write to unused address f");
     bad_write(AddrState, 8'h01, 8'd6, "write to STATE");
     bad_write(AddrCount, 8'h01, 8'd25, "write to COUNT");
-    bad_write(AddrBand, 8'd8, 8'd3, "band code 8");
+    bad_write(AddrBand, 8'd8, 8'd4, "band code 8");
     bad_write(AddrThreshSel, 8'd0, 8'd3, "threshold of band 0");
-    bad_write(AddrThresh, 8'd64, 8'd23, "threshold 64");
+    bad_write(AddrThresh, 8'd64, 8'd20, "threshold 64");
     bad_write(AddrTrim0, 8'd64, 8'd40, "trim code 64");
     bad_write(AddrCtrl, 8'h21, 8'h01, "CTRL bit 5");
     bad_write(AddrLockWin, 8'h80, 8'h90, "zero samples to lock");
     bad_write(AddrLockWin, 8'h10, 8'h90, "zero samples to lose");
-    check(lock && band == 3, "bad writes leave the loop alone", $sformatf("lock %0b, band %0d", lock, band));
+    check(lock && band == 4, "bad writes leave the loop alone", $sformatf("lock %0b, band %0d", lock, band));
 
     // sticky flags are cleared by writing one, and lock is read-only
     reg_write(AddrCount, 8'h00);
@@ -1416,15 +1417,15 @@ module ctrl_tb;
     reg_write(AddrStatus, 8'hfe);
     reg_expect(AddrStatus, 8'h01, "STATUS flag cleared by writing one");
 
-    // a lower threshold for band 4 moves count 25 up a band on restart
-    reg_write(AddrThreshSel, 8'd4);
+    // a lower threshold for band 5 moves count 25 up a band on restart
+    reg_write(AddrThreshSel, 8'd5);
     reg_write(AddrThresh, 8'd25);
     reg_write(AddrCtrl, 8'h11);
     tick();
     check(!run && td_en && !lock, "restart measures again", $sformatf("run %0b, td_en %0b", run, td_en));
     wait_run(40, low, no_preset);
-    check(run && band == 4, "written threshold picks band 4", $sformatf("band %0d", band));
-    reg_write(AddrThresh, 8'd26);
+    check(run && band == 5, "written threshold picks band 5", $sformatf("band %0d", band));
+    reg_write(AddrThresh, 8'd28);
 
     // a forced band skips the table and never steps
     reg_write(AddrBand, 8'd6);
@@ -1463,7 +1464,7 @@ module ctrl_tb;
     direct = 1'b0;
     wait_run(40, low, no_preset);
     // one edge sooner than from the pin, whose synchroniser takes two edges
-    check(run && band == 3 && cycle == RunCycles - 1, "enable from the register",
+    check(run && band == 4 && cycle == RunCycles - 1, "enable from the register",
           $sformatf("run on edge %0d from the write (expected %0d), band %0d", cycle, RunCycles - 1, band));
 
     // The reference stops while locked. lock must fall with ref_ok, before any clk8 edge, and
@@ -1640,7 +1641,7 @@ module ctrl_tb;
     check(lock && band == 0, "locked before the step", $sformatf("band %0d, lock %0b", band, lock));
     period = 2.857;
     ticks(90);
-    check(lock && lost && band == 3, "relock after 600 to 350 MHz",
+    check(lock && lost && band == 4, "relock after 600 to 350 MHz",
           $sformatf("band %0d to %0d, lost %0b, lock %0b", band_before, band, lost, lock));
 
     // an asynchronous reset acts without a clock edge
@@ -1651,7 +1652,7 @@ module ctrl_tb;
           "reset without clock", $sformatf("run %0b preset %0b bias %0b band %0d", run, preset, bias_en, band));
     enable();
     ticks(RunCycles);
-    check(run && band == 3, "restart after reset", $sformatf("run at cycle %0d with band %0d", cycle, band));
+    check(run && band == 4, "restart after reset", $sformatf("run at cycle %0d with band %0d", cycle, band));
 
     // The band and trim loops closed around the phase model's fitted line, pump, rails and
     // detector at tt. Counts, bands and lock points are the model's own for these periods.
@@ -1659,11 +1660,11 @@ module ctrl_tb;
     if (!$value$plusargs("model_table=%s", table_path)) table_path = "";
     load_model(table_path);
     if (model_ready) begin
-      model_case("model 600 MHz", 1.6667, 19, 1, 0.6193);
-      model_case("model 450 MHz", 2.2222, 24, 3, 0.6595);
-      model_case("model 300 MHz", 3.3333, 36, 6, 0.6632);
+      model_case("model 600 MHz", 1.6667, 19, 2, 0.6207);
+      model_case("model 450 MHz", 2.2222, 24, 4, 0.6447);
+      model_case("model 300 MHz", 3.3333, 36, 6, 0.6574);
       model_pending = 1'b1;
-      upset_case("model upset to band 7", 1.6667, 0.1, 7, 1);
+      upset_case("model upset to band 7", 1.6667, 0.1, 7, 2);
       model_pending = 1'b1;
       trim_case("model line skews +5, -3, +2 ps", 1.6667, 0.1, 5.0, -3.0, 2.0, 3.0, 8'd32, 6'd37, 6000, 27,
                 35, 30, 1'b0);

@@ -139,7 +139,7 @@ proc cosim_check {root folder} {
     set checks [list \
         "band 0 before the choice"    [expr {$band_early == 0}] \
         "band set on edge 14"         [expr {$band_edge == 14}] \
-        "band 5 from count 33"        [expr {$band_run == 5}] \
+        "band 5 from count 30"        [expr {$band_run == 5}] \
         "run on clk8 edge 15"         [expr {$run_edge == 15}] \
         "td_en off before run"        [expr {[dict get $m t_td_off] < [dict get $m t_run]}] \
         "lo step on edge 17"          [expr {$step_edge == 17}] \

@@ -117,11 +117,11 @@ def test_line_delay_without_edges_fails():
 
 
 def test_band_follows_the_table_at_each_threshold():
-    table = [16, 20, 23, 26, 30, 36, 42]
+    table = [16, 18, 20, 24, 28, 33, 40]
     assert loop.phase.band_pick(15, table) == 0
     assert loop.phase.band_pick(16, table) == 1
-    assert loop.phase.band_pick(35, table) == 5
-    assert loop.phase.band_pick(36, table) == 6
+    assert loop.phase.band_pick(32, table) == 5
+    assert loop.phase.band_pick(33, table) == 6
     assert loop.phase.band_pick(63, table) == 7
 
 

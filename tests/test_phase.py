@@ -405,32 +405,44 @@ def test_settled_delay_off_the_period_is_a_harmonic():
         phase.settled_off_period(np.zeros(cycles - 1), 2 * PERIOD, PERIOD)
 
 
-# eight bands 1.35x apart, band 1 one period long at vpre, each spanning 20 % each way over the window
+# eight bands 1.35x apart, the shipped table's band for 100 ps cells one period long at vpre, each
+# spanning 20 % each way over the window
 V_PRE = 0.642
 WINDOW = (0.540, 0.744)
 BAND_SLOPE = math.log(1.2) / (WINDOW[1] - V_PRE)
+CELLS = phase.DetectorTiming(100e-12, 100e-12, 100e-12, 100e-12, 250e-12)
+
+
+def count_band():
+    ctrl = phase.Controller.from_rtl()
+    return phase.band_pick(CELLS.count(PERIOD, ctrl.first_index)[1], ctrl.thresholds)
 
 
 def banded_delay(v, band):
-    return PERIOD * 1.35 ** (band - 1) * math.exp(-BAND_SLOPE * (v - V_PRE))
+    return PERIOD * 1.35 ** (band - count_band()) * math.exp(-BAND_SLOPE * (v - V_PRE))
 
 
 def banded_run(**options):
     ctrl = phase.Controller.from_rtl()
-    timing = phase.DetectorTiming(100e-12, 100e-12, 100e-12, 100e-12, 250e-12)
-    return phase.lock_from_enable(banded_delay, lambda e, v: linear_charge(e), lambda v: C_NODE, timing,
+    return phase.lock_from_enable(banded_delay, lambda e, v: linear_charge(e), lambda v: C_NODE, CELLS,
                                   ctrl, PERIOD, V_PRE, WINDOW, 30e-9, 1.2, 800, **options)
 
 
-@pytest.mark.parametrize("start_band, v_start", [(7, V_PRE), (7, WINDOW[0]), (4, WINDOW[1]), (0, V_PRE),
-                                                 (0, WINDOW[1]), (1, WINDOW[0])])
-def test_far_start_band_repicks_the_count_band(start_band, v_start):
+def test_count_band_is_inside_the_table():
+    assert 1 <= count_band() <= 6
+
+
+@pytest.mark.parametrize("start_offset, v_start", [(7, V_PRE), (7, WINDOW[0]), (3, WINDOW[1]), (-7, V_PRE),
+                                                   (-7, WINDOW[1]), (0, WINDOW[0])])
+def test_far_start_band_repicks_the_count_band(start_offset, v_start):
+    target = count_band()
+    start_band = min(7, max(0, target + start_offset))
     run = banded_run(start_band=start_band, v_start=v_start)
     steps = [n for (n, state, _), (_, before, _) in zip(run.states[1:], run.states) if state == "step" != before]
     print(f"start band {start_band} at {v_start} V: lock at cycle {run.lock_cycle}, band {run.final_band}, "
           f"steps at cycles {steps}, flags {run.flags}")
-    assert run.final_band == 1 and run.flags["lock"] and not run.harmonic
-    assert len(steps) == (start_band != 1)
+    assert run.final_band == target and run.flags["lock"] and not run.harmonic
+    assert len(steps) == (start_band != target)
     assert run.lock_cycle is not None and run.lock_cycle <= 500
 
 

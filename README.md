@@ -262,7 +262,7 @@ phase model's fitted line, pump, vctrl node, rail ladder and detector at tt. The
 5 CPU-minutes). To write it again after a change to the line, pump or detector, run
 `eval $(tclsh bench/hand_env.tcl tt build/logic_table)` and then `python3 model/logic_table.py`,
 which prints the count, band and lock point for 600, 450 and 300 MHz that the bench's cases expect
-(19, band 1, 0.6193 V; 24, band 3, 0.6595 V; 36, band 6, 0.6632 V in the table committed now).
+(19, band 2, 0.6207 V; 24, band 4, 0.6447 V; 36, band 6, 0.6574 V in the table committed now).
 
 The register port (`addr_i[3:0]`, `wdata_i[7:0]`, `we_i`, `rdata_o[7:0]`) is synchronous to clk8;
 a read returns the register addressed on the clk8 edge before. STATUS flags are sticky and cleared
@@ -277,7 +277,7 @@ by writing one.
 | 4 | BAND | read/write | band in use; a write sets the forced band |
 | 5 to 8 | TRIM0 to TRIM3 | read/write | [5:0] trim code (32) |
 | 9 | THRESH_SEL | read/write | [2:0] band 1 to 7 (1) |
-| A | THRESH | read/write | [5:0] least count of the selected band (16, 20, 23, 26, 30, 36, 42 for bands 1 to 7) |
+| A | THRESH | read/write | [5:0] least count of the selected band (16, 18, 20, 24, 28, 33, 40 for bands 1 to 7) |
 | B | LOCKWIN | read/write | [4:0] samples to lock (16), [7:5] samples to lose lock (4) |
 
 A write to addresses C to F, to STATE or COUNT, or of a value outside its field is ignored and

@@ -54,7 +54,7 @@ but band 0 at the window top reached only 520 to 590 MHz at slow.
 stage tuned only 1.3 to 1.6x across the window at fast, and no choice of three binary capacitors
 gave both a 15 % overlap and 300 MHz at fast. With fingered starving devices (10 µm NMOS, 18.5 µm
 PMOS, switches 5 and 10 µm) the stage tunes 1.6 to 2.2x, and binary capacitors of 25, 55 and
-115 fF give 24 % or more overlap at every corner (line bench).
+115 fF give 24 % or more overlap at every corner (line bench). At 125 °C they did not (Band capacitors at 125 °C).
 
 **Stage 1 faster than the rest (tt, open).** The pin is driven by a copy of the restoring
 inverter from a sharp edge, while each tap's restoring inverter sees the slow ramp of its starved
@@ -126,6 +126,44 @@ pulled up 11 % harder than the pull-down at slow, window bottom, and tap 8's hig
 duty fell to 31.4 % of T (stages bench, slow, band 7). At 20.4 µm the pull-up stays within 10 % of
 the pull-down over the window at every corner, and tap 8 keeps 34.8 % or more of T at the window
 bottom and top of band 7 at slow and fast (hand runs of the stages deck).
+
+### Band capacitors at 125 °C
+
+The binary band capacitors of 25, 55 and 115 fF were sized at the three corners, where fast
+transistors are always at −40 °C. Line bench runs at every crossing of 1.14 and 1.26 V with −40 and
+125 °C for tt, ss and ff (schematic, hand runs) found two misses. With ff at 125 °C and 1.26 V the
+least overlap was 5.26 % and band 7 reached down only to 300.92 MHz. With ff at 125 °C and 1.14 V
+the overlap was 8.14 %, and with tt at 125 °C it was 10.40 % (1.26 V) and 14.92 % (1.14 V). In a
+closed-loop run of the whole analog top at ff, 125 °C, 1.26 V and 300 MHz, vctrl settled at 0.5660 V,
+below railc's V_lo of 0.5670 V, so `lo` stepped band 7 past the rail. The loop path alone (railhold
+bench, before the change) settled 1.7 mV above V_lo and raised no flag.
+
+The window bottom (0.45 VDD) lies below the starving NMOS's zero-temperature-coefficient point and
+the top (0.62 VDD) above it. From −40 to 125 °C (ff, 1.26 V, x held at mid-supply) the pull-down
+current rose from 373 to 411 µA at the bottom and fell from 888 to 696 µA at the top, so the stage
+tuned only 1.28 times across the window in band 0 and 1.50 times in band 7. About 0.46 ns of band
+0's 1.06 ns does not tune at all, which makes the low bands the narrowest. Binary steps repeat the
+smallest step between bands 0 and 1, 2 and 3, 4 and 5, and 6 and 7, and the first step alone was
+1.27 times. A straight-line fit of delay against band capacitance, made from the twelve crossings'
+band tables, showed that no three binary capacitors hold 15 % between bands 0 and 1, 1 and 2, and 3
+and 4 and still put band 7 below about 400 MHz there.
+
+The band code is now decoded once in `dline` (`dl_band`, three bits to seven thermometer lines),
+and each stage switches seven capacitors of 10, 14, 19.4, 27.1, 37.8, 52.6 and 73.3 fF, each step
+about 1.39 times the last. The steps were fitted from the same band tables for equal overlaps at ff,
+125 °C, 1.26 V. The first cut kept the 0.3 µm idle-plate PMOS and single-finger switches, which
+added 5 fF on x (AC at x, tt) and cut band 0 at slow from 652 to 612 MHz. The idle plate follows x
+through its own capacitor, so its PMOS only sets the plate's DC level and can be minimum width
+(0.15 µm), and switches from 0.7 µm take two fingers, which halves their drain junction. Node x then
+carries 0.9 fF more than with the binary capacitors, and band 0 reaches 644.27 MHz at slow.
+
+With the new line every crossing overlaps by 17.49 % or more (ff, 125 °C, 1.26 V) and band 7
+reaches 260.06 MHz there (line bench, schematic). The band thresholds were fitted again from the
+line and detector benches at every crossing (16, 18, 20, 24, 28, 33, 40). A first fit put band 5's
+threshold at 27, where 600 MHz at fast reads 26 in the detector run and 27 in the ten-cycle run, so
+count_errors read 1 there (loop bench, hand run); 28 keeps both counts in band 4. Band 7 now holds 23 % more
+capacitance, so its edges are slower and stage 1's lead grew from 14.4 / 21.2 / 9.9 ps to 16.8 /
+25.6 / 11.4 ps at tt / slow / fast (stages bench, pending).
 
 ## Loop core
 
@@ -435,7 +473,7 @@ tt, 410 to 426 MHz with only 5.1 % of band 4's window to spare. The new table (1
 36 and 40) leaves 8.9 % or more at every corner for the count the detector gives, and 3.2 % if the
 count is one off. It keeps the band that the duty bench and the controller's benches expect for
 each of their counts, which costs 0.3 % against the best table for the line alone (9.2 %, with
-count 19 in band 2).
+count 19 in band 2). The table was fitted again for the thermometer bands (Band capacitors at 125 °C).
 
 **Function return in the vote.** The flow's `read_verilog -sv` stopped at the `return` in the vote's
 counting function (Design review of the plan, R24). The function now assigns its result to its own name,
@@ -585,6 +623,16 @@ run comes after cycle 7, so the encoder read no transition there. The detector n
 earlier, and power is read over cycles 3 to 5 (4.72 against 4.70 mW over cycles 3 to 6).
 
 ## Verification set-up
+
+**Stages deck's first edge too short (slow).** With the thermometer bands, band 7 at slow and the
+window bottom takes about 12.2 ns, and the 16 ns first-edge run ended before tap 8 rose, so the
+deck's measures failed. The run now stops at 24 ns, and its stop condition still ends it as soon as
+tap 8 has risen.
+
+**Receivers deck at fast (numerical).** With the tap loaded by a band 7 stage of the thermometer
+bands, the trapezoidal run stopped at fast with a time step too small near the second pin edge. A
+band 6 load or a 0.16 µm idle-plate PMOS ran, so the stop belongs to the integrator. The deck uses
+gear, which gave 78.0 ps against trap's 78.1 ps on the band 6 load.
 
 **CI over its budget (whole CI run, commit a8d21ee).** The bench cuts that kept every figure
 (tdc, stages, trimlatch, the sacmp ramps) and the own rows put longest bench first brought the
