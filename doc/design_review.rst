@@ -298,12 +298,12 @@ by short runs of single blocks. Rows R26 and later come from later readings of t
      - Band 0 at slow stops at 652 MHz with 15 fF of wire on each tap, against the 720 MHz that
        leaves 600 MHz after extraction.
      - high
-     - The stage with the freed pull-down (MNB 10 µm, MPB 1 µm, MPS1 20.4 µm, CX0 18 fF, CX2
-       136 fF) and its band table reached 742.1 MHz, and comes back once a receiver meets R34,
+     - The stage with the freed pull-down (MNB 10 µm, MPB 1 µm, MPS1 20.4 µm, binary band
+       capacitors of 18, 55 and 136 fF) and its band table reached 742.1 MHz, and comes back once a receiver meets R34,
        because with the present receivers it moves the static phase error at slow, 300 MHz to
        28.5 ps.
-     - ``line`` bench, row ``range_high_margin`` (band 0 at least 720 MHz at slow): 652.2 MHz at
-       slow on schematic (pending).
+     - ``line`` bench, row ``range_high_margin`` (band 0 at least 720 MHz at slow): 644.27 MHz at
+       slow on schematic with the thermometer bands (pending).
    * - R36
      - The loop gain spreads 10 times across the vctrl window (bandwidth 4.4 to 150 MHz, 0.87 a
        cycle at fast), because the line's delay gain falls where the NAND's stack takes over.

@@ -21,7 +21,7 @@ C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 30 0 0 {name=l2 sig_type=std_logic lab=p1a}
 C {lab_pin.sym} -20 0 0 0 {name=l3 sig_type=std_logic lab=b2}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=VDD}
-T {NOR3 pull-up stack: 1.5 um, so the static gate is not one minimum device} 40 -60 0 0 0.2 0.2 {}
+T {NOR3 pull-up: three in series, so 1.5 um} 40 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 250 0 0 0 {name=MP1B l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 270 -30 0 0 {name=l5 sig_type=std_logic lab=p1a}
 C {lab_pin.sym} 270 30 0 0 {name=l6 sig_type=std_logic lab=p1b}
@@ -39,7 +39,7 @@ C {lab_pin.sym} 770 -30 0 0 {name=l13 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 770 30 0 0 {name=l14 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 730 0 0 0 {name=l15 sig_type=std_logic lab=b0}
 C {lab_pin.sym} 770 0 0 0 {name=l16 sig_type=std_logic lab=VSS}
-T {minimum-ish pull-down: the lines are static} 790 -60 0 0 0.2 0.2 {}
+T {small: the band lines only move on a band step} 790 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 0 0 0 {name=MN1B l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 -30 0 0 {name=l17 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 1020 30 0 0 {name=l18 sig_type=std_logic lab=VSS}
@@ -225,7 +225,7 @@ C {lab_pin.sym} 1020 970 0 0 {name=l137 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1020 1030 0 0 {name=l138 sig_type=std_logic lab=t1}
 C {lab_pin.sym} 980 1000 0 0 {name=l139 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 1020 1000 0 0 {name=l140 sig_type=std_logic lab=VDD}
-T {output: nine stages' switch gates, up to 25 fF} 1040 940 0 0 0.2 0.2 {}
+T {output: nine stages of switch gates and 10 fF of wire, up to about 35 fF} 1040 940 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1250 1000 0 0 {name=MNO1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1270 970 0 0 {name=l141 sig_type=std_logic lab=t1}
 C {lab_pin.sym} 1270 1030 0 0 {name=l142 sig_type=std_logic lab=VSS}

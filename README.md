@@ -4,12 +4,14 @@ flaquad is a quadrature sampling-clock DLL for a four-way time-interleaved ADC o
 (1.2 V ± 5 %, −40 to 125 °C). It takes a 300 to 600 MHz reference from the converter's PLL and
 delivers four 50 % phases at 0, 90, 180 and 270°, each into a 150 fF sampling switch, for an
 aggregate 1.2 to 2.4 GS/s. An eight-stage current-starved line locks to one reference period, so
-taps 2, 4, 6 and 8 are 90° apart. A duty-independent 1-to-0 transition detector counts the period in
-fixed cell delays at start-up and picks the line's coarse band from that count, so the loop cannot
-lock on a harmonic.
+taps 2, 4, 6 and 8 are 90° apart. Seven switched capacitors on every stage split the range into
+eight bands. The controller's 3-bit band is decoded into a thermometer code (`dl_band`), and each
+step is about 1.39 times the one before, so adjacent bands overlap alike at every supply and
+temperature. A duty-independent 1-to-0 transition detector counts the period in fixed cell delays at
+start-up and picks the line's coarse band from that count, so the loop cannot lock on a harmonic.
 
 ```
-ref ─┬──► 8 × dl_stage (starved NAND + band caps + restoring inverter) ── tap1..tap8
+ref ─┬──► 8 × dl_stage (starved NAND + 7 band caps + restoring inverter) ── tap1..tap8
      │        ▲ run_line (stage 1) ◄── start        ▲ vn, vp ◄── dl_ctrl ◄── vctrl ◄── cp + Cf ◄── pfd
      ├──► ref_pfd ─► refd ─────────────────────────────────────────────────────────────────┘    ▲
      │                                      tap8 ─► ref_pfd ─► fb ─────────────────────────────┘
@@ -24,10 +26,13 @@ bias (beta multiplier) ──► cp, railc                           vctrl ─�
 ## Results
 
 Every figure below is schematic (estimated wire loads, no layout yet) and comes from the whole CI
-run of commit 559f9f5 (`.ci/run` in a fresh clone with an empty HOME, 29.5 minutes, 193.6
+run of commit 784bb2e (`.ci/run` in a fresh clone with an empty HOME, 18.0 minutes, 124.3
 CPU-minutes), which ended `SIGNOFF OPEN` with every miss on the pending list and each of the three
 planted faults caught. The corners are the specification's: tt (27 °C, 1.20 V), slow (ss, 125 °C,
-1.14 V, passives worst) and fast (ff, −40 °C, 1.26 V, passives best). Open items stand on the
+1.14 V, passives worst) and fast (ff, −40 °C, 1.26 V, passives best). The line tunes least with fast
+transistors at 125 °C, so the table also gives that crossing at both supply ends, with its
+passives as at the fast corner. With tt transistors at 125 °C the line reaches down to 135.6 and
+177.6 MHz and its bands overlap by 31.5 and 25.7 % (1.14 and 1.26 V, same CI run). Open items stand on the
 pending list (`signoff/pending`), which CI prints. A run that ends `SIGNOFF OPEN` is not a
 sign-off.
 
@@ -42,7 +47,10 @@ against the loop's rest point (`sign_errors`), and gives the power. At 300 MHz t
 made by hand only (pending list). The step run is the loop path on transistors, line included, started near lock with
 railc's clock held: a 100 ps reference step after 16 cycles, then 40 cycles. Its last 16 cycles
 give the static phase error and the phases' spacing and duty (`spacing_nominal`), and its response
-is compared with the phase model's. The whole transistor run from enable is `make startup`.
+is compared with the phase model's. The rail hold run (`railhold` bench) holds the same loop path at
+the count's band from vpre with railc clocked on clk8, at ff, 125 °C, 1.26 V and 300 MHz, where band
+7's window bottom is closest to the range's end, and counts the clk8 samples with `hi` or `lo` set
+after 24 settling cycles. The whole transistor run from enable is `make startup`.
 
 The model rows are model figures fitted to schematic block runs at the same corner.
 
@@ -52,57 +60,59 @@ band choice). `make plots` draws them from a run's folders.
 
 ![tuning curves](doc/tuning_tt.png) ![lock transient](doc/lock_tt_600.png)
 
-| row (limit) | bench | tt | slow | fast | status |
-|---|---|---|---|---|---|
-| lowest frequency (≤ 300 MHz) | line | 152.2 | 95.9 | 267.8 | met |
-| highest frequency (≥ 600 MHz) | line | 964.0 | 652.2 | 1372.5 | met |
-| band 0 top at slow, room for extraction (≥ 720 MHz) | line | | 652.2 | | open |
-| band overlap (≥ 15 %) | line | 32.6 | 27.9 | 24.5 | met |
-| stage 1 against stages 2 to 8 (≤ 3 ps) | stages | 14.4 | 21.2 | 9.9 | open |
-| tap 8 high or low time, duty 40 and 60 % (≥ 30 % of T) | stages | 36.2 | 34.0 | 37.4 | met |
-| output duty, ref duty 40 and 60 % (48 to 52 %) | duty | 50.26 to 50.64 | 50.02 to 50.21 | 49.86 to 50.32 | met |
-| trim reach (≥ 25 ps) | trim | 35.4 | 47.6 | 27.6 | met |
-| trim edge moved by a code change (≤ 1.6 ps) | trimlatch | 0.14 | 0.20 | 0.06 | met |
-| detector settling (≤ 5 cycles) | tdc | 2 | 2 | 2 | met |
-| shortest detector cell (≥ 60 ps) | tdc | 95.0 | 141.6 | 64.3 | met |
-| detector span (≥ 3.8 ns) | tdc | 6.28 | 9.20 | 4.30 | met |
-| least loop bandwidth (≥ 3 MHz) | model | 7.20 | 5.89 | 11.55 | met |
-| greatest loop bandwidth (≤ 30 MHz) | model | 29.44 | 22.02 | 83.84 | open at fast |
-| lock from enable, worst over every start band and point, 300 to 600 MHz (≤ 500 cycles) | model | 302 | 329 | 287 | met |
-| harmonic locks over the same sweep (0) | model | 0 | 0 | 0 | met |
-| deterministic jitter, 10 mV at 1 MHz (stretch, ≤ 15 ps) | model | 3.39 | 5.97 | 1.87 | met |
-| random jitter (≤ 1.5 ps, slow) | model | | not built | | open |
-| lock from enable, 600 MHz (≤ 500 cycles) | loop, settling run | 119 | 147 | 127 | met |
-| lock from enable, 300 MHz (≤ 500 cycles) | loop, settling run | 118 | 134 | 127 | met |
-| static phase error, 600 / 300 MHz (≤ 25 ps) | loop, step run | 7.30 / 21.88 | 5.33 / 23.33 | 7.61 / 22.83 | met, thin at 300 MHz |
-| model against transistors on a phase step, 600 / 300 MHz (≤ 20 %) | loop, step run | 44.6 / 40.9 | 48.6 / 18.7 | 39.9 / 38.8 | open |
-| phase spacing less T/4, 600 MHz (≤ 20 ps; 300 MHz printed) | loop, step run | 1.30 (18.71) | 6.06 (12.35) | 7.70 (18.62) | met |
-| count and sign errors of the ten-cycle run, 600 MHz (0) | loop, ten-cycle run | 0 / 0 | 0 / 0 | 0 / 0 | met; 300 MHz open |
-| lock at 600 MHz, ref duty 60 % (≤ 500 cycles) | loop60, settling run | 119 | | | met |
-| power at 600 MHz, detector off (≤ 10 mW) | loop, ten-cycle run | 4.77 | | | met |
-| net pump charge at zero error (≤ 3 ps) | pfdzero | 2.23 | 2.50 | 0.57 | met |
-| pfd reset (≤ 150 ps) and dead zone (≤ 2 ps) | pfd | 117.0 / 0 | 162.0 / 0 | 83.7 / 0 | reset open at slow |
-| pfd receiver, 300 ps against 70 ps edge (≤ 12 ps) | receivers | 82.3 | 77.5 | 78.1 | open |
-| pump mismatch over the window (≤ 4 %) | cp | 0.10 | 0.60 | 0.09 | met |
-| first compared pair wrong (0) | startpfd | 0 | 0 | 0 | met |
-| lock detector window from the pfd's zero, early / late (25 to 55 ps) | lockdet | 37.2 to 40.9 / 47.8 to 49.1 | 30.2 to 41.2 / 43.8 to 49.8 | 37.6 to 38.0 / 42.0 to 42.4 | met |
-| false or missed harmonic flags (0) | lockdet | 0 / 0 | 0 / 0 | 0 / 0 | met |
-| comparator hysteresis (≤ 0.2 mV) | sacmp | 0.10 | 0.10 | 0.12 | met |
-| comparator offset after calibration (≤ 0.5 mV) | sacmp | 0.16 | 0.36 | 0.14 | met |
-| rail comparator errors (0) | railc | 0 | 0 | 0 | met |
-| ref_ok fall after clk8 stops (≤ 107 ns) | refok | 38.5 | 48.3 | 30.7 | met |
-| ref_ok dips while clk8 runs (0) | refok | 0 | 0 | 0 | met |
-| qed wrong signs at ± 1.5 and ± 5 ps (0) | qed | 0 of 64 at +5 ps, other cases not run | | | open |
-| logic bench failures (0) | logic | 0, one listed miss | | | met |
-| spacing before and after trim, flow slack | | | | | not built yet |
+| row (limit) | bench | tt | slow | fast | fast, 125 °C, 1.14 V | fast, 125 °C, 1.26 V | status |
+|---|---|---|---|---|---|---|---|
+| lowest frequency (≤ 300 MHz) | line | 130.4 | 81.9 | 230.7 | 208.3 | 260.1 | met |
+| highest frequency (≥ 600 MHz) | line | 952.8 | 644.3 | 1357.1 | 1008.4 | 1193.5 | met |
+| band 0 top at slow, room for extraction (≥ 720 MHz) | line |  | 644.3 |  |  |  | open |
+| band overlap (≥ 15 %) | line | 51.8 | 48.9 | 40.2 | 21.4 | 17.5 | met |
+| stage 1 against stages 2 to 8 (≤ 3 ps) | stages | 16.8 | 25.6 | 11.4 |  |  | open |
+| tap 8 high or low time, duty 40 and 60 % (≥ 30 % of T) | stages | 36.2 | 34.0 | 37.0 |  |  | met |
+| output duty, ref duty 40 and 60 % (48 to 52 %) | duty | 50.26 to 50.64 | 50.02 to 50.21 | 49.85 to 50.32 |  |  | met |
+| trim reach (≥ 25 ps) | trim | 35.4 | 47.6 | 27.6 |  |  | met |
+| trim edge moved by a code change (≤ 1.6 ps) | trimlatch | 0.14 | 0.20 | 0.06 |  |  | met |
+| detector settling (≤ 5 cycles) | tdc | 2 | 2 | 2 |  |  | met |
+| shortest detector cell (≥ 60 ps) | tdc | 95.0 | 141.6 | 64.3 |  |  | met |
+| detector span (≥ 3.8 ns) | tdc | 6.28 | 9.20 | 4.30 |  |  | met |
+| least loop bandwidth (≥ 3 MHz) | model | 6.60 | 5.53 | 10.91 |  |  | met |
+| greatest loop bandwidth (≤ 30 MHz) | model | 29.24 | 22.20 | 85.89 |  |  | open at fast |
+| lock from enable, worst over every start band and point, 300 to 600 MHz (≤ 500 cycles) | model | 310 | 342 | 287 |  |  | met |
+| harmonic locks over the same sweep (0) | model | 0 | 0 | 0 |  |  | met |
+| deterministic jitter, 10 mV at 1 MHz (stretch, ≤ 15 ps) | model | 3.70 | 5.31 | 1.91 |  |  | met |
+| random jitter (≤ 1.5 ps, slow) | model |  | not built |  |  |  | open |
+| lock from enable, 600 MHz (≤ 500 cycles) | loop, settling run | 118 | 148 | 125 |  |  | met |
+| lock from enable, 300 MHz (≤ 500 cycles) | loop, settling run | 127 | 130 | 127 |  |  | met |
+| static phase error, 600 / 300 MHz (≤ 25 ps) | loop, step run | 7.30 / 21.56 | 5.07 / 24.18 | 9.26 / 22.75 |  |  | met, thin at 300 MHz |
+| model against transistors on a phase step, 600 / 300 MHz (≤ 20 %) | loop, step run | 46.0 / 28.0 | 27.0 / 49.4 | 52.0 / 43.2 |  |  | open |
+| phase spacing less T/4, 600 MHz (≤ 20 ps; 300 MHz printed) | loop, step run | 1.22 (18.37) | 6.07 (10.48) | 3.85 (22.61) |  |  | met |
+| count and sign errors of the ten-cycle run, 600 MHz (0) | loop, ten-cycle run | 0 / 0 | 0 / 0 | 0 / 0 |  |  | met; 300 MHz open |
+| railc flags after settling at the count's band, 300 MHz (0) | railhold |  |  |  |  | 0 | met |
+| lock at 600 MHz, ref duty 60 % (≤ 500 cycles) | loop60, settling run | 118 |  |  |  |  | met |
+| power at 600 MHz, detector off (≤ 10 mW) | loop, ten-cycle run | 4.77 |  |  |  |  | met |
+| net pump charge at zero error (≤ 3 ps) | pfdzero | 2.23 | 2.50 | 0.57 |  |  | met |
+| pfd reset (≤ 150 ps) and dead zone (≤ 2 ps) | pfd | 117.0 / 0 | 162.0 / 0 | 83.7 / 0 |  |  | reset open at slow |
+| pfd receiver, 300 ps against 70 ps edge (≤ 12 ps) | receivers | 82.2 | 77.4 | 78.0 |  |  | open |
+| pump mismatch over the window (≤ 4 %) | cp | 0.10 | 0.60 | 0.09 |  |  | met |
+| first compared pair wrong (0) | startpfd | 0 | 0 | 0 |  |  | met |
+| lock detector window from the pfd's zero, early / late (25 to 55 ps) | lockdet | 37.2 to 40.9 / 47.8 to 49.1 | 30.2 to 41.2 / 43.8 to 49.8 | 37.6 to 38.0 / 42.0 to 42.4 |  |  | met |
+| false or missed harmonic flags (0) | lockdet | 0 / 0 | 0 / 0 | 0 / 0 |  |  | met |
+| comparator hysteresis (≤ 0.2 mV) | sacmp | 0.10 | 0.10 | 0.12 |  |  | met |
+| comparator offset after calibration (≤ 0.5 mV) | sacmp | 0.16 | 0.36 | 0.14 |  |  | met |
+| rail comparator errors (0) | railc | 0 | 0 | 0 |  |  | met |
+| ref_ok fall after clk8 stops (≤ 107 ns) | refok | 38.5 | 48.3 | 30.7 |  |  | met |
+| ref_ok dips while clk8 runs (0) | refok | 0 | 0 | 0 |  |  | met |
+| qed wrong signs at ± 1.5 and ± 5 ps (0) | qed | 0 of 64 at +5 ps, other cases not run | | |  |  | open |
+| logic bench failures (0) | logic | 0, one listed miss | | |  |  | met |
+| spacing before and after trim, flow slack | | | | |  |  | not built yet |
 
-At 300 MHz the static phase error sits within 1.7 ps of its limit at slow. Its cause is the one
+At 300 MHz the static phase error sits within 0.9 ps of its limit at slow, where the count picks
+band 4 and the loop settles low in its window (vctrl 0.635 V), where tap 8's edge is slow. Its cause is the one
 behind the stage 1 row: the pfd receiver on the pin sees the sharp edge of the pin's driver, while
 the one on tap 8 sees the slower edge of a restoring inverter fed by the slow starved ramp, and that
-ramp lasts about an eighth of the period. The receivers add 16 to 53 ps to the line's delay at
+ramp lasts about an eighth of the period. The receivers add 14 to 41 ps to the line's delay at
 300 MHz and 3 to 15 ps at 600 MHz (the loop bench's line fit), so tap 8 settles early. The
-receivers bench measures that term on one receiver: a 300 ps tap-like edge comes out 77.5 to
-82.3 ps later than the pin's edge, against the 12 ps that the static error budget allows. None of
+receivers bench measures that term on one receiver: a 300 ps tap-like edge comes out 77.4 to
+82.2 ps later than the pin's edge, against the 12 ps that the static error budget allows. None of
 the receivers tried so far holds 12 ps with a delay, a fall time and a current that the loop can
 take (design failures, pfd receivers), and band 0's 720 MHz at slow waits on that receiver,
 because the stage that reaches it locks lower in band 3 at slow, 300 MHz. The pump's current now
@@ -120,9 +130,10 @@ tap 8's first edge after every start, and more than one raises harm, which remov
 in the model. Its window flops take copies of the two pfd receivers on the pin and tap 8, so the
 window is centred where the pfd sees zero error while the pfd's own receivers carry no load of it.
 
-The model follows the step run's settled error within 3 ps, and since the step run holds railc's
-clock and leads the step by sixteen cycles it meets the transistors at the step's own cycle within
-2 ps. It meets model_agreement at slow, 300 MHz (18.7 %) and misses it elsewhere (38.8 to 48.6 %).
+In the CI run of commit 559f9f5 the model followed the step run's settled error within 3 ps, and
+since the step run holds railc's clock and leads the step by sixteen cycles it met the transistors
+at the step's own cycle within 2 ps. With the thermometer bands it misses model_agreement at every
+corner and frequency (27.0 to 52.0 %, CI run of commit 784bb2e).
 Because the line takes the reference step on its own input, the error after the step's first cycle
 is only the pump's kick (12 to 25 ps), which is the base of the share, and the transistors' kick
 peaks a cycle later and higher than the model's. The line's delay trails vctrl by about a cycle,
@@ -130,44 +141,49 @@ which the model's static delay curve does not hold.
 
 ### CPU time of each bench
 
-The figures come from the whole CI run of commit 559f9f5 on 8 cores. The loop, loop60 and model
-benches print their own CPU time. For the others, each run's time is the span of the files in its
-run folder, which is an upper bound on its CPU time because every run is one thread and the run
+The figures come from the whole CI run of commit 784bb2e on 8 cores. The loop, loop60, railhold and
+model benches print their own CPU time. For the others, each run's time is the span of the files in
+its run folder, which is an upper bound on its CPU time because every run is one thread and the run
 had one core to itself. The same run can take 20 % more or less CPU time with the machine's load,
 so compare two versions of a bench side by side.
 
 | bench | CPU-minutes, tt / slow / fast |
 |---|---|
-| line | 2.3 / 2.5 / 2.1 |
-| stages | 2.7 / 3.0 / 3.2 |
-| duty | 2.0 / 1.9 / 2.2 |
-| tdc | 3.8 / 3.5 / 4.5 |
-| trim | 0.5 / 0.5 / 0.4 |
-| trimlatch | 2.4 / 2.3 / 2.3 |
-| pfd | 0.2 / 0.2 / 0.2 |
-| pfdzero | 1.5 / 1.4 / 1.4 |
-| receivers | 0.8 / 0.8 / 0.8 |
-| cp | 0.3 / 0.2 / 0.2 |
-| lockdet | 1.6 / 1.4 / 1.5 |
-| startpfd | 2.4 / 2.6 / 2.4 |
-| sacmp | 5.5 / 6.6 / 6.4 |
+| line | 1.4 / 1.6 / 1.3 |
+| line, 125 °C, 1.14 / 1.26 V | tt 1.7 / 1.6, fast 1.4 / 1.5 |
+| stages | 2.2 / 2.3 / 2.4 |
+| duty | 1.3 / 1.1 / 1.6 |
+| tdc | 1.9 / 1.9 / 2.5 |
+| trim | 0.2 / 0.2 / 0.1 |
+| trimlatch | 1.2 / 1.1 / 1.1 |
+| pfd | 0.1 / 0.1 / 0.1 |
+| pfdzero | 0.6 / 0.6 / 0.5 |
+| receivers | 0.6 / 0.5 / 0.6 |
+| cp | 0.1 / 0.1 / 0.1 |
+| lockdet | 0.7 / 0.7 / 0.8 |
+| startpfd | 1.4 / 1.4 / 1.3 |
+| sacmp | 2.5 / 2.9 / 3.1 |
 | railc | 0.1 / 0.1 / 0.1 |
 | refok | 0.1 / 0.1 / 0.1 |
-| model | 3.8 / 3.8 / 3.7 |
-| loop, 600 MHz | 15.2 / 14.2 / 16.8 |
-| loop, 300 MHz | 11.9 / 11.2 / 14.7 |
-| loop60 (tt, settling run only) | 7.9 |
-| logic | 0.9 |
+| model | 3.0 / 3.2 / 2.9 |
+| loop, 600 MHz | 8.6 / 8.0 / 9.2 |
+| loop, 300 MHz | 6.7 / 5.9 / 7.8 |
+| loop60 (tt, settling run only) | 4.8 |
+| railhold (fast, 125 °C, 1.26 V, 300 MHz) | 3.6 |
+| logic | 0.5 |
 | qed (tt, four cases, not in CI) | about 72 |
 | `make startup`, one run from enable (not in CI) | 30.7 to 58.5 |
 
-Every CI bench is within the 20 CPU-minutes it may take. The whole CI run took 193.6 CPU-minutes
-(`/usr/bin/time` of `.ci/run`, 29.5 minutes on 8 cores) against the budget of 200 and 30 minutes,
-and the three planted faults took 3.1 minutes of it. Repeated runs of one circuit start from the
-first run's operating point as nodesets, which skips gmin stepping, and the unit tests run beside
-signoff. The own rows are listed longest bench first, because signoff starts the runs in the order
-of the rows. The ten-cycle run at 300 MHz (3.4 to 5.4 CPU-minutes a corner) and the qed deck do not
-fit in the budget and stand on the pending list.
+Every CI bench is within the 20 CPU-minutes it may take. The whole CI run took 124.3 CPU-minutes
+(`/usr/bin/time` of `.ci/run`, 18.0 minutes on 8 cores) against the budget of 200 and 30 minutes,
+and the three planted faults took 2.8 minutes of it. The CI run of commit 559f9f5, with the same
+benches but for the 125 °C line runs and railhold (about 10 CPU-minutes here), took 193.6
+CPU-minutes, and most benches there took 1.3 to 2.5 times as long as here, so the total depends
+mostly on the machine. Repeated runs of one circuit start from the first run's operating point as
+nodesets, which skips gmin stepping, and the unit tests run beside signoff. The own rows are listed
+longest bench first, because signoff starts the runs in the order of the rows. The ten-cycle run at
+300 MHz (3.4 to 5.4 CPU-minutes a corner in the CI run of commit 559f9f5) and the qed deck do not fit
+in the budget and stand on the pending list.
 
 ### Phase model
 
