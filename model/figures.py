@@ -153,6 +153,21 @@ def sign_errors(first_error_s, rest_s, correction_s):
     return int(not away * correction_s < 0)
 
 
+# ---- rail hold run
+
+def rail_flags(t, hi, lo, samples, level):
+    """clk8 samples (times, s) at which railc's hi or lo stands above LEVEL."""
+    t = np.asarray(t, dtype=float)
+    samples = np.asarray(samples, dtype=float)
+    if samples.size == 0:
+        raise measure.MeasureError("no clk8 sample to read railc's flags at")
+    if samples[0] < t[0] or samples[-1] > t[-1]:
+        raise measure.MeasureError("a clk8 sample lies outside the run")
+    at = np.minimum(np.searchsorted(t, samples), t.size - 1)
+    flagged = (np.asarray(hi)[at] > level) | (np.asarray(lo)[at] > level)
+    return int(np.count_nonzero(flagged))
+
+
 def phase_spacing(rises, period):
     """Worst rising-edge spacing less T/4 of ph0 to ph90, ph90 to ph180, ph180 to ph270 and ph270
     to the next ph0, from the four phases' rising edges (s), taken from each ph0 edge on."""

@@ -758,7 +758,7 @@ def rail_hold(fref_hz, duty):
     print(f"detector count {det['count']}: band {band}; loop from vpre ({v_start:.4f} V), "
           f"{HOLD_SETTLE} cycles to settle, then {HOLD_CYCLES}", flush=True)
     spice.run(decks.step(band, v_start, period, duty, vdd, HOLD_SETTLE, HOLD_CYCLES, 0.0, rail_clocked=True,
-                         name="hold"), "hold", folder)
+                         run_name="hold"), "hold", folder)
     wave = spice.read_wrdata(folder / "hold.txt")
     t = wave["time"]
     level = vdd / 2
@@ -771,16 +771,14 @@ def rail_hold(fref_hz, duty):
     if samples.size < HOLD_CYCLES // 8 - 1:
         raise measure.MeasureError(f"only {samples.size} clk8 samples after the hold run settled")
     at = np.minimum(np.searchsorted(t, samples), t.size - 1)
-    hi = wave["v(hi)"][at] > level
-    lo = wave["v(lo)"][at] > level
     tail = errors[-SETTLED_CYCLES:]
+    v_settled = float(np.mean(wave["v(vctrl)"][t > ref_edges[-SETTLED_CYCLES]]))
     print(f"  tap 8 minus reference over the last {SETTLED_CYCLES} cycles: mean {np.nanmean(tail) * 1e12:+.1f} ps, "
-          f"{np.nanmin(tail) * 1e12:+.1f} to {np.nanmax(tail) * 1e12:+.1f} ps; vctrl "
-          f"{float(np.mean(wave['v(vctrl)'][t > ref_edges[-SETTLED_CYCLES]])):.4f} V")
-    print(f"  vctrl {1e3 * (float(np.mean(wave['v(vctrl)'][t > ref_edges[-SETTLED_CYCLES]])) - decks.LADDER['lo'] * vdd):+.1f} mV "
-          "from railc's V_lo (ladder share)")
-    print("  clk8 samples after settling, hi / lo: " + " ".join(f"{int(h)}/{int(l)}" for h, l in zip(hi, lo)))
-    print(f"rail_flags = {int(np.count_nonzero(hi | lo))}")
+          f"{np.nanmin(tail) * 1e12:+.1f} to {np.nanmax(tail) * 1e12:+.1f} ps; vctrl {v_settled:.4f} V, "
+          f"{1e3 * (v_settled - decks.LADDER['lo'] * vdd):+.1f} mV from railc's V_lo (ladder share)")
+    print("  clk8 samples after settling, hi / lo: "
+          + " ".join(f"{int(h > level)}/{int(l > level)}" for h, l in zip(wave["v(hi)"][at], wave["v(lo)"][at])))
+    print(f"rail_flags = {figures.rail_flags(t, wave['v(hi)'], wave['v(lo)'], samples, level)}")
     print(f"cpu_min = {(time.process_time() - started + children_cpu_s()) / 60:.1f}")
 
 

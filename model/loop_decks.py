@@ -502,10 +502,10 @@ rusage time
 wrdata settling.txt {" ".join(saved)}"""
 
 
-def step(band, v_start, period, duty, vdd, lead, cycles, step_s, rail_clocked=False, name="step"):
+def step(band, v_start, period, duty, vdd, lead, cycles, step_s, rail_clocked=False, run_name="step"):
     """The loop path on transistors, line included, started near lock at V_START with static
     controls; the reference moves STEP_S later from cycle LEAD on. With RAIL_CLOCKED, railc
-    decides on every clk8 falling edge, as in the analog top."""
+    decides on every clk8 falling edge, as in the analog top. RUN_NAME names the run's wave file."""
     total = lead + cycles + 1
     t_stop = 0.2e-9 + total * period
     saved = ["v(ref)", "v(tap8)", "v(vctrl)", "v(refd)", "v(fb)", "v(ph0)", "v(ph90)", "v(ph180)", "v(ph270)"]
@@ -522,7 +522,7 @@ xrail VDD VSS vctrl VDD hi lo vpre railc"""
     controls = [f"v{name} {name}_a 0 {vdd * level}" for name, level in held.items()]
     controls.append(f"vrun run_a 0 pwl(0 0 {0.2e-9 + 0.6 * period:.5g} 0 {0.2e-9 + 0.6 * period + 50e-12:.5g} {vdd})")
     controls += [f"xb_{name} {name}_o {name}_a VDD VSS sg13g2_buf_2" for name in list(held) + ["run"]]
-    return f"""{name} run, band {band}, {step_s * 1e12:.0f} ps reference step
+    return f"""{run_name} run, band {band}, {step_s * 1e12:.0f} ps reference step
 {spice.includes(["dline.sp", "railc.sp"])}
 .include {STDCELLS}
 
@@ -554,5 +554,5 @@ xlcn lc ref VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 xdiv VDD VSS ref_i rst_n clk8 div8
 cclk8 clk8 0 5f
 
-{from_operating_point(v_start, period / STEPS_STEP, t_stop, saved, name)}
+{from_operating_point(v_start, period / STEPS_STEP, t_stop, saved, run_name)}
 """

@@ -285,3 +285,30 @@ def test_phase_spacing_worst_with_sign():
         figures.phase_spacing([ph0, ph90, ph180], period)
     with pytest.raises(measure.MeasureError):
         figures.phase_spacing([ph0[:1], ph90, ph180, ph270], period)
+
+
+def rail_wave():
+    t = np.linspace(0.0, 100e-9, 1001)
+    hi = np.where((t > 40e-9) & (t < 60e-9), 1.2, 0.0)
+    lo = np.where(t > 80e-9, 1.2, 0.0)
+    return t, hi, lo
+
+
+def test_rail_flags_counts_each_flagged_sample_once():
+    t, hi, lo = rail_wave()
+    assert figures.rail_flags(t, hi, lo, [10e-9, 30e-9], 0.6) == 0
+    assert figures.rail_flags(t, hi, lo, [10e-9, 50e-9, 70e-9, 90e-9], 0.6) == 2
+    assert figures.rail_flags(t, hi, hi, [50e-9], 0.6) == 1
+
+
+def test_rail_flags_reads_lo_as_well_as_hi():
+    t, hi, lo = rail_wave()
+    assert figures.rail_flags(t, np.zeros_like(t), lo, [90e-9, 95e-9], 0.6) == 2
+    assert figures.rail_flags(t, hi, np.zeros_like(t), [90e-9, 95e-9], 0.6) == 0
+
+
+@pytest.mark.parametrize("samples", [[], [120e-9], [-1e-9, 50e-9]])
+def test_rail_flags_without_usable_samples_fails(samples):
+    t, hi, lo = rail_wave()
+    with pytest.raises(measure.MeasureError):
+        figures.rail_flags(t, hi, lo, samples, 0.6)

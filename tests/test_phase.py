@@ -1,5 +1,6 @@
 """Known-answer tests of the phase model"""
 
+import functools
 import math
 from pathlib import Path
 
@@ -413,6 +414,7 @@ BAND_SLOPE = math.log(1.2) / (WINDOW[1] - V_PRE)
 CELLS = phase.DetectorTiming(100e-12, 100e-12, 100e-12, 100e-12, 250e-12)
 
 
+@functools.lru_cache(maxsize=1)
 def count_band():
     ctrl = phase.Controller.from_rtl()
     return phase.band_pick(CELLS.count(PERIOD, ctrl.first_index)[1], ctrl.thresholds)
