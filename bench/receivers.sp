@@ -50,9 +50,8 @@ vrx VDDR 0 {vdd}
 xrtap VDDR VSS tap otap ref_pfd
 xotap VDD VSS otap pfdload
 
-* Trapezoidal steps stopped at fast with a time step too small near the second pin edge, with the
-* tap loaded by a band 7 stage; gear gave 78.0 ps where trap gave 78.1 ps on a band 6 load
-* (hand runs, schematic).
+* Use gear: trapezoidal steps stopped at fast with a time step too small near the second pin edge,
+* with the tap loaded by a band 7 stage.
 .option method=gear
 
 .control

@@ -70,8 +70,7 @@ STEP_S = 100e-12
 STEP_LEAD = 16
 STEP_CYCLES = 40
 SETTLED_CYCLES = 16
-# the rail hold run: from vpre the loop settles within about 12 cycles at 300 MHz (settling run),
-# then six clk8 samples
+# the rail hold run: settling from vpre, then six clk8 samples
 HOLD_SETTLE = 24
 HOLD_CYCLES = 48
 # the lock window, so that a static error up to the limit can't flip a case's expected sign

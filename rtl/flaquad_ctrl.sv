@@ -15,11 +15,9 @@ module flaquad_ctrl #(
   // 32 decisions, 16 in each chop state
   parameter int unsigned     DecisiveMargin = 8,
   // Least count for bands 7 down to 1, fitted from the line and detector benches at every
-  // crossing of 1.14 and 1.26 V with -40 and 125 C for tt, ss and ff, and at tt: every period from
-  // 300 to 600 MHz lands in a band whose control window holds it with 3.3 % or more to spare
-  // (ff, 125 C, 1.26 V, 538.5 MHz in band 4), and with 5.0 % or more at tt, slow and fast if the
-  // count is one off. Counts 26 and 27 share band 4, because 600 MHz at fast reads either. These
-  // are the reset values of the threshold registers.
+  // crossing of 1.14 and 1.26 V with -40 and 125 C for tt, ss and ff, so that every period from
+  // 300 to 600 MHz lands inside its band's control window. Counts 26 and 27 share band 4, because
+  // 600 MHz at fast reads either. These are the reset values of the threshold registers.
   parameter logic [41:0]     BandThresholds = {6'd40, 6'd33, 6'd28, 6'd24, 6'd20, 6'd18, 6'd16}
 ) (
   input  logic        clk_i,

@@ -69,7 +69,7 @@ T {half of MPR: tap 8 keeps 34 % or more of T at 40 % duty, every band} 290 140 
 C {sg13g2_pr/cap_cmim.sym} 0 400 0 0 {name=CX1 model=cap_cmim w=2.530e-6 l=2.530e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 370 0 0 {name=l33 sig_type=std_logic lab=x}
 C {lab_pin.sym} 0 430 0 0 {name=l34 sig_type=std_logic lab=cx1}
-T {band step 10 fF (t1): each step about 1.39 times the last, so every pair of bands overlaps alike, 17.5 % or more at every crossing of supply and temperature} 40 340 0 0 0.2 0.2 {}
+T {band step 10 fF (t1): each step about 1.39 times the last, so every pair of bands overlaps alike at every crossing of supply and temperature} 40 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 250 400 0 0 {name=MX1 l=0.13u w=0.35u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 270 370 0 0 {name=l35 sig_type=std_logic lab=cx1}
 C {lab_pin.sym} 270 430 0 0 {name=l36 sig_type=std_logic lab=VSS}

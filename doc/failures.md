@@ -160,7 +160,10 @@ carries 0.9 fF more than with the binary capacitors, and band 0 reaches 644.27 M
 With the new line every crossing overlaps by 17.49 % or more (ff, 125 °C, 1.26 V) and band 7
 reaches 260.06 MHz there (line bench, schematic, hand runs and the CI run of commit 784bb2e). In
 the rail hold run of that CI run band 7 settles at 300 MHz with vctrl 48.2 mV above V_lo. The band thresholds were fitted again from the
-line and detector benches at every crossing (16, 18, 20, 24, 28, 33, 40). A first fit put band 5's
+line and detector benches at every crossing (16, 18, 20, 24, 28, 33, 40), which leaves 3.3 % or more
+of the window to spare at every crossing (ff, 125 °C, 1.26 V, 538.5 MHz in band 4 is the closest),
+and 5.0 % or more at tt, slow and fast if the count is one off (fit of the hand runs' band tables
+and detector timings). A first fit put band 5's
 threshold at 27, where 600 MHz at fast reads 26 in the detector run and 27 in the ten-cycle run, so
 count_errors read 1 there (loop bench, hand run); 28 keeps both counts in band 4. Band 7 now holds 23 % more
 capacitance, so its edges are slower and stage 1's lead grew from 14.4 / 21.2 / 9.9 ps to 16.8 /
